@@ -1,0 +1,41 @@
+# lisle-quad build and checks
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PDK := ihp-sg13g2
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists test signoff check loop crossings clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf as a subcircuit. The undo setting lets many xschem runs start at once.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@echo "netlist $<"
+	@cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch >/dev/null
+	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1)
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/pll.toml
+
+check: netlists test signoff
+
+loop: netlists
+	$(PYTHON) -m lisle.hand loop --corner tt
+
+crossings:
+	@echo "make crossings: not built yet (ss at -40 C, ff at 125 C and 1.14 V, passives against transistors)"
+	@exit 1
+
+clean:
+	rm -rf build

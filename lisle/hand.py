@@ -1,0 +1,92 @@
+# Hand runs of a bench outside signoff
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def corner_header(name):
+    limits = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
+    corner = next((c for c in limits["corner"] if c["name"] == name), None)
+    if corner is None:
+        raise SystemExit(f"no corner {name}")
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    return "\n".join([
+        f"* {name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        "",
+    ]), corner
+
+
+def bench_cells(bench):
+    config = tomllib.loads((ROOT / "signoff/pll.toml").read_text())
+    for entry in config.get("bench", []):
+        if entry["name"] == bench:
+            cells = entry.get("cell", [])
+            return [cells] if isinstance(cells, str) else list(cells), entry
+    raise SystemExit(f"no bench {bench} in signoff/pll.toml")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run a command bench by hand at one corner")
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="override the corner's temperature")
+    parser.add_argument("--vdd", type=float, help="override the corner's supply")
+    args, rest = parser.parse_known_args()
+
+    header, corner = corner_header(args.corner)
+    if args.temp is not None:
+        header = re.sub(r"^\.temp .*$", f".temp {args.temp}", header, flags=re.M)
+        corner["temp"] = args.temp
+    if args.vdd is not None:
+        header = re.sub(r"^\.param vdd=.*$", f".param vdd={args.vdd}", header, flags=re.M)
+        corner["vdd"] = args.vdd
+    cells, entry = bench_cells(args.bench)
+    workdir = ROOT / "build/hand" / f"{args.bench}-{args.corner}"
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "header.spice").write_text(header)
+    netlist = [f"* cells of bench {args.bench}"]
+    for cell in cells:
+        path = ROOT / "build/netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise SystemExit(f"missing {path}: run make netlists")
+        netlist.append(path.read_text())
+    (workdir / "cells.spice").write_text("\n".join(netlist))
+
+    env = dict(os.environ,
+               SIGNOFF_HEADER=str(workdir / "header.spice"),
+               SIGNOFF_NETLIST=str(workdir / "cells.spice"),
+               SIGNOFF_DIR=str(workdir),
+               SIGNOFF_CORNER=args.corner,
+               SIGNOFF_PROCESS=corner["process"],
+               SIGNOFF_VDD=str(corner["vdd"]),
+               SIGNOFF_TEMP=str(corner["temp"]),
+               SIGNOFF_RES=corner.get("res", "typ"),
+               SIGNOFF_CAP=corner.get("cap", "typ"),
+               SIGNOFF_HBT=corner.get("hbt", "typ"),
+               SIGNOFF_SEED="")
+    command = entry["command"].split() + rest
+    print(f"hand run: {' '.join(command)} at {args.corner} in {workdir}", flush=True)
+    sys.exit(subprocess.run(command, cwd=ROOT, env=env).returncode)
+
+
+if __name__ == "__main__":
+    main()

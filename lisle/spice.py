@@ -1,0 +1,90 @@
+# ngspice runs for the benches
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath {kit}/libs.tech/ngspice/models {kit}/libs.ref/sg13g2_stdcell/spice )
+osdi '{kit}/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '{kit}/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '{kit}/libs.tech/ngspice/osdi/mosvar.osdi'
+"""
+
+STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header and cell netlist paths, from signoff or from a hand run."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and workdir):
+        raise SimulationError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set "
+                              "(signoff run, or python3 -m lisle.hand)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"missing {path}")
+    return Path(header), Path(netlist), Path(workdir)
+
+
+def include_lines(*extra):
+    """The .include lines that every transistor deck starts with."""
+    header, netlist, _ = environment()
+    lines = [f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
+    lines += [f".include {ROOT / path}" for path in extra]
+    return "\n".join(lines)
+
+
+def run(deck, workdir, name, timeout=3600):
+    """Run one deck in batch mode; fail on any ngspice error."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(kit=f"{PDK_ROOT}/ihp-sg13g2"))
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = workdir / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    text = log_path.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal"))
+           or "simulation(s) aborted" in line or "timestep too small" in line.lower()
+           or "no such vector" in line.lower() or "could not find" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{deck_path}: ngspice failed (exit {result.returncode}): "
+                              + "; ".join(bad[:3]))
+    return text
+
+
+def read_table(path, names):
+    """Read a wrdata file written with 'set wr_singlescale' and 'set wr_vecnames'."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no output table {path}")
+    with open(path) as handle:
+        head = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{path} is empty")
+    columns = {}
+    for name in names:
+        key = name.lower()
+        matches = [i for i, h in enumerate(head) if h.lower() == key]
+        if not matches:
+            raise SimulationError(f"{path} has no column {name} (has {head})")
+        columns[name] = data[:, matches[0]]
+    return columns
