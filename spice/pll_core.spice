@@ -1,8 +1,4 @@
 * lisle-quad PLL core
-*
-* All analog blocks of the loop, one lane's converters, and the other three lanes as their
-* converters' input capacitance at the end of their CML routes. Each block has its own supply
-* pin so that a bench can print power per block.
 
 * Lane CML route, one wire
 * Estimated for a 300 um route: 0.2 fF/um and 0.1 ohm/um on the upper metal.
@@ -12,23 +8,26 @@ Rw A B 30
 Cw_far B 0 30f
 .ends lane_route
 
-* Lane converter load of a lane that is not simulated
+* Converter inputs of a lane that is not simulated: two converters a node, about 17 fF each
 .subckt lane_load P N VSS
-XCP P VSS cap_cmim w=4.0e-6 l=4.0e-6 m=1
-XCN N VSS cap_cmim w=4.0e-6 l=4.0e-6 m=1
+XCP P VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
+XCN N VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
 .ends lane_load
 
-.subckt pll_core VDD_BIAS VDD_VCO VDD_DIV VDD_FB VDD_PUMP VDD_LANE VSS
-+ REF VCO_EN CP_EN PRESET B0 B1 B2 B3 B4 B5 DIV_RSTB
-+ FB PHERR CLK_REF2 CLK_FB2 VCTRL OUTP OUTN IP IN QP QN OI OQ OIB OQB
-
-* Bias
+* Bias, phase detector, pump, filter and half-rate clocks
+.subckt pll_front VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF
++ VCTRL PHERR CLK_REF2 CLK_FB2 IB_VCO IB_DIV IB_FB IB_DUMMY IB_LANE
 xbias VDD_BIAS VSS VCO_EN IB_VCO IB_CP IB_DIV IB_FB IB_DUMMY IB_LANE bias_gen
+xpfd VDD_PUMP VSS REF FB UP UPB DN DNB PHERR pfd
+xcp VDD_PUMP VSS UP UPB DN DNB CP_EN PRESET IB_CP CSREF VCTRL cp
+xlpf VCTRL VSS lpf
+xtffr VDD_PUMP VSS REF DIV_RSTB CLK_REF2 tff
+xtfff VDD_PUMP VSS FB DIV_RSTB CLK_FB2 tff
+.ends pll_front
 
-* Oscillator, its n-well on the control node
-xvco VDD_VCO VSS VCO_EN IB_VCO VCTRL OUTP OUTN CSREF B0 B1 B2 B3 B4 B5 vco
-
-* Divide by 2 into I and Q
+* Divide by 2, feedback path and lanes
+.subckt clock_tree VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV IB_FB IB_DUMMY IB_LANE
++ FB IP IN QP QN OI OQ OIB OQB
 xdiv2 VDD_DIV VSS OUTP OUTN IP IN QP QN IB_DIV div2_cml
 
 * Feedback converter on I, its dummy on Q
@@ -64,13 +63,15 @@ xrq3 QP QP_L3 lane_route
 xrqn3 QN QN_L3 lane_route
 xli3 IP_L3 IN_L3 VSS lane_load
 xlq3 QP_L3 QN_L3 VSS lane_load
+.ends clock_tree
 
-* Phase detector, pump and filter
-xpfd VDD_PUMP VSS REF FB UP UPB DN DNB PHERR pfd
-xcp VDD_PUMP VSS UP UPB DN DNB CP_EN PRESET IB_CP CSREF VCTRL cp
-xlpf VCTRL VSS lpf
-
-* Half-rate clocks for the logic
-xtffr VDD_PUMP VSS REF DIV_RSTB CLK_REF2 tff
-xtfff VDD_PUMP VSS FB DIV_RSTB CLK_FB2 tff
+* Whole core on transistors
+.subckt pll_core VDD_BIAS VDD_VCO VDD_DIV VDD_FB VDD_PUMP VDD_LANE VSS
++ REF VCO_EN CP_EN PRESET B0 B1 B2 B3 B4 B5 DIV_RSTB
++ FB PHERR CLK_REF2 CLK_FB2 VCTRL OUTP OUTN IP IN QP QN OI OQ OIB OQB
+xfront VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF VCTRL PHERR CLK_REF2
++ CLK_FB2 IB_VCO IB_DIV IB_FB IB_DUMMY IB_LANE pll_front
+xvco VDD_VCO VSS VCO_EN IB_VCO VCTRL OUTP OUTN CSREF B0 B1 B2 B3 B4 B5 vco
+xclock VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV IB_FB IB_DUMMY IB_LANE
++ FB IP IN QP QN OI OQ OIB OQB clock_tree
 .ends pll_core

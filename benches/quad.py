@@ -1,0 +1,242 @@
+# Quadrature bench
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lisle import measure, spice  # noqa: E402
+
+FREQUENCIES_HZ = (7.84e9, 8.16e9)
+STOP = 10e-9
+RESET_RELEASE = 1e-9
+WINDOW = 3e-9
+MAX_STEP = 1e-12
+RATIO = 32
+
+# Tank swing a side: the slow process at low supply gives the smallest
+SWING_TYPICAL = 0.45
+SWING_SLOW = 0.35
+
+SIGNALS = ["outp", "outn", "ip", "in", "qp", "qn", "oi", "oq", "oib", "oqb", "fb4g",
+           "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"]
+SUPPLIES = {"div2": "vdiv", "lane": "vlane", "fb": "vfb"}
+
+DECK = """\
+quad bench at {frequency_ghz} GHz
+{includes}
+
+* Lane route, one wire of 300 um
+.subckt lane_route A B
+Cw_near A 0 30f
+Rw A B 30
+Cw_far B 0 30f
+.ends lane_route
+
+* Converter inputs of a lane that is not simulated
+.subckt lane_load P N VSS
+XCP P VSS cap_cmim w=4.0e-6 l=4.0e-6 m=1
+XCN N VSS cap_cmim w=4.0e-6 l=4.0e-6 m=1
+.ends lane_load
+
+* Supplies, one a block
+vdiv vdd_div 0 {{vdd}}
+vlane vdd_lane 0 {{vdd}}
+vfb vdd_fb 0 {{vdd}}
+vbias vdd_bias 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd}}
+
+* VCO stand-in, {amplitude} V a side around 0 V through 50 ohm
+vsp sp 0 sin(0 {amplitude} {frequency} 0 0 0)
+vsn sn 0 sin(0 {amplitude} {frequency} 0 0 180)
+rsp sp outp 50
+rsn sn outn 50
+
+* Bias, unused outputs returned to its own supply
+xbias vdd_bias 0 vdd_bias vdd_bias vdd_bias ib_div ib_fb ib_dummy ib_lane bias_gen
+
+* Divider and its feedback path
+xdiv2 vdd_div 0 outp outn ip in qp qn ib_div div2_cml
+xfbconv vdd_fb 0 ip in fb4g ib_fb qconv
+xdummy vdd_fb 0 qp qn dummy4g ib_dummy qconv
+Cw_fb4g fb4g 0 4f
+Cw_dummy dummy4g 0 4f
+xdiv16 vdd_fb 0 fb4g rstb fb tspc_div16
+
+* Feedback load: PFD and half-rate flop clock pins, 50 um of wire
+xpfdff pfdq pfdqn fb vdd_logic vdd_logic vdd_logic 0 sg13g2_dfrbp_1
+xtffff tffq tffqn fb tffqn vdd_logic vdd_logic 0 sg13g2_dfrbp_1
+Cw_fb fb 0 10f
+
+* Divider reset, released after 1 ns through a kit buffer
+vrst rst_src 0 pwl(0 0 {reset_release} 0 {reset_end} {{vdd}})
+xrstbuf rstb rst_src vdd_logic 0 sg13g2_buf_1
+
+* Lane 0 through its routes
+xri0 ip ip_l0 lane_route
+xrn0 in in_l0 lane_route
+xrq0 qp qp_l0 lane_route
+xrqn0 qn qn_l0 lane_route
+xlane0 vdd_lane 0 ip_l0 in_l0 qp_l0 qn_l0 ib_lane oi oq oib oqb lane
+
+* Lanes 1 to 3, routes and converter inputs
+{other_lanes}
+
+* Start the master latch off balance, as noise would
+.ic v(xdiv2.xp)=1.1 v(xdiv2.xn)=0.9
+
+.tran 0.5p {stop} 0 {max_step}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} {vectors}
+.endc
+.end
+"""
+
+
+def other_lanes():
+    lines = []
+    for lane in range(1, 4):
+        for wire in ("ip", "in", "qp", "qn"):
+            lines.append(f"xr{wire}{lane} {wire} {wire}_l{lane} lane_route")
+        lines.append(f"xli{lane} ip_l{lane} in_l{lane} 0 lane_load")
+        lines.append(f"xlq{lane} qp_l{lane} qn_l{lane} 0 lane_load")
+    return "\n".join(lines)
+
+
+def tank_swing():
+    slow = os.environ.get("SIGNOFF_PROCESS") == "ss" or float(os.environ["SIGNOFF_VDD"]) < 1.2
+    return SWING_SLOW if slow else SWING_TYPICAL
+
+
+def simulate(frequency, workdir):
+    label = f"{frequency / 1e6:.0f}"
+    table = workdir / f"quad_{label}.txt"
+    vectors = [f"v({name})" for name in SIGNALS] + [f"i({source})" for source in SUPPLIES.values()]
+    deck = DECK.format(frequency_ghz=f"{frequency / 1e9:.2f}", includes=spice.include_lines("spice/lane.spice"),
+                       frequency=f"{frequency:.6g}", amplitude=f"{tank_swing():.3g}", reset_release=f"{RESET_RELEASE:.3g}",
+                       reset_end=f"{RESET_RELEASE + 50e-12:.3g}", other_lanes=other_lanes(),
+                       stop=f"{STOP:.3g}", max_step=f"{MAX_STEP:.3g}", table=table.name,
+                       vectors=" ".join(vectors))
+    print(f"quad: simulating {frequency / 1e9:.2f} GHz", flush=True)
+    started = time.time()
+    spice.run(deck, workdir, f"quad_{label}")
+    print(f"quad: {frequency / 1e9:.2f} GHz done in {time.time() - started:.0f} s", flush=True)
+    return spice.read_table(table, ["time"] + vectors)
+
+
+def last_before(edges, moment):
+    """The latest edge before moment."""
+    earlier = edges[edges < moment]
+    if earlier.size == 0:
+        raise ValueError(f"no edge before {moment:.4g} s")
+    return earlier[-1]
+
+
+def divider_delay(data, vdd):
+    """VCO crossing to the divider output's last rising edge, traced back stage by stage."""
+    t = data["time"]
+    half = vdd / 2
+    out_edges = measure.edges(t, data["v(fb)"], half)
+    if out_edges.size < 2:
+        raise ValueError(f"divider output has {out_edges.size} rising edges, need 2")
+
+    # Count VCO cycles over the last output period
+    vco = data["v(outp)"] - data["v(outn)"]
+    vco_edges = measure.crossings(t, vco, 0.0, "rise")
+    cycles = np.count_nonzero((vco_edges >= out_edges[-2]) & (vco_edges < out_edges[-1]))
+    if cycles != RATIO:
+        raise ValueError(f"{cycles} VCO cycles in one divider output period, expected {RATIO}")
+
+    # Walk back from the output edge through every stage that caused it
+    moment = out_edges[-1]
+    for name in ("v(xdiv16.q4)", "v(xdiv16.q3)", "v(xdiv16.q2)", "v(xdiv16.q1)", "v(fb4g)"):
+        moment = last_before(measure.edges(t, data[name], half), moment)
+    moment = last_before(measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise"), moment)
+    moment = last_before(vco_edges, moment)
+    return out_edges[-1] - moment
+
+
+def evaluate(frequency, data, vdd):
+    t = data["time"]
+    start, stop = STOP - WINDOW, STOP
+    period = 2.0 / frequency
+    half = vdd / 2
+    label = f"{frequency / 1e6:.0f}"
+    figures = {}
+
+    # Check the divide-by-2 before trusting its phases
+    for name, signal in (("I", data["v(ip)"] - data["v(in)"]), ("Q", data["v(qp)"] - data["v(qn)"])):
+        measured = measure.frequency(t, signal, 0.0, start, stop)
+        if abs(measured * period - 1.0) > 0.01:
+            raise ValueError(f"{name} runs at {measured / 1e9:.3f} GHz, not {1e-9 / period:.3f} GHz")
+
+    # Rising-edge spacings around the lane
+    phases = {"i": "v(oi)", "q": "v(oq)", "ib": "v(oib)", "qb": "v(oqb)"}
+    rises = {}
+    for name, vector in phases.items():
+        edges = measure.edges(t, data[vector], half)
+        rises[name] = edges[(edges >= start) & (edges <= stop)]
+    order = ["i", "q", "ib", "qb", "i"]
+    errors = []
+    for first, second in zip(order, order[1:]):
+        spacing = measure.spacing_deg(rises[first], rises[second], period)
+        figures[f"spacing_{first}_{second}_{label}_deg"] = spacing
+        errors.append(spacing - 90.0)
+    figures[f"error_{label}_deg"] = abs(measure.worst_abs(errors))
+
+    # Duty of every lane output
+    for name, vector in phases.items():
+        figures[f"duty_{name}_{label}_pct"] = 100.0 * measure.duty(t, data[vector], half, start, stop)
+
+    figures[f"div_delay_{label}_ps"] = divider_delay(data, vdd) * 1e12
+
+    # Supply power over the window
+    inside = (t >= start) & (t <= stop)
+    for block, source in SUPPLIES.items():
+        current = -np.trapezoid(data[f"i({source})"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        figures[f"{block}_power_{label}_mw"] = current * vdd * 1e3
+    return figures
+
+
+def main():
+    _, _, workdir = spice.environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    print(f"quad: corner {corner}, supply {vdd} V" + (f", mismatch seed {seed}" if seed else ""), flush=True)
+
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = list(pool.map(lambda f: (f, simulate(f, workdir)), FREQUENCIES_HZ))
+        figures = {}
+        for frequency, data in runs:
+            figures.update(evaluate(frequency, data, vdd))
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"quad: failed: {error}", flush=True)
+        return 1
+
+    labels = [f"{f / 1e6:.0f}" for f in FREQUENCIES_HZ]
+    duties = [figures[f"duty_{p}_{label}_pct"] for p in ("i", "q", "ib", "qb") for label in labels]
+    summary = {
+        "error_deg": max(figures[f"error_{label}_deg"] for label in labels),
+        "duty_min_pct": min(duties),
+        "duty_max_pct": max(duties),
+        "div_delay_ps": max(figures[f"div_delay_{label}_ps"] for label in labels),
+    }
+    for block in SUPPLIES:
+        summary[f"{block}_power_mw"] = max(figures[f"{block}_power_{label}_mw"] for label in labels)
+
+    for name, value in list(figures.items()) + list(summary.items()):
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,8 @@
+# Test cases
+
+These inputs were written by the project for the measurement tests.
+
+| file | contents |
+|---|---|
+| sine_4ghz.txt | A 4 GHz sine (0.6 V common mode, 0.4 V amplitude) over 2 ns, sampled at uneven steps of 4 to 8 ps with a fixed seed, in the ngspice `wrdata` layout with vector names. Its frequency is 4 GHz at the 0.6 V level. |
+| sine_4ghz_truncated.txt | The first half of the same table, with its last row cut after the time value. Reading or measuring it must fail. |
