@@ -283,7 +283,7 @@ def kvco(workdir, vdd):
             points.append(f"{at + 50e-12:.4e} {well}")
         else:
             points.append(f"0 {well}")
-    stop = len(KVCO_WELLS) * KVCO_HOLD
+    stop = len(KVCO_WELLS) * KVCO_HOLD + 0.1e-9
     deck = KVCO_DECK.format(band=TOP_BAND, front=front(vdd, TOP_BAND), steps=" ".join(points),
                             step=VCO_STEP, stop=stop, name=name)
     began = time.time()
@@ -314,8 +314,10 @@ def figures(currents, floor, ceiling, reset, amplitude, gain):
     mismatch = []
     for well in ICP_WELLS:
         a, b = currents[("up", well)], -currents[("dn", well)]
-        if a <= 0 or b <= 0:
-            raise ValueError(f"a pump source is off at VCTRL {well} V")
+        if a + b <= 1e-6:
+            raise ValueError(f"both pump sources are off at VCTRL {well} V")
+
+        # A source cut by its clamp reads near zero and shows as a mismatch near 200 %
         mismatch.append(100.0 * abs(a - b) / (0.5 * (a + b)))
     return {
         "icp_up_ua": up * 1e6,

@@ -10,5 +10,7 @@ follower. A larger resistor raises the trip point, so the change went the wrong 
 VCTRL also gains only about 0.75 because of body effect, which had put the first trip point near 1.0 V.
 
 ## Fix
-The resistor is 7.5 kΩ, which sets the static trip near 0.92 V. The comparator delay still lets VCTRL
-overshoot by about 0.1 V while the up source stays on (the pump bench prints the peak as vctrl_max_v).
+The resistor is 7.5 kΩ, which sets the static trip near CSREF + 0.11 V. The comparator delay still lets
+VCTRL overshoot by about 0.1 V while the up source stays on. The pump bench (schematic) gives vctrl_max_v of
+1.029 V at tt, 0.992 V at ss_hot and 1.109 V at ff_cold, above the plan's 0.95 V. No row of the
+specification limits the peak, and a high well only deepens the reverse bias of the pair's junctions.
