@@ -3,9 +3,7 @@
 import argparse
 import csv
 import os
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -177,7 +175,6 @@ def rising(table, name, vdd, start=0.0):
 
 
 def main():
-    started = time.time()
     parser = argparse.ArgumentParser(description="whole-loop bench")
     parser.add_argument("--step", default="transistors", choices=STEPS,
                         help="what stands for the oscillator and dividers")
@@ -293,8 +290,6 @@ def main():
         print(f"loop: power {name} {power[name]:.3f} mW")
     for key, value in spacing.items():
         print(f"loop: lane spacing {key} {value:.2f} deg")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"loop: time wall {time.time() - started:.0f} s, cpu {usage.ru_utime + usage.ru_stime:.0f} s")
     if step != "transistors":
         print(f"loop: step {step} prints no figure of the specification, because its oscillator or "
               "dividers are behavioural")
@@ -310,4 +305,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.timed("loop", main))

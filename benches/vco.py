@@ -317,7 +317,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        spice.timed("vco", main)
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"vco: failed: {error}", file=sys.stderr)
         sys.exit(1)

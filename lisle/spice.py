@@ -1,7 +1,9 @@
 # ngspice runs for the benches
 
 import os
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -88,3 +90,14 @@ def read_table(path, names):
             raise SimulationError(f"{path} has no column {name} (has {head})")
         columns[name] = data[:, matches[0]]
     return columns
+
+
+def timed(bench, function):
+    """Run a bench's main function and print its wall and CPU time."""
+    started = time.time()
+    try:
+        return function()
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"{bench}: time wall {time.time() - started:.0f} s, "
+              f"cpu {usage.ru_utime + usage.ru_stime:.0f} s", flush=True)
