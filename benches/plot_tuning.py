@@ -50,7 +50,7 @@ def main():
 
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=120)
+    figure.savefig(args.output, dpi=72)
     print(f"plot_tuning: wrote {args.output}")
 
 

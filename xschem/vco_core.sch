@@ -38,10 +38,6 @@ C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C2 model=cap_cmim w=18.1e-6 l=18.1e
 C {lab_pin.sym} 800 270 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 800 330 0 0 {name=l16 lab=TAILG}
 T {holds the tail gate against CS kickback} 840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} 1000 300 0 0 {name=D1 model=ddnwpsub l=125u w=14u spiceprefix=X}
-C {lab_pin.sym} 1000 330 0 0 {name=l17 lab=WELL}
-C {lab_pin.sym} 1000 270 0 0 {name=l18 lab=VSS}
-T {pair n-well to substrate, kit ddnwpsub (pins WELL, VSS)} 1040 290 0 0 0.2 0.2 {}
 C {capa.sym} 0 600 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l19 lab=OUTP}
 C {lab_pin.sym} 0 630 0 0 {name=l20 lab=VSS}
