@@ -3,6 +3,7 @@
 import os
 import resource
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -49,11 +50,26 @@ def include_lines(*extra):
     return "\n".join(lines)
 
 
+def write_spiceinit(workdir):
+    """Place the run folder's .spiceinit without ever leaving it half written.
+
+    Parallel runs share a folder, and an ngspice that starts while another thread rewrites the file
+    reads it empty and loses the PDK's models, so the file is replaced in one rename.
+    """
+    text = SPICEINIT.format(kit=f"{PDK_ROOT}/ihp-sg13g2")
+    target = workdir / ".spiceinit"
+    if target.is_file() and target.read_text() == text:
+        return
+    staging = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    staging.write_text(text)
+    os.replace(staging, target)
+
+
 def run(deck, workdir, name, timeout=3600):
     """Run one deck in batch mode; fail on any ngspice error."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(kit=f"{PDK_ROOT}/ihp-sg13g2"))
+    write_spiceinit(workdir)
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = workdir / f"{name}.log"

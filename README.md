@@ -21,7 +21,67 @@ by more than 0.3 V. A 6-bit binary cap_cmim bank sets the band.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor simulations of the schematics (*schematic*). The VCO, pump and
+quadrature figures are those of the `vco`, `pump` and `quad` benches at each corner (tt / ss_hot / ff_cold),
+run by `signoff run signoff/pll.toml` and by hand with `python3 -m lisle.hand BENCH --corner CORNER`. The loop
+figures come from the 40-cycle whole-loop run at tt in the `loop` bench under `signoff run`.
+
+| row | figure | limit | value (tt / ss_hot / ff_cold) | from | state |
+|---|---|---|---|---|---|
+| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.346 / 7.198 / 7.493 | schematic, vco bench | met |
+| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.697 / 8.638 / 8.795 | schematic, vco bench | met |
+| band_overlap | vco.overlap_min_pct | ≥ 30 % | 64.6 / 73.8 / 45.6 | schematic, vco bench | met |
+| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.36 / 1.84 / 0.95 | schematic, vco bench | met |
+| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.129 / 0.055 / 0.259 | schematic, vco bench with bits 5 and 0 cleared while running | met |
+| ref_spur | pump.spur_dbc | ≤ −40 dBc | −65.1 / −55.9 / −52.2 | schematic, pump bench, top band's KVCO | met |
+| ref_spur_stretch | pump.spur_dbc | ≤ −45 dBc | −65.1 / −55.9 / −52.2 | schematic, pump bench | met (stretch) |
+| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.576 / 0.5475 / 0.590 | schematic, pump bench, reference stopped | not met at ss_hot |
+| jitter | model.jitter_ps | ≤ 1.5 ps | | | not built |
+| jitter_stretch | model.jitter_ps | ≤ 1.2 ps | | | not built |
+| phase_margin | model.pm_min_deg | ≥ 50° | | | not built |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | | | not built |
+| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | | | not built |
+| cold_start | model.lock_us | ≤ 60 µs | | | not built |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.451 (tt only) | schematic, whole loop on transistors, band 28 | met |
+| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, whole loop on transistors | met |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | | | not built |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | | | not built |
+| lock_count | loop.count10_err | 0 | | | not built |
+| lock_sign | loop.err10_ratio | ≤ 0.95 | | | not built |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | | | not built |
+| power | loop.power_mw | ≤ 48 mW | 44.79 (tt only) | schematic, whole loop plus three more lanes | met |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 2.4 to 16.3 at tt | schematic, quad bench with mismatch | not met |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.033 / no count / 0.037 | schematic, quad bench | not met at ss_hot |
+| lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built |
+| logic_bench | logic.failures | 0 | | | not built |
+| logic_reset | logic.reset_unknowns | 0 | | | not built |
+| setup_slack | flow.setup_slack_ns | ≥ 0 ns | | | not built |
+| hold_slack | flow.hold_slack_ns | ≥ 0 ns | | | not built |
+| route_violations | flow.violations | 0 | | | not built |
+
+In the 40-cycle run the phase error falls from 100.0 ps to 45.1 ps. The loop settles toward a static offset
+of the PFD and pump of about 45 ps rather than toward zero, so the row is met with little margin. Power per
+block in that run is 9.60 mW (VCO), 12.80 mW (divider with lane routes), 2.48 mW (feedback path), 4.79 mW
+(one lane), 0.65 mW (PFD, pump and half-rate flops) and 0.10 mW (bias). The four lane spacings are 90.00°,
+90.00°, 90.00° and 89.99°. That run took 1674 s of wall time on a loaded machine, over the 20-minute budget.
+
+![Lock transient](doc/plots/lock_transient.png)
+
+![VCO tuning curves](doc/plots/vco_tuning.png)
+
+### Closing the loop in steps
+
+The loop was closed first with a behavioural oscillator and divider fitted to the VCO bench at tt, then on
+transistors. Each step starts from a 100 ps phase error with the pump held and the preset on for 15 ns.
+
+| step | run | error after 40 cycles | ratio |
+|---|---|---|---|
+| behavioural VCO and divider, transistor bias, PFD, pump and filter (band 32) | `loop --step clock_model --band 32` | 48.6 ps | 0.486 |
+| every block on transistors (band 29) | `loop --step transistors --band 29` | 45.8 ps | 0.458 |
+| every block on transistors, band chosen by the bench (band 28) | `loop` under `signoff run` | 45.1 ps | 0.451 |
+
+The step with the behavioural VCO on the transistor dividers (`--step vco_model`) was not run. Both closed
+runs settle toward the same offset, which places its cause in the PFD and pump rather than in the oscillator.
 
 Figures marked *schematic* come from transistor simulations of the xschem schematics with junction areas and
 estimated wire loads. Nothing is drawn or extracted yet, and the sampled model and the control logic are not

@@ -15,5 +15,6 @@ lag and +1.15 µA at 100 ps, a slope of 132 µA of effective pump current. The l
 two sources to carry that much charge.
 
 ## Fix
-Open while this note was written. The pump bench gains an `offset_ps` figure, and the overlap and the dynamic
-mismatch are being reduced at their cause.
+Open. The cause lies in the gate timing of the pump's four switches, which the note on the static phase
+offset of the PFD and pump traces. A fix tried there brought the net current at zero lag to −0.17 µA at tt
+but has not landed, so the loop still settles toward the offset. The 40-cycle row is met with little margin.
