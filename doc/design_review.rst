@@ -98,7 +98,8 @@ First review
      - Cuts the power margin to 8 %.
      - qconv and lane_gate are placed at each lane and the CML is routed at most 300 µm. The gate drives a
        30 fF sampler and 10 fF of wire. The lane budget is 4.5 mW and the total about 34 mW.
-     - Loop bench at tt, ``power_mw`` with the supply current of each block printed.
+     - Loop bench at tt, ``power_mw`` with the supply current of each block printed. The whole-loop run
+       gives 44.8 mW with one lane at 4.79 mW and the divider at 12.8 mW, over the plan's 6.5 mW.
    * - DR-10
      - The loop bench at tt repeats the block benches and the model (about 8 min) before the 40-cycle deck
        (10 to 20 min) and its other runs. The total of about 30 min equals the default run limit, so CI times
@@ -106,7 +107,8 @@ First review
      - Breaks the CI time.
      - The loop bench makes one pass over blocks and model, then runs its transistor decks concurrently with
        a 60 min limit. The pump bench measures KVCO in the top band only.
-     - Loop bench, wall and CPU time printed.
+     - Every bench prints its wall and CPU time. The 40-cycle transistor run takes about 27 min of wall
+       time at tt, over the 20 min target, so the loop bench has a 90 min limit. Not met yet.
 
 Second review
 -------------
