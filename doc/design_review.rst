@@ -107,8 +107,9 @@ First review
      - Breaks the CI time.
      - The loop bench makes one pass over blocks and model, then runs its transistor decks concurrently with
        a 60 min limit. The pump bench measures KVCO in the top band only.
-     - Every bench prints its wall and CPU time. The 40-cycle transistor run takes about 27 min of wall
-       time at tt, over the 20 min target, so the loop bench has a 90 min limit. Not met yet.
+     - Every bench prints its wall and CPU time, and CI lists them. The 40-cycle transistor run takes
+       about 28 min of wall time at tt alone and 48 min inside the full signoff run, over the 20 min target,
+       so the loop and pump benches have a 90 min limit. Not met yet.
 
 Second review
 -------------

@@ -63,7 +63,8 @@ In the 40-cycle run the phase error falls from 100.0 ps to 45.1 ps. The loop set
 of the PFD and pump of about 45 ps rather than toward zero, so the row is met with little margin. Power per
 block in that run is 9.60 mW (VCO), 12.80 mW (divider with lane routes), 2.48 mW (feedback path), 4.79 mW
 (one lane), 0.65 mW (PFD, pump and half-rate flops) and 0.10 mW (bias). The four lane spacings are 90.00°,
-90.00°, 90.00° and 89.99°. That run took 1674 s of wall time on a loaded machine, over the 20-minute budget.
+90.00°, 90.00° and 89.99°. That run took 1674 s of wall time, and 2897 s inside a full `signoff run` that shares the machine with the
+other benches, over the 20-minute budget.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
