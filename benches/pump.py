@@ -356,7 +356,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        spice.timed("pump", main)
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"pump: failed: {error}", file=sys.stderr)
         sys.exit(1)
