@@ -35,7 +35,7 @@ LATCH_KICK = "v({path}xdiv2.xp)=1.1 v({path}xdiv2.xn)=0.9"
 
 PINS = ("ref vco_en cp_en preset b0 b1 b2 b3 b4 b5 div_rstb fb pherr clk_ref2 clk_fb2 vctrl "
         "outp outn ip in qp qn oi oq oib oqb")
-FRONT = ("xfront vdd_bias vdd_pump 0 ref fb vco_en cp_en preset div_rstb csref vctrl pherr clk_ref2 "
+FRONT = ("xfront vdd_bias vdd_pump 0 ref fb vco_en cp_en preset div_rstb csref vref vctrl pherr clk_ref2 "
          "clk_fb2 ib_vco ib_div ib_fb ib_dummy ib_lane pll_front")
 CLOCK = ("xclock vdd_div vdd_fb vdd_lane 0 outp outn div_rstb ib_div ib_fb ib_dummy ib_lane "
          "fb ip in qp qn oi oq oib oqb clock_tree")
@@ -48,10 +48,10 @@ def core(step, fit):
                 ".ic " + LATCH_KICK.format(path="xpll.xclock.") + " v(outp)=0.2 v(outn)=-0.2"]
     values = " ".join(f"{key}={value:.6g}" for key, value in fit.items() if key != "tdiv")
     if step == "vco_model":
-        return [FRONT, f"xvco vdd_vco 0 vco_en ib_vco vctrl outp outn csref vco_model {values}", CLOCK,
+        return [FRONT, f"xvco vdd_vco 0 vco_en ib_vco vref vctrl outp outn csref vco_model {values}", CLOCK,
                 ".ic " + LATCH_KICK.format(path="xclock.")]
     if step == "clock_model":
-        return [FRONT, f"xclk vdd_vco 0 vco_en ib_vco vctrl fb csref clock_model {values} "
+        return [FRONT, f"xclk vdd_vco 0 vco_en ib_vco vref vctrl fb csref clock_model {values} "
                 f"tdiv={fit['tdiv']:.6g}"]
     raise ValueError(f"unknown step {step}")
 

@@ -41,7 +41,7 @@ vvdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
 * Bias, spare outputs returned to the bench supply
-xbias vdd 0 en ib_vco ib_cp vaux vaux vaux vaux bias_gen
+xbias vdd 0 en vref ib_vco ib_cp vaux vaux vaux vaux bias_gen
 
 * Enables through kit inverters
 ven en_src 0 0
@@ -53,7 +53,7 @@ xpreset preset preset_src vaux 0 sg13g2_inv_1
 
 * VCO on the control node, band bits through kit inverters
 {bits}
-xvco vdd 0 en ib_vco vctrl outp outn csref b0 b1 b2 b3 b4 b5 vco
+xvco vdd 0 en ib_vco vref vctrl outp outn csref b0 b1 b2 b3 b4 b5 vco
 xloadp outp 0 cap_cmim w=5.13e-6 l=5.13e-6 m=1
 xloadn outn 0 cap_cmim w=5.13e-6 l=5.13e-6 m=1
 """

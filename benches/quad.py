@@ -57,7 +57,7 @@ rsp sp outp 50
 rsn sn outn 50
 
 * Bias, unused outputs returned to its own supply
-xbias vdd_bias 0 vdd_bias vdd_bias vdd_bias ib_div ib_fb ib_dummy ib_lane bias_gen
+xbias vdd_bias 0 vdd_bias vref vdd_bias vdd_bias ib_div ib_fb ib_dummy ib_lane bias_gen
 
 * Divider and its feedback path
 xdiv2 vdd_div 0 outp outn ip in qp qn ib_div div2_cml

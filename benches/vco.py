@@ -47,7 +47,7 @@ vvdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
 * Bias, unused outputs returned to the bench supply
-xbias vaux 0 en ib0 vaux vaux vaux vaux vaux bias_gen
+xbias vaux 0 en vref ib0 vaux vaux vaux vaux vaux bias_gen
 
 * Enable and bank bits through kit inverters
 ven en_src 0 0
@@ -59,7 +59,7 @@ vwell well_src 0 {well}
 rwell well_src well 1k
 xcwell well 0 cap_cmim w=17.2e-6 l=17.2e-6 m=1
 
-xvco vdd 0 en ib0 well outp outn csref b0 b1 b2 b3 b4 b5 vco
+xvco vdd 0 en ib0 vref well outp outn csref b0 b1 b2 b3 b4 b5 vco
 
 * Divider input coupling caps as the load
 xloadp outp 0 cap_cmim w=5.13e-6 l=5.13e-6 m=1

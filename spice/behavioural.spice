@@ -11,7 +11,7 @@
 
 * The excess phase is kept apart from the nominal ramp, because a node that counted every cycle
 * would reach a thousand volts and lose the picoseconds to the simulator's relative tolerance.
-.subckt vco_model VDD VSS EN IB WELL OUTP OUTN CSREF
+.subckt vco_model VDD VSS EN IB VREF WELL OUTP OUTN CSREF
 + fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p amp=0.45
 xbias VDD VSS EN IB TAILG CSREF WELL vco_bias
 Cwell WELL VSS {cwell}
@@ -29,7 +29,7 @@ Rn tankn OUTN 150
 
 * Oscillator and divide-by-32 together: the feedback edge rises when the phase passes a
 * multiple of 32 cycles, tdiv later
-.subckt clock_model VDD VSS EN IB WELL FB CSREF
+.subckt clock_model VDD VSS EN IB VREF WELL FB CSREF
 + fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p tdiv=250p
 xbias VDD VSS EN IB TAILG CSREF WELL vco_bias
 Cwell WELL VSS {cwell}

@@ -15,9 +15,9 @@ XCN N VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
 .ends lane_load
 
 * Bias, phase detector, pump, filter and half-rate clocks
-.subckt pll_front VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF
+.subckt pll_front VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF VREF
 + VCTRL PHERR CLK_REF2 CLK_FB2 IB_VCO IB_DIV IB_FB IB_DUMMY IB_LANE
-xbias VDD_BIAS VSS VCO_EN IB_VCO IB_CP IB_DIV IB_FB IB_DUMMY IB_LANE bias_gen
+xbias VDD_BIAS VSS VCO_EN VREF IB_VCO IB_CP IB_DIV IB_FB IB_DUMMY IB_LANE bias_gen
 xpfd VDD_PUMP VSS REF FB UP UPB DN DNB PHERR pfd
 xcp VDD_PUMP VSS UP UPB DN DNB CP_EN PRESET IB_CP CSREF VCTRL cp
 xlpf VCTRL VSS lpf
@@ -69,9 +69,9 @@ xlq3 QP_L3 QN_L3 VSS lane_load
 .subckt pll_core VDD_BIAS VDD_VCO VDD_DIV VDD_FB VDD_PUMP VDD_LANE VSS
 + REF VCO_EN CP_EN PRESET B0 B1 B2 B3 B4 B5 DIV_RSTB
 + FB PHERR CLK_REF2 CLK_FB2 VCTRL OUTP OUTN IP IN QP QN OI OQ OIB OQB
-xfront VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF VCTRL PHERR CLK_REF2
+xfront VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF VREF VCTRL PHERR CLK_REF2
 + CLK_FB2 IB_VCO IB_DIV IB_FB IB_DUMMY IB_LANE pll_front
-xvco VDD_VCO VSS VCO_EN IB_VCO VCTRL OUTP OUTN CSREF B0 B1 B2 B3 B4 B5 vco
+xvco VDD_VCO VSS VCO_EN IB_VCO VREF VCTRL OUTP OUTN CSREF B0 B1 B2 B3 B4 B5 vco
 xclock VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV IB_FB IB_DUMMY IB_LANE
 + FB IP IN QP QN OI OQ OIB OQB clock_tree
 .ends pll_core

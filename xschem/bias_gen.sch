@@ -8,6 +8,7 @@ T {V/R bias, six 20 uA sinks} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=EN}
+C {opin.sym} -400 -225 0 0 {name=p10 lab=VREF}
 C {opin.sym} -400 -210 0 0 {name=p4 lab=IB0}
 C {opin.sym} -400 -180 0 0 {name=p5 lab=IB1}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=IB2}
@@ -20,12 +21,12 @@ C {lab_pin.sym} 0 30 0 0 {name=l11 lab=D3}
 T {divider unit, 30k} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RD2 w=1e-6 l=116e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l12 lab=D3}
-C {lab_pin.sym} 0 230 0 0 {name=l13 lab=D2}
+C {lab_pin.sym} 0 230 0 0 {name=l13 lab=VREF}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RD3 w=1e-6 l=116e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 0 {name=l14 lab=D2}
-C {lab_pin.sym} 0 430 0 0 {name=l15 lab=VREF}
+C {lab_pin.sym} 0 370 0 0 {name=l14 lab=VREF}
+C {lab_pin.sym} 0 430 0 0 {name=l15 lab=VQ}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RD4 w=1e-6 l=116e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l16 lab=VREF}
+C {lab_pin.sym} 0 570 0 0 {name=l16 lab=VQ}
 C {lab_pin.sym} 0 630 0 0 {name=l17 lab=DBOT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MED l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
 C {lab_pin.sym} 220 570 0 0 {name=l18 lab=DBOT}
@@ -57,7 +58,7 @@ C {lab_pin.sym} 720 200 0 0 {name=l35 lab=VDD}
 T {input, non-inverting} 740 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MP2 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
 C {lab_pin.sym} 920 230 0 0 {name=l36 lab=PG}
-C {lab_pin.sym} 880 200 0 0 {name=l37 lab=VREF}
+C {lab_pin.sym} 880 200 0 0 {name=l37 lab=VQ}
 C {lab_pin.sym} 920 170 0 0 {name=l38 lab=TAIL}
 C {lab_pin.sym} 920 200 0 0 {name=l39 lab=VDD}
 T {input, inverting} 940 140 0 0 0.2 0.2 {}
