@@ -12,18 +12,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lisle import measure, spice  # noqa: E402
 
 FREQUENCIES_HZ = (7.84e9, 8.16e9)
-STOP = 10e-9
+MISMATCH_HZ = 8.16e9
+STOP = 11.5e-9
 RESET_RELEASE = 1e-9
 WINDOW = 3e-9
 MAX_STEP = 1e-12
 RATIO = 32
 
-# Tank swing a side: the slow process at low supply gives the smallest
-SWING_TYPICAL = 0.45
-SWING_SLOW = 0.35
+# VCO swing a side in volts, the lowest over the bands at each corner. The ss_hot and ff_cold values
+# are the VCO bench figures in the review of the first transistor loop (0.47-0.52 V, 0.72-0.76 V). The
+# tt value is a hand run of the same VCO cells at tt, WELL 0.68 V, bands 0 and 63 (0.58-0.68 V).
+TANK_SWING = {"tt": 0.58, "ss_hot": 0.47, "ff_cold": 0.72}
+
+# Far end of every lane-0 route
+ROUTE_ENDS = ["ip_l0", "in_l0", "qp_l0", "qn_l0"]
 
 SIGNALS = ["outp", "outn", "ip", "in", "qp", "qn", "oi", "oq", "oib", "oqb", "fb4g",
-           "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"]
+           "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"] + ROUTE_ENDS
 SUPPLIES = {"div2": "vdiv", "lane": "vlane", "fb": "vfb"}
 
 DECK = """\
@@ -37,10 +42,10 @@ Rw A B 30
 Cw_far B 0 30f
 .ends lane_route
 
-* Converter inputs of a lane that is not simulated
+* Converter inputs of a lane that is not simulated: two pins a node, 17.5 fF each at 0.5 V p-p
 .subckt lane_load P N VSS
-XCP P VSS cap_cmim w=4.0e-6 l=4.0e-6 m=1
-XCN N VSS cap_cmim w=4.0e-6 l=4.0e-6 m=1
+XCP P VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
+XCN N VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
 .ends lane_load
 
 * Supplies, one a block
@@ -86,8 +91,9 @@ xlane0 vdd_lane 0 ip_l0 in_l0 qp_l0 qn_l0 ib_lane oi oq oib oqb lane
 * Lanes 1 to 3, routes and converter inputs
 {other_lanes}
 
-* Start the master latch off balance, as noise would
-.ic v(xdiv2.xp)=1.1 v(xdiv2.xn)=0.9
+* Start the master latch off balance, as noise would. Hold the kick small and the slave balanced,
+* because the driver coupling capacitors keep the charge of the operating point and settle slowly.
+.ic v(xdiv2.xp)=1.0 v(xdiv2.xn)=0.98 v(xdiv2.yp)=0.99 v(xdiv2.yn)=0.99
 
 .tran 0.5p {stop} 0 {max_step}
 .control
@@ -111,8 +117,15 @@ def other_lanes():
 
 
 def tank_swing():
-    slow = os.environ.get("SIGNOFF_PROCESS") == "ss" or float(os.environ["SIGNOFF_VDD"]) < 1.2
-    return SWING_SLOW if slow else SWING_TYPICAL
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in TANK_SWING:
+        raise ValueError(f"no measured VCO swing for corner {corner!r} (have {', '.join(TANK_SWING)})")
+    return TANK_SWING[corner]
+
+
+def frequencies():
+    """Both band edges, or the upper one alone for a mismatch sample."""
+    return (MISMATCH_HZ,) if os.environ.get("SIGNOFF_SEED") else FREQUENCIES_HZ
 
 
 def simulate(frequency, workdir):
@@ -171,9 +184,12 @@ def evaluate(frequency, data, vdd):
     label = f"{frequency / 1e6:.0f}"
     figures = {}
 
-    # Check the divide-by-2 before trusting its phases
-    for name, signal in (("I", data["v(ip)"] - data["v(in)"]), ("Q", data["v(qp)"] - data["v(qn)"])):
-        measured = measure.frequency(t, signal, 0.0, start, stop)
+    # Check the divide-by-2 and the feedback converter before trusting the phases
+    checks = (("I", data["v(ip)"] - data["v(in)"], 0.0),
+              ("Q", data["v(qp)"] - data["v(qn)"], 0.0),
+              ("feedback converter", data["v(fb4g)"], half))
+    for name, signal, level in checks:
+        measured = measure.frequency(t, signal, level, start, stop)
         if abs(measured * period - 1.0) > 0.01:
             raise ValueError(f"{name} runs at {measured / 1e9:.3f} GHz, not {1e-9 / period:.3f} GHz")
 
@@ -196,6 +212,8 @@ def evaluate(frequency, data, vdd):
         figures[f"duty_{name}_{label}_pct"] = 100.0 * measure.duty(t, data[vector], half, start, stop)
 
     figures[f"div_delay_{label}_ps"] = divider_delay(data, vdd) * 1e12
+    figures[f"route_swing_{label}_v"] = measure.least_swing(
+        t, [data[f"v({name})"] for name in ROUTE_ENDS], start, stop)
 
     # Supply power over the window
     inside = (t >= start) & (t <= stop)
@@ -213,8 +231,10 @@ def main():
     print(f"quad: corner {corner}, supply {vdd} V" + (f", mismatch seed {seed}" if seed else ""), flush=True)
 
     try:
+        chosen = frequencies()
+        print(f"quad: VCO swing {tank_swing():.2f} V a side", flush=True)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = list(pool.map(lambda f: (f, simulate(f, workdir)), FREQUENCIES_HZ))
+            runs = list(pool.map(lambda f: (f, simulate(f, workdir)), chosen))
         figures = {}
         for frequency, data in runs:
             figures.update(evaluate(frequency, data, vdd))
@@ -222,13 +242,15 @@ def main():
         print(f"quad: failed: {error}", flush=True)
         return 1
 
-    labels = [f"{f / 1e6:.0f}" for f in FREQUENCIES_HZ]
+    labels = [f"{f / 1e6:.0f}" for f in chosen]
     duties = [figures[f"duty_{p}_{label}_pct"] for p in ("i", "q", "ib", "qb") for label in labels]
     summary = {
         "error_deg": max(figures[f"error_{label}_deg"] for label in labels),
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
         "div_delay_ps": max(figures[f"div_delay_{label}_ps"] for label in labels),
+        "delay_ps": figures[f"div_delay_{MISMATCH_HZ / 1e6:.0f}_ps"],
+        "route_swing_v": min(figures[f"route_swing_{label}_v"] for label in labels),
     }
     for block in SUPPLIES:
         summary[f"{block}_power_mw"] = max(figures[f"{block}_power_{label}_mw"] for label in labels)

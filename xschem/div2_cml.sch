@@ -15,35 +15,35 @@ C {opin.sym} -400 -120 0 0 {name=p7 lab=QP}
 C {opin.sym} -400 -90 0 0 {name=p8 lab=QN}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=IB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.68p as=0.68p pd=4.68u ps=4.68u}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IB}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {diode for the 20 uA that IB sinks} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
-C {lab_pin.sym} 420 30 0 1 {name=l5 lab=CKB}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=CKB}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
 T {40 uA into the clock replica} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MB3 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
-C {lab_pin.sym} 820 30 0 1 {name=l9 lab=TB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MB3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IB}
-C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 820 30 0 1 {name=l11 lab=TB}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {40 uA into the buffer tail diode} 860 40 0 0 0.2 0.2 {}
+T {80 uA into the tail diode} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.17p as=0.17p pd=1.68u ps=1.68u}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=CKB}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=CKB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {replica of a clock switch, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TB}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {buffer tail diode} 1660 40 0 0 0.2 0.2 {}
+T {tail diode, 20 uA/um like every tail} 1660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RB1 w=0.5e-6 l=19.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 0 {name=l21 lab=CKB}
 C {lab_pin.sym} 0 280 0 0 {name=l22 lab=CKPI}
@@ -58,52 +58,52 @@ T {input coupling, VCO outputs sit at 0 V} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 0 {name=l27 lab=CKN}
 C {lab_pin.sym} 1200 280 0 0 {name=l28 lab=CKNI}
-C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=2e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 220 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1600 280 0 0 {name=l30 lab=XP}
-T {load} 1660 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=2e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {load, 500 ohm: the latches drive only the pre-drivers} 1660 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 0 530 0 0 {name=l32 lab=XN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
-C {lab_pin.sym} 420 470 0 1 {name=l33 lab=XN}
-C {lab_pin.sym} 380 500 0 0 {name=l34 lab=YN}
-C {lab_pin.sym} 420 530 0 1 {name=l35 lab=TM}
-C {lab_pin.sym} 420 500 0 1 {name=l36 lab=VSS}
-T {track pair, inverted feedback from the slave} 460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
-C {lab_pin.sym} 820 470 0 1 {name=l37 lab=XP}
-C {lab_pin.sym} 780 500 0 0 {name=l38 lab=YP}
-C {lab_pin.sym} 820 530 0 1 {name=l39 lab=TM}
-C {lab_pin.sym} 820 500 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
-C {lab_pin.sym} 1220 470 0 1 {name=l41 lab=XN}
-C {lab_pin.sym} 1180 500 0 0 {name=l42 lab=XP}
-C {lab_pin.sym} 1220 530 0 1 {name=l43 lab=HM}
-C {lab_pin.sym} 1220 500 0 1 {name=l44 lab=VSS}
-T {hold pair} 1260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=M4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
-C {lab_pin.sym} 1620 470 0 1 {name=l45 lab=XP}
-C {lab_pin.sym} 1580 500 0 0 {name=l46 lab=XN}
-C {lab_pin.sym} 1620 530 0 1 {name=l47 lab=HM}
-C {lab_pin.sym} 1620 500 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M5 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
-C {lab_pin.sym} 20 720 0 1 {name=l49 lab=TM}
-C {lab_pin.sym} -20 750 0 0 {name=l50 lab=CKPI}
-C {lab_pin.sym} 20 780 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 20 750 0 1 {name=l52 lab=VSS}
-T {clock switch, no tail for headroom} 60 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=M6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
-C {lab_pin.sym} 420 720 0 1 {name=l53 lab=HM}
-C {lab_pin.sym} 380 750 0 0 {name=l54 lab=CKNI}
-C {lab_pin.sym} 420 780 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 420 750 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 750 0 0 {name=RL3 w=2e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 720 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 800 780 0 0 {name=l58 lab=YP}
-C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=RL4 w=2e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 720 0 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 1200 780 0 0 {name=l60 lab=YN}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 470 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 400 530 0 0 {name=l34 lab=YP}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 470 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 800 530 0 0 {name=l36 lab=YN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
+C {lab_pin.sym} 1220 470 0 1 {name=l37 lab=XN}
+C {lab_pin.sym} 1180 500 0 0 {name=l38 lab=YN}
+C {lab_pin.sym} 1220 530 0 1 {name=l39 lab=TM}
+C {lab_pin.sym} 1220 500 0 1 {name=l40 lab=VSS}
+T {track pair, inverted feedback from the slave} 1260 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=M2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
+C {lab_pin.sym} 1620 470 0 1 {name=l41 lab=XP}
+C {lab_pin.sym} 1580 500 0 0 {name=l42 lab=YP}
+C {lab_pin.sym} 1620 530 0 1 {name=l43 lab=TM}
+C {lab_pin.sym} 1620 500 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
+C {lab_pin.sym} 20 720 0 1 {name=l45 lab=XN}
+C {lab_pin.sym} -20 750 0 0 {name=l46 lab=XP}
+C {lab_pin.sym} 20 780 0 1 {name=l47 lab=HM}
+C {lab_pin.sym} 20 750 0 1 {name=l48 lab=VSS}
+T {hold pair} 60 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=M4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
+C {lab_pin.sym} 420 720 0 1 {name=l49 lab=XP}
+C {lab_pin.sym} 380 750 0 0 {name=l50 lab=XN}
+C {lab_pin.sym} 420 780 0 1 {name=l51 lab=HM}
+C {lab_pin.sym} 420 750 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {lab_pin.sym} 820 720 0 1 {name=l53 lab=TM}
+C {lab_pin.sym} 780 750 0 0 {name=l54 lab=CKPI}
+C {lab_pin.sym} 820 780 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 820 750 0 1 {name=l56 lab=VSS}
+T {clock switch, no tail for headroom; 8 um still divides at ss_hot} 860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {lab_pin.sym} 1220 720 0 1 {name=l57 lab=HM}
+C {lab_pin.sym} 1180 750 0 0 {name=l58 lab=CKNI}
+C {lab_pin.sym} 1220 780 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1220 750 0 1 {name=l60 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=M7 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
 C {lab_pin.sym} 1620 720 0 1 {name=l61 lab=YN}
 C {lab_pin.sym} 1580 750 0 0 {name=l62 lab=XP}
@@ -124,92 +124,197 @@ C {lab_pin.sym} 820 970 0 1 {name=l73 lab=YP}
 C {lab_pin.sym} 780 1000 0 0 {name=l74 lab=YN}
 C {lab_pin.sym} 820 1030 0 1 {name=l75 lab=HS}
 C {lab_pin.sym} 820 1000 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M11 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
 C {lab_pin.sym} 1220 970 0 1 {name=l77 lab=TS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l78 lab=CKNI}
 C {lab_pin.sym} 1220 1030 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1220 1000 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M12 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M12 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
 C {lab_pin.sym} 1620 970 0 1 {name=l81 lab=HS}
 C {lab_pin.sym} 1580 1000 0 0 {name=l82 lab=CKPI}
 C {lab_pin.sym} 1620 1030 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1620 1000 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=RO1 w=6e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1220 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} 0 1280 0 0 {name=l86 lab=IP}
-T {driver load, 100 ohm for the lane routes} 60 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1250 0 0 {name=RO2 w=6e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1220 0 0 {name=l87 lab=VDD}
-C {lab_pin.sym} 400 1280 0 0 {name=l88 lab=IN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M13 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 820 1220 0 1 {name=l89 lab=IN}
-C {lab_pin.sym} 780 1250 0 0 {name=l90 lab=XP}
-C {lab_pin.sym} 820 1280 0 1 {name=l91 lab=TI}
-C {lab_pin.sym} 820 1250 0 1 {name=l92 lab=VSS}
-T {I driver pair} 860 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M14 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 1220 1220 0 1 {name=l93 lab=IP}
-C {lab_pin.sym} 1180 1250 0 0 {name=l94 lab=XN}
-C {lab_pin.sym} 1220 1280 0 1 {name=l95 lab=TI}
-C {lab_pin.sym} 1220 1250 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1250 0 0 {name=M15 l=0.26u w=75u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=14.7p as=14.7p pd=87.8u ps=87.8u}
-C {lab_pin.sym} 1620 1220 0 1 {name=l97 lab=TI}
-C {lab_pin.sym} 1580 1250 0 0 {name=l98 lab=TB}
-C {lab_pin.sym} 1620 1280 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 1620 1250 0 1 {name=l100 lab=VSS}
-T {driver tail} 1660 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RO3 w=6e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1470 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 0 1530 0 0 {name=l102 lab=QP}
-C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RO4 w=6e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1470 0 0 {name=l103 lab=VDD}
-C {lab_pin.sym} 400 1530 0 0 {name=l104 lab=QN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M16 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 820 1470 0 1 {name=l105 lab=QN}
-C {lab_pin.sym} 780 1500 0 0 {name=l106 lab=YP}
-C {lab_pin.sym} 820 1530 0 1 {name=l107 lab=TQ}
-C {lab_pin.sym} 820 1500 0 1 {name=l108 lab=VSS}
-T {Q driver pair} 860 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M17 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 1220 1470 0 1 {name=l109 lab=QP}
-C {lab_pin.sym} 1180 1500 0 0 {name=l110 lab=YN}
-C {lab_pin.sym} 1220 1530 0 1 {name=l111 lab=TQ}
-C {lab_pin.sym} 1220 1500 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M18 l=0.26u w=75u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=14.7p as=14.7p pd=87.8u ps=87.8u}
-C {lab_pin.sym} 1620 1470 0 1 {name=l113 lab=TQ}
-C {lab_pin.sym} 1580 1500 0 0 {name=l114 lab=TB}
-C {lab_pin.sym} 1620 1530 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 1620 1500 0 1 {name=l116 lab=VSS}
-C {capa.sym} 0 1750 0 0 {name=Cw1 m=1 value=8f}
-C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=XP}
-C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=VSS}
-T {40 um between latches and drivers} 60 1790 0 0 0.2 0.2 {}
-C {capa.sym} 400 1750 0 0 {name=Cw2 m=1 value=8f}
-C {lab_pin.sym} 400 1720 0 0 {name=l119 lab=XN}
-C {lab_pin.sym} 400 1780 0 0 {name=l120 lab=VSS}
-C {capa.sym} 800 1750 0 0 {name=Cw3 m=1 value=8f}
-C {lab_pin.sym} 800 1720 0 0 {name=l121 lab=YP}
-C {lab_pin.sym} 800 1780 0 0 {name=l122 lab=VSS}
-C {capa.sym} 1200 1750 0 0 {name=Cw4 m=1 value=8f}
-C {lab_pin.sym} 1200 1720 0 0 {name=l123 lab=YN}
-C {lab_pin.sym} 1200 1780 0 0 {name=l124 lab=VSS}
-C {capa.sym} 1600 1750 0 0 {name=Cw5 m=1 value=6f}
-C {lab_pin.sym} 1600 1720 0 0 {name=l125 lab=CKPI}
-C {lab_pin.sym} 1600 1780 0 0 {name=l126 lab=VSS}
-T {30 um clock spine} 1660 1790 0 0 0.2 0.2 {}
-C {capa.sym} 0 2000 0 0 {name=Cw6 m=1 value=6f}
-C {lab_pin.sym} 0 1970 0 0 {name=l127 lab=CKNI}
-C {lab_pin.sym} 0 2030 0 0 {name=l128 lab=VSS}
-C {capa.sym} 400 2000 0 0 {name=Cw7 m=1 value=4f}
-C {lab_pin.sym} 400 1970 0 0 {name=l129 lab=IP}
-C {lab_pin.sym} 400 2030 0 0 {name=l130 lab=VSS}
-T {20 um to the block edge} 460 2040 0 0 0.2 0.2 {}
-C {capa.sym} 800 2000 0 0 {name=Cw8 m=1 value=4f}
-C {lab_pin.sym} 800 1970 0 0 {name=l131 lab=IN}
-C {lab_pin.sym} 800 2030 0 0 {name=l132 lab=VSS}
-C {capa.sym} 1200 2000 0 0 {name=Cw9 m=1 value=4f}
-C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=QP}
-C {lab_pin.sym} 1200 2030 0 0 {name=l134 lab=VSS}
-C {capa.sym} 1600 2000 0 0 {name=Cw10 m=1 value=4f}
-C {lab_pin.sym} 1600 1970 0 0 {name=l135 lab=QN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=M19 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {lab_pin.sym} 20 1220 0 1 {name=l85 lab=PIN}
+C {lab_pin.sym} -20 1250 0 0 {name=l86 lab=XP}
+C {lab_pin.sym} 20 1280 0 1 {name=l87 lab=TPI}
+C {lab_pin.sym} 20 1250 0 1 {name=l88 lab=VSS}
+T {I pre-driver pair} 60 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=M20 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {lab_pin.sym} 420 1220 0 1 {name=l89 lab=PIP}
+C {lab_pin.sym} 380 1250 0 0 {name=l90 lab=XN}
+C {lab_pin.sym} 420 1280 0 1 {name=l91 lab=TPI}
+C {lab_pin.sym} 420 1250 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=9.12p as=10.32p pd=52.56u ps=61.16u}
+C {lab_pin.sym} 820 1220 0 1 {name=l93 lab=TPI}
+C {lab_pin.sym} 780 1250 0 0 {name=l94 lab=TB}
+C {lab_pin.sym} 820 1280 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 820 1250 0 1 {name=l96 lab=VSS}
+T {pre-driver tail, 0.8 mA at ss_hot} 860 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M22 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {lab_pin.sym} 1220 1220 0 1 {name=l97 lab=PQN}
+C {lab_pin.sym} 1180 1250 0 0 {name=l98 lab=YP}
+C {lab_pin.sym} 1220 1280 0 1 {name=l99 lab=TPQ}
+C {lab_pin.sym} 1220 1250 0 1 {name=l100 lab=VSS}
+T {Q pre-driver pair} 1260 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1250 0 0 {name=M23 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {lab_pin.sym} 1620 1220 0 1 {name=l101 lab=PQP}
+C {lab_pin.sym} 1580 1250 0 0 {name=l102 lab=YN}
+C {lab_pin.sym} 1620 1280 0 1 {name=l103 lab=TPQ}
+C {lab_pin.sym} 1620 1250 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=9.12p as=10.32p pd=52.56u ps=61.16u}
+C {lab_pin.sym} 20 1470 0 1 {name=l105 lab=TPQ}
+C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=TB}
+C {lab_pin.sym} 20 1530 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 20 1500 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RP1 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1470 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 400 1530 0 0 {name=l110 lab=PIP}
+T {pre-driver load, 1 k} 460 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RP2 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1470 0 0 {name=l111 lab=VDD}
+C {lab_pin.sym} 800 1530 0 0 {name=l112 lab=PIN}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RP3 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1470 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 1200 1530 0 0 {name=l114 lab=PQP}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RP4 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1470 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 1600 1530 0 0 {name=l116 lab=PQN}
+C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=CG1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=PIP}
+C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=GIP}
+T {340 fF, 6 times the driver gate} 60 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1750 0 0 {name=CG2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1720 0 0 {name=l119 lab=PIN}
+C {lab_pin.sym} 400 1780 0 0 {name=l120 lab=GIN}
+C {sg13g2_pr/cap_cmim.sym} 800 1750 0 0 {name=CG3 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1720 0 0 {name=l121 lab=PQP}
+C {lab_pin.sym} 800 1780 0 0 {name=l122 lab=GQP}
+C {sg13g2_pr/cap_cmim.sym} 1200 1750 0 0 {name=CG4 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1720 0 0 {name=l123 lab=PQN}
+C {lab_pin.sym} 1200 1780 0 0 {name=l124 lab=GQN}
+C {sg13g2_pr/rppd.sym} 1600 1750 0 0 {name=RG1 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1720 0 0 {name=l125 lab=GB}
+C {lab_pin.sym} 1600 1780 0 0 {name=l126 lab=GIP}
+T {2.3 k, settles in 1 ns} 1660 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RG2 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l127 lab=GB}
+C {lab_pin.sym} 0 2030 0 0 {name=l128 lab=GIN}
+C {sg13g2_pr/rppd.sym} 400 2000 0 0 {name=RG3 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1970 0 0 {name=l129 lab=GB}
+C {lab_pin.sym} 400 2030 0 0 {name=l130 lab=GQP}
+C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=RG4 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1970 0 0 {name=l131 lab=GB}
+C {lab_pin.sym} 800 2030 0 0 {name=l132 lab=GQN}
+C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RD1 w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=VDD}
+C {lab_pin.sym} 1200 2030 0 0 {name=l134 lab=GB}
+T {gate bias at 0.9 VDD, keeps the driver tail near 0.25 V} 1260 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RD2 w=0.5e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1970 0 0 {name=l135 lab=GB}
 C {lab_pin.sym} 1600 2030 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 2250 0 0 {name=RO1 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2220 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 0 2280 0 0 {name=l138 lab=IP}
+T {driver load, 150 ohm: more drops the low side of the routes onto the driver tail} 60 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2250 0 0 {name=RO2 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 2220 0 0 {name=l139 lab=VDD}
+C {lab_pin.sym} 400 2280 0 0 {name=l140 lab=IN}
+C {sg13g2_pr/rppd.sym} 800 2250 0 0 {name=RO3 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2220 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 800 2280 0 0 {name=l142 lab=QP}
+C {sg13g2_pr/rppd.sym} 1200 2250 0 0 {name=RO4 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2220 0 0 {name=l143 lab=VDD}
+C {lab_pin.sym} 1200 2280 0 0 {name=l144 lab=QN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2250 0 0 {name=M13 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
+C {lab_pin.sym} 1620 2220 0 1 {name=l145 lab=IN}
+C {lab_pin.sym} 1580 2250 0 0 {name=l146 lab=GIP}
+C {lab_pin.sym} 1620 2280 0 1 {name=l147 lab=TI}
+C {lab_pin.sym} 1620 2250 0 1 {name=l148 lab=VSS}
+T {I driver pair} 1660 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=M14 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
+C {lab_pin.sym} 20 2470 0 1 {name=l149 lab=IP}
+C {lab_pin.sym} -20 2500 0 0 {name=l150 lab=GIN}
+C {lab_pin.sym} 20 2530 0 1 {name=l151 lab=TI}
+C {lab_pin.sym} 20 2500 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=M15 l=0.26u w=216u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=41.04p as=42.24p pd=236.5u ps=245.1u}
+C {lab_pin.sym} 420 2470 0 1 {name=l153 lab=TI}
+C {lab_pin.sym} 380 2500 0 0 {name=l154 lab=TB}
+C {lab_pin.sym} 420 2530 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 420 2500 0 1 {name=l156 lab=VSS}
+T {driver tail, 3.56 mA at ss_hot: 4 C V f is 3.44 mA for 422 fF and 0.5 V} 460 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=M16 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
+C {lab_pin.sym} 820 2470 0 1 {name=l157 lab=QN}
+C {lab_pin.sym} 780 2500 0 0 {name=l158 lab=GQP}
+C {lab_pin.sym} 820 2530 0 1 {name=l159 lab=TQ}
+C {lab_pin.sym} 820 2500 0 1 {name=l160 lab=VSS}
+T {Q driver pair} 860 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=M17 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
+C {lab_pin.sym} 1220 2470 0 1 {name=l161 lab=QP}
+C {lab_pin.sym} 1180 2500 0 0 {name=l162 lab=GQN}
+C {lab_pin.sym} 1220 2530 0 1 {name=l163 lab=TQ}
+C {lab_pin.sym} 1220 2500 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=M18 l=0.26u w=216u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=41.04p as=42.24p pd=236.5u ps=245.1u}
+C {lab_pin.sym} 1620 2470 0 1 {name=l165 lab=TQ}
+C {lab_pin.sym} 1580 2500 0 0 {name=l166 lab=TB}
+C {lab_pin.sym} 1620 2530 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 1620 2500 0 1 {name=l168 lab=VSS}
+C {capa.sym} 0 2750 0 0 {name=Cw1 m=1 value=8f}
+C {lab_pin.sym} 0 2720 0 0 {name=l169 lab=XP}
+C {lab_pin.sym} 0 2780 0 0 {name=l170 lab=VSS}
+T {40 um between latches and pre-drivers} 60 2790 0 0 0.2 0.2 {}
+C {capa.sym} 400 2750 0 0 {name=Cw2 m=1 value=8f}
+C {lab_pin.sym} 400 2720 0 0 {name=l171 lab=XN}
+C {lab_pin.sym} 400 2780 0 0 {name=l172 lab=VSS}
+C {capa.sym} 800 2750 0 0 {name=Cw3 m=1 value=8f}
+C {lab_pin.sym} 800 2720 0 0 {name=l173 lab=YP}
+C {lab_pin.sym} 800 2780 0 0 {name=l174 lab=VSS}
+C {capa.sym} 1200 2750 0 0 {name=Cw4 m=1 value=8f}
+C {lab_pin.sym} 1200 2720 0 0 {name=l175 lab=YN}
+C {lab_pin.sym} 1200 2780 0 0 {name=l176 lab=VSS}
+C {capa.sym} 1600 2750 0 0 {name=Cw5 m=1 value=6f}
+C {lab_pin.sym} 1600 2720 0 0 {name=l177 lab=CKPI}
+C {lab_pin.sym} 1600 2780 0 0 {name=l178 lab=VSS}
+T {30 um clock spine} 1660 2790 0 0 0.2 0.2 {}
+C {capa.sym} 0 3000 0 0 {name=Cw6 m=1 value=6f}
+C {lab_pin.sym} 0 2970 0 0 {name=l179 lab=CKNI}
+C {lab_pin.sym} 0 3030 0 0 {name=l180 lab=VSS}
+C {capa.sym} 400 3000 0 0 {name=Cw7 m=1 value=4f}
+C {lab_pin.sym} 400 2970 0 0 {name=l181 lab=IP}
+C {lab_pin.sym} 400 3030 0 0 {name=l182 lab=VSS}
+T {20 um to the block edge} 460 3040 0 0 0.2 0.2 {}
+C {capa.sym} 800 3000 0 0 {name=Cw8 m=1 value=4f}
+C {lab_pin.sym} 800 2970 0 0 {name=l183 lab=IN}
+C {lab_pin.sym} 800 3030 0 0 {name=l184 lab=VSS}
+C {capa.sym} 1200 3000 0 0 {name=Cw9 m=1 value=4f}
+C {lab_pin.sym} 1200 2970 0 0 {name=l185 lab=QP}
+C {lab_pin.sym} 1200 3030 0 0 {name=l186 lab=VSS}
+C {capa.sym} 1600 3000 0 0 {name=Cw10 m=1 value=4f}
+C {lab_pin.sym} 1600 2970 0 0 {name=l187 lab=QN}
+C {lab_pin.sym} 1600 3030 0 0 {name=l188 lab=VSS}
+C {capa.sym} 0 3250 0 0 {name=Cw11 m=1 value=4f}
+C {lab_pin.sym} 0 3220 0 0 {name=l189 lab=PIP}
+C {lab_pin.sym} 0 3280 0 0 {name=l190 lab=VSS}
+T {20 um to the coupling capacitors} 60 3290 0 0 0.2 0.2 {}
+C {capa.sym} 400 3250 0 0 {name=Cw12 m=1 value=4f}
+C {lab_pin.sym} 400 3220 0 0 {name=l191 lab=PIN}
+C {lab_pin.sym} 400 3280 0 0 {name=l192 lab=VSS}
+C {capa.sym} 800 3250 0 0 {name=Cw13 m=1 value=4f}
+C {lab_pin.sym} 800 3220 0 0 {name=l193 lab=PQP}
+C {lab_pin.sym} 800 3280 0 0 {name=l194 lab=VSS}
+C {capa.sym} 1200 3250 0 0 {name=Cw14 m=1 value=4f}
+C {lab_pin.sym} 1200 3220 0 0 {name=l195 lab=PQN}
+C {lab_pin.sym} 1200 3280 0 0 {name=l196 lab=VSS}
+C {capa.sym} 1600 3250 0 0 {name=Cw15 m=1 value=3f}
+C {lab_pin.sym} 1600 3220 0 0 {name=l197 lab=GIP}
+C {lab_pin.sym} 1600 3280 0 0 {name=l198 lab=VSS}
+T {15 um to the driver gates} 1660 3290 0 0 0.2 0.2 {}
+C {capa.sym} 0 3500 0 0 {name=Cw16 m=1 value=3f}
+C {lab_pin.sym} 0 3470 0 0 {name=l199 lab=GIN}
+C {lab_pin.sym} 0 3530 0 0 {name=l200 lab=VSS}
+C {capa.sym} 400 3500 0 0 {name=Cw17 m=1 value=3f}
+C {lab_pin.sym} 400 3470 0 0 {name=l201 lab=GQP}
+C {lab_pin.sym} 400 3530 0 0 {name=l202 lab=VSS}
+C {capa.sym} 800 3500 0 0 {name=Cw18 m=1 value=3f}
+C {lab_pin.sym} 800 3470 0 0 {name=l203 lab=GQN}
+C {lab_pin.sym} 800 3530 0 0 {name=l204 lab=VSS}

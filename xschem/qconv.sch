@@ -65,22 +65,23 @@ C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R5 w=0.5e-6 l=20e-6 model=rppd body=VSS
 C {lab_pin.sym} 400 470 0 0 {name=l35 lab=C}
 C {lab_pin.sym} 400 530 0 0 {name=l36 lab=BI}
 T {feedback, holds BI at the inverter threshold} 460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.51p as=0.51p pd=3.68u ps=3.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M7 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.57p as=1.02p pd=3.76u ps=7.36u}
 C {lab_pin.sym} 820 470 0 1 {name=l37 lab=C}
 C {lab_pin.sym} 780 500 0 0 {name=l38 lab=BI}
 C {lab_pin.sym} 820 530 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 500 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M8 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.57p as=1.02p pd=3.76u ps=7.36u}
+T {first two inverters 3/6 um: at ss_hot 1.5/3 um leaves the output stuck above 0.3 V} 860 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M8 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.44p as=1.44p pd=9.44u ps=9.44u}
 C {lab_pin.sym} 1220 530 0 1 {name=l41 lab=C}
 C {lab_pin.sym} 1180 500 0 0 {name=l42 lab=BI}
 C {lab_pin.sym} 1220 470 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1220 500 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.51p as=0.51p pd=3.68u ps=3.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=M9 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.57p as=1.02p pd=3.76u ps=7.36u}
 C {lab_pin.sym} 1620 470 0 1 {name=l45 lab=D}
 C {lab_pin.sym} 1580 500 0 0 {name=l46 lab=C}
 C {lab_pin.sym} 1620 530 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1620 500 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M10 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.57p as=1.02p pd=3.76u ps=7.36u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=M10 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.44p as=1.44p pd=9.44u ps=9.44u}
 C {lab_pin.sym} 20 780 0 1 {name=l49 lab=D}
 C {lab_pin.sym} -20 750 0 0 {name=l50 lab=C}
 C {lab_pin.sym} 20 720 0 1 {name=l51 lab=VDD}

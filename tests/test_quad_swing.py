@@ -1,0 +1,86 @@
+# Tests of the route swing and the quad bench's corner set-up
+
+import numpy as np
+import pytest
+
+from benches import quad
+from lisle import measure
+
+PERIOD = 250e-12
+
+
+def sine(amplitude, offset=0.8, cycles=8, step=1e-12, phase=0.0):
+    t = np.arange(0.0, cycles * PERIOD, step)
+    return t, offset + amplitude * np.sin(2 * np.pi * t / PERIOD + phase)
+
+
+# Least swing
+
+def test_swing_of_a_known_sine():
+    t, v = sine(0.2)
+    assert measure.least_swing(t, [v]) == pytest.approx(0.4, abs=1e-4)
+
+
+def test_swing_is_peak_to_peak_not_amplitude():
+    t, v = sine(0.1)
+    assert measure.least_swing(t, [v]) == pytest.approx(0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.15, 0.25), (0.25, 0.15), (0.25, 0.25, 0.15, 0.25)])
+def test_least_swing_picks_the_smallest_in_any_order(amplitudes):
+    t, _ = sine(0.1)
+    signals = [sine(a, phase=k)[1] for k, a in enumerate(amplitudes)]
+    assert measure.least_swing(t, signals) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_swing_only_inside_the_window():
+    t, v = sine(0.2)
+    v = np.where(t < 4 * PERIOD, v * 3, v)
+    assert measure.least_swing(t, [v], 4 * PERIOD, t[-1]) == pytest.approx(0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "empty"])
+def test_garbled_signal_fails(case):
+    t, v = sine(0.2)
+    if case == "nan":
+        v[10] = np.nan
+    elif case == "short":
+        v = v[:-1]
+    else:
+        v = np.array([])
+    with pytest.raises(ValueError):
+        measure.least_swing(t, [sine(0.3)[1], v])
+
+
+def test_no_signal_fails():
+    t, _ = sine(0.2)
+    with pytest.raises(ValueError):
+        measure.least_swing(t, [])
+
+
+def test_window_past_the_record_fails():
+    t, v = sine(0.2)
+    with pytest.raises(ValueError):
+        measure.least_swing(t, [v], 0.0, 2 * t[-1])
+
+
+# Corner set-up of the bench
+
+@pytest.mark.parametrize("corner, swing", [("tt", 0.58), ("ss_hot", 0.47), ("ff_cold", 0.72)])
+def test_clock_swing_follows_the_corner(monkeypatch, corner, swing):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    assert quad.tank_swing() == swing
+
+
+@pytest.mark.parametrize("corner", ["", "ss_cold", "TT"])
+def test_unknown_corner_fails(monkeypatch, corner):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    with pytest.raises(ValueError):
+        quad.tank_swing()
+
+
+def test_mismatch_sample_runs_the_upper_band_edge_alone(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert quad.frequencies() == (8.16e9,)
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert quad.frequencies() == (7.84e9, 8.16e9)

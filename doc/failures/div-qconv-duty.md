@@ -13,4 +13,5 @@ difference between that level and the inverter threshold, which moves with every
 The mirror output is AC-coupled (40 fF cap_cmim) into an inverter held at its own threshold by a 10 k rppd
 feedback resistor, followed by three more inverters. The duty is 51.6 to 51.7 % in the quad bench at tt and
 50.5 % at ff_cold (schematic). Rising and falling edges both still come from the converter's own input
-crossing. At ss_hot the duty is still wrong (see the note on the ss_hot divider count).
+crossing. With the present drivers and the wider first inverters the duty is 51.5 to 51.7 % at tt and 52.4 to
+53.3 % at ss_hot (quad bench, schematic).

@@ -11,6 +11,8 @@ Each latch node carried about 300 fF of route and converter input plus its own p
 enough for that time constant, the hold pair could not regenerate within a 62 ps half cycle of the clock.
 
 ## Fix
-The latches now see only each other and a driver pair (300 ohm loads). Two CML drivers with 100 ohm loads and
-a 3 mA tail each carry the routes. The divider then draws 12.6 mW in the quad bench at tt (schematic) against
-the plan's 6.5 mW, and 16.6 mW at ff_cold.
+The latches now see only each other and a pre-driver pair (500 ohm loads). The pre-drivers drive the route
+drivers through coupling capacitors, and the route drivers (150 ohm loads, 3.56 mA tails at ss_hot) carry the
+routes. The divider draws 16.7 mW in the quad bench at tt (schematic, `python3 -m lisle.hand quad --corner
+tt`) against the plan's 3 mW of latches and the route drivers' slew bound, and 12.8 mW at ss_hot. The first
+cut with two 3 mA drivers drew 12.6 mW at tt and did not count at ss_hot.

@@ -1,0 +1,44 @@
+# Route swing below 0.5 V p-p at ss_hot
+
+## Seen
+The route drivers are sized by the slew bound I = 4·C·V·f for 0.5 V p-p a side at 4.08 GHz. With the
+measured 422 fF a wire this gives 3.44 mA, and each driver tail carries 3.56 mA at ss_hot (4.27 mA at tt).
+In the quad bench (schematic, `python3 -m lisle.hand quad --corner CORNER`) the far end of the lane-0 routes
+swings 0.274 V p-p at ss_hot and 0.394 V at tt, not 0.5 V.
+
+An AC run of the quad bench deck at its ss_hot operating point gives 454 fF into IP at 4 GHz. It holds four
+300 um routes (240 fF), nine converter pins and the driver's own drain. A converter pin is 21 fF small-signal
+and 17.4 fF in a 4 GHz transient with 0.5 V p-p at tt, which brings the wire to 422 fF. The tail currents
+are from an operating point of bias_gen and div2_cml, with IB at 20.2 uA (tt) and 18.0 uA (ss_hot).
+
+## Cause
+The slew bound assumes a square current into a bare capacitance. At 4 GHz the node is a capacitance with the
+load resistor beside it, and the impedance is about 80 ohm, close to 1/(2 pi f C). A 0.5 V p-p fundamental
+needs 3.1 mA of fundamental current, which is 4.9 mA from a driver whose current switches fully and 6.3 mA
+from one that steers it sinusoidally. At ss_hot an lv NMOS pair at this current needs about 0.5 V of
+differential drive to steer fully, and no stage ahead of it gives a sharper edge than a sine at 4 GHz.
+
+## Attempts
+Each was run at ss_hot, 8.16 GHz, with the clock at 0.47 V a side, on hand decks of the quad bench with a
+changed div2_cml netlist:
+
+| change | route p-p | div2 power at ss_hot |
+|---|---|---|
+| first cut: 100 ohm loads, 75:1 tail mirror | 0.19 V | 9.4 mW |
+| 200 ohm loads, 4 mA tail of 200 um | 0.26 V (tail node 0.15 V) | 10.6 mW |
+| driver gates AC-coupled to VDD | 0.25 V (tail node 0.33 V) | 12.2 mW |
+| 60 um driver pairs on the latches | no division | 14.8 mW |
+| pre-drivers, 30 um driver pairs, 5 mA tails | 0.39 V | 17.0 mW |
+| pre-drivers, 30 um pairs, 6.3 mA tails | 0.42 V | 19.2 mW |
+| 2 mA pre-drivers, 60 um pairs, 6 mA tails, 113 ohm loads | 0.445 V | 22.4 mW |
+| PMOS pull-up pair on the routes, 3 mA, Thevenin loads | 0.33 V (common mode 0.5 V) | 14.7 mW |
+| kept: 0.8 mA pre-drivers, 3.56 mA tails, 150 ohm loads | 0.274 V | 12.8 mW |
+
+Loads above about 150 ohm made the swing smaller, because the low side of the route reached the driver tail
+node and the on device fell into deep triode.
+
+## Status
+Open. The converters switch with the kept swing at every corner after their inverter change, and the quad
+bench meets its corner row (0.31 degrees at ss_hot). The offset budget of the converters must be held with
+0.27 V p-p at ss_hot and 0.39 V at tt, or the routes need about 6 mA a driver (about 5 mW more at tt) and
+still reach only about 0.45 V at ss_hot.
