@@ -32,7 +32,7 @@ check: netlists test signoff
 
 loop: netlists
 	$(PYTHON) -m lisle.hand loop --corner tt
-	$(PYTHON) benches/plot_loop.py build/hand/loop-tt/transistors/loop_trajectory.csv doc/plots/lock_transient.png
+	$(PYTHON) benches/plot_loop.py build/hand/loop-tt/forty_trajectory.csv doc/plots/lock_transient.png
 
 crossings:
 	@echo "make crossings: not built yet (ss at -40 C, ff at 125 C and 1.14 V, passives against transistors)"

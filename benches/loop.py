@@ -2,81 +2,282 @@
 
 import argparse
 import csv
+import math
 import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from lisle import measure, spice  # noqa: E402
 
 N_DIVIDE = 32
-CYCLES = 40
-PHASE_START = 100e-12
-SETTLE = 15e-9
-STEP_MAX = 2.5e-12
 LANES = 4
-STEPS = ("transistors", "vco_model", "clock_model")
+PROCESSES = 4
+CENTRE_HZ = 8.0e9
 
-# Divider chain delay at typical from the quad bench, until the loop measures its own
-TDIV = 717e-12
+# Runs: reference cycles, starting phase error and how far it may miss
+LONG_CYCLES = 40
+LONG_START = 100e-12
+SHORT_CYCLES = 10
+SHORT_START = 20e-12
+SETTLE_CYCLES = (200, 600)
+SETTLED_WITHIN = 0.25e-12
+SETTLE_START = 100e-12
+START_TOLERANCE = 2e-12
+HOLD_CYCLES = 50
 
-SUPPLIES = ["bias", "vco", "div", "fb", "pump", "lane"]
-LEVELS = "spice/coil.spice spice/vco.spice spice/lane.spice spice/pll_core.spice".split()
+# Preset time before release: the VCO swing settles in about 3 ns, and f_vco is taken over
+# the last 5 ns of it
+PRESET_TIME = 8e-9
+FREQUENCY_WINDOW = 5e-9
+
+# 50 steps a cycle of the VCO; the behavioural runs have nothing faster than the PFD edges
+TRANSISTOR_STEP = 2.5e-12
+BEHAVIOURAL_STEP = 10e-12
+
+# A 1 Tohm shunt on every node lets the operating point converge in some band codes, where gmin
+# and source stepping alone fail; it draws about 1 pA, under 2 % of the pump's leakage at tt
+OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu rshunt=1e12"
+
+SUPPLIES = ["bias", "vco", "div", "fb", "pump", "lane", "logic", "ref"]
+LEVELS = ["spice/coil.spice", "spice/vco.spice", "spice/lane.spice", "spice/pll_core.spice"]
 MODELS = ["spice/behavioural.spice"]
-FIT_WELLS = (0.6, 0.65, 0.7, 0.75, 0.8)
-FIT_CENTRE = 0.7
-BAND_WELL = 0.68
+# The VCO bench's short sweep has not settled below 0.65 V in the present VCO, so the band's
+# table starts there
+FIT_WELLS = (0.65, 0.7, 0.75, 0.8, 0.85, 0.9)
+FIT_SPAN = 0.1
+CLAMPS = (0.58, 0.93)
 
 # The master latch must start off balance, or the symmetric schematic never divides
-LATCH_KICK = "v({path}xdiv2.xp)=1.1 v({path}xdiv2.xn)=0.9"
+LATCH_KICK = "v({path}xdiv2.xp)=1.0 v({path}xdiv2.xn)=0.98 v({path}xdiv2.yp)=0.99 v({path}xdiv2.yn)=0.99"
 
+WINDOW_OUTPUTS = ["win_in_hi", "win_in_lo", "win_out_hi", "win_out_lo"]
 PINS = ("ref vco_en cp_en preset b0 b1 b2 b3 b4 b5 div_rstb fb pherr clk_ref2 clk_fb2 vctrl "
-        "outp outn ip in qp qn oi oq oib oqb")
+        + " ".join(WINDOW_OUTPUTS) + " outp outn ip in qp qn oi oq oib oqb")
 FRONT = ("xfront vdd_bias vdd_pump 0 ref fb vco_en cp_en preset div_rstb csref vref vctrl pherr clk_ref2 "
-         "clk_fb2 ib_vco ib_div ib_fb ib_dummy ib_lane pll_front")
-CLOCK = ("xclock vdd_div vdd_fb vdd_lane 0 outp outn div_rstb ib_div ib_fb ib_dummy ib_lane "
-         "fb ip in qp qn oi oq oib oqb clock_tree")
+         "clk_fb2 ib_vco ib_div ib_fb ib_dummy ib_lane " + " ".join(WINDOW_OUTPUTS) + " pll_front")
+
+# Divider stages from the VCO to FB, for the delay walk-back
+STAGES = {"v(fb4g)": "v(xpll.xclock.fb4g)", **{f"v(xdiv16.q{n})": f"v(xpll.xclock.xdiv16.q{n})"
+                                                for n in range(1, 5)}}
 
 
-def core(step, fit):
-    """The loop's instances: all transistors, or a behavioural oscillator or clock."""
-    if step == "transistors":
-        return [f"xpll vdd_bias vdd_vco vdd_div vdd_fb vdd_pump vdd_lane 0 {PINS} pll_core",
-                ".ic " + LATCH_KICK.format(path="xpll.xclock.") + " v(outp)=0.2 v(outn)=-0.2"]
-    values = " ".join(f"{key}={value:.6g}" for key, value in fit.items() if key != "tdiv")
-    if step == "vco_model":
-        return [FRONT, f"xvco vdd_vco 0 vco_en ib_vco vref vctrl outp outn csref vco_model {values}", CLOCK,
-                ".ic " + LATCH_KICK.format(path="xclock.")]
-    if step == "clock_model":
-        return [FRONT, f"xclk vdd_vco 0 vco_en ib_vco vref vctrl fb csref clock_model {values} "
-                f"tdiv={fit['tdiv']:.6g}"]
-    raise ValueError(f"unknown step {step}")
+class LoopError(RuntimeError):
+    pass
 
 
-def deck(title, step, band, fit, stop, ref_delay, ref_period, cp_enable_at, saves):
-    bits = [(band >> bit) & 1 for bit in range(6)]
+def simulate(text, workdir, name, priority=0):
+    """Run one deck and print its wall and CPU time."""
+    print(f"loop: {name} started", flush=True)
+    log, wall, cpu = spice.run_timed(text, workdir, name, timeout=5400, priority=priority)
+    print(f"loop: {name} done, wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
+    return log
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "")
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+# Netlist helpers
+
+def subckt_ports(cell):
+    """Port names of a subcircuit, from the cell netlist or the project's SPICE levels."""
+    _, netlist, _ = spice.environment()
+    sources = [netlist] + [ROOT / path for path in LEVELS + MODELS]
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.I | re.M)
+    for source in sources:
+        text = Path(source).read_text()
+        match = pattern.search(text)
+        if match:
+            words = match.group(1)
+
+            # Join continuation lines
+            end = match.end()
+            for line in text[end:].splitlines()[1:]:
+                if not line.startswith("+"):
+                    break
+                words += " " + line[1:]
+            return [word for word in words.split() if "=" not in word]
+    raise LoopError(f"no subcircuit {cell} in {netlist} or the SPICE levels")
+
+
+def instance(name, cell, nets):
+    """An instance line with its nets taken by port name, so that a reordered port list still fits."""
+    connections = []
+    for port in subckt_ports(cell):
+        if port.upper() not in nets:
+            raise LoopError(f"{cell} has a port {port} that the loop bench does not know")
+        connections.append(nets[port.upper()])
+    return " ".join([name] + connections + [cell])
+
+
+def band_ties(band, supply_net):
+    return [f"xb{bit} b{bit} {supply_net} 0 {'sg13g2_tiehi' if (band >> bit) & 1 else 'sg13g2_tielo'}"
+            for bit in range(6)]
+
+
+def bias_instance(supply_net, outputs):
+    """bias_gen with the named outputs, spare outputs returned to its own supply."""
+    nets = {"VDD": supply_net, "VSS": "0", "EN": supply_net, "VREF": "vref"}
+    for index in range(6):
+        nets[f"IB{index}"] = outputs.get(index, supply_net)
+    return instance("xbias", "bias_gen", nets)
+
+
+def load_side(capacitance):
+    """Side of the square cap_cmim that holds capacitance at this corner's MIM density."""
+    density = {"typ": 1.5e-3, "wcs": 1.65e-3, "bcs": 1.35e-3}[os.environ.get("SIGNOFF_CAP", "typ") or "typ"]
+    perimeter = 40e-12
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * density * capacitance)) / (2 * density)
+    return side
+
+
+# Block measurements at the corner
+
+def preset_level(workdir):
+    from benches import pump
+    return pump.preset_level(workdir, supply())
+
+
+def pump_currents(workdir, level):
+    """Up and down current and the leakage out of VCTRL at the preset level."""
+    from benches import model
+    up, down, leak = model.pump_currents(workdir, supply(), level)
+    print(f"loop: pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, leak {leak * 1e9:.2f} nA "
+          "(model bench deck)", flush=True)
+    return up, down, leak
+
+
+def well_load(workdir, level):
+    """Capacitance of VCTRL without the filter, with the VCO running."""
+    from benches import model
+    capacitance = model.well_run(workdir, supply(), level)
+
+    # The model bench's well run also gives the drift current with the VCO running
+    if isinstance(capacitance, tuple):
+        capacitance = capacitance[0]
+    print(f"loop: VCTRL node {capacitance * 1e15:.0f} fF without the filter (model bench deck)", flush=True)
+    return capacitance
+
+
+def filter_values(workdir):
+    from benches import model
+    r1, c1, c2 = model.filter_values(workdir)
+    return {"r1": r1, "c1": c1, "c2": c2}
+
+
+def echoed(log, key):
+    """A value that a deck echoed as 'key value'."""
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == key:
+            try:
+                return float(words[1])
+            except ValueError:
+                break
+    raise LoopError(f"the deck did not echo {key}")
+
+
+def converter_input(workdir):
+    """Input capacitance of one converter pin at 4 GHz, driven differentially at the divider's common mode."""
+    lines = ["* loop bench, converter input", spice.include_lines(), "Vdd vdd 0 {vdd}",
+             bias_instance("vdd", {2: "ib_div", 5: "ib_lane"}),
+             "Vckp ckp 0 0", "Vckn ckn 0 0",
+             "xdiv vdd 0 ckp ckn ip in qp qn ib_div div2_cml",
+             "Ecmp cmp 0 ip 0 1", "Ecmn cmn 0 in 0 1",
+             "Vinp inp cmp dc 0 ac 1", "Vinn inn cmn dc 0 ac 1 180",
+             "xconv vdd 0 inp inn out ib_lane qconv",
+             "xsample out 0 cap_cmim w=4.44e-6 l=4.44e-6 m=1",
+             ".control", "ac lin 1 4e9 4e9", "let cin = -im(i(vinp)) / (2 * pi * 4e9)",
+             "echo converter_input $&cin", ".endc", ".end"]
+    log = simulate("\n".join(lines) + "\n", workdir, "converter_input", priority=15)
+    value = echoed(log, "converter_input")
+    if not 1e-15 < value < 500e-15:
+        raise LoopError(f"converter input {value * 1e15:.1f} fF is not plausible")
+    print(f"loop: converter input {value * 1e15:.1f} fF a pin at 4 GHz", flush=True)
+    return value
+
+
+def choose_band(workdir, preset, processes):
+    """The band nearest 8 GHz at the preset level, from the VCO bench's sweep."""
+    from benches import vco
+
+    # Both ends, then the three bands around the interpolated choice
+    ends = vco.sweep([0, 63], [preset], workdir / "band_ends", processes=processes)
+    high = next(row["frequency"] for row in ends if row["band"] == 0)
+    low = next(row["frequency"] for row in ends if row["band"] == 63)
+    if not low < CENTRE_HZ < high:
+        raise LoopError(f"bands 63 and 0 run at {low / 1e9:.4f} and {high / 1e9:.4f} GHz at {preset:.3f} V, "
+                        f"{CENTRE_HZ / 1e9} GHz lies outside")
+    guess = int(round(63 * (high - CENTRE_HZ) / (high - low)))
+    near = sorted({min(63, max(0, guess + offset)) for offset in (-1, 0, 1)})
+    rows = vco.sweep(near, [preset], workdir / "band_near", processes=processes)
+    best = min(rows, key=lambda row: abs(row["frequency"] - CENTRE_HZ))
+    print(f"loop: band {best['band']} runs at {best['frequency'] / 1e9:.4f} GHz at {preset:.3f} V "
+          "(VCO bench deck)", flush=True)
+    return best["band"]
+
+
+def vco_table(workdir, band, processes):
+    """Frequency of the band over the well range, from the VCO bench's sweep."""
+    from benches import vco
+    rows = vco.sweep([band], FIT_WELLS, workdir / "fit", processes=processes)
+    wells = np.array([row["well"] for row in rows])
+    freqs = np.array([row["frequency"] for row in rows])
+    order = np.argsort(wells)
+    wells, freqs = wells[order], freqs[order]
+    if np.any(np.diff(freqs) <= 0):
+        raise LoopError(f"band {band} does not rise with the well voltage: {freqs}")
+    return wells, freqs
+
+
+def fit_oscillator(wells, freqs, centre):
+    """Quadratic law of the band around the preset level, for the behavioural oscillator."""
+    inside = np.abs(wells - centre) <= FIT_SPAN + 1e-9
+    if np.count_nonzero(inside) < 3:
+        raise LoopError(f"fewer than three well points within {FIT_SPAN} V of {centre:.3f} V")
+    curve, slope, level = np.polyfit(wells[inside] - centre, freqs[inside], 2)
+    residual = np.max(np.abs(np.polyval([curve, slope, level], wells[inside] - centre) - freqs[inside]))
+    print(f"loop: oscillator fit {level / 1e9:.5f} GHz at {centre:.3f} V, {slope / 1e6:.1f} MHz/V, "
+          f"{curve / 1e6:.1f} MHz/V^2, residual {residual / 1e3:.0f} kHz", flush=True)
+    return {"fnom": level, "fwell": level, "vwell": centre, "kvco": slope, "kcurve": curve}
+
+
+# Loop decks
+
+def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscillator=None, side=None):
+    """A whole-loop deck: all transistors, or the behavioural clock on the transistor front end."""
     lines = [f"* {title}", spice.include_lines(*LEVELS, *MODELS), ""]
 
     # Supplies, one a block
     for name in SUPPLIES:
         lines.append(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
-    lines.append("Vdd_logic vdd_logic 0 {vdd}")
 
     # Reference through a 50 ohm source and two kit inverters
     high = f"{ref_period / 2 - 40e-12:.6e}"
     lines += [
         f"Vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p {high} {ref_period:.9e})",
         "Rref ref_src ref_pad 50",
-        "xrefa ref_mid ref_pad vdd_logic 0 sg13g2_inv_2",
-        "xrefb ref ref_mid vdd_logic 0 sg13g2_inv_2",
+        "xrefa ref_mid ref_pad vdd_ref 0 sg13g2_inv_2",
+        "xrefb ref ref_mid vdd_ref 0 sg13g2_inv_2",
     ]
 
     # Logic outputs through kit buffers: enables, preset, band and divider reset
-    enable = f"pwl(0 0 {cp_enable_at:.6e} 0 {cp_enable_at + 50e-12:.6e} {{vdd}})"
-    preset = f"pwl(0 {{vdd}} {cp_enable_at:.6e} {{vdd}} {cp_enable_at + 50e-12:.6e} 0)"
+    if release is None:
+        enable, preset = "0", "{vdd}"
+    else:
+        enable = f"pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {{vdd}})"
+        preset = f"pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)"
     lines += [
         "Vvco_en_src vco_en_src 0 {vdd}",
         f"Vcp_en_src cp_en_src 0 {enable}",
@@ -86,22 +287,29 @@ def deck(title, step, band, fit, stop, ref_delay, ref_period, cp_enable_at, save
         "xbcp cp_en cp_en_src vdd_logic 0 sg13g2_buf_1",
         "xbpre preset preset_src vdd_logic 0 sg13g2_buf_1",
         "xbrst div_rstb rstb_src vdd_logic 0 sg13g2_buf_1",
+        *band_ties(band, "vdd_logic"),
     ]
-    for bit, value in enumerate(bits):
-        tie = "sg13g2_tiehi" if value else "sg13g2_tielo"
-        lines.append(f"xb{bit} b{bit} vdd_logic 0 {tie}")
 
     # Loop
-    lines += core(step, fit)
+    if kind == "transistors":
+        lines += [f"xpll vdd_bias vdd_vco vdd_div vdd_fb vdd_pump vdd_lane 0 {PINS} pll_core "
+                  f"load_side={side:.4e}",
+                  ".ic " + LATCH_KICK.format(path="xpll.xclock.") + " v(outp)=0.2 v(outn)=-0.2"]
+    elif kind == "clock_model":
+        values = " ".join(f"{key}={value:.9g}" for key, value in oscillator.items())
+        lines += [FRONT, f"xclk vdd_vco 0 vco_en ib_vco vref vctrl fb csref clock_model {values}"]
+    else:
+        raise ValueError(f"unknown loop kind {kind}")
 
     # Logic inputs as loads
-    for net in ("pherr", "clk_ref2", "clk_fb2"):
+    for net in ["pherr", "clk_ref2", "clk_fb2"] + WINDOW_OUTPUTS:
         lines.append(f"xload_{net} load_{net} {net} vdd_logic 0 sg13g2_inv_1")
 
-    lines.append(".save " + " ".join(saves))
+    step = TRANSISTOR_STEP if kind == "transistors" else BEHAVIOURAL_STEP
     lines += [
-        f".tran 1p {stop:.6e} 0 {STEP_MAX:.3e}",
-        ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5",
+        ".save " + " ".join(saves),
+        f".tran 1p {stop:.6e} 0 {step:.3e}",
+        OPTIONS,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -113,196 +321,385 @@ def deck(title, step, band, fit, stop, ref_delay, ref_period, cp_enable_at, save
     return "\n".join(lines) + "\n"
 
 
-def choose_band(workdir):
-    """The band nearest the middle of the range at the preset well voltage, from the VCO bench."""
-    from benches import vco
-    rows = vco.sweep(range(64), [BAND_WELL], workdir / "bands")
-    best = min(rows, key=lambda row: abs(row["frequency"] - vco.CENTRE_HZ))
-    print(f"loop: band {best['band']} runs at {best['frequency'] / 1e9:.4f} GHz with the well at "
-          f"{BAND_WELL} V (VCO bench)", flush=True)
-    return best["band"]
-
-
-def well_capacitance(workdir, band):
-    """Small-signal capacitance of the VCO's well at the fit centre."""
-    bits = "\n".join(f"xb{bit} b{bit} vdd 0 {'sg13g2_tiehi' if (band >> bit) & 1 else 'sg13g2_tielo'}"
-                     for bit in range(6))
-    text = "\n".join([
-        "* well capacitance",
-        spice.include_lines("spice/coil.spice", "spice/vco.spice"),
-        "Vdd vdd 0 {vdd}",
-        "Vib vdd ibr 0",
-        "Rib ibr ib 20k",
-        bits,
-        f"Vwell well 0 dc {FIT_CENTRE} ac 1",
-        "xvco vdd 0 vdd ib well outp outn csref b0 b1 b2 b3 b4 b5 vco",
-        ".control",
-        "ac lin 1 1e6 1e6",
-        "let cwell = -imag(i(vwell)) / (2 * pi * 1e6)",
-        "print cwell",
-        ".endc",
-        ".end",
-    ])
-    log = spice.run(text, workdir / "cwell", "cwell")
-    for line in log.splitlines():
-        if line.strip().startswith("cwell"):
-            value = float(line.split("=")[1])
-            if not 1e-14 < value < 1e-11:
-                raise SystemExit(f"loop: well capacitance {value} F is not plausible")
-            return value
-    raise SystemExit("loop: the well capacitance was not printed")
-
-
-def fit_model(workdir, band):
-    """Behavioural oscillator fitted to the VCO bench at this corner."""
-    from benches import vco
-    rows = vco.sweep([band], FIT_WELLS, workdir / "fit")
-    wells = np.array([row["well"] for row in rows])
-    freqs = np.array([row["frequency"] for row in rows])
-    curve, slope, level = np.polyfit(wells - FIT_CENTRE, freqs, 2)
-    fit = {"fnom": level, "fwell": level, "vwell": FIT_CENTRE, "kvco": slope, "kcurve": curve,
-           "cwell": well_capacitance(workdir, band), "tdiv": TDIV}
-    residual = np.max(np.abs(np.polyval([curve, slope, level], wells - FIT_CENTRE) - freqs))
-    print(f"loop: model fit {level / 1e9:.4f} GHz at {FIT_CENTRE} V, {slope / 1e6:.1f} MHz/V, "
-          f"{curve / 1e6:.1f} MHz/V^2, residual {residual / 1e3:.0f} kHz, "
-          f"well {fit['cwell'] * 1e15:.0f} fF", flush=True)
-    return fit
-
-
-def rising(table, name, vdd, start=0.0):
-    times = measure.edges(table["time"], table[name], vdd / 2)
+def rising(table, name, start=0.0):
+    times = measure.edges(table["time"], table[name], supply() / 2)
     return times[times >= start]
+
+
+def period_average(time_points, values, start, stop):
+    """Mean of a waveform over [start, stop], by the trapezoid rule on the simulator's points."""
+    time_points = np.asarray(time_points, float)
+    values = np.asarray(values, float)
+    if time_points.shape != values.shape or not np.all(np.isfinite(values)):
+        raise ValueError("the waveform has a gap or does not match its time points")
+    if not time_points[0] <= start < stop <= time_points[-1]:
+        raise ValueError(f"window [{start}, {stop}] lies outside the record")
+    inside = (time_points > start) & (time_points < stop)
+    grid = np.concatenate([[start], time_points[inside], [stop]])
+    levels = np.interp(grid, time_points, values)
+    return float(np.trapezoid(levels, grid) / (stop - start))
+
+
+def overlap_width(time_points, up, down, threshold):
+    """Median width of the intervals in which UP and DN are both high."""
+    both = np.minimum(np.asarray(up, float), np.asarray(down, float))
+    starts = measure.crossings(time_points, both, threshold, "rise")
+    ends = measure.crossings(time_points, both, threshold, "fall")
+    widths = [ends[ends > begin][0] - begin for begin in starts if np.any(ends > begin)]
+    if len(widths) < 2:
+        raise ValueError(f"UP and DN overlap {len(widths)} times, need 2")
+    return float(np.median(widths))
+
+
+def pre_run(workdir, kind, band, oscillator=None, side=None):
+    """Pump held and preset on: reference chain delay, FB phase and VCO frequency before release."""
+    nominal = 4e-9
+    saves = ["v(ref)", "v(fb)", "v(vctrl)"]
+    if kind == "transistors":
+        saves += ["v(outp)", "v(outn)", "v(ip)", "v(in)"] + list(STAGES.values())
+    stop = PRESET_TIME + nominal + 1e-9
+    name = f"pre_{kind}"
+    text = deck(f"lisle-quad loop pre-run, {kind}", kind, band, stop, 1e-9, nominal, None, saves,
+                oscillator, side)
+    simulate(text, workdir / name, name, priority=30 if kind == "transistors" else 10)
+    table = spice.read_table(workdir / name / "waves.txt", ["time"] + saves)
+    vdd = supply()
+
+    fb_edges = rising(table, "v(fb)", start=PRESET_TIME + 0.5e-9)
+    if fb_edges.size == 0:
+        raise LoopError(f"{name}: no feedback edge after the preset time")
+    window = (PRESET_TIME - FREQUENCY_WINDOW, PRESET_TIME)
+    drift = None
+    if kind == "transistors":
+        diff = table["v(outp)"] - table["v(outn)"]
+        f_vco = measure.frequency(table["time"], diff, 0.0, *window)
+
+        # Compare the two halves of the window, since the VCO's bias may still be settling
+        middle = 0.5 * (window[0] + window[1])
+        halves = [measure.frequency(table["time"], diff, 0.0, *span) for span in ((window[0], middle),
+                                                                                  (middle, window[1]))]
+        drift = (halves[1] - halves[0]) / (0.5 * FREQUENCY_WINDOW)
+        from benches import quad
+        stages = {"v(fb)": table["v(fb)"], "v(outp)": table["v(outp)"], "v(outn)": table["v(outn)"],
+                  "v(ip)": table["v(ip)"], "v(in)": table["v(in)"], "time": table["time"]}
+        stages.update({key: table[vector] for key, vector in STAGES.items()})
+        delay = quad.divider_delay(stages, vdd)
+    else:
+
+        # The behavioural clock starts settled, so every FB edge of the pre-run serves
+        settled = rising(table, "v(fb)", start=0.5e-9)
+        if settled.size < 3:
+            raise LoopError(f"{name}: too few feedback edges to measure the oscillator")
+        f_vco = N_DIVIDE * (settled.size - 1) / (settled[-1] - settled[0])
+        delay = None
+    ref_edges = rising(table, "v(ref)")
+    result = {
+        "fb_first": float(fb_edges[0]),
+        "f_vco": f_vco,
+        "chain": float(ref_edges[0] - (1e-9 + 20e-12)),
+        "vctrl": period_average(table["time"], table["v(vctrl)"], PRESET_TIME - nominal, PRESET_TIME),
+        "delay": delay,
+        "drift": drift,
+    }
+    print(f"loop: {name}: VCO {f_vco / 1e9:.5f} GHz, VCTRL {result['vctrl']:.4f} V averaged over the last "
+          f"reference period, reference chain {result['chain'] * 1e12:.1f} ps"
+          + (f", divider delay {delay * 1e12:.0f} ps" if delay else "")
+          + (f", VCO drifting {drift / 1e6 * 1e-9:+.3f} MHz/ns before release" if drift is not None else ""),
+          flush=True)
+    return result
+
+
+def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=None, side=None, priority=0,
+             power=False):
+    """Release the loop with the reference leading FB by start_error, and measure each cycle."""
+    ref_period = N_DIVIDE / pre["f_vco"]
+    first = pre["fb_first"] - start_error - pre["chain"] - 20e-12
+    ref_delay = first - math.floor(first / ref_period) * ref_period
+    stop = pre["fb_first"] + (cycles + 0.5) * ref_period
+    pump = "xpll.xfront" if kind == "transistors" else "xfront"
+    saves = ["v(ref)", "v(fb)", "v(vctrl)", f"v({pump}.up)", f"v({pump}.dn)"]
+    if kind == "transistors":
+        saves += ["v(oi)", "v(oq)", "v(oib)", "v(oqb)"]
+    if power:
+        saves += [f"i(vdd_{name})" for name in SUPPLIES]
+    print(f"loop: {label}: reference {1 / ref_period / 1e6:.4f} MHz, {cycles} cycles, "
+          f"stop {stop * 1e9:.1f} ns", flush=True)
+    text = deck(f"lisle-quad loop, {label}", kind, band, stop, ref_delay, ref_period, PRESET_TIME, saves,
+                oscillator, side)
+    simulate(text, workdir / label, label, priority=priority)
+    wave = spice.read_table(workdir / label / "waves.txt", ["time"] + saves)
+
+    # Phase error per reference cycle
+    window = pre["fb_first"] - 0.5 * ref_period
+    end = window + cycles * ref_period
+    ref_edges = rising(wave, "v(ref)", start=window)
+    ref_edges = ref_edges[ref_edges < end]
+    fb_edges = rising(wave, "v(fb)", start=window)
+    count_error = measure.edge_count_error(ref_edges, fb_edges, window, end)
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    if errors.size != ref_edges.size or errors.size != cycles:
+        raise LoopError(f"{label}: {errors.size} paired cycles of {ref_edges.size} reference edges, "
+                        f"{cycles} expected")
+    if abs(errors[0] - start_error) > START_TOLERANCE:
+        raise LoopError(f"{label}: starting error {errors[0] * 1e12:.2f} ps, not {start_error * 1e12:.0f} "
+                        f"+- {START_TOLERANCE * 1e12:.0f} ps")
+    vctrl = [period_average(wave["time"], wave["v(vctrl)"], edge - 0.5 * ref_period, edge + 0.5 * ref_period)
+             for edge in ref_edges]
+    result = {"ref_period": ref_period, "ref_edges": ref_edges, "errors": errors, "vctrl": np.array(vctrl),
+              "count_error": count_error,
+              "overlap": overlap_width(wave["time"], wave[f"v({pump}.up)"], wave[f"v({pump}.dn)"], supply() / 2)}
+
+    # Supply power after release
+    if power:
+        mask = wave["time"] >= PRESET_TIME
+        span = wave["time"][mask][-1] - wave["time"][mask][0]
+        result["power"] = {name: -np.trapezoid(wave[f"i(vdd_{name})"][mask], wave["time"][mask]) / span
+                           * supply() * 1e3 for name in SUPPLIES}
+
+    # Lane phases over the last 20 cycles at 4 GHz
+    if kind == "transistors":
+        period = 2 / pre["f_vco"]
+        lane_start = end - 20 * period
+        names = ["oi", "oq", "oib", "oqb"]
+        result["spacing"] = {
+            f"{name}_{names[(index + 1) % 4]}": measure.spacing_deg(
+                rising(wave, f"v({name})", lane_start), rising(wave, f"v({names[(index + 1) % 4]})", lane_start),
+                period)
+            for index, name in enumerate(names)}
+    print(f"loop: {label}: error {errors[0] * 1e12:.2f} ps at the start, {errors[-1] * 1e12:.2f} ps "
+          f"after {cycles} cycles, edge count error {count_error}, UP/DN overlap "
+          f"{result['overlap'] * 1e12:.0f} ps", flush=True)
+    return result
+
+
+# Model
+
+def model_parameters(blocks, passives, delay, pre, wells, freqs, overlap=None):
+    """Loop parameters of the run: the model bench's block figures and this band's table.
+
+    The table is scaled to the loop's own VCO frequency before release, which the divider load and the
+    time step move by a few MHz from the VCO bench, so that the model starts with the run's frequency.
+    """
+    from model.sampled import LoopParameters
+    scale = pre["f_vco"] / float(np.interp(pre["vctrl"], wells, freqs))
+
+    # One band in the table, the band of the run
+    return LoopParameters(
+        f_ref_hz=pre["f_vco"] / N_DIVIDE, n_divide=N_DIVIDE, icp_up_a=blocks["up"], icp_down_a=blocks["down"],
+        leak_a=blocks["leak"], r1_ohm=passives["r1"], c1_f=passives["c1"], c2_f=passives["c2"] + blocks["well"],
+        delay_s=delay, wells_v=[float(value) for value in wells], freq_hz=[[float(value) * scale for value in freqs]],
+        preset_v=blocks["preset"], corner=f"{corner_name()}, loop bench",
+        **({"reset_delay_s": overlap} if overlap is not None else {}))
+
+
+def model_agreement(parameters, run, vctrl_start):
+    """Model trajectory from the run's start, and its agreement figure."""
+    from model.sampled import SampledLoop
+    loop = SampledLoop(parameters, 0, vctrl_start, phase_error_s=float(run["errors"][0]))
+    return compare_trajectory(run, loop.trajectory(run["errors"].size))
+
+
+def settle_length(parameters, vctrl_start, start_error):
+    """Cycles for the settling run: the hold window and half again past the cycle at which the model has settled."""
+    from model.sampled import SampledLoop
+    loop = SampledLoop(parameters, 0, vctrl_start, phase_error_s=start_error)
+    errors = loop.trajectory(2 * SETTLE_CYCLES[1])
+    final = float(np.median(errors[-HOLD_CYCLES:]))
+    outside = np.nonzero(np.abs(errors - final) > SETTLED_WITHIN)[0]
+    settled = int(outside[-1]) + 1 if outside.size else 0
+    extra = HOLD_CYCLES + HOLD_CYCLES // 2
+    if settled > SETTLE_CYCLES[1] - extra:
+        print(f"loop: the model settles only after {settled} cycles", flush=True)
+    cycles = int(min(SETTLE_CYCLES[1], max(SETTLE_CYCLES[0], settled + extra)))
+    print(f"loop: the model settles within {SETTLED_WITHIN * 1e12:.2f} ps of {final * 1e12:.2f} ps after "
+          f"{settled} cycles, so the settling run takes {cycles}", flush=True)
+    return cycles
+
+
+def compare_trajectory(run, modelled):
+    """Rms difference of the model's phase errors from the run's, over the run's first error, in percent."""
+    errors = run["errors"]
+    modelled = np.asarray(modelled, float)
+    if modelled.shape != errors.shape or not np.all(np.isfinite(modelled)):
+        raise LoopError(f"the model gave {modelled.size} usable cycles, the run {errors.size}")
+    run["model"] = modelled
+    return float(100.0 * np.sqrt(np.mean((modelled - errors) ** 2)) / abs(errors[0]))
+
+
+def write_trajectory(run, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "ref_ns", "error_ps", "vctrl_v", "model_error_ps"])
+        model = run.get("model")
+        for cycle, (edge, error, level) in enumerate(zip(run["ref_edges"], run["errors"], run["vctrl"])):
+            modelled = f"{model[cycle] * 1e12:.3f}" if model is not None else ""
+            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{level:.5f}", modelled])
+    print(f"loop: trajectory in {path}", flush=True)
+
+
+# Bench
+
+def bench(workdir, runs, band_choice, processes):
+    corner = corner_name()
+    figures = {}
+    failures = []
+    spice.limit_processes(processes)
+    print(f"loop: corner {corner}, VDD {supply()} V, runs {', '.join(runs)}, up to {processes} ngspice "
+          f"processes, work in {workdir}", flush=True)
+
+    with ThreadPoolExecutor(max_workers=12) as pool:
+        preset = pool.submit(preset_level, workdir / "blocks")
+        currents = pool.submit(lambda: pump_currents(workdir / "blocks", preset.result()))
+        passives = pool.submit(filter_values, workdir / "blocks")
+        converter = pool.submit(converter_input, workdir / "blocks")
+
+        def band_job():
+            low, high = CLAMPS
+            if not low < preset.result() < high:
+                print(f"loop: warning: the preset level {preset.result():.3f} V lies outside the clamps "
+                      f"{low}-{high} V of the plan, which the model holds VCTRL inside", flush=True)
+            if band_choice is not None:
+                return band_choice
+            return choose_band(workdir / "blocks", preset.result(), processes)
+
+        def blocks():
+            up, down, leak = currents.result()
+            return {"preset": preset.result(), "up": up, "down": down, "well": well.result(), "leak": leak}
+
+        band = pool.submit(band_job)
+
+        # Start the long well run once the band is chosen, to keep it off the path to the pre-run
+        def well_job():
+            band.result()
+            return well_load(workdir / "blocks", preset.result())
+
+        well = pool.submit(well_job)
+        table = pool.submit(lambda: vco_table(workdir / "blocks", band.result(), processes))
+        side = pool.submit(lambda: load_side(2 * converter.result()))
+        pre = pool.submit(lambda: pre_run(workdir, "transistors", band.result(), side=side.result()))
+
+        def model_for(pre_result, overlap=None):
+            wells, freqs = table.result()
+            return model_parameters(blocks(), passives.result(), pre.result()["delay"], pre_result,
+                                    wells, freqs, overlap)
+
+        # Transistor runs
+        jobs = {}
+        if "forty" in runs:
+            jobs["forty"] = pool.submit(lambda: main_run(workdir, "forty", "transistors", band.result(),
+                                                         pre.result(), LONG_CYCLES, LONG_START,
+                                                         side=side.result(), priority=40, power=True))
+        if "ten" in runs:
+            jobs["ten"] = pool.submit(lambda: main_run(workdir, "ten", "transistors", band.result(),
+                                                       pre.result(), SHORT_CYCLES, SHORT_START,
+                                                       side=side.result(), priority=25))
+
+        # Settling run with the fitted behavioural clock
+        def oscillator_job():
+            wells, freqs = table.result()
+            fit = fit_oscillator(wells, freqs, preset.result())
+            fit.update({"cwell": well.result(), "ileak": currents.result()[2], "tdiv": pre.result()["delay"]})
+            return fit
+
+        if "settle" in runs:
+            oscillator = pool.submit(oscillator_job)
+            settle_pre = pool.submit(lambda: pre_run(workdir, "clock_model", band.result(), oscillator.result()))
+
+            def settle_job():
+                try:
+                    cycles = settle_length(model_for(settle_pre.result()), settle_pre.result()["vctrl"],
+                                           SETTLE_START)
+                except (ImportError, LoopError, ValueError, KeyError) as error:
+                    cycles = SETTLE_CYCLES[1]
+                    print(f"loop: the model could not size the settling run ({error}), so it takes "
+                          f"{cycles} cycles", flush=True)
+                return main_run(workdir, "settle", "clock_model", band.result(), settle_pre.result(), cycles,
+                                SETTLE_START, oscillator.result(), priority=20)
+
+            jobs["settle"] = pool.submit(settle_job)
+
+        # Gather each run's figures as it ends
+        results = {}
+        for label, job in jobs.items():
+            try:
+                results[label] = job.result()
+            except (spice.SimulationError, LoopError, ValueError, KeyError) as error:
+                failures.append(f"{label}: {error}")
+                print(f"loop: {label} failed: {error}", flush=True)
+
+        # Figures of each run, the model's agreement with it
+        for label, cycles_key in (("forty", "40"), ("ten", "10"), ("settle", None)):
+            if label not in results:
+                continue
+            run = results[label]
+            errors = run["errors"]
+            pre_result = settle_pre.result() if label == "settle" else pre.result()
+            if label in ("forty", "settle"):
+                try:
+                    parameters = model_for(pre_result, run["overlap"])
+                    parameters.save(workdir / f"{label}_plant.json", header={"generated_by": "benches/loop.py"})
+                    agreement = model_agreement(parameters, run, pre_result["vctrl"])
+                    figures["agree40_pct" if label == "forty" else "agree_settle_pct"] = agreement
+                except (ImportError, spice.SimulationError, LoopError, ValueError, KeyError) as error:
+                    failures.append(f"{label} model: {error}")
+                    print(f"loop: model for {label} failed: {error}", flush=True)
+            write_trajectory(run, workdir / f"{label}_trajectory.csv")
+            if cycles_key:
+                figures[f"err{cycles_key}_ratio"] = abs(errors[-1]) / abs(errors[0])
+                figures[f"count{cycles_key}_err"] = abs(run["count_error"])
+            else:
+                figures["hold_pp_ps"] = float(np.ptp(errors[-HOLD_CYCLES:]) * 1e12)
+                figures["settle_end_ps"] = float(errors[-1] * 1e12)
+            for cycle in range(0, errors.size, max(1, errors.size // 10)):
+                model = run.get("model")
+                extra = f", model {model[cycle] * 1e12:8.2f} ps" if model is not None else ""
+                print(f"loop: {label} cycle {cycle:3d} error {errors[cycle] * 1e12:8.2f} ps, "
+                      f"VCTRL {run['vctrl'][cycle]:.4f} V{extra}", flush=True)
+            if "power" in run:
+                for name, value in run["power"].items():
+                    print(f"loop: power {name} {value:.3f} mW", flush=True)
+                lanes = (LANES - 1) * run["power"]["lane"]
+                print(f"loop: power of three more lanes {lanes:.3f} mW (lane 0's converters times three); "
+                      "left out: lane gates (not built) and the control logic itself (not simulated)",
+                      flush=True)
+                figures["power_mw"] = sum(run["power"].values()) + lanes
+            for key, value in run.get("spacing", {}).items():
+                print(f"loop: {label} lane spacing {key} {value:.2f} deg", flush=True)
+
+    for name, wall, cpu in spice.history:
+        print(f"loop: run {name} wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
+    return figures, failures
 
 
 def main():
     parser = argparse.ArgumentParser(description="whole-loop bench")
-    parser.add_argument("--step", default="transistors", choices=STEPS,
-                        help="what stands for the oscillator and dividers")
-    parser.add_argument("--band", type=int, help="preset band (default: chosen from the VCO bench)")
+    parser.add_argument("--runs", default="", help="comma-separated subset of forty, ten, settle")
+    parser.add_argument("--band", type=int, help="preset band (default: nearest 8 GHz at the preset level)")
+    parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice processes at once")
     args = parser.parse_args()
-    step = args.step
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     _, _, workdir = spice.environment()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    if corner != "tt":
-        print(f"loop: at {corner} the settling run and the 10-cycle transistor run are not built yet; "
-              "no figure is printed")
-        return 0
-    workdir = workdir / step
+    workdir.mkdir(parents=True, exist_ok=True)
 
-    # Preset band and, for the behavioural steps, the fitted oscillator
-    band = args.band if args.band is not None else choose_band(workdir)
-    fit = fit_model(workdir, band) if step != "transistors" else {}
-    behavioural_clock = step == "clock_model"
+    # The 40-cycle run and power belong to typical alone
+    runs = ["forty", "ten", "settle"] if corner_name() == "tt" else ["ten", "settle"]
+    if args.runs:
+        runs = [run for run in args.runs.split(",") if run]
+        unknown = set(runs) - {"forty", "ten", "settle"}
+        if unknown:
+            raise SystemExit(f"loop: unknown runs {', '.join(sorted(unknown))}")
 
-    # Pre-run: reference chain delay, VCO frequency and feedback edges, pump held
-    print(f"loop: pre-run at {corner}, step {step}, band {band}, pump held, preset on", flush=True)
-    nominal = 4e-9
-    saves = ["v(ref)", "v(fb)", "v(vctrl)"]
-    if not behavioural_clock:
-        saves += ["v(outp)", "v(outn)"]
-    pre_stop = SETTLE + 10e-9
-    pre_dir = workdir / "pre"
-    spice.run(deck("lisle-quad loop pre-run", step, band, fit, pre_stop, 1e-9, nominal, 1.0, saves),
-              pre_dir, "pre")
-    pre = spice.read_table(pre_dir / "waves.txt", ["time"] + saves)
-    fb_edges = rising(pre, "v(fb)", vdd, start=SETTLE + 0.5e-9)
-    if fb_edges.size == 0:
-        raise SystemExit("loop: no feedback edge after the settling time in the pre-run")
-    if behavioural_clock:
-        settled = rising(pre, "v(fb)", vdd, start=SETTLE - 8e-9)
-        if settled.size < 3:
-            raise SystemExit("loop: too few feedback edges to measure the oscillator in the pre-run")
-        f_vco = N_DIVIDE * (settled.size - 1) / (settled[-1] - settled[0])
-    else:
-        diff = pre["v(outp)"] - pre["v(outn)"]
-        f_vco = measure.frequency(pre["time"], diff, 0.0, start=SETTLE - 8e-9, stop=pre_stop)
-    ref_pfd = rising(pre, "v(ref)", vdd)
-    chain_delay = ref_pfd[0] - (1e-9 + 20e-12)
-    vctrl_preset = float(np.interp(SETTLE, pre["time"], pre["v(vctrl)"]))
-    print(f"loop: VCO {f_vco / 1e9:.5f} GHz at VCTRL {vctrl_preset:.4f} V, "
-          f"reference chain {chain_delay * 1e12:.1f} ps", flush=True)
-
-    # Main run: reference at the VCO's own rate, leading the feedback by the starting error
-    ref_period = N_DIVIDE / f_vco
-    first = fb_edges[0] - PHASE_START - chain_delay - 20e-12
-    ref_delay = first - np.floor(first / ref_period) * ref_period
-    stop = fb_edges[0] + (CYCLES + 0.5) * ref_period
-    saves = ["v(ref)", "v(fb)", "v(vctrl)"]
-    if not behavioural_clock:
-        saves += ["v(oi)", "v(oq)", "v(oib)", "v(oqb)"]
-    saves += [f"i(vdd_{name})" for name in SUPPLIES]
-    print(f"loop: main run, reference {1 / ref_period / 1e6:.4f} MHz, {CYCLES} cycles, "
-          f"stop {stop * 1e9:.1f} ns", flush=True)
-    main_dir = workdir / "main"
-    spice.run(deck(f"lisle-quad loop, {CYCLES} cycles, {step}", step, band, fit, stop, ref_delay,
-                   ref_period, SETTLE, saves), main_dir, "main")
-    wave = spice.read_table(main_dir / "waves.txt", ["time"] + saves)
-
-    # Phase error per reference cycle
-    window = fb_edges[0] - 0.5 * ref_period
-    end = window + CYCLES * ref_period
-    ref_edges = rising(wave, "v(ref)", vdd, start=window)
-    ref_edges = ref_edges[ref_edges < end]
-    fb_main = rising(wave, "v(fb)", vdd, start=window)
-    count_error = measure.edge_count_error(ref_edges, fb_main, window, end)
-    errors = measure.phase_errors(ref_edges, fb_main)
-    if errors.size != ref_edges.size or errors.size != CYCLES:
-        raise SystemExit(f"loop: {errors.size} paired cycles of {ref_edges.size} reference edges, "
-                         f"{CYCLES} expected")
-    ratio = abs(errors[-1]) / abs(errors[0])
-
-    # Power per block
-    mask = wave["time"] >= SETTLE
-    span = wave["time"][mask][-1] - wave["time"][mask][0]
-    power = {}
-    for name in SUPPLIES:
-        current = -np.trapezoid(wave[f"i(vdd_{name})"][mask], wave["time"][mask]) / span
-        power[name] = current * vdd * 1e3
-    total = sum(power.values()) + (LANES - 1) * power["lane"]
-
-    # Lane phases
-    spacing = {}
-    if not behavioural_clock:
-        period_4g = 2 / f_vco
-        lane_start = end - 20 * period_4g
-        names = ["oi", "oq", "oib", "oqb"]
-        for index, name in enumerate(names):
-            after = names[(index + 1) % 4]
-            spacing[f"{name}_{after}"] = measure.spacing_deg(
-                rising(wave, f"v({name})", vdd, lane_start), rising(wave, f"v({after})", vdd, lane_start),
-                period_4g)
-
-    # Trajectory for the plot and the model comparison
-    with open(workdir / "loop_trajectory.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cycle", "ref_ns", "error_ps", "vctrl_v"])
-        for cycle, (edge, error) in enumerate(zip(ref_edges, errors)):
-            level = np.interp(edge, wave["time"], wave["v(vctrl)"])
-            writer.writerow([cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.3f}", f"{level:.5f}"])
-
-    # Figures
-    print(f"loop: step {step}, phase error {errors[0] * 1e12:.1f} ps at the start, "
-          f"{errors[-1] * 1e12:.2f} ps after {CYCLES} cycles")
-    for cycle in range(0, CYCLES, 5):
-        print(f"loop: cycle {cycle:2d} error {errors[cycle] * 1e12:8.2f} ps")
-    for name in SUPPLIES:
-        print(f"loop: power {name} {power[name]:.3f} mW")
-    for key, value in spacing.items():
-        print(f"loop: lane spacing {key} {value:.2f} deg")
-    if step != "transistors":
-        print(f"loop: step {step} prints no figure of the specification, because its oscillator or "
-              "dividers are behavioural")
-        return 0
-    print(f"err40_ratio = {ratio:.4f}")
-    print(f"count40_err = {abs(count_error)}")
-    print(f"power_mw = {total:.3f}")
-    print(f"err_start_ps = {errors[0] * 1e12:.3f}")
-    print(f"err_end_ps = {errors[-1] * 1e12:.3f}")
-    print(f"f_vco_ghz = {f_vco / 1e9:.6f}")
-    print(f"lane_spacing_error_deg = {max(abs(v - 90) for v in spacing.values()):.3f}")
+    figures, failures = bench(workdir, runs, args.band, args.processes)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    if failures:
+        print("loop: failed: " + "; ".join(failures), file=sys.stderr, flush=True)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(spice.timed("loop", main))
+    try:
+        sys.exit(spice.timed("loop", main))
+    except (spice.SimulationError, LoopError, ValueError, KeyError) as error:
+        print(f"loop: failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -28,6 +28,46 @@ class SimulationError(RuntimeError):
     pass
 
 
+class _Slots:
+    """At most a set number of ngspice processes at once, the highest priority served first."""
+
+    def __init__(self):
+        self.condition = threading.Condition()
+        self.limit = None
+        self.busy = 0
+        self.waiting = []
+
+    def acquire(self, priority):
+        with self.condition:
+            ticket = (-priority, time.monotonic(), threading.get_ident())
+            self.waiting.append(ticket)
+            while self.limit is not None and (self.busy >= self.limit or min(self.waiting) != ticket):
+                self.condition.wait()
+            self.waiting.remove(ticket)
+            self.busy += 1
+            self.condition.notify_all()
+
+    def release(self):
+        with self.condition:
+            self.busy -= 1
+            self.condition.notify_all()
+
+
+_slots = _Slots()
+
+# Name, wall and CPU seconds of every run in this process
+history = []
+
+
+def limit_processes(count):
+    """Run no more than count ngspice processes at once from this Python process."""
+    if count < 1:
+        raise ValueError(f"need at least one process, not {count}")
+    with _slots.condition:
+        _slots.limit = count
+        _slots.condition.notify_all()
+
+
 def environment():
     """Header and cell netlist paths, from signoff or from a hand run."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -67,6 +107,14 @@ def write_spiceinit(workdir):
 
 def run(deck, workdir, name, timeout=3600):
     """Run one deck in batch mode; fail on any ngspice error."""
+    return run_timed(deck, workdir, name, timeout)[0]
+
+
+def run_timed(deck, workdir, name, timeout=3600, priority=0):
+    """Run one deck like run() and return its log with the run's wall and CPU seconds.
+
+    Under limit_processes() a run waits for a free slot, and higher priorities go first.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(workdir)
@@ -74,18 +122,38 @@ def run(deck, workdir, name, timeout=3600):
     deck_path.write_text(deck)
     log_path = workdir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    _slots.acquire(priority)
+    started = time.time()
+    try:
+        with open(log_path, "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                       stderr=subprocess.STDOUT, env=env)
+
+            # Reap the child here, because only wait4 gives the CPU time of this one run while
+            # other threads run their own decks
+            watchdog = threading.Timer(timeout, process.kill)
+            watchdog.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                watchdog.cancel()
+            process.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        _slots.release()
+    wall = time.time() - started
+    cpu = usage.ru_utime + usage.ru_stime
+    history.append((name, wall, cpu))
     text = log_path.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal"))
            or "simulation(s) aborted" in line or "timestep too small" in line.lower()
            or "no such vector" in line.lower() or "could not find" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{deck_path}: ngspice failed (exit {result.returncode}): "
+    if wall >= timeout:
+        bad.insert(0, f"stopped after {timeout} s")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{deck_path}: ngspice failed (exit {process.returncode}): "
                               + "; ".join(bad[:3]))
-    return text
+    return text, wall, cpu
 
 
 def read_table(path, names):

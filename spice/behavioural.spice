@@ -6,6 +6,7 @@
 *   fwell   frequency at the well voltage vwell (Hz)
 *   kvco    gain at vwell (Hz/V), kcurve its second-order term (Hz/V^2)
 *   cwell   capacitance of the pair's n-well (F)
+*   ileak   current that the well draws from WELL (A)
 *   amp     differential half-swing of the tank (V)
 *   tdiv    divider chain delay ahead of the output buffer (s)
 
@@ -13,7 +14,7 @@
 * would reach a thousand volts and lose the picoseconds to the simulator's relative tolerance.
 .subckt vco_model VDD VSS EN IB VREF WELL OUTP OUTN CSREF
 + fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p amp=0.45
-xbias VDD VSS EN IB TAILG CSREF WELL vco_bias
+xbias VDD VSS EN IB VREF TAILG CS CSREF vco_bias
 Cwell WELL VSS {cwell}
 Bexcess 0 excess I = (time > 0) * ({fwell} - {fnom} + {kvco}*(V(WELL)-{vwell})
 + + {kcurve}*(V(WELL)-{vwell})*(V(WELL)-{vwell}))
@@ -30,9 +31,10 @@ Rn tankn OUTN 150
 * Oscillator and divide-by-32 together: the feedback edge rises when the phase passes a
 * multiple of 32 cycles, tdiv later
 .subckt clock_model VDD VSS EN IB VREF WELL FB CSREF
-+ fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p tdiv=250p
-xbias VDD VSS EN IB TAILG CSREF WELL vco_bias
++ fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p ileak=0 tdiv=250p
+xbias VDD VSS EN IB VREF TAILG CS CSREF vco_bias
 Cwell WELL VSS {cwell}
+Ileak WELL VSS {ileak}
 Bexcess 0 excess I = (time > 0) * ({fwell} - {fnom} + {kvco}*(V(WELL)-{vwell})
 + + {kcurve}*(V(WELL)-{vwell})*(V(WELL)-{vwell}))
 Cexcess excess 0 1

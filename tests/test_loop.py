@@ -1,0 +1,158 @@
+# Loop bench measurements
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import loop
+
+
+def pulse(time_points, rise, fall):
+    return np.where((time_points >= rise) & (time_points < fall), 1.2, 0.0)
+
+
+def test_period_average_of_sine_on_offset():
+    print("loop test: period average of a sine on 0.7 V")
+    t = np.linspace(0, 8e-9, 16001)
+    v = 0.7 + 0.025 * np.sin(2 * np.pi * 16e9 * t)
+    assert loop.period_average(t, v, 1e-9, 5e-9) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_period_average_of_ramp_is_its_midpoint():
+    t = np.linspace(0, 4e-9, 101)
+    v = 1e8 * t
+    assert loop.period_average(t, v, 1.03e-9, 3.07e-9) == pytest.approx(1e8 * 2.05e-9, rel=1e-9)
+
+
+def test_period_average_refuses_bad_windows():
+    t = np.linspace(0, 4e-9, 101)
+    with pytest.raises(ValueError):
+        loop.period_average(t, np.ones_like(t), 3e-9, 5e-9)
+    with pytest.raises(ValueError):
+        loop.period_average(t, np.ones_like(t), 2e-9, 1e-9)
+    bad = np.ones_like(t)
+    bad[50] = np.nan
+    with pytest.raises(ValueError):
+        loop.period_average(t, bad, 1e-9, 3e-9)
+
+
+def test_overlap_width_either_order():
+    print("loop test: UP and DN overlap of 300 ps")
+    t = np.linspace(0, 20e-9, 200001)
+    up = sum(pulse(t, start, start + 0.9e-9) for start in (1e-9, 5e-9, 9e-9))
+    down = sum(pulse(t, start + 0.6e-9, start + 0.9e-9) for start in (1e-9, 5e-9, 9e-9))
+    assert loop.overlap_width(t, up, down, 0.6) == pytest.approx(300e-12, abs=1e-12)
+    assert loop.overlap_width(t, down, up, 0.6) == pytest.approx(300e-12, abs=1e-12)
+
+
+def test_overlap_width_needs_overlaps():
+    t = np.linspace(0, 20e-9, 20001)
+    up = pulse(t, 1e-9, 2e-9)
+    down = pulse(t, 3e-9, 4e-9)
+    with pytest.raises(ValueError):
+        loop.overlap_width(t, up, down, 0.6)
+
+
+def test_load_side_holds_the_capacitance(monkeypatch):
+    print("loop test: lane load side from a 49 fF node")
+    for cap, density in (("typ", 1.5e-3), ("wcs", 1.65e-3), ("bcs", 1.35e-3)):
+        monkeypatch.setenv("SIGNOFF_CAP", cap)
+        side = loop.load_side(49e-15)
+        assert density * side * side + 40e-12 * 4 * side == pytest.approx(49e-15, rel=1e-9)
+    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    assert loop.load_side(35.3e-15) == pytest.approx(4.8e-6, rel=0.01)
+    monkeypatch.setenv("SIGNOFF_CAP", "odd")
+    with pytest.raises(KeyError):
+        loop.load_side(49e-15)
+
+
+def test_echoed_values():
+    log = "Circuit: x\ncurrent_up 1.4e-04\ncurrent_upper 9\n"
+    assert loop.echoed(log, "current_up") == pytest.approx(1.4e-4)
+    with pytest.raises(loop.LoopError):
+        loop.echoed(log, "current_down")
+    with pytest.raises(loop.LoopError):
+        loop.echoed("current_up nan-ish\n", "current_up")
+
+
+def test_instance_follows_the_port_order(tmp_path, monkeypatch):
+    print("loop test: instance lines by port name")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp VDD VSS UP\n+ DN VREF VCTRL\n.ends\n.subckt odd A ZAP\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    nets = {"VDD": "vdd", "VSS": "0", "UP": "u", "DN": "d", "VREF": "vr", "VCTRL": "vc", "A": "a"}
+    assert loop.instance("xcp", "cp", nets) == "xcp vdd 0 u d vr vc cp"
+    with pytest.raises(loop.LoopError):
+        loop.instance("xodd", "odd", nets)
+    with pytest.raises(loop.LoopError):
+        loop.instance("xnone", "missing_cell", nets)
+
+
+def test_oscillator_fit_recovers_a_quadratic():
+    wells = np.array(loop.FIT_WELLS)
+    freqs = 7.95e9 + 310e6 * (wells - 0.7) - 90e6 * (wells - 0.7) ** 2
+    fit = loop.fit_oscillator(wells, freqs, 0.7)
+    assert fit["fwell"] == pytest.approx(7.95e9, rel=1e-9)
+    assert fit["kvco"] == pytest.approx(310e6, rel=1e-6)
+    assert fit["kcurve"] == pytest.approx(-90e6, rel=1e-6)
+    with pytest.raises(loop.LoopError):
+        loop.fit_oscillator(wells[:2], freqs[:2], 0.7)
+
+
+def test_model_agreement_known_difference():
+    print("loop test: agreement figure of a model 10 ps off")
+    errors = np.array([100e-12, 60e-12, 30e-12, 10e-12])
+
+    class Parameters:
+        def vco_hz(self, band, vctrl):
+            return 8e9
+
+    class Loop:
+        def __init__(self, parameters, band, vctrl, phase_error_s=0.0):
+            self.frequency_scale = 1.0
+
+        def trajectory(self, cycles):
+            return errors[:cycles] + 10e-12
+
+    run = {"errors": errors}
+    figure = loop.compare_trajectory(run, Loop(Parameters(), 0, 0.7).trajectory(errors.size))
+    assert figure == pytest.approx(10.0)
+    assert run["model"][0] == pytest.approx(110e-12)
+    with pytest.raises(loop.LoopError):
+        loop.compare_trajectory({"errors": errors}, errors[:3])
+    with pytest.raises(loop.LoopError):
+        loop.compare_trajectory({"errors": errors}, np.array([math.nan] * 4))
+
+
+def plant(icp=140e-6):
+    wells = list(loop.FIT_WELLS)
+    freqs = [7.95e9 + 310e6 * (well - 0.7) for well in wells]
+    blocks = {"preset": 0.7, "up": icp, "down": icp, "well": 0.95e-12, "leak": 0.0}
+    passives = {"r1": 9e3, "c1": 24e-12, "c2": 0.22e-12}
+    pre = {"f_vco": 7.93e9, "vctrl": 0.69}
+    return loop.model_parameters(blocks, passives, 705e-12, pre, wells, freqs, 570e-12)
+
+
+def test_model_parameters_start_at_the_run_frequency():
+    print("loop test: model table scaled to the run's VCO")
+    parameters = plant()
+    assert parameters.vco_hz(0, 0.69) == pytest.approx(7.93e9, rel=1e-9)
+    assert parameters.f_ref_hz == pytest.approx(7.93e9 / 32)
+    assert parameters.c2_f == pytest.approx(1.17e-12)
+    assert parameters.kvco_hz_per_v(0, 0.7) == pytest.approx(310e6 * 7.93e9 / parameters_unscaled(), rel=1e-3)
+
+
+def parameters_unscaled():
+    return 7.95e9 + 310e6 * (0.69 - 0.7)
+
+
+def test_settle_length_grows_as_the_loop_slows():
+    print("loop test: settling run length from the model")
+    fast = loop.settle_length(plant(140e-6), 0.69, 100e-12)
+    slow = loop.settle_length(plant(50e-6), 0.69, 100e-12)
+    assert loop.SETTLE_CYCLES[0] <= fast < slow <= loop.SETTLE_CYCLES[1]
