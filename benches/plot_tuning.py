@@ -38,11 +38,13 @@ def main():
         print(f"plot_tuning: reading {table}")
         bands = load(table)
 
-        # Draw every band, with the target range shaded
+        # Draw every band, with the target range shaded. Bands swept only at the ends of the
+        # well range are dashed, because the line between their two points is not measured.
         axis.axhspan(*TARGET_GHZ, color="tab:green", alpha=0.15, lw=0)
         for band, points in bands.items():
             wells, frequencies = zip(*points)
-            axis.plot(wells, frequencies, color="tab:blue" if band % 2 else "tab:orange", lw=0.8)
+            axis.plot(wells, frequencies, color="tab:blue" if band % 2 else "tab:orange", lw=0.8,
+                      ls="-" if len(points) > 2 else ":")
         axis.set_title(Path(table).parent.name)
         axis.set_xlabel("WELL (V)")
         axis.grid(alpha=0.3)

@@ -218,6 +218,94 @@ def duty(t, v, threshold, start=None, stop=None):
     return float(high / (rises[-1] - rises[0]))
 
 
+def least_swing(t, signals, start=None, stop=None):
+    """Smallest peak-to-peak swing among waveforms on one time base, within [start, stop].
+
+    The window must lie inside the record and hold at least two samples.
+    """
+    if len(signals) == 0:
+        raise ValueError("no signals")
+    swings = []
+    for index, v in enumerate(signals):
+        times, values = _waveform(t, v)
+        first, last = _window(times, start, stop)
+        inside = values[(times >= first) & (times <= last)]
+        if inside.size < 2:
+            raise ValueError(f"signal {index} has {inside.size} samples in [{first}, {last}]")
+        swings.append(float(inside.max() - inside.min()))
+    return min(swings)
+
+
+def net_charge(t, i, start, stop):
+    """Charge in coulombs carried by current i over [start, stop], trapezoidal.
+
+    The window must lie inside the record, so that a run cut short fails
+    rather than reading a smaller charge.
+    """
+    t, i = _waveform(t, i)
+    first, last = _window(t, start, stop)
+    grid = np.concatenate(([first], t[(t > first) & (t < last)], [last]))
+    values = np.interp(grid, t, i)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def zero_charge_lag(lags, charges):
+    """Lag at which a straight line through (lag, charge) crosses zero, and its slope.
+
+    The slope is the effective pump current in amperes. A slope that is not
+    positive means the pump answers the lag with the wrong sign, so it fails.
+    """
+    lags = _array(lags, "lags")
+    charges = _array(charges, "charges")
+    if lags.size != charges.size:
+        raise ValueError(f"{lags.size} lags and {charges.size} charges")
+    if lags.size < 2 or np.unique(lags).size < 2:
+        raise ValueError("need charges at two different lags at least")
+    slope, intercept = np.polyfit(lags, charges, 1)
+    if slope <= 0:
+        raise ValueError(f"net charge falls as FB lags more (slope {slope:.3g} C/s)")
+    return float(-intercept / slope), float(slope)
+
+
+def sampling_margin(t, up, dn, clock, threshold, setup, first, last):
+    """Least margin of a sampling edge inside the UP and DN overlap, over the cycles in [first, last).
+
+    In every cycle the window [edge - setup, edge] must lie between the later
+    rising edge of UP and DN and the earlier falling one. The margin of a cycle
+    is the smaller of the two slacks and is negative when the window leaves the
+    overlap. Each cycle must hold exactly one edge of each kind.
+    """
+    t, up = _waveform(t, up)
+    _, dn = _waveform(t, dn)
+    _, clock = _waveform(t, clock)
+    threshold = _scalar(threshold, "threshold")
+    setup = _scalar(setup, "setup")
+    first, last = _window(t, first, last)
+    up_rise = crossings(t, up, threshold, "rise")
+    up_fall = crossings(t, up, threshold, "fall")
+    dn_rise = crossings(t, dn, threshold, "rise")
+    dn_fall = crossings(t, dn, threshold, "fall")
+    clock_rise = crossings(t, clock, threshold, "rise")
+
+    # Take cycles from the sampling edges and pair each with the pulses around it
+    edges = clock_rise[(clock_rise >= first) & (clock_rise < last)]
+    if edges.size == 0:
+        raise ValueError(f"no sampling edge in [{first}, {last}]")
+    margins = []
+    for edge in edges:
+        start = -math.inf
+        end = math.inf
+        for name, rise, fall in (("UP", up_rise, up_fall), ("DN", dn_rise, dn_fall)):
+            before = rise[rise <= edge]
+            after = fall[fall > edge]
+            if before.size == 0 or after.size == 0 or np.any((fall > before[-1]) & (fall <= edge)):
+                raise ValueError(f"{name} is not high at the sampling edge at {edge:.4g} s")
+            start = max(start, before[-1])
+            end = min(end, after[0])
+        margins.append(min(edge - setup - start, end - edge))
+    return float(min(margins))
+
+
 def worst_abs(values):
     """The value of largest magnitude, sign kept."""
     values = _array(values, "values")
@@ -236,3 +324,68 @@ def spur_dbc(kvco_hz_per_v, ripple_v, f_ref):
     if f_ref <= 0:
         raise ValueError(f"reference frequency must be positive, not {f_ref}")
     return 20.0 * math.log10(abs(kvco) * ripple / (2.0 * f_ref))
+
+
+def start_time(t, v, start, settled, fraction=0.9):
+    """Time from start until the cycle peaks of v first reach fraction of their settled level.
+
+    The settled level is the median peak of |v| between successive zero crossings after
+    settled. An oscillation that never settles there, or never reaches the level, is an error.
+    """
+    t, v = _waveform(t, v)
+    start = _scalar(start, "start")
+    settled = _scalar(settled, "settled")
+    fraction = _scalar(fraction, "fraction")
+    if not 0 < fraction <= 1:
+        raise ValueError(f"fraction must lie in (0, 1], not {fraction}")
+    if not t[0] <= start < settled < t[-1]:
+        raise ValueError(f"need {t[0]} <= start < settled < {t[-1]}")
+
+    # Peak of |v| in each half cycle
+    times = crossings(t, v, 0.0, "both")
+    times = times[times >= start]
+    if times.size < 2:
+        raise ValueError("the signal never oscillates after the start")
+    index = np.searchsorted(t, times)
+    peaks = np.array([np.max(np.abs(v[a:b])) if b > a else 0.0 for a, b in zip(index[:-1], index[1:])])
+    ends = times[1:]
+    final = peaks[ends > settled]
+    if final.size < 4:
+        raise ValueError(f"{final.size} half cycles after {settled}, need at least 4")
+    level = fraction * float(np.median(final))
+    reached = np.nonzero(peaks >= level)[0]
+    if reached.size == 0:
+        raise ValueError("the oscillation never reaches its settled amplitude")
+    return float(ends[reached[0]] - start)
+
+
+def relative_steps(frequencies):
+    """Size of each step between successive values, relative to their mean."""
+    values = _array(frequencies, "frequencies")
+    if values.size < 3:
+        raise ValueError(f"{values.size} codes, need at least 3")
+    if np.any(values <= 0):
+        raise ValueError("frequencies must be positive")
+    steps = np.abs(np.diff(values)) / (0.5 * (values[:-1] + values[1:]))
+    return steps
+
+
+def bank_step_ratio(codes, frequencies):
+    """Largest bank step over the median ordinary step for consecutive codes.
+
+    An ordinary step sets only bit 0 (an even code to the next). Every step counts toward the
+    largest, by its size whatever its sign.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 3 or np.any(np.diff(codes) != 1):
+        raise ValueError("codes must be at least 3 consecutive integers")
+    steps = relative_steps(frequencies)
+    if steps.size != codes.size - 1:
+        raise ValueError(f"{codes.size} codes but {steps.size + 1} frequencies")
+    ordinary = steps[codes[:-1] % 2 == 0]
+    if ordinary.size == 0:
+        raise ValueError("no ordinary step (an even code and the next)")
+    median = float(np.median(ordinary))
+    if median == 0:
+        raise ValueError("the ordinary steps are zero")
+    return float(steps.max() / median)
