@@ -1,6 +1,8 @@
 # PFD and charge-pump bench
 
+import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,25 +15,43 @@ from lisle import measure, spice  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1.0 / F_REF
-PROCESSES = 2
+PROCESSES = int(os.environ.get("PUMP_PROCESSES", "2"))
 
 # At least 50 steps a cycle of the VCO up to 9 GHz
 VCO_STEP = 2.2e-12
 
+# Runs without the oscillator only need the PFD and switch edges resolved
+PUMP_STEP = 5e-12
+
 # Band 32 loads the well near mid-range. Band 0 has every bank bit cleared, the
-# highest frequency and the largest KVCO, so the spur is taken there.
+# highest frequency and the largest KVCO, so the spur is taken with its gain.
 LOAD_BAND = 32
 TOP_BAND = 0
 
-ICP_WELLS = (0.68, 0.78, 0.88)
-PRESET_WELL = 0.68
+ICP_WELLS = (0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90)
+OFFSET_WELLS = (0.65, 0.72, 0.85)
+OFFSET_LAGS = (0.0, 30e-12)
+OFFSET_SKIP = 2
+OFFSET_CYCLES = 5
 KVCO_WELLS = (0.6, 0.68, 0.85)
 KVCO_HOLD = 4e-9
 KVCO_WINDOW = 1.5e-9
 
-CLAMP_STOP = 100e-9
+ENABLE_AT = 0.5e-9
+START_TOLERANCE = 0.02
+CATCH_STOP = 20e-9
+SETTLE_TIME_CONSTANTS = 4
+SETTLE_STEP = 50e-12
 SPUR_CYCLES = 14
 SPUR_SKIP = 6
+
+# Setup of sg13g2_dfrbp_1 D before CLK at the fastest slews in the kit's liberty
+# files (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C)
+SETUP = {"tt": 112e-12, "ss": 188e-12, "ff": 73e-12}
+
+# Sheet values of the kit at typical, used only to size the floor run
+RPPD_OHM_PER_SQUARE = 260.0
+CMIM_F_PER_M2 = 1.5e-3
 
 FRONT = """\
 {includes}
@@ -46,21 +66,24 @@ xbias vdd 0 en vref ib_vco ib_cp vaux vaux vaux vaux bias_gen
 * Enables through kit inverters
 ven en_src 0 0
 xen en en_src vaux 0 sg13g2_inv_1
-vcpen cp_en_src 0 0
+vvcoen vco_en_src 0 {vco_off}
+xvcoen vco_en vco_en_src vaux 0 sg13g2_inv_1
+vcpen cp_en_src 0 {cp_en_src}
 xcpen cp_en cp_en_src vaux 0 sg13g2_inv_1
-vpreset preset_src 0 {vdd}
+vpreset preset_src 0 {preset_src}
 xpreset preset preset_src vaux 0 sg13g2_inv_1
 
 * VCO on the control node, band bits through kit inverters
 {bits}
-xvco vdd 0 en ib_vco vref vctrl outp outn csref b0 b1 b2 b3 b4 b5 vco
+xvco vdd 0 vco_en ib_vco vref vctrl outp outn csref b0 b1 b2 b3 b4 b5 vco
 xloadp outp 0 cap_cmim w=5.13e-6 l=5.13e-6 m=1
 xloadn outn 0 cap_cmim w=5.13e-6 l=5.13e-6 m=1
 """
 
 PUMP = """\
-xpfd vdd 0 ref fb up upb dn dnb pherr pfd
-xcp vdd 0 up upb dn dnb cp_en preset ib_cp csref vctrl cp
+xpfd vdd 0 ref fb cp_en up dn pherr pfd
+xcp vdd 0 up dn preset ib_cp vref cpout cp
+vsense cpout vctrl 0
 xlpf vctrl 0 lpf
 
 * Clocks from pulse sources through kit inverters
@@ -70,17 +93,36 @@ vfb fb_src 0 {fb}
 xfb fb fb_src vaux 0 sg13g2_inv_1
 """
 
+PRESET_DECK = """\
+pump bench, preset level
+{front}
+* Pump inputs held low through kit inverters
+vup up_src 0 {vdd}
+xup up up_src vaux 0 sg13g2_inv_1
+vdn dn_src 0 {vdd}
+xdn dn dn_src vaux 0 sg13g2_inv_1
+xcp vdd 0 up dn preset ib_cp vref vctrl cp
+xlpf vctrl 0 lpf
+
+.control
+op
+let level = v(vctrl)
+let reference = v(vref)
+echo preset $&level
+echo vref $&reference
+.endc
+.end
+"""
+
 ICP_DECK = """\
 pump bench, pump currents into a held control voltage
 {front}
 * Pump inputs set statically through kit inverters
 vup up_src 0 {vdd}
 xup up up_src vaux 0 sg13g2_inv_1
-xupb upb up vaux 0 sg13g2_inv_1
 vdn dn_src 0 {vdd}
 xdn dn dn_src vaux 0 sg13g2_inv_1
-xdnb dnb dn vaux 0 sg13g2_inv_1
-xcp vdd 0 up upb dn dnb cp_en preset ib_cp csref vctrl cp
+xcp vdd 0 up dn preset ib_cp vref vctrl cp
 vctrl vctrl 0 {well}
 
 .control
@@ -95,9 +137,7 @@ alter vup = {up}
 alter vdn = {dn}
 op
 let current = vctrl#branch
-let level = v(csref)
 echo icp {mode} {well} $&current
-echo csref {mode} {well} $&level
 """
 
 TRAN_DECK = """\
@@ -146,9 +186,16 @@ def band_bits(code, vdd):
     return "\n".join(lines)
 
 
-def front(vdd, band):
+def front(vdd, band, vco_on=True, preset=False):
+    """Bias, enables and the VCO level on VCTRL; with vco_on False the VCO's tail is off and its well is a DC load."""
     includes = spice.include_lines("spice/coil.spice", "spice/vco.spice")
-    return FRONT.format(includes=includes, vdd=vdd, bits=band_bits(band, vdd))
+    # Hold the PFD in reset through the operating point, so that no flop state found there
+    # pulls VCTRL away from its initial condition, and release it before the first clock. With
+    # the VCO running this release stalls ngspice's time step, so those runs start enabled and
+    # check their start instead.
+    enable = 0.0 if vco_on else f"pwl(0 {vdd} {ENABLE_AT:.4e} {vdd} {ENABLE_AT + 30e-12:.4e} 0)"
+    return FRONT.format(includes=includes, vdd=vdd, bits=band_bits(band, vdd), cp_en_src=enable,
+                        vco_off=0.0 if vco_on else vdd, preset_src=0.0 if preset else vdd)
 
 
 def clock(vdd, delay):
@@ -157,46 +204,82 @@ def clock(vdd, delay):
     return f"pulse({vdd} 0 {delay:.4e} 30p 30p {width - 30e-12:.4e} {PERIOD:.4e})"
 
 
-def pump_currents(workdir, vdd):
-    """Up and down currents into the control node held at each voltage."""
+def echoed(log, key, fields):
+    """Values of the log lines that start with key, as tuples of fields strings."""
+    rows = [line.split()[1:] for line in log.splitlines() if line.split()[:1] == [key]]
+    for row in rows:
+        if len(row) != fields:
+            raise ValueError(f"garbled '{key}' line in the log: {row}")
+    return rows
+
+
+def preset_level(workdir, vdd):
+    """Control voltage that the cp's preset buffer sets, and VREF, with the pump idle and the VCO level on VCTRL."""
+    deck = PRESET_DECK.format(front=front(vdd, LOAD_BAND, preset=True), vdd=vdd)
+    log = spice.run(deck, workdir, "preset")
+    level = echoed(log, "preset", 1)
+    reference = echoed(log, "vref", 1)
+    if len(level) != 1 or len(reference) != 1:
+        raise ValueError("no preset level in preset.log")
+    preset = float(level[0][0])
+    print(f"pump: preset level {preset:.4f} V, VREF {float(reference[0][0]):.4f} V", flush=True)
+    return preset
+
+
+def pump_currents(workdir, vdd, wells=ICP_WELLS):
+    """Up and down currents into VCTRL held at each voltage, and the current with both sources off.
+
+    Returns a dict keyed by (mode, well) with mode up, dn or off. Every current is
+    the one that flows into VCTRL from the cp and the VCO level, so the clamps' and
+    the well's leakage are in it. Down currents are therefore negative.
+    """
     name = "icp"
     steps = []
-    for well in ICP_WELLS:
+    for well in wells:
 
         # Drive the inverter inputs low to assert UP or DN
         steps.append(ICP_STEP.format(mode="up", well=well, up=0.0, dn=vdd))
         steps.append(ICP_STEP.format(mode="dn", well=well, up=vdd, dn=0.0))
-    deck = ICP_DECK.format(front=front(vdd, LOAD_BAND), vdd=vdd, well=ICP_WELLS[0], steps="".join(steps))
+        steps.append(ICP_STEP.format(mode="off", well=well, up=vdd, dn=vdd))
+    deck = ICP_DECK.format(front=front(vdd, LOAD_BAND), vdd=vdd, well=wells[0], steps="".join(steps))
     log = spice.run(deck, workdir, name)
     currents = {}
-    csref = []
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "icp":
-            currents[(words[1], float(words[2]))] = float(words[3])
-        if len(words) == 4 and words[0] == "csref":
-            csref.append(float(words[3]))
-    for well in ICP_WELLS:
-        for mode in ("up", "dn"):
-            if (mode, well) not in currents:
+    for mode, well, value in echoed(log, "icp", 3):
+        currents[(mode, round(float(well), 6))] = float(value)
+    result = {}
+    for well in wells:
+        for mode in ("up", "dn", "off"):
+            key = (mode, round(well, 6))
+            if key not in currents:
                 raise ValueError(f"no {mode} current at {well} V in {name}.log")
-    if not csref:
-        raise ValueError(f"no CSREF in {name}.log")
-    print(f"pump: CSREF {min(csref):.3f} to {max(csref):.3f} V", flush=True)
-    for well in ICP_WELLS:
-        print(f"pump: VCTRL {well:.2f} V: up {currents[('up', well)] * 1e6:.1f} uA, "
-              f"down {-currents[('dn', well)] * 1e6:.1f} uA", flush=True)
-    return currents
+            result[(mode, well)] = currents[key]
+    for well in wells:
+        print(f"pump: VCTRL {well:.3f} V: up {result[('up', well)] * 1e6:.2f} uA, "
+              f"down {-result[('dn', well)] * 1e6:.2f} uA, off {result[('off', well)] * 1e9:+.2f} nA",
+              flush=True)
+    return result
 
 
-def transient(workdir, vdd, name, title, ref, fb, stop, start=PRESET_WELL, band=LOAD_BAND):
-    signals = ["vctrl", "xlpf.zero", "up", "dn", "ref", "fb", "outp", "outn"]
-    vectors = " ".join(f"v({signal})" for signal in signals)
-    deck = TRAN_DECK.format(title=title, front=front(vdd, band), pump=PUMP.format(ref=ref, fb=fb),
-                            start=start, step=VCO_STEP, stop=stop, name=name, vectors=vectors)
+def leakage(currents, preset):
+    """Current out of VCTRL at the preset level with both sources off, in amperes, from pump_currents.
+
+    Taken at the corner's temperature with the VCO level on the node, so the well's
+    junction leakage is counted with the cp's switches and clamps. Positive current
+    discharges VCTRL.
+    """
+    return -currents[("off", preset)]
+
+
+def transient(workdir, vdd, name, title, ref, fb, stop, start, band=LOAD_BAND, vco_on=True, step=VCO_STEP,
+              extra=()):
+    signals = ["vctrl", "xlpf.zero", "up", "dn", "ref", "fb", "outp", "outn", "xpfd.errd"] + list(extra)
+    vectors = " ".join(f"v({signal})" for signal in signals) + " i(vsense)"
+    deck = TRAN_DECK.format(title=title, front=front(vdd, band, vco_on), pump=PUMP.format(ref=ref, fb=fb),
+                            start=start, step=step, stop=stop, name=name, vectors=vectors)
     began = time.time()
     spice.run(deck, workdir, name)
-    data = spice.read_table(Path(workdir) / f"{name}.txt", ["time"] + [f"v({signal})" for signal in signals])
+    data = spice.read_table(Path(workdir) / f"{name}.txt",
+                            ["time"] + [f"v({signal})" for signal in signals] + ["i(vsense)"])
     print(f"pump: {title} done in {time.time() - began:.0f} s", flush=True)
     return data
 
@@ -207,23 +290,119 @@ def check_running(data, name):
     measure.frequency(t, data["v(outp)"] - data["v(outn)"], 0.0, t[-1] - 2e-9, t[-1])
 
 
-def clamp(workdir, vdd, side):
-    """Control voltage with one clock stopped, so that one pump source stays on."""
-    running = clock(vdd, 1e-9)
+def check_start(data, name, start):
+    """Refuse a run whose VCTRL left its initial condition before the first clock edge."""
+    t = data["time"]
+    before = (t > 0.2e-9) & (t < 0.9e-9)
+    level = float(np.mean(data["v(vctrl)"][before]))
+    if abs(level - start) > START_TOLERANCE:
+        raise ValueError(f"{name}: VCTRL starts at {level:.3f} V, not {start:.3f} V")
 
-    # Hold the inverter input high to stop a clock low
-    stopped = f"{vdd}"
-    ref, fb = (stopped, running) if side == "floor" else (running, stopped)
-    data = transient(workdir, vdd, f"clamp_{side}", f"{side} clamp", ref, fb, CLAMP_STOP)
-    check_running(data, f"clamp_{side}")
+
+def filter_time_constant():
+    """R1 times C1 of the lpf netlist, from the kit's typical sheet values."""
+    header, netlist, _ = spice.environment()
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt lpf .*?^\.ends", text, re.M | re.S)
+    if body is None:
+        raise ValueError(f"no lpf subcircuit in {netlist}")
+    resistance = 0.0
+    capacitance = 0.0
+    for line in body.group(0).splitlines():
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if words and words[0].upper() == "XR1":
+            resistance = RPPD_OHM_PER_SQUARE * float(params["l"]) / float(params["w"])
+        if words and words[0].upper().startswith("XC1"):
+            capacitance += CMIM_F_PER_M2 * float(params["w"]) * float(params["l"])
+    if resistance <= 0 or capacitance <= 0:
+        raise ValueError("R1 or C1 not found in the lpf netlist")
+    return resistance * capacitance
+
+
+def floor_catch(workdir, vdd, preset):
+    """Lowest VCTRL while the floor clamp first catches it: reference stopped, DN on, VCO running."""
+    data = transient(workdir, vdd, "floor_catch", "floor catch", f"{vdd}", clock(vdd, 1e-9), CATCH_STOP, preset)
+    check_running(data, "floor_catch")
+    check_start(data, "floor_catch", preset)
     t = data["time"]
     vctrl = data["v(vctrl)"]
     after = t > 1e-9
+    lowest = np.argmin(vctrl[after])
+    low = float(vctrl[after][lowest])
+    print(f"pump: floor catch: VCTRL minimum {low:.4f} V at {t[after][lowest] * 1e9:.2f} ns", flush=True)
+    return low
+
+
+def floor_settle(workdir, vdd, preset, tau):
+    """Lowest VCTRL over several R1 C1 with DN on, the VCO level on VCTRL with its tail off."""
+    stop = SETTLE_TIME_CONSTANTS * tau
+    data = transient(workdir, vdd, "floor_settle", f"floor settle over {stop * 1e9:.0f} ns", f"{vdd}",
+                     clock(vdd, 1e-9), stop, preset, vco_on=False, step=SETTLE_STEP)
+    t = data["time"]
+    vctrl = data["v(vctrl)"]
+    zero = data["v(xlpf.zero)"]
     last = t > t[-1] - 40e-9
-    extreme = vctrl[after].min() if side == "floor" else vctrl[after].max()
-    print(f"pump: {side} clamp: VCTRL extreme {extreme:.3f} V, last 40 ns {vctrl[last].min():.3f} to "
-          f"{vctrl[last].max():.3f} V, C1 at {data['v(xlpf.zero)'][-1]:.3f} V", flush=True)
-    return float(extreme)
+    low = float(vctrl[t > 1e-9].min())
+    print(f"pump: floor settle: VCTRL minimum {low:.4f} V, last 40 ns {vctrl[last].min():.4f} to "
+          f"{vctrl[last].max():.4f} V, C1 at {zero[-1]:.4f} V", flush=True)
+    if abs(zero[-1] - vctrl[last].mean()) > 0.05:
+        raise ValueError(f"C1 still {zero[-1] - vctrl[last].mean():+.3f} V from VCTRL at the end of the floor run")
+    return low
+
+
+def ceiling_catch(workdir, vdd, preset):
+    """Highest VCTRL while the ceiling clamp catches it: feedback stopped, UP on, VCO running."""
+    data = transient(workdir, vdd, "ceiling_catch", "ceiling catch", clock(vdd, 1e-9), f"{vdd}", CATCH_STOP,
+                     preset)
+    check_running(data, "ceiling_catch")
+    check_start(data, "ceiling_catch", preset)
+    t = data["time"]
+    vctrl = data["v(vctrl)"]
+    high = float(vctrl[t > 1e-9].max())
+    last = t > t[-1] - 10e-9
+    print(f"pump: ceiling catch: VCTRL maximum {high:.4f} V, last 10 ns {vctrl[last].min():.4f} to "
+          f"{vctrl[last].max():.4f} V", flush=True)
+    return high
+
+
+def offset_run(workdir, vdd, well, lag):
+    """Net charge a cycle into VCTRL with FB lagging REF by lag, the VCO level on VCTRL at DC, and the run's data."""
+    name = f"offset_{well * 1000:.0f}mv_{lag * 1e12:.0f}ps"
+    stop = OFFSET_CYCLES * PERIOD + 1.2e-9
+    data = transient(workdir, vdd, name, f"offset run at {well:.3f} V, lag {lag * 1e12:.0f} ps",
+                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), stop, well, vco_on=False, step=PUMP_STEP)
+    check_start(data, name, well)
+    start = OFFSET_SKIP * PERIOD + 0.5e-9
+    stop = OFFSET_CYCLES * PERIOD + 0.5e-9
+    charge = measure.net_charge(data["time"], data["i(vsense)"], start, stop) / (OFFSET_CYCLES - OFFSET_SKIP)
+    return charge, data
+
+
+def static_offset(workdir, vdd, well, setup):
+    """FB lag of zero net charge at one control voltage, the effective pump current and the PHERR margin.
+
+    The lag is positive when FB must lag REF for the pump to deliver no net charge.
+    The margin is the least slack of the PHERR sampling window inside the reset
+    overlap over the runs' cycles.
+    """
+    charges = []
+    margins = []
+    for lag in OFFSET_LAGS:
+        charge, data = offset_run(workdir, vdd, well, lag)
+        charges.append(charge)
+        margins.append(pherr_margin(data, vdd, setup, OFFSET_SKIP, OFFSET_CYCLES))
+    offset, slope = measure.zero_charge_lag(OFFSET_LAGS, charges)
+    print(f"pump: offset at {well:.3f} V: net charge " + ", ".join(f"{q * 1e15:+.3f} fC" for q in charges)
+          + " at lags " + ", ".join(f"{lag * 1e12:.0f}" for lag in OFFSET_LAGS)
+          + f" ps; zero at {offset * 1e12:+.2f} ps, effective Icp {slope * 1e6:.1f} uA", flush=True)
+    return offset, slope, min(margins)
+
+
+def pherr_margin(data, vdd, setup, first_cycle, last_cycle):
+    """PHERR sampling margin over whole cycles of a run."""
+    return measure.sampling_margin(data["time"], data["v(up)"], data["v(dn)"], data["v(xpfd.errd)"], vdd / 2,
+                                   setup, first_cycle * PERIOD + 0.5e-9, last_cycle * PERIOD + 0.5e-9)
 
 
 def overlap(data, vdd):
@@ -264,12 +443,21 @@ def ripple(data):
     return float(2.0 * abs(np.mean(vctrl * np.exp(-2j * np.pi * F_REF * grid))))
 
 
-def spur_run(workdir, vdd):
-    """REF and FB in phase at 250 MHz: the reset overlap and the ripple on VCTRL."""
-    both = clock(vdd, 1e-9)
-    data = transient(workdir, vdd, "spur", "in-phase run", both, both, SPUR_CYCLES * PERIOD + 0.2e-9)
+def spur_run(workdir, vdd, preset, lag, setup):
+    """REF and FB at the lag of zero net charge, VCTRL at the preset with the VCO running.
+
+    Returns the reset overlap, the ripple amplitude on VCTRL, the net charge a cycle
+    and the PHERR margin over the measured cycles.
+    """
+    data = transient(workdir, vdd, "spur", f"spur run at {preset:.3f} V, lag {lag * 1e12:+.1f} ps",
+                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), SPUR_CYCLES * PERIOD + 0.2e-9, preset)
     check_running(data, "spur")
-    return overlap(data, vdd), ripple(data)
+    check_start(data, "spur", preset)
+    charge = measure.net_charge(data["time"], data["i(vsense)"], SPUR_SKIP * PERIOD + 0.5e-9,
+                                (SPUR_CYCLES - 1) * PERIOD + 0.5e-9) / (SPUR_CYCLES - 1 - SPUR_SKIP)
+    print(f"pump: spur run net charge {charge * 1e15:+.3f} fC a cycle", flush=True)
+    margin = pherr_margin(data, vdd, setup, SPUR_SKIP, SPUR_CYCLES - 1)
+    return overlap(data, vdd), ripple(data), charge, margin
 
 
 def kvco(workdir, vdd):
@@ -308,27 +496,24 @@ def kvco(workdir, vdd):
     return max(slopes)
 
 
-def figures(currents, floor, ceiling, reset, amplitude, gain):
-    up = currents[("up", PRESET_WELL)]
-    down = -currents[("dn", PRESET_WELL)]
+def current_figures(currents, preset):
+    """Pump currents at the preset, the least share of nominal over the range and the worst mismatch."""
+    up = currents[("up", preset)]
+    down = -currents[("dn", preset)]
+    nominal = 0.5 * (up + down)
+    if nominal <= 1e-6:
+        raise ValueError("both pump sources are off at the preset")
+    shares = []
     mismatch = []
     for well in ICP_WELLS:
         a, b = currents[("up", well)], -currents[("dn", well)]
-        if a + b <= 1e-6:
-            raise ValueError(f"both pump sources are off at VCTRL {well} V")
-
-        # A source cut by its clamp reads near zero and shows as a mismatch near 200 %
-        mismatch.append(100.0 * abs(a - b) / (0.5 * (a + b)))
+        shares += [a / nominal, b / nominal]
+        mismatch.append(100.0 * abs(a - b) / nominal)
     return {
         "icp_up_ua": up * 1e6,
-        "icp_dn_ua": down * 1e6,
+        "icp_down_ua": down * 1e6,
+        "icp_min_pct": 100.0 * min(shares),
         "icp_mismatch_pct": max(mismatch),
-        "vctrl_min_v": floor,
-        "vctrl_max_v": ceiling,
-        "reset_delay_ps": reset * 1e12,
-        "ripple_uv": amplitude * 1e6,
-        "kvco_top_mhz_per_v": gain / 1e6,
-        "spur_dbc": measure.spur_dbc(gain, amplitude, F_REF),
     }
 
 
@@ -337,20 +522,56 @@ def main():
     _, _, workdir = spice.environment()
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"pump: corner {os.environ.get('SIGNOFF_CORNER', '?')}, VDD {vdd} V, work in {workdir}", flush=True)
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in SETUP:
+        raise ValueError(f"no flop setup time for process '{process}'")
+    setup = SETUP[process]
+    tau = filter_time_constant()
+    print(f"pump: corner {os.environ.get('SIGNOFF_CORNER', '?')}, VDD {vdd} V, R1 C1 {tau * 1e9:.0f} ns, "
+          f"work in {workdir}", flush=True)
+    preset = preset_level(workdir, vdd)
+    wells = tuple(sorted(set(ICP_WELLS + (preset,))))
 
-    # Run the long transients first, two at a time
+    # Start the spur run as soon as its lag is known, then queue the rest
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        floor = pool.submit(clamp, workdir, vdd, "floor")
-        ceiling = pool.submit(clamp, workdir, vdd, "ceiling")
-        spur = pool.submit(spur_run, workdir, vdd)
+        at_preset = pool.submit(static_offset, workdir, vdd, preset, setup)
         gain = pool.submit(kvco, workdir, vdd)
-        currents = pool.submit(pump_currents, workdir, vdd)
-        reset, amplitude = spur.result()
-        result = figures(currents.result(), floor.result(), ceiling.result(), reset, amplitude, gain.result())
+        lag, _, margin_preset = at_preset.result()
+        spur = pool.submit(spur_run, workdir, vdd, preset, lag, setup)
+        low_catch = pool.submit(floor_catch, workdir, vdd, preset)
+        high = pool.submit(ceiling_catch, workdir, vdd, preset)
+        offsets = [pool.submit(static_offset, workdir, vdd, well, setup) for well in OFFSET_WELLS]
+        low_settle = pool.submit(floor_settle, workdir, vdd, preset, tau)
+        currents = pool.submit(pump_currents, workdir, vdd, wells)
+        reset, amplitude, _, margin_spur = spur.result()
+        results = [future.result() for future in offsets]
+        figures = current_figures(currents.result(), preset)
+        leak_current = leakage(currents.result(), preset)
+        floor = min(low_catch.result(), low_settle.result())
+        margins = [margin_preset, margin_spur] + [margin for _, _, margin in results]
+        gain = gain.result()
+        ceiling = high.result()
 
+    for well, (offset, _, _) in zip(OFFSET_WELLS, results):
+        print(f"pump: static offset at {well:.2f} V: {offset * 1e12:+.2f} ps", flush=True)
     print(f"pump: done in {time.time() - began:.0f} s", flush=True)
-    for name, value in result.items():
+    for _, (offset, _, _) in zip(OFFSET_WELLS, results):
+        print(f"offset_ps = {abs(offset) * 1e12:.4f}")
+    figures.update({
+        "vctrl_preset_v": preset,
+        "offset_preset_ps": lag * 1e12,
+        "vctrl_min_v": floor,
+        "vctrl_max_v": ceiling,
+        "pherr_margin_ps": min(margins) * 1e12,
+        "leak_na": leak_current * 1e9,
+        "reset_delay_ps": reset * 1e12,
+        "ripple_uv": amplitude * 1e6,
+        "kvco_top_mhz_per_v": gain / 1e6,
+        "spur_dbc": measure.spur_dbc(gain, amplitude, F_REF),
+    })
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
         print(f"{name} = {value:.4f}")
 
 

@@ -14,3 +14,9 @@ The resistor is 7.5 kΩ, which sets the static trip near CSREF + 0.11 V. The com
 VCTRL overshoot by about 0.1 V while the up source stays on. The pump bench (schematic) gives vctrl_max_v of
 1.029 V at tt, 0.992 V at ss_hot and 1.109 V at ff_cold, above the plan's 0.95 V. No row of the
 specification limits the peak, and a high well only deepens the reverse bias of the pair's junctions.
+
+## Later
+The ceiling no longer gates the up switch. An amplifier on VCTRL (level-shifted through matched followers) steers
+a 240 µA sink onto VCTRL above VHI = 1.55 VREF (0.93 V). In a run with FB stopped and the VCO running (pump bench
+deck at tt, schematic) VCTRL peaked at 0.979 V and then cycled between 0.825 and 0.971 V, because the sink is
+switched on and off rather than regulated. No row of the specification limits the peak.

@@ -14,3 +14,15 @@ The up switches are 16 µm and the down switches 6 µm wide. The PMOS mirror use
 lifts the copy's drain to the IB level, and the node it makes biases an NMOS cascode that holds the down
 source's drain at the reference diode's voltage. The mismatch became 1.0 % at 0.68 V and 1.5 % at 0.9 V
 in the same run.
+
+## Later: headroom at 0.9 V and 1.14 V
+With the sources above, the up current still fell with VCTRL, because the up source works at only 0.2 to 0.3 V
+near 0.9 V. At ss_hot it gave 127.1 µA at 0.60 V and 123.4 µA at 0.88 V, against a flat 125 µA down (bias_gen
+and cp, operating point, schematic, design deck). The mismatch moved the static offset with VCTRL, because UP and
+DN overlap for about 0.6 ns in every cycle.
+
+The up source's gate is now driven by an amplifier that holds the middle of a 1/7 replica (up source, on
+switches, down cascode and source) at VCTRL, so the up current follows the cascoded down source at every VCTRL.
+In the same deck the two currents then agree within 0.8 µA (0.6 %) from 0.60 to 0.90 V at tt, ss_hot and ff_cold. The
+pump bench prints icp_min_pct and icp_mismatch_pct over 0.60 to 0.90 V.
+

@@ -23,3 +23,10 @@ would touch a floor set much closer to the operating point.
 ## Fix
 None yet. A faster cut of the down source (a backstop device in the down path, or stronger switch drive)
 or a CSREF held nearer 0.8 V at every corner would remove the conflict.
+
+## Later
+The floor comparator and its gating of the down switches are gone. The clamp levels now come from VREF through
+a resistor string (floor 0.983 VREF, 0.59 V), so they no longer follow CSREF, and the down source is never cut
+inside 0.60 to 0.90 V. At ff_cold both sources now give 165.2 to 165.5 µA from 0.60 to 0.90 V (bias_gen and
+cp, operating point, schematic, design deck), so the down source works at the preset. The floor itself is still
+missed, because the new clamp acts too late (see the note on the floor clamp's speed).

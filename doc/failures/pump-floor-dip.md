@@ -14,3 +14,7 @@ by 36 mV from the input pair's kickback, which moved the trip point down as VCTR
 Each comparator has an 80 µA tail and a 0.13 µm input pair, which cut the delay to about 0.35 ns. Both
 level-shifted references carry a 0.5 pF cap_cmim. The floor offset was lowered to 15 kΩ × 10 µA so that
 the comparator trips at about CSREF − 0.16 V. The lowest VCTRL in the same run became 0.566 V.
+
+## Later
+The comparator described here was replaced by an amplifier clamp that sources current into VCTRL. Its catch is
+still too slow, and VCTRL again falls below 0.55 V (see the note on the floor clamp's speed).

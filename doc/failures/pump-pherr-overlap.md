@@ -16,3 +16,10 @@ The sampler flop takes UP xor DN as data and is clocked by UP or DN delayed by o
 sg13g2_dlygate4sd3_1. It therefore flags an error larger than that delay with either sign, and it reads 0
 inside the overlap. In the same run PHERR stays low at ±200 ps and goes high at ±300 ps at tt. The
 threshold follows the delay cell, so it is larger at ss_hot and smaller at ff_cold.
+
+## Later: margin inside the overlap
+The sampler is unchanged, and the reset path keeps sg13g2_dlygate4sd2_1, now behind an a21oi that also takes EN.
+The pump bench prints pherr_margin_ps, the smaller slack of the window from the sampling edge minus the flop's
+setup time (112 ps tt, 188 ps ss, 73 ps ff, from the kit's liberty files) to the edge, inside the overlap of UP
+and DN, least over its offset runs. The offset runs at ss_hot gave 297.6 ps (schematic).
+

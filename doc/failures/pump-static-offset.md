@@ -68,3 +68,42 @@ varies from cycle to cycle by about ±30 fC at ff_cold, although REF and FB are 
 ff_cold (schematic) gave an offset of 38.6 ps from three cycles. Averaged over nine cycles, the same decks
 give -1.18 µA at zero lag and +0.99 µA at +50 ps, an offset of about 27 ps, against -0.32 µA (about 2 ps)
 in the run above without the VCO and with CSREF from a source. The cause has not been found.
+
+## Later: drivers from one node, dummies and matched sources
+The cp now takes only UP and DN. Each pair of switches is driven from its own input through a true path of two
+inverters and a complement path of a pass gate and one inverter, with the last inverters skewed so that the
+output switch always closes before its dump switch opens and opens after it closes. EN acts on the PFD's reset
+and no longer sits between the PFD and the switches. Half-size dummies on VCTRL and DUMP cancel the channel
+charge of the output switches, and the up source follows the down source through a replica loop (see the note on
+pump current mismatch).
+
+With VCTRL held by a source (bias_gen, pfd and cp, REF and FB through kit inverters, schematic, design deck), the
+lag of zero net charge moved as follows at tt and 0.72 V.
+
+| change | offset (ps) |
+|---|---|
+| drivers from one node, keepers between the pair | +30.2 |
+| half-size dummies added | +27.8 |
+| weaker pull-down on the down drivers (0.6 µm) | +16.6 |
+| and a weaker pull-up on the up drivers (1.5 µm) | +6.5 |
+| down drivers 0.5 µm, up drivers 1 µm | +4.1 |
+| down switches 12 µm | +2.3 |
+
+The same deck gave +20.8 ps at 0.85 V. There the down switches run as cascodes with only 0.35 V of gate drive,
+both switches of the pair are nearly off where their gates cross, and SD falls by about 60 mV at each turn-on.
+The dump node also sits 14 mV below VCTRL at 0.85 V, so SU and SD move when the current changes path. A dump
+amplifier with longer devices made it worse (+63 ps), because it answered the pulses more slowly.
+
+## Status
+The offset at 0.85 V is still open. The pump bench's offset functions, run alone at each corner (VCO level on
+VCTRL with its tail off, REF and FB through kit inverters, schematic), gave the lags of zero net charge below.
+
+| corner | 0.65 V | 0.72 V | 0.85 V | preset |
+|---|---|---|---|---|
+| tt | see the report of this run | | | |
+| ss_hot | −3.6 ps | +4.7 ps | +51.2 ps | +1.4 ps (0.696 V) |
+| ff_cold | −10.2 ps | not valid | not valid | |
+
+At ff_cold the runs at 0.72 and 0.85 V did not start at their control voltage. The operating point put VCTRL
+near 0.595 V although the PFD was held in reset, so their charges are those of 0.595 V. The bench now refuses
+such a run.
