@@ -30,8 +30,9 @@ First review
      - Icp is lowered to 140 µA and the filter is kept. The PDK's KVCO spread of 127 to 285 MHz/V then gives
        2.1 to 4.1 MHz with at least 54° of phase margin. Bandwidth is defined as the closed-loop −3 dB
        frequency.
-     - Pump bench, ``icp_up_ua`` and ``icp_dn_ua`` at every corner. The model rows ``bandwidth_low``,
-       ``bandwidth_high`` and ``phase_margin`` are not built yet.
+     - Pump bench, ``icp_up_ua`` and ``icp_down_ua`` at every corner. Model pytest: the old filter gives
+       3.76 MHz within 2 %. Model bench rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` at
+       every corner.
    * - DR-2
      - A lock test that accepts a count of 64 ± 1 accepts an error of 1.56 %, twice the tuning of a band. A
        loop held at the clamp 0.3 % off frequency reads as locked and loss of lock never fires, so
@@ -40,7 +41,8 @@ First review
      - Lock is judged from PHERR (UP or DN sampled 0.5 ns after REF). It is declared after 256 clean
        reference cycles with no slip of the running count. lol is raised on PHERR for 4 cycles in a row, on
        a slip or on window exit. ``model.lock_us`` is valid only with the model's phase error under 20 ps.
-     - Logic bench around the model. Not built yet.
+     - Logic bench cases ``beyond_reach``, ``beyond_reach_window`` and the three cold starts, which lock
+       only with the model's error under 10 ps.
    * - DR-3
      - With the preset at 0.725 V only 0.34 of the well tuning lies above it. At ff_cold the band tunes
        0.70 %, the search residual lands lock near 0.85 V, and about 35 K of warming drives VCTRL to the clamp,
@@ -50,7 +52,8 @@ First review
        MIM in C2). The preset sits at the well voltage of mid-frequency. vctrl_win (0.62 and 0.83 V) and the
        CENTRE state step one band toward the middle.
      - VCO bench with the well at 0.6 and 0.85 V, ``tune_min_pct`` at ff_cold, and the preset taken at the
-       mid-frequency well voltage. The warm-up case in the model with the logic is not built yet.
+       mid-frequency well voltage. Logic bench case ``warm_up_ff_cold`` (0.22 % above the chosen band, then
+       40 K of warming).
    * - DR-4
      - When the reference stops with DN on, VCTRL falls at 0.17 V/ns to a clamp floor of 0.55 V. That equals
        the ``control_floor`` limit and leaves 50 mV of junction margin below a common source of 0.8 V. A
@@ -75,7 +78,7 @@ First review
      - Breaks recovery.
      - The clk_ref2 side closes each window after W + 16 cycles and sets ``vco_dead`` when nothing answered.
        A feedback-alive counter runs on clk_ref2. The count handshake is flushed on entry to SEARCH.
-     - Logic bench around the model. Not built yet.
+     - Logic bench cases ``vco_dead_power_up``, ``vco_stopped_locked`` and ``ref_stopped_mid_window``.
    * - DR-7
      - When Ib is the complement of I in one buffer, the Q to Ib spacing is off by (duty − 50 %) × 360°, so
        1 % of duty skew alone gives 3.6°. With a random σ of 0.72° and 0.5° from wiring, 20 mismatch samples
@@ -91,7 +94,8 @@ First review
      - Breaks recovery and loses the flag.
      - lor is held in the clk_fb2 domain until the sequencer acknowledges it from HOLD with ``cp_en`` and
        ``lane_en`` already low. STATUS.lor stays set until it is written.
-     - Logic bench around the model, and the gate bench for reference loss. Not built yet.
+     - Logic bench case ``ref_restart_phases`` (eight phases), and the planted fault ``lor_without_ack``.
+       The gate bench for reference loss is not built yet.
    * - DR-9
      - Lane loads of 180 fF on each of four phases at 4 GHz take 4.15 mW a lane against a budget of 4.3 mW.
        A realistic lane needs about 8 mW, about 44 mW in total against the 48 mW limit.
@@ -114,29 +118,186 @@ First review
 Second review
 -------------
 
-A second review of the revised plan found two more cases.
+A second review of the revised plan found two more cases (PR-1 and PR-2).
 
 .. list-table::
    :header-rows: 1
    :widths: 6 34 12 28 20
 
-   * - Case
+   * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 1
+   * - PR-1
      - CENTRE and loss of lock use the same vctrl_win thresholds, so a good lock has no margin for drift. A
        lock acquired at a VCTRL of 0.63 V drifts 11 mV to 0.619 V (a 3 MHz correction at 285 MHz/V), and
        vctrl_win raises lol although the loop is still locked.
      - False loss of lock.
-     - CENTRE works on inner thresholds and lol is raised on window exit only at the outer thresholds near
-       the clamp. Reporting window exit as a warning is the alternative. The choice is made in the logic.
-     - Logic and vctrl_win. Not built yet.
-   * - 2
+     - CENTRE works on the inner thresholds (0.64 and 0.80 V). lol is raised only on PHERR or a slip, and
+       leaving the outer window (0.60 and 0.90 V) sets the sticky STATUS bit ``window``.
+     - Logic bench case ``drift_after_lock``, and the ``window`` bench for the four thresholds of vctrl_win.
+   * - PR-2
      - Drawing the divider removes the lane-route load from its sign-off run. The lane routes (up to 300 µm,
        about 60 fF a wire, four lanes) were Cw* capacitors inside the leaf, and a drawn block loses them.
      - The extracted divider would be judged without the load it drives.
      - Cw* in a leaf hold only its internal wiring. Lane routes are R and C in the SPICE level above
        (pll_core) and in the quad bench, where they stay after extraction.
      - Lane routes in pll_core and in the quad bench.
+
+Review of the first transistor loop
+-----------------------------------
+
+The landed netlists, benches and CI waveforms of the first transistor loop were read part by part (VCO; PFD,
+pump and filter; dividers, converters, loop bench and measurements), with short decks at one corner where a
+run decided a finding. Revision 3 of the plan carries the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - The replica's p+ source sat in WELL, which carries 40 to 50 mV p-p of 2f ripple. At ff_cold, band 0
+       and a well of 0.55 V its trough gave 0.363 V of forward bias, while the bench measured only the
+       outputs, CS and bank nodes and printed 0.259 V.
+     - Blocker, ``junction_forward`` was missed.
+     - The replica's body is taken off WELL. The figure covers every p+ node in WELL and every bank n+ node
+       at the ripple's trough.
+     - VCO bench, ``forward_max_v`` at every corner.
+   * - LR-2
+     - At ff_cold, band 0 and a well of 0.55 V the outputs swung from −1.13 to +0.78 V with CS at 0.77 V, so
+       the pair saw 1.87 V across its gate oxide against the model card's 1.6 V.
+     - Blocker, reliability.
+     - The tail current is set from the reference and the single-ended peak is held at or below 0.75 V.
+     - VCO bench, ``stress_max_v`` over every core, tail, replica and bank device, held at or below 1.6 V by
+       the project's own row ``oxide_stress``.
+   * - LR-3
+     - A cleared bank bit's nodes sat at VDD plus about 0.6 of the swing, 2.0 V at ff_cold, which is the
+       NMOS BVDSS minimum.
+     - Blocker, reliability.
+     - Off nodes are biased near 0.6 to 0.7 V.
+     - The same ``stress_max_v`` figure, with bits set, cleared and changing.
+   * - LR-4
+     - KVCO of 397 to 511 MHz/V at ss_hot put the closed-loop bandwidth at 5.6 to 7.2 MHz.
+     - Breaks ``bandwidth_high``.
+     - A flatter KVCO from the controlled tail and amplitude, and R1 and C1 chosen by the model.
+     - Model bench, ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` over every lockable band at every
+       corner.
+   * - LR-5
+     - The servo held the replica, not the core, at 2/3 VDD. The core's CS moved from 0.53 to 0.77 V, the
+       tail current from 4.5 to 14.3 mA over corners, and supply pushing was 70 % of KVCO.
+     - Major, the root of LR-1 to LR-4.
+     - A reference-set tail and a reference that does not follow VDD.
+     - VCO bench, ``cs_max_v``, ``cs_min_v``, ``tail_ma`` and ``pushing_mhz_per_v`` at every corner.
+   * - LR-6
+     - The static phase offset was 45 to 86 ps, from the gate timing of the pump's switches, and it grew
+       with VCTRL.
+     - Blocker for ``lock_sign`` and the model's agreement.
+     - Each output switch and its dump switch are driven from one node through a matched true and
+       complement pair, with the enable and hold gating out of the fast path.
+     - Pump bench, ``offset_ps`` at 0.65, 0.72 and 0.85 V, held at or below 10 ps by the project's own row
+       ``static_offset``; the 40-cycle loop run.
+   * - LR-7
+     - The floor comparator tripped above the 0.62 V window threshold at every corner, so only 54 % of a
+       band's tuning was usable at ff_cold, and it chattered.
+     - Blocker, ff_cold could not lock.
+     - Fast voltage clamps near 0.58 and 0.93 V from a reference that does not follow VDD, with full pump
+       current between them.
+     - Pump bench, ``vctrl_min_v`` after a run to steady state with the reference stopped, and
+       ``icp_min_pct`` across 0.60 to 0.90 V, at every corner.
+   * - LR-8
+     - PHERR's sampling clock rose 148 ps before UP and DN fell at tt, and a shorter reset delay made it race.
+     - Major.
+     - PHERR is sampled inside the reset overlap at every corner.
+     - Pump bench, ``pherr_margin_ps`` at every corner.
+   * - LR-9
+     - At ss_hot the route drivers' mirror gave about 2.2 mA, the routes swung 0.17 V and Ib and Qb never
+       crossed. The quad bench drove the clock at a smaller swing than the VCO gives.
+     - Blocker, no lock at ss_hot.
+     - Route drivers with real tail sources fed from pre-drivers, and the quad bench driven at the VCO's
+       measured swing for each corner.
+     - Quad bench, ``error_deg`` (``quadrature_corners``) and ``route_swing_v`` at every corner; the
+       10-cycle loop run at ss_hot.
+   * - LR-10
+     - Twenty mismatch samples gave 2.4 to 16.3°, from about 16 mV of input-referred offset a converter.
+     - Breaks ``quadrature``.
+     - Converter preamps of least area for σ ≤ 3 mV, stages before the decision at L ≥ 0.3 µm. This work
+       belongs to the drawn divider.
+     - Quad bench with 20 mismatch samples. Open.
+   * - LR-11
+     - The power figure of 44.8 mW left out the lane gates, logic, vctrl_win and logic buffers, and the
+       divider took 12.8 mW against 6.5 mW planned.
+     - Major, margin.
+     - Every supply of the loop run is metered, and the figure names what it leaves out.
+     - Loop bench, ``power_mw`` with the supply of each block printed.
+   * - LR-12
+     - C1 was two cap_cmim devices of 5929 µm² each, over the kit's 5625 µm².
+     - Minor, breaks DRC when drawn.
+     - C1 is built from devices of at most 5625 µm².
+     - lpf netlist.
+   * - LR-13
+     - ``loop_tt`` read 0.451 because the loop settled on the static offset. VCTRL per cycle was a point
+       sample of the 2f ripple, and the start carried a frequency error that nothing checked.
+     - Major, the row did not show the loop.
+     - LR-6, VCTRL averaged over each reference period, the start error held to 100 ± 2 ps, and f_vco taken
+       over the last 5 ns before release.
+     - Loop bench.
+   * - LR-14
+     - The spur was measured where the clamp acts, at a hard-coded 0.68 V, and the well leakage was folded
+       into Icp unseen.
+     - Major, the figure was not the spur.
+     - The spur is taken at the FB lag of zero net charge at the pump's own preset, and the leakage is
+       printed.
+     - Pump bench, ``spur_dbc`` and ``leak_na``; the model takes the leakage as pump current.
+
+Review of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-1
+     - A compliance knee that folds the pump current near the clamp gives only 21 to 53 % of Icp 20 to 40 mV
+       inside it, with 135 to 570 ps of static offset at 0.62 V and 35 to 44° of phase margin at ff_cold.
+     - Blocker.
+     - No knee. Fast voltage clamps near 0.58 and 0.93 V, both sources at 97 % of Icp or more across 0.60
+       to 0.90 V at 1.14 V, and clamp leakage of 0.2 µA or less counted as pump current.
+     - Pump bench, ``icp_min_pct``, ``vctrl_min_v``, ``offset_ps`` and ``leak_na`` at every corner.
+   * - RR-2
+     - At ff_cold the bank's 31 to 32 step was 0.544 % against ordinary steps of 0.18 %. For some reference
+       rates the search ended in band 31 at the clamp and CENTRE stepped to 32 above the inner window and back.
+     - Blocker for ``cold_start``.
+     - Carry steps are trimmed to at most 1.5 times the ordinary step. The last search decision keeps the
+       nearer of the result and its neighbour, and CENTRE keeps the band nearest the preset.
+     - VCO bench, ``step_ratio_max``; logic bench case ``carry_ff_cold``.
+   * - RR-3
+     - Converter preamps of 16 µm by 0.4 µm would put about 820 fF on a divider wire, and 0.5 V p-p at 4 GHz
+       would then cost 6.6 mA a driver, taking the power past 48 mW.
+     - Major.
+     - Least preamp area that meets the offset, route drivers budgeted by the slew bound, and the other lanes'
+       loads in the loop deck equal to the converters' input capacitance.
+     - Loop bench, ``power_mw``; quad bench, ``route_swing_v``.
+   * - RR-4
+     - The landed pair with a set 5.5 mA tail settles at a CS of 0.56 V, and a pair narrow enough for a CS of
+       0.75 V has too little start-up gain at ss_hot.
+     - Major, the row could not be met.
+     - The core row states a trade: CS never above 0.85 V and as near 0.8 V as a start-up loop gain of 2.5
+       allows, with the peak at or below 0.75 V.
+     - VCO bench, ``cs_max_v`` and the start from EN with no kick at ss_hot (``start_ns``).
+   * - RR-5
+     - With KVCO from 215 to 511 MHz/V and the passives at ±10 %, no single R1 keeps every corner inside the
+       bandwidth and phase-margin rows.
+     - Major.
+     - KVCO spread of 2× or less over corners and lockable bands, and C1 up to 24 pF with R1 near 9 kΩ.
+     - Model bench rows at every corner and band.
