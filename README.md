@@ -6,128 +6,157 @@ receiver. It delivers four 4 GHz quadrature phases (I, Q, Ib, Qb) to every lane 
 125 °C.
 
 The oscillator is a PMOS-only cross-coupled LC VCO with no varactor. The loop filter drives the n-well of the
-pair, so the control voltage tunes the pair's drain junctions and threshold. A replica-biased top tail holds
-the common source near 0.8 V, which lets the well work from 0.55 to 0.9 V without forward-biasing a junction
-by more than 0.3 V. A 6-bit binary cap_cmim bank sets the band.
+pair, so the control voltage tunes the pair's drain junctions and threshold. The core's top tail is a copy of
+a reference current set by a bandgap in bias_gen, and a limiter can only lower it when the core's common
+source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes biased at 0.55·VDD.
 
 ```
- REF ─► pfd ─UP/DN─► cp ──VCTRL──┬── lpf (R1, C1, C2)
-          ▲    └PHERR             └──► WELL: n-well of the PMOS pair
-          │FB 250 MHz                  vco_core + vco_bias + cap_bank B[5:0] + coil (pi model)
+ REF ─► pfd ─UP/DN─► cp ──VCTRL──┬── lpf (R1, C1, C2)          vctrl_win ─► pll_ctrl
+          ▲    └PHERR ─► pll_ctrl  └──► WELL: n-well of the PMOS pair
+          │FB 250 MHz                   vco_core + vco_bias + cap_bank B[5:0] + coil (pi model)
    tspc_div16 ◄─ qconv (fb) ◄─ I ─ div2_cml ◄── OUTP/OUTN 8 GHz
                  qconv (dummy) ◄─ Q ─┘  I, Q over CML routes ─► lane: 4 × qconv ─► I Q Ib Qb
-   tff(REF) → clk_ref2    tff(FB) → clk_fb2    (to the control logic)
+   tff(REF) → clk_ref2    tff(FB) → clk_fb2    ──► pll_ctrl (SystemVerilog)
+   bias_gen: bandgap VREF 0.60 V and six 20 µA sinks, for the VCO, pump clamps and preset, window, divider
 ```
 
 ## Results
 
-Every figure below comes from transistor simulations of the schematics (*schematic*). The VCO, pump and
-quadrature figures are those of the `vco`, `pump` and `quad` benches at each corner (tt / ss_hot / ff_cold),
-run by `signoff run signoff/pll.toml` and by hand with `python3 -m lisle.hand BENCH --corner CORNER`. The loop
-figures come from the 40-cycle whole-loop run at tt in the `loop` bench under `signoff run`.
+Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model
+with block parameters measured at the same corner (*model*). Nothing is drawn or extracted yet. Each figure
+names its run: `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of
+`signoff/pll.toml`, run by hand at one corner with `python3 -m lisle.hand BENCH --corner CORNER` (corners
+tt / ss_hot / ff_cold). The figures below are from such hand runs of this revision's blocks unless the row says
+otherwise. `signoff run signoff/pll.toml` judges every row at every corner and its verdict is the one that
+counts.
 
 | row | figure | limit | value (tt / ss_hot / ff_cold) | from | state |
 |---|---|---|---|---|---|
-| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.346 / 7.198 / 7.493 | schematic, vco bench | met |
-| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.697 / 8.638 / 8.795 | schematic, vco bench | met |
-| band_overlap | vco.overlap_min_pct | ≥ 30 % | 64.6 / 73.8 / 45.6 | schematic, vco bench | met |
-| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.36 / 1.84 / 0.95 | schematic, vco bench | met |
-| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.129 / 0.055 / 0.259 | schematic, vco bench with bits 5 and 0 cleared while running | met |
-| ref_spur | pump.spur_dbc | ≤ −40 dBc | −65.1 / −55.9 / −52.2 | schematic, pump bench, top band's KVCO | met |
-| ref_spur_stretch | pump.spur_dbc | ≤ −45 dBc | −65.1 / −55.9 / −52.2 | schematic, pump bench | met (stretch) |
-| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.576 / 0.5475 / 0.590 | schematic, pump bench, reference stopped | not met at ss_hot |
+| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.382 / 7.211 / 7.535 | schematic, vco bench | met |
+| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.696 / 8.620 / 8.752 | schematic, vco bench | met |
+| band_overlap | vco.overlap_min_pct | ≥ 30 % | 75.8 / 78.7 / 72.9 | schematic, vco bench | met |
+| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.16 / 1.46 / 0.99 | schematic, vco bench | met |
+| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.168 / 0.147 / 0.192 | schematic, vco bench, every p+ node in WELL and bank n+ node at the ripple's trough | met |
+| ref_spur | pump.spur_dbc | ≤ −40 dBc | not measured | schematic, pump bench | open |
+| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.509 / 0.507 / not reached | schematic, pump bench functions run alone | not met |
 | jitter | model.jitter_ps | ≤ 1.5 ps | | | not built |
-| jitter_stretch | model.jitter_ps | ≤ 1.2 ps | | | not built |
-| phase_margin | model.pm_min_deg | ≥ 50° | | | not built |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | | | not built |
-| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | | | not built |
-| cold_start | model.lock_us | ≤ 60 µs | | | not built |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.451 (tt only) | schematic, whole loop on transistors, band 28 | met |
+| phase_margin | model.pm_min_deg | ≥ 50° | 56.9 / 61.7 / not run | model, model bench | met at tt and ss_hot |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.15 / 2.38 / not run | model, model bench | met at tt and ss_hot |
+| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.03 / 3.87 / not run | model, model bench | met at tt and ss_hot |
+| cold_start | model.lock_us | ≤ 60 µs | 38.8 / 38.8 / not run | model with the logic in Icarus | met at tt and ss_hot |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.046 (tt only) | schematic, whole loop on transistors | met |
 | loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, whole loop on transistors | met |
-| model_agreement_tt | loop.agree40_pct | ≤ 20 % | | | not built |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | | | not built |
-| lock_count | loop.count10_err | 0 | | | not built |
-| lock_sign | loop.err10_ratio | ≤ 0.95 | | | not built |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | | | not built |
-| power | loop.power_mw | ≤ 48 mW | 44.79 (tt only) | schematic, whole loop plus three more lanes | met |
-| quadrature | quad.error_deg, 20 samples | ≤ 2° | 2.4 to 16.3 at tt | schematic, quad bench with mismatch | not met |
-| quadrature_corners | quad.error_deg | ≤ 2° | 0.033 / no count / 0.037 | schematic, quad bench | not met at ss_hot |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | not printed | model against the 40-cycle run | open |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | not run on these blocks | schematic with a fitted behavioural VCO and dividers | open |
+| lock_count | loop.count10_err | 0 | 0 / 0 / no operating point | schematic, 10 cycles on transistors | met at tt and ss_hot |
+| lock_sign | loop.err10_ratio | ≤ 0.95 | 0.754 / 0.660 / no operating point | schematic, 10 cycles on transistors | met at tt and ss_hot |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | not run on these blocks | model against the settling run | open |
+| power | loop.power_mw | ≤ 48 mW | 45.97 (tt only) | schematic, whole loop plus three more lanes | met |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 2.6 and 6.6 in two samples at tt | schematic, quad bench with mismatch | not met |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.020 / 0.311 / 0.013 | schematic, quad bench | met |
 | lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built |
-| logic_bench | logic.failures | 0 | | | not built |
-| logic_reset | logic.reset_unknowns | 0 | | | not built |
-| setup_slack | flow.setup_slack_ns | ≥ 0 ns | | | not built |
-| hold_slack | flow.hold_slack_ns | ≥ 0 ns | | | not built |
-| route_violations | flow.violations | 0 | | | not built |
+| logic_bench | logic.failures | 0 | 0 of 15 cases | logic bench, cocotb around the model | met |
+| logic_reset | logic.reset_unknowns | 0 | 0 | logic bench, Icarus | met |
+| setup_slack, hold_slack, route_violations | flow.* | | | | not built |
 
-In the 40-cycle run the phase error falls from 100.0 ps to 45.1 ps. The loop settles toward a static offset
-of the PFD and pump of about 45 ps rather than toward zero, so the row is met with little margin. Power per
-block in that run is 9.60 mW (VCO), 12.80 mW (divider with lane routes), 2.48 mW (feedback path), 4.79 mW
-(one lane), 0.65 mW (PFD, pump and half-rate flops) and 0.10 mW (bias). The four lane spacings are 90.00°,
-90.00°, 90.00° and 89.99°. That run took 1674 s of wall time, and 2897 s inside a full `signoff run` that shares the machine with the
-other benches, over the 20-minute budget.
+The project's own rows hold the design targets of the plan:
+
+| row | figure | limit | value (tt / ss_hot / ff_cold) | state |
+|---|---|---|---|---|
+| oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.485 / 1.426 / 1.538 | met |
+| bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.22 / 1.19 / 1.35 | met |
+| core_cs | vco.cs_max_v | ≤ 0.85 V | 0.568 / 0.558 / 0.576 | met |
+| reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 / 0.6022 / 0.6036 | met |
+| tail_current | vco.tail_ma | 4.25 to 6.37 mA | 5.31 / 4.55 / 6.04 | met |
+| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 128 | met |
+| static_offset | pump.offset_ps | ≤ 10 ps | 16.2 at 0.85 V (tt), 51.2 at 0.85 V (ss_hot) | not met |
+| pump_current | pump.icp_min_pct | ≥ 97 % | ceiling clamp trips at 0.90 V at ss_hot | not met |
+| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 297.5 at ss_hot | met at ss_hot |
+| pump_leakage | pump.leak_na | ≤ 200 nA | 35.2 at ss_hot | met at ss_hot |
+| margin_phase | model.pm_min_deg | ≥ 52° | 56.9 / 61.7 / not run | met at tt and ss_hot |
+| margin_bandwidth_low, _high | model.bw_min_mhz, bw_max_mhz | 1.65 to 4.5 MHz | 2.15 to 3.03 / 2.38 to 3.87 | met at tt and ss_hot |
+| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.394 / 0.274 / 0.482 | not met |
+| window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met |
+
+Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
+`doc/failures/` holds a note on each design failure with its cause and fix.
+
+In the 40-cycle run at tt the phase error falls from 100.0 ps to 4.64 ps, where the first cut settled on a
+static offset of about 45 ps. Power per block in that run is 6.15 mW (VCO), 16.53 mW (divider with lane
+routes), 2.55 mW (feedback path), 0.86 mW (PFD, pump and control window), 4.94 mW (one lane, counted four
+times) and 0.11 mW (bias). The figure leaves out the lane gates, which are not built, and the control logic,
+which is not simulated on transistors. The 40-cycle run takes about 24 minutes of wall time at tt.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 ![VCO tuning curves](doc/plots/vco_tuning.png)
 
-### Closing the loop in steps
-
-The loop was closed first with a behavioural oscillator and divider fitted to the VCO bench at tt, then on
-transistors. Each step starts from a 100 ps phase error with the pump held and the preset on for 15 ns.
-
-| step | run | error after 40 cycles | ratio |
-|---|---|---|---|
-| behavioural VCO and divider, transistor bias, PFD, pump and filter (band 32) | `loop --step clock_model --band 32` | 48.6 ps | 0.486 |
-| every block on transistors (band 29) | `loop --step transistors --band 29` | 45.8 ps | 0.458 |
-| every block on transistors, band chosen by the bench (band 28) | `loop` under `signoff run` | 45.1 ps | 0.451 |
-
-The step with the behavioural VCO on the transistor dividers (`--step vco_model`) was not run. Both closed
-runs settle toward the same offset, which places its cause in the PFD and pump rather than in the oscillator.
-
-Figures marked *schematic* come from transistor simulations of the xschem schematics with junction areas and
-estimated wire loads. Nothing is drawn or extracted yet, and the sampled model and the control logic are not
-built, so their rows stand open in `signoff/pending` with a reason.
-
 ## Blocks
 
 | cell | ports | what it is |
 |---|---|---|
-| bias_gen | VDD VSS EN IB0..IB5 | V/R current reference in rppd matched to R1, six 20 µA sinks |
+| bias_gen | VDD VSS EN VREF IB0..IB5 | npn13G2 bandgap (VREF 0.60 V) and six 20 µA sinks set by VREF/2 over rppd matched to R1 |
 | vco_core | VDD VSS OUTP OUTN WELL TAILG CS | PMOS cross-coupled pair in its own n-well (WELL), top tail, CS bypass |
-| vco_bias | VDD VSS EN IB TAILG CSREF WELL | replica half-circuit on the same well, servo holds CS, CSREF to the pump clamp |
-| cap_bank | VDD VSS OUTP OUTN B0..B5 | binary MIM-switch-MIM bank, bit 5 largest |
+| vco_bias | VDD VSS EN IB VREF TAILG CS CSREF | replica tail fed from IB, CS limiter against VREF, replica body off WELL |
+| cap_bank | VDD VSS OUTP OUTN B0..B5 | binary MIM-switch-MIM bank, off nodes at 0.55·VDD, sequenced recharge when a bit clears |
 | coil | P N CT | pi model, 0.6 nH differential, Q 10 at 8 GHz (SPICE, outside every drawn block) |
-| div2_cml | VDD VSS CKP CKN IP IN QP QN IB | CML master-slave divide-by-2, AC-coupled input, route drivers |
+| div2_cml | VDD VSS CKP CKN IP IN QP QN IB | CML master-slave divide-by-2, pre-drivers and route drivers with real tail sources |
 | qconv | VDD VSS INP INN O IB | CML to CMOS converter for one phase |
 | tspc_div16 | VDD VSS CK RSTB OUT | four TSPC divide-by-2 stages, asynchronous reset |
-| pfd | VDD VSS REF FB UP UPB DN DNB PHERR | tri-state PFD of kit flops with reset delay, PHERR flag |
-| cp | VDD VSS UP UPB DN DNB EN PRESET IB CSREF VCTRL | current-steering pump with replica amplifier, clamp, hold and preset |
-| lpf | VCTRL VSS | second-order passive filter in rppd and cap_cmim |
+| pfd | VDD VSS REF FB EN UP DN PHERR | tri-state PFD of kit flops, EN on the reset, PHERR sampler inside the reset overlap |
+| cp | VDD VSS UP DN PRESET IB VREF VCTRL | current-steering pump, matched true and complement switch drive, up source slaved to the down source, clamps and preset from VREF |
+| lpf | VCTRL VSS | R1 9 kΩ rppd, C1 three 7.98 pF cap_cmim, 0.2 pF of MIM in C2 |
+| vctrl_win | VDD VSS EN VREF VCTRL IN_HI IN_LO OUT_HI OUT_LO | four comparators at 0.60, 0.64, 0.80 and 0.90 V from VREF, VCTRL sensed through an RC |
 | tff | VDD VSS CK RSTB Q | kit flop as a toggle for the half-rate logic clocks |
 
 Leaf cells are xschem schematics in `xschem/`. The levels above are hand-written SPICE in `spice/`:
 `vco` (core, bias, bank and coil), `lane` (four converters and the sampler loads), `pll_core` (the whole
 analog loop with one lane, the other three lanes as their routes and converter input capacitance) and
-`behavioural.spice` (the fitted oscillator and divider used to close the loop in steps).
+`behavioural.spice` (the fitted oscillator and divider of the settling runs).
+
+## Control logic
+
+`rtl/pll_ctrl.sv` runs on clk_ref2 (reference/2) and clk_fb2 (feedback/2). After reset it presets VCTRL, starts
+the VCO, searches the band by successive approximation with the loop open, closes the loop, centres VCTRL in
+the inner window and declares lock after 256 clean reference cycles. Loss of lock comes from PHERR or a slip,
+loss of reference from a clk_fb2 counter, and lor stays set until the sequencer acknowledges it from HOLD.
+
+| address | register | fields |
+|---|---|---|
+| 0 | CTRL | [0] enable (reset 1), [1] automatic re-search (reset 1), [2] restart |
+| 1 | BAND | current band, read only |
+| 2 | LANE_EN | [3:0] lane enables (reset 0xF) |
+| 3 | WINDOW | search window W/16, 16 to 128 (reset 32, W = 512) |
+| 4 | STATUS | [0] locked; sticky, cleared by writing 1: [1] lol, [2] lor, [3] search_fail, [4] vco_dead, [5] window |
+| 5 | STATE | [3:0] sequencer state, [7:4] synchronised window comparator bits |
+| 6, 7 | COUNT | last window count, 12 bits |
+
+## Sampled model
+
+`model/sampled.py` is the z-domain model of the loop. It advances one reference period at a time, with the
+tri-state PFD as events inside the period and the R1-C1-C2 filter integrated exactly over each pump pulse. It
+takes its parameters (VCO frequency of every band against VCTRL, Icp up and down, leakage, divider delay, well
+capacitance) from the `model` bench's transistor runs at each corner, and gives the phase margin and
+closed-loop −3 dB bandwidth of every band that can hold lock. The logic bench closes `pll_ctrl` around it in
+cocotb.
 
 ## Using the project
 
-You need the tools of this machine: ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
-and `signoff`. `signoff` is the project's sign-off command. It judges the benches against the
-specification's limits, and only a run whose last line reads `SIGNOFF PASS` is signed off. While rows stand
-open it ends with `SIGNOFF OPEN`.
-
-Two commands do all the set-up on a fresh machine:
+You need the tools of this machine: ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3.11 with the packages of `requirements.txt` (cocotb among them) and `signoff`. `signoff` is the
+project's sign-off command. It judges the benches against the specification's limits, and only a run whose
+last line reads `SIGNOFF PASS` is signed off. While rows stand open it ends with `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
 | `make check` | netlists every schematic, runs the pytest suite, then `signoff run signoff/pll.toml` (the test command that CI calls) |
-| `make loop` | runs the 40-cycle whole-loop transistor run at typical and writes `doc/plots/lock_transient.png` |
+| `make loop` | runs the whole-loop bench at typical and writes `doc/plots/lock_transient.png` |
+| `python3 -m lisle.hand BENCH --corner CORNER` | runs one bench at one corner in `build/hand/BENCH-CORNER` |
+| `python3 benches/logic.py` | runs the reset test and the cocotb cases of the control logic |
 
-A single bench runs by hand at one corner with `python3 -m lisle.hand BENCH --corner tt` (benches `vco`,
-`pump`, `quad`, `loop`). The loop bench also closes the loop in steps with `--step clock_model` (behavioural
-oscillator and divider) or `--step vco_model` (behavioural oscillator, transistor dividers).
-`make crossings` is not built yet and says so.
+The loop bench takes `--runs forty,ten,settle`, `--band` and `--processes`. The VCO bench reads
+`LISLE_PROCESSES` for the number of ngspice runs it starts at once. `make crossings` is not built yet and says
+so.
 
 ## Layout of the repository
 
@@ -135,8 +164,10 @@ oscillator and divider) or `--step vco_model` (behavioural oscillator, transisto
 |---|---|
 | `xschem/` | leaf schematics |
 | `spice/` | hand-written levels above the leaves, the coil and the behavioural models |
-| `benches/` | command benches run by signoff (`vco`, `pump`, `quad`, `loop`) and plot scripts |
+| `rtl/` | control logic |
+| `model/` | sampled model of the loop |
+| `benches/` | command benches run by signoff and plot scripts |
 | `lisle/` | ngspice runner, hand-run harness and waveform measurements |
-| `tests/` | pytest tests of the measurements; `tests/cases/` holds inputs written here |
+| `tests/` | pytest tests, the logic testbenches (`tests/logic/`), planted faults (`tests/faults/`) and inputs written here (`tests/cases/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review table, failure notes and plots |
