@@ -41,9 +41,14 @@ FREQUENCY_WINDOW = 5e-9
 TRANSISTOR_STEP = 2.5e-12
 BEHAVIOURAL_STEP = 10e-12
 
+OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu"
+
 # A 1 Tohm shunt on every node lets the operating point converge in some band codes, where gmin
-# and source stepping alone fail; it draws about 1 pA, under 2 % of the pump's leakage at tt
-OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu rshunt=1e12"
+# and source stepping alone fail, and draws about 1 pA. At ff_cold the same shunt stops the
+# bandgap's operating point (the HBT of bias_gen), so a deck whose operating point fails is run
+# again without it.
+SHUNTS = (" rshunt=1e12", "")
+OPERATING_POINT_FAILURES = ("Timestep too small", "operating point could not", "Transient op failed")
 
 SUPPLIES = ["bias", "vco", "div", "fb", "pump", "lane", "logic", "ref"]
 LEVELS = ["spice/coil.spice", "spice/vco.spice", "spice/lane.spice", "spice/pll_core.spice"]
@@ -74,8 +79,16 @@ class LoopError(RuntimeError):
 
 def simulate(text, workdir, name, priority=0):
     """Run one deck and print its wall and CPU time."""
-    print(f"loop: {name} started", flush=True)
-    log, wall, cpu = spice.run_timed(text, workdir, name, timeout=5400, priority=priority)
+    for attempt, shunt in enumerate(SHUNTS):
+        print(f"loop: {name} started" + (" again without the shunt" if attempt else ""), flush=True)
+        try:
+            log, wall, cpu = spice.run_timed(text.replace(OPTIONS, OPTIONS + shunt), workdir, name,
+                                             timeout=5400, priority=priority)
+            break
+        except spice.SimulationError as error:
+            if attempt == len(SHUNTS) - 1 or not any(key in str(error) for key in OPERATING_POINT_FAILURES):
+                raise
+            print(f"loop: {name} found no operating point with rshunt ({str(error)[-100:]})", flush=True)
     print(f"loop: {name} done, wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
     return log
 
@@ -150,24 +163,22 @@ def preset_level(workdir):
 
 
 def pump_currents(workdir, level):
-    """Up and down current and the leakage out of VCTRL at the preset level."""
+    """Up and down current at the preset level."""
     from benches import model
-    up, down, leak = model.pump_currents(workdir, supply(), level)
-    print(f"loop: pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, leak {leak * 1e9:.2f} nA "
-          "(model bench deck)", flush=True)
-    return up, down, leak
+    up, down = model.pump_currents(workdir, supply(), level)
+    print(f"loop: pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA (model bench deck)", flush=True)
+    return up, down
 
 
 def well_load(workdir, level):
-    """Capacitance of VCTRL without the filter, with the VCO running."""
+    """Capacitance of VCTRL without the filter and its leakage, with the VCO running."""
     from benches import model
-    capacitance = model.well_run(workdir, supply(), level)
 
-    # The model bench's well run also gives the drift current with the VCO running
-    if isinstance(capacitance, tuple):
-        capacitance = capacitance[0]
-    print(f"loop: VCTRL node {capacitance * 1e15:.0f} fF without the filter (model bench deck)", flush=True)
-    return capacitance
+    # Take the leakage with the VCO running, as the model bench does, because the swing adds current
+    capacitance, leak = model.well_run(workdir, supply(), level)
+    print(f"loop: VCTRL node {capacitance * 1e15:.0f} fF without the filter, leak {leak * 1e9:.2f} nA "
+          "(model bench deck)", flush=True)
+    return capacitance, leak
 
 
 def filter_values(workdir):
@@ -563,8 +574,9 @@ def bench(workdir, runs, band_choice, processes):
             return choose_band(workdir / "blocks", preset.result(), processes)
 
         def blocks():
-            up, down, leak = currents.result()
-            return {"preset": preset.result(), "up": up, "down": down, "well": well.result(), "leak": leak}
+            up, down = currents.result()
+            capacitance, leak = well.result()
+            return {"preset": preset.result(), "up": up, "down": down, "well": capacitance, "leak": leak}
 
         band = pool.submit(band_job)
 
@@ -598,7 +610,8 @@ def bench(workdir, runs, band_choice, processes):
         def oscillator_job():
             wells, freqs = table.result()
             fit = fit_oscillator(wells, freqs, preset.result())
-            fit.update({"cwell": well.result(), "ileak": currents.result()[2], "tdiv": pre.result()["delay"]})
+            capacitance, leak = well.result()
+            fit.update({"cwell": capacitance, "ileak": leak, "tdiv": pre.result()["delay"]})
             return fit
 
         if "settle" in runs:

@@ -156,3 +156,44 @@ def test_settle_length_grows_as_the_loop_slows():
     fast = loop.settle_length(plant(140e-6), 0.69, 100e-12)
     slow = loop.settle_length(plant(50e-6), 0.69, 100e-12)
     assert loop.SETTLE_CYCLES[0] <= fast < slow <= loop.SETTLE_CYCLES[1]
+
+
+def test_simulate_drops_the_shunt_when_the_operating_point_fails(monkeypatch, tmp_path):
+    print("loop test: operating point retried without rshunt")
+    decks = []
+
+    def run_timed(text, workdir, name, timeout, priority):
+        decks.append(text)
+        if "rshunt" in text:
+            raise loop.spice.SimulationError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
+        return "log", 1.0, 1.0
+
+    monkeypatch.setattr(loop.spice, "run_timed", run_timed)
+    deck = f"* deck\n{loop.OPTIONS}\n.end\n"
+    assert loop.simulate(deck, tmp_path, "pre") == "log"
+    assert len(decks) == 2
+    assert "rshunt=1e12" in decks[0] and "rshunt" not in decks[1]
+
+
+def test_simulate_raises_other_failures_and_a_second_failure(monkeypatch, tmp_path):
+    calls = []
+
+    def broken(text, workdir, name, timeout, priority):
+        calls.append(text)
+        raise loop.spice.SimulationError("no such vector v(ref)")
+
+    monkeypatch.setattr(loop.spice, "run_timed", broken)
+    deck = f"* deck\n{loop.OPTIONS}\n.end\n"
+    with pytest.raises(loop.spice.SimulationError):
+        loop.simulate(deck, tmp_path, "pre")
+    assert len(calls) == 1
+
+    def no_point(text, workdir, name, timeout, priority):
+        calls.append(text)
+        raise loop.spice.SimulationError("Error: The operating point could not be simulated successfully.")
+
+    calls.clear()
+    monkeypatch.setattr(loop.spice, "run_timed", no_point)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.simulate(deck, tmp_path, "pre")
+    assert len(calls) == 2

@@ -1,0 +1,29 @@
+# Operating point of the whole loop at ff_cold
+
+## Seen
+At ff_cold (1.26 V, −40 °C) the whole transistor deck of the loop bench found no operating point. Both the
+pre-run and a 20 ps cut of it stopped with "Transient op failed, timestep too small" at the HBT `xq1` of the
+bandgap in `bias_gen` (`xpll.xfront.xbias.xq1`). Every loop deck carried `.options rshunt=1e12`. A `.nodeset` of the
+bandgap nodes taken from the VCO bench (`qa`, `qb`, `pgb` at 0.7 V, `vh` at 0.3 V, `vref` at 0.6 V) did not help,
+with or without the shunt.
+
+The same 20 ps cut without the shunt reached its operating point by dynamic gmin stepping, with VCTRL at the
+preset level (0.707 V) and `xbias.qa` at 0.765 V.
+
+## Cause
+The 1 TΩ shunt on every node stops ngspice's operating point for the bandgap at −40 °C. The divider's
+AC-coupled gate nodes (`xrg2`) were where source stepping gave up, but they are held by the 2 kΩ `XRG*` to the
+`GB` divider and are not floating. No fault of the divider was found.
+
+## Fix
+The loop bench runs each deck with the shunt first, because some band codes at tt need it, and runs it again
+without the shunt when the operating point fails. The circuits are unchanged. In the hand run
+`python3 -m lisle.hand loop --corner ff_cold --runs settle --band 38` the pre-run fell back to the deck without
+the shunt, reached its operating point by dynamic gmin stepping and ran to the end (schematic):
+
+| figure | ff_cold |
+|---|---|
+| VCO before release | 7.98242 GHz |
+| VCTRL over the last reference period | 0.7078 V |
+| reference chain | 35.1 ps |
+| divider delay | 582 ps |
