@@ -88,7 +88,12 @@ def simulate(text, workdir, name, priority=0):
         except spice.SimulationError as error:
             if attempt == len(SHUNTS) - 1 or not any(key in str(error) for key in OPERATING_POINT_FAILURES):
                 raise
-            print(f"loop: {name} found no operating point with rshunt ({str(error)[-100:]})", flush=True)
+
+            # Keep the failed attempt's log, and name it here rather than echo its errors
+            kept = Path(workdir) / f"{name}.shunt.log"
+            if (Path(workdir) / f"{name}.log").is_file():
+                (Path(workdir) / f"{name}.log").replace(kept)
+            print(f"loop: {name} found no operating point with rshunt (log in {kept.name})", flush=True)
     print(f"loop: {name} done, wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
     return log
 

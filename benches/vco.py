@@ -220,8 +220,13 @@ def run(workdir, name, text):
         except (spice.SimulationError, subprocess.TimeoutExpired) as error:
             if attempt == len(CONVERGENCE) - 1:
                 raise spice.SimulationError(f"{name}: every convergence setting failed: {error}") from None
-            print(f"vco: {name} failed ({str(error)[-120:]}), again with {CONVERGENCE[attempt + 1]!r}",
-                  flush=True)
+
+            # Keep the failed attempt's log beside the deck, and name it here rather than echo its errors
+            kept = Path(workdir) / f"{name}.attempt{attempt}.log"
+            if (Path(workdir) / f"{name}.log").is_file():
+                (Path(workdir) / f"{name}.log").replace(kept)
+            print(f"vco: {name} found no clean operating point with setting {attempt} (log in {kept.name}), "
+                  f"again with {CONVERGENCE[attempt + 1]!r}", flush=True)
     columns = ["time"] + [f"v({signal})" for signal in SIGNALS] + ["i(vvdd)", TAIL_CURRENT]
     data = spice.read_table(Path(workdir) / f"{name}.txt", columns)
     return data, read_stress(log, stress_lines()[1])
