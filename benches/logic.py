@@ -26,6 +26,10 @@ class BenchFailure(RuntimeError):
     pass
 
 
+class NoValidLock(BenchFailure):
+    """The cold start ran to its end but gave no lock that the lock time may be taken from."""
+
+
 def workdir_default():
     return Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
 
@@ -110,9 +114,9 @@ def cold_start(plant_path, workdir):
     if entry is None:
         raise BenchFailure(f"cold start wrote no result (see {workdir / 'cases.log'})")
     if not entry["passed"]:
-        raise BenchFailure(f"cold start: {entry['detail']}")
+        raise NoValidLock(f"cold start: {entry['detail']}")
     if abs(entry["lock_error_ps"]) * 1e-12 >= LOCK_ERROR_LIMIT_S:
-        raise BenchFailure(f"cold start locked with {entry['lock_error_ps']:.1f} ps of phase error")
+        raise NoValidLock(f"cold start locked with {entry['lock_error_ps']:.1f} ps of phase error")
     return float(entry["lock_us"])
 
 

@@ -355,8 +355,13 @@ def main():
         print("model: benches.logic.cold_start is not there yet, so lock_us is not printed", file=sys.stderr)
         return
     (workdir / "cold_start").mkdir(exist_ok=True)
+    # A cold start that locks late or off its phase leaves lock_us unprinted, so that row fails on its
+    # own while the loop figures above still count
     try:
         lock_us = cold_start(plant, workdir / "cold_start")
+    except logic.NoValidLock as error:
+        print(f"model: no valid lock, so lock_us is not printed: {error}", file=sys.stderr, flush=True)
+        return
     except Exception as error:
         raise ValueError(f"cold start: {error}") from error
     print(f"model: done in {time.time() - began:.0f} s", flush=True)

@@ -24,35 +24,38 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 
 Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model
 with block parameters measured at the same corner (*model*). Nothing is drawn or extracted yet. Each figure
-names its run: `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of
-`signoff/pll.toml`, run by hand at one corner with `python3 -m lisle.hand BENCH --corner CORNER` (corners
-tt / ss_hot / ff_cold). The figures below are from such hand runs of this revision's blocks unless the row says
-otherwise. `signoff run signoff/pll.toml` judges every row at every corner and its verdict is the one that
+names its run. `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of
+`signoff/pll.toml`. Unless a row says otherwise, the figures are those of one clean-clone CI run of
+`signoff run signoff/pll.toml` on this revision's blocks, before the last two fixes to the vco and loop benches
+(corners tt / ss_hot / ff_cold). In that run the vco bench's tt figures were voided because its output quoted
+the error of a failed convergence attempt, and the loop bench stopped at tt and ss_hot on an error in its
+settling run and at ff_cold on the operating point; both are mended since, and the figures of those benches
+come from the same run's logs or from hand runs, as the row says. The verdict of `signoff run` is the one that
 counts.
 
 | row | figure | limit | value (tt / ss_hot / ff_cold) | from | state |
 |---|---|---|---|---|---|
-| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.382 / 7.211 / 7.535 | schematic, vco bench | met |
-| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.696 / 8.620 / 8.752 | schematic, vco bench | met |
-| band_overlap | vco.overlap_min_pct | ≥ 30 % | 75.8 / 78.7 / 72.9 | schematic, vco bench | met |
-| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.16 / 1.46 / 0.99 | schematic, vco bench | met |
-| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.168 / 0.147 / 0.192 | schematic, vco bench, every p+ node in WELL and bank n+ node at the ripple's trough | met |
-| ref_spur | pump.spur_dbc | ≤ −40 dBc | not measured | schematic, pump bench | open |
-| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.509 / 0.507 / not reached | schematic, pump bench functions run alone | not met |
+| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.382 / 7.211 / 7.535 | schematic, vco bench | met (tt from its log) |
+| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.696 / 8.620 / 8.752 | schematic, vco bench | met (tt from its log) |
+| band_overlap | vco.overlap_min_pct | ≥ 30 % | 75.8 / 78.7 / 72.9 | schematic, vco bench | met (tt from its log) |
+| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.16 / 1.46 / 0.99 | schematic, vco bench | met (tt from its log) |
+| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.168 / 0.147 / 0.192 | schematic, vco bench, every p+ node in WELL and bank n+ node at the ripple's trough | met (tt from its log) |
+| ref_spur | pump.spur_dbc | ≤ −40 dBc | no figure / −73.2 / no figure | schematic, pump bench | not met (bench stops at tt and ff_cold) |
+| control_floor | pump.vctrl_min_v | ≥ 0.55 V | no figure / 0.490 / no figure | schematic, pump bench | not met |
 | jitter | model.jitter_ps | ≤ 1.5 ps | | | not built |
-| phase_margin | model.pm_min_deg | ≥ 50° | 56.9 / 61.7 / not run | model, model bench | met at tt and ss_hot |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.15 / 2.38 / not run | model, model bench | met at tt and ss_hot |
-| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.03 / 3.87 / not run | model, model bench | met at tt and ss_hot |
-| cold_start | model.lock_us | ≤ 60 µs | 38.8 / 38.8 / not run | model with the logic in Icarus | met at tt and ss_hot |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.046 (tt only) | schematic, whole loop on transistors | met |
-| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, whole loop on transistors | met |
+| phase_margin | model.pm_min_deg | ≥ 50° | 56.9 / 61.7 / 52.1 | model, model bench | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.15 / 2.38 / 2.11 | model, model bench | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.03 / 3.87 / 2.74 | model, model bench | met |
+| cold_start | model.lock_us | ≤ 60 µs | 38.8 / 38.8 / 38.8 | model with the logic in Icarus, model bench | met |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.046 (tt only) | schematic, whole loop on transistors, from the run's log | met |
+| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, whole loop on transistors, from the run's log | met |
 | model_agreement_tt | loop.agree40_pct | ≤ 20 % | not printed | model against the 40-cycle run | open |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | not run on these blocks | schematic with a fitted behavioural VCO and dividers | open |
-| lock_count | loop.count10_err | 0 | 0 / 0 / no operating point | schematic, 10 cycles on transistors | met at tt and ss_hot |
-| lock_sign | loop.err10_ratio | ≤ 0.95 | 0.754 / 0.660 / no operating point | schematic, 10 cycles on transistors | met at tt and ss_hot |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | not run on these blocks | model against the settling run | open |
-| power | loop.power_mw | ≤ 48 mW | 45.97 (tt only) | schematic, whole loop plus three more lanes | met |
-| quadrature | quad.error_deg, 20 samples | ≤ 2° | 2.6 and 6.6 in two samples at tt | schematic, quad bench with mismatch | not met |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.25 / not run / not run | schematic with a fitted behavioural VCO and dividers, hand run at tt | open |
+| lock_count | loop.count10_err | 0 | 0 / 0 / not run | schematic, 10 cycles on transistors, from the runs' logs | open at ff_cold |
+| lock_sign | loop.err10_ratio | ≤ 0.95 | 0.754 / 0.660 / not run | schematic, 10 cycles on transistors, from the runs' logs | open at ff_cold |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 10.4 / not run / not run | model against the settling run, hand run at tt | open |
+| power | loop.power_mw | ≤ 48 mW | 45.97 (tt only) | schematic, whole loop plus three more lanes, from the run's log | met |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.4 to 11.3 at tt | schematic, quad bench with mismatch | not met |
 | quadrature_corners | quad.error_deg | ≤ 2° | 0.020 / 0.311 / 0.013 | schematic, quad bench | met |
 | lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built |
 | logic_bench | logic.failures | 0 | 0 of 15 cases | logic bench, cocotb around the model | met |
@@ -69,23 +72,25 @@ The project's own rows hold the design targets of the plan:
 | reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 / 0.6022 / 0.6036 | met |
 | tail_current | vco.tail_ma | 4.25 to 6.37 mA | 5.31 / 4.55 / 6.04 | met |
 | vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 128 | met |
-| static_offset | pump.offset_ps | ≤ 10 ps | 16.2 at 0.85 V (tt), 51.2 at 0.85 V (ss_hot) | not met |
-| pump_current | pump.icp_min_pct | ≥ 97 % | ceiling clamp trips at 0.90 V at ss_hot | not met |
-| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 297.5 at ss_hot | met at ss_hot |
-| pump_leakage | pump.leak_na | ≤ 200 nA | 35.2 at ss_hot | met at ss_hot |
-| margin_phase | model.pm_min_deg | ≥ 52° | 56.9 / 61.7 / not run | met at tt and ss_hot |
-| margin_bandwidth_low, _high | model.bw_min_mhz, bw_max_mhz | 1.65 to 4.5 MHz | 2.15 to 3.03 / 2.38 to 3.87 | met at tt and ss_hot |
+| static_offset | pump.offset_ps | ≤ 10 ps | 3.6, 4.7 and 51.2 at 0.65, 0.72 and 0.85 V at ss_hot | not met |
+| pump_current | pump.icp_min_pct | ≥ 97 % | −100 at ss_hot (the ceiling clamp trips at 0.90 V) | not met |
+| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 297.5 at ss_hot | open at tt and ff_cold |
+| pump_leakage | pump.leak_na | ≤ 200 nA | 35.2 at ss_hot | open at tt and ff_cold |
+| margin_phase | model.pm_min_deg | ≥ 52° | 56.9 / 61.7 / 52.1 | met |
+| margin_bandwidth_low, _high | model.bw_min_mhz, bw_max_mhz | 1.65 to 4.5 MHz | 2.15 to 3.03 / 2.38 to 3.87 / 2.11 to 2.74 | met |
 | route_swing | quad.route_swing_v | ≥ 0.5 V | 0.394 / 0.274 / 0.482 | not met |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met |
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
-`doc/failures/` holds a note on each design failure with its cause and fix.
+`doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
+`lor_without_ack` (logic) and `pump_mirror_half` (the pump's mirror at half its fingers, which gives
+bw_min_mhz 1.22 and pm_min_deg 44.1 at tt in a hand run of the model bench) are in `tests/faults/`.
 
 In the 40-cycle run at tt the phase error falls from 100.0 ps to 4.64 ps, where the first cut settled on a
 static offset of about 45 ps. Power per block in that run is 6.15 mW (VCO), 16.53 mW (divider with lane
 routes), 2.55 mW (feedback path), 0.86 mW (PFD, pump and control window), 4.94 mW (one lane, counted four
 times) and 0.11 mW (bias). The figure leaves out the lane gates, which are not built, and the control logic,
-which is not simulated on transistors. The 40-cycle run takes about 24 minutes of wall time at tt.
+which is not simulated on transistors. The 40-cycle run takes about 25 minutes of wall time at tt, and the whole CI run about 80 minutes on 8 cores.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
