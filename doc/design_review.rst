@@ -201,7 +201,8 @@ run decided a finding. Revision 3 of the plan carries the fixes.
      - Each output switch and its dump switch are driven from one node through a matched true and
        complement pair, with the enable and hold gating out of the fast path.
      - Pump bench, ``offset_ps`` at 0.65, 0.72 and 0.85 V, held at or below 10 ps by the project's own row
-       ``static_offset``; the 40-cycle loop run.
+       ``static_offset``; the 40-cycle loop run. Open: 51 ps at 0.85 V at ss_hot, and the bench stops at tt and
+       ff_cold.
    * - LR-7
      - The floor comparator tripped above the 0.62 V window threshold at every corner, so only 54 % of a
        band's tuning was usable at ff_cold, and it chattered.
@@ -209,7 +210,7 @@ run decided a finding. Revision 3 of the plan carries the fixes.
      - Fast voltage clamps near 0.58 and 0.93 V from a reference that does not follow VDD, with full pump
        current between them.
      - Pump bench, ``vctrl_min_v`` after a run to steady state with the reference stopped, and
-       ``icp_min_pct`` across 0.60 to 0.90 V, at every corner.
+       ``icp_min_pct`` across 0.60 to 0.90 V, at every corner. Open: the clamp catches VCTRL at 0.49 V.
    * - LR-8
      - PHERR's sampling clock rose 148 ps before UP and DN fell at tt, and a shorter reset delay made it race.
      - Major.
@@ -222,7 +223,8 @@ run decided a finding. Revision 3 of the plan carries the fixes.
      - Route drivers with real tail sources fed from pre-drivers, and the quad bench driven at the VCO's
        measured swing for each corner.
      - Quad bench, ``error_deg`` (``quadrature_corners``) and ``route_swing_v`` at every corner; the
-       10-cycle loop run at ss_hot.
+       10-cycle loop run at ss_hot. ``quadrature_corners`` is met, the route swing of 0.27 V at ss_hot is
+       open.
    * - LR-10
      - Twenty mismatch samples gave 2.4 to 16.3°, from about 16 mV of input-referred offset a converter.
      - Breaks ``quadrature``.
@@ -294,7 +296,8 @@ Review of revision 3
      - Major, the row could not be met.
      - The core row states a trade: CS never above 0.85 V and as near 0.8 V as a start-up loop gain of 2.5
        allows, with the peak at or below 0.75 V.
-     - VCO bench, ``cs_max_v`` and the start from EN with no kick at ss_hot (``start_ns``).
+     - VCO bench, ``cs_max_v`` and the start from EN with no kick at ss_hot (``start_ns``). Open: CS sits
+       at 0.51 to 0.58 V and the start-up gain is 2.29 at ss_hot.
    * - RR-5
      - With KVCO from 215 to 511 MHz/V and the passives at ±10 %, no single R1 keeps every corner inside the
        bandwidth and phase-margin rows.

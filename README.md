@@ -90,7 +90,7 @@ In the 40-cycle run at tt the phase error falls from 100.0 ps to 4.64 ps, where 
 static offset of about 45 ps. Power per block in that run is 6.15 mW (VCO), 16.53 mW (divider with lane
 routes), 2.55 mW (feedback path), 0.86 mW (PFD, pump and control window), 4.94 mW (one lane, counted four
 times) and 0.11 mW (bias). The figure leaves out the lane gates, which are not built, and the control logic,
-which is not simulated on transistors. The 40-cycle run takes about 25 minutes of wall time at tt, and the whole CI run about 80 minutes on 8 cores.
+which is not simulated on transistors. The 40-cycle run takes about 25 minutes of wall time at tt, and the last clean-clone CI run took 67 minutes on 8 cores, before the settling runs at ss_hot and ff_cold could run.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
