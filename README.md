@@ -49,11 +49,11 @@ counts.
 | cold_start | model.lock_us | ≤ 60 µs | 38.8 / 38.8 / 38.8 | model with the logic in Icarus, model bench | met |
 | loop_tt | loop.err40_ratio | ≤ 0.5 | 0.046 (tt only) | schematic, whole loop on transistors, from the run's log | met |
 | loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, whole loop on transistors, from the run's log | met |
-| model_agreement_tt | loop.agree40_pct | ≤ 20 % | not printed | model against the 40-cycle run | open |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.25 / not run / not run | schematic with a fitted behavioural VCO and dividers, hand run at tt | open |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 5.32 (tt only) | model against the 40-cycle run, `signoff sim` of the loop bench at tt on the mended bench | met |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.25 / not run / not run | schematic with a fitted behavioural VCO and dividers, `signoff sim` at tt | met at tt |
 | lock_count | loop.count10_err | 0 | 0 / 0 / not run | schematic, 10 cycles on transistors, from the runs' logs | open at ff_cold |
 | lock_sign | loop.err10_ratio | ≤ 0.95 | 0.754 / 0.660 / not run | schematic, 10 cycles on transistors, from the runs' logs | open at ff_cold |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | 10.4 / not run / not run | model against the settling run, hand run at tt | open |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 10.4 / not run / not run | model against the settling run, `signoff sim` at tt | met at tt |
 | power | loop.power_mw | ≤ 48 mW | 45.97 (tt only) | schematic, whole loop plus three more lanes, from the run's log | met |
 | quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.4 to 11.3 at tt | schematic, quad bench with mismatch | not met |
 | quadrature_corners | quad.error_deg | ≤ 2° | 0.020 / 0.311 / 0.013 | schematic, quad bench | met |
