@@ -347,18 +347,13 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.4f}", flush=True)
 
-    # Run the cold start with the logic, once that bench exists
-    try:
-        from benches import logic
-        cold_start = logic.cold_start
-    except (ImportError, AttributeError):
-        print("model: benches.logic.cold_start is not there yet, so lock_us is not printed", file=sys.stderr)
-        return
+    # Run the cold start with the logic
+    from benches import logic
     (workdir / "cold_start").mkdir(exist_ok=True)
     # A cold start that locks late or off its phase leaves lock_us unprinted, so that row fails on its
     # own while the loop figures above still count
     try:
-        lock_us = cold_start(plant, workdir / "cold_start")
+        lock_us = logic.cold_start(plant, workdir / "cold_start")
     except logic.NoValidLock as error:
         print(f"model: no valid lock, so lock_us is not printed: {error}", file=sys.stderr, flush=True)
         return
