@@ -79,21 +79,15 @@ class LoopError(RuntimeError):
 
 def simulate(text, workdir, name, priority=0):
     """Run one deck and print its wall and CPU time."""
-    for attempt, shunt in enumerate(SHUNTS):
-        print(f"loop: {name} started" + (" again without the shunt" if attempt else ""), flush=True)
-        try:
-            log, wall, cpu = spice.run_timed(text.replace(OPTIONS, OPTIONS + shunt), workdir, name,
-                                             timeout=5400, priority=priority)
-            break
-        except spice.SimulationError as error:
-            if attempt == len(SHUNTS) - 1 or not any(key in str(error) for key in OPERATING_POINT_FAILURES):
-                raise
+    def shunted(shunt):
+        return text.replace(OPTIONS, OPTIONS + shunt)
 
-            # Keep the failed attempt's log, and name it here rather than echo its errors
-            kept = Path(workdir) / f"{name}.shunt.log"
-            if (Path(workdir) / f"{name}.log").is_file():
-                (Path(workdir) / f"{name}.log").replace(kept)
-            print(f"loop: {name} found no operating point with rshunt (log in {kept.name})", flush=True)
+    def operating_point(error):
+        return any(key in str(error) for key in OPERATING_POINT_FAILURES)
+
+    print(f"loop: {name} started", flush=True)
+    log, wall, cpu = spice.run_retried(shunted, workdir, name, SHUNTS, "loop", retry=operating_point,
+                                       timeout=5400, priority=priority)
     print(f"loop: {name} done, wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
     return log
 

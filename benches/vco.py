@@ -3,7 +3,6 @@
 import csv
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -211,22 +210,14 @@ def deck(name, well, codes, times, stop, vdd, supply=None, enable_at=None, step=
 
 def run(workdir, name, text):
     """Run a deck and return its waveforms and its largest oxide voltage."""
-    for attempt, setting in enumerate(CONVERGENCE):
-        try:
-            log = spice.run(text.replace("{convergence}", setting), workdir, name, timeout=RUN_TIMEOUT)
-            if "Transient op started" in log:
-                raise spice.SimulationError("operating point only from the transient fallback")
-            break
-        except (spice.SimulationError, subprocess.TimeoutExpired) as error:
-            if attempt == len(CONVERGENCE) - 1:
-                raise spice.SimulationError(f"{name}: every convergence setting failed: {error}") from None
+    def clean(setting):
+        return text.replace("{convergence}", setting)
 
-            # Keep the failed attempt's log beside the deck, and name it here rather than echo its errors
-            kept = Path(workdir) / f"{name}.attempt{attempt}.log"
-            if (Path(workdir) / f"{name}.log").is_file():
-                (Path(workdir) / f"{name}.log").replace(kept)
-            print(f"vco: {name} found no clean operating point with setting {attempt} (log in {kept.name}), "
-                  f"again with {CONVERGENCE[attempt + 1]!r}", flush=True)
+    def fallback(log):
+        return "operating point only from the transient fallback" if "Transient op started" in log else None
+
+    log, _, _ = spice.run_retried(clean, workdir, name, CONVERGENCE, "vco", refuse=fallback,
+                                  timeout=RUN_TIMEOUT)
     columns = ["time"] + [f"v({signal})" for signal in SIGNALS] + ["i(vvdd)", TAIL_CURRENT]
     data = spice.read_table(Path(workdir) / f"{name}.txt", columns)
     return data, read_stress(log, stress_lines()[1])

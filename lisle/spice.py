@@ -156,6 +156,35 @@ def run_timed(deck, workdir, name, timeout=3600, priority=0):
     return text, wall, cpu
 
 
+def run_retried(deck, workdir, name, settings, bench, retry=None, refuse=None, timeout=3600, priority=0):
+    """Run a deck once for each setting in turn until one runs clean.
+
+    deck(setting) gives the deck's text. A failed attempt's log is kept as NAME.attemptN.log and named
+    in the bench's output rather than echoed, so no error of an attempt that was repeated reaches the
+    bench's output. refuse(log) may name a reason to treat a clean run as failed, and retry(error)
+    may refuse a repeat; the last setting's failure is raised.
+    """
+    workdir = Path(workdir)
+    for attempt, setting in enumerate(settings):
+        try:
+            log, wall, cpu = run_timed(deck(setting), workdir, name, timeout, priority)
+            reason = refuse(log) if refuse is not None else None
+            if reason:
+                raise SimulationError(f"{workdir / name}.sp: {reason}")
+            return log, wall, cpu
+        except SimulationError as error:
+            if attempt == len(settings) - 1:
+                raise SimulationError(f"{name}: failed with every setting ({len(settings)}): {error}") from None
+            if retry is not None and not retry(error):
+                raise
+
+            kept = workdir / f"{name}.attempt{attempt}.log"
+            if (workdir / f"{name}.log").is_file():
+                (workdir / f"{name}.log").replace(kept)
+            print(f"{bench}: {name} failed with setting {attempt} (log in {kept.name}), "
+                  f"again with {settings[attempt + 1]!r}", flush=True)
+
+
 def read_table(path, names):
     """Read a wrdata file written with 'set wr_singlescale' and 'set wr_vecnames'."""
     path = Path(path)
