@@ -32,3 +32,19 @@ is 2.29 (1.99 with gds), short of 2.5. The VCO still starts from EN with no kick
 vco bench gives start_ns = 128 ns, most of it the tail gate slewing on the 20 µA of IB0.
 Meeting both needs a tail current that does not spread with the corners, for example an
 amplitude loop, which the bench's short band windows cannot settle. This item is open.
+
+## Later attempt: tail reference from the bandgap branch
+The bandgap's own branch current is VREF over its rhigh load, and rhigh falls by about 20 % from 27 to
+125 °C, which works against the tank's lower Rp at ss_hot. IB0 alone was taken from a copy of that branch
+(PMOS mirror on PGB into its own cascoded NMOS diode), the other five sinks kept on the rppd loop. The
+start-up gain was computed as above (design deck, schematic, band 63, WELL 0.9 V, operating point):
+
+| IB0 copy | IB0 at tt / ss_hot / ff_cold (µA) | tail at ss_hot / ff_cold (mA) | gm·Rp/2 at ss_hot | at ff_cold |
+|---|---|---|---|---|
+| rppd loop, as landed | 19.6 / 17.3 / 22.3 | 4.11 / 5.78 | 2.27 | 4.08 |
+| bandgap branch, 49.2 µm | 19.9 / 20.2 / 22.9 | 4.54 / 5.70 | 2.41 | 4.04 |
+| bandgap branch, 52.8 µm | 21.3 / 21.6 / 24.4 | 4.79 / 6.06 | 2.49 | 4.18 |
+
+The tail mirror compresses at ss_hot (224 times IB0 against 239 at tt), so the gain still misses 2.5, and
+the last row would put the oscillating tail at ff_cold near 6.3 mA, at the edge of the tail row's 6.37 mA.
+The change was not landed.
