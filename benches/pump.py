@@ -49,6 +49,20 @@ SPUR_SKIP = 6
 # files (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C)
 SETUP = {"tt": 112e-12, "ss": 188e-12, "ff": 73e-12}
 
+# The operating point of the whole deck is fragile: Newton, gmin and source stepping fail now and
+# then on the VCO bank or the bandgap for changes as small as the start level. ngspice then falls
+# back on a transient operating point, which ignores the .ic on VCTRL and leaves the node at
+# whatever a short transient from zero gives. A run that needed the fallback is repeated with the
+# next of these settings.
+CONVERGENCE = ("", ".options gminsteps=200", ".options gmin=1e-10", ".options vntol=1e-5",
+               ".nodeset v(xbias.qa)=0.7 v(xbias.qb)=0.7 v(xbias.pgb)=0.7 v(xbias.vh)=0.3 v(vref)=0.6",
+               ".options rshunt=1e12")
+FALLBACK = "Transient op started"
+
+# Stands in the settings for a .nodeset of every node from an operating point with VCTRL held
+PRIMED = "nodeset from a held VCTRL"
+TRANSIENT_SETTINGS = CONVERGENCE[:1] + (PRIMED,) + CONVERGENCE[1:]
+
 # Sheet values of the kit at typical, used only to size the floor run
 RPPD_OHM_PER_SQUARE = 260.0
 CMIM_F_PER_M2 = 1.5e-3
@@ -103,6 +117,7 @@ vdn dn_src 0 {vdd}
 xdn dn dn_src vaux 0 sg13g2_inv_1
 xcp vdd 0 up dn preset ib_cp vref vctrl cp
 xlpf vctrl 0 lpf
+{convergence}
 
 .control
 op
@@ -124,6 +139,7 @@ vdn dn_src 0 {vdd}
 xdn dn dn_src vaux 0 sg13g2_inv_1
 xcp vdd 0 up dn preset ib_cp vref vctrl cp
 vctrl vctrl 0 {well}
+{convergence}
 
 .control
 {steps}
@@ -140,14 +156,29 @@ let current = vctrl#branch
 echo icp {mode} {well} $&current
 """
 
+PRIMER_DECK = """\
+pump bench, operating point with VCTRL held for {title}
+{front}
+{pump}
+vhold vctrl 0 {start}
+.control
+op
+print all
+.endc
+.end
+"""
+
 TRAN_DECK = """\
 pump bench, {title}
 {front}
 {pump}
 .ic v(vctrl)={start} v(xlpf.zero)={start} v(outp)=0.05 v(outn)=-0.05
 .options method=trap
+{convergence}
 .tran {step} {stop} 0 {step}
 .control
+* Make the transient fallback short, since its result is refused anyway
+optran 1 1 1 1f 1f 0
 run
 set wr_singlescale
 set wr_vecnames
@@ -215,8 +246,13 @@ def echoed(log, key, fields):
 
 def preset_level(workdir, vdd):
     """Control voltage that the cp's preset buffer sets, and VREF, with the pump idle and the VCO level on VCTRL."""
-    deck = PRESET_DECK.format(front=front(vdd, LOAD_BAND, preset=True), vdd=vdd)
-    log = spice.run(deck, workdir, "preset")
+    def deck(setting):
+        return PRESET_DECK.format(front=front(vdd, LOAD_BAND, preset=True), vdd=vdd, convergence=setting)
+
+    def refuse(log):
+        return "operating point only from the transient fallback" if FALLBACK in log else None
+
+    log, _, _ = spice.run_retried(deck, workdir, "preset", CONVERGENCE, "pump", refuse=refuse)
     level = echoed(log, "preset", 1)
     reference = echoed(log, "vref", 1)
     if len(level) != 1 or len(reference) != 1:
@@ -241,8 +277,13 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS):
         steps.append(ICP_STEP.format(mode="up", well=well, up=0.0, dn=vdd))
         steps.append(ICP_STEP.format(mode="dn", well=well, up=vdd, dn=0.0))
         steps.append(ICP_STEP.format(mode="off", well=well, up=vdd, dn=vdd))
-    deck = ICP_DECK.format(front=front(vdd, LOAD_BAND), vdd=vdd, well=wells[0], steps="".join(steps))
-    log = spice.run(deck, workdir, name)
+
+    # VCTRL is a source here, so the transient fallback still gives a valid operating point
+    def deck(setting):
+        return ICP_DECK.format(front=front(vdd, LOAD_BAND), vdd=vdd, well=wells[0], steps="".join(steps),
+                               convergence=setting)
+
+    log, _, _ = spice.run_retried(deck, workdir, name, CONVERGENCE, "pump")
     currents = {}
     for mode, well, value in echoed(log, "icp", 3):
         currents[(mode, round(float(well), 6))] = float(value)
@@ -274,14 +315,74 @@ def transient(workdir, vdd, name, title, ref, fb, stop, start, band=LOAD_BAND, v
               extra=()):
     signals = ["vctrl", "xlpf.zero", "up", "dn", "ref", "fb", "outp", "outn", "xpfd.errd"] + list(extra)
     vectors = " ".join(f"v({signal})" for signal in signals) + " i(vsense)"
-    deck = TRAN_DECK.format(title=title, front=front(vdd, band, vco_on), pump=PUMP.format(ref=ref, fb=fb),
-                            start=start, step=step, stop=stop, name=name, vectors=vectors)
+
+    def deck(setting, length=stop, label=name):
+        return TRAN_DECK.format(title=title, front=front(vdd, band, vco_on), pump=PUMP.format(ref=ref, fb=fb),
+                                start=start, step=step, stop=length, name=label, vectors=vectors,
+                                convergence=setting)
+
+    primed = []
+
+    def probe(value):
+        if value == PRIMED:
+            if not primed:
+                primed.append(primer(workdir, f"{name}_hold", PRIMER_DECK.format(
+                    title=title, front=front(vdd, band, vco_on), pump=PUMP.format(ref=ref, fb=fb), start=start)))
+            value = primed[0]
+        return deck(value, 4 * step, f"{name}_op")
+
     began = time.time()
-    spice.run(deck, workdir, name)
+    setting = operating_point(probe, workdir, f"{name}_op")
+    if setting == PRIMED:
+        setting = primed[0]
+    log = spice.run(deck(setting), workdir, name)
+    if FALLBACK in log:
+        raise spice.SimulationError(f"{name}: the operating point came from the transient fallback")
     data = spice.read_table(Path(workdir) / f"{name}.txt",
                             ["time"] + [f"v({signal})" for signal in signals] + ["i(vsense)"])
     print(f"pump: {title} done in {time.time() - began:.0f} s", flush=True)
     return data
+
+
+def primer(workdir, name, deck):
+    """A .nodeset of every circuit node from the operating point of a deck whose VCTRL is held by a source.
+
+    A transient fallback is accepted here, because the source keeps VCTRL where the run must start.
+    """
+    log = spice.run(deck, workdir, name)
+    lines = []
+    for line in log.splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if not match or "#" in match.group(1) or match.group(1).startswith("@"):
+            continue
+        node = match.group(1)
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if node in ("vctrl", "xlpf.zero", "cpout") or node.startswith("xvco.xcoil"):
+            continue
+        lines.append(f".nodeset v({node})={float(match.group(2)):.6g}")
+    if len(lines) < 50:
+        raise ValueError(f"only {len(lines)} node voltages in {name}.log")
+    return "\n".join(lines)
+
+
+def operating_point(deck, workdir, name):
+    """First of the convergence settings with which a short run of the deck finds its operating point.
+
+    deck(setting) gives the text of a run a few steps long. Only the operating point is
+    wanted from it, so the same deck run to its end starts from the same state.
+    """
+    chosen = []
+
+    def attempt(setting):
+        chosen.append(setting)
+        return deck(setting)
+
+    def refuse(log):
+        return "operating point only from the transient fallback" if FALLBACK in log else None
+
+    spice.run_retried(attempt, workdir, name, TRANSIENT_SETTINGS, "pump", refuse=refuse)
+    return chosen[-1]
 
 
 def check_running(data, name):

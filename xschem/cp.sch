@@ -183,12 +183,12 @@ C {lab_pin.sym} 780 400 0 0 {name=l110 lab=UA1}
 C {lab_pin.sym} 820 430 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l112 lab=VSS}
 T {driver of UPD, the up dump gate} 840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MUA2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MUA2P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.272p as=0.272p pd=2.28u ps=2.28u}
 C {lab_pin.sym} 1020 430 0 0 {name=l113 lab=UPD}
 C {lab_pin.sym} 980 400 0 0 {name=l114 lab=UA1}
 C {lab_pin.sym} 1020 370 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 1020 400 0 0 {name=l116 lab=VDD}
-T {weak pull-up: slow rise balances the up and down pulse charge} 1040 340 0 0 0.2 0.2 {}
+T {weak pull-up: slow rise balances the up and down pulse charge, trimmed to centre the offset} 1040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MUTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 1220 370 0 0 {name=l117 lab=UB1}
 C {lab_pin.sym} 1180 400 0 0 {name=l118 lab=VDD}
@@ -315,25 +315,25 @@ C {lab_pin.sym} 380 800 0 0 {name=l198 lab=NBIAS}
 C {lab_pin.sym} 420 830 0 0 {name=l199 lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l200 lab=VSS}
 T {dump amplifier tail 40 uA} 440 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MA1 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MA1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=5.3p pd=21.52u ps=32.12u}
 C {lab_pin.sym} 620 770 0 0 {name=l201 lab=AM}
 C {lab_pin.sym} 580 800 0 0 {name=l202 lab=VCTRL}
 C {lab_pin.sym} 620 830 0 0 {name=l203 lab=ATAIL}
 C {lab_pin.sym} 620 800 0 0 {name=l204 lab=VSS}
 T {input, follows VCTRL} 640 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MA2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.9p as=3.4p pd=10.76u ps=21.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MA2 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=5.3p pd=21.52u ps=32.12u}
 C {lab_pin.sym} 820 770 0 0 {name=l205 lab=DUMP}
 C {lab_pin.sym} 780 800 0 0 {name=l206 lab=DUMP}
 C {lab_pin.sym} 820 830 0 0 {name=l207 lab=ATAIL}
 C {lab_pin.sym} 820 800 0 0 {name=l208 lab=VSS}
 T {input, unity feedback} 840 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MA3 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.72p pd=8.76u ps=17.36u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MA3 l=1u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.4p as=32.8p pd=167.6u ps=184.2u}
 C {lab_pin.sym} 1020 830 0 0 {name=l209 lab=AM}
 C {lab_pin.sym} 980 800 0 0 {name=l210 lab=AM}
 C {lab_pin.sym} 1020 770 0 0 {name=l211 lab=VDD}
 C {lab_pin.sym} 1020 800 0 0 {name=l212 lab=VDD}
-T {load diode} 1040 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MA4 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.72p pd=8.76u ps=17.36u}
+T {load diode, wide so that MA4 stays saturated with DUMP at 0.9 V} 1040 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MA4 l=1u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.4p as=32.8p pd=167.6u ps=184.2u}
 C {lab_pin.sym} 1220 830 0 0 {name=l213 lab=DUMP}
 C {lab_pin.sym} 1180 800 0 0 {name=l214 lab=AM}
 C {lab_pin.sym} 1220 770 0 0 {name=l215 lab=VDD}
@@ -383,10 +383,10 @@ C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CC model=cap_cmim w=1.8e-05 l=1.8e
 C {lab_pin.sym} 400 970 0 0 {name=l243 lab=RG}
 C {lab_pin.sym} 400 1030 0 0 {name=l244 lab=VHI}
 T {0.5 pF Miller capacitor for the string loop} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 1000 0 0 {name=RS4 w=1e-06 l=8.855e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 1000 0 0 {name=RS4 w=1e-06 l=0.0001012 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 970 0 0 {name=l245 lab=VHI}
 C {lab_pin.sym} 620 1030 0 0 {name=l246 lab=VPRE}
-T {23 units: VHI = 1.55 VREF, 0.93 V} 660 940 0 0 0.2 0.2 {}
+T {26.3 units: VHI = 1.605 VREF, 0.965 V, since the comparator trips about 40 mV below VHI} 660 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 820 1000 0 0 {name=RS3 w=1e-06 l=3.85e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 970 0 0 {name=l247 lab=VPRE}
 C {lab_pin.sym} 820 1030 0 0 {name=l248 lab=FBK}

@@ -20,3 +20,10 @@ The ceiling no longer gates the up switch. An amplifier on VCTRL (level-shifted 
 a 240 µA sink onto VCTRL above VHI = 1.55 VREF (0.93 V). In a run with FB stopped and the VCO running (pump bench
 deck at tt, schematic) VCTRL peaked at 0.979 V and then cycled between 0.825 and 0.971 V, because the sink is
 switched on and off rather than regulated. No row of the specification limits the peak.
+
+## Later: trip inside the range at ss_hot
+With VHI at 1.55 VREF the ceiling sink drew 253 µA at 0.90 V at ss_hot and 15.7 µA at tt, because the
+comparator trips 26 to 40 mV below VHI (bias_gen and cp, DC sweep of a held VCTRL, schematic, design deck).
+The string's top resistor is now 26.3 units, so VHI is 1.605 VREF (0.965 V). The sink then passes 1 µA at
+0.928 V (tt), 0.916 V (ss_hot) and 0.938 V (ff_cold), and draws under 0.5 nA at 0.90 V. The pump bench at ss_hot
+(schematic) gave icp_min_pct 99.89. The spread between corners is the comparator's and was not reduced.

@@ -13,6 +13,7 @@ into a held VCTRL with both sources off.
 | comparator with cross-coupled loads switching a 240 µA source | 0.005 µA | 0.451 V | 0.446 V |
 | amplifier, PMOS gain stage and NMOS follower, 60 µA tail, trip 0.58 V | 0.003 µA | 0.493 V | 0.489 V |
 | the same with a 120 µA tail and a trip at 0.59 V (landed) | 0.002 µA | 0.491 V | 0.491 V |
+| the landed version with FX held near 0.6 V by a follower from VHI, so the output swings about 0.5 V | 0.003 µA | 0.499 V | 0.498 V |
 
 Every version holds VCTRL near the trip level in DC and leaks far less than 0.2 µA inside 0.60 to 0.90 V,
 but each lets VCTRL fall 80 to 100 mV past the trip before it acts. After the catch the version with the
@@ -25,6 +26,11 @@ which is 0.4 to 0.5 ns with gm near 0.6 mS and C near 15 fF. A catch within 0.2 
 gm/C of these stages, or a swing of no more than about 0.1 V. A clamp device that is biased near conduction
 cannot meet the leakage limit at 0.60 V, because a subthreshold device needs about 180 mV to move from 0.2 µA
 to 140 µA.
+
+The follower version was run in a 12 ns deck of the same kind (bias_gen, cp and lpf with a 0.5 pF stand-in, VCTRL
+from 0.70 V) and gave 0.503 V at ff_cold. It was not kept. The pump bench at ss_hot (schematic) gave
+vctrl_min_v 0.4906 V, and its floor settle run held VCTRL at 0.5414 V after 860 ns with DN on, so at ss_hot the
+clamp cannot hold the full 140 µA above 0.55 V even in steady state.
 
 ## Fix
 Open. The pump bench figure vctrl_min_v gives the landed version at each corner. The ways still to try are

@@ -107,3 +107,26 @@ VCTRL with its tail off, REF and FB through kit inverters, schematic), gave the 
 At ff_cold the runs at 0.72 and 0.85 V did not start at their control voltage. The operating point put VCTRL
 near 0.595 V although the PFD was held in reset, so their charges are those of 0.595 V. The bench now refuses
 such a run.
+
+## Later: the dump node sagged below VCTRL
+The offset at 0.85 V did not come from the down switches' gate drive. Moving the down switches below two
+cascodes (one to VCTRL, one to the dump) gave +57.1 ps at 0.85 V and +10.9 ps at 0.72 V at ss_hot, against
++54.1 ps and +8.0 ps before (bias_gen, pfd and cp, VCTRL held by a source, schematic, design deck), so it was
+dropped. The cause is the dump amplifier. Its 8 µm loads leave too little headroom at high VCTRL, and DUMP sat
+3.7 mV below VCTRL at 0.60 V and 35.2 mV below at 0.85 V (ss_hot, operating point). Each time the up current
+moves from the dump to VCTRL, SU must rise by that difference, and the charge on SU is taken from the pulse.
+
+The loads are now 160 µm by 1 µm and the inputs 20 µm by 1 µm. DUMP is then within +10.1 to −2.6 mV of VCTRL
+from 0.60 to 0.90 V at ss_hot. The weak pull-up of the up dump driver was trimmed from 1 µm to 0.8 µm to centre
+the offset. The same design deck gave these lags of zero net charge.
+
+| corner | 0.65 V | 0.72 V | 0.85 V |
+|---|---|---|---|
+| tt | −7.3 ps | −3.4 ps | +7.9 ps |
+| ss_hot | −7.6 ps | −3.9 ps | +9.6 ps |
+| ff_cold | −9.7 ps | −6.2 ps | +2.9 ps |
+
+The pump bench at ss_hot (`python3 -m lisle.hand pump --corner ss_hot`, schematic, VCO level and filter on
+VCTRL) gave −11.5 ps at 0.65 V, −8.8 ps at 0.72 V, +2.4 ps at 0.85 V and −10.0 ps at the 0.696 V preset, about
+4 ps lower than the design deck. The row is missed at 0.65 V by 1.5 ps. A pull-up of 0.7 µm moved the design
+deck's figure at tt and 0.72 V by +4.0 ps and would centre the bench figures, but it was not run in the bench.
