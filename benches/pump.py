@@ -57,7 +57,6 @@ SETUP = {"tt": 112e-12, "ss": 188e-12, "ff": 73e-12}
 CONVERGENCE = ("", ".options gminsteps=200", ".options gmin=1e-10", ".options vntol=1e-5",
                ".nodeset v(xbias.qa)=0.7 v(xbias.qb)=0.7 v(xbias.pgb)=0.7 v(xbias.vh)=0.3 v(vref)=0.6",
                ".options rshunt=1e12")
-FALLBACK = "Transient op started"
 
 # Stands in the settings for a .nodeset of every node from an operating point with VCTRL held
 PRIMED = "nodeset from a held VCTRL"
@@ -249,10 +248,8 @@ def preset_level(workdir, vdd):
     def deck(setting):
         return PRESET_DECK.format(front=front(vdd, LOAD_BAND, preset=True), vdd=vdd, convergence=setting)
 
-    def refuse(log):
-        return "operating point only from the transient fallback" if FALLBACK in log else None
-
-    log, _, _ = spice.run_retried(deck, workdir, "preset", CONVERGENCE, "pump", refuse=refuse)
+    log, _, _ = spice.run_retried(deck, workdir, "preset", CONVERGENCE, "pump",
+                                  refuse=spice.transient_fallback)
     level = echoed(log, "preset", 1)
     reference = echoed(log, "vref", 1)
     if len(level) != 1 or len(reference) != 1:
@@ -336,7 +333,7 @@ def transient(workdir, vdd, name, title, ref, fb, stop, start, band=LOAD_BAND, v
     if setting == PRIMED:
         setting = primed[0]
     log = spice.run(deck(setting), workdir, name)
-    if FALLBACK in log:
+    if spice.transient_fallback(log):
         raise spice.SimulationError(f"{name}: the operating point came from the transient fallback")
     data = spice.read_table(Path(workdir) / f"{name}.txt",
                             ["time"] + [f"v({signal})" for signal in signals] + ["i(vsense)"])
@@ -378,10 +375,7 @@ def operating_point(deck, workdir, name):
         chosen.append(setting)
         return deck(setting)
 
-    def refuse(log):
-        return "operating point only from the transient fallback" if FALLBACK in log else None
-
-    spice.run_retried(attempt, workdir, name, TRANSIENT_SETTINGS, "pump", refuse=refuse)
+    spice.run_retried(attempt, workdir, name, TRANSIENT_SETTINGS, "pump", refuse=spice.transient_fallback)
     return chosen[-1]
 
 

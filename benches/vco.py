@@ -213,10 +213,7 @@ def run(workdir, name, text):
     def clean(setting):
         return text.replace("{convergence}", setting)
 
-    def fallback(log):
-        return "operating point only from the transient fallback" if "Transient op started" in log else None
-
-    log, _, _ = spice.run_retried(clean, workdir, name, CONVERGENCE, "vco", refuse=fallback,
+    log, _, _ = spice.run_retried(clean, workdir, name, CONVERGENCE, "vco", refuse=spice.transient_fallback,
                                   timeout=RUN_TIMEOUT)
     columns = ["time"] + [f"v({signal})" for signal in SIGNALS] + ["i(vvdd)", TAIL_CURRENT]
     data = spice.read_table(Path(workdir) / f"{name}.txt", columns)

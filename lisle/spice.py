@@ -156,6 +156,15 @@ def run_timed(deck, workdir, name, timeout=3600, priority=0):
     return text, wall, cpu
 
 
+FALLBACK = "Transient op started"
+
+
+def transient_fallback(log):
+    """For run_retried's refuse: the reason to repeat a run whose operating point came from ngspice's
+    transient fallback, which ignores .ic and may leave a node far from its start."""
+    return "operating point only from the transient fallback" if FALLBACK in log else None
+
+
 def run_retried(deck, workdir, name, settings, bench, retry=None, refuse=None, timeout=3600, priority=0):
     """Run a deck once for each setting in turn until one runs clean.
 
