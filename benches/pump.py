@@ -62,6 +62,9 @@ CONVERGENCE = ("", ".options gminsteps=200", ".options gmin=1e-10", ".options vn
 PRIMED = "nodeset from a held VCTRL"
 TRANSIENT_SETTINGS = CONVERGENCE[:1] + (PRIMED,) + CONVERGENCE[1:]
 
+# Where the preset run holds VCTRL for its nodeset: the level is 0.70 V of the cp's divider on VREF
+PRESET_GUESS = 0.70
+
 # Sheet values of the kit at typical, used only to size the floor run
 RPPD_OHM_PER_SQUARE = 260.0
 CMIM_F_PER_M2 = 1.5e-3
@@ -248,7 +251,19 @@ def preset_level(workdir, vdd):
     def deck(setting):
         return PRESET_DECK.format(front=front(vdd, LOAD_BAND, preset=True), vdd=vdd, convergence=setting)
 
-    log, _, _ = spice.run_retried(deck, workdir, "preset", CONVERGENCE, "pump",
+    # The buffer's follower loop and the VCO's bank make the free operating point hard to find (at
+    # ff_cold no setting finds it), so the first try starts from one with VCTRL held near the level
+    primed = []
+
+    def setting_deck(setting):
+        if setting == PRIMED:
+            if not primed:
+                hold = deck(f"vhold vctrl 0 {PRESET_GUESS}").replace("op\n", "op\nprint all\n", 1)
+                primed.append(primer(workdir, "preset_hold", hold))
+            setting = primed[0]
+        return deck(setting)
+
+    log, _, _ = spice.run_retried(setting_deck, workdir, "preset", (PRIMED,) + CONVERGENCE, "pump",
                                   refuse=spice.transient_fallback)
     level = echoed(log, "preset", 1)
     reference = echoed(log, "vref", 1)
