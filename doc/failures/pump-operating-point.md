@@ -22,3 +22,17 @@ runs the same deck for four time steps with each setting of a list in turn (the 
 setting whose operating point converged. The preset deck takes the same list. The check that a run starts at
 its control voltage stays. The offset run at 0.85 V, ff_cold, lag 0 (design deck through the bench's
 `offset_run`, schematic) converged with the third setting and started at 0.850 V.
+
+## Seen again: the preset at ff_cold
+In the clean-clone CI run on the revision before the fix below, the pump bench stopped at ff_cold in its
+preset run: "preset: failed with every setting (6) ... operating point only from the transient fallback". The
+model bench takes the preset level from the same run, so its rows at ff_cold had no figure either. The preset
+deck leaves VCTRL free, held only by the preset buffer's follower loop, and with the VCO's bank in the deck no
+setting of the list found that operating point at ff_cold (7.6 minutes of failed attempts in a hand run).
+
+## Fix
+The preset run first finds the operating point of the same deck with VCTRL held by a source at 0.70 V, the
+level of the cp's divider on VREF, and uses its node voltages as a `.nodeset` for the free deck; the list of
+settings follows if that fails. In hand runs of `preset_level` (design deck, schematic) the free operating
+point then converged at once: preset level 0.6995 V at tt, 0.6961 V at ss_hot and 0.7073 V at ff_cold, with
+VREF 0.6036 V at ff_cold.
