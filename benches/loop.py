@@ -44,10 +44,14 @@ BEHAVIOURAL_STEP = 10e-12
 OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu"
 
 # A 1 Tohm shunt on every node lets the operating point converge in some band codes, where gmin
-# and source stepping alone fail, and draws about 1 pA. At ff_cold the same shunt stops the
-# bandgap's operating point (the HBT of bias_gen), so a deck whose operating point fails is run
-# again without it.
-SHUNTS = (" rshunt=1e12", "")
+# and source stepping alone fail, and draws about 1 pA. At ff_cold neither the shunt nor its
+# absence finds the whole deck's operating point with the divider latch's .ic in force (the
+# bandgap's HBT stalls the transient operating point), while a .nodeset of VCTRL at the preset
+# level that the pump bench's deck measured at the corner converges by gmin stepping alone (a guess
+# 7 mV off, 0.70 V, did not). The nodeset is only the operating point's first guess, so it goes
+# first where the level is known; a deck that still fails is run again with the shunt alone and
+# then bare.
+SETTINGS = (" rshunt=1e12\n.nodeset v(vctrl)={level:.4f}", " rshunt=1e12", "")
 OPERATING_POINT_FAILURES = ("Timestep too small", "operating point could not", "Transient op failed")
 
 SUPPLIES = ["bias", "vco", "div", "fb", "pump", "lane", "logic", "ref"]
@@ -77,16 +81,18 @@ class LoopError(RuntimeError):
     pass
 
 
-def simulate(text, workdir, name, priority=0):
-    """Run one deck and print its wall and CPU time."""
-    def shunted(shunt):
-        return text.replace(OPTIONS, OPTIONS + shunt)
+def simulate(text, workdir, name, priority=0, level=None):
+    """Run one deck and print its wall and CPU time; level is VCTRL's preset level, where known."""
+    settings = SETTINGS if level is not None else tuple(s for s in SETTINGS if "{level" not in s)
+
+    def shunted(setting):
+        return text.replace(OPTIONS, OPTIONS + setting.format(level=level))
 
     def operating_point(error):
         return any(key in str(error) for key in OPERATING_POINT_FAILURES)
 
     print(f"loop: {name} started", flush=True)
-    log, wall, cpu = spice.run_retried(shunted, workdir, name, SHUNTS, "loop", retry=operating_point,
+    log, wall, cpu = spice.run_retried(shunted, workdir, name, settings, "loop", retry=operating_point,
                                        timeout=5400, priority=priority)
     print(f"loop: {name} done, wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
     return log
@@ -361,8 +367,11 @@ def overlap_width(time_points, up, down, threshold):
     return float(np.median(widths))
 
 
-def pre_run(workdir, kind, band, oscillator=None, side=None):
-    """Pump held and preset on: reference chain delay, FB phase and VCO frequency before release."""
+def pre_run(workdir, kind, band, level, oscillator=None, side=None):
+    """Pump held and preset on: reference chain delay, FB phase and VCO frequency before release.
+
+    level is the preset level from the pump bench's deck, the operating point's first guess of VCTRL.
+    """
     nominal = 4e-9
     saves = ["v(ref)", "v(fb)", "v(vctrl)"]
     if kind == "transistors":
@@ -371,7 +380,7 @@ def pre_run(workdir, kind, band, oscillator=None, side=None):
     name = f"pre_{kind}"
     text = deck(f"lisle-quad loop pre-run, {kind}", kind, band, stop, 1e-9, nominal, None, saves,
                 oscillator, side)
-    simulate(text, workdir / name, name, priority=30 if kind == "transistors" else 10)
+    simulate(text, workdir / name, name, priority=30 if kind == "transistors" else 10, level=level)
     table = spice.read_table(workdir / name / "waves.txt", ["time"] + saves)
     vdd = supply()
 
@@ -410,6 +419,7 @@ def pre_run(workdir, kind, band, oscillator=None, side=None):
         "vctrl": period_average(table["time"], table["v(vctrl)"], PRESET_TIME - nominal, PRESET_TIME),
         "delay": delay,
         "drift": drift,
+        "level": level,
     }
     print(f"loop: {name}: VCO {f_vco / 1e9:.5f} GHz, VCTRL {result['vctrl']:.4f} V averaged over the last "
           f"reference period, reference chain {result['chain'] * 1e12:.1f} ps"
@@ -436,7 +446,7 @@ def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=No
           f"stop {stop * 1e9:.1f} ns", flush=True)
     text = deck(f"lisle-quad loop, {label}", kind, band, stop, ref_delay, ref_period, PRESET_TIME, saves,
                 oscillator, side)
-    simulate(text, workdir / label, label, priority=priority)
+    simulate(text, workdir / label, label, priority=priority, level=pre["level"])
     wave = spice.read_table(workdir / label / "waves.txt", ["time"] + saves)
 
     # Phase error per reference cycle
@@ -587,7 +597,8 @@ def bench(workdir, runs, band_choice, processes):
         well = pool.submit(well_job)
         table = pool.submit(lambda: vco_table(workdir / "blocks", band.result(), processes))
         side = pool.submit(lambda: load_side(2 * converter.result()))
-        pre = pool.submit(lambda: pre_run(workdir, "transistors", band.result(), side=side.result()))
+        pre = pool.submit(lambda: pre_run(workdir, "transistors", band.result(), preset.result(),
+                                                side=side.result()))
 
         def model_for(pre_result, overlap=None):
             wells, freqs = table.result()
@@ -615,7 +626,8 @@ def bench(workdir, runs, band_choice, processes):
 
         if "settle" in runs:
             oscillator = pool.submit(oscillator_job)
-            settle_pre = pool.submit(lambda: pre_run(workdir, "clock_model", band.result(), oscillator.result()))
+            settle_pre = pool.submit(lambda: pre_run(workdir, "clock_model", band.result(), preset.result(),
+                                                             oscillator.result()))
 
             def settle_job():
                 try:

@@ -175,6 +175,24 @@ def test_simulate_drops_the_shunt_when_the_operating_point_fails(monkeypatch, tm
     assert "rshunt=1e12" in decks[0] and "rshunt" not in decks[1]
 
 
+def test_simulate_tries_the_preset_level_first(monkeypatch, tmp_path):
+    print("loop test: operating point guessed at the preset level, then the shunt, then bare")
+    decks = []
+
+    def run_timed(text, workdir, name, timeout, priority):
+        decks.append(text)
+        raise loop.spice.SimulationError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(loop.spice, "run_timed", run_timed)
+    deck = f"* deck\n{loop.OPTIONS}\n.end\n"
+    with pytest.raises(loop.spice.SimulationError):
+        loop.simulate(deck, tmp_path, "pre", level=0.70731)
+    assert len(decks) == 3
+    assert ".nodeset v(vctrl)=0.7073" in decks[0] and "rshunt=1e12" in decks[0]
+    assert ".nodeset" not in decks[1] and "rshunt=1e12" in decks[1]
+    assert ".nodeset" not in decks[2] and "rshunt" not in decks[2]
+
+
 def test_simulate_raises_other_failures_and_a_second_failure(monkeypatch, tmp_path):
     calls = []
 
