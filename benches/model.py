@@ -180,10 +180,7 @@ def well_figures(t, vctrl, vco_diff, float_window, charge_window, current):
 
 def idle_pump(vdd):
     """The pump bench's static pump inputs and cp instance, with both sources off, on VCTRL."""
-    parts = pump.ICP_DECK.split("{front}")
-    if len(parts) != 2 or "vctrl vctrl 0" not in parts[1]:
-        raise ValueError("the pump bench's current deck no longer has the expected layout")
-    return parts[1].split("vctrl vctrl 0")[0].format(vdd=vdd)
+    return pump.STATIC_PUMP.format(up=vdd, dn=vdd)
 
 
 def well_run(workdir, vdd, vctrl):

@@ -131,41 +131,57 @@ echo vref $&reference
 .end
 """
 
-ICP_DECK = """\
-pump bench, pump currents into a held control voltage
-{front}
+# Pump inputs set statically through kit inverters; the model bench takes it with both sources off
+STATIC_PUMP = """\
 * Pump inputs set statically through kit inverters
-vup up_src 0 {vdd}
+vup up_src 0 {up}
 xup up up_src vaux 0 sg13g2_inv_1
-vdn dn_src 0 {vdd}
+vdn dn_src 0 {dn}
 xdn dn dn_src vaux 0 sg13g2_inv_1
 xcp vdd 0 up dn preset ib_cp vref vctrl cp
-vctrl vctrl 0 {well}
+"""
+
+ICP_DECK = """\
+pump bench, pump currents into a held control voltage, {mode}
+{front}
+{pump}
+* VCTRL walks a path from the anchor up to the top of the range and down to its foot as vpath sweeps
+vpath path 0 0
+bvctrl vctrl 0 v=pwl(v(path), 0,{anchor}, {rise},{top}, {turn},{foot})
 {convergence}
 
 .control
-{steps}
+set wr_singlescale
+set wr_vecnames
+* Make the transient fallback short, since its result is refused anyway
+optran 1 1 1 1f 1f 0
+dc vpath 0 {turn} 1
+wrdata {table} v(vctrl) bvctrl#branch
 .endc
 .end
 """
 
-ICP_STEP = """\
-alter vctrl = {well}
-alter vup = {up}
-alter vdn = {dn}
-op
-let current = vctrl#branch
-echo icp {mode} {well} $&current
-"""
+# Largest VCTRL step of the current deck's sweep and of the primer's; figures between points are
+# interpolated. Only a sweep's first point needs an operating point from scratch; every other point
+# starts from its neighbour. A fresh op at every level fell back on the transient operating point at
+# ff_cold and gave 16 uA of "off" current (failure note: pump currents from a chained operating point)
+ICP_SWEEP_STEP = 5e-3
 
 PRIMER_DECK = """\
 pump bench, operating point with VCTRL held for {title}
 {front}
 {pump}
-vhold vctrl 0 {start}
+* VCTRL walks from the anchor to the start level in whole steps of vpath
+vpath path 0 0
+bhold vctrl 0 v={anchor}+({start}-{anchor})*v(path)/{count}
+{convergence}
 .control
-op
-print all
+set wr_singlescale
+set wr_vecnames
+* Make the transient fallback short, since its result is refused anyway
+optran 1 1 1 1f 1f 0
+dc vpath 0 {count} 1
+wrdata {table} all
 .endc
 .end
 """
@@ -274,38 +290,56 @@ def preset_level(workdir, vdd):
     return preset
 
 
-def pump_currents(workdir, vdd, wells=ICP_WELLS):
+def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None):
     """Up and down currents into VCTRL held at each voltage, and the current with both sources off.
 
     Returns a dict keyed by (mode, well) with mode up, dn or off. Every current is
     the one that flows into VCTRL from the cp and the VCO level, so the clamps' and
-    the well's leakage are in it. Down currents are therefore negative.
+    the well's junction leakage are in it. The VCO's tail is off: with it on, the
+    deck's DC point is the balanced oscillator, whose operating point ngspice found
+    at ff_cold only now and then (failure note: pump currents from a chained
+    operating point). The well's junctions are therefore at the tail-off bias,
+    which this deck does not compare with the running core. Down currents are
+    negative. Each mode is one run: a DC sweep that walks VCTRL from anchor (default:
+    the well nearest PRESET_GUESS) up to the highest well and then down to the lowest.
     """
-    name = "icp"
-    steps = []
-    for well in wells:
+    workdir = Path(workdir)
+    if anchor is None:
+        anchor = min(wells, key=lambda well: abs(well - PRESET_GUESS))
+    top = max(max(wells), anchor + ICP_SWEEP_STEP)
+    foot = min(min(wells), anchor)
 
-        # Drive the inverter inputs low to assert UP or DN
-        steps.append(ICP_STEP.format(mode="up", well=well, up=0.0, dn=vdd))
-        steps.append(ICP_STEP.format(mode="dn", well=well, up=vdd, dn=0.0))
-        steps.append(ICP_STEP.format(mode="off", well=well, up=vdd, dn=vdd))
-
-    # VCTRL is a source here, so the transient fallback still gives a valid operating point
-    def deck(setting):
-        return ICP_DECK.format(front=front(vdd, LOAD_BAND), vdd=vdd, well=wells[0], steps="".join(steps),
-                               convergence=setting)
-
-    log, _, _ = spice.run_retried(deck, workdir, name, CONVERGENCE, "pump")
-    currents = {}
-    for mode, well, value in echoed(log, "icp", 3):
-        currents[(mode, round(float(well), 6))] = float(value)
+    # The path is counted in whole steps, so that the sweep's sum of steps lands on both ends
+    rise = int(np.ceil((top - anchor) / ICP_SWEEP_STEP - 1e-9))
+    turn = rise + int(np.ceil((top - foot) / ICP_SWEEP_STEP - 1e-9))
     result = {}
-    for well in wells:
-        for mode in ("up", "dn", "off"):
-            key = (mode, round(well, 6))
-            if key not in currents:
-                raise ValueError(f"no {mode} current at {well} V in {name}.log")
-            result[(mode, well)] = currents[key]
+
+    # Inverter inputs low assert UP or DN
+    for mode, up, dn in (("up", 0.0, vdd), ("dn", vdd, 0.0), ("off", vdd, vdd)):
+        name = f"icp_{mode}"
+        table = f"{name}.txt"
+
+        def deck(setting):
+            return ICP_DECK.format(mode=mode, front=front(vdd, LOAD_BAND, vco_on=False),
+                                   pump=STATIC_PUMP.format(up=up, dn=dn), anchor=f"{anchor:.6f}", rise=rise,
+                                   top=f"{top:.6f}", turn=turn, foot=f"{foot:.6f}", table=table,
+                                   convergence=setting)
+
+        spice.run_retried(deck, workdir, name, CONVERGENCE, "pump", refuse=spice.transient_fallback)
+        data = spice.read_table(workdir / table, ["v-sweep", "v(vctrl)", "bvctrl#branch"])
+
+        # The rising leg above the anchor and the falling leg below it, each level once
+        rising = data["v-sweep"] <= rise + 0.5
+        keep = rising | (data["v(vctrl)"] < anchor - 1e-9)
+        levels, current = data["v(vctrl)"][keep], data["bvctrl#branch"][keep]
+        order = np.argsort(levels)
+        levels, current = levels[order], current[order]
+        for well in wells:
+            if well < levels[0] - 1e-6 or well > levels[-1] + 1e-6:
+                raise ValueError(f"the sweep of {name} does not reach {well} V")
+
+            # The source's branch current is the current that the cp drives into VCTRL
+            result[(mode, well)] = float(np.interp(well, levels, current))
     for well in wells:
         print(f"pump: VCTRL {well:.3f} V: up {result[('up', well)] * 1e6:.2f} uA, "
               f"down {-result[('dn', well)] * 1e6:.2f} uA, off {result[('off', well)] * 1e9:+.2f} nA",
@@ -338,8 +372,8 @@ def transient(workdir, vdd, name, title, ref, fb, stop, start, band=LOAD_BAND, v
     def probe(value):
         if value == PRIMED:
             if not primed:
-                primed.append(primer(workdir, f"{name}_hold", PRIMER_DECK.format(
-                    title=title, front=front(vdd, band, vco_on), pump=PUMP.format(ref=ref, fb=fb), start=start)))
+                primed.append(swept_primer(workdir, f"{name}_hold", title, front(vdd, band, vco_on),
+                                           PUMP.format(ref=ref, fb=fb), start))
             value = primed[0]
         return deck(value, 4 * step, f"{name}_op")
 
@@ -375,6 +409,42 @@ def primer(workdir, name, deck):
         lines.append(f".nodeset v({node})={float(match.group(2)):.6g}")
     if len(lines) < 50:
         raise ValueError(f"only {len(lines)} node voltages in {name}.log")
+    return "\n".join(lines)
+
+
+def swept_primer(workdir, name, title, front_text, pump_text, start):
+    """A .nodeset of every circuit node at VCTRL = start, reached by a DC sweep of VCTRL held by a source.
+
+    The sweep starts at PRESET_GUESS, near the level where the held operating point converges, and
+    walks to start in steps of at most ICP_SWEEP_STEP, each point from its neighbour. A fresh
+    operating point at 0.65 V found none at ff_cold (failure note: pump currents from a chained
+    operating point). A sweep whose first point came from the transient fallback is repeated with
+    the next convergence setting.
+    """
+    anchor = PRESET_GUESS if abs(start - PRESET_GUESS) > 1e-6 else PRESET_GUESS - ICP_SWEEP_STEP
+    count = max(1, int(np.ceil(abs(start - anchor) / ICP_SWEEP_STEP - 1e-9)))
+    table = f"{name}.nodes.txt"
+
+    def deck(setting):
+        return PRIMER_DECK.format(title=title, front=front_text, pump=pump_text, start=f"{start:.6f}",
+                                  anchor=f"{anchor:.6f}", count=count, table=table,
+                                  convergence=setting)
+
+    spice.run_retried(deck, workdir, name, CONVERGENCE, "pump", refuse=spice.transient_fallback)
+    with open(Path(workdir) / table) as handle:
+        head = handle.readline().split()
+        last = handle.readlines()[-1].split()
+    if len(last) != len(head):
+        raise ValueError(f"{table}: {len(head)} names but {len(last)} values on its last row")
+    lines = []
+    for node, value in zip(head, last):
+        if "#" in node or node in ("v-sweep", "path") or node.startswith("@"):
+            continue
+        if node in ("vctrl", "xlpf.zero", "cpout") or node.startswith("xvco.xcoil"):
+            continue
+        lines.append(f".nodeset v({node})={float(value):.6g}")
+    if len(lines) < 50:
+        raise ValueError(f"only {len(lines)} node voltages in {table}")
     return "\n".join(lines)
 
 
@@ -652,7 +722,7 @@ def main():
         high = pool.submit(ceiling_catch, workdir, vdd, preset)
         offsets = [pool.submit(static_offset, workdir, vdd, well, setup) for well in OFFSET_WELLS]
         low_settle = pool.submit(floor_settle, workdir, vdd, preset, tau)
-        currents = pool.submit(pump_currents, workdir, vdd, wells)
+        currents = pool.submit(pump_currents, workdir, vdd, wells, preset)
         reset, amplitude, _, margin_spur = spur.result()
         results = [future.result() for future in offsets]
         figures = current_figures(currents.result(), preset)

@@ -27,3 +27,16 @@ the shunt, reached its operating point by dynamic gmin stepping and ran to the e
 | VCTRL over the last reference period | 0.7078 V |
 | reference chain | 35.1 ps |
 | divider delay | 582 ps |
+
+## Seen again: the whole pre-run at ff_cold
+In the clean-clone CI run of revision 39127f8 the loop bench's pre-run of the transistor deck at ff_cold
+(`pre_transistors`) failed with the shunt, without it and with a `.nodeset` of the bandgap: every attempt
+stopped at "Transient op failed" at `xpll.xfront.xbias.xq1`. Cut to 20 ps and run by hand (schematic, ff_cold),
+the deck converged by dynamic gmin stepping with `.nodeset v(vctrl)=0.7073`, the preset level that the pump
+bench measured at ff_cold, both with and without the shunt. A guess of 0.70 V did not converge. A `.nodeset`
+of every node failed under KLU ("needed element doesn't exist in the matrix") for nodes tied only to sources.
+
+## Fix
+The loop bench tries first a `.nodeset` of VCTRL at the preset level that the pump bench measured at the same
+corner, then the shunt alone, then neither. The pre-run records the level it used and the main run starts from
+the same list. The test `test_simulate_tries_the_preset_level_first` holds the order.
