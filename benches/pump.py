@@ -390,26 +390,31 @@ def transient(workdir, vdd, name, title, ref, fb, stop, start, band=LOAD_BAND, v
     return data
 
 
+def nodesets(values, source):
+    """.nodeset lines from (node, value) pairs, leaving out branch currents, device values, the sweep's own
+    nodes and the nodes that the runs set themselves (VCTRL, C1's node, the coil)."""
+    lines = []
+    for node, value in values:
+        if "#" in node or node.startswith("@") or node in ("v-sweep", "path"):
+            continue
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if node in ("vctrl", "xlpf.zero", "cpout") or node.startswith("xvco.xcoil"):
+            continue
+        lines.append(f".nodeset v({node})={float(value):.6g}")
+    if len(lines) < 50:
+        raise ValueError(f"only {len(lines)} node voltages in {source}")
+    return "\n".join(lines)
+
+
 def primer(workdir, name, deck):
     """A .nodeset of every circuit node from the operating point of a deck whose VCTRL is held by a source.
 
     A transient fallback is accepted here, because the source keeps VCTRL where the run must start.
     """
     log = spice.run(deck, workdir, name)
-    lines = []
-    for line in log.splitlines():
-        match = re.match(r"^(\S+) = (\S+)$", line.strip())
-        if not match or "#" in match.group(1) or match.group(1).startswith("@"):
-            continue
-        node = match.group(1)
-        if node.startswith("v(") and node.endswith(")"):
-            node = node[2:-1]
-        if node in ("vctrl", "xlpf.zero", "cpout") or node.startswith("xvco.xcoil"):
-            continue
-        lines.append(f".nodeset v({node})={float(match.group(2)):.6g}")
-    if len(lines) < 50:
-        raise ValueError(f"only {len(lines)} node voltages in {name}.log")
-    return "\n".join(lines)
+    matches = (re.match(r"^(\S+) = (\S+)$", line.strip()) for line in log.splitlines())
+    return nodesets([match.groups() for match in matches if match], f"{name}.log")
 
 
 def swept_primer(workdir, name, title, front_text, pump_text, start):
@@ -436,16 +441,7 @@ def swept_primer(workdir, name, title, front_text, pump_text, start):
         last = handle.readlines()[-1].split()
     if len(last) != len(head):
         raise ValueError(f"{table}: {len(head)} names but {len(last)} values on its last row")
-    lines = []
-    for node, value in zip(head, last):
-        if "#" in node or node in ("v-sweep", "path") or node.startswith("@"):
-            continue
-        if node in ("vctrl", "xlpf.zero", "cpout") or node.startswith("xvco.xcoil"):
-            continue
-        lines.append(f".nodeset v({node})={float(value):.6g}")
-    if len(lines) < 50:
-        raise ValueError(f"only {len(lines)} node voltages in {table}")
-    return "\n".join(lines)
+    return nodesets(zip(head, last), table)
 
 
 def operating_point(deck, workdir, name):
