@@ -161,6 +161,11 @@ wrdata {table} v(vctrl) bvctrl#branch
 .end
 """
 
+# Differential start of a running VCO. A deck with the tail off leaves it out: there the coil shorts
+# outp to outn at DC, and forcing 0.1 V across it kept the offset run at 0.65 V at ff_cold from any
+# operating point (failure note: pump currents from a chained operating point)
+KICK = " v(outp)=0.05 v(outn)=-0.05"
+
 # Largest VCTRL step of the current deck's sweep and of the primer's; figures between points are
 # interpolated. Only a sweep's first point needs an operating point from scratch; every other point
 # starts from its neighbour. A fresh op at every level fell back on the transient operating point at
@@ -190,7 +195,7 @@ TRAN_DECK = """\
 pump bench, {title}
 {front}
 {pump}
-.ic v(vctrl)={start} v(xlpf.zero)={start} v(outp)=0.05 v(outn)=-0.05
+.ic v(vctrl)={start} v(xlpf.zero)={start}{kick}
 .options method=trap
 {convergence}
 .tran {step} {stop} 0 {step}
@@ -364,8 +369,8 @@ def transient(workdir, vdd, name, title, ref, fb, stop, start, band=LOAD_BAND, v
 
     def deck(setting, length=stop, label=name):
         return TRAN_DECK.format(title=title, front=front(vdd, band, vco_on), pump=PUMP.format(ref=ref, fb=fb),
-                                start=start, step=step, stop=length, name=label, vectors=vectors,
-                                convergence=setting)
+                                start=start, kick=KICK if vco_on else "", step=step, stop=length, name=label,
+                                vectors=vectors, convergence=setting)
 
     primed = []
 

@@ -8,7 +8,8 @@
 *   cwell   capacitance of the pair's n-well (F)
 *   ileak   current that the well draws from WELL (A)
 *   amp     differential half-swing of the tank (V)
-*   tdiv    divider chain delay ahead of the output buffer (s)
+*   tdiv    delay of the transistor divider from the VCO's crossing to FB (s); the output
+*           stage here adds its own few tens of ps, a fixed phase that the loop takes up
 *   rpair   DC load of the pair on the tail (ohm)
 
 * The excess phase is kept apart from the nominal ramp, because a node that counted every cycle
@@ -46,5 +47,10 @@ Bexcess 0 excess I = (time > 0) * ({fwell} - {fnom} + {kvco}*(V(WELL)-{vwell})
 Cexcess excess 0 1
 Rexcess excess 0 1e15
 Bfb fbsine VSS V = {vdd}*(0.5 + 0.5*tanh(6*sin(2*pi*(({fnom}*(time - {tdiv}) + V(excess))/32))))
-xfb FB fbsine VDD VSS sg13g2_buf_1
+
+* The divider's own output stage, inv_1 into inv_2, so that FB reaches the PFD flop with the
+* divider's edge. A buf_1 here gave FB a slower edge, and the PFD's FB path 16-21 ps more delay than
+* its REF path against 7-9 ps with the transistor divider (failure note: settling run against the model)
+xfbb fbb fbsine VDD VSS sg13g2_inv_1
+xfb FB fbb VDD VSS sg13g2_inv_2
 .ends clock_model

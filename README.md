@@ -110,7 +110,7 @@ transistors. The loop bench took 1455 s of wall time at tt in that run, and the 
 | tspc_div16 | VDD VSS CK RSTB OUT | four TSPC divide-by-2 stages, asynchronous reset |
 | pfd | VDD VSS REF FB EN UP DN PHERR | tri-state PFD of kit flops, EN on the reset, PHERR sampler inside the reset overlap |
 | cp | VDD VSS UP DN PRESET IB VREF VCTRL | current-steering pump, matched true and complement switch drive, up source slaved to the down source, clamps and preset from VREF |
-| lpf | VCTRL VSS | R1 9 kΩ rppd, C1 three 7.98 pF cap_cmim, 0.2 pF of MIM in C2 |
+| lpf | VCTRL VSS | R1 9.75 kΩ rppd, C1 three 7.98 pF cap_cmim, 0.2 pF of MIM in C2 |
 | vctrl_win | VDD VSS EN VREF VCTRL IN_HI IN_LO OUT_HI OUT_LO | four comparators at 0.60, 0.64, 0.80 and 0.90 V from VREF, VCTRL sensed through an RC |
 | tff | VDD VSS CK RSTB Q | kit flop as a toggle for the half-rate logic clocks |
 

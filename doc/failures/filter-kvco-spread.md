@@ -35,3 +35,13 @@ At ff_cold the bench stops because the VCO table at 0.8 V reads above the 0.9 V 
 points. Without the 0.8 V column the same plant gives 193–266 MHz/V, 2.13–2.74 MHz and 52.5°. That
 last figure is an estimate and is still open. R1 9.75 kΩ with 0.1 pF of MIM would raise the least phase
 margin to about 55.5° and keep the bandwidth at 2.22–4.20 MHz on the same plants.
+
+## Seen again, and the second fix
+The clean-clone CI run of 1020700 (model bench, block figures from the schematic) gave a least phase
+margin of 51.87° at ff_cold (band 47 at 0.90 V, the lowest loop gain), under the project's own 52°, with
+56.5° at tt and 61.5° at ss_hot. `python3 model/filter_sweep.py` on that run's three plant.json files,
+with the filter unchanged, gives 52.1° at ff_cold, close to the bench. On the same plants R1 9.75 kΩ
+(C1 24 pF and 0.2 pF of MIM in C2 unchanged) gives 54.6° at ff_cold, 58.9° at tt and 62.9° at ss_hot,
+with the bandwidth at 2.20–2.89, 2.24–3.22 and 2.56–4.24 MHz, inside 1.65–4.5 MHz. R1 is now 37.45 µm
+long (9.75 kΩ at typical). The model bench at every corner runs in the next clean-clone CI run; these
+figures are the sweep's, not the bench's.

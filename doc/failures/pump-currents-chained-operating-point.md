@@ -29,4 +29,15 @@ the others with the first: up 165.41 to 165.82 µA and down 165.42 to 165.76 µA
 The nodeset for a transient run is taken the same way, from a `dc` sweep of the held VCTRL from 0.70 V to
 the run's start level with the list of settings. At ff_cold the held sweep to 0.65 V converged with the
 fourth setting, but the offset run's operating point with that nodeset still fell back on the transient
-operating point, and so did every other setting; the pump bench stops there at ff_cold. That is open.
+operating point, and so did every other setting; the pump bench stopped there at ff_cold.
+
+## The offset run's operating point
+The offset runs have the VCO's tail off, yet their deck kept the start of a running VCO,
+`.ic v(outp)=0.05 v(outn)=-0.05`. With the tail off the coil joins outp to outn through 2.5 Ω at DC, so
+the initial condition asked the operating point for 40 mA around the tank. The decks
+with the tail off now leave that start out. In a hand run of the offset run at 0.65 V at ff_cold
+(schematic) the operating point then converged with the fifth setting of the list. The whole pump bench at
+ff_cold by hand (`python3 -m lisle.hand pump --corner ff_cold`, schematic, R1 at 9.75 kΩ) then ran to the
+end in 1869 s: offset_ps 9.81, 6.81 and 1.17 at 0.65, 0.72 and 0.85 V, icp_min_pct 99.86, pherr_margin_ps
+157.8, leak_na 0.07, spur_dbc −75.6 and vctrl_min_v 0.4934. The offset runs at 0.72 V still found their
+operating point only with the last setting, `.options rshunt=1e12`, after five failures each.
