@@ -44,13 +44,9 @@ BEHAVIOURAL_STEP = 10e-12
 OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu"
 
 # A 1 Tohm shunt on every node lets the operating point converge in some band codes, where gmin
-# and source stepping alone fail, and draws about 1 pA. At ff_cold neither the shunt nor its
-# absence finds the whole deck's operating point with the divider latch's .ic in force (the
-# bandgap's HBT stalls the transient operating point), while a .nodeset of VCTRL at the preset
-# level that the pump bench's deck measured at the corner converges by gmin stepping alone (a guess
-# 7 mV off, 0.70 V, did not). The nodeset is only the operating point's first guess, so it goes
-# first where the level is known; a deck that still fails is run again with the shunt alone and
-# then bare.
+# and source stepping alone fail, and draws about 1 pA. A .nodeset of VCTRL at the preset level
+# that the pump bench's deck measured at the corner is only the first guess, so it goes first where
+# the level is known; a deck that still fails is run again with the shunt alone and then bare.
 SETTINGS = (" rshunt=1e12\n.nodeset v(vctrl)={level:.4f}", " rshunt=1e12", "")
 OPERATING_POINT_FAILURES = ("Timestep too small", "operating point could not", "Transient op failed")
 
@@ -63,8 +59,11 @@ FIT_WELLS = (0.65, 0.7, 0.75, 0.8, 0.85, 0.9)
 FIT_SPAN = 0.1
 CLAMPS = (0.58, 0.93)
 
-# The master latch must start off balance, or the symmetric schematic never divides
-LATCH_KICK = "v({path}xdiv2.xp)=1.0 v({path}xdiv2.xn)=0.98 v({path}xdiv2.yp)=0.99 v({path}xdiv2.yn)=0.99"
+# Kick the tank and the divider's master latch with short current pulses after the operating point,
+# because the symmetric schematic never starts or divides on its own. An .ic on these nodes put
+# 0.4 V across the coil's 2.5 ohm and left ff_cold with no operating point by any setting.
+KICKS = ("ikick_tank outn outp pulse(0 10m 1p 5p 5p 20p 1)",
+         "ikick_latch xpll.xclock.xdiv2.xn xpll.xclock.xdiv2.xp pulse(0 1m 1p 5p 5p 20p 1)")
 
 WINDOW_OUTPUTS = ["win_in_hi", "win_in_lo", "win_out_hi", "win_out_lo"]
 PINS = ("ref vco_en cp_en preset b0 b1 b2 b3 b4 b5 div_rstb fb pherr clk_ref2 clk_fb2 vctrl "
@@ -309,8 +308,7 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
     # Loop
     if kind == "transistors":
         lines += [f"xpll vdd_bias vdd_vco vdd_div vdd_fb vdd_pump vdd_lane 0 {PINS} pll_core "
-                  f"load_side={side:.4e}",
-                  ".ic " + LATCH_KICK.format(path="xpll.xclock.") + " v(outp)=0.2 v(outn)=-0.2"]
+                  f"load_side={side:.4e}", *KICKS]
     elif kind == "clock_model":
         values = " ".join(f"{key}={value:.9g}" for key, value in oscillator.items())
         lines += [FRONT, f"xclk vdd_vco 0 vco_en ib_vco vref vctrl fb csref clock_model {values}"]

@@ -161,9 +161,8 @@ wrdata {table} v(vctrl) bvctrl#branch
 .end
 """
 
-# Differential start of a running VCO. A deck with the tail off leaves it out: there the coil shorts
-# outp to outn at DC, and forcing 0.1 V across it kept the offset run at 0.65 V at ff_cold from any
-# operating point (failure note: pump currents from a chained operating point)
+# Start a running VCO off balance. Decks with the tail off leave this out, because the coil shorts outp
+# to outn at DC and 0.1 V across it kept the offset run at 0.65 V at ff_cold from any operating point.
 KICK = " v(outp)=0.05 v(outn)=-0.05"
 
 # Largest VCTRL step of the current deck's sweep and of the primer's; figures between points are

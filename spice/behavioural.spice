@@ -48,9 +48,8 @@ Cexcess excess 0 1
 Rexcess excess 0 1e15
 Bfb fbsine VSS V = {vdd}*(0.5 + 0.5*tanh(6*sin(2*pi*(({fnom}*(time - {tdiv}) + V(excess))/32))))
 
-* The divider's own output stage, inv_1 into inv_2, so that FB reaches the PFD flop with the
-* divider's edge. A buf_1 here gave FB a slower edge, and the PFD's FB path 16-21 ps more delay than
-* its REF path against 7-9 ps with the transistor divider (failure note: settling run against the model)
+* Drive FB through the divider's own output stage, because a buf_1 gave a slower edge and the PFD's
+* FB path 16 to 21 ps more delay than its REF path, against 7 to 9 ps with the transistor divider.
 xfbb fbb fbsine VDD VSS sg13g2_inv_1
 xfb FB fbb VDD VSS sg13g2_inv_2
 .ends clock_model

@@ -40,3 +40,17 @@ of every node failed under KLU ("needed element doesn't exist in the matrix") fo
 The loop bench tries first a `.nodeset` of VCTRL at the preset level that the pump bench measured at the same
 corner, then the shunt alone, then neither. The pre-run records the level it used and the main run starts from
 the same list. The test `test_simulate_tries_the_preset_level_first` holds the order.
+
+## Seen a third time, and the fix at its root
+In the clean-clone CI run of 1a234bd, where R1 had grown from 9.0 to 9.75 kΩ, the pre-run at ff_cold failed
+again with all three settings, at the same HBT. Cut to 20 ps by hand (schematic, ff_cold), the deck failed
+with the nodeset without the shunt, with gmin steps of 200, and with the bandgap's node voltages from the
+pump bench's preset deck as a nodeset. With no `.ic` at all, the first setting converged by source
+stepping. The `.ic` held outp at +0.2 V and outn at −0.2 V, so the operating point had to drive 0.4 V
+across the coil's 2.5 Ω at DC, and held the master latch's four nodes apart as well.
+
+The transistor deck now starts the tank and the master latch with short current pulses at 1 ps (10 mA and
+1 mA for 20 ps), after the operating point. Cut to 20 ps, the pre-run converged with the setting the CI run
+had used at each corner (tt by source stepping, ss_hot and ff_cold by gmin or source stepping). The whole
+13 ns pre-run at ff_cold ran to the end: the VCO at 7.978 GHz over the last 5 ns and the divider
+dividing, against 7.982 GHz in the hand run above.
