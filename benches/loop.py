@@ -59,11 +59,18 @@ FIT_WELLS = (0.65, 0.7, 0.75, 0.8, 0.85, 0.9)
 FIT_SPAN = 0.1
 CLAMPS = (0.58, 0.93)
 
-# Kick the tank and the divider's master latch with short current pulses after the operating point,
-# because the symmetric schematic never starts or divides on its own. An .ic on these nodes put
-# 0.4 V across the coil's 2.5 ohm and left ff_cold with no operating point by any setting.
+# Start the tank and the divider's master latch off balance, because the symmetric schematic never
+# starts or divides on its own
+START_IC = (".ic v(xpll.xclock.xdiv2.xp)=1.0 v(xpll.xclock.xdiv2.xn)=0.98 v(xpll.xclock.xdiv2.yp)=0.99 "
+            "v(xpll.xclock.xdiv2.yn)=0.99 v(outp)=0.2 v(outn)=-0.2")
+
+# Kick with current pulses after the operating point where no setting finds it under the .ic, which
+# holds 0.4 V across the coil's 2.5 ohm (ff_cold with R1 at 9.75 kohm). The VCO then leaves the preset
+# in another state of its slow bias (at tt it drifted +0.07 MHz/ns at release and the 40-cycle run
+# missed loop_tt), so these settings come last.
 KICKS = ("ikick_tank outn outp pulse(0 10m 1p 5p 5p 20p 1)",
          "ikick_latch xpll.xclock.xdiv2.xn xpll.xclock.xdiv2.xp pulse(0 1m 1p 5p 5p 20p 1)")
+PULSED = "pulsed start:"
 
 WINDOW_OUTPUTS = ["win_in_hi", "win_in_lo", "win_out_hi", "win_out_lo"]
 PINS = ("ref vco_en cp_en preset b0 b1 b2 b3 b4 b5 div_rstb fb pherr clk_ref2 clk_fb2 vctrl "
@@ -83,9 +90,15 @@ class LoopError(RuntimeError):
 def simulate(text, workdir, name, priority=0, level=None):
     """Run one deck and print its wall and CPU time; level is VCTRL's preset level, where known."""
     settings = SETTINGS if level is not None else tuple(s for s in SETTINGS if "{level" not in s)
+    if START_IC in text:
+        settings += tuple(PULSED + setting for setting in settings)
 
     def shunted(setting):
-        return text.replace(OPTIONS, OPTIONS + setting.format(level=level))
+        deck = text
+        if setting.startswith(PULSED):
+            deck = deck.replace(START_IC, "\n".join(KICKS))
+            setting = setting[len(PULSED):]
+        return deck.replace(OPTIONS, OPTIONS + setting.format(level=level))
 
     def operating_point(error):
         return any(key in str(error) for key in OPERATING_POINT_FAILURES)
@@ -308,7 +321,7 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
     # Loop
     if kind == "transistors":
         lines += [f"xpll vdd_bias vdd_vco vdd_div vdd_fb vdd_pump vdd_lane 0 {PINS} pll_core "
-                  f"load_side={side:.4e}", *KICKS]
+                  f"load_side={side:.4e}", START_IC]
     elif kind == "clock_model":
         values = " ".join(f"{key}={value:.9g}" for key, value in oscillator.items())
         lines += [FRONT, f"xclk vdd_vco 0 vco_en ib_vco vref vctrl fb csref clock_model {values}"]

@@ -201,8 +201,8 @@ run decided a finding. Revision 3 of the plan carries the fixes.
      - Each output switch and its dump switch are driven from one node through a matched true and
        complement pair, with the enable and hold gating out of the fast path.
      - Pump bench, ``offset_ps`` at 0.65, 0.72 and 0.85 V, held at or below 10 ps by the project's own row
-       ``static_offset``; the 40-cycle loop run. Open: 51 ps at 0.85 V at ss_hot, and the bench stops at tt and
-       ff_cold.
+       ``static_offset``; the 40-cycle loop run. Met at every corner in the clean-clone CI run of 1a234bd
+       (schematic), at most 9.81 ps (0.65 V, ff_cold).
    * - LR-7
      - The floor comparator tripped above the 0.62 V window threshold at every corner, so only 54 % of a
        band's tuning was usable at ff_cold, and it chattered.

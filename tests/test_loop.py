@@ -193,6 +193,25 @@ def test_simulate_tries_the_preset_level_first(monkeypatch, tmp_path):
     assert ".nodeset" not in decks[2] and "rshunt" not in decks[2]
 
 
+def test_simulate_kicks_by_pulses_after_every_setting_fails_under_the_ic(monkeypatch, tmp_path):
+    print("loop test: the .ic start first with every setting, then the pulsed start")
+    decks = []
+
+    def run_timed(text, workdir, name, timeout, priority):
+        decks.append(text)
+        raise loop.spice.SimulationError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(loop.spice, "run_timed", run_timed)
+    deck = f"* deck\n{loop.START_IC}\n{loop.OPTIONS}\n.end\n"
+    with pytest.raises(loop.spice.SimulationError):
+        loop.simulate(deck, tmp_path, "pre", level=0.70731)
+    assert len(decks) == 6
+    assert all(loop.START_IC in text and "ikick" not in text for text in decks[:3])
+    assert all(loop.START_IC not in text and all(kick in text for kick in loop.KICKS) for text in decks[3:])
+    assert ".nodeset v(vctrl)=0.7073" in decks[3] and "rshunt=1e12" in decks[3]
+    assert "rshunt" not in decks[5]
+
+
 def test_simulate_raises_other_failures_and_a_second_failure(monkeypatch, tmp_path):
     calls = []
 
