@@ -25,11 +25,12 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model
 with block parameters measured on the schematic at the same corner (*model*). Nothing is drawn or extracted
 yet. `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`.
-Every figure below comes from one clean-clone CI run of `signoff run signoff/pll.toml` on revision 1020700
-(corners tt / ss_hot / ff_cold); the revision after it changes only this README and the open-items list. Its
-verdict was SIGNOFF FAIL, on the project's own phase-margin row, which was not yet in the open items; that row
-is listed now. The pump bench stopped at ff_cold on the operating point of its offset run at 0.65 V, so the
-pump rows have no figure there. The verdict of `signoff run` is the one that counts.
+Every figure below comes from one clean-clone CI run of `signoff run signoff/pll.toml` on revision 417910a
+(corners tt / ss_hot / ff_cold), whose verdict was SIGNOFF OPEN; the revision after it changes only this
+README, the failure notes, the plot and the open-items list. The transistor runs of the loop bench start the
+VCO and the divider latch from an `.ic` at tt and ss_hot and from current pulses at ff_cold, where no
+operating point is found under the `.ic` (failure note: operating point of the whole loop at ff_cold). The
+verdict of `signoff run` is the one that counts.
 
 | row | figure | limit | value (tt / ss_hot / ff_cold) | from | state |
 |---|---|---|---|---|---|
@@ -38,20 +39,20 @@ pump rows have no figure there. The verdict of `signoff run` is the one that cou
 | band_overlap | vco.overlap_min_pct | ≥ 30 % | 75.8 / 78.7 / 72.9 | schematic, vco bench | met |
 | well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.16 / 1.46 / 0.99 | schematic, vco bench | met |
 | junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.168 / 0.147 / 0.192 | schematic, vco bench, every p+ node in WELL and bank n+ node at the ripple's trough | met |
-| ref_spur | pump.spur_dbc | ≤ −40 dBc | −73.0 / −71.2 / no figure | schematic, pump bench | open at ff_cold |
-| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.490 / 0.491 / no figure | schematic, pump bench | not met |
+| ref_spur | pump.spur_dbc | ≤ −40 dBc | −73.4 / −71.6 / −75.6 | schematic, pump bench | met |
+| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.489 / 0.490 / 0.493 | schematic, pump bench | not met |
 | jitter | model.jitter_ps | ≤ 1.5 ps | | | not built |
-| phase_margin | model.pm_min_deg | ≥ 50° | 56.5 / 61.5 / 51.9 | model, model bench | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.13 / 2.39 / 2.11 | model, model bench | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.00 / 3.88 / 2.74 | model, model bench | met |
+| phase_margin | model.pm_min_deg | ≥ 50° | 58.7 / 62.8 / 54.4 | model, model bench | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.24 / 2.55 / 2.20 | model, model bench | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.20 / 4.21 / 2.89 | model, model bench | met |
 | cold_start | model.lock_us | ≤ 60 µs | 38.8 / 38.8 / 38.8 | model with the logic in Icarus, model bench | met |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0088 (tt only) | schematic, whole loop on transistors | met |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0092 (tt only) | schematic, whole loop on transistors | met |
 | loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, whole loop on transistors | met |
-| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 2.74 (tt only) | model against the 40-cycle transistor run | met |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.23 / 0.07 / 0.41 | schematic with a fitted behavioural VCO and dividers | met |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 2.86 (tt only) | model against the 40-cycle transistor run | met |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.12 / 0.10 / 0.30 | schematic with a fitted behavioural VCO and dividers | met |
 | lock_count | loop.count10_err | 0 | 0 / 0 / 0 | schematic, 10 cycles on transistors | met |
-| lock_sign | loop.err10_ratio | ≤ 0.95 | 0.755 / 0.570 / 0.916 | schematic, 10 cycles on transistors | met |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | 16.4 / 21.8 / 15.9 | model against the settling run | not met at ss_hot |
+| lock_sign | loop.err10_ratio | ≤ 0.95 | 0.746 / 0.565 / 0.352 | schematic, 10 cycles on transistors | met |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.0 / 10.0 / 10.6 | model against the settling run | met |
 | power | loop.power_mw | ≤ 48 mW | 45.99 (tt only) | schematic, whole loop plus three more lanes | met |
 | quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.38 to 11.27 at tt | schematic, quad bench with mismatch | not met |
 | quadrature_corners | quad.error_deg | ≤ 2° | 0.020 / 0.311 / 0.013 | schematic, quad bench | met |
@@ -70,27 +71,30 @@ The project's own rows hold the design targets of the plan:
 | reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 / 0.6022 / 0.6036 | met |
 | tail_current | vco.tail_ma | 4.25 to 6.37 mA | 5.31 / 4.55 / 6.04 | met |
 | vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 128 | met |
-| static_offset | pump.offset_ps at 0.65, 0.72, 0.85 V | ≤ 10 ps | 8.17, 5.02, 4.66 / 8.74, 6.18, 4.85 / no figure | open at ff_cold |
-| pump_current | pump.icp_min_pct | ≥ 97 % | 99.91 / 99.87 / no figure | open at ff_cold |
-| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 215.5 / 297.2 / no figure | open at ff_cold |
-| pump_leakage | pump.leak_na | ≤ 200 nA | 0.06 / 58.6 / no figure | open at ff_cold |
-| margin_phase | model.pm_min_deg | ≥ 52° | 56.5 / 61.5 / 51.87 | not met at ff_cold |
-| margin_bandwidth_low, _high | model.bw_min_mhz, bw_max_mhz | 1.65 to 4.5 MHz | 2.13 to 3.00 / 2.39 to 3.88 / 2.11 to 2.74 | met |
+| static_offset | pump.offset_ps at 0.65, 0.72, 0.85 V | ≤ 10 ps | 7.27, 4.06, 5.70 / 8.01, 5.44, 5.52 / 9.81, 6.81, 1.17 | met |
+| pump_current | pump.icp_min_pct | ≥ 97 % | 99.91 / 99.87 / 99.86 | met |
+| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 215.5 / 297.2 / 157.8 | met |
+| pump_leakage | pump.leak_na | ≤ 200 nA | 0.06 / 58.6 / 0.07 | met |
+| margin_phase | model.pm_min_deg | ≥ 52° | 58.7 / 62.8 / 54.4 | met |
+| margin_bandwidth_low, _high | model.bw_min_mhz, bw_max_mhz | 1.65 to 4.5 MHz | 2.24 to 3.20 / 2.55 to 4.21 / 2.20 to 2.89 | met |
 | route_swing | quad.route_swing_v | ≥ 0.5 V | 0.394 / 0.274 / 0.482 | not met |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met |
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
 `doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
-`lor_without_ack` (logic) and `pump_mirror_half` (the pump's mirror at half its fingers, which gives
-bw_min_mhz 1.22 and pm_min_deg 44.1 at tt in a hand run of the model bench) are in `tests/faults/`.
+`lor_without_ack` (logic) and `pump_mirror_half` (the pump's mirror at half its fingers, which gave
+bw_min_mhz 1.26 at tt in the faults check of the clean-clone CI run of 75f0b4e) are in `tests/faults/`.
 
-In the 40-cycle run at tt (the CI run of 1020700) the phase error ends at 0.0088 of its 100 ps start, where
+In the 40-cycle run at tt (the CI run of 417910a) the phase error ends at 0.0092 of its 100 ps start, where
 the first cut settled on a static offset of about 45 ps. Power per block in that run is 6.15 mW (VCO), 16.53 mW
 (divider with lane routes), 2.55 mW (feedback path), 0.87 mW (PFD, pump and control window), 4.94 mW (one lane,
 counted four times), 0.11 mW (bias) and under 0.01 mW each for the logic buffers and the reference input. The
 figure leaves out the lane gates, which are not built, and the control logic, which is not simulated on
-transistors. The loop bench took 1455 s of wall time at tt in that run, and the whole clean-clone CI run about
-75 minutes on 8 cores.
+transistors. The loop bench took 1493 s of wall time at tt in that run, and the whole clean-clone CI run
+about 78 minutes on 8 cores (4671 s).
+
+The plot below shows that 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn
+by `benches/plot_loop.py` from the run's trajectory.
 
 ![Lock transient](doc/plots/lock_transient.png)
 

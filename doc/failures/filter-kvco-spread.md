@@ -43,5 +43,6 @@ margin of 51.87° at ff_cold (band 47 at 0.90 V, the lowest loop gain), under th
 with the filter unchanged, gives 52.1° at ff_cold, close to the bench. On the same plants R1 9.75 kΩ
 (C1 24 pF and 0.2 pF of MIM in C2 unchanged) gives 54.6° at ff_cold, 58.9° at tt and 62.9° at ss_hot,
 with the bandwidth at 2.20–2.89, 2.24–3.22 and 2.56–4.24 MHz, inside 1.65–4.5 MHz. R1 is now 37.45 µm
-long (9.75 kΩ at typical). The model bench at every corner runs in the next clean-clone CI run; these
-figures are the sweep's, not the bench's.
+long (9.75 kΩ at typical). These figures are the sweep's. The model bench in the clean-clone CI run of
+417910a gives 58.7°, 62.8° and 54.4° at tt, ss_hot and ff_cold, with the bandwidth at 2.24–3.20,
+2.55–4.21 and 2.20–2.89 MHz.

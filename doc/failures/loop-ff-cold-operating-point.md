@@ -41,7 +41,7 @@ The loop bench tries first a `.nodeset` of VCTRL at the preset level that the pu
 corner, then the shunt alone, then neither. The pre-run records the level it used and the main run starts from
 the same list. The test `test_simulate_tries_the_preset_level_first` holds the order.
 
-## Seen a third time, and the fix at its root
+## Seen a third time
 In the clean-clone CI run of 1a234bd, where R1 had grown from 9.0 to 9.75 kΩ, the pre-run at ff_cold failed
 again with all three settings, at the same HBT. Cut to 20 ps by hand (schematic, ff_cold), the deck failed
 with the nodeset without the shunt, with gmin steps of 200, and with the bandgap's node voltages from the
@@ -49,8 +49,23 @@ pump bench's preset deck as a nodeset. With no `.ic` at all, the first setting c
 stepping. The `.ic` held outp at +0.2 V and outn at −0.2 V, so the operating point had to drive 0.4 V
 across the coil's 2.5 Ω at DC, and held the master latch's four nodes apart as well.
 
-The transistor deck now starts the tank and the master latch with short current pulses at 1 ps (10 mA and
-1 mA for 20 ps), after the operating point. Cut to 20 ps, the pre-run converged with the setting the CI run
-had used at each corner (tt by source stepping, ss_hot and ff_cold by gmin or source stepping). The whole
-13 ns pre-run at ff_cold ran to the end: the VCO at 7.978 GHz over the last 5 ns and the divider
-dividing, against 7.982 GHz in the hand run above.
+A copy of the transistor deck that starts the tank and the master latch with short current pulses at
+1 ps (10 mA and 1 mA for 20 ps), after the operating point, converged when cut to 20 ps with the setting
+the CI run had used at each corner (tt by source stepping, ss_hot by gmin stepping) and at ff_cold with the
+first setting. The whole 13 ns pre-run at ff_cold ran to the end, with the VCO at 7.978 GHz over the last
+5 ns and the divider dividing.
+
+## The pulsed start at every corner
+In the clean-clone CI run of 75f0b4e every transistor deck started by pulses. The VCO then left the preset
+in another state of its slow bias: at release it drifted +0.073 MHz/ns at tt and +0.140 MHz/ns at ss_hot
+(−0.053 at ff_cold), where the .ic start had drifted −0.056 MHz/ns at ss_hot. The 40-cycle run at tt ended
+at −74.1 ps (err40_ratio 0.741, agree40_pct 43.8), and the 10-cycle runs fell to −0.09 ps at tt and
+−2.30 ps at ss_hot, because the rising frequency added to the loop's own correction.
+
+## Fix
+Every transistor deck starts with the .ic and the three settings as before, and only when all three fail
+is it run again with the pulsed start and the same three settings. tt and ss_hot keep the .ic start, and
+ff_cold, where no setting finds the operating point under the .ic, starts by pulses. The drift of the
+pulsed start at ff_cold is small and of the same sign as the .ic start's elsewhere. A pre-run long enough
+for the VCO's bias to settle after either start has not been tried, because it adds to the loop bench's
+time.

@@ -20,4 +20,5 @@ could not follow. The model was not at fault.
 The behavioural clock ends in the divider's own output stage, sg13g2_inv_1 into sg13g2_inv_2. The loop
 bench at ss_hot (`python3 -m lisle.hand loop --corner ss_hot --runs settle`, schematic, with R1 at
 9.75 kΩ) then gives agree_settle_pct 10.0, a settled error of −6.0 ps and hold_pp_ps 0.10. tt and
-ff_cold were not rerun by hand; the next clean-clone CI run gives their figures.
+ff_cold were not rerun by hand. In the clean-clone CI run of 417910a agree_settle_pct is 8.0, 10.0 and 10.6
+at tt, ss_hot and ff_cold, with settled errors of −5.7, −6.0 and −9.0 ps.
