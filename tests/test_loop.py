@@ -175,8 +175,8 @@ def test_simulate_drops_the_shunt_when_the_operating_point_fails(monkeypatch, tm
     assert "rshunt=1e12" in decks[0] and "rshunt" not in decks[1]
 
 
-def test_simulate_tries_the_preset_level_first(monkeypatch, tmp_path):
-    print("loop test: operating point guessed at the preset level, then the shunt, then bare")
+def decks_of_failed_operating_points(monkeypatch, tmp_path, deck):
+    """Every deck that simulate() tries when each run's operating point fails."""
     decks = []
 
     def run_timed(text, workdir, name, timeout, priority):
@@ -184,9 +184,14 @@ def test_simulate_tries_the_preset_level_first(monkeypatch, tmp_path):
         raise loop.spice.SimulationError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
 
     monkeypatch.setattr(loop.spice, "run_timed", run_timed)
-    deck = f"* deck\n{loop.OPTIONS}\n.end\n"
     with pytest.raises(loop.spice.SimulationError):
         loop.simulate(deck, tmp_path, "pre", level=0.70731)
+    return decks
+
+
+def test_simulate_tries_the_preset_level_first(monkeypatch, tmp_path):
+    print("loop test: operating point guessed at the preset level, then the shunt, then bare")
+    decks = decks_of_failed_operating_points(monkeypatch, tmp_path, f"* deck\n{loop.OPTIONS}\n.end\n")
     assert len(decks) == 3
     assert ".nodeset v(vctrl)=0.7073" in decks[0] and "rshunt=1e12" in decks[0]
     assert ".nodeset" not in decks[1] and "rshunt=1e12" in decks[1]
@@ -195,16 +200,8 @@ def test_simulate_tries_the_preset_level_first(monkeypatch, tmp_path):
 
 def test_simulate_kicks_by_pulses_after_every_setting_fails_under_the_ic(monkeypatch, tmp_path):
     print("loop test: the .ic start first with every setting, then the pulsed start")
-    decks = []
-
-    def run_timed(text, workdir, name, timeout, priority):
-        decks.append(text)
-        raise loop.spice.SimulationError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
-
-    monkeypatch.setattr(loop.spice, "run_timed", run_timed)
-    deck = f"* deck\n{loop.START_IC}\n{loop.OPTIONS}\n.end\n"
-    with pytest.raises(loop.spice.SimulationError):
-        loop.simulate(deck, tmp_path, "pre", level=0.70731)
+    decks = decks_of_failed_operating_points(monkeypatch, tmp_path,
+                                             f"* deck\n{loop.START_IC}\n{loop.OPTIONS}\n.end\n")
     assert len(decks) == 6
     assert all(loop.START_IC in text and "ikick" not in text for text in decks[:3])
     assert all(loop.START_IC not in text and all(kick in text for kick in loop.KICKS) for text in decks[3:])
