@@ -70,7 +70,6 @@ START_IC = (".ic v(xpll.xclock.xdiv2.xp)=1.0 v(xpll.xclock.xdiv2.xn)=0.98 v(xpll
 # missed loop_tt), so these settings come last.
 KICKS = ("ikick_tank outn outp pulse(0 10m 1p 5p 5p 20p 1)",
          "ikick_latch xpll.xclock.xdiv2.xn xpll.xclock.xdiv2.xp pulse(0 1m 1p 5p 5p 20p 1)")
-PULSED = "pulsed start:"
 
 WINDOW_OUTPUTS = ["win_in_hi", "win_in_lo", "win_out_hi", "win_out_lo"]
 PINS = ("ref vco_en cp_en preset b0 b1 b2 b3 b4 b5 div_rstb fb pherr clk_ref2 clk_fb2 vctrl "
@@ -89,16 +88,16 @@ class LoopError(RuntimeError):
 
 def simulate(text, workdir, name, priority=0, level=None):
     """Run one deck and print its wall and CPU time; level is VCTRL's preset level, where known."""
-    settings = SETTINGS if level is not None else tuple(s for s in SETTINGS if "{level" not in s)
-    if START_IC in text:
-        settings += tuple(PULSED + setting for setting in settings)
+    options = [setting.format(level=level) for setting in SETTINGS if level is not None or "{level" not in setting]
+    # Each attempt is a pair (start, options): the deck's own start first with every option, then the
+    # current pulses in place of its .ic
+    starts = ("own", "pulsed") if START_IC in text else ("own",)
+    settings = tuple((start, option) for start in starts for option in options)
 
     def shunted(setting):
-        deck = text
-        if setting.startswith(PULSED):
-            deck = deck.replace(START_IC, "\n".join(KICKS))
-            setting = setting[len(PULSED):]
-        return deck.replace(OPTIONS, OPTIONS + setting.format(level=level))
+        start, option = setting
+        deck = text.replace(START_IC, "\n".join(KICKS)) if start == "pulsed" else text
+        return deck.replace(OPTIONS, OPTIONS + option)
 
     def operating_point(error):
         return any(key in str(error) for key in OPERATING_POINT_FAILURES)

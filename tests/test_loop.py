@@ -209,6 +209,14 @@ def test_simulate_kicks_by_pulses_after_every_setting_fails_under_the_ic(monkeyp
     assert "rshunt" not in decks[5]
 
 
+def test_simulate_names_each_retry_with_the_level_filled_in(monkeypatch, tmp_path, capsys):
+    print("loop test: the retry message shows the start and the options as run")
+    decks_of_failed_operating_points(monkeypatch, tmp_path, f"* deck\n{loop.START_IC}\n{loop.OPTIONS}\n.end\n")
+    output = capsys.readouterr().out
+    assert "{level" not in output
+    assert "('pulsed', ' rshunt=1e12\\n.nodeset v(vctrl)=0.7073')" in output
+
+
 def test_simulate_raises_other_failures_and_a_second_failure(monkeypatch, tmp_path):
     calls = []
 
