@@ -91,7 +91,11 @@ the first cut settled on a static offset of about 45 ps. Power per block in that
 counted four times), 0.11 mW (bias) and under 0.01 mW each for the logic buffers and the reference input. The
 figure leaves out the lane gates, which are not built, and the control logic, which is not simulated on
 transistors. The loop bench took 1493 s of wall time at tt in that run, and the whole clean-clone CI run
-about 78 minutes on 8 cores (4671 s).
+about 78 minutes on 8 cores (4671 s). The clean-clone CI run of a812b20, whose only change to the benches is
+the loop bench's retry message, also ended SIGNOFF OPEN. Its loop and model figures at each corner, and the
+worst value and range of every other row, equal those in the tables above to their rounding. It took 5208 s
+(spec check 4060 s, faults 1140 s); the loop bench took 1849 s at tt and the pump bench 4060 s at ff_cold
+(failure note: CI run time over the 30 minutes aimed at).
 
 The plot below shows that 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn
 by `benches/plot_loop.py` from the run's trajectory.

@@ -1,0 +1,45 @@
+# CI run time over the 30 minutes aimed at
+
+## Seen
+The clean-clone CI run of a812b20 (8 cores, empty HOME) spent 4060 s in the specification check. Each bench
+run printed its wall time and the CPU time of its ngspice processes:
+
+| bench | tt, wall / CPU (s) | ss_hot, wall / CPU (s) | ff_cold, wall / CPU (s) |
+|---|---|---|---|
+| vco | 2399 / 2017 | 1509 / 1909 | 1266 / 1768 |
+| pump | 2928 / 1858 | 3231 / 2292 | 4060 / 3200 |
+| model | 1457 / 1083 | 1366 / 1036 | 2480 / 1933 |
+| loop | 1849 / 3674 | 1502 / 2204 | 1688 / 3039 |
+| quad, 3 corners and 20 samples | 1696 / 1372 in all | | |
+| logic | 78 wall | | |
+
+The machine's load average stayed between 13 and 17 on 8 cores through the first 50 minutes of the check.
+The pump bench at ff_cold ended the check: three of its DC sweeps of the pump currents failed on the first
+two or three convergence settings and ran again.
+
+## Cause
+The benches need about 27 500 CPU seconds together, against 14 400 in 30 minutes on 8 cores, so the run is
+set by the work and not by the order of the runs. signoff starts the runs in the order of the
+specification's rows (vco, pump, model, then loop), eight at a time, so the loop bench starts about 22
+minutes in; starting it first would not shorten a run that keeps every core busy. The faults then run the
+model bench and the logic bench again on patched copies.
+
+## Attempts
+Recorded in the note on the loop bench's run time and kept: KLU in every transient, a shorter preset and
+pre-run, one transistor pre-run shared by the 10-cycle and 40-cycle runs, a settling run sized by the
+model. Recorded in the model bench: every eighth band first and only the serving bands in full, against
+all 64 bands at about 9 s of CPU a point. Each CI run since then still took 67 to 87 minutes:
+
+| clean-clone CI run of | specification check (s) | faults (s) | whole run (s) |
+|---|---|---|---|
+| 1374df3 | not kept | not kept | about 4000 (67 minutes) |
+| 1020700 | 3510 | 902 | about 4500 |
+| 41461f5 | 3963 | 1018 | 4987 |
+| 417910a | 3544 | 1110 | 4671 |
+| a812b20 | 4060 | 1140 | 5208 |
+
+## Status
+Open (`ci_time`). Half the CPU would have to go. The largest shares are the loop bench (8900 s, the
+40-cycle run at tt most of it, which the specification sets) and the pump bench (7350 s over about a dozen
+transient runs a corner, the longest the spur run at about 700 s of wall time and the steady-state floor
+run over 931 ns at 550 to 1220 s, plus the retried DC sweeps at ff_cold).
