@@ -13,12 +13,16 @@ run printed its wall time and the CPU time of its ngspice processes:
 | quad, 3 corners and 20 samples | 1696 / 1372 in all | | |
 | logic | 78 wall | | |
 
-The machine's load average stayed between 13 and 17 on 8 cores through the first 50 minutes of the check.
-The pump bench at ff_cold ended the check: three of its DC sweeps of the pump currents failed on the first
-two or three convergence settings and ran again.
+The one-minute load average read 13.2, 16.7 and 14.0 on 8 cores at 21, 31 and 41 minutes into the run, and
+9.1 at 51 minutes.
+The pump bench at ff_cold ended the check. There the DC sweeps of the pump currents failed on their first
+convergence settings (up three times, down twice) and the operating points of both offset runs at 0.72 V
+failed on five settings each, and each ran again. At tt every one of the ten operating points of its
+transient runs failed on the first setting once; at ss_hot none did.
 
 ## Cause
-The benches need about 27 500 CPU seconds together, against 14 400 in 30 minutes on 8 cores, so the run is
+The vco, pump, model, loop and quad benches need about 27 400 CPU seconds of ngspice together (the window
+and logic benches print no CPU time and are not counted), against 14 400 in 30 minutes on 8 cores, so the run is
 set by the work and not by the order of the runs. signoff starts the runs in the order of the
 specification's rows (vco, pump, model, then loop), eight at a time, so the loop bench starts about 22
 minutes in; starting it first would not shorten a run that keeps every core busy. The faults then run the
