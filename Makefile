@@ -3,6 +3,10 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
+# One pool of ngspice slots for the whole check, the faults' copies of the project included
+export LISLE_SLOT_DIR ?= $(CURDIR)/build/slots
+# signoff starts every bench run at once; the pool above, not signoff, holds ngspice to the cores
+SIGNOFF_JOBS ?= 48
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
@@ -26,7 +30,8 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run signoff/pll.toml
+	rm -rf $(LISLE_SLOT_DIR)
+	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS)
 
 check: netlists test signoff
 

@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -55,7 +56,7 @@ def reset_test(workdir):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchFailure(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (workdir / "reset_tb.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchFailure(f"vvp failed with exit {run.returncode}")
@@ -145,7 +146,9 @@ def main():
 
     for name, detail in misses:
         print(f"logic: listed miss: {name}: {detail}", flush=True)
-    print(f"logic: time wall {time.time() - started:.0f} s", flush=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic: time wall {time.time() - started:.0f} s, cpu {usage.ru_utime + usage.ru_stime:.0f} s, "
+          "ngspice runs 0", flush=True)
     print(f"reset_unknowns = {unknowns}")
     print(f"failures = {len(misses)}")
 

@@ -48,7 +48,6 @@ OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu"
 # that the pump bench's deck measured at the corner is only the first guess, so it goes first where
 # the level is known; a deck that still fails is run again with the shunt alone and then bare.
 SETTINGS = (" rshunt=1e12\n.nodeset v(vctrl)={level:.4f}", " rshunt=1e12", "")
-OPERATING_POINT_FAILURES = ("Timestep too small", "operating point could not", "Transient op failed")
 
 SUPPLIES = ["bias", "vco", "div", "fb", "pump", "lane", "logic", "ref"]
 LEVELS = ["spice/coil.spice", "spice/vco.spice", "spice/lane.spice", "spice/pll_core.spice"]
@@ -99,12 +98,8 @@ def simulate(text, workdir, name, priority=0, level=None):
         deck = text.replace(START_IC, "\n".join(KICKS)) if start == "pulsed" else text
         return deck.replace(OPTIONS, OPTIONS + option)
 
-    def operating_point(error):
-        return any(key in str(error) for key in OPERATING_POINT_FAILURES)
-
     print(f"loop: {name} started", flush=True)
-    log, wall, cpu = spice.run_retried(shunted, workdir, name, settings, "loop", retry=operating_point,
-                                       timeout=5400, priority=priority)
+    log, wall, cpu = spice.run_retried(shunted, workdir, name, settings, "loop", priority=priority)
     print(f"loop: {name} done, wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
     return log
 
@@ -573,7 +568,6 @@ def bench(workdir, runs, band_choice, processes):
     corner = corner_name()
     figures = {}
     failures = []
-    spice.limit_processes(processes)
     print(f"loop: corner {corner}, VDD {supply()} V, runs {', '.join(runs)}, up to {processes} ngspice "
           f"processes, work in {workdir}", flush=True)
 

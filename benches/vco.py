@@ -67,7 +67,6 @@ TAIL_CURRENT = "@n.xvco.xcore.xm3.nsg13_lv_pmos[ids]"
 CONVERGENCE = ("", ".options gminsteps=200",
                ".nodeset v(xbias.qa)=0.7 v(xbias.qb)=0.7 v(xbias.pgb)=0.7 v(xbias.vh)=0.3 v(vref)=0.6",
                ".options gmin=1e-10", ".options vntol=1e-5")
-RUN_TIMEOUT = 900
 VREF_RANGE = (0.55, 0.65)
 
 DECK = """\
@@ -213,8 +212,7 @@ def run(workdir, name, text):
     def clean(setting):
         return text.replace("{convergence}", setting)
 
-    log, _, _ = spice.run_retried(clean, workdir, name, CONVERGENCE, "vco", refuse=spice.transient_fallback,
-                                  timeout=RUN_TIMEOUT)
+    log, _, _ = spice.run_retried(clean, workdir, name, CONVERGENCE, "vco", refuse=spice.transient_fallback)
     columns = ["time"] + [f"v({signal})" for signal in SIGNALS] + ["i(vvdd)", TAIL_CURRENT]
     data = spice.read_table(Path(workdir) / f"{name}.txt", columns)
     return data, read_stress(log, stress_lines()[1])

@@ -198,7 +198,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        spice.timed("window", main)
     except (SimulationError, ValueError) as error:
         print(f"window: {error}", file=sys.stderr)
         sys.exit(1)

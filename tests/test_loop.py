@@ -162,10 +162,10 @@ def test_simulate_drops_the_shunt_when_the_operating_point_fails(monkeypatch, tm
     print("loop test: operating point retried without rshunt")
     decks = []
 
-    def run_timed(text, workdir, name, timeout, priority):
+    def run_timed(text, workdir, name, priority):
         decks.append(text)
         if "rshunt" in text:
-            raise loop.spice.SimulationError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
+            raise loop.spice.ConvergenceError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
         return "log", 1.0, 1.0
 
     monkeypatch.setattr(loop.spice, "run_timed", run_timed)
@@ -179,9 +179,9 @@ def decks_of_failed_operating_points(monkeypatch, tmp_path, deck):
     """Every deck that simulate() tries when each run's operating point fails."""
     decks = []
 
-    def run_timed(text, workdir, name, timeout, priority):
+    def run_timed(text, workdir, name, priority):
         decks.append(text)
-        raise loop.spice.SimulationError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
+        raise loop.spice.ConvergenceError("ngspice failed (exit 1): Error: Transient op failed, timestep too small")
 
     monkeypatch.setattr(loop.spice, "run_timed", run_timed)
     with pytest.raises(loop.spice.SimulationError):
@@ -220,7 +220,7 @@ def test_simulate_names_each_retry_with_the_level_filled_in(monkeypatch, tmp_pat
 def test_simulate_raises_other_failures_and_a_second_failure(monkeypatch, tmp_path):
     calls = []
 
-    def broken(text, workdir, name, timeout, priority):
+    def broken(text, workdir, name, priority):
         calls.append(text)
         raise loop.spice.SimulationError("no such vector v(ref)")
 
@@ -230,9 +230,9 @@ def test_simulate_raises_other_failures_and_a_second_failure(monkeypatch, tmp_pa
         loop.simulate(deck, tmp_path, "pre")
     assert len(calls) == 1
 
-    def no_point(text, workdir, name, timeout, priority):
+    def no_point(text, workdir, name, priority):
         calls.append(text)
-        raise loop.spice.SimulationError("Error: The operating point could not be simulated successfully.")
+        raise loop.spice.ConvergenceError("Error: The operating point could not be simulated successfully.")
 
     calls.clear()
     monkeypatch.setattr(loop.spice, "run_timed", no_point)

@@ -15,7 +15,7 @@ def fake_runs(monkeypatch, clean_from):
     """Make every run before the given attempt fall back on the transient operating point."""
     calls = []
 
-    def run_timed(deck, workdir, name, timeout=3600, priority=0):
+    def run_timed(deck, workdir, name, priority=0):
         calls.append(deck)
         log = "Note: Transient op started" if len(calls) <= clean_from else "Initial Transient Solution"
         return log, 0.0, 0.0
