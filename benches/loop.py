@@ -31,15 +31,17 @@ SETTLED_WITHIN = 0.25e-12
 SETTLE_START = 100e-12
 START_TOLERANCE = 2e-12
 HOLD_CYCLES = 50
+TAIL_CYCLES = 5
 
 # Preset time before release: the VCO swing settles in about 3 ns, and f_vco is taken over
 # the last 5 ns of it
 PRESET_TIME = 8e-9
 FREQUENCY_WINDOW = 5e-9
 
-# 50 steps a cycle of the VCO; the behavioural runs have nothing faster than the PFD edges
+# 50 steps a cycle of the VCO. The behavioural clock sets a breakpoint ahead of each FB edge, so
+# its step limit only bounds the quiet part of the reference cycle.
 TRANSISTOR_STEP = 2.5e-12
-BEHAVIOURAL_STEP = 10e-12
+BEHAVIOURAL_STEP = 100e-12
 
 OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu"
 
@@ -54,7 +56,7 @@ LEVELS = ["spice/coil.spice", "spice/vco.spice", "spice/lane.spice", "spice/pll_
 MODELS = ["spice/behavioural.spice"]
 # The VCO bench's short sweep has not settled below 0.65 V in the present VCO, so the band's
 # table starts there
-FIT_WELLS = (0.65, 0.7, 0.75, 0.8, 0.85, 0.9)
+FIT_WELLS = (0.65, 0.7, 0.75, 0.8, 0.85)
 FIT_SPAN = 0.1
 CLAMPS = (0.58, 0.93)
 
@@ -85,23 +87,55 @@ class LoopError(RuntimeError):
     pass
 
 
-def simulate(text, workdir, name, priority=0, level=None):
-    """Run one deck and print its wall and CPU time; level is VCTRL's preset level, where known."""
+def simulate(text, workdir, name, priority=spice.SHORT, level=None, first=None):
+    """Run one deck and print its wall and CPU time; level is VCTRL's preset level, where known.
+
+    Returns the log and the (start, options) pair that ran. first is a pair to try before the others,
+    such as the one that ran in the pre-run of the same corner.
+    """
     options = [setting.format(level=level) for setting in SETTINGS if level is not None or "{level" not in setting]
     # Each attempt is a pair (start, options): the deck's own start first with every option, then the
     # current pulses in place of its .ic
     starts = ("own", "pulsed") if START_IC in text else ("own",)
-    settings = tuple((start, option) for start in starts for option in options)
+    settings = [(start, option) for start in starts for option in options]
+    if first in settings:
+        settings.remove(first)
+        settings.insert(0, first)
+    tried = []
 
     def shunted(setting):
+        tried.append(setting)
         start, option = setting
         deck = text.replace(START_IC, "\n".join(KICKS)) if start == "pulsed" else text
         return deck.replace(OPTIONS, OPTIONS + option)
 
     print(f"loop: {name} started", flush=True)
-    log, wall, cpu = spice.run_retried(shunted, workdir, name, settings, "loop", priority=priority)
+    log, wall, cpu = spice.run_retried(shunted, workdir, name, tuple(settings), "loop", priority=priority)
     print(f"loop: {name} done, wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
-    return log
+    return log, tried[-1]
+
+
+# Priority of the block runs that other benches' decks make
+
+_run_timed = spice.run_timed
+LIFTED = {}
+
+
+def _lifted_run(deck, workdir, name, priority=spice.SHORT):
+    folder = Path(workdir).resolve()
+    lifted = LIFTED.get((folder, name), LIFTED.get((folder, None), priority))
+    return _run_timed(deck, workdir, name, max(priority, lifted))
+
+
+def lift(workdir, priority, names=(None,)):
+    """Run the named decks in workdir (every deck where names holds None) at this pool priority.
+
+    The VCO and pump benches' decks take no priority of their own, so the runs that the 40-cycle
+    run waits for are lifted by their folder and name here.
+    """
+    spice.run_timed = _lifted_run
+    for name in names:
+        LIFTED[(Path(workdir).resolve(), name)] = priority
 
 
 def corner_name():
@@ -210,7 +244,7 @@ def echoed(log, key):
     raise LoopError(f"the deck did not echo {key}")
 
 
-def converter_input(workdir):
+def converter_input(workdir, priority=spice.SHORT):
     """Input capacitance of one converter pin at 4 GHz, driven differentially at the divider's common mode."""
     lines = ["* loop bench, converter input", spice.include_lines(), "Vdd vdd 0 {vdd}",
              bias_instance("vdd", {2: "ib_div", 5: "ib_lane"}),
@@ -222,7 +256,7 @@ def converter_input(workdir):
              "xsample out 0 cap_cmim w=4.44e-6 l=4.44e-6 m=1",
              ".control", "ac lin 1 4e9 4e9", "let cin = -im(i(vinp)) / (2 * pi * 4e9)",
              "echo converter_input $&cin", ".endc", ".end"]
-    log = simulate("\n".join(lines) + "\n", workdir, "converter_input", priority=15)
+    log, _ = simulate("\n".join(lines) + "\n", workdir, "converter_input", priority=priority)
     value = echoed(log, "converter_input")
     if not 1e-15 < value < 500e-15:
         raise LoopError(f"converter input {value * 1e15:.1f} fF is not plausible")
@@ -335,7 +369,10 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "if length(time) > 1",
         "wrdata waves.txt " + " ".join(saves),
+        "end",
+        "quit",
         ".endc",
         ".end",
     ]
@@ -372,7 +409,7 @@ def overlap_width(time_points, up, down, threshold):
     return float(np.median(widths))
 
 
-def pre_run(workdir, kind, band, level, oscillator=None, side=None):
+def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spice.LONG):
     """Pump held and preset on: reference chain delay, FB phase and VCO frequency before release.
 
     level is the preset level from the pump bench's deck, the operating point's first guess of VCTRL.
@@ -385,7 +422,7 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None):
     name = f"pre_{kind}"
     text = deck(f"lisle-quad loop pre-run, {kind}", kind, band, stop, 1e-9, nominal, None, saves,
                 oscillator, side)
-    simulate(text, workdir / name, name, priority=30 if kind == "transistors" else 10, level=level)
+    _, setting = simulate(text, workdir / name, name, priority=priority, level=level)
     table = spice.read_table(workdir / name / "waves.txt", ["time"] + saves)
     vdd = supply()
 
@@ -425,6 +462,7 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None):
         "delay": delay,
         "drift": drift,
         "level": level,
+        "setting": setting,
     }
     print(f"loop: {name}: VCO {f_vco / 1e9:.5f} GHz, VCTRL {result['vctrl']:.4f} V averaged over the last "
           f"reference period, reference chain {result['chain'] * 1e12:.1f} ps"
@@ -434,8 +472,8 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None):
     return result
 
 
-def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=None, side=None, priority=0,
-             power=False):
+def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=None, side=None,
+             priority=spice.LONG, power=False):
     """Release the loop with the reference leading FB by start_error, and measure each cycle."""
     ref_period = N_DIVIDE / pre["f_vco"]
     first = pre["fb_first"] - start_error - pre["chain"] - 20e-12
@@ -451,7 +489,7 @@ def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=No
           f"stop {stop * 1e9:.1f} ns", flush=True)
     text = deck(f"lisle-quad loop, {label}", kind, band, stop, ref_delay, ref_period, PRESET_TIME, saves,
                 oscillator, side)
-    simulate(text, workdir / label, label, priority=priority, level=pre["level"])
+    simulate(text, workdir / label, label, priority=priority, level=pre["level"], first=pre["setting"])
     wave = spice.read_table(workdir / label / "waves.txt", ["time"] + saves)
 
     # Phase error per reference cycle
@@ -571,11 +609,17 @@ def bench(workdir, runs, band_choice, processes):
     print(f"loop: corner {corner}, VDD {supply()} V, runs {', '.join(runs)}, up to {processes} ngspice "
           f"processes, work in {workdir}", flush=True)
 
+    # Put the chain up to the 40-cycle run first in the pool, since it sets the whole check's time
+    chain = spice.CRITICAL if "forty" in runs else spice.LONG
+    lift(workdir / "blocks", chain, ("preset_hold", "preset"))
+    lift(workdir / "blocks" / "band_ends", chain)
+    lift(workdir / "blocks" / "band_near", chain)
+
     with ThreadPoolExecutor(max_workers=12) as pool:
         preset = pool.submit(preset_level, workdir / "blocks")
         currents = pool.submit(lambda: pump_currents(workdir / "blocks", preset.result()))
         passives = pool.submit(filter_values, workdir / "blocks")
-        converter = pool.submit(converter_input, workdir / "blocks")
+        converter = pool.submit(converter_input, workdir / "blocks", chain)
 
         def band_job():
             low, high = CLAMPS
@@ -602,7 +646,7 @@ def bench(workdir, runs, band_choice, processes):
         table = pool.submit(lambda: vco_table(workdir / "blocks", band.result(), processes))
         side = pool.submit(lambda: load_side(2 * converter.result()))
         pre = pool.submit(lambda: pre_run(workdir, "transistors", band.result(), preset.result(),
-                                                side=side.result()))
+                                          side=side.result(), priority=chain))
 
         def model_for(pre_result, overlap=None):
             wells, freqs = table.result()
@@ -614,11 +658,11 @@ def bench(workdir, runs, band_choice, processes):
         if "forty" in runs:
             jobs["forty"] = pool.submit(lambda: main_run(workdir, "forty", "transistors", band.result(),
                                                          pre.result(), LONG_CYCLES, LONG_START,
-                                                         side=side.result(), priority=40, power=True))
+                                                         side=side.result(), priority=chain, power=True))
         if "ten" in runs:
             jobs["ten"] = pool.submit(lambda: main_run(workdir, "ten", "transistors", band.result(),
                                                        pre.result(), SHORT_CYCLES, SHORT_START,
-                                                       side=side.result(), priority=25))
+                                                       side=side.result(), priority=spice.LONG))
 
         # Settling run with the fitted behavioural clock
         def oscillator_job():
@@ -631,7 +675,7 @@ def bench(workdir, runs, band_choice, processes):
         if "settle" in runs:
             oscillator = pool.submit(oscillator_job)
             settle_pre = pool.submit(lambda: pre_run(workdir, "clock_model", band.result(), preset.result(),
-                                                             oscillator.result()))
+                                                     oscillator.result()))
 
             def settle_job():
                 try:
@@ -642,7 +686,7 @@ def bench(workdir, runs, band_choice, processes):
                     print(f"loop: the model could not size the settling run ({error}), so it takes "
                           f"{cycles} cycles", flush=True)
                 return main_run(workdir, "settle", "clock_model", band.result(), settle_pre.result(), cycles,
-                                SETTLE_START, oscillator.result(), priority=20)
+                                SETTLE_START, oscillator.result())
 
             jobs["settle"] = pool.submit(settle_job)
 
@@ -672,8 +716,11 @@ def bench(workdir, runs, band_choice, processes):
                     failures.append(f"{label} model: {error}")
                     print(f"loop: model for {label} failed: {error}", flush=True)
             write_trajectory(run, workdir / f"{label}_trajectory.csv")
+            if label == "forty":
+                figures["err40_ratio"] = measure.tail_error_ratio(errors, TAIL_CYCLES)
+            elif label == "ten":
+                figures["err10_ratio"] = measure.signed_error_ratio(errors)
             if cycles_key:
-                figures[f"err{cycles_key}_ratio"] = abs(errors[-1]) / abs(errors[0])
                 figures[f"count{cycles_key}_err"] = abs(run["count_error"])
             else:
                 figures["hold_pp_ps"] = float(np.ptp(errors[-HOLD_CYCLES:]) * 1e12)

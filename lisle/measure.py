@@ -389,3 +389,29 @@ def bank_step_ratio(codes, frequencies):
     if median == 0:
         raise ValueError("the ordinary steps are zero")
     return float(steps.max() / median)
+
+
+def tail_error_ratio(errors, cycles=5):
+    """Largest |error| over the last cycles over |error| at the start.
+
+    A single last cycle can fall where a ringing error crosses zero, so the worst of several is
+    taken.
+    """
+    errors = _array(errors, "phase errors")
+    if not isinstance(cycles, int) or cycles < 1:
+        raise ValueError(f"cycles must be a positive whole number, not {cycles!r}")
+    if errors.size < cycles + 1:
+        raise ValueError(f"{errors.size} cycles, need the start and {cycles} more")
+    if errors[0] == 0:
+        raise ValueError("the starting error is zero")
+    return float(np.max(np.abs(errors[-cycles:])) / abs(errors[0]))
+
+
+def signed_error_ratio(errors):
+    """Error at the end over the error at the start, negative where the sign has changed."""
+    errors = _array(errors, "phase errors")
+    if errors.size < 2:
+        raise ValueError(f"{errors.size} cycles, need a start and an end")
+    if errors[0] == 0:
+        raise ValueError("the starting error is zero")
+    return float(errors[-1] / errors[0])

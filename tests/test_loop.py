@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import loop
+from lisle import measure
 
 
 def pulse(time_points, rise, fall):
@@ -170,7 +171,7 @@ def test_simulate_drops_the_shunt_when_the_operating_point_fails(monkeypatch, tm
 
     monkeypatch.setattr(loop.spice, "run_timed", run_timed)
     deck = f"* deck\n{loop.OPTIONS}\n.end\n"
-    assert loop.simulate(deck, tmp_path, "pre") == "log"
+    assert loop.simulate(deck, tmp_path, "pre") == ("log", ("own", ""))
     assert len(decks) == 2
     assert "rshunt=1e12" in decks[0] and "rshunt" not in decks[1]
 
@@ -239,3 +240,140 @@ def test_simulate_raises_other_failures_and_a_second_failure(monkeypatch, tmp_pa
     with pytest.raises(loop.spice.SimulationError):
         loop.simulate(deck, tmp_path, "pre")
     assert len(calls) == 2
+
+
+def test_simulate_starts_from_the_setting_of_the_pre_run(monkeypatch, tmp_path):
+    print("loop test: a main run tries the pre-run's setting first")
+    decks = []
+
+    def run_timed(text, workdir, name, priority):
+        decks.append(text)
+        return "log", 1.0, 1.0
+
+    monkeypatch.setattr(loop.spice, "run_timed", run_timed)
+    deck = f"* deck\n{loop.START_IC}\n{loop.OPTIONS}\n.end\n"
+    log, setting = loop.simulate(deck, tmp_path, "forty", level=0.7, first=("pulsed", " rshunt=1e12"))
+    assert setting == ("pulsed", " rshunt=1e12")
+    assert len(decks) == 1
+    assert loop.START_IC not in decks[0] and "rshunt=1e12" in decks[0] and ".nodeset" not in decks[0]
+
+    # A setting that this deck does not have is ignored
+    decks.clear()
+    _, setting = loop.simulate(deck, tmp_path, "forty", level=0.7, first=("own", " gmin=1e-9"))
+    assert setting == ("own", " rshunt=1e12\n.nodeset v(vctrl)=0.7000")
+
+
+def test_simulate_walks_on_from_a_failing_first_setting(monkeypatch, tmp_path):
+    decks = []
+
+    def run_timed(text, workdir, name, priority):
+        decks.append(text)
+        if "rshunt" in text:
+            raise loop.spice.ConvergenceError("Error: Transient op failed, timestep too small")
+        return "log", 1.0, 1.0
+
+    monkeypatch.setattr(loop.spice, "run_timed", run_timed)
+    deck = f"* deck\n{loop.OPTIONS}\n.end\n"
+    _, setting = loop.simulate(deck, tmp_path, "ten", level=0.7, first=("own", " rshunt=1e12"))
+    assert setting == ("own", "")
+    assert "nodeset" not in decks[0] and "rshunt=1e12" in decks[0]
+    assert ".nodeset" in decks[1]
+    assert len(decks) == 3
+
+
+def test_lifted_runs_take_the_chain_priority(monkeypatch, tmp_path):
+    print("loop test: block runs of the chain lifted by folder and name")
+    seen = []
+    monkeypatch.setattr(loop, "_run_timed", lambda deck, workdir, name, priority: seen.append((name, priority)))
+    monkeypatch.setattr(loop.spice, "run_timed", loop.spice.run_timed)
+    monkeypatch.setattr(loop, "LIFTED", {})
+    loop.lift(tmp_path / "blocks", loop.spice.CRITICAL, ("preset",))
+    loop.lift(tmp_path / "blocks" / "band_ends", loop.spice.CRITICAL)
+    loop.spice.run_timed("deck", tmp_path / "blocks", "preset")
+    loop.spice.run_timed("deck", tmp_path / "blocks", "icp_up")
+    loop.spice.run_timed("deck", tmp_path / "blocks" / "band_ends", "sweep_w700_b00", loop.spice.SHORT)
+    loop.spice.run_timed("deck", tmp_path / "blocks" / "fit", "sweep_w650_b32", loop.spice.LONG)
+    assert seen == [("preset", loop.spice.CRITICAL), ("icp_up", loop.spice.SHORT),
+                    ("sweep_w700_b00", loop.spice.CRITICAL), ("sweep_w650_b32", loop.spice.LONG)]
+
+
+def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
+    print("loop test: the deck guards wrdata and quits")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+    oscillator = {"fnom": 8e9, "fwell": 8e9, "vwell": 0.7, "kvco": 2.7e8, "kcurve": 0.0}
+    text = loop.deck("t", "clock_model", 32, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator)
+    lines = text.splitlines()
+    run = lines.index("run")
+    assert lines[run + 1:run + 5] == ["if length(time) > 1", "wrdata waves.txt v(ref)", "end", "quit"]
+    assert ".tran 1p 1.000000e-08 0 1.000e-10" in lines
+
+
+# Ratios of the 40-cycle and 10-cycle runs
+
+def ringing(start, cycles, period, decay):
+    """A decaying ring that crosses zero at the last cycle."""
+    index = np.arange(cycles)
+    return start * np.exp(-index / decay) * np.sin(2 * np.pi * (cycles - 1 - index) / period)
+
+
+def test_tail_ratio_takes_the_worst_of_the_last_five_cycles():
+    print("loop test: err40_ratio over the last five cycles, not at a zero crossing")
+    errors = ringing(100e-12, 40, 20, 30)
+    assert abs(errors[-1]) / abs(errors[0]) < 1e-9
+    expected = np.max(np.abs(errors[-5:])) / abs(errors[0])
+    assert measure.tail_error_ratio(errors, 5) == pytest.approx(expected, rel=1e-12)
+    assert expected > 0.2
+    print(f"loop test: ratio {expected:.3f} over the last five cycles")
+    assert measure.tail_error_ratio(2 * errors, 5) == pytest.approx(expected, rel=1e-12)
+    assert measure.tail_error_ratio(-errors, 5) == pytest.approx(expected, rel=1e-12)
+
+
+def test_tail_ratio_of_known_values_in_either_order():
+    start = [100e-12] + [0.0] * 34
+    assert measure.tail_error_ratio(start + [1e-12, -30e-12, 5e-12, 2e-12, 0.0], 5) == pytest.approx(0.30)
+    assert measure.tail_error_ratio(start + [0.0, 2e-12, 5e-12, -30e-12, 1e-12], 5) == pytest.approx(0.30)
+    assert measure.tail_error_ratio(start + [0.0, 2e-12, 5e-12, 15e-12, 1e-12], 5) == pytest.approx(0.15)
+    assert measure.tail_error_ratio([50e-12] + [0.0] * 34 + [0.0, 2e-12, 5e-12, 15e-12, 1e-12],
+                                    5) == pytest.approx(0.30)
+
+
+def test_tail_ratio_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.tail_error_ratio([], 5)
+    with pytest.raises(ValueError):
+        measure.tail_error_ratio([100e-12, 1e-12, 1e-12], 5)
+    with pytest.raises(ValueError):
+        measure.tail_error_ratio([0.0] + [1e-12] * 10, 5)
+    with pytest.raises(ValueError):
+        measure.tail_error_ratio([100e-12] + [math.nan] * 10, 5)
+    with pytest.raises(ValueError):
+        measure.tail_error_ratio([100e-12] * 10, 0)
+    with pytest.raises(ValueError):
+        measure.tail_error_ratio(["x"] * 10, 5)
+
+
+def test_signed_ratio_keeps_the_sign():
+    print("loop test: err10_ratio signed, negative where the error crossed zero")
+    assert measure.signed_error_ratio([20e-12, 18e-12, 15e-12]) == pytest.approx(0.75)
+    assert measure.signed_error_ratio([20e-12, 18e-12, -15e-12]) == pytest.approx(-0.75)
+    assert measure.signed_error_ratio([-20e-12, -18e-12, -15e-12]) == pytest.approx(0.75)
+    assert measure.signed_error_ratio([-20e-12, 18e-12, 15e-12]) == pytest.approx(-0.75)
+    assert measure.signed_error_ratio([10e-12, 15e-12]) == pytest.approx(1.5)
+    assert measure.signed_error_ratio([20e-12, 15e-12]) != pytest.approx(measure.signed_error_ratio([10e-12, 15e-12]))
+
+
+def test_signed_ratio_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.signed_error_ratio([])
+    with pytest.raises(ValueError):
+        measure.signed_error_ratio([20e-12])
+    with pytest.raises(ValueError):
+        measure.signed_error_ratio([0.0, 15e-12])
+    with pytest.raises(ValueError):
+        measure.signed_error_ratio([20e-12, math.inf])
