@@ -11,6 +11,7 @@
 *   tdiv    delay of the transistor divider from the VCO's crossing to FB (s); the output
 *           stage here adds its own few tens of ps, a fixed phase that the loop takes up
 *   rpair   DC load of the pair on the tail (ohm)
+*   tlead   lead of the pacing breakpoints ahead of each FB edge (s)
 
 * The excess phase is kept apart from the nominal ramp, because a node that counted every cycle
 * would reach a thousand volts and lose the picoseconds to the simulator's relative tolerance.
@@ -50,12 +51,13 @@ Bfb fbsine VSS V = {vdd}*(0.5 + 0.5*tanh(6*sin(2*pi*(({fnom}*(time - {tdiv}) + V
 
 * Pace the simulator with a second oscillator of the same law, whose ramps set breakpoints tlead
 * ahead of each FB edge and tlead after it. The time step restarts small at each breakpoint, so
-* the edge of fbsine is resolved without a fixed small step over the whole reference cycle.
+* the edge of fbsine is resolved without a fixed small step over the whole reference cycle. The
+* d_osc reports a frequency of 0 once, at its first call before the operating point, and then runs.
 Bpace pace VSS V = ({fnom} + (time > 0)*({fwell} - {fnom} + {kvco}*(V(WELL)-{vwell})
 + + {kcurve}*(V(WELL)-{vwell})*(V(WELL)-{vwell})))/32e9
 apace pace pacer pacer
 .model pacer d_osc cntl_array=[0 1] freq_array=[0 1e9] duty_cycle=0.5
-+ init_phase={360*(0.5 - ({tdiv} - {tlead})*{fnom}/32 - floor(0.5 - ({tdiv} - {tlead})*{fnom}/32))}
++ init_phase={360*(0.5 - (tdiv - tlead)*fnom/32 - floor(0.5 - (tdiv - tlead)*fnom/32))}
 + rise_delay=1p fall_delay=1p
 aramp [pacer] [ramp] ramp
 .model ramp dac_bridge out_low=0 out_high=1 t_rise={2*tlead} t_fall={2*tlead}
