@@ -38,10 +38,9 @@ TAIL_CYCLES = 5
 PRESET_TIME = 8e-9
 FREQUENCY_WINDOW = 5e-9
 
-# 50 steps a cycle of the VCO. The behavioural clock sets a breakpoint ahead of each FB edge, so
-# its step limit only bounds the quiet part of the reference cycle.
+# 50 steps a cycle of the VCO; the behavioural runs have nothing faster than the PFD edges
 TRANSISTOR_STEP = 2.5e-12
-BEHAVIOURAL_STEP = 100e-12
+BEHAVIOURAL_STEP = 10e-12
 
 OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu"
 

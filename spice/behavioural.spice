@@ -11,7 +11,6 @@
 *   tdiv    delay of the transistor divider from the VCO's crossing to FB (s); the output
 *           stage here adds its own few tens of ps, a fixed phase that the loop takes up
 *   rpair   DC load of the pair on the tail (ohm)
-*   tlead   lead of the pacing breakpoints ahead of each FB edge (s)
 
 * The excess phase is kept apart from the nominal ramp, because a node that counted every cycle
 * would reach a thousand volts and lose the picoseconds to the simulator's relative tolerance.
@@ -34,7 +33,7 @@ Rn tankn OUTN 150
 * Oscillator and divide-by-32 together: the feedback edge rises when the phase passes a
 * multiple of 32 cycles, tdiv later
 .subckt clock_model VDD VSS EN IB VREF WELL FB CSREF
-+ fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p ileak=0 tdiv=250p rpair=103 tlead=100p
++ fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p ileak=0 tdiv=250p rpair=103
 xbias VDD VSS EN IB VREF TAILG CS CSREF vco_bias
 
 * Tail of the core with the pair as its DC load (0.53 V at 5.2 mA in the VCO bench at tt), so
@@ -48,20 +47,6 @@ Bexcess 0 excess I = (time > 0) * ({fwell} - {fnom} + {kvco}*(V(WELL)-{vwell})
 Cexcess excess 0 1
 Rexcess excess 0 1e15
 Bfb fbsine VSS V = {vdd}*(0.5 + 0.5*tanh(6*sin(2*pi*(({fnom}*(time - {tdiv}) + V(excess))/32))))
-
-* Pace the simulator with a second oscillator of the same law, whose ramps set breakpoints tlead
-* ahead of each FB edge and tlead after it. The time step restarts small at each breakpoint, so
-* the edge of fbsine is resolved without a fixed small step over the whole reference cycle. The
-* d_osc reports a frequency of 0 once, at its first call before the operating point, and then runs.
-Bpace pace VSS V = ({fnom} + (time > 0)*({fwell} - {fnom} + {kvco}*(V(WELL)-{vwell})
-+ + {kcurve}*(V(WELL)-{vwell})*(V(WELL)-{vwell})))/32e9
-apace pace pacer pacer
-.model pacer d_osc cntl_array=[0 1] freq_array=[0 1e9] duty_cycle=0.5
-+ init_phase={360*(0.5 - (tdiv - tlead)*fnom/32 - floor(0.5 - (tdiv - tlead)*fnom/32))}
-+ rise_delay=1p fall_delay=1p
-aramp [pacer] [ramp] ramp
-.model ramp dac_bridge out_low=0 out_high=1 t_rise={2*tlead} t_fall={2*tlead}
-Rramp ramp VSS 1meg
 
 * Drive FB through the divider's own output stage, because a buf_1 gave a slower edge and the PFD's
 * FB path 16 to 21 ps more delay than its REF path, against 7 to 9 ps with the transistor divider.

@@ -311,7 +311,7 @@ def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
     lines = text.splitlines()
     run = lines.index("run")
     assert lines[run + 1:run + 5] == ["if length(time) > 1", "wrdata waves.txt v(ref)", "end", "quit"]
-    assert ".tran 1p 1.000000e-08 0 1.000e-10" in lines
+    assert ".tran 1p 1.000000e-08 0 1.000e-11" in lines
 
 
 # Ratios of the 40-cycle and 10-cycle runs
