@@ -116,27 +116,6 @@ def simulate(text, workdir, name, priority=spice.SHORT, level=None, first=None):
 
 # Priority of the block runs that other benches' decks make
 
-_run_timed = spice.run_timed
-LIFTED = {}
-
-
-def _lifted_run(deck, workdir, name, priority=spice.SHORT):
-    folder = Path(workdir).resolve()
-    lifted = LIFTED.get((folder, name), LIFTED.get((folder, None), priority))
-    return _run_timed(deck, workdir, name, max(priority, lifted))
-
-
-def lift(workdir, priority, names=(None,)):
-    """Run the named decks in workdir (every deck where names holds None) at this pool priority.
-
-    The VCO and pump benches' decks take no priority of their own, so the runs that the 40-cycle
-    run waits for are lifted by their folder and name here.
-    """
-    spice.run_timed = _lifted_run
-    for name in names:
-        LIFTED[(Path(workdir).resolve(), name)] = priority
-
-
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "")
 
@@ -610,9 +589,9 @@ def bench(workdir, runs, band_choice, processes):
 
     # Put the chain up to the 40-cycle run first in the pool, since it sets the whole check's time
     chain = spice.CRITICAL if "forty" in runs else spice.LONG
-    lift(workdir / "blocks", chain, ("preset_hold", "preset"))
-    lift(workdir / "blocks" / "band_ends", chain)
-    lift(workdir / "blocks" / "band_near", chain)
+    spice.prioritise(workdir / "blocks", chain, ("preset_hold", "preset"))
+    spice.prioritise(workdir / "blocks" / "band_ends", chain)
+    spice.prioritise(workdir / "blocks" / "band_near", chain)
 
     with ThreadPoolExecutor(max_workers=12) as pool:
         preset = pool.submit(preset_level, workdir / "blocks")

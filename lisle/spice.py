@@ -141,6 +141,20 @@ CRITICAL = 100
 LONG = 50
 SHORT = 0
 
+# Priorities by run folder and deck name (None for every deck of the folder)
+_raised = {}
+
+
+def prioritise(workdir, priority, names=(None,)):
+    """Give the named decks in workdir at least this priority, for runs that another bench's code builds."""
+    for name in names:
+        _raised[(Path(workdir).resolve(), name)] = priority
+
+
+def priority_of(workdir, name, priority):
+    folder = Path(workdir).resolve()
+    return max(priority, _raised.get((folder, name), _raised.get((folder, None), priority)))
+
 # Name, wall and CPU seconds of every run in this process
 history = []
 
@@ -221,7 +235,7 @@ def run_timed(deck, workdir, name, priority=0):
     deck_path.write_text(deck)
     log_path = workdir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
-    slot = _pool.acquire(priority)
+    slot = _pool.acquire(priority_of(workdir, name, priority))
     started = time.time()
     try:
         with open(log_path, "w") as log:

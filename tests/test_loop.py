@@ -281,22 +281,6 @@ def test_simulate_walks_on_from_a_failing_first_setting(monkeypatch, tmp_path):
     assert len(decks) == 3
 
 
-def test_lifted_runs_take_the_chain_priority(monkeypatch, tmp_path):
-    print("loop test: block runs of the chain lifted by folder and name")
-    seen = []
-    monkeypatch.setattr(loop, "_run_timed", lambda deck, workdir, name, priority: seen.append((name, priority)))
-    monkeypatch.setattr(loop.spice, "run_timed", loop.spice.run_timed)
-    monkeypatch.setattr(loop, "LIFTED", {})
-    loop.lift(tmp_path / "blocks", loop.spice.CRITICAL, ("preset",))
-    loop.lift(tmp_path / "blocks" / "band_ends", loop.spice.CRITICAL)
-    loop.spice.run_timed("deck", tmp_path / "blocks", "preset")
-    loop.spice.run_timed("deck", tmp_path / "blocks", "icp_up")
-    loop.spice.run_timed("deck", tmp_path / "blocks" / "band_ends", "sweep_w700_b00", loop.spice.SHORT)
-    loop.spice.run_timed("deck", tmp_path / "blocks" / "fit", "sweep_w650_b32", loop.spice.LONG)
-    assert seen == [("preset", loop.spice.CRITICAL), ("icp_up", loop.spice.SHORT),
-                    ("sweep_w700_b00", loop.spice.CRITICAL), ("sweep_w650_b32", loop.spice.LONG)]
-
-
 def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
     print("loop test: the deck guards wrdata and quits")
     header = tmp_path / "header.spice"

@@ -148,3 +148,14 @@ def test_pool_drops_a_dead_ticket(tmp_path, monkeypatch):
     handle = spice._Pool().acquire(0)
     spice._Pool.release(handle)
     assert list(queue.iterdir()) == []
+
+
+def test_prioritised_folders_and_decks_take_their_priority(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_raised", {})
+    spice.prioritise(tmp_path / "blocks", spice.CRITICAL, ("preset",))
+    spice.prioritise(tmp_path / "blocks" / "band_ends", spice.CRITICAL)
+    assert spice.priority_of(tmp_path / "blocks", "preset", spice.SHORT) == spice.CRITICAL
+    assert spice.priority_of(tmp_path / "blocks", "icp_up", spice.SHORT) == spice.SHORT
+    assert spice.priority_of(tmp_path / "blocks" / "band_ends", "sweep_w700_b00", spice.SHORT) == spice.CRITICAL
+    assert spice.priority_of(tmp_path / "blocks" / "fit", "sweep_w650_b32", spice.LONG) == spice.LONG
+    assert spice.priority_of(tmp_path / "blocks" / "band_ends", "x", 200) == 200
