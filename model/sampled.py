@@ -121,6 +121,7 @@ class Cycle:
     phase_error_s: float
     vctrl_v: float
     pherr: bool
+    pherr_samples: list = field(default_factory=list)
 
 
 class Filter:
@@ -181,6 +182,7 @@ class SampledLoop:
         self.up_since = None
         self.dn_since = None
         self.reset_at = None
+        self.sample_at = []
         self.pherr = False
         self.pending_fb = []
 
@@ -273,6 +275,7 @@ class SampledLoop:
         return guess, total
 
     def _pfd_event(self, kind, time, record):
+        idle = not (self.up or self.dn)
         if kind == "ref":
             if self.reset_at is None and not self.up:
                 self.up = True
@@ -287,8 +290,14 @@ class SampledLoop:
             self.up = self.dn = False
             self.up_since = self.dn_since = None
             self.reset_at = None
-        elif kind == "pherr":
-            self.pherr = self.up or self.dn
+        elif kind == "sample":
+            # The sampler takes UP xor DN on UP or DN delayed, so an error of either sign that is longer
+            # than the delay reads 1 and the reset overlap reads 0
+            self.sample_at.remove(time)
+            self.pherr = self.up != self.dn
+            record["samples"].append((time, self.pherr))
+        if idle and (self.up or self.dn):
+            self.sample_at.append(time + self.parameters.pherr_delay_s)
         if self.up and self.dn and self.reset_at is None:
             self.reset_at = time + self.parameters.reset_delay_s
 
@@ -302,8 +311,8 @@ class SampledLoop:
             ref_time = start + 0.5 * self.period
             if p.ref_jitter_s > 0:
                 ref_time += float(self.rng.normal(0.0, p.ref_jitter_s))
-            events += [(ref_time, "ref"), (ref_time + p.pherr_delay_s, "pherr")]
-        record = {"fb": [], "pairs": []}
+            events.append((ref_time, "ref"))
+        record = {"fb": [], "pairs": [], "samples": []}
         area = 0.0
         now = start
 
@@ -312,6 +321,7 @@ class SampledLoop:
             upcoming = events + [(when, "fb") for when in self.pending_fb]
             if self.reset_at is not None:
                 upcoming.append((self.reset_at, "reset"))
+            upcoming += [(when, "sample") for when in self.sample_at]
             target, kind = min([item for item in upcoming if item[0] < stop], default=(stop, "end"))
             span = max(target - now, 0.0)
             reason = kind
@@ -364,9 +374,9 @@ class SampledLoop:
             elif reason != "crossing":
                 if kind == "fb":
                     self.pending_fb.remove(target)
-                elif kind != "reset":
+                elif kind not in ("reset", "sample"):
                     events.remove((target, kind))
-                self._pfd_event(kind, now, record)
+                self._pfd_event(kind, target if kind == "sample" else now, record)
         else:
             raise RuntimeError(f"more than {EVENTS_PER_PERIOD} events in one reference period")
 
@@ -380,7 +390,7 @@ class SampledLoop:
         else:
             phase_error = 0.0
         return Cycle(ref_time_s=ref_time, fb_edges_s=record["fb"], phase_error_s=phase_error,
-                     vctrl_v=area / self.period, pherr=self.pherr)
+                     vctrl_v=area / self.period, pherr=self.pherr, pherr_samples=record["samples"])
 
     def trajectory(self, cycles):
         return np.array([self.advance(band=self.band).phase_error_s for _ in range(cycles)])

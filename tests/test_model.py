@@ -180,6 +180,54 @@ def test_lock_keeps_pherr_low():
     assert abs(cycles[-1].phase_error_s) < 0.01e-12
 
 
+# Lock sampler
+
+def sampler_plant(sample_delay=0.40e-9, overlap=0.59e-9):
+    """The drawn sampler's figures at tt: clock delay after the first of UP and DN, reset overlap."""
+    plant = linear_plant()
+    plant.pherr_delay_s = sample_delay
+    plant.reset_delay_s = overlap
+    return plant
+
+
+@pytest.mark.parametrize("error, expected", [(-450e-12, True), (450e-12, True), (-100e-12, False),
+                                             (100e-12, False), (10e-12, False)])
+def test_sampler_reads_either_sign(error, expected):
+    loop = SampledLoop(sampler_plant(), 0, 0.75, phase_error_s=error)
+    cycle = loop.advance(band=0)
+    print(f"error {error * 1e12:+.0f} ps: PHERR {int(cycle.pherr)}, samples {cycle.pherr_samples}")
+    assert cycle.pherr is expected
+    assert len(cycle.pherr_samples) == 1
+
+
+def test_fb_leading_400ps_reads_one():
+    # With the old `up or dn` at REF + 0.5 ns this read 0, because DN ends with the reset after REF
+    loop = SampledLoop(sampler_plant(sample_delay=0.38e-9), 0, 0.75, phase_error_s=-400e-12)
+    assert loop.advance(band=0).pherr
+
+
+def test_sampler_delay_sets_threshold():
+    # Twice the delay hides the same lead inside the overlap
+    loop = SampledLoop(sampler_plant(sample_delay=0.80e-9, overlap=1.2e-9), 0, 0.75, phase_error_s=-450e-12)
+    assert not loop.advance(band=0).pherr
+
+
+def test_sampler_time_follows_first_edge():
+    plant = sampler_plant()
+    for error in (-300e-12, 300e-12):
+        loop = SampledLoop(plant, 0, 0.75, phase_error_s=error)
+        cycle = loop.advance(band=0)
+        first = min(cycle.ref_time_s, cycle.fb_edges_s[0])
+        (when, _), = cycle.pherr_samples
+        assert when == pytest.approx(first + plant.pherr_delay_s, abs=1e-15)
+
+
+def test_sampler_short_overlap_reads_zero():
+    # A reset that ends before the sampling edge leaves both low, so a small error still reads 0
+    loop = SampledLoop(sampler_plant(sample_delay=0.5e-9, overlap=0.15e-9), 0, 0.75, phase_error_s=-200e-12)
+    assert not loop.advance(band=0).pherr
+
+
 # Limits and open loop
 
 def test_stopped_reference_runs_to_low_clamp():

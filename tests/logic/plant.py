@@ -19,6 +19,9 @@ INNER_LOW_V, INNER_HIGH_V = 0.64, 0.80
 OUTER_LOW_V, OUTER_HIGH_V = 0.60, 0.90
 WINDOW_FILTER_S = 150e-9
 
+# Bus write strobe after the rising clk_ref2 that carries it
+WRITE_HOLD_S = 0.5e-9
+
 STATES = ("PRESET", "VCO_ON", "SEARCH", "CLOSE", "ACQUIRE", "CENTRE", "LOCKED", "HOLD", "FAIL")
 REGISTERS = {"CTRL": 0, "BAND": 1, "LANE_EN": 2, "WINDOW": 3, "STATUS": 4, "STATE": 5,
              "COUNT_LO": 6, "COUNT_HI": 7}
@@ -129,14 +132,15 @@ class Plant:
         self._window_inputs(cycle.vctrl_v)
 
         # Edges of this period in time order; a bus write rides on the next rising clk_ref2
-        events = [(t, "fb") for t in cycle.fb_edges_s]
+        events = [(t, "fb", None) for t in cycle.fb_edges_s]
+        events += [(t, "pherr", value) for t, value in cycle.pherr_samples]
         if cycle.ref_time_s is not None:
-            events.append((cycle.ref_time_s, "ref"))
-            events.append((cycle.ref_time_s + self.parameters.pherr_delay_s, "pherr"))
-        events.sort()
+            events.append((cycle.ref_time_s, "ref", None))
+            events.append((cycle.ref_time_s + WRITE_HOLD_S, "write_end", None))
+        events.sort(key=lambda event: event[:2])
         await self._wait_until(start)
         writing = False
-        for time_s, kind in events:
+        for time_s, kind, value in events:
             await self._wait_until(time_s)
             if kind == "fb":
                 self.fb_level ^= 1
@@ -151,11 +155,12 @@ class Plant:
                     writing = True
                 self.ref_level ^= 1
                 dut.clk_ref2.value = self.ref_level
-            else:
+            elif kind == "write_end":
                 if writing:
                     dut.we.value = 0
                     writing = False
-                dut.pherr.value = int(cycle.pherr)
+            else:
+                dut.pherr.value = int(value)
         if writing:
             dut.we.value = 0
 
