@@ -22,6 +22,10 @@ CASES = ["cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "beyond_rea
          "warm_up_ff_cold", "carry_ff_cold", "search_fail_bank_fast", "search_fail_bank_slow",
          "registers"]
 
+# The model bench runs the cases on the plant that it measured at its corner, one cold start among them
+MODEL_COLD_START = "cold_start_measured"
+MODEL_CASES = [MODEL_COLD_START] + [name for name in CASES if not name.startswith("cold_start_")]
+
 
 class BenchFailure(RuntimeError):
     pass

@@ -18,14 +18,33 @@ from model.sampled import LoopParameters  # noqa: E402
 
 PROCESSES = 2
 F_REF = 250e6
+PERIOD = 1.0 / F_REF
 N_DIVIDE = 32
-# Every eighth band at the ends of the hold range finds the serving bands; those are then swept
-# at every well voltage. Sweeping all 64 bands would cost about 9 s of CPU a point.
-COARSE_BANDS = tuple(range(0, 64, 8)) + (63,)
-COARSE_WELLS = HOLD_V
-FINE_WELLS = (0.6, 0.7, 0.8, 0.9)
 DELAY_HZ = 8.16e9
 WELL_BAND = 32
+
+# Tuning run: the bank's bits are set one at a time at the preset level, the well is stepped in band 31,
+# then two bands outside the fit check it, and band 63 ends the run at the preset
+CHAIN = (0, 16, 24, 28, 30, 31)
+WELL_BAND_TUNING = 31
+TOP_BAND = 63
+CHECKS = ((29, 0.90), (29, 0.60), (27, 0.60))
+TABLE_WELLS = (0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90)
+WELL_CLEARANCE = 0.025
+START = 4e-9
+WINDOW = 0.45e-9
+LEAK_WINDOW = 1.0e-9
+SET_SETTLE = 0.5e-9
+WELL_STEP_SETTLE = 0.6e-9
+DRIVE_OHM = 100
+
+# PFD deck: cycles of zero lag for the overlap and the sampling delay, then lags of each sign well
+# inside and well outside the sampler's threshold
+PFD_ZERO_CYCLES = 3
+PFD_LAGS = (100e-12, 1e-9)
+PFD_FIRST = 1e-9
+PFD_PULSE = 0.8e-9
+PFD_STEP = 2e-12
 
 # Well deck: hold VCTRL while the VCO starts, then let it float on the well alone, then charge it.
 # The pump's internal nodes relax for several ns after the release, so the drift is fitted over
@@ -59,6 +78,54 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(vctrl) v(outp) v(outn)
+.endc
+.end
+"""
+
+TUNING_DECK = """\
+model bench, bank and well tuning
+{front}
+{pump}
+* Well from a stepped source through the loop filter's shunt capacitor, sensed into VCTRL
+vwell well_src 0 pwl({well})
+rwell well_src drive {resistance}
+xcwell drive 0 cap_cmim w=17.2e-6 l=17.2e-6 m=1
+vsense drive vctrl 0
+.ic v(vctrl)={start} v(drive)={start} v(outp)=0.05 v(outn)=-0.05
+.options method=trap
+.tran {step} {stop} 0 {step}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(vctrl) v(outp) v(outn) i(vsense)
+.endc
+.end
+"""
+
+PFD_DECK = """\
+model bench, PFD reset overlap and lock sampler
+{includes}
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}
+xpfd vdd 0 ref fb en up dn pherr pfd
+
+* Pump inputs as the load
+xloadup upb up vdd 0 sg13g2_inv_1
+xloaddn dnb dn vdd 0 sg13g2_inv_1
+
+* Clocks through kit inverters, FB at a set lag in each cycle
+vref ref_src 0 {ref}
+xref ref ref_src vdd 0 sg13g2_inv_1
+vfb fb_src 0 pwl({fb})
+xfb fb fb_src vdd 0 sg13g2_inv_1
+.options method=trap
+.tran {step} {stop} 0 {step}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(xpfd.errd) v(pherr)
 .endc
 .end
 """
@@ -225,66 +292,338 @@ def divider_delay(workdir, vdd):
     return float(delay)
 
 
-def serving_bands(rows, margin=1):
-    """Bands that reach the targets over the hold range, found from a sparse sweep, with neighbours."""
-    measured = sorted({row["band"] for row in rows})
-    if len(measured) < 2:
-        raise ValueError("the coarse sweep needs two bands or more")
-    wells, grid = frequency_table(rows, measured)
-    if wells[0] > HOLD_V[0] or wells[-1] < HOLD_V[1]:
-        raise ValueError(f"the coarse sweep must reach {HOLD_V[0]} and {HOLD_V[1]} V")
-    ends = [[np.interp(v, wells, row) for v in HOLD_V] for row in grid]
-    low, high = np.array(ends).T
-
-    # The bank's capacitance is close to linear in the code, so interpolate 1/f^2 between the swept bands
-    every = np.arange(measured[0], measured[-1] + 1)
-    low = np.interp(every, measured, low ** -2) ** -0.5
-    high = np.interp(every, measured, high ** -2) ** -0.5
-    found = [band for band, a, b in zip(every, low, high) if b >= TARGET_HZ[0] and a <= TARGET_HZ[1]]
-    if not found:
-        raise ValueError("no band reaches the targets over the hold range")
-    return sorted({int(band) + step for band in found for step in range(-margin, margin + 1)} & set(every.tolist()))
+def pfd_lags():
+    """FB lag of each reference cycle of the sampler deck."""
+    return [0.0] * PFD_ZERO_CYCLES + [lag for size in PFD_LAGS for lag in (size, -size)]
 
 
-def frequency_table(rows, bands):
-    """Frequency table over every well voltage, NaN where the sweep did not go."""
-    wells = sorted({row["well"] for row in rows})
-    grid = np.full((len(bands), len(wells)), np.nan)
-    for row in rows:
-        if row["band"] in bands:
-            grid[bands.index(row["band"]), wells.index(row["well"])] = row["frequency"]
-    return wells, grid
+def pfd_run(workdir, vdd):
+    """UP, DN, the sampler's clock and PHERR of the pfd cell over cycles of known FB lag."""
+    name = "pfd"
+    lags = pfd_lags()
+    points = [f"0 {vdd}"]
+    for cycle, lag in enumerate(lags):
+        edge = PFD_FIRST + cycle * PERIOD + lag
+        points += [f"{edge:.4e} {vdd}", f"{edge + 30e-12:.4e} 0",
+                   f"{edge + PFD_PULSE:.4e} 0", f"{edge + PFD_PULSE + 30e-12:.4e} {vdd}"]
+    stop = PFD_FIRST + len(lags) * PERIOD
+    deck = PFD_DECK.format(includes=spice.include_lines(), vdd=vdd, ref=pump.clock(vdd, PFD_FIRST),
+                           fb=" ".join(points), step=PFD_STEP, stop=f"{stop:.4e}", name=name)
+    spice.run(deck, workdir, name)
+    data = spice.read_table(Path(workdir) / f"{name}.txt",
+                            ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xpfd.errd)", "v(pherr)"])
+    return data, lags
 
 
-def fill_table(wells, grid):
-    """Fill the points that the sweep skipped.
+def sampler_timing(t, up, dn, clock, pherr, threshold, first, period, lags):
+    """Reset overlap, sampling delay and PHERR of each cycle from the pfd cell's waveforms.
 
-    A band swept only at the ends of the range takes the shape over VCTRL of the nearest fully
-    swept band. A band not swept at all takes 1/f^2 interpolated between its swept neighbours.
+    The overlap and the delay are averaged over the cycles of zero lag. The delay runs from the first
+    of UP and DN to the sampler's clock, the overlap from the later of them to the earlier fall.
     """
-    filled = np.array(grid, dtype=float)
-    full = [index for index, row in enumerate(filled) if not np.isnan(row).any()]
-    if not full:
-        raise ValueError("no band was swept at every well voltage")
-    for index, row in enumerate(filled):
-        known = ~np.isnan(row)
-        if known.all() or not known.any():
-            continue
-        if known.sum() < 2:
-            raise ValueError(f"band {index} has one measured point")
-        nearest = filled[min(full, key=lambda other: abs(other - index))]
-        ends = np.nonzero(known)[0][[0, -1]]
-        shape = (nearest - nearest[ends[0]]) / (nearest[ends[1]] - nearest[ends[0]])
-        estimate = row[ends[0]] + (row[ends[1]] - row[ends[0]]) * shape
-        filled[index, ~known] = estimate[~known]
-    swept = [index for index, row in enumerate(filled) if not np.isnan(row).any()]
-    for column in range(filled.shape[1]):
-        values = filled[swept, column] ** -2
-        filled[:, column] = np.interp(np.arange(len(filled)), swept, values) ** -0.5
-    if np.isnan(filled).any():
-        raise ValueError("the frequency table has a gap")
-    return filled
+    t, up = measure._waveform(t, up)
+    _, dn = measure._waveform(t, dn)
+    _, clock = measure._waveform(t, clock)
+    _, pherr = measure._waveform(t, pherr)
+    edges = {name: measure.crossings(t, signal, threshold, direction)
+             for name, signal, direction in (("up_rise", up, "rise"), ("up_fall", up, "fall"),
+                                             ("dn_rise", dn, "rise"), ("dn_fall", dn, "fall"),
+                                             ("clock", clock, "rise"))}
+    if t[-1] < first + len(lags) * period - 0.3 * period:
+        raise ValueError(f"the record ends at {t[-1]:.4g} s, before its last cycle")
+    overlaps, delays, readings = [], [], []
+    for cycle, lag in enumerate(lags):
+        # Open each cycle 1.2 ns before its REF edge, ahead of an FB edge that leads by 1 ns
+        start = first + cycle * period - 0.3 * period
+        stop = start + period
+        inside = {name: times[(times >= start) & (times < stop)] for name, times in edges.items()}
+        if any(times.size != 1 for times in inside.values()):
+            counts = ", ".join(f"{name} {times.size}" for name, times in inside.items())
+            raise ValueError(f"cycle {cycle}: UP, DN and the sampler's clock must switch once each ({counts})")
+        rise = min(inside["up_rise"][0], inside["dn_rise"][0])
+        later = max(inside["up_rise"][0], inside["dn_rise"][0])
+        fall = min(inside["up_fall"][0], inside["dn_fall"][0])
+        readings.append(bool(np.interp(stop - 0.05 * period, t, pherr) > threshold))
+        if lag == 0.0:
+            if fall <= later:
+                raise ValueError(f"cycle {cycle}: UP and DN do not overlap at zero lag")
+            overlaps.append(fall - later)
+            delays.append(inside["clock"][0] - rise)
+    if len(overlaps) < 2:
+        raise ValueError("need two cycles of zero lag or more")
+    return float(np.mean(overlaps[1:])), float(np.mean(delays[1:])), readings
 
+
+def sampler(workdir, vdd):
+    """Reset overlap and sampling delay of the drawn PFD, checked against the model's rule at each lag."""
+    data, lags = pfd_run(workdir, vdd)
+    overlap, delay, readings = sampler_timing(data["time"], data["v(up)"], data["v(dn)"], data["v(xpfd.errd)"],
+                                              data["v(pherr)"], vdd / 2, PFD_FIRST, PERIOD, lags)
+    print(f"model: PFD reset overlap {overlap * 1e12:.1f} ps, sampler clock {delay * 1e12:.1f} ps after the "
+          "first of UP and DN", flush=True)
+
+    # The first cycle starts the flops, so it is left out of the comparison
+    wrong = []
+    for lag, reading in list(zip(lags, readings))[1:]:
+        expected = abs(lag) > delay
+        print(f"model: FB lag {lag * 1e12:+6.0f} ps: PHERR {int(reading)} in the cell, {int(expected)} in the "
+              "model", flush=True)
+        if reading != expected:
+            wrong.append(f"{lag * 1e12:+.0f} ps")
+    if wrong:
+        raise ValueError(f"the model's sampler disagrees with the pfd cell at FB lags {', '.join(wrong)}")
+    return overlap, delay
+
+
+def tuning_plan(level):
+    """Segments (band, well, settle, window) of the tuning run, and the well voltages of the table.
+
+    The bank steps only set bits up to band 31, so no window waits on a cleared bit; the checking bands
+    then clear bit 1 or 2 alone, whose settling is a small share of the LSB.
+    """
+    wells = sorted([well for well in TABLE_WELLS if abs(well - level) > WELL_CLEARANCE] + [level])
+    below = [well for well in wells if well < level][::-1]
+    above = [well for well in wells if well > level]
+    plan = [(0, level, START, WINDOW)]
+    plan += [(band, level, None, WINDOW) for band in CHAIN[1:]]
+    plan[-1] = (CHAIN[-1], level, None, LEAK_WINDOW)
+    plan += [(WELL_BAND_TUNING, well, None, WINDOW) for well in below + above]
+    plan += [(band, well, None, WINDOW) for band, well in CHECKS]
+    plan += [(TOP_BAND, level, None, WINDOW)]
+    return plan, wells
+
+
+def schedule(plan):
+    """Change time, window start and window end of every segment, with the settle filled in."""
+    rows = []
+    at = 0.0
+    previous = None
+    for band, well, settle, window in plan:
+        if settle is None:
+            settle = 0.0
+            if band & ~previous[0] and not previous[0] & ~band:
+                settle = SET_SETTLE
+            elif band != previous[0]:
+                changed = band ^ previous[0]
+                settle = vco.SETTLE + vco.CHANGE_SETTLE[changed.bit_length() - 1]
+            if well != previous[1]:
+                settle = max(settle, WELL_STEP_SETTLE)
+        rows.append((at, at + settle, at + settle + window))
+        at += settle + window
+        previous = (band, well)
+    return rows
+
+
+def pwl(values, times, ramp):
+    points = [f"0 {values[0]}"]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            points += [f"{times[index]:.4e} {values[index - 1]}", f"{times[index] + ramp:.4e} {values[index]}"]
+    return " ".join(points)
+
+
+def tuning_run(workdir, vdd, plan):
+    """One transient of the VCO and the idle pump on VCTRL through the bank and well segments."""
+    name = "tuning"
+    times = schedule(plan)
+    bands = [segment[0] for segment in plan]
+    wells = [segment[1] for segment in plan]
+    front = pump.front(vdd, 0)
+    static = pump.band_bits(0, vdd)
+    if static not in front:
+        raise ValueError("the pump bench's front no longer holds its band bits as expected")
+    front = front.replace(static, vco.bit_sources(bands, [0.0] + [row[0] for row in times[1:]], vdd))
+    stop = times[-1][2] + 20e-12
+    deck = TUNING_DECK.format(front=front, pump=idle_pump(vdd), well=pwl(wells, [row[0] for row in times], 20e-12),
+                              resistance=DRIVE_OHM, start=wells[0], step=vco.MAX_STEP, stop=f"{stop:.4e}",
+                              name=name)
+    began = time.time()
+    spice.run(deck, workdir, name, spice.LONG)
+    data = spice.read_table(Path(workdir) / f"{name}.txt", ["time", "v(vctrl)", "v(outp)", "v(outn)", "i(vsense)"])
+    print(f"model: tuning run, {len(plan)} segments over {stop * 1e9:.1f} ns, done in {time.time() - began:.0f} s",
+          flush=True)
+    return data, times
+
+
+def window_frequency(t, diff, start, stop):
+    """Frequency over a window and the change of the mean period from its first half to its second, in ppm."""
+    whole = measure.frequency(t, diff, 0.0, start, stop)
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    middle = (edges.size - 1) // 2
+    first = (edges[middle] - edges[0]) / middle
+    second = (edges[-1] - edges[middle]) / (edges.size - 1 - middle)
+    return whole, 1e6 * (first - second) / first
+
+
+def whole_cycle_mean(t, values, edges, start, stop):
+    """Mean of values between the first and last VCO edge inside [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} VCO edges in {start:.4g}-{stop:.4g} s, need 3")
+    return measure.net_charge(t, values, inside[0], inside[-1]) / (inside[-1] - inside[0])
+
+
+def step_charge(t, current, edges, change, end, leak):
+    """Charge into VCTRL from the last VCO edge before a well step to the last edge before end.
+
+    Whole VCO cycles cancel the 2f ripple current, and the leakage over the span is taken out.
+    """
+    before = edges[edges <= change]
+    after = edges[edges <= end]
+    if before.size == 0 or after.size == 0 or after[-1] <= change:
+        raise ValueError(f"no VCO edges around the well step at {change:.4g} s")
+    return measure.net_charge(t, current, before[-1], after[-1]) - leak * (after[-1] - before[-1])
+
+
+def well_capacitance(levels, charges, level):
+    """Capacitance of VCTRL at level from the charge of each well step.
+
+    levels holds the well voltage before the first step and after each step, charges the charge of
+    each step. The cumulative charge is interpolated over the voltage and differentiated.
+    """
+    levels = np.asarray(levels, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if levels.size != charges.size + 1 or charges.size < 2:
+        raise ValueError(f"{levels.size} levels for {charges.size} steps")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(charges))):
+        raise ValueError("well levels and charges must be finite")
+    total = np.concatenate([[0.0], np.cumsum(charges)])
+    order = np.argsort(levels)
+    if np.any(np.diff(levels[order]) <= 0):
+        raise ValueError("the well steps visit a level twice")
+    if not levels[order][0] < level < levels[order][-1]:
+        raise ValueError(f"{level:.3f} V lies outside the stepped range")
+    curve = PchipInterpolator(levels[order], total[order])
+    capacitance = float(curve.derivative()(level))
+    if capacitance <= 0:
+        raise ValueError(f"VCTRL takes no charge as the well rises ({capacitance:.3g} F)")
+    return capacitance
+
+
+def bit_matrix(bands):
+    return np.array([[1.0] + [float((band >> bit) & 1) for bit in range(6)] for band in bands])
+
+
+def fit_bank(bands, frequencies):
+    """Constant and bit terms of 1/f^2 over the bank at one well voltage (f = 1/(2 pi sqrt(L C)))."""
+    bands = [int(band) for band in bands]
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(bands) != frequencies.size:
+        raise ValueError(f"{len(bands)} bands for {frequencies.size} frequencies")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("bank frequencies must be positive numbers")
+    matrix = bit_matrix(bands)
+    if np.linalg.matrix_rank(matrix) < 7:
+        raise ValueError(f"bands {bands} do not separate the six bits")
+    terms, *_ = np.linalg.lstsq(matrix, frequencies ** -2.0, rcond=None)
+    if np.any(terms[1:] <= 0):
+        raise ValueError("a bank bit lowers the capacitance")
+    return terms
+
+
+def table_from_fit(terms, tuning, wells):
+    """Frequency of every band at every well voltage: the bank's fit plus the well's 1/f^2 shift."""
+    inverse = bit_matrix(range(64)) @ terms
+    shift = np.asarray(tuning, dtype=float)
+    return (inverse[:, None] + shift[None, :]) ** -0.5, list(wells)
+
+
+def predicted(terms, tuning_at, band, well):
+    return float((bit_matrix([band]) @ terms)[0] + tuning_at(well)) ** -0.5
+
+
+def fit_error_pct(pairs):
+    """Largest error of the fitted frequency against the measured one, in percent."""
+    if not pairs:
+        raise ValueError("no directly measured band to check the fit against")
+    return max(100.0 * abs(fitted / measured - 1.0) for fitted, measured in pairs)
+
+
+def vco_tables(workdir, vdd, level):
+    """Frequency table from the tuning run, with the capacitance and leakage of VCTRL at level."""
+    plan, wells = tuning_plan(level)
+    data, times = tuning_run(workdir, vdd, plan)
+    return tuning_figures(data, plan, times, wells, level)
+
+
+def tuning_figures(data, plan, times, wells, level):
+    """Frequency table, capacitance and leakage of VCTRL at level, fit error and the worst window drift."""
+    t = data["time"]
+    diff = data["v(outp)"] - data["v(outn)"]
+    current = data["i(vsense)"]
+    edges = measure.crossings(t, diff, 0.0, "rise")
+
+    # Read every window
+    readings = []
+    for (band, well, _, _), (_, start, stop) in zip(plan, times):
+        frequency, drift = window_frequency(t, diff, start, stop)
+        held = whole_cycle_mean(t, data["v(vctrl)"], edges, start, stop)
+        readings.append((band, well, frequency, drift, held))
+        print(f"model: band {band:2d} at {held:.4f} V: {frequency / 1e9:.5f} GHz, halves differ "
+              f"{drift:+.0f} ppm", flush=True)
+    worst = max(abs(reading[3]) for reading in readings)
+    print(f"model: largest difference of a window's halves {worst:.0f} ppm", flush=True)
+
+    # Take the leakage on the long window at the preset, then the charge of each well step
+    leak_index = len(CHAIN) - 1
+    leak = whole_cycle_mean(t, current, edges, times[leak_index][1], times[leak_index][2])
+    steps = range(leak_index + 1, leak_index + 1 + len(wells) - 1)
+    levels = [readings[leak_index][4]] + [readings[index][4] for index in steps]
+    charges = [step_charge(t, current, edges, times[index][0], times[index][2], leak) for index in steps]
+    capacitance = well_capacitance(levels, charges, level)
+    for low, high, charge in zip(levels, levels[1:], charges):
+        print(f"model: VCTRL {low:.3f} to {high:.3f} V: {charge / (high - low) * 1e12:.3f} pF", flush=True)
+    print(f"model: VCTRL at {level:.4f} V: {capacitance * 1e12:.3f} pF, leakage with the VCO running "
+          f"{leak * 1e9:.2f} nA", flush=True)
+
+    # Fit the bank at the preset, then shift it by the well's own 1/f^2 curve
+    chain = readings[:len(CHAIN) - 1] + [readings[leak_index], readings[-1]]
+    terms = fit_bank([reading[0] for reading in chain], [reading[2] for reading in chain])
+    anchor = readings[leak_index][2] ** -2.0
+    measured_wells = {level: 0.0}
+    measured_wells.update({readings[index][1]: readings[index][2] ** -2.0 - anchor for index in steps})
+    tuning = [measured_wells[well] for well in wells]
+    print("model: bank bits against bit 0: " + ", ".join(f"{terms[bit + 1] / terms[1]:.3f}" for bit in range(6)),
+          flush=True)
+    freq, wells = table_from_fit(terms, tuning, wells)
+
+    # Check the fit against the bands measured directly
+    def tuning_at(well):
+        return float(np.interp(well, wells, tuning))
+    pairs = []
+    for band, _, frequency, _, held in readings[-1 - len(CHECKS):-1]:
+        fitted = predicted(terms, tuning_at, band, held)
+        pairs.append((fitted, frequency))
+        print(f"model: band {band} at {held:.4f} V: fitted {fitted / 1e9:.5f} GHz, measured "
+              f"{frequency / 1e9:.5f} GHz ({100 * (fitted / frequency - 1):+.4f} %)", flush=True)
+    return freq, wells, capacitance, leak, fit_error_pct(pairs), worst
+
+
+def case_list(plant, workdir):
+    """The logic's cases on this corner's measured plant; returns the lock time and the failures."""
+    from benches import logic
+    records = logic.run_cases(workdir, logic.MODEL_CASES, {"LOGIC_PLANT": str(Path(plant).resolve())})
+    failures = 0
+    for name in logic.MODEL_CASES:
+        entry = records.get(name)
+        if entry is None:
+            print(f"model: case {name}: no result", flush=True)
+            failures += 1
+            continue
+        print(f"model: case {name}: {'pass' if entry['passed'] else 'miss'}: {entry['detail']}", flush=True)
+        failures += not entry["passed"]
+    cold = records.get(logic.MODEL_COLD_START)
+    lock_us = None
+    if cold is not None and "lock_us" in cold:
+        if abs(cold["lock_error_ps"]) * 1e-12 < logic.LOCK_ERROR_LIMIT_S:
+            lock_us = float(cold["lock_us"])
+        else:
+            print(f"model: the cold start locked with {cold['lock_error_ps']:.1f} ps of phase error, so lock_us "
+                  "is not printed", file=sys.stderr, flush=True)
+    return lock_us, failures
 
 def main():
     began = time.time()
@@ -294,70 +633,45 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     print(f"model: corner {corner or '?'}, VDD {vdd} V, work in {workdir}", flush=True)
 
-    # Sweep every eighth band at the ends of the hold range, then the serving bands in full
-    rows = vco.sweep(list(COARSE_BANDS), COARSE_WELLS, workdir, PROCESSES)
-    serving = serving_bands(rows)
-    print(f"model: bands {serving[0]} to {serving[-1]} reach the targets, sweeping them at "
-          f"{', '.join(f'{w:.2f}' for w in FINE_WELLS)} V", flush=True)
-    done = {(row["band"], row["well"]) for row in rows}
-    inner = [well for well in FINE_WELLS if well not in COARSE_WELLS]
-    rows += vco.sweep(serving, inner, workdir, PROCESSES)
-    rest = [band for band in serving if any((band, well) not in done for well in COARSE_WELLS)]
-    if rest:
-        rows += vco.sweep(rest, COARSE_WELLS, workdir, PROCESSES)
-    vco.write_table(rows, workdir / "model_vco_bands.csv")
-    wells, grid = frequency_table(rows, list(range(64)))
-    grid = fill_table(wells, grid)
-
-    # Measure pump, preset, well, filter and divider, two decks at a time
+    # Measure pump, preset, filter, sampler and divider, then the tuning run at the preset
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         delay = pool.submit(divider_delay, workdir, vdd)
         level = pump.preset_level(workdir, vdd)
+        tables = pool.submit(vco_tables, workdir, vdd, level)
         up, down = pump_currents(workdir, vdd, level)
         r1, c1, c2_filter = filter_values(workdir)
-
-        # Take the leakage with the VCO running, because the swing adds current into the well
-        c_well, leak = well_run(workdir, vdd, level)
+        overlap, sample_delay = sampler(workdir, vdd)
+        freq, wells, c_well, leak, fit_error, drift = tables.result()
         delay = delay.result()
 
     parameters = LoopParameters(f_ref_hz=F_REF, n_divide=N_DIVIDE, icp_up_a=up, icp_down_a=down, leak_a=leak,
                                 r1_ohm=r1, c1_f=c1, c2_f=c2_filter + c_well, delay_s=delay,
-                                wells_v=list(wells), freq_hz=grid.tolist(), preset_v=level, corner=corner)
+                                wells_v=list(wells), freq_hz=freq.tolist(), preset_v=level, corner=corner,
+                                reset_delay_s=overlap, pherr_delay_s=sample_delay)
     plant = workdir / "plant.json"
     parameters.save(plant, header={"generated_by": "benches/model.py",
                                    "note": f"Measured on the schematic at corner {corner}.",
                                    "c2_filter_f": c2_filter, "c_well_f": c_well})
     print(f"model: parameters in {plant}", flush=True)
 
-    # Evaluate the loop at every lock point, all of them in swept bands
-    points = lock_points(parameters)
-    unswept = sorted({band for band, _ in points} - set(serving))
-    if unswept:
-        raise ValueError(f"bands {unswept} hold lock but were not swept in full")
-    result = loop_figures(parameters, points)
+    # Evaluate the loop at every lock point
+    result = loop_figures(parameters, lock_points(parameters))
     band, vctrl = result.pop("worst_margin_at")
     bands = result.pop("bands")
     print(f"model: bands {bands[0]} to {bands[-1]} hold lock, least phase margin in band {band} at "
           f"{vctrl:.3f} V", flush=True)
     result.update({"icp_up_ua": up * 1e6, "icp_down_ua": down * 1e6, "leak_na": leak * 1e9,
-                   "delay_ps": delay * 1e12})
+                   "delay_ps": delay * 1e12, "fit_error_pct": fit_error, "window_drift_ppm": drift,
+                   "reset_overlap_ps": overlap * 1e12, "sampler_delay_ps": sample_delay * 1e12})
     for name, value in result.items():
         print(f"{name} = {value:.4f}", flush=True)
 
-    # Run the cold start with the logic
-    from benches import logic
-    (workdir / "cold_start").mkdir(exist_ok=True)
-    # A cold start that locks late or off its phase leaves lock_us unprinted, so that row fails on its
-    # own while the loop figures above still count
-    try:
-        lock_us = logic.cold_start(plant, workdir / "cold_start")
-    except logic.NoValidLock as error:
-        print(f"model: no valid lock, so lock_us is not printed: {error}", file=sys.stderr, flush=True)
-        return
-    except Exception as error:
-        raise ValueError(f"cold start: {error}") from error
+    # Run the logic's cases on this corner's plant, the cold start among them
+    lock_us, failures = case_list(plant, workdir / "cases")
     print(f"model: done in {time.time() - began:.0f} s", flush=True)
-    print(f"lock_us = {lock_us:.4f}")
+    print(f"case_failures = {failures}", flush=True)
+    if lock_us is not None:
+        print(f"lock_us = {lock_us:.4f}", flush=True)
 
 
 if __name__ == "__main__":

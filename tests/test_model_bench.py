@@ -92,48 +92,203 @@ def test_cycle_averages_remove_ripple():
     assert np.max(np.abs(means - 0.7)) < 10e-6
 
 
-# Band selection and table
+# Bank and well fit
 
-def coarse_rows(centres):
-    return [{"band": band, "well": well, "frequency": centre * (1 + 0.1 * (well - 0.725))}
-            for band, centre in enumerate(centres) for well in bench.COARSE_WELLS]
-
-
-def test_serving_bands_known_answer():
-    centres = [8.4e9, 8.2e9, 8.0e9, 7.8e9, 7.6e9]
-    assert bench.serving_bands(coarse_rows(centres), margin=0) == [1, 2, 3]
-    assert bench.serving_bands(coarse_rows(centres), margin=1) == [0, 1, 2, 3, 4]
+def tank(bits_f, base_f, shift, band):
+    """1/f^2 of a tank whose capacitance is a base plus binary bits and a well shift."""
+    capacitance = base_f + sum(bits_f[bit] for bit in range(6) if (band >> bit) & 1) + shift
+    return 1.0 / (2 * np.pi * np.sqrt(1e-9 * capacitance))
 
 
-def test_serving_bands_none_raises():
+BITS_F = [2e-15 * 2 ** bit * (1 + 0.01 * bit) for bit in range(6)]
+
+
+def test_bank_fit_known_answer():
+    bands = list(bench.CHAIN) + [bench.TOP_BAND]
+    frequencies = [tank(BITS_F, 300e-15, 0.0, band) for band in bands]
+    terms = bench.fit_bank(bands, frequencies)
+    ratios = terms[1:] / terms[1]
+    print(f"bank fit: bits against bit 0 {np.round(ratios, 4).tolist()}")
+    assert ratios == pytest.approx(np.array(BITS_F) / BITS_F[0], rel=1e-9)
+    table, _ = bench.table_from_fit(terms, [0.0], [0.7])
+    for band in (5, 27, 29, 40):
+        assert table[band, 0] == pytest.approx(tank(BITS_F, 300e-15, 0.0, band), rel=1e-12)
+
+
+def test_bank_fit_catches_doubled_bit():
+    bands = list(bench.CHAIN) + [bench.TOP_BAND]
+    doubled = list(BITS_F)
+    doubled[5] *= 2
+    terms = bench.fit_bank(bands, [tank(doubled, 300e-15, 0.0, band) for band in bands])
+    assert terms[6] / terms[5] == pytest.approx(2 * BITS_F[5] / BITS_F[4], rel=1e-9)
+
+
+def test_bank_fit_refuses_swapped_order():
+    # Frequencies that rise with the code give negative bit terms
+    bands = list(bench.CHAIN) + [bench.TOP_BAND]
+    frequencies = [tank(BITS_F, 300e-15, 0.0, 63 - band) for band in bands]
     with pytest.raises(ValueError):
-        bench.serving_bands(coarse_rows([9e9, 9.2e9]))
+        bench.fit_bank(bands, frequencies)
 
 
-def test_fill_table_keeps_measured_points():
-    wells = [0.55, 0.6, 0.725, 0.9]
-    grid = np.array([[1.0, np.nan, 2.0, 3.0], [1.0, 1.5, 2.0, 3.0]])
-    filled = bench.fill_table(wells, grid)
-    assert filled[1].tolist() == [1.0, 1.5, 2.0, 3.0]
-    assert 1.0 < filled[0, 1] < 2.0
-
-
-def test_fill_table_short_band_raises():
+@pytest.mark.parametrize("bands, frequencies", [
+    ([0, 16, 24, 28, 30, 31], [8e9] * 6),
+    ([0, 1, 2, 3, 4, 5, 6], [8e9 - 1e7 * band for band in range(7)]),
+    (list(bench.CHAIN) + [63], [8e9] * 6),
+    (list(bench.CHAIN) + [63], [8e9] * 6 + [np.nan]),
+])
+def test_bank_fit_refuses_garbled_input(bands, frequencies):
     with pytest.raises(ValueError):
-        bench.fill_table([0.55, 0.725, 0.9], np.array([[1.0, np.nan, np.nan]]))
+        bench.fit_bank(bands, frequencies)
 
 
-def test_fill_table_between_bands():
-    # Capacitance linear in the code: band 1 sits halfway in 1/f^2
-    grid = np.array([[8.0e9, 8.1e9], [np.nan, np.nan], [7.6e9, 7.7e9]])
-    filled = bench.fill_table([0.6, 0.9], grid)
-    expected = (0.5 * (8.0e9 ** -2 + 7.6e9 ** -2)) ** -0.5
-    assert filled[1, 0] == pytest.approx(expected, rel=1e-9)
-    assert filled[2, 1] == 7.7e9
+def test_table_adds_the_well_shift():
+    terms = bench.fit_bank(list(bench.CHAIN) + [63], [tank(BITS_F, 300e-15, 0.0, band)
+                                                      for band in list(bench.CHAIN) + [63]])
+    shift = [tank(BITS_F, 300e-15, c, 31) ** -2 - tank(BITS_F, 300e-15, 0.0, 31) ** -2 for c in (20e-15, 0.0, -20e-15)]
+    table, wells = bench.table_from_fit(terms, shift, [0.6, 0.7, 0.8])
+    assert wells == [0.6, 0.7, 0.8]
+    assert table[40, 0] == pytest.approx(tank(BITS_F, 300e-15, 20e-15, 40), rel=1e-12)
+    assert table[40, 2] > table[40, 1] > table[40, 0]
 
 
-def test_fill_table_end_points_take_a_neighbours_shape():
-    grid = np.array([[8.0e9, 8.06e9, 8.09e9, 8.1e9], [7.9e9, np.nan, np.nan, 8.1e9]])
-    filled = bench.fill_table([0.6, 0.7, 0.8, 0.9], grid)
-    assert filled[1, 1] == pytest.approx(7.9e9 + 0.2e9 * 0.6, rel=1e-9)
-    assert filled[1, 2] == pytest.approx(7.9e9 + 0.2e9 * 0.9, rel=1e-9)
+def test_fit_error_takes_the_worst_either_way():
+    assert bench.fit_error_pct([(1.0001, 1.0), (0.9997, 1.0)]) == pytest.approx(0.03, rel=1e-6)
+    assert bench.fit_error_pct([(0.9997, 1.0), (1.0001, 1.0)]) == pytest.approx(0.03, rel=1e-6)
+    with pytest.raises(ValueError):
+        bench.fit_error_pct([])
+
+
+# Charge of the well steps
+
+def stepped_record(capacitance, leak, levels, hold=2e-9, ripple=0.02, tau=0.1e-9):
+    """Current into VCTRL driven through steps, with a 2f ripple current and a running VCO."""
+    t = np.arange(0, hold * len(levels), 0.5e-12)
+    target = np.array(levels)[np.minimum((t // hold).astype(int), len(levels) - 1)]
+    v = np.empty_like(t)
+    v[0] = levels[0]
+    for index in range(1, t.size):
+        v[index] = target[index] + (v[index - 1] - target[index]) * np.exp(-(t[index] - t[index - 1]) / tau)
+    current = capacitance * np.gradient(v, t) + leak
+    current += ripple * 1e-3 * np.sin(2 * np.pi * 2 * F_VCO * t)
+    diff = 0.6 * np.sin(2 * np.pi * F_VCO * t)
+    edges = np.arange(1, int(t[-1] * F_VCO)) / F_VCO
+    return t, v, current, edges, hold
+
+
+@pytest.mark.parametrize("leak", [50e-9, -30e-9])
+def test_held_current_known_answer(leak):
+    t, _, current, edges, hold = stepped_record(1.1e-12, leak, [0.7])
+    measured = bench.whole_cycle_mean(t, current, edges, 0.5e-9, hold)
+    print(f"held current {measured * 1e9:.2f} nA (set {leak * 1e9:.0f} nA)")
+    assert measured == pytest.approx(leak, abs=3e-9)
+
+
+def test_held_current_too_few_edges_raises():
+    t, _, current, edges, _ = stepped_record(1.1e-12, 50e-9, [0.7])
+    with pytest.raises(ValueError):
+        bench.whole_cycle_mean(t, current, edges, 0.5e-9, 0.6e-9)
+
+
+@pytest.mark.parametrize("capacitance", [1.1e-12, 2.2e-12])
+def test_step_capacitance_known_answer(capacitance):
+    levels = [0.70, 0.65, 0.60, 0.75, 0.80]
+    t, _, current, edges, hold = stepped_record(capacitance, 50e-9, levels)
+    charges = [bench.step_charge(t, current, edges, index * hold, (index + 1) * hold, 50e-9)
+               for index in range(1, len(levels))]
+    measured = bench.well_capacitance(levels, charges, 0.70)
+    print(f"well capacitance {measured * 1e12:.4f} pF (set {capacitance * 1e12:.2f} pF)")
+    assert measured == pytest.approx(capacitance, rel=0.01)
+
+
+def test_step_capacitance_refuses_swapped_sign():
+    levels = [0.70, 0.65, 0.60, 0.75, 0.80]
+    t, _, current, edges, hold = stepped_record(1.1e-12, 0.0, levels)
+    charges = [-bench.step_charge(t, current, edges, index * hold, (index + 1) * hold, 0.0)
+               for index in range(1, len(levels))]
+    with pytest.raises(ValueError):
+        bench.well_capacitance(levels, charges, 0.70)
+
+
+@pytest.mark.parametrize("levels, charges, level", [
+    ([0.7, 0.65, 0.6], [-55e-15], 0.7),
+    ([0.7, 0.65, 0.6, 0.75], [-55e-15, -55e-15, np.nan], 0.7),
+    ([0.7, 0.65, 0.7, 0.75], [-55e-15, 55e-15, 55e-15], 0.7),
+    ([0.7, 0.65, 0.6, 0.75], [-55e-15, -55e-15, 165e-15], 0.95),
+])
+def test_step_capacitance_refuses_garbled_input(levels, charges, level):
+    with pytest.raises(ValueError):
+        bench.well_capacitance(levels, charges, level)
+
+
+# PFD reset overlap and lock sampler
+
+def pfd_record(lags, overlap=0.59e-9, delay=0.40e-9, lead=0.25e-9, vdd=1.2):
+    """UP, DN, the sampler's clock and PHERR of an ideal PFD and two-sided sampler."""
+    period = bench.PERIOD
+    t = np.arange(0, bench.PFD_FIRST + len(lags) * period, 1e-12)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    clock = np.zeros_like(t)
+    pherr = np.zeros_like(t)
+    state = 0.0
+    for cycle, lag in enumerate(lags):
+        ref = bench.PFD_FIRST + cycle * period + lead
+        fb = ref + lag
+        first, later = min(ref, fb), max(ref, fb)
+        fall = later + overlap
+        up[(t >= ref) & (t < fall)] = vdd
+        dn[(t >= fb) & (t < fall)] = vdd
+        edge = first + delay
+        clock[(t >= edge) & (t < fall + delay)] = vdd
+        state = vdd if abs(lag) > delay else 0.0
+        pherr[t >= edge] = state
+    return t, up, dn, clock, pherr
+
+
+def test_sampler_timing_known_answer():
+    lags = bench.pfd_lags()
+    t, up, dn, clock, pherr = pfd_record(lags)
+    overlap, delay, readings = bench.sampler_timing(t, up, dn, clock, pherr, 0.6, bench.PFD_FIRST, bench.PERIOD,
+                                                    lags)
+    print(f"sampler: overlap {overlap * 1e12:.1f} ps, delay {delay * 1e12:.1f} ps, readings {readings}")
+    assert overlap == pytest.approx(0.59e-9, abs=2e-12)
+    assert delay == pytest.approx(0.40e-9, abs=2e-12)
+    assert readings[PFD_ZERO:] == [False, False, True, True]
+
+
+PFD_ZERO = bench.PFD_ZERO_CYCLES
+
+
+def test_sampler_timing_factor_of_two():
+    lags = bench.pfd_lags()
+    t, up, dn, clock, pherr = pfd_record(lags, overlap=1.18e-9, delay=0.80e-9)
+    overlap, delay, _ = bench.sampler_timing(t, up, dn, clock, pherr, 0.6, bench.PFD_FIRST, bench.PERIOD, lags)
+    assert overlap == pytest.approx(1.18e-9, abs=2e-12)
+    assert delay == pytest.approx(0.80e-9, abs=2e-12)
+
+
+def test_sampler_timing_swapped_up_and_dn():
+    # Swapping UP and DN leaves the overlap and delay, and the readings follow the size of the lag
+    lags = bench.pfd_lags()
+    t, up, dn, clock, pherr = pfd_record(lags)
+    overlap, delay, readings = bench.sampler_timing(t, dn, up, clock, pherr, 0.6, bench.PFD_FIRST, bench.PERIOD,
+                                                    lags)
+    assert overlap == pytest.approx(0.59e-9, abs=2e-12)
+    assert readings[PFD_ZERO:] == [False, False, True, True]
+
+
+def test_sampler_timing_missing_clock_raises():
+    lags = bench.pfd_lags()
+    t, up, dn, clock, pherr = pfd_record(lags)
+    with pytest.raises(ValueError):
+        bench.sampler_timing(t, up, dn, np.zeros_like(t), pherr, 0.6, bench.PFD_FIRST, bench.PERIOD, lags)
+
+
+def test_sampler_timing_short_record_raises():
+    lags = bench.pfd_lags()
+    t, up, dn, clock, pherr = pfd_record(lags)
+    keep = t < t[-1] - 2 * bench.PERIOD
+    with pytest.raises(ValueError):
+        bench.sampler_timing(t[keep], up[keep], dn[keep], clock[keep], pherr[keep], 0.6, bench.PFD_FIRST,
+                             bench.PERIOD, lags)

@@ -28,7 +28,9 @@ CARRY_STEP = 0.00544
 
 
 def plant_path(corner):
-    return CASES / f"plant_{corner}.json"
+    # The model bench sets LOGIC_PLANT to its measured plant, which then stands for every corner's
+    measured = os.environ.get("LOGIC_PLANT")
+    return Path(measured) if measured else CASES / f"plant_{corner}.json"
 
 
 def record(name, passed, detail, **figures):
@@ -107,6 +109,11 @@ async def cold_start_ss_hot(dut):
 @guarded("cold_start_ff_cold")
 async def cold_start_ff_cold(dut):
     await cold_start_case(dut, "cold_start_ff_cold", LoopParameters.load(plant_path("ff_cold")))
+
+
+@guarded("cold_start_measured")
+async def cold_start_measured(dut):
+    await cold_start_case(dut, "cold_start_measured", LoopParameters.load(os.environ["LOGIC_PLANT"]))
 
 
 @guarded("cold_start_file")
