@@ -38,13 +38,15 @@ SET_SETTLE = 0.5e-9
 WELL_STEP_SETTLE = 0.6e-9
 DRIVE_OHM = 100
 
-# PFD deck: cycles of zero lag for the overlap and the sampling delay, then lags of each sign well
-# inside and well outside the sampler's threshold
-PFD_ZERO_CYCLES = 3
-PFD_LAGS = (100e-12, 1e-9)
+# PFD deck: cycles of zero lag for the overlap and the sampling delay, then lags of each sign across the
+# sampler's threshold
+PFD_ZERO_CYCLES = 2
+PFD_LAGS = (200e-12, 250e-12, 300e-12, 350e-12, 400e-12, 450e-12, 500e-12)
 PFD_FIRST = 1e-9
+PFD_CYCLE = 3e-9
 PFD_PULSE = 0.8e-9
-PFD_STEP = 2e-12
+PFD_OPEN = 0.8e-9
+PFD_STEP = 10e-12
 
 # Well deck: hold VCTRL while the VCO starts, then let it float on the well alone, then charge it.
 # The pump's internal nodes relax for several ns after the release, so the drift is fitted over
@@ -115,7 +117,7 @@ xloadup upb up vdd 0 sg13g2_inv_1
 xloaddn dnb dn vdd 0 sg13g2_inv_1
 
 * Clocks through kit inverters, FB at a set lag in each cycle
-vref ref_src 0 {ref}
+vref ref_src 0 pwl({ref})
 xref ref ref_src vdd 0 sg13g2_inv_1
 vfb fb_src 0 pwl({fb})
 xfb fb fb_src vdd 0 sg13g2_inv_1
@@ -297,18 +299,24 @@ def pfd_lags():
     return [0.0] * PFD_ZERO_CYCLES + [lag for size in PFD_LAGS for lag in (size, -size)]
 
 
+def edge_train(vdd, edges):
+    """Inverter input whose output rises at each of the given times."""
+    points = [f"0 {vdd}"]
+    for edge in edges:
+        points += [f"{edge:.4e} {vdd}", f"{edge + 30e-12:.4e} 0",
+                   f"{edge + PFD_PULSE:.4e} 0", f"{edge + PFD_PULSE + 30e-12:.4e} {vdd}"]
+    return " ".join(points)
+
+
 def pfd_run(workdir, vdd):
     """UP, DN, the sampler's clock and PHERR of the pfd cell over cycles of known FB lag."""
     name = "pfd"
     lags = pfd_lags()
-    points = [f"0 {vdd}"]
-    for cycle, lag in enumerate(lags):
-        edge = PFD_FIRST + cycle * PERIOD + lag
-        points += [f"{edge:.4e} {vdd}", f"{edge + 30e-12:.4e} 0",
-                   f"{edge + PFD_PULSE:.4e} 0", f"{edge + PFD_PULSE + 30e-12:.4e} {vdd}"]
-    stop = PFD_FIRST + len(lags) * PERIOD
-    deck = PFD_DECK.format(includes=spice.include_lines(), vdd=vdd, ref=pump.clock(vdd, PFD_FIRST),
-                           fb=" ".join(points), step=PFD_STEP, stop=f"{stop:.4e}", name=name)
+    refs = [PFD_FIRST + cycle * PFD_CYCLE for cycle in range(len(lags))]
+    stop = PFD_FIRST + len(lags) * PFD_CYCLE
+    deck = PFD_DECK.format(includes=spice.include_lines(), vdd=vdd, ref=edge_train(vdd, refs),
+                           fb=edge_train(vdd, [ref + lag for ref, lag in zip(refs, lags)]), step=PFD_STEP,
+                           stop=f"{stop:.4e}", name=name)
     spice.run(deck, workdir, name)
     data = spice.read_table(Path(workdir) / f"{name}.txt",
                             ["time", "v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xpfd.errd)", "v(pherr)"])
@@ -329,12 +337,12 @@ def sampler_timing(t, up, dn, clock, pherr, threshold, first, period, lags):
              for name, signal, direction in (("up_rise", up, "rise"), ("up_fall", up, "fall"),
                                              ("dn_rise", dn, "rise"), ("dn_fall", dn, "fall"),
                                              ("clock", clock, "rise"))}
-    if t[-1] < first + len(lags) * period - 0.3 * period:
+    if t[-1] < first + len(lags) * period - PFD_OPEN:
         raise ValueError(f"the record ends at {t[-1]:.4g} s, before its last cycle")
     overlaps, delays, readings = [], [], []
     for cycle, lag in enumerate(lags):
-        # Open each cycle 1.2 ns before its REF edge, ahead of an FB edge that leads by 1 ns
-        start = first + cycle * period - 0.3 * period
+        # Open each cycle ahead of an FB edge that leads by the largest lag
+        start = first + cycle * period - PFD_OPEN
         stop = start + period
         inside = {name: times[(times >= start) & (times < stop)] for name, times in edges.items()}
         if any(times.size != 1 for times in inside.values()):
@@ -354,25 +362,42 @@ def sampler_timing(t, up, dn, clock, pherr, threshold, first, period, lags):
     return float(np.mean(overlaps[1:])), float(np.mean(delays[1:])), readings
 
 
+def sampler_threshold(lags, readings):
+    """Least FB lag of either sign that the sampler flags, as the midpoint between the lags around it.
+
+    The first cycle starts the flops and is left out. Every larger lag must read 1 and every smaller 0.
+    """
+    pairs = list(zip(lags, readings))[1:]
+    if len(pairs) != len(lags) - 1 or not pairs:
+        raise ValueError(f"{len(readings)} readings for {len(lags)} lags")
+    edges = []
+    for sign in (1.0, -1.0):
+        side = sorted((abs(lag), bool(reading)) for lag, reading in pairs if lag * sign > 0 or lag == 0.0)
+        low = [size for size, reading in side if not reading]
+        high = [size for size, reading in side if reading]
+        if not low or not high:
+            raise ValueError(f"the sampler does not switch over lags of sign {sign:+.0f}")
+        if max(low) > min(high):
+            raise ValueError(f"the sampler reads 1 at {min(high) * 1e12:.0f} ps but 0 at {max(low) * 1e12:.0f} ps")
+        edges.append(0.5 * (max(low) + min(high)))
+    return float(np.mean(edges)), edges
+
+
 def sampler(workdir, vdd):
-    """Reset overlap and sampling delay of the drawn PFD, checked against the model's rule at each lag."""
+    """Reset overlap of the drawn PFD and the least FB lag of either sign that its sampler flags."""
     data, lags = pfd_run(workdir, vdd)
     overlap, delay, readings = sampler_timing(data["time"], data["v(up)"], data["v(dn)"], data["v(xpfd.errd)"],
-                                              data["v(pherr)"], vdd / 2, PFD_FIRST, PERIOD, lags)
-    print(f"model: PFD reset overlap {overlap * 1e12:.1f} ps, sampler clock {delay * 1e12:.1f} ps after the "
-          "first of UP and DN", flush=True)
-
-    # The first cycle starts the flops, so it is left out of the comparison
-    wrong = []
+                                              data["v(pherr)"], vdd / 2, PFD_FIRST, PFD_CYCLE, lags)
     for lag, reading in list(zip(lags, readings))[1:]:
-        expected = abs(lag) > delay
-        print(f"model: FB lag {lag * 1e12:+6.0f} ps: PHERR {int(reading)} in the cell, {int(expected)} in the "
-              "model", flush=True)
-        if reading != expected:
-            wrong.append(f"{lag * 1e12:+.0f} ps")
-    if wrong:
-        raise ValueError(f"the model's sampler disagrees with the pfd cell at FB lags {', '.join(wrong)}")
-    return overlap, delay
+        print(f"model: FB lag {lag * 1e12:+6.0f} ps: PHERR {int(reading)}", flush=True)
+    threshold, edges = sampler_threshold(lags, readings)
+    print(f"model: PFD reset overlap {overlap * 1e12:.1f} ps, sampler clock {delay * 1e12:.1f} ps after the "
+          f"first of UP and DN, PHERR set from {edges[0] * 1e12:.0f} ps of FB lag and {edges[1] * 1e12:.0f} ps of "
+          f"FB lead", flush=True)
+
+    # The model samples UP xor DN at the threshold after the first of them, which holds the xor's own delay
+    # and the flop's setup time
+    return overlap, threshold
 
 
 def tuning_plan(level):
@@ -640,14 +665,14 @@ def main():
         tables = pool.submit(vco_tables, workdir, vdd, level)
         up, down = pump_currents(workdir, vdd, level)
         r1, c1, c2_filter = filter_values(workdir)
-        overlap, sample_delay = sampler(workdir, vdd)
+        overlap, threshold = sampler(workdir, vdd)
         freq, wells, c_well, leak, fit_error, drift = tables.result()
         delay = delay.result()
 
     parameters = LoopParameters(f_ref_hz=F_REF, n_divide=N_DIVIDE, icp_up_a=up, icp_down_a=down, leak_a=leak,
                                 r1_ohm=r1, c1_f=c1, c2_f=c2_filter + c_well, delay_s=delay,
                                 wells_v=list(wells), freq_hz=freq.tolist(), preset_v=level, corner=corner,
-                                reset_delay_s=overlap, pherr_delay_s=sample_delay)
+                                reset_delay_s=overlap, pherr_delay_s=threshold)
     plant = workdir / "plant.json"
     parameters.save(plant, header={"generated_by": "benches/model.py",
                                    "note": f"Measured on the schematic at corner {corner}.",
@@ -662,7 +687,7 @@ def main():
           f"{vctrl:.3f} V", flush=True)
     result.update({"icp_up_ua": up * 1e6, "icp_down_ua": down * 1e6, "leak_na": leak * 1e9,
                    "delay_ps": delay * 1e12, "fit_error_pct": fit_error, "window_drift_ppm": drift,
-                   "reset_overlap_ps": overlap * 1e12, "sampler_delay_ps": sample_delay * 1e12})
+                   "reset_overlap_ps": overlap * 1e12, "sampler_threshold_ps": threshold * 1e12})
     for name, value in result.items():
         print(f"{name} = {value:.4f}", flush=True)
 

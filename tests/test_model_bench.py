@@ -225,7 +225,7 @@ def test_step_capacitance_refuses_garbled_input(levels, charges, level):
 
 def pfd_record(lags, overlap=0.59e-9, delay=0.40e-9, lead=0.25e-9, vdd=1.2):
     """UP, DN, the sampler's clock and PHERR of an ideal PFD and two-sided sampler."""
-    period = bench.PERIOD
+    period = bench.PFD_CYCLE
     t = np.arange(0, bench.PFD_FIRST + len(lags) * period, 1e-12)
     up = np.zeros_like(t)
     dn = np.zeros_like(t)
@@ -249,12 +249,12 @@ def pfd_record(lags, overlap=0.59e-9, delay=0.40e-9, lead=0.25e-9, vdd=1.2):
 def test_sampler_timing_known_answer():
     lags = bench.pfd_lags()
     t, up, dn, clock, pherr = pfd_record(lags)
-    overlap, delay, readings = bench.sampler_timing(t, up, dn, clock, pherr, 0.6, bench.PFD_FIRST, bench.PERIOD,
+    overlap, delay, readings = bench.sampler_timing(t, up, dn, clock, pherr, 0.6, bench.PFD_FIRST, bench.PFD_CYCLE,
                                                     lags)
     print(f"sampler: overlap {overlap * 1e12:.1f} ps, delay {delay * 1e12:.1f} ps, readings {readings}")
     assert overlap == pytest.approx(0.59e-9, abs=2e-12)
     assert delay == pytest.approx(0.40e-9, abs=2e-12)
-    assert readings[PFD_ZERO:] == [False, False, True, True]
+    assert readings[PFD_ZERO:] == [abs(lag) > 0.40e-9 for lag in lags[PFD_ZERO:]]
 
 
 PFD_ZERO = bench.PFD_ZERO_CYCLES
@@ -262,8 +262,8 @@ PFD_ZERO = bench.PFD_ZERO_CYCLES
 
 def test_sampler_timing_factor_of_two():
     lags = bench.pfd_lags()
-    t, up, dn, clock, pherr = pfd_record(lags, overlap=1.18e-9, delay=0.80e-9)
-    overlap, delay, _ = bench.sampler_timing(t, up, dn, clock, pherr, 0.6, bench.PFD_FIRST, bench.PERIOD, lags)
+    t, up, dn, clock, pherr = pfd_record(lags, overlap=1.18e-9, delay=0.80e-9, lead=0.1e-9)
+    overlap, delay, _ = bench.sampler_timing(t, up, dn, clock, pherr, 0.6, bench.PFD_FIRST, bench.PFD_CYCLE, lags)
     assert overlap == pytest.approx(1.18e-9, abs=2e-12)
     assert delay == pytest.approx(0.80e-9, abs=2e-12)
 
@@ -272,23 +272,55 @@ def test_sampler_timing_swapped_up_and_dn():
     # Swapping UP and DN leaves the overlap and delay, and the readings follow the size of the lag
     lags = bench.pfd_lags()
     t, up, dn, clock, pherr = pfd_record(lags)
-    overlap, delay, readings = bench.sampler_timing(t, dn, up, clock, pherr, 0.6, bench.PFD_FIRST, bench.PERIOD,
+    overlap, delay, readings = bench.sampler_timing(t, dn, up, clock, pherr, 0.6, bench.PFD_FIRST, bench.PFD_CYCLE,
                                                     lags)
     assert overlap == pytest.approx(0.59e-9, abs=2e-12)
-    assert readings[PFD_ZERO:] == [False, False, True, True]
+    assert readings[PFD_ZERO:] == [abs(lag) > 0.40e-9 for lag in lags[PFD_ZERO:]]
 
 
 def test_sampler_timing_missing_clock_raises():
     lags = bench.pfd_lags()
     t, up, dn, clock, pherr = pfd_record(lags)
     with pytest.raises(ValueError):
-        bench.sampler_timing(t, up, dn, np.zeros_like(t), pherr, 0.6, bench.PFD_FIRST, bench.PERIOD, lags)
+        bench.sampler_timing(t, up, dn, np.zeros_like(t), pherr, 0.6, bench.PFD_FIRST, bench.PFD_CYCLE, lags)
 
 
 def test_sampler_timing_short_record_raises():
     lags = bench.pfd_lags()
     t, up, dn, clock, pherr = pfd_record(lags)
-    keep = t < t[-1] - 2 * bench.PERIOD
+    keep = t < t[-1] - 2 * bench.PFD_CYCLE
     with pytest.raises(ValueError):
         bench.sampler_timing(t[keep], up[keep], dn[keep], clock[keep], pherr[keep], 0.6, bench.PFD_FIRST,
-                             bench.PERIOD, lags)
+                             bench.PFD_CYCLE, lags)
+
+
+def test_sampler_threshold_known_answer():
+    lags = bench.pfd_lags()
+    readings = [abs(lag) > 0.32e-9 for lag in lags]
+    threshold, edges = bench.sampler_threshold(lags, readings)
+    assert threshold == pytest.approx(0.325e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("lag_side, lead_side", [(0.27e-9, 0.42e-9), (0.42e-9, 0.27e-9)])
+def test_sampler_threshold_unequal_sides(lag_side, lead_side):
+    lags = bench.pfd_lags()
+    readings = [lag > lag_side if lag > 0 else -lag > lead_side for lag in lags]
+    threshold, edges = bench.sampler_threshold(lags, readings)
+    expected = [0.275e-9 if lag_side < 0.3e-9 else 0.425e-9, 0.425e-9 if lead_side > 0.3e-9 else 0.275e-9]
+    assert edges == pytest.approx(expected, abs=1e-15)
+    assert threshold == pytest.approx(0.35e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("readings", [
+    "never",
+    "always",
+    "not monotonic",
+    "short",
+])
+def test_sampler_threshold_refuses_bad_readings(readings):
+    lags = bench.pfd_lags()
+    values = {"never": [False] * len(lags), "always": [False] + [True] * (len(lags) - 1),
+              "not monotonic": [abs(lag) > 0.32e-9 or abs(lag) == 0.25e-9 for lag in lags],
+              "short": [abs(lag) > 0.32e-9 for lag in lags][:-1]}[readings]
+    with pytest.raises(ValueError):
+        bench.sampler_threshold(lags, values)
