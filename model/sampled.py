@@ -10,6 +10,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
+GAUSS_POINTS = [(float(node), float(weight)) for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS)]
 GRID_STEP_V = 1e-3
 GRID_LOW_V = 0.0
 GRID_HIGH_V = 1.4
@@ -71,7 +72,8 @@ class LoopParameters:
 
             # Extend the table linearly with its end slopes; a cubic would bend away outside
             grid = np.arange(GRID_LOW_V, GRID_HIGH_V + GRID_STEP_V / 2, GRID_STEP_V)
-            self._curves[band] = (interpolator, slope, grid, self._extend(interpolator, slope, grid))
+            values = self._extend(interpolator, slope, grid)
+            self._curves[band] = (interpolator, slope, grid, values, values.tolist())
         return self._curves[band]
 
     def _extend(self, interpolator, slope, voltage):
@@ -82,18 +84,29 @@ class LoopParameters:
         return np.where(voltage > high, value + float(slope(high)) * (voltage - high), value)
 
     def vco_hz(self, band, vctrl):
-        interpolator, slope, _, _ = self._curve(band)
+        interpolator, slope = self._curve(band)[:2]
         return float(self._extend(interpolator, slope, np.asarray(float(vctrl))))
 
     def kvco_hz_per_v(self, band, vctrl):
-        _, slope, _, _ = self._curve(band)
+        slope = self._curve(band)[1]
         vctrl = min(max(float(vctrl), self.wells_v[0]), self.wells_v[-1])
         return float(slope(vctrl))
 
     def vco_fast(self, band, vctrl):
         """Frequency from the band's fine grid, for the loop's inner step."""
-        _, _, grid, values = self._curve(band)
+        _, _, grid, values = self._curve(band)[:4]
         return np.interp(vctrl, grid, values)
+
+    def vco_point(self, band, vctrl):
+        """vco_fast for one voltage, without numpy's overhead on a single value."""
+        values = self._curve(band)[4]
+        position = (vctrl - GRID_LOW_V) / GRID_STEP_V
+        if position <= 0.0:
+            return values[0]
+        index = int(position)
+        if index >= len(values) - 1:
+            return values[-1]
+        return values[index] + (values[index + 1] - values[index]) * (position - index)
 
     def save(self, path, header=None):
         data = dict(header or {})
@@ -210,12 +223,22 @@ class SampledLoop:
             return 0.0 * vctrl
         return self.parameters.vco_fast(band, vctrl) * self.frequency_scale / self.parameters.n_divide
 
-    def _phase_free(self, band, vco_on, coefficients, span):
-        if span <= 0:
+    def _rate(self, band, vctrl, vco_on):
+        if not vco_on:
             return 0.0
-        times = 0.5 * span * (GAUSS_NODES + 1.0)
-        rates = self._fb_rate(band, self.filter.vctrl_at(coefficients, times), vco_on)
-        return 0.5 * span * float(np.dot(GAUSS_WEIGHTS, rates))
+        return self.parameters.vco_point(band, vctrl) * self.frequency_scale / self.parameters.n_divide
+
+    def _vctrl(self, coefficients, time):
+        a, b, d = coefficients[:3]
+        return a + b * time + d * math.exp(-time / self.filter.tau)
+
+    def _phase_free(self, band, vco_on, coefficients, span):
+        if span <= 0 or not vco_on:
+            return 0.0
+        total = 0.0
+        for node, weight in GAUSS_POINTS:
+            total += weight * self._rate(band, self._vctrl(coefficients, 0.5 * span * (node + 1.0)), True)
+        return 0.5 * span * total
 
     def _clamp_hit(self, coefficients, span):
         """First time inside span at which VCTRL meets a clamp, and which clamp, or None."""
@@ -256,7 +279,7 @@ class SampledLoop:
         """Time at which the FB phase advances by needed, within span, or None."""
         clamped = coefficients is None
         if clamped:
-            rate = float(self._fb_rate(band, np.array([self.vctrl]), vco_on)[0])
+            rate = self._rate(band, self.vctrl, vco_on)
             total = rate * span
         else:
             total = self._phase_free(band, vco_on, coefficients, span)
@@ -266,7 +289,7 @@ class SampledLoop:
             return needed / rate, total
         guess = span * needed / total
         for _ in range(30):
-            rate = float(self._fb_rate(band, self.filter.vctrl_at(coefficients, np.array([guess])), vco_on)[0])
+            rate = self._rate(band, self._vctrl(coefficients, guess), vco_on)
             error = self._phase_free(band, vco_on, coefficients, guess) - needed
             step = error / rate
             guess = min(max(guess - step, 0.0), span)
