@@ -31,12 +31,15 @@ TOP_BAND = 63
 CHECKS = ((29, 0.90), (29, 0.60), (27, 0.60))
 TABLE_WELLS = (0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90)
 WELL_CLEARANCE = 0.025
-START = 4e-9
+START = 2e-9
 WINDOW = 0.45e-9
 LEAK_WINDOW = 1.0e-9
 SET_SETTLE = 0.5e-9
 WELL_STEP_SETTLE = 0.6e-9
 DRIVE_OHM = 100
+
+# Steps of the pump sweep from one input state to the next, each solved from its neighbour
+ICP_RAMP = 12
 
 # PFD deck: cycles of zero lag for the overlap and the sampling delay, then lags of each sign across the
 # sampler's threshold
@@ -128,6 +131,30 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(xpfd.errd) v(pherr)
+.endc
+.end
+"""
+
+ICP_DECK = """\
+model bench, pump currents into a held control voltage
+{front}
+* Pump inputs through kit inverters: UP on, then DN on, then both off as vpath sweeps
+bup up_src 0 v=pwl(v(path), 0,0, {ramp},{vdd}, {turn},{vdd})
+xup up up_src vaux 0 sg13g2_inv_1
+bdn dn_src 0 v=pwl(v(path), 0,{vdd}, {ramp},0, {turn},{vdd})
+xdn dn dn_src vaux 0 sg13g2_inv_1
+xcp vdd 0 up dn preset ib_cp vref vctrl cp
+vpath path 0 0
+bvctrl vctrl 0 v={level}
+{convergence}
+
+.control
+set wr_singlescale
+set wr_vecnames
+* Make the transient fallback short, since its result is refused anyway
+optran 1 1 1 1f 1f 0
+dc vpath 0 {turn} 1
+wrdata {table} v(up_src) v(dn_src) bvctrl#branch
 .endc
 .end
 """
@@ -272,13 +299,40 @@ def well_run(workdir, vdd, vctrl):
     return capacitance, leak
 
 
+def pump_run(workdir, vdd, level):
+    """Current into VCTRL held at level with UP on, then DN on, then both off, from one chained DC sweep."""
+    name = "icp"
+    table = f"{name}.txt"
+
+    def deck(setting):
+        return ICP_DECK.format(front=pump.front(vdd, pump.LOAD_BAND, vco_on=False), vdd=vdd, level=f"{level:.6f}",
+                               ramp=ICP_RAMP, turn=2 * ICP_RAMP, table=table, convergence=setting)
+
+    spice.run_retried(deck, workdir, name, pump.CONVERGENCE, "model", refuse=spice.transient_fallback)
+    data = spice.read_table(Path(workdir) / table, ["v-sweep", "v(up_src)", "v(dn_src)", "bvctrl#branch"])
+    return pump_modes(data["v-sweep"], data["bvctrl#branch"], ICP_RAMP)
+
+
+def pump_modes(path, current, ramp):
+    """Currents into VCTRL at the three ends of the sweep: UP on, DN on, both off."""
+    path = np.asarray(path, dtype=float)
+    current = np.asarray(current, dtype=float)
+    found = {}
+    for mode, point in (("up", 0), ("dn", ramp), ("off", 2 * ramp)):
+        match = np.nonzero(np.abs(path - point) < 1e-6)[0]
+        if match.size != 1:
+            raise ValueError(f"the pump sweep holds {match.size} points at step {point}, not one")
+        found[mode] = float(current[match[0]])
+    return found
+
+
 def pump_currents(workdir, vdd, level):
     """Up and down current at the preset level."""
-    currents = pump.pump_currents(workdir, vdd, (level,))
-    up = currents[("up", level)]
-    down = -currents[("dn", level)]
-    print(f"model: DC leakage at the operating point {pump.leakage(currents, level) * 1e9:.2f} nA",
-          flush=True)
+    currents = pump_run(workdir, vdd, level)
+    up = currents["up"]
+    down = -currents["dn"]
+    print(f"model: pump at {level:.4f} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, DC leakage "
+          f"{-currents['off'] * 1e9:.2f} nA", flush=True)
 
     # A source cut by its clamp at the preset leaves a loop that the linear figures cannot describe
     if min(up, down) < 0.5 * max(up, down):

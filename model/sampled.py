@@ -252,15 +252,20 @@ class SampledLoop:
             extreme = tau * math.log(d / (b * tau))
             if 0 < extreme < span:
                 checks.insert(0, extreme)
-        for end in checks:
+        for position, end in enumerate(checks):
             value = a + b * end + d * math.exp(-end / tau)
             for level, side, sign in ((p.clamp_low_v, "low", 1.0), (p.clamp_high_v, "high", -1.0)):
                 if sign * (value - level) < -1e-9:
                     def distance(s):
                         return sign * (a + b * s + d * math.exp(-s / tau) - level)
+                    lower = 0.0
                     if distance(0.0) <= 0:
-                        return 0.0, side
-                    return brentq(distance, 0.0, end, xtol=1e-18, rtol=1e-13), side
+                        # A path that leaves the level inward can only come back after its extremum
+                        if position > 0 and distance(checks[0]) > 0:
+                            lower = checks[0]
+                        else:
+                            return 0.0, side
+                    return brentq(distance, lower, end, xtol=1e-18, rtol=1e-13), side
         return None
 
     def _clamp_release(self, current):
@@ -270,10 +275,21 @@ class SampledLoop:
         sign = 1.0 if self.clamp == "low" else -1.0
         offset = self.v_c1 - level
         if sign * (current + offset / p.r1_ohm) >= 0:
-            return 0.0
+            # Hold a clamp whose free path would leave it by less than 1 nV and come back, because
+            # releasing it would start ever shorter excursions
+            return 0.0 if self._excursion(level, sign, current) > 1e-9 else None
         if sign * current > 0 and sign * offset < 0:
             return self.filter.tau_c1 * math.log(abs(offset) / abs(current * p.r1_ohm))
         return None
+
+    def _excursion(self, level, sign, current):
+        """Largest distance inward from level of the free path that starts there, infinite if it never turns."""
+        a, b, d = self.filter.coefficients(self.v_c1, level, current)[:3]
+        tau = self.filter.tau
+        if b != 0 and d != 0 and d / (b * tau) > 1:
+            extreme = tau * math.log(d / (b * tau))
+            return sign * (a + b * extreme + d * math.exp(-extreme / tau) - level)
+        return math.inf
 
     def _crossing(self, band, vco_on, coefficients, span, needed):
         """Time at which the FB phase advances by needed, within span, or None."""
@@ -401,7 +417,9 @@ class SampledLoop:
                     events.remove((target, kind))
                 self._pfd_event(kind, target if kind == "sample" else now, record)
         else:
-            raise RuntimeError(f"more than {EVENTS_PER_PERIOD} events in one reference period")
+            raise RuntimeError(f"more than {EVENTS_PER_PERIOD} events in one reference period, the last a {reason} "
+                               f"at {now:.6g} s (span {span:.3g} s, VCTRL {self.vctrl:.4f} V, clamp {self.clamp}, "
+                               f"UP {self.up}, DN {self.dn})")
 
         self.time = stop
         if record["pairs"]:

@@ -180,6 +180,25 @@ def test_lock_keeps_pherr_low():
     assert abs(cycles[-1].phase_error_s) < 0.01e-12
 
 
+# Clamp held against leakage
+
+@pytest.mark.parametrize("level, excess", [(0.60, 1e-9), (0.62, 1e-5), (0.64, 1e-7), (0.66, 1e-5), (0.68, 1e-3),
+                                           (0.66, 0.05)])
+def test_clamp_against_leakage_ends(level, excess):
+    # C1 holds a little or much more than the leakage needs, so a release turns back onto the clamp.
+    # Each of the small excesses once released and caught the clamp at the same instant without end.
+    plant = linear_plant(leak=100e-9)
+    plant.clamp_low_v = level
+    loop = SampledLoop(plant, 0, 0.70)
+    loop.vctrl = plant.clamp_low_v
+    loop.clamp = "low"
+    loop.v_c1 = plant.clamp_low_v + 100e-9 * plant.r1_ohm * (1 + excess)
+    cycles = [loop.advance(band=0, cp_en=False, vco_on=False) for _ in range(200)]
+    print(f"excess {excess}: VCTRL {min(c.vctrl_v for c in cycles):.6f} to {max(c.vctrl_v for c in cycles):.6f} V")
+    assert all(cycle.vctrl_v >= plant.clamp_low_v - 1e-9 for cycle in cycles)
+    assert cycles[-1].vctrl_v == pytest.approx(plant.clamp_low_v, abs=1e-6)
+
+
 # Lock sampler
 
 def sampler_plant(sample_delay=0.40e-9, overlap=0.59e-9):

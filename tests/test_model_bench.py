@@ -324,3 +324,23 @@ def test_sampler_threshold_refuses_bad_readings(readings):
               "short": [abs(lag) > 0.32e-9 for lag in lags][:-1]}[readings]
     with pytest.raises(ValueError):
         bench.sampler_threshold(lags, values)
+
+
+# Pump sweep
+
+def pump_sweep(up=140e-6, down=140e-6, off=-2e-9, ramp=bench.ICP_RAMP):
+    path = np.arange(0, 2 * ramp + 1, dtype=float)
+    current = np.interp(path, [0, ramp, 2 * ramp], [up, -down, off])
+    return path, current
+
+
+def test_pump_modes_known_answer():
+    path, current = pump_sweep(up=150e-6, down=120e-6)
+    found = bench.pump_modes(path, current, bench.ICP_RAMP)
+    assert found == {"up": pytest.approx(150e-6), "dn": pytest.approx(-120e-6), "off": pytest.approx(-2e-9)}
+
+
+def test_pump_modes_missing_point_raises():
+    path, current = pump_sweep()
+    with pytest.raises(ValueError):
+        bench.pump_modes(path[:-1], current[:-1], bench.ICP_RAMP)
