@@ -31,10 +31,6 @@ class BenchFailure(RuntimeError):
     pass
 
 
-class NoValidLock(BenchFailure):
-    """The cold start ran to its end but gave no lock that the lock time may be taken from."""
-
-
 def workdir_default():
     return Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
 
@@ -105,24 +101,6 @@ def run_cases(workdir, cases, extra_env=None):
             entry = json.loads(line)
             records[entry["case"]] = entry
     return records
-
-
-def cold_start(plant_path, workdir):
-    """Lock time in us of a cold start around SampledLoop with the given parameters."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    plant_path = Path(plant_path)
-    if not plant_path.is_file():
-        raise BenchFailure(f"missing {plant_path}")
-    records = run_cases(workdir, ["cold_start_file"], {"LOGIC_PLANT": str(plant_path.resolve())})
-    entry = records.get("cold_start_file")
-    if entry is None:
-        raise BenchFailure(f"cold start wrote no result (see {workdir / 'cases.log'})")
-    if not entry["passed"]:
-        raise NoValidLock(f"cold start: {entry['detail']}")
-    if abs(entry["lock_error_ps"]) * 1e-12 >= LOCK_ERROR_LIMIT_S:
-        raise NoValidLock(f"cold start locked with {entry['lock_error_ps']:.1f} ps of phase error")
-    return float(entry["lock_us"])
 
 
 def main():

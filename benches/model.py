@@ -684,7 +684,10 @@ def tuning_figures(data, plan, times, wells, level):
 def case_list(plant, workdir):
     """The logic's cases on this corner's measured plant; returns the lock time and the failures."""
     from benches import logic
-    records = logic.run_cases(workdir, logic.MODEL_CASES, {"LOGIC_PLANT": str(Path(plant).resolve())})
+    try:
+        records = logic.run_cases(workdir, logic.MODEL_CASES, {"LOGIC_PLANT": str(Path(plant).resolve())})
+    except logic.BenchFailure as error:
+        raise ValueError(f"logic cases: {error}") from error
     failures = 0
     for name in logic.MODEL_CASES:
         entry = records.get(name)
@@ -747,6 +750,8 @@ def main():
 
     # Run the logic's cases on this corner's plant, the cold start among them
     lock_us, failures = case_list(plant, workdir / "cases")
+    for name, wall, cpu in spice.history:
+        print(f"model: run {name}: wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
     print(f"model: done in {time.time() - began:.0f} s", flush=True)
     print(f"case_failures = {failures}", flush=True)
     if lock_us is not None:

@@ -116,17 +116,6 @@ async def cold_start_measured(dut):
     await cold_start_case(dut, "cold_start_measured", LoopParameters.load(os.environ["LOGIC_PLANT"]))
 
 
-@guarded("cold_start_file")
-async def cold_start_file(dut):
-    # Cold start for the model bench, on the parameters it measured
-    parameters = LoopParameters.load(os.environ["LOGIC_PLANT"])
-    plant, sample, lock_us, why = await lock_from_cold(dut, parameters)
-    if sample is None:
-        record("cold_start_file", False, why)
-    record("cold_start_file", True, lock_figures(sample, lock_us), lock_us=lock_us,
-           lock_error_ps=sample.phase_error_s * 1e12, band=sample.band)
-
-
 def narrow_bands(parameters, tuning):
     """Scale every band's well tuning about its preset frequency; returns a target between bands 31 and 32."""
     for band, row in enumerate(parameters.freq_hz):
