@@ -98,8 +98,11 @@ xcwell drive 0 cap_cmim w=17.2e-6 l=17.2e-6 m=1
 vsense drive vctrl 0
 .ic v(vctrl)={start} v(drive)={start} v(outp)=0.05 v(outn)=-0.05
 .options method=trap
+{convergence}
 .tran {step} {stop} 0 {step}
 .control
+* Make the transient fallback short, since its result is refused anyway
+optran 1 1 1 1f 1f 0
 run
 set wr_singlescale
 set wr_vecnames
@@ -513,11 +516,16 @@ def tuning_run(workdir, vdd, plan):
         raise ValueError("the pump bench's front no longer holds its band bits as expected")
     front = front.replace(static, vco.bit_sources(bands, [0.0] + [row[0] for row in times[1:]], vdd))
     stop = times[-1][2] + 20e-12
-    deck = TUNING_DECK.format(front=front, pump=idle_pump(vdd), well=pwl(wells, [row[0] for row in times], 20e-12),
-                              resistance=DRIVE_OHM, start=wells[0], step=vco.MAX_STEP, stop=f"{stop:.4e}",
-                              name=name)
+    def deck(setting):
+        return TUNING_DECK.format(front=front, pump=idle_pump(vdd), well=pwl(wells, [row[0] for row in times], 20e-12),
+                                  resistance=DRIVE_OHM, start=wells[0], step=vco.MAX_STEP, stop=f"{stop:.4e}",
+                                  name=name, convergence=setting)
+
+    # At ff_cold the first operating point failed and ngspice's own transient fallback then ran for
+    # about 30 minutes, so the fallback is cut short and refused, and the next setting is tried
     began = time.time()
-    spice.run(deck, workdir, name, spice.LONG)
+    spice.run_retried(deck, workdir, name, pump.CONVERGENCE, "model", refuse=spice.transient_fallback,
+                      priority=spice.LONG)
     data = spice.read_table(Path(workdir) / f"{name}.txt", ["time", "v(vctrl)", "v(outp)", "v(outn)", "i(vsense)"])
     print(f"model: tuning run, {len(plan)} segments over {stop * 1e9:.1f} ns, done in {time.time() - began:.0f} s",
           flush=True)
