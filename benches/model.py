@@ -529,32 +529,27 @@ def tuning_run(workdir, vdd, plan):
     front = front.replace(static, vco.bit_sources(bands, [0.0] + [row[0] for row in times[1:]], vdd))
     stop = times[-1][2] + 20e-12
 
-    def deck(setting, length=stop):
+    def deck(setting):
         return TUNING_DECK.format(front=front, pump=idle_pump(vdd), well=pwl(wells, [row[0] for row in times], 20e-12),
-                                  resistance=DRIVE_OHM, start=wells[0], step=vco.MAX_STEP, stop=f"{length:.4e}",
+                                  resistance=DRIVE_OHM, start=wells[0], step=vco.MAX_STEP, stop=f"{stop:.4e}",
                                   name=name, convergence=setting)
 
     # At ff_cold no convergence setting finds the free operating point, and a run started from the
-    # transient fallback holds nothing of its .ic. A probe a few steps long picks the first setting that
-    # converges, where the primed one starts from every node of an operating point with VCTRL held.
+    # transient fallback holds nothing of its .ic. The run therefore starts from every node of an
+    # operating point with VCTRL held, which a fallback may give because the source keeps VCTRL in place.
     primed = []
 
-    def probe(setting):
+    def primed_deck(setting):
         if setting == pump.PRIMED:
             if not primed:
                 hold = HOLD_DECK.format(front=front, pump=idle_pump(vdd), start=wells[0])
                 primed.append(pump.primer(workdir, f"{name}_hold", hold))
             setting = primed[0]
-        chosen.append(setting)
-        return deck(setting, 4 * vco.MAX_STEP)
+        return deck(setting)
 
     began = time.time()
-    chosen = []
-    spice.run_retried(probe, workdir, f"{name}_op", pump.TRANSIENT_SETTINGS, "model",
+    spice.run_retried(primed_deck, workdir, name, (pump.PRIMED,) + pump.CONVERGENCE, "model",
                       refuse=spice.transient_fallback, priority=spice.LONG)
-    log = spice.run(deck(chosen[-1]), workdir, name, spice.LONG)
-    if spice.transient_fallback(log):
-        raise spice.SimulationError(f"{name}: the operating point came from the transient fallback")
     data = spice.read_table(Path(workdir) / f"{name}.txt", ["time", "v(vctrl)", "v(outp)", "v(outn)", "i(vsense)"])
     print(f"model: tuning run, {len(plan)} segments over {stop * 1e9:.1f} ns, done in {time.time() - began:.0f} s",
           flush=True)
