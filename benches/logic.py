@@ -22,13 +22,13 @@ CASES = ["cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "beyond_rea
          "warm_up_ff_cold", "carry_ff_cold", "search_fail_bank_fast", "search_fail_bank_slow",
          "registers"]
 
+# The model bench runs the cases on the plant that it measured at its corner, one cold start among them
+MODEL_COLD_START = "cold_start_measured"
+MODEL_CASES = [MODEL_COLD_START] + [name for name in CASES if not name.startswith("cold_start_")]
+
 
 class BenchFailure(RuntimeError):
     pass
-
-
-class NoValidLock(BenchFailure):
-    """The cold start ran to its end but gave no lock that the lock time may be taken from."""
 
 
 def workdir_default():
@@ -101,24 +101,6 @@ def run_cases(workdir, cases, extra_env=None):
             entry = json.loads(line)
             records[entry["case"]] = entry
     return records
-
-
-def cold_start(plant_path, workdir):
-    """Lock time in us of a cold start around SampledLoop with the given parameters."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    plant_path = Path(plant_path)
-    if not plant_path.is_file():
-        raise BenchFailure(f"missing {plant_path}")
-    records = run_cases(workdir, ["cold_start_file"], {"LOGIC_PLANT": str(plant_path.resolve())})
-    entry = records.get("cold_start_file")
-    if entry is None:
-        raise BenchFailure(f"cold start wrote no result (see {workdir / 'cases.log'})")
-    if not entry["passed"]:
-        raise NoValidLock(f"cold start: {entry['detail']}")
-    if abs(entry["lock_error_ps"]) * 1e-12 >= LOCK_ERROR_LIMIT_S:
-        raise NoValidLock(f"cold start locked with {entry['lock_error_ps']:.1f} ps of phase error")
-    return float(entry["lock_us"])
 
 
 def main():

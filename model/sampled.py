@@ -10,6 +10,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
+GAUSS_POINTS = [(float(node), float(weight)) for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS)]
 GRID_STEP_V = 1e-3
 GRID_LOW_V = 0.0
 GRID_HIGH_V = 1.4
@@ -71,7 +72,8 @@ class LoopParameters:
 
             # Extend the table linearly with its end slopes; a cubic would bend away outside
             grid = np.arange(GRID_LOW_V, GRID_HIGH_V + GRID_STEP_V / 2, GRID_STEP_V)
-            self._curves[band] = (interpolator, slope, grid, self._extend(interpolator, slope, grid))
+            values = self._extend(interpolator, slope, grid)
+            self._curves[band] = (interpolator, slope, grid, values, values.tolist())
         return self._curves[band]
 
     def _extend(self, interpolator, slope, voltage):
@@ -82,18 +84,29 @@ class LoopParameters:
         return np.where(voltage > high, value + float(slope(high)) * (voltage - high), value)
 
     def vco_hz(self, band, vctrl):
-        interpolator, slope, _, _ = self._curve(band)
+        interpolator, slope = self._curve(band)[:2]
         return float(self._extend(interpolator, slope, np.asarray(float(vctrl))))
 
     def kvco_hz_per_v(self, band, vctrl):
-        _, slope, _, _ = self._curve(band)
+        slope = self._curve(band)[1]
         vctrl = min(max(float(vctrl), self.wells_v[0]), self.wells_v[-1])
         return float(slope(vctrl))
 
     def vco_fast(self, band, vctrl):
         """Frequency from the band's fine grid, for the loop's inner step."""
-        _, _, grid, values = self._curve(band)
+        _, _, grid, values = self._curve(band)[:4]
         return np.interp(vctrl, grid, values)
+
+    def vco_point(self, band, vctrl):
+        """vco_fast for one voltage, without numpy's overhead on a single value."""
+        values = self._curve(band)[4]
+        position = (vctrl - GRID_LOW_V) / GRID_STEP_V
+        if position <= 0.0:
+            return values[0]
+        index = int(position)
+        if index >= len(values) - 1:
+            return values[-1]
+        return values[index] + (values[index + 1] - values[index]) * (position - index)
 
     def save(self, path, header=None):
         data = dict(header or {})
@@ -121,6 +134,7 @@ class Cycle:
     phase_error_s: float
     vctrl_v: float
     pherr: bool
+    pherr_samples: list = field(default_factory=list)
 
 
 class Filter:
@@ -181,6 +195,7 @@ class SampledLoop:
         self.up_since = None
         self.dn_since = None
         self.reset_at = None
+        self.sample_at = []
         self.pherr = False
         self.pending_fb = []
 
@@ -208,12 +223,22 @@ class SampledLoop:
             return 0.0 * vctrl
         return self.parameters.vco_fast(band, vctrl) * self.frequency_scale / self.parameters.n_divide
 
-    def _phase_free(self, band, vco_on, coefficients, span):
-        if span <= 0:
+    def _rate(self, band, vctrl, vco_on):
+        if not vco_on:
             return 0.0
-        times = 0.5 * span * (GAUSS_NODES + 1.0)
-        rates = self._fb_rate(band, self.filter.vctrl_at(coefficients, times), vco_on)
-        return 0.5 * span * float(np.dot(GAUSS_WEIGHTS, rates))
+        return self.parameters.vco_point(band, vctrl) * self.frequency_scale / self.parameters.n_divide
+
+    def _vctrl(self, coefficients, time):
+        a, b, d = coefficients[:3]
+        return a + b * time + d * math.exp(-time / self.filter.tau)
+
+    def _phase_free(self, band, vco_on, coefficients, span):
+        if span <= 0 or not vco_on:
+            return 0.0
+        total = 0.0
+        for node, weight in GAUSS_POINTS:
+            total += weight * self._rate(band, self._vctrl(coefficients, 0.5 * span * (node + 1.0)), True)
+        return 0.5 * span * total
 
     def _clamp_hit(self, coefficients, span):
         """First time inside span at which VCTRL meets a clamp, and which clamp, or None."""
@@ -227,15 +252,20 @@ class SampledLoop:
             extreme = tau * math.log(d / (b * tau))
             if 0 < extreme < span:
                 checks.insert(0, extreme)
-        for end in checks:
+        for position, end in enumerate(checks):
             value = a + b * end + d * math.exp(-end / tau)
             for level, side, sign in ((p.clamp_low_v, "low", 1.0), (p.clamp_high_v, "high", -1.0)):
                 if sign * (value - level) < -1e-9:
                     def distance(s):
                         return sign * (a + b * s + d * math.exp(-s / tau) - level)
+                    lower = 0.0
                     if distance(0.0) <= 0:
-                        return 0.0, side
-                    return brentq(distance, 0.0, end, xtol=1e-18, rtol=1e-13), side
+                        # A path that leaves the level inward can only come back after its extremum
+                        if position > 0 and distance(checks[0]) > 0:
+                            lower = checks[0]
+                        else:
+                            return 0.0, side
+                    return brentq(distance, lower, end, xtol=1e-18, rtol=1e-13), side
         return None
 
     def _clamp_release(self, current):
@@ -245,16 +275,27 @@ class SampledLoop:
         sign = 1.0 if self.clamp == "low" else -1.0
         offset = self.v_c1 - level
         if sign * (current + offset / p.r1_ohm) >= 0:
-            return 0.0
+            # Hold a clamp whose free path would leave it by less than 1 nV and come back, because
+            # releasing it would start ever shorter excursions
+            return 0.0 if self._excursion(level, sign, current) > 1e-9 else None
         if sign * current > 0 and sign * offset < 0:
             return self.filter.tau_c1 * math.log(abs(offset) / abs(current * p.r1_ohm))
         return None
+
+    def _excursion(self, level, sign, current):
+        """Largest distance inward from level of the free path that starts there, infinite if it never turns."""
+        a, b, d = self.filter.coefficients(self.v_c1, level, current)[:3]
+        tau = self.filter.tau
+        if b != 0 and d != 0 and d / (b * tau) > 1:
+            extreme = tau * math.log(d / (b * tau))
+            return sign * (a + b * extreme + d * math.exp(-extreme / tau) - level)
+        return math.inf
 
     def _crossing(self, band, vco_on, coefficients, span, needed):
         """Time at which the FB phase advances by needed, within span, or None."""
         clamped = coefficients is None
         if clamped:
-            rate = float(self._fb_rate(band, np.array([self.vctrl]), vco_on)[0])
+            rate = self._rate(band, self.vctrl, vco_on)
             total = rate * span
         else:
             total = self._phase_free(band, vco_on, coefficients, span)
@@ -264,7 +305,7 @@ class SampledLoop:
             return needed / rate, total
         guess = span * needed / total
         for _ in range(30):
-            rate = float(self._fb_rate(band, self.filter.vctrl_at(coefficients, np.array([guess])), vco_on)[0])
+            rate = self._rate(band, self._vctrl(coefficients, guess), vco_on)
             error = self._phase_free(band, vco_on, coefficients, guess) - needed
             step = error / rate
             guess = min(max(guess - step, 0.0), span)
@@ -273,6 +314,7 @@ class SampledLoop:
         return guess, total
 
     def _pfd_event(self, kind, time, record):
+        idle = not (self.up or self.dn)
         if kind == "ref":
             if self.reset_at is None and not self.up:
                 self.up = True
@@ -287,8 +329,14 @@ class SampledLoop:
             self.up = self.dn = False
             self.up_since = self.dn_since = None
             self.reset_at = None
-        elif kind == "pherr":
-            self.pherr = self.up or self.dn
+        elif kind == "sample":
+            # The sampler takes UP xor DN on UP or DN delayed, so an error of either sign that is longer
+            # than the delay reads 1 and the reset overlap reads 0
+            self.sample_at.remove(time)
+            self.pherr = self.up != self.dn
+            record["samples"].append((time, self.pherr))
+        if idle and (self.up or self.dn):
+            self.sample_at.append(time + self.parameters.pherr_delay_s)
         if self.up and self.dn and self.reset_at is None:
             self.reset_at = time + self.parameters.reset_delay_s
 
@@ -302,8 +350,8 @@ class SampledLoop:
             ref_time = start + 0.5 * self.period
             if p.ref_jitter_s > 0:
                 ref_time += float(self.rng.normal(0.0, p.ref_jitter_s))
-            events += [(ref_time, "ref"), (ref_time + p.pherr_delay_s, "pherr")]
-        record = {"fb": [], "pairs": []}
+            events.append((ref_time, "ref"))
+        record = {"fb": [], "pairs": [], "samples": []}
         area = 0.0
         now = start
 
@@ -312,6 +360,7 @@ class SampledLoop:
             upcoming = events + [(when, "fb") for when in self.pending_fb]
             if self.reset_at is not None:
                 upcoming.append((self.reset_at, "reset"))
+            upcoming += [(when, "sample") for when in self.sample_at]
             target, kind = min([item for item in upcoming if item[0] < stop], default=(stop, "end"))
             span = max(target - now, 0.0)
             reason = kind
@@ -364,11 +413,13 @@ class SampledLoop:
             elif reason != "crossing":
                 if kind == "fb":
                     self.pending_fb.remove(target)
-                elif kind != "reset":
+                elif kind not in ("reset", "sample"):
                     events.remove((target, kind))
-                self._pfd_event(kind, now, record)
+                self._pfd_event(kind, target if kind == "sample" else now, record)
         else:
-            raise RuntimeError(f"more than {EVENTS_PER_PERIOD} events in one reference period")
+            raise RuntimeError(f"more than {EVENTS_PER_PERIOD} events in one reference period, the last a {reason} "
+                               f"at {now:.6g} s (span {span:.3g} s, VCTRL {self.vctrl:.4f} V, clamp {self.clamp}, "
+                               f"UP {self.up}, DN {self.dn})")
 
         self.time = stop
         if record["pairs"]:
@@ -380,7 +431,7 @@ class SampledLoop:
         else:
             phase_error = 0.0
         return Cycle(ref_time_s=ref_time, fb_edges_s=record["fb"], phase_error_s=phase_error,
-                     vctrl_v=area / self.period, pherr=self.pherr)
+                     vctrl_v=area / self.period, pherr=self.pherr, pherr_samples=record["samples"])
 
     def trajectory(self, cycles):
         return np.array([self.advance(band=self.band).phase_error_s for _ in range(cycles)])

@@ -28,7 +28,9 @@ CARRY_STEP = 0.00544
 
 
 def plant_path(corner):
-    return CASES / f"plant_{corner}.json"
+    # The model bench sets LOGIC_PLANT to its measured plant, which then stands for every corner's
+    measured = os.environ.get("LOGIC_PLANT")
+    return Path(measured) if measured else CASES / f"plant_{corner}.json"
 
 
 def record(name, passed, detail, **figures):
@@ -109,15 +111,9 @@ async def cold_start_ff_cold(dut):
     await cold_start_case(dut, "cold_start_ff_cold", LoopParameters.load(plant_path("ff_cold")))
 
 
-@guarded("cold_start_file")
-async def cold_start_file(dut):
-    # Cold start for the model bench, on the parameters it measured
-    parameters = LoopParameters.load(os.environ["LOGIC_PLANT"])
-    plant, sample, lock_us, why = await lock_from_cold(dut, parameters)
-    if sample is None:
-        record("cold_start_file", False, why)
-    record("cold_start_file", True, lock_figures(sample, lock_us), lock_us=lock_us,
-           lock_error_ps=sample.phase_error_s * 1e12, band=sample.band)
+@guarded("cold_start_measured")
+async def cold_start_measured(dut):
+    await cold_start_case(dut, "cold_start_measured", LoopParameters.load(os.environ["LOGIC_PLANT"]))
 
 
 def narrow_bands(parameters, tuning):
