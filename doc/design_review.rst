@@ -304,3 +304,72 @@ Review of revision 3
      - Major.
      - KVCO spread of 2× or less over corners and lockable bands, and C1 up to 24 pF with R1 near 9 kΩ.
      - Model bench rows at every corner and band.
+
+Review of the loop at every corner
+----------------------------------
+
+Four reviewers read the landed design block by block (VCO and bias; PFD, pump, filter and window; divider and
+converters; loop, model, logic and CI cost), ran short decks of their own at one corner and read the logs of a
+clean-clone check. Rows CR-5, CR-6, CR-7, CR-8, CR-9, CR-10, CR-11 and CR-14 change circuits and wait for the
+issues that redesign those blocks; they stand in the open items until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - A run stopped by the benches' 900 s watchdog was retried as a convergence failure, and under a load of
+       14 to 31 every bench at tt passed its time-out. Benches started up to 12 ngspice each beside seven
+       others.
+     - Blocker, CI fails under load.
+     - No wall-clock limit inside a bench. A run is repeated only when its log shows a convergence failure.
+       One pool of lock files holds every ngspice of the check, the faults' copies included, to the cores,
+       and the chain of the loop bench at tt up to its 40-cycle run goes first.
+     - ``.ci/run`` prints every bench run's CPU and ngspice count and their sum with the wall time; runner
+       tests in ``tests/test_spice_retry.py``. Open while the sum is over 10 000 s (``ci_time``).
+   * - CR-2
+     - Every cocotb case ran on first-cut plants (Icp 140 µA, R1 9.0 kΩ), not on what the corner gives.
+     - Serious.
+     - The model bench runs the case list on the parameters it measures at its corner.
+     - Own row ``model_case_failures`` at every corner.
+   * - CR-3
+     - Band frequencies were read while the tail and the bank still settled, so a bank step could be off by
+       12 % of an LSB.
+     - Minor.
+     - Every band starts from its settled state, and a frequency window whose halves differ by more than
+       50 ppm fails the bench.
+     - VCO bench; ``tests/test_vco_bench.py``.
+   * - CR-4
+     - The VCO bench drove WELL through 1 kΩ and 0.44 pF, stiffer than the loop.
+     - Minor.
+     - WELL is driven through the ``lpf`` cell from a high-impedance source.
+     - VCO bench, ``forward_max_v`` and ``stress_max_v``.
+   * - CR-12
+     - The static offset and the leakage were measured with the VCO off.
+     - Serious.
+     - The offset is taken with the VCO running over 12 cycles at 0.65, 0.72 and 0.85 V, and the leakage with
+       the tail on at the ripple's trough.
+     - Pump bench, ``offset_ps`` and ``leak_na``.
+   * - CR-13
+     - The model's PHERR sampled ``up or dn`` at REF + 0.5 ns, so FB leading REF never raised it.
+     - Serious.
+     - The model samples UP xor DN at the overlap and threshold that the model bench measures on the pfd cell
+       at its corner.
+     - ``tests/test_model.py``: FB leading by 400 ps reads 1.
+   * - CR-15
+     - The pump bench paid each operating point twice and simulated 931 ns to reach a steady state.
+     - Serious, CI time.
+     - The floor comes from one operating point, one offset run holds both lags, catch runs last 8 ns.
+     - Pump bench CPU line.
+   * - CR-16
+     - ``err40_ratio`` was read at cycle 39, where the error crosses zero, and ``err10_ratio`` dropped its
+       sign.
+     - Minor.
+     - ``err40_ratio`` is the largest error of the last five cycles over the start, and ``err10_ratio`` is
+       signed.
+     - Loop bench; own row ``lock_sign_direction`` (at least 0) beside ``lock_sign``.
