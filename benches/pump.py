@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,13 +16,15 @@ from lisle import measure, spice  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1.0 / F_REF
-PROCESSES = int(os.environ.get("PUMP_PROCESSES", "2"))
+
+# Runs wait for a slot of the ngspice pool, so the bench may queue every run at once
+PROCESSES = int(os.environ.get("PUMP_PROCESSES", "8"))
 
 # At least 50 steps a cycle of the VCO up to 9 GHz
 VCO_STEP = 2.2e-12
 
-# Runs without the oscillator only need the PFD and switch edges resolved
-PUMP_STEP = 5e-12
+# Largest step of a run without the oscillator; the PFD's edges and the truncation error set the rest
+PUMP_STEP = 20e-12
 
 # Band 32 loads the well near mid-range. Band 0 has every bank bit cleared, the
 # highest frequency and the largest KVCO, so the spur is taken with its gain.
@@ -30,20 +33,32 @@ TOP_BAND = 0
 
 ICP_WELLS = (0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90)
 OFFSET_WELLS = (0.65, 0.72, 0.85)
-OFFSET_LAGS = (0.0, 30e-12)
-OFFSET_SKIP = 2
-OFFSET_CYCLES = 5
+OFFSET_LAG = 30e-12
+
+# Lag of each measured cycle in units of OFFSET_LAG. The order 0, 1, 1, 0 cancels a straight drift of
+# the charge a cycle, which the running VCO gives as its tail settles.
+LAG_ORDER = (0, 1, 1, 0)
+RUNNING_SKIP = 1
+RUNNING_CYCLES = 3 * len(LAG_ORDER)
+HELD_SKIP = 2
+HELD_CYCLES = len(LAG_ORDER)
+
 KVCO_WELLS = (0.6, 0.68, 0.85)
 KVCO_HOLD = 4e-9
 KVCO_WINDOW = 1.5e-9
 
 ENABLE_AT = 0.5e-9
 START_TOLERANCE = 0.02
-CATCH_STOP = 20e-9
-SETTLE_TIME_CONSTANTS = 4
-SETTLE_STEP = 50e-12
-SPUR_CYCLES = 14
-SPUR_SKIP = 6
+CATCH_STOP = 8e-9
+SPUR_SKIP = 2
+SPUR_CYCLES = 10
+
+# Leakage run: the VCO's start, then whole VCO cycles to the end
+LEAK_SETTLE = 2e-9
+LEAK_STOP = 6e-9
+
+# Where the floor clamp holds VCTRL with DN on, for the held sweep that primes the floor's operating point
+FLOOR_GUESS = 0.59
 
 # Setup of sg13g2_dfrbp_1 D before CLK at the fastest slews in the kit's liberty
 # files (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C)
@@ -58,16 +73,13 @@ CONVERGENCE = ("", ".options gminsteps=200", ".options gmin=1e-10", ".options vn
                ".nodeset v(xbias.qa)=0.7 v(xbias.qb)=0.7 v(xbias.pgb)=0.7 v(xbias.vh)=0.3 v(vref)=0.6",
                ".options rshunt=1e12")
 
-# Stands in the settings for a .nodeset of every node from an operating point with VCTRL held
+# Stands in the settings for a .nodeset of every node from an operating point with VCTRL held.
+# It goes first for the transients, because at tt the default setting fell back for every one of them.
 PRIMED = "nodeset from a held VCTRL"
-TRANSIENT_SETTINGS = CONVERGENCE[:1] + (PRIMED,) + CONVERGENCE[1:]
+TRANSIENT_SETTINGS = (PRIMED,) + CONVERGENCE
 
 # Where the preset run holds VCTRL for its nodeset: the level is 0.70 V of the cp's divider on VREF
 PRESET_GUESS = 0.70
-
-# Sheet values of the kit at typical, used only to size the floor run
-RPPD_OHM_PER_SQUARE = 260.0
-CMIM_F_PER_M2 = 1.5e-3
 
 FRONT = """\
 {includes}
@@ -190,6 +202,9 @@ wrdata {table} all
 .end
 """
 
+# A run stops after its first two steps when its start is not the .ic, because ngspice's transient
+# fallback ignores the .ic. The log then shows the fallback, and the next setting is tried without
+# paying for the rest of the run.
 TRAN_DECK = """\
 pump bench, {title}
 {front}
@@ -201,10 +216,79 @@ pump bench, {title}
 .control
 * Make the transient fallback short, since its result is refused anyway
 optran 1 1 1 1f 1f 0
+stop after 2
 run
+let start = v(vctrl)[0]
+if abs(start - {start}) > 1e-3
+  echo start refused $&start
+  quit
+end
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {vectors}
+.endc
+.end
+"""
+
+FLOOR_DECK = """\
+pump bench, steady floor with DN held on
+{front}
+{pump}
+xlpf vctrl 0 lpf
+.nodeset v(vctrl)={guess} v(xlpf.zero)={guess}
+{convergence}
+
+.control
+* Make the transient fallback short, since its result is refused anyway
+optran 1 1 1 1f 1f 0
+op
+let level = v(vctrl)
+echo floor $&level
+.endc
+.end
+"""
+
+# VCTRL held at the trough of the well's ripple with the VCO running and the pump idle. The start of
+# the tank is the .ic that the fallback would drop, so it is the check.
+LEAK_DECK = """\
+pump bench, leakage at {level} V with the VCO running
+{front}
+{pump}
+vhold vctrl 0 {level}
+.ic{kick}
+.options method=trap
+{convergence}
+.tran {step} {stop} 0 {step}
+.control
+* Make the transient fallback short, since its result is refused anyway
+optran 1 1 1 1f 1f 0
+stop after 2
+run
+let start = v(outp)[0] - v(outn)[0]
+if abs(start - 0.1) > 1e-3
+  echo start refused $&start
+  quit
+end
+resume
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(outp) v(outn) i(vhold)
+.endc
+.end
+"""
+
+LEAK_HOLD_DECK = """\
+pump bench, operating point held at {level} V with the VCO's tail on
+{front}
+{pump}
+vhold vctrl 0 {level}
+
+.control
+* Make the transient fallback short; a held VCTRL keeps its result usable as a nodeset
+optran 1 1 1 1f 1f 0
+op
+print all
 .endc
 .end
 """
@@ -294,7 +378,7 @@ def preset_level(workdir, vdd):
     return preset
 
 
-def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None):
+def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None, modes=("up", "dn", "off")):
     """Up and down currents into VCTRL held at each voltage, and the current with both sources off.
 
     Returns a dict keyed by (mode, well) with mode up, dn or off. Every current is
@@ -306,6 +390,7 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None):
     which this deck does not compare with the running core. Down currents are
     negative. Each mode is one run: a DC sweep that walks VCTRL from anchor (default:
     the well nearest PRESET_GUESS) up to the highest well and then down to the lowest.
+    modes picks the runs.
     """
     workdir = Path(workdir)
     if anchor is None:
@@ -319,7 +404,9 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None):
     result = {}
 
     # Inverter inputs low assert UP or DN
-    for mode, up, dn in (("up", 0.0, vdd), ("dn", vdd, 0.0), ("off", vdd, vdd)):
+    inputs = {"up": (0.0, vdd), "dn": (vdd, 0.0), "off": (vdd, vdd)}
+    for mode in modes:
+        up, dn = inputs[mode]
         name = f"icp_{mode}"
         table = f"{name}.txt"
 
@@ -344,10 +431,10 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None):
 
             # The source's branch current is the current that the cp drives into VCTRL
             result[(mode, well)] = float(np.interp(well, levels, current))
+    units = {"up": (1e6, "uA"), "dn": (-1e6, "uA"), "off": (1e9, "nA")}
     for well in wells:
-        print(f"pump: VCTRL {well:.3f} V: up {result[('up', well)] * 1e6:.2f} uA, "
-              f"down {-result[('dn', well)] * 1e6:.2f} uA, off {result[('off', well)] * 1e9:+.2f} nA",
-              flush=True)
+        print(f"pump: VCTRL {well:.3f} V: " + ", ".join(
+            f"{mode} {result[(mode, well)] * units[mode][0]:+.2f} {units[mode][1]}" for mode in modes), flush=True)
     return result
 
 
@@ -361,36 +448,55 @@ def leakage(currents, preset):
     return -currents[("off", preset)]
 
 
-def transient(workdir, vdd, name, title, ref, fb, stop, start, band=LOAD_BAND, vco_on=True, step=VCO_STEP,
-              extra=()):
-    signals = ["vctrl", "xlpf.zero", "up", "dn", "ref", "fb", "outp", "outn", "xpfd.errd"] + list(extra)
-    vectors = " ".join(f"v({signal})" for signal in signals) + " i(vsense)"
+class Primers:
+    """Node voltages from a held sweep, one for each kind of deck and start level.
 
-    def deck(setting, length=stop, label=name):
-        return TRAN_DECK.format(title=title, front=front(vdd, band, vco_on), pump=PUMP.format(ref=ref, fb=fb),
-                                start=start, kick=KICK if vco_on else "", step=step, stop=length, name=label,
+    Runs whose decks agree at DC share one: the clocks' sources all sit at their first level there, so a
+    run's lag or stopped clock does not change its operating point.
+    """
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+        self.lock = threading.Lock()
+        self.locks = {}
+        self.found = {}
+
+    def get(self, key, name, title, front_text, pump_text, start):
+        with self.lock:
+            lock = self.locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self.found:
+                self.found[key] = swept_primer(self.workdir, name, title, front_text, pump_text, start)
+            return self.found[key]
+
+
+def transient(primers, vdd, name, title, ref, fb, stop, start, vco_on, priority=spice.SHORT):
+    """Run one transient of the PFD, pump and filter from its operating point and read its table."""
+    workdir = primers.workdir
+    step = VCO_STEP if vco_on else PUMP_STEP
+    signals = ["vctrl", "xlpf.zero", "up", "dn", "ref", "fb", "outp", "outn", "xpfd.errd"]
+    vectors = " ".join(f"v({signal})" for signal in signals) + " i(vsense)"
+    front_text = front(vdd, LOAD_BAND, vco_on)
+    pump_text = PUMP.format(ref=ref, fb=fb)
+
+    def deck(setting):
+        if setting == PRIMED:
+            setting = primers.get(("pfd", vco_on, f"{start:.6f}"), f"{name}_hold", title, front_text, pump_text,
+                                  start)
+        return TRAN_DECK.format(title=title, front=front_text, pump=pump_text, start=f"{start:.6f}",
+                                kick=KICK if vco_on else "", step=step, stop=f"{stop:.4e}", name=name,
                                 vectors=vectors, convergence=setting)
 
-    primed = []
-
-    def probe(value):
-        if value == PRIMED:
-            if not primed:
-                primed.append(swept_primer(workdir, f"{name}_hold", title, front(vdd, band, vco_on),
-                                           PUMP.format(ref=ref, fb=fb), start))
-            value = primed[0]
-        return deck(value, 4 * step, f"{name}_op")
-
     began = time.time()
-    setting = operating_point(probe, workdir, f"{name}_op")
-    if setting == PRIMED:
-        setting = primed[0]
-    log = spice.run(deck(setting), workdir, name)
-    if spice.transient_fallback(log):
-        raise spice.SimulationError(f"{name}: the operating point came from the transient fallback")
+    log, _, cpu = spice.run_retried(deck, workdir, name, TRANSIENT_SETTINGS, "pump",
+                                    refuse=spice.transient_fallback, priority=priority)
+    refused = echoed(log, "start", 2)
+    if refused:
+        raise spice.SimulationError(f"{name}: VCTRL starts at {refused[0][1]} V, not {start:.4f} V, "
+                                    f"without the transient fallback (log in {name}.log)")
     data = spice.read_table(Path(workdir) / f"{name}.txt",
                             ["time"] + [f"v({signal})" for signal in signals] + ["i(vsense)"])
-    print(f"pump: {title} done in {time.time() - began:.0f} s", flush=True)
+    print(f"pump: {title} done in {time.time() - began:.0f} s, {cpu:.0f} s of CPU", flush=True)
     return data
 
 
@@ -448,26 +554,15 @@ def swept_primer(workdir, name, title, front_text, pump_text, start):
     return nodesets(zip(head, last), table)
 
 
-def operating_point(deck, workdir, name):
-    """First of the convergence settings with which a short run of the deck finds its operating point.
-
-    deck(setting) gives the text of a run a few steps long. Only the operating point is
-    wanted from it, so the same deck run to its end starts from the same state.
-    """
-    chosen = []
-
-    def attempt(setting):
-        chosen.append(setting)
-        return deck(setting)
-
-    spice.run_retried(attempt, workdir, name, TRANSIENT_SETTINGS, "pump", refuse=spice.transient_fallback)
-    return chosen[-1]
-
-
-def check_running(data, name):
-    """Refuse a run whose VCO has stopped, since the well load would then be wrong."""
+def vco_edges(data, name):
+    """Rising zero crossings of the VCO's differential output; a run whose VCO has stopped is refused."""
     t = data["time"]
-    measure.frequency(t, data["v(outp)"] - data["v(outn)"], 0.0, t[-1] - 2e-9, t[-1])
+    difference = data["v(outp)"] - data["v(outn)"]
+    measure.frequency(t, difference, 0.0, t[-1] - 2e-9, t[-1])
+    edges = measure.crossings(t, difference, 0.0, "rise")
+    if edges.size < 10:
+        raise ValueError(f"{name}: the VCO made {edges.size} cycles")
+    return edges
 
 
 def check_start(data, name, start):
@@ -479,31 +574,14 @@ def check_start(data, name, start):
         raise ValueError(f"{name}: VCTRL starts at {level:.3f} V, not {start:.3f} V")
 
 
-def filter_time_constant():
-    """R1 times C1 of the lpf netlist, from the kit's typical sheet values."""
-    header, netlist, _ = spice.environment()
-    text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt lpf .*?^\.ends", text, re.M | re.S)
-    if body is None:
-        raise ValueError(f"no lpf subcircuit in {netlist}")
-    resistance = 0.0
-    capacitance = 0.0
-    for line in body.group(0).splitlines():
-        words = line.split()
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        if words and words[0].upper() == "XR1":
-            resistance = RPPD_OHM_PER_SQUARE * float(params["l"]) / float(params["w"])
-        if words and words[0].upper().startswith("XC1"):
-            capacitance += CMIM_F_PER_M2 * float(params["w"]) * float(params["l"])
-    if resistance <= 0 or capacitance <= 0:
-        raise ValueError("R1 or C1 not found in the lpf netlist")
-    return resistance * capacitance
+def floor_catch(primers, vdd, preset):
+    """Lowest VCTRL while the floor clamp first catches it: reference stopped, DN on, VCO running.
 
-
-def floor_catch(workdir, vdd, preset):
-    """Lowest VCTRL while the floor clamp first catches it: reference stopped, DN on, VCO running."""
-    data = transient(workdir, vdd, "floor_catch", "floor catch", f"{vdd}", clock(vdd, 1e-9), CATCH_STOP, preset)
-    check_running(data, "floor_catch")
+    The VCO runs here because with its tail off the dip was 20 mV shallower at tt (0.509 against 0.489 V).
+    """
+    data = transient(primers, vdd, "floor_catch", "floor catch", f"{vdd}", clock(vdd, 1e-9), CATCH_STOP, preset,
+                     vco_on=True, priority=spice.LONG)
+    vco_edges(data, "floor_catch")
     check_start(data, "floor_catch", preset)
     t = data["time"]
     vctrl = data["v(vctrl)"]
@@ -514,69 +592,94 @@ def floor_catch(workdir, vdd, preset):
     return low
 
 
-def floor_settle(workdir, vdd, preset, tau):
-    """Lowest VCTRL over several R1 C1 with DN on, the VCO level on VCTRL with its tail off."""
-    stop = SETTLE_TIME_CONSTANTS * tau
-    data = transient(workdir, vdd, "floor_settle", f"floor settle over {stop * 1e9:.0f} ns", f"{vdd}",
-                     clock(vdd, 1e-9), stop, preset, vco_on=False, step=SETTLE_STEP)
-    t = data["time"]
-    vctrl = data["v(vctrl)"]
-    zero = data["v(xlpf.zero)"]
-    last = t > t[-1] - 40e-9
-    low = float(vctrl[t > 1e-9].min())
-    print(f"pump: floor settle: VCTRL minimum {low:.4f} V, last 40 ns {vctrl[last].min():.4f} to "
-          f"{vctrl[last].max():.4f} V, C1 at {zero[-1]:.4f} V", flush=True)
-    if abs(zero[-1] - vctrl[last].mean()) > 0.05:
-        raise ValueError(f"C1 still {zero[-1] - vctrl[last].mean():+.3f} V from VCTRL at the end of the floor run")
-    return low
+def floor_level(workdir, vdd):
+    """VCTRL where the floor clamp holds it in steady state with DN on, from one operating point.
+
+    The VCO's tail is off, so its well is a DC load. The operating point is primed by a held sweep
+    down to FLOOR_GUESS.
+    """
+    front_text = front(vdd, LOAD_BAND, vco_on=False)
+    pump_text = STATIC_PUMP.format(up=vdd, dn=0.0)
+    primed = []
+
+    def deck(setting):
+        if setting == PRIMED:
+            if not primed:
+                primed.append(swept_primer(workdir, "floor_hold", "floor with DN on", front_text, pump_text,
+                                           FLOOR_GUESS))
+            setting = primed[0]
+        return FLOOR_DECK.format(front=front_text, pump=pump_text, guess=FLOOR_GUESS, convergence=setting)
+
+    log, _, cpu = spice.run_retried(deck, workdir, "floor", (PRIMED,) + CONVERGENCE, "pump",
+                                    refuse=spice.transient_fallback)
+    level = echoed(log, "floor", 1)
+    if len(level) != 1:
+        raise ValueError("no floor level in floor.log")
+    floor = float(level[0][0])
+    print(f"pump: floor with DN held on: VCTRL {floor:.4f} V (operating point, {cpu:.0f} s of CPU)", flush=True)
+    return floor
 
 
-def ceiling_catch(workdir, vdd, preset):
-    """Highest VCTRL while the ceiling clamp catches it: feedback stopped, UP on, VCO running."""
-    data = transient(workdir, vdd, "ceiling_catch", "ceiling catch", clock(vdd, 1e-9), f"{vdd}", CATCH_STOP,
-                     preset)
-    check_running(data, "ceiling_catch")
+def ceiling_catch(primers, vdd, preset):
+    """Highest VCTRL while the ceiling clamp catches it: feedback stopped, UP on, the VCO's tail off."""
+    data = transient(primers, vdd, "ceiling_catch", "ceiling catch", clock(vdd, 1e-9), f"{vdd}", CATCH_STOP,
+                     preset, vco_on=False)
     check_start(data, "ceiling_catch", preset)
     t = data["time"]
     vctrl = data["v(vctrl)"]
     high = float(vctrl[t > 1e-9].max())
-    last = t > t[-1] - 10e-9
-    print(f"pump: ceiling catch: VCTRL maximum {high:.4f} V, last 10 ns {vctrl[last].min():.4f} to "
+    last = t > t[-1] - 3e-9
+    print(f"pump: ceiling catch: VCTRL maximum {high:.4f} V, last 3 ns {vctrl[last].min():.4f} to "
           f"{vctrl[last].max():.4f} V", flush=True)
     return high
 
 
-def offset_run(workdir, vdd, well, lag):
-    """Net charge a cycle into VCTRL with FB lagging REF by lag, the VCO level on VCTRL at DC, and the run's data."""
-    name = f"offset_{well * 1000:.0f}mv_{lag * 1e12:.0f}ps"
-    stop = OFFSET_CYCLES * PERIOD + 1.2e-9
-    data = transient(workdir, vdd, name, f"offset run at {well:.3f} V, lag {lag * 1e12:.0f} ps",
-                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), stop, well, vco_on=False, step=PUMP_STEP)
-    check_start(data, name, well)
-    start = OFFSET_SKIP * PERIOD + 0.5e-9
-    stop = OFFSET_CYCLES * PERIOD + 0.5e-9
-    charge = measure.net_charge(data["time"], data["i(vsense)"], start, stop) / (OFFSET_CYCLES - OFFSET_SKIP)
-    return charge, data
+def lags(skip, cycles):
+    """FB lag of every cycle of an offset run: zero while skipped, then LAG_ORDER over and over."""
+    pattern = [OFFSET_LAG * LAG_ORDER[index % len(LAG_ORDER)] for index in range(cycles)]
+    return [0.0] * skip + pattern
 
 
-def static_offset(workdir, vdd, well, setup):
-    """FB lag of zero net charge at one control voltage, the effective pump current and the PHERR margin.
+def lagged_clock(vdd, delay, cycle_lags):
+    """Inverter input for a 250 MHz clock whose rising edge in cycle k falls at delay plus its lag."""
+    width = PERIOD / 2
+    points = [(0.0, vdd)]
+    for cycle, lag in enumerate(cycle_lags):
+        edge = delay + cycle * PERIOD + lag
+        points += [(edge, vdd), (edge + 30e-12, 0.0), (edge + width, 0.0), (edge + width + 30e-12, vdd)]
+    return "pwl(" + " ".join(f"{time:.5e} {level}" for time, level in points) + ")"
 
-    The lag is positive when FB must lag REF for the pump to deliver no net charge.
-    The margin is the least slack of the PHERR sampling window inside the reset
-    overlap over the runs' cycles.
+
+def cycle_bounds(skip, cycles):
+    """Starts of the measured cycles and the end of the last, half a nanosecond before each REF edge."""
+    return [cycle * PERIOD + 0.5e-9 for cycle in range(skip, skip + cycles + 1)]
+
+
+def offset_run(primers, vdd, well, setup, vco_on, name, priority=spice.SHORT):
+    """FB lag of zero net charge at one control voltage, the effective pump current, the PHERR margin
+    and the run's data.
+
+    FB lags REF by 0 or OFFSET_LAG in the order of LAG_ORDER. With the VCO running, every cycle's charge
+    is taken between the VCO's rising edges nearest its bounds, so the ripple's charge on the cp's
+    output cancels.
     """
-    charges = []
-    margins = []
-    for lag in OFFSET_LAGS:
-        charge, data = offset_run(workdir, vdd, well, lag)
-        charges.append(charge)
-        margins.append(pherr_margin(data, vdd, setup, OFFSET_SKIP, OFFSET_CYCLES))
-    offset, slope = measure.zero_charge_lag(OFFSET_LAGS, charges)
-    print(f"pump: offset at {well:.3f} V: net charge " + ", ".join(f"{q * 1e15:+.3f} fC" for q in charges)
-          + " at lags " + ", ".join(f"{lag * 1e12:.0f}" for lag in OFFSET_LAGS)
-          + f" ps; zero at {offset * 1e12:+.2f} ps, effective Icp {slope * 1e6:.1f} uA", flush=True)
-    return offset, slope, min(margins)
+    skip, cycles = (RUNNING_SKIP, RUNNING_CYCLES) if vco_on else (HELD_SKIP, HELD_CYCLES)
+    cycle_lags = lags(skip, cycles + 1)
+    bounds = cycle_bounds(skip, cycles)
+    stop = bounds[-1] + 0.2e-9
+    title = f"offset run at {well:.3f} V, {cycles} cycles, VCO {'running' if vco_on else 'tail off'}"
+    data = transient(primers, vdd, name, title, clock(vdd, 1e-9), lagged_clock(vdd, 1e-9, cycle_lags), stop, well,
+                     vco_on, priority)
+    check_start(data, name, well)
+    if vco_on:
+        bounds = measure.nearest_edges(vco_edges(data, name), bounds)
+    charges = measure.window_charges(data["time"], data["i(vsense)"], bounds)
+    measured = cycle_lags[skip:skip + cycles]
+    offset, slope = measure.zero_charge_lag(measured, charges)
+    margin = pherr_margin(data, vdd, setup, skip, skip + cycles)
+    print(f"pump: offset at {well:.3f} V: charge a cycle " + " ".join(f"{q * 1e15:+.2f}" for q in charges)
+          + f" fC; zero at {offset * 1e12:+.2f} ps, effective Icp {slope * 1e6:.1f} uA", flush=True)
+    return offset, slope, margin, data
 
 
 def pherr_margin(data, vdd, setup, first_cycle, last_cycle):
@@ -586,7 +689,7 @@ def pherr_margin(data, vdd, setup, first_cycle, last_cycle):
 
 
 def overlap(data, vdd):
-    """Width of the UP and DN overlap at each reference edge after the settling cycles."""
+    """Width of the UP and DN overlap at each reference edge of the measured cycles."""
     t = data["time"]
     half = vdd / 2
     up_rise = measure.crossings(t, data["v(up)"], half, "rise")
@@ -623,21 +726,74 @@ def ripple(data):
     return float(2.0 * abs(np.mean(vctrl * np.exp(-2j * np.pi * F_REF * grid))))
 
 
-def spur_run(workdir, vdd, preset, lag, setup):
+def spur_run(primers, vdd, preset, lag, setup):
     """REF and FB at the lag of zero net charge, VCTRL at the preset with the VCO running.
 
     Returns the reset overlap, the ripple amplitude on VCTRL, the net charge a cycle
     and the PHERR margin over the measured cycles.
     """
-    data = transient(workdir, vdd, "spur", f"spur run at {preset:.3f} V, lag {lag * 1e12:+.1f} ps",
-                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), SPUR_CYCLES * PERIOD + 0.2e-9, preset)
-    check_running(data, "spur")
+    data = transient(primers, vdd, "spur", f"spur run at {preset:.3f} V, lag {lag * 1e12:+.1f} ps",
+                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), SPUR_CYCLES * PERIOD + 0.2e-9, preset, vco_on=True,
+                     priority=spice.LONG)
+    vco_edges(data, "spur")
     check_start(data, "spur", preset)
     charge = measure.net_charge(data["time"], data["i(vsense)"], SPUR_SKIP * PERIOD + 0.5e-9,
                                 (SPUR_CYCLES - 1) * PERIOD + 0.5e-9) / (SPUR_CYCLES - 1 - SPUR_SKIP)
     print(f"pump: spur run net charge {charge * 1e15:+.3f} fC a cycle", flush=True)
     margin = pherr_margin(data, vdd, setup, SPUR_SKIP, SPUR_CYCLES - 1)
     return overlap(data, vdd), ripple(data), charge, margin
+
+
+def trough(data, name):
+    """Depth of the VCO's ripple on VCTRL below its average over each VCO cycle, median over the cycles."""
+    edges = vco_edges(data, name)
+    return measure.trough_depth(data["time"], data["v(vctrl)"], edges[edges > RUNNING_SKIP * PERIOD])
+
+
+def leak_run(workdir, vdd, level):
+    """Current out of VCTRL held at level with both sources off and the VCO running, in amperes.
+
+    The mean is taken over whole VCO cycles, so the charge that the tank's swing moves through
+    the well's junctions cancels. Positive current discharges VCTRL.
+    """
+    name = "leak"
+    front_text = front(vdd, LOAD_BAND)
+    pump_text = STATIC_PUMP.format(up=vdd, dn=vdd)
+
+    primed = []
+
+    # With the tank's .ic in the deck, no setting found the operating point at tt without a nodeset
+    def deck(setting):
+        if setting == PRIMED:
+            if not primed:
+                hold = LEAK_HOLD_DECK.format(front=front_text, pump=pump_text, level=f"{level:.6f}")
+                primed.append(primer(workdir, f"{name}_hold", hold))
+            setting = primed[0]
+        return LEAK_DECK.format(front=front_text, pump=pump_text, level=f"{level:.6f}", kick=KICK,
+                                convergence=setting, step=VCO_STEP, stop=f"{LEAK_STOP:.4e}", name=name)
+
+    began = time.time()
+    log, _, cpu = spice.run_retried(deck, workdir, name, TRANSIENT_SETTINGS, "pump", refuse=spice.transient_fallback)
+    if echoed(log, "start", 2):
+        raise spice.SimulationError(f"{name}: the tank did not start from its .ic (log in {name}.log)")
+    data = spice.read_table(Path(workdir) / f"{name}.txt", ["time", "v(outp)", "v(outn)", "i(vhold)"])
+    leak, halves, cycles = held_leakage(data, name)
+    print(f"pump: leakage at {level:.4f} V with the VCO running: {leak * 1e9:+.2f} nA over {cycles} "
+          f"VCO cycles ({halves[0] * 1e9:+.2f} and {halves[1] * 1e9:+.2f} nA in their halves), "
+          f"done in {time.time() - began:.0f} s, {cpu:.0f} s of CPU", flush=True)
+    return leak
+
+
+def held_leakage(data, name):
+    """Mean current out of the held VCTRL over whole VCO cycles after LEAK_SETTLE, the same over each half
+    of those cycles, and the number of cycles."""
+    edges = vco_edges(data, name)
+    edges = edges[edges >= LEAK_SETTLE]
+    marks = [edges[0], edges[edges.size // 2], edges[-1]]
+    charges = measure.window_charges(data["time"], data["i(vhold)"], marks)
+    halves = [-charge / (stop - start) for charge, start, stop in zip(charges, marks[:-1], marks[1:])]
+    leak = -float(np.sum(charges)) / (marks[-1] - marks[0])
+    return leak, halves, edges.size - 1
 
 
 def kvco(workdir, vdd):
@@ -697,6 +853,13 @@ def current_figures(currents, preset):
     }
 
 
+def running_offset(primers, vdd, setup, well):
+    """Offset run with the VCO running at one well: the offset, the PHERR margin and the ripple's trough."""
+    name = f"offset_{well * 1000:.0f}mv"
+    offset, _, margin, data = offset_run(primers, vdd, well, setup, True, name, spice.LONG)
+    return offset, margin, trough(data, name)
+
+
 def main():
     began = time.time()
     _, _, workdir = spice.environment()
@@ -706,41 +869,47 @@ def main():
     if process not in SETUP:
         raise ValueError(f"no flop setup time for process '{process}'")
     setup = SETUP[process]
-    tau = filter_time_constant()
-    print(f"pump: corner {os.environ.get('SIGNOFF_CORNER', '?')}, VDD {vdd} V, R1 C1 {tau * 1e9:.0f} ns, "
-          f"work in {workdir}", flush=True)
-    preset = preset_level(workdir, vdd)
-    wells = tuple(sorted(set(ICP_WELLS + (preset,))))
+    print(f"pump: corner {os.environ.get('SIGNOFF_CORNER', '?')}, VDD {vdd} V, work in {workdir}", flush=True)
+    primers = Primers(workdir)
 
-    # Start the spur run as soon as its lag is known, then queue the rest
+    # Queue the long runs first; the slot pool runs them in order of priority
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        at_preset = pool.submit(static_offset, workdir, vdd, preset, setup)
+        running = [pool.submit(running_offset, primers, vdd, setup, well) for well in OFFSET_WELLS]
         gain = pool.submit(kvco, workdir, vdd)
-        lag, _, margin_preset = at_preset.result()
-        spur = pool.submit(spur_run, workdir, vdd, preset, lag, setup)
-        low_catch = pool.submit(floor_catch, workdir, vdd, preset)
-        high = pool.submit(ceiling_catch, workdir, vdd, preset)
-        offsets = [pool.submit(static_offset, workdir, vdd, well, setup) for well in OFFSET_WELLS]
-        low_settle = pool.submit(floor_settle, workdir, vdd, preset, tau)
-        currents = pool.submit(pump_currents, workdir, vdd, wells, preset)
+        floor = pool.submit(floor_level, workdir, vdd)
+        preset = preset_level(workdir, vdd)
+        wells = tuple(sorted(set(ICP_WELLS + (preset,))))
+        currents = [pool.submit(pump_currents, workdir, vdd, wells, preset, (mode,)) for mode in ("up", "dn")]
+        low = pool.submit(floor_catch, primers, vdd, preset)
+        high = pool.submit(ceiling_catch, primers, vdd, preset)
+        lag, _, margin_preset, _ = offset_run(primers, vdd, preset, setup, False, "offset_preset")
+        spur = pool.submit(spur_run, primers, vdd, preset, lag, setup)
+
+        # Hold VCTRL at the preset less the deepest trough of the running offset runs
+        offsets = [future.result() for future in running]
+        depth = max(depth for _, _, depth in offsets)
+        leak_current = leak_run(workdir, vdd, preset - depth)
+
         reset, amplitude, _, margin_spur = spur.result()
-        results = [future.result() for future in offsets]
-        figures = current_figures(currents.result(), preset)
-        leak_current = leakage(currents.result(), preset)
-        floor = min(low_catch.result(), low_settle.result())
-        margins = [margin_preset, margin_spur] + [margin for _, _, margin in results]
+        merged = {}
+        for future in currents:
+            merged.update(future.result())
+        figures = current_figures(merged, preset)
+        margins = [margin_preset, margin_spur] + [margin for _, margin, _ in offsets]
+        floor_figure = min(low.result(), floor.result())
         gain = gain.result()
         ceiling = high.result()
 
-    for well, (offset, _, _) in zip(OFFSET_WELLS, results):
-        print(f"pump: static offset at {well:.2f} V: {offset * 1e12:+.2f} ps", flush=True)
+    for well, (offset, _, depth) in zip(OFFSET_WELLS, offsets):
+        print(f"pump: static offset at {well:.2f} V with the VCO running: {offset * 1e12:+.2f} ps, "
+              f"ripple trough {depth * 1e3:.1f} mV below the mean", flush=True)
     print(f"pump: done in {time.time() - began:.0f} s", flush=True)
-    for _, (offset, _, _) in zip(OFFSET_WELLS, results):
+    for offset, _, _ in offsets:
         print(f"offset_ps = {abs(offset) * 1e12:.4f}")
     figures.update({
         "vctrl_preset_v": preset,
         "offset_preset_ps": lag * 1e12,
-        "vctrl_min_v": floor,
+        "vctrl_min_v": floor_figure,
         "vctrl_max_v": ceiling,
         "pherr_margin_ps": min(margins) * 1e12,
         "leak_na": leak_current * 1e9,

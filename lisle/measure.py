@@ -389,3 +389,48 @@ def bank_step_ratio(codes, frequencies):
     if median == 0:
         raise ValueError("the ordinary steps are zero")
     return float(steps.max() / median)
+
+
+def nearest_edges(edges, instants):
+    """The edge nearest each instant; every instant must lie between the first and the last edge."""
+    edges = _edge_times(edges, "edges")
+    instants = _array(instants, "instants")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} edges, need at least 2")
+    if instants.min() < edges[0] or instants.max() > edges[-1]:
+        raise ValueError(f"instants [{instants.min()}, {instants.max()}] lie outside the edges "
+                         f"[{edges[0]}, {edges[-1]}]")
+    following = np.clip(np.searchsorted(edges, instants), 1, edges.size - 1)
+    before = edges[following - 1]
+    after = edges[following]
+    return np.where(after - instants < instants - before, after, before)
+
+
+def window_charges(t, i, bounds):
+    """Charge carried by current i in each window between successive bounds."""
+    bounds = _edge_times(bounds, "bounds")
+    if bounds.size < 2:
+        raise ValueError("need at least two bounds for one window")
+    return np.array([net_charge(t, i, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
+
+
+def trough_depth(t, v, edges):
+    """How far v falls below its own mean within each period between successive edges, median over them.
+
+    The mean of a period is its time average, so a ripple of peak-to-peak p gives p / 2 when it is
+    symmetric and more when its dips are sharper than its peaks.
+    """
+    t, v = _waveform(t, v)
+    edges = _edge_times(edges, "edges")
+    if edges.size < 4:
+        raise ValueError(f"{edges.size} edges, need at least 4 for three periods")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError("the edges lie outside the record")
+    depths = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t > start) & (t < stop)
+        grid = np.concatenate(([start], t[inside], [stop]))
+        values = np.interp(grid, t, v)
+        mean = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start)
+        depths.append(mean - values.min())
+    return float(np.median(depths))

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lisle import spice
@@ -10,36 +11,88 @@ from lisle import spice
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import pump  # noqa: E402
 
+FALLBACK = "Note: Transient op started\nstart refused 0.5914\n"
+CLEAN = "Initial Transient Solution\n"
 
-def fake_runs(monkeypatch, clean_from):
-    """Make every run before the given attempt fall back on the transient operating point."""
-    calls = []
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    """Fake ngspice runs for transient(): the first runs fall back, the later ones write a table."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    state = {"decks": [], "primers": 0, "logs": []}
+
+    def swept_primer(workdir, name, title, front_text, pump_text, start):
+        state["primers"] += 1
+        return f".nodeset v(primed)={start}"
 
     def run_timed(deck, workdir, name, priority=0):
-        calls.append(deck)
-        log = "Note: Transient op started" if len(calls) <= clean_from else "Initial Transient Solution"
+        state["decks"].append(deck)
+        log = state["logs"].pop(0) if state["logs"] else CLEAN
+        if log == CLEAN:
+            signals = ["time"] + [f"v({s})" for s in ("vctrl", "xlpf.zero", "up", "dn", "ref", "fb", "outp",
+                                                      "outn", "xpfd.errd")] + ["i(vsense)"]
+            rows = np.zeros((3, len(signals)))
+            rows[:, 0] = [0.0, 1e-12, 2e-12]
+            np.savetxt(tmp_path / f"{name}.txt", rows, header=" ".join(signals), comments="")
         return log, 0.0, 0.0
 
+    monkeypatch.setattr(pump, "swept_primer", swept_primer)
     monkeypatch.setattr(spice, "run_timed", run_timed)
-    return calls
+    return state, tmp_path
 
 
-def test_first_clean_setting_is_kept(monkeypatch, tmp_path):
-    print("operating point: third setting runs clean")
-    calls = fake_runs(monkeypatch, 2)
-    setting = pump.operating_point(lambda value: f"deck {value}", tmp_path, "probe")
-    assert setting == pump.TRANSIENT_SETTINGS[2]
-    assert calls == [f"deck {value}" for value in pump.TRANSIENT_SETTINGS[:3]]
+def run(tmp_path, name="probe"):
+    return pump.transient(pump.Primers(tmp_path), 1.2, name, "test run", "0", "0", 4e-12, 0.7, vco_on=False)
 
 
-def test_clean_first_run_keeps_the_default(monkeypatch, tmp_path):
-    print("operating point: first run clean")
-    fake_runs(monkeypatch, 0)
-    assert pump.operating_point(lambda value: f"deck {value}", tmp_path, "probe") == ""
+def test_primed_setting_goes_first_and_runs_once(bench):
+    print("transient: the primed setting runs clean, one run in all")
+    state, tmp_path = bench
+    run(tmp_path)
+    assert len(state["decks"]) == 1
+    assert ".nodeset v(primed)=0.7" in state["decks"][0]
+    assert "stop after 2" in state["decks"][0] and "resume" in state["decks"][0]
+    assert state["primers"] == 1
 
 
-def test_fallback_everywhere_fails(monkeypatch, tmp_path):
-    print("operating point: every setting falls back")
-    fake_runs(monkeypatch, len(pump.TRANSIENT_SETTINGS))
+def test_fallback_moves_to_the_next_setting(bench):
+    print("transient: two fallbacks, then the second setting of the list")
+    state, tmp_path = bench
+    state["logs"] = [FALLBACK, FALLBACK]
+    run(tmp_path)
+    assert len(state["decks"]) == 3
+    assert pump.CONVERGENCE[1] in state["decks"][2]
+    assert ".nodeset v(primed)" not in state["decks"][2]
+
+
+def test_runs_at_one_level_share_a_primer(bench):
+    print("transient: two runs at the same start share one held sweep")
+    state, tmp_path = bench
+    primers = pump.Primers(tmp_path)
+    for name in ("first", "second"):
+        pump.transient(primers, 1.2, name, "test run", "0", "0", 4e-12, 0.7, vco_on=False)
+    assert state["primers"] == 1
+    pump.transient(primers, 1.2, "third", "test run", "0", "0", 4e-12, 0.65, vco_on=False)
+    assert state["primers"] == 2
+
+
+def test_fallback_everywhere_fails(bench):
+    print("transient: every setting falls back")
+    state, tmp_path = bench
+    state["logs"] = [FALLBACK] * len(pump.TRANSIENT_SETTINGS)
     with pytest.raises(spice.SimulationError):
-        pump.operating_point(lambda value: f"deck {value}", tmp_path, "probe")
+        run(tmp_path)
+    assert len(state["decks"]) == len(pump.TRANSIENT_SETTINGS)
+
+
+def test_refused_start_without_fallback_fails_at_once(bench):
+    print("transient: a start away from the .ic with a clean operating point is no convergence failure")
+    state, tmp_path = bench
+    state["logs"] = ["start refused 0.5914\n"]
+    with pytest.raises(spice.SimulationError, match="starts at 0.5914"):
+        run(tmp_path)
+    assert len(state["decks"]) == 1

@@ -184,3 +184,148 @@ def test_echoed_lines_must_parse():
     assert pump.echoed("icp up 0.7 1.4e-4\nother\n", "icp", 3) == [["up", "0.7", "1.4e-4"]]
     with pytest.raises(ValueError):
         pump.echoed("icp up 0.7\n", "icp", 3)
+
+
+# Edges nearest given instants
+
+def test_nearest_edges_of_known_instants():
+    print("nearest edges: instants snapped to a 125 ps grid")
+    edges = np.arange(40) * 125e-12 + 7e-12
+    snapped = measure.nearest_edges(edges, [1.0e-9, 2.05e-9, 3.2e-9])
+    assert snapped == pytest.approx([1.007e-9, 2.007e-9, 3.257e-9], abs=1e-15)
+
+
+def test_nearest_edges_refuse_instants_outside():
+    print("nearest edges: instants past the last edge or garbled")
+    edges = np.arange(10) * 125e-12
+    with pytest.raises(ValueError):
+        measure.nearest_edges(edges, [0.5e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.nearest_edges(edges, [])
+    with pytest.raises(ValueError):
+        measure.nearest_edges(edges[::-1], [0.5e-9])
+    with pytest.raises(ValueError):
+        measure.nearest_edges([0.1e-9], [0.1e-9])
+
+
+# Charge in successive windows
+
+def test_window_charges_of_known_pulses():
+    print("window charges: 140 uA for 50 ps in one window, -70 uA for 20 ps in the next")
+    t, first = pulses([1.0e-9], 50e-12, 8e-9, edge=10e-12, high=140e-6)
+    _, second = pulses([5.0e-9], 20e-12, 8e-9, edge=10e-12, high=-70e-6)
+    charges = measure.window_charges(t, first + second, [0.5e-9, 4.5e-9, 7.5e-9])
+    assert charges == pytest.approx([7.0e-15, -1.4e-15], abs=0.02e-15)
+
+
+def test_window_charges_refuse_bad_bounds():
+    print("window charges: one bound, bounds out of order or past the record")
+    t = np.linspace(0.0, 1e-9, 101)
+    i = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        measure.window_charges(t, i, [0.5e-9])
+    with pytest.raises(ValueError):
+        measure.window_charges(t, i, [0.6e-9, 0.2e-9])
+    with pytest.raises(ValueError):
+        measure.window_charges(t, i, [0.2e-9, 1.5e-9])
+
+
+# Depth of the ripple's trough
+
+def ripple_record(shape, periods=40, frequency=8e9, samples=64):
+    t = np.arange(periods * samples + 1) / (samples * frequency)
+    phase = (t * frequency) % 1.0
+    edges = np.arange(periods + 1) / frequency
+    return t, 0.7 + shape(phase), edges
+
+
+def test_trough_of_a_sine():
+    print("trough depth: 35 mV p-p at twice the VCO rate gives 17.5 mV")
+    t, v, edges = ripple_record(lambda phase: 0.0175 * np.cos(4 * np.pi * phase))
+    assert measure.trough_depth(t, v, edges) == pytest.approx(0.0175, rel=0.01)
+
+
+def test_trough_follows_the_dips_not_the_peaks():
+    print("trough depth: sharp 30 mV dips, then the same shape with its sign swapped")
+    dip = lambda phase: -0.03 * np.exp(-(((phase - 0.5) / 0.03) ** 2))  # noqa: E731
+    t, v, edges = ripple_record(dip)
+    mean_shift = -0.03 * 0.03 * np.sqrt(np.pi)
+    assert measure.trough_depth(t, v, edges) == pytest.approx(0.03 + mean_shift, rel=0.02)
+    t, v, edges = ripple_record(lambda phase: -dip(phase))
+    assert measure.trough_depth(t, v, edges) == pytest.approx(-mean_shift, rel=0.02)
+
+
+def test_trough_takes_the_median_in_both_orders():
+    print("trough depth: a few disturbed periods at the start or the end")
+    for disturbed in (slice(0, 5 * 64), slice(35 * 64, 40 * 64)):
+        t, v, edges = ripple_record(lambda phase: 0.01 * np.cos(4 * np.pi * phase))
+        v[disturbed] -= 0.04 * np.sin(np.pi * np.arange(v[disturbed].size) / 64) ** 2
+        assert measure.trough_depth(t, v, edges) == pytest.approx(0.01, rel=0.02)
+
+
+def test_trough_refuses_missing_input():
+    print("trough depth: too few edges, edges past the record, garbled signal")
+    t, v, edges = ripple_record(lambda phase: 0.01 * np.cos(4 * np.pi * phase))
+    with pytest.raises(ValueError):
+        measure.trough_depth(t, v, edges[:3])
+    with pytest.raises(ValueError):
+        measure.trough_depth(t, v, edges + 1e-9)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.trough_depth(t, v, edges)
+
+
+# Lag pattern of the offset runs
+
+def test_lag_pattern_and_clock_edges():
+    print("offset lags: skipped cycles at zero, then 0, 30, 30, 0 ps; FB falls at each cycle's lag")
+    cycle_lags = pump.lags(1, 8)
+    assert cycle_lags == pytest.approx([0, 0, 30e-12, 30e-12, 0, 0, 30e-12, 30e-12, 0], abs=1e-18)
+    text = pump.lagged_clock(1.2, 1e-9, cycle_lags)
+    assert text.startswith("pwl(") and text.endswith(")")
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    falls = measure.crossings(times, levels, 0.6, "fall")
+    expected = 1e-9 + np.arange(9) * pump.PERIOD + np.array(cycle_lags) + 15e-12
+    assert falls == pytest.approx(expected, abs=1e-15)
+
+
+def test_lag_order_cancels_a_drift():
+    print("offset lags: a straight drift leaves the pump current exact and the zero at the run's middle")
+    cycle_lags = np.array(pump.lags(0, pump.RUNNING_CYCLES))
+    middle = 0.5 * (cycle_lags.size - 1)
+    drift = 0.05e-15 * (np.arange(cycle_lags.size) - middle)
+    for sign in (1.0, -1.0):
+        charges = -0.7e-15 + 116e-6 * cycle_lags + sign * drift
+        lag, slope = measure.zero_charge_lag(cycle_lags, charges)
+        assert lag == pytest.approx(0.7e-15 / 116e-6, rel=1e-6)
+        assert slope == pytest.approx(116e-6, rel=1e-6)
+
+
+# Leakage with the VCO running
+
+def held_record(leak, frequency=7.9e9, stop=6e-9, samples=57):
+    t = np.arange(int(stop * frequency * samples) + 1) / (samples * frequency)
+    swing = np.sin(2 * np.pi * frequency * t)
+    # Displacement of the drains' common mode at twice the VCO rate, 1 mA peak
+    current = -leak + 1e-3 * np.cos(4 * np.pi * frequency * t)
+    return {"time": t, "v(outp)": 0.5 * swing, "v(outn)": -0.5 * swing, "i(vhold)": current}
+
+
+def test_held_leakage_of_a_known_current():
+    print("held leakage: 20 nA under 1 mA of ripple current, then the sign swapped")
+    for leak in (20e-9, -20e-9):
+        found, halves, cycles = pump.held_leakage(held_record(leak), "test")
+        assert found == pytest.approx(leak, abs=0.5e-9)
+        assert halves == pytest.approx([leak, leak], abs=1e-9)
+        assert cycles > 25
+
+
+def test_held_leakage_needs_a_running_vco():
+    print("held leakage: a stopped VCO fails")
+    data = held_record(20e-9)
+    data["v(outp)"] = np.zeros_like(data["time"])
+    data["v(outn)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        pump.held_leakage(data, "test")
