@@ -202,14 +202,22 @@ wrdata {table} all
 .end
 """
 
-# A run stops after its first two steps when its start is not the .ic, because ngspice's transient
-# fallback ignores the .ic. The log then shows the fallback, and the next setting is tried without
-# paying for the rest of the run.
+# A switch rather than an .ic holds VCTRL for the operating point: with the .ic on VCTRL and C1's node, the
+# offset run at 0.72 V at ff_cold with the VCO running found no operating point with any setting, and the
+# same deck with the switch found it at once from the held sweep's nodeset. A run stops after its first two
+# steps when VCTRL does not start at the held level, which happens when ngspice's transient fallback gave
+# the operating point. The log then shows the fallback, and the next setting is tried without paying for
+# the rest of the run.
 TRAN_DECK = """\
 pump bench, {title}
 {front}
 {pump}
-.ic v(vctrl)={start} v(xlpf.zero)={start}{kick}
+* VCTRL held at its start through the operating point, released over the first 2 ps
+vstart held 0 {start}
+sstart held vctrl release 0 release_switch
+vrelease release 0 pwl(0 1 1p 1 2p 0)
+.model release_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+{tank}
 .options method=trap
 {convergence}
 .tran {step} {stop} 0 {step}
@@ -484,7 +492,7 @@ def transient(primers, vdd, name, title, ref, fb, stop, start, vco_on, priority=
             setting = primers.get(("pfd", vco_on, f"{start:.6f}"), f"{name}_hold", title, front_text, pump_text,
                                   start)
         return TRAN_DECK.format(title=title, front=front_text, pump=pump_text, start=f"{start:.6f}",
-                                kick=KICK if vco_on else "", step=step, stop=f"{stop:.4e}", name=name,
+                                tank=f".ic{KICK}" if vco_on else "", step=step, stop=f"{stop:.4e}", name=name,
                                 vectors=vectors, convergence=setting)
 
     began = time.time()

@@ -96,3 +96,17 @@ def test_refused_start_without_fallback_fails_at_once(bench):
     with pytest.raises(spice.SimulationError, match="starts at 0.5914"):
         run(tmp_path)
     assert len(state["decks"]) == 1
+
+
+def test_switch_holds_the_start_and_the_tank_keeps_its_kick(bench):
+    print("transient: VCTRL held by a released switch, no .ic on VCTRL, the tank's .ic only with the VCO on")
+    state, tmp_path = bench
+    run(tmp_path)
+    pump.transient(pump.Primers(tmp_path), 1.2, "running", "test run", "0", "0", 4e-12, 0.72, vco_on=True)
+    held, running = state["decks"]
+    for deck, start in ((held, "0.700000"), (running, "0.720000")):
+        assert f"vstart held 0 {start}" in deck
+        assert "sstart held vctrl release 0 release_switch" in deck
+        assert "v(vctrl)=" not in deck
+    assert ".ic" not in held
+    assert ".ic v(outp)=0.05 v(outn)=-0.05" in running
