@@ -169,6 +169,8 @@ set wr_vecnames
 optran 1 1 1 1f 1f 0
 dc vpath 0 {turn} 1
 wrdata {table} v(vctrl) bvctrl#branch
+* Leave at once, so that a sweep stopped by a convergence failure adds no empty-netlist error to the log
+quit
 .endc
 .end
 """
@@ -198,6 +200,7 @@ set wr_vecnames
 optran 1 1 1 1f 1f 0
 dc vpath 0 {count} 1
 wrdata {table} all
+quit
 .endc
 .end
 """
