@@ -1,28 +1,29 @@
 # Static offset with the VCO running
 
 ## Seen
-The pump bench now takes the static offset with the VCO running over 12 reference cycles at each well
-(hand runs `python3 -m lisle.hand pump --corner tt` and `--corner ff_cold`, schematic). You get these lags
-of zero net charge:
+The pump bench takes the static offset with the VCO running over 12 reference cycles at each well. These
+lags of zero net charge come from hand runs of the pump bench on the schematic (`python3 -m lisle.hand pump`
+at each corner):
 
 | corner | 0.65 V | 0.72 V | 0.85 V |
 |---|---|---|---|
 | tt | −9.69 ps | −5.89 ps | +4.43 ps |
-| ff_cold | −13.71 ps | no operating point | −0.81 ps |
+| ff_cold | −13.60 ps | −9.69 ps | −0.71 ps |
 
-The static_offset row (10 ps) is missed at ff_cold at 0.65 V and met only by 0.3 ps at tt. With the VCO's tail
-off the same wells gave −7.27, −4.06 and +5.70 ps at tt and 9.81 ps in magnitude at 0.65 V at ff_cold, so the
-running VCO moves the offset at 0.65 V by about 2.4 ps at tt and 3.9 ps at ff_cold.
+The static_offset row (10 ps) is missed at ff_cold at 0.65 V, and it is met only by 0.31 ps at tt at 0.65 V and
+at ff_cold at 0.72 V. With the VCO's tail off, the same wells gave −7.27, −4.06 and +5.70 ps at tt and 9.81 ps
+in magnitude at 0.65 V at ff_cold. The running VCO therefore moves the offset at 0.65 V by about 2.4 ps at tt
+and 3.8 ps at ff_cold.
 
-At ff_cold the offset run at 0.72 V with the VCO running found no operating point with any of the seven settings
-(the nodeset from a held sweep first, then the list), and the bench stopped there.
+The ff_cold figures are from the run that holds VCTRL by a released switch for the operating point. An
+earlier run, which held VCTRL with an .ic, gave −13.71 and −0.81 ps at 0.65 and 0.85 V and found no operating
+point at 0.72 V.
 
 ## Cause
-Not found. The charge of each cycle is taken between the VCO's rising edges nearest its bounds, and the cycles
-of one lag agree within about 0.4 fC, so the shift is not scatter of the measurement. The well's ripple trough
-sits 18 mV below its mean at tt.
+Not found. Each cycle's charge is taken between the VCO's rising edges nearest the cycle's bounds. The cycles
+of one lag agree within about 0.5 fC at ff_cold, so the shift is not scatter of the measurement. The well's
+ripple trough sits 18 mV below its mean at tt, and the deepest of the three at ff_cold sits 20.6 mV below it.
 
 ## Status
 Open. The pull-up of 0.7 µm in the up dump driver (note on the static offset) would move the offset positive
-by about 4 ps and was not run. The operating point at 0.72 V at ff_cold needs another start, for example a
-nodeset taken from the held sweep at 0.70 V.
+by about 4 ps. That change has not been run.
