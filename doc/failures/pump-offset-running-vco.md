@@ -8,6 +8,7 @@ at each corner):
 | corner | 0.65 V | 0.72 V | 0.85 V |
 |---|---|---|---|
 | tt | −9.69 ps | −5.89 ps | +4.43 ps |
+| ss_hot | −8.56 ps | −5.14 ps | +6.26 ps |
 | ff_cold | −13.60 ps | −9.69 ps | −0.71 ps |
 
 The static_offset row (10 ps) is missed at ff_cold at 0.65 V, and it is met only by 0.31 ps at tt at 0.65 V and
