@@ -13,36 +13,49 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lisle import measure, spice  # noqa: E402
 
-WELLS = (0.55, 0.6, 0.68, 0.85, 0.9)
-EDGE_WELLS = (0.55, 0.9)
+WELLS = (0.55, 0.9)
 BANDS = tuple(range(64))
 TARGET_HZ = (7.84e9, 8.16e9)
 CENTRE_HZ = 8.0e9
-KVCO_WELLS = (0.6, 0.85)
 PROCESSES = int(os.environ.get("LISLE_PROCESSES", max(1, min(8, os.cpu_count() or 1))))
-BANDS_A_CHUNK = 22
 
 # At least 50 steps a cycle up to 9 GHz
 MAX_STEP = 2.2e-12
-START = 5e-9
-SETTLE = 0.4e-9
-WINDOW = 0.45e-9
 
-# A bit's switch opens three delay cells after its bit clears, so each change waits for the
-# slower chain of the large bits
-CHANGE_SETTLE = (0.5e-9, 0.5e-9, 0.5e-9, 0.9e-9, 0.9e-9, 0.9e-9)
+# Every band starts from the settled state of its well's reference run, so a short settle
+# is enough. A window holds at least four whole periods at the lowest band, and its two
+# halves must agree within HALVES_PPM.
+REFERENCE_SETTLE = 1.5e-9
+REFERENCE_SPAN = 8
+SETTLE = 0.25e-9
+WINDOW = 0.7e-9
+LOOK = 0.15e-9
+HALVES_PPM = 50.0
+WINDOW_PERIODS = 5.3
+KICK_RELEASE = 10e-12
+
+# First guess of the coil current at the settled zero crossing, for the reference runs
+KICK_GUESS = -0.036
+
+# Bands either side of the predicted serving bands that also get a frequency window
+MARGIN = 2
+
+# The well is fed through a resistor far above the loop filter's impedance at twice the VCO
+# frequency, as the pump's output is, so the ripple on WELL is the loop's own
+FEED = "1meg"
 
 CLEAR_FROM = 33
 CLEAR_TO = 0
-CLEAR_AT = 9e-9
-CLEAR_STOP = 20e-9
+CLEAR_AT = 1e-9
+CLEAR_STOP = 5e-9
 
 # Supply pushing: two supplies this far either side of the corner's
 PUSH_STEP = 0.03
-PUSH_STOP = 8e-9
+PRESET_SETTLE = 0.5e-9
 
 # Start from EN with no kick: the load caps differ by 1 % so that the symmetric circuit has a
-# differential mode to grow from, as mismatch gives it on silicon
+# differential mode to grow from, as mismatch gives it on silicon. The run stops once the
+# swing reaches START_FRACTION of the settled swing of the same band and well.
 START_CORNERS = ("ss_hot",)
 START_BAND = 63
 START_WELL = 0.9
@@ -50,20 +63,20 @@ START_EN_AT = 2e-9
 START_STOP = 200e-9
 START_STEP = 5e-12
 START_MISMATCH = 0.01
-
-# The initial kick jolts the tank for its first cycles, so junction and oxide figures skip them
-SKIP = 2e-9
+START_FRACTION = 0.9
 
 BITS = range(6)
 BANK = "xvco.xbank"
 FORWARD_N = [f"{BANK}.{kind}{bit}" for bit in BITS for kind in ("a", "n", "h")] + [f"{BANK}.vbk"]
 GATES = [f"{BANK}.{kind}{bit}" for bit in BITS for kind in ("bs", "g", "r", "k", "bn")]
 SIGNALS = ["outp", "outn", "well", "xvco.cs", "vref"] + FORWARD_N + GATES
+STATE = ["xlpf.zero", "xvco.xbias.csd"]
 TAIL_CURRENT = "@n.xvco.xcore.xm3.nsg13_lv_pmos[ids]"
+COIL_CURRENT = "l.xvco.xcoil.lp#branch"
 
 # The operating point with the bandgap fails now and then for no change that matters. A run that
-# fails, stalls or falls back on ngspice's transient operating point (which leaves the bandgap
-# still starting) is repeated with the next of these settings.
+# fails, or falls back on ngspice's transient operating point (which leaves the bandgap still
+# starting), is repeated with the next of these settings.
 CONVERGENCE = ("", ".options gminsteps=200",
                ".nodeset v(xbias.qa)=0.7 v(xbias.qb)=0.7 v(xbias.pgb)=0.7 v(xbias.vh)=0.3 v(vref)=0.6",
                ".options gmin=1e-10", ".options vntol=1e-5")
@@ -86,10 +99,10 @@ ven en_src 0 {enable}
 xen en en_src vaux 0 sg13g2_inv_1
 {bits}
 
-* Well from a source through the loop filter's shunt capacitor
+* Well from a high-impedance source through the loop filter
 vwell well_src 0 {well}
-rwell well_src well 1k
-xcwell well 0 cap_cmim w=17.2e-6 l=17.2e-6 m=1
+rwell well_src well {feed}
+xlpf well 0 lpf
 
 xvco vdd 0 en ib0 vref well outp outn csref b0 b1 b2 b3 b4 b5 vco
 
@@ -97,19 +110,17 @@ xvco vdd 0 en ib0 vref well outp outn csref b0 b1 b2 b3 b4 b5 vco
 xloadp outp 0 cap_cmim w={load_p}e-6 l=5.13e-6 m=1
 xloadn outn 0 cap_cmim w={load_n}e-6 l=5.13e-6 m=1
 
-{ic}
-.options method=trap
+{start}
+{nodeset}
+.options method=trap klu
 {convergence}
-.save all {tail}
-.tran {step} {stop} 0 {step}
 .control
 * Keep ngspice's transient operating point short: its default of 10 us on an oscillator stalls
 optran 1 1 1 100p 4n 0
-run
-{stress}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt {vectors}
+save {saved}
+{runs}
 .endc
 .end
 """
@@ -144,78 +155,114 @@ def devices():
     return core + bank
 
 
-def stress_lines():
-    """ngspice lines that print the largest |Vgs|, |Vgd| and |Vgb| of every device."""
-    lines = [f"let keep = time ge {SKIP:.3e}"]
-    names = {}
-    for index, (name, drain, gate, source, bulk) in enumerate(devices()):
+def stress_nodes():
+    """Nodes that the oxide figures read, so that the deck saves them."""
+    names = {name for _, *terminals in devices() for name in terminals if name != "0"}
+    return sorted(names)
+
+
+def oxide_stress(data, start=None, stop=None):
+    """Largest |Vgs|, |Vgd| or |Vgb| of any device in [start, stop], and the device and terminal pair."""
+    mask = inside(data, start, stop)
+    worst, label = -1.0, None
+    for name, drain, gate, source, bulk in devices():
         for terminal, other in (("gs", source), ("gd", drain), ("gb", bulk)):
-            a, b = node(gate), node(other)
-            if a is None and b is None:
+            if gate == "0" and other == "0":
                 continue
-            expression = a if b is None else (f"-{b}" if a is None else f"{a}-{b}")
-            key = f"stress{index}{terminal}"
-            names[key] = f"{name} V{terminal}"
-            lines.append(f"let {key} = vecmax(abs({expression}) * keep)")
-            lines.append(f"echo {key} $&{key}")
-    return "\n".join(lines), names
+            a = data[f"v({gate})"][mask] if gate != "0" else 0.0
+            b = data[f"v({other})"][mask] if other != "0" else 0.0
+            value = float(np.max(np.abs(a - b)))
+            if value > worst:
+                worst, label = value, f"{name} V{terminal}"
+    return worst, label
 
 
-def read_stress(text, names):
-    """The largest oxide voltage of a run and the device it is on."""
-    found = dict(re.findall(r"^(stress\d+\w\w) (\S+)$", text, re.M))
-    missing = sorted(set(names) - set(found))
-    if missing:
-        raise spice.SimulationError(f"no stress figure for {', '.join(names[key] for key in missing[:3])}")
-    worst = max(found, key=lambda key: float(found[key]))
-    return float(found[worst]), names[worst]
+def columns():
+    nodes = SIGNALS + STATE + [name for name in stress_nodes() if name not in SIGNALS + STATE]
+    return ["time"] + [f"v({name})" for name in nodes] + ["i(vvdd)", TAIL_CURRENT, COIL_CURRENT]
 
 
-def bit_sources(codes, times, vdd):
+def level(code, bit, vdd):
+    """Inverter input that sets or clears a bank bit: low sets it."""
+    return 0.0 if (code >> bit) & 1 else vdd
+
+
+def static_bits(code, vdd):
+    lines = []
+    for bit in BITS:
+        lines.append(f"vb{bit} bsrc{bit} 0 {level(code, bit, vdd)}")
+        lines.append(f"xb{bit} b{bit} bsrc{bit} vaux 0 sg13g2_inv_1")
+    return "\n".join(lines)
+
+
+def stepped_bits(codes, times, vdd):
     """PWL sources for the bank bits, each through a kit inverter."""
     lines = []
     for bit in BITS:
-        points = []
-        for index, (code, at) in enumerate(zip(codes, times)):
-
-            # Drive the inverter input low to set the bit
-            level = 0.0 if (code >> bit) & 1 else vdd
-            if index == 0:
-                points.append(f"0 {level}")
-            else:
-                previous = 0.0 if (codes[index - 1] >> bit) & 1 else vdd
-                points.append(f"{at:.4e} {previous} {at + 30e-12:.4e} {level}")
+        points = [f"0 {level(codes[0], bit, vdd)}"]
+        for previous, code, at in zip(codes[:-1], codes[1:], times[1:]):
+            points.append(f"{at:.4e} {level(previous, bit, vdd)} {at + 30e-12:.4e} {level(code, bit, vdd)}")
         lines.append(f"vb{bit} bsrc{bit} 0 pwl({' '.join(points)})")
         lines.append(f"xb{bit} b{bit} bsrc{bit} vaux 0 sg13g2_inv_1")
     return "\n".join(lines)
 
 
-def deck(name, well, codes, times, stop, vdd, supply=None, enable_at=None, step=MAX_STEP, mismatch=0.0):
-    """A transient of the VCO stepping through codes at the given times."""
+def start_lines(state, well):
+    """Coil current and slow nodes of a settled run, set at a zero crossing of the swing."""
+    values = {"well": well + state["well_offset"], "xlpf.zero": well}
+    values.update(state["nodes"])
+    ic = " ".join(f"v({name})={value:.6f}" for name, value in values.items())
+    return "\n".join(["* Coil current of the settled swing, released as the run starts",
+                      f"ikick outp outn pwl(0 {-state['coil']:.6e} {KICK_RELEASE:.4e} 0)",
+                      f".ic {ic}"])
+
+
+def nodeset_lines(values):
+    """An operating point of the same corner as the first guess, in short lines."""
+    if not values:
+        return ""
+    items = [f"v({name})={value:.6g}" for name, value in sorted(values.items())]
+    return "\n".join(".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8))
+
+
+def deck(title, well, vdd, bits, start, runs, supply=None, enable="0", nodeset=None, mismatch=0.0, extra="",
+         saved_extra=()):
     supply = vdd if supply is None else supply
-    stress, _ = stress_lines()
-    vectors = " ".join([f"v({signal})" for signal in SIGNALS] + ["i(vvdd)", TAIL_CURRENT])
-    if enable_at is None:
-        enable, ic = "0", ".ic v(outp)=0.05 v(outn)=-0.05"
-    else:
-        enable, ic = f"pwl(0 {supply} {enable_at:.4e} {supply} {enable_at + 50e-12:.4e} 0)", ""
-    title = f"well {well} V, {len(codes)} bands from {codes[0]}"
-    return DECK.format(title=title, includes=spice.include_lines("spice/coil.spice", "spice/vco.spice"),
-                       vdd=vdd, supply=supply, enable=enable, bits=bit_sources(codes, times, supply),
-                       well=well, load_p=f"{5.13 * (1 + mismatch):.4f}", load_n="5.13", ic=ic,
-                       tail=TAIL_CURRENT, step=step, stop=stop, stress=stress, name=name, vectors=vectors,
-                       convergence="{convergence}")
+    saved = " ".join(columns()[1:] + list(saved_extra))
+    includes = spice.include_lines("spice/coil.spice", "spice/vco.spice", *lpf_include())
+    return DECK.format(title=title, includes=includes, vdd=vdd, supply=supply, enable=enable, bits=bits,
+                       well=well, feed=FEED, load_p=f"{5.13 * (1 + mismatch):.4f}", load_n="5.13",
+                       start=start + ("\n" + extra if extra else ""), nodeset=nodeset_lines(nodeset or {}),
+                       saved=saved, runs=runs, convergence="{convergence}")
 
 
-def run(workdir, name, text):
-    """Run a deck and return its waveforms and its largest oxide voltage."""
+def lpf_include():
+    """The loop filter's netlist, unless the bench's own cell netlist already holds it."""
+    _, netlist, _ = spice.environment()
+    if re.search(r"^\.subckt\s+lpf\b", netlist.read_text(), re.I | re.M):
+        return ()
+    return ("build/netlist/lpf.spice",)
+
+
+def transient(name, stop, step=MAX_STEP, before=""):
+    """Control lines of one transient that writes its waveforms."""
+    vectors = " ".join(columns()[1:])
+    return "\n".join(line for line in [before, f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                                       f"wrdata {name}.txt {vectors}", "destroy all"] if line)
+
+
+def run(workdir, name, text, priority=spice.SHORT):
+    """Run a deck and return its log."""
     def clean(setting):
         return text.replace("{convergence}", setting)
 
-    log, _, _ = spice.run_retried(clean, workdir, name, CONVERGENCE, "vco", refuse=spice.transient_fallback)
-    columns = ["time"] + [f"v({signal})" for signal in SIGNALS] + ["i(vvdd)", TAIL_CURRENT]
-    data = spice.read_table(Path(workdir) / f"{name}.txt", columns)
-    return data, read_stress(log, stress_lines()[1])
+    log, _, _ = spice.run_retried(clean, workdir, name, CONVERGENCE, "vco", refuse=spice.transient_fallback,
+                                  priority=priority)
+    return log
+
+
+def read(workdir, name):
+    return spice.read_table(Path(workdir) / f"{name}.txt", columns())
 
 
 def inside(data, start=None, stop=None):
@@ -247,151 +294,236 @@ def forward_bias(data, vdd, start=None, stop=None):
     return float(max(drains.max(), source.max(), bank.max(), gates_high.max(), gates_low.max()))
 
 
-def gray(count):
-    return [index ^ (index >> 1) for index in range(count)]
+def settled_frequency(data, start, stop, run_name):
+    """Frequency of a window whose two halves agree within HALVES_PPM, or a failure naming the run."""
+    diff = data["v(outp)"] - data["v(outn)"]
+    whole, early, late = measure.frequency_halves(data["time"], diff, 0.0, start, stop)
+    drift = abs(late - early) / whole * 1e6
+    if drift > HALVES_PPM:
+        raise spice.SimulationError(f"{run_name}: the halves of the window [{start * 1e9:.3f}, {stop * 1e9:.3f}] ns "
+                                    f"differ by {drift:.0f} ppm ({early / 1e9:.6f} and {late / 1e9:.6f} GHz), "
+                                    f"more than {HALVES_PPM:.0f} ppm: not settled")
+    return whole, drift
 
 
-def schedule(codes):
-    """Start time of each band and the end of its measuring window."""
-    starts, ends = [], []
-    at = START - SETTLE
-    for index, code in enumerate(codes):
-        settle = SETTLE
-        if index:
-            changed = codes[index - 1] ^ code
-            if changed:
-                settle += CHANGE_SETTLE[changed.bit_length() - 1]
-        starts.append(at)
-        at += settle + WINDOW
-        ends.append(at)
-    return starts, ends
-
-
-def window_figures(data, start, stop, vdd):
+def window_figures(data, start, stop, vdd, frequency=True):
     mask = inside(data, start, stop)
     diff = data["v(outp)"] - data["v(outn)"]
     single = np.maximum(np.abs(data["v(outp)"][mask]), np.abs(data["v(outn)"][mask]))
     vref = float(np.mean(data["v(vref)"][mask]))
     if not VREF_RANGE[0] <= vref <= VREF_RANGE[1]:
         raise ValueError(f"VREF {vref:.3f} V in [{start:.3g}, {stop:.3g}] s: the bias has not settled")
-    return {"frequency": measure.frequency(data["time"], diff, 0.0, start, stop),
-            "power": -float(np.mean(data["i(vvdd)"][mask])) * vdd,
-            "tail_ma": float(np.mean(np.abs(data[TAIL_CURRENT][mask]))) * 1e3,
-            "cs_max": float(data["v(xvco.cs)"][mask].max()),
-            "cs_min": float(data["v(xvco.cs)"][mask].min()),
-            "swing_diff": float(np.max(np.abs(diff[mask]))),
-            "swing_single": float(single.max()),
-            "vref": vref}
+    figures = {"frequency": measure.frequency(data["time"], diff, 0.0, start, stop) if frequency else None,
+               "power": -float(np.mean(data["i(vvdd)"][mask])) * vdd,
+               "tail_ma": float(np.mean(np.abs(data[TAIL_CURRENT][mask]))) * 1e3,
+               "cs_max": float(data["v(xvco.cs)"][mask].max()),
+               "cs_min": float(data["v(xvco.cs)"][mask].min()),
+               "swing_diff": float(np.max(np.abs(diff[mask]))),
+               "swing_single": float(single.max()),
+               "vref": vref}
+    return figures
 
 
-def run_chunk(well, codes, workdir, vdd):
-    """One transient at a fixed well voltage, stepping through the given bands."""
-    name = f"sweep_w{int(round(well * 1000))}_b{codes[0]:02d}"
-    starts, ends = schedule(codes)
-    stop = ends[-1] + 20e-12
+def band_row(data, band, well, vdd, settle, dwell, run_name, windowed=True):
+    """Figures of one band from its own transient: settled frequency, junctions, oxide, CS and power."""
+    stop = data["time"][-1]
+    row = {"band": band, "well": well}
+    row.update(window_figures(data, settle, stop, vdd, frequency=False))
+    if windowed:
+        row["frequency"], row["halves_ppm"] = settled_frequency(data, stop - dwell, stop, f"{run_name} band {band}")
+        diff = data["v(outp)"] - data["v(outn)"]
+        row["swing_median"] = peak_swing(data["time"], diff, stop - dwell, stop)
+    row["forward"] = forward_bias(data, vdd, settle, stop)
+    row["stress"], row["stress_device"] = oxide_stress(data, settle, stop)
+    return row
+
+
+def state_of(data, well):
+    """Settled state at the last rising zero crossing of the swing, for the next runs of the well."""
+    t = data["time"]
+    diff = data["v(outp)"] - data["v(outn)"]
+    crossing = measure.crossings(t, diff, 0.0, "rise")
+    crossing = crossing[crossing <= t[-1] - MAX_STEP]
+    if crossing.size < 8:
+        raise ValueError(f"the reference run at well {well} V does not oscillate")
+    at = crossing[-1]
+
+    def value(name):
+        return float(np.interp(at, t, data[name]))
+
+    # CSD sits on a divider of CS behind a slow filter, so set it to the divider's share of the
+    # settled mean of CS, the ratio taken from the operating point
+    last = inside(data, crossing[-5], at)
+    ratio = data["v(xvco.xbias.csd)"][0] / data["v(xvco.cs)"][0]
+    cs_mean = float(np.mean(data["v(xvco.cs)"][last]))
+
+    # The swing shifts WELL by rectification as it starts, so start WELL below its target by the
+    # shift seen in the first cycles of the reference run
+    early = inside(data, SETTLE, SETTLE + 4 / CENTRE_HZ)
+    offset = float(np.mean(data["v(well)"][early])) - data["v(well)"][0]
+    return {"coil": value(COIL_CURRENT), "well_offset": -offset,
+            "nodes": {"xvco.cs": value("v(xvco.cs)"), "xvco.xbias.csd": ratio * cs_mean},
+            "swing": peak_swing(t, diff, crossing[-9], at)}
+
+
+def peak_swing(t, diff, start, stop):
+    """Median peak of the differential swing over the half cycles in [start, stop]."""
+    mask = inside({"time": t}, start, stop)
+    times = measure.crossings(t[mask], diff[mask], 0.0, "both")
+    index = np.searchsorted(t, times)
+    peaks = [np.max(np.abs(diff[a:b])) for a, b in zip(index[:-1], index[1:]) if b > a]
+    if len(peaks) < 4:
+        raise ValueError("fewer than four half cycles to take the swing from")
+    return float(np.median(peaks))
+
+
+def guess_state(well):
+    return {"coil": KICK_GUESS, "well_offset": 0.0, "nodes": {}}
+
+
+def read_nodeset(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value and "#" not in name and "(" not in name:
+            values[name.strip()] = float(value)
+    if not values:
+        raise spice.SimulationError(f"{path} holds no node voltages")
+    return values
+
+
+def operating_point(workdir, vdd, well, code):
+    """Node voltages of one operating point, the first guess of every later run at the corner."""
+    name = f"op_w{int(round(well * 1000))}"
+    runs = "\n".join(["save all", "op", "set width=400", f"print line all > {name}.txt"])
+    text = deck(f"well {well} V, band {code}, operating point", well, vdd, static_bits(code, vdd),
+                start_lines(guess_state(well), well), runs)
+    run(workdir, name, text, spice.LONG)
+    return read_nodeset(Path(workdir) / f"{name}.txt")
+
+
+def reference(well, code, workdir, vdd, nodeset):
+    """One band from a guessed start, run until the state of its swing, tail and well can be carried over."""
+    name = f"reference_w{int(round(well * 1000))}_b{code:02d}"
+    text = deck(f"well {well} V, band {code}, reference", well, vdd, static_bits(code, vdd),
+                start_lines(guess_state(well), well), transient(name, REFERENCE_SETTLE), nodeset=nodeset)
     began = time.time()
-    data, (stress, device) = run(workdir, name, deck(name, well, codes, [0.0] + starts[1:], stop, vdd))
-    rows = []
-    for index, code in enumerate(codes):
-        row = {"band": code, "well": well}
-        row.update(window_figures(data, ends[index] - WINDOW, ends[index], vdd))
-        row["forward"] = forward_bias(data, vdd, SKIP if index == 0 else starts[index], ends[index])
-        row["stress"] = stress
-        row["stress_device"] = device
-        rows.append(row)
-    print(f"vco: well {well:.2f} V, {len(codes)} bands from {codes[0]} done in {time.time() - began:.0f} s, "
-          f"oxide {stress:.3f} V ({device})", flush=True)
-    return rows
+    run(workdir, name, text, spice.LONG)
+    data = read(workdir, name)
+    state = state_of(data, well)
+    state["nodeset"] = nodeset
+
+    # A first figure for choosing the bands that get a window, never reported
+    diff = data["v(outp)"] - data["v(outn)"]
+    frequency = measure.frequency(data["time"], diff, 0.0, REFERENCE_SETTLE - WINDOW, REFERENCE_SETTLE)
+    print(f"vco: well {well:.2f} V, band {code} reference near {frequency / 1e9:.4f} GHz, "
+          f"swing {state['swing']:.3f} V, done in {time.time() - began:.0f} s", flush=True)
+    return frequency, state
 
 
-def sweep(bands, wells, workdir, processes=PROCESSES, extra=None):
+def state_between(references, code):
+    """The reference state interpolated to a band, linearly in the code."""
+    codes = sorted(references)
+    if len(codes) == 1:
+        return references[codes[0]][1]
+    low, high = references[codes[0]][1], references[codes[-1]][1]
+    share = float(np.clip((code - codes[0]) / (codes[-1] - codes[0]), 0.0, 1.0))
+
+    def mix(a, b):
+        return a + share * (b - a)
+
+    return {"coil": mix(low["coil"], high["coil"]), "well_offset": mix(low["well_offset"], high["well_offset"]),
+            "nodes": {name: mix(value, high["nodes"][name]) for name, value in low["nodes"].items()},
+            "swing": mix(low["swing"], high["swing"]), "nodeset": low["nodeset"]}
+
+
+def run_band(well, code, window, state, workdir, vdd):
+    """One band at a fixed well voltage from the settled state, with a frequency window or a short look."""
+    name = f"band_w{int(round(well * 1000))}_b{code:02d}"
+    dwell = window or LOOK
+    text = deck(f"well {well} V, band {code}", well, vdd, static_bits(code, vdd), start_lines(state, well),
+                transient(name, SETTLE + dwell), nodeset=state["nodeset"])
+    run(workdir, name, text)
+    return band_row(read(workdir, name), code, well, vdd, SETTLE, dwell, name, bool(window))
+
+
+def sweep(bands, wells, workdir, processes=None, extra=None):
     """Frequency, forward bias, oxide stress, CS, tail current and power for every band and well.
 
-    extra is an optional function of (workdir, vdd) run in the same pool, whose
-    result is returned beside the rows.
+    extra is an optional function of (workdir, vdd) run in the same pool, whose result is returned
+    beside the rows. The slot pool sets how many runs go at once, so processes is unused.
     """
-    spice.environment()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # Step in Gray order so that one bit changes at a time
-    order = {code: index for index, code in enumerate(gray(64))}
-    bands = sorted(bands, key=lambda code: order[code])
-    count = max(1, round(len(bands) / BANDS_A_CHUNK))
-    chunks = [chunk.tolist() for chunk in np.array_split(bands, count) if len(chunk)]
-    jobs = [(well, chunk) for well in wells for chunk in chunks]
-    print(f"vco: {len(jobs)} transients, {len(bands)} bands x {len(wells)} well voltages, "
-          f"{processes} at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=processes) as pool:
-        side = pool.submit(extra, workdir, vdd) if extra else None
-        futures = [pool.submit(run_chunk, well, chunk, workdir, vdd) for well, chunk in jobs]
-        rows = [row for future in futures for row in future.result()]
-        side_result = side.result() if side else None
-    rows.sort(key=lambda row: (row["band"], row["well"]))
+    rows, _, side_result = measured(bands, wells, workdir, extra=extra)
     return (rows, side_result) if extra else rows
 
 
-def clearing(workdir, vdd):
-    """Clear bits 5 and 0 with the VCO running at the lowest well voltage."""
-    name = "clear"
-    well = min(WELLS)
-    data, (stress, device) = run(workdir, name, deck(name, well, [CLEAR_FROM, CLEAR_TO], [0.0, CLEAR_AT],
-                                                     CLEAR_STOP, vdd))
-    diff = data["v(outp)"] - data["v(outn)"]
+def measured(bands, wells, workdir, extra=None, windowed=None, first=None):
+    """Rows of every band and well, the reference runs' rows and states, and the result of extra.
 
-    # Check that the VCO runs before and after the change
-    measure.frequency(data["time"], diff, 0.0, CLEAR_AT - 2e-9, CLEAR_AT)
-    measure.frequency(data["time"], diff, 0.0, CLEAR_STOP - 2e-9, CLEAR_STOP)
-    forward = forward_bias(data, vdd, CLEAR_AT, CLEAR_STOP)
-    print(f"vco: bits 5 and 0 cleared while running, forward bias {forward:.3f} V, "
-          f"oxide {stress:.3f} V ({device})", flush=True)
-    return {"forward": forward, "stress": stress}
-
-
-def pushing(workdir, vdd, band, well):
-    """Frequency change with the VCO supply, in the given band and well voltage."""
-    frequencies = []
-    for supply in (vdd - PUSH_STEP, vdd + PUSH_STEP):
-        name = f"push_{int(round(supply * 1000))}"
-        text = deck(name, well, [band], [0.0], PUSH_STOP, supply, supply=vdd)
-        data, _ = run(workdir, name, text)
-        diff = data["v(outp)"] - data["v(outn)"]
-        frequencies.append(measure.frequency(data["time"], diff, 0.0, PUSH_STOP - 2e-9, PUSH_STOP))
-    slope = (frequencies[1] - frequencies[0]) / (2 * PUSH_STEP) / 1e6
-    print(f"vco: band {band}, well {well:.3f} V: {frequencies[0] / 1e9:.5f} GHz at {vdd - PUSH_STEP:.2f} V, "
-          f"{frequencies[1] / 1e9:.5f} GHz at {vdd + PUSH_STEP:.2f} V", flush=True)
-    return slope
-
-
-def start(workdir, vdd):
-    """Start from EN with no initial condition, top band, highest well voltage."""
-    name = "start"
-    text = deck(name, START_WELL, [START_BAND], [0.0], START_STOP, vdd, enable_at=START_EN_AT,
-                step=START_STEP, mismatch=START_MISMATCH)
-    data, (stress, device) = run(workdir, name, text)
-    diff = data["v(outp)"] - data["v(outn)"]
-    started = measure.start_time(data["time"], diff, START_EN_AT, START_STOP - 5e-9)
-    forward = forward_bias(data, vdd, START_EN_AT, START_STOP)
-    print(f"vco: started from EN in {started * 1e9:.1f} ns, forward bias {forward:.3f} V, "
-          f"oxide {stress:.3f} V ({device})", flush=True)
-    return {"start_ns": started * 1e9, "forward": forward, "stress": stress}
+    Each well has reference runs from a guessed state, and every band starts from their state
+    interpolated to its code. windowed(references) maps the bands that get a frequency window to the
+    window's length; the rest get junction, oxide and CS figures only. first lists the reference bands.
+    """
+    spice.environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bands = sorted(set(bands))
+    if first is None:
+        first = [bands[0], bands[-1]] if bands[-1] - bands[0] > REFERENCE_SPAN else [bands[len(bands) // 2]]
+    with ThreadPoolExecutor(max_workers=16) as pool:
+        side = pool.submit(extra, workdir, vdd) if extra else None
+        nodeset = operating_point(workdir, vdd, wells[0], first[0])
+        futures = {(well, code): pool.submit(reference, well, code, workdir, vdd, nodeset)
+                   for well in wells for code in first}
+        references = {well: {code: futures[(well, code)].result() for code in first} for well in wells}
+        chosen = {code: WINDOW for code in bands} if windowed is None else windowed(references)
+        print(f"vco: {len(bands)} bands x {len(wells)} well voltages, {len(set(chosen) & set(bands))} bands "
+              f"with a frequency window", flush=True)
+        jobs = [pool.submit(run_band, well, code, chosen.get(code), state_between(references[well], code),
+                            workdir, vdd)
+                for well in wells for code in bands]
+        rows = []
+        for well in wells:
+            done = [job.result() for job in jobs[:len(bands)]]
+            jobs = jobs[len(bands):]
+            worst = max(done, key=lambda row: row["stress"])
+            print(f"vco: well {well:.2f} V, {len(done)} bands done, oxide {worst['stress']:.3f} V "
+                  f"({worst['stress_device']}), forward {max(row['forward'] for row in done):.3f} V", flush=True)
+            rows += done
+        side_result = side.result() if side else None
+    rows.sort(key=lambda row: (row["band"], row["well"]))
+    return rows, references, side_result
 
 
-def side_runs(workdir, vdd):
-    """Runs beside the sweep: clearing bits, and the start at the corners that need it."""
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    clear = clearing(workdir, vdd)
-    return clear, start(workdir, vdd) if corner in START_CORNERS else None
+def predicted_serving(references):
+    """Bands that may serve the target range, from 1/f^2 between the first and last band of each end well."""
+    low_well, high_well = min(references), max(references)
+
+    def law(well):
+        rows = {code: frequency for code, (frequency, _) in references[well].items()}
+        if set(rows) != {0, 63}:
+            raise ValueError(f"the reference run at {well} V must measure bands 0 and 63")
+        every = np.arange(64)
+        return np.interp(every, [0, 63], [rows[0] ** -2, rows[63] ** -2]) ** -0.5
+
+    low, high = law(low_well), law(high_well)
+    found = [band for band in range(64) if high[band] >= TARGET_HZ[0] and low[band] <= TARGET_HZ[1]]
+    if not found:
+        raise ValueError("no band is predicted to serve the target range")
+
+    # Size each window for whole periods at the band's lowest frequency
+    chosen = set(range(max(0, found[0] - MARGIN), min(63, found[-1] + MARGIN) + 1)) | {0, 63}
+    return {band: min(WINDOW, WINDOW_PERIODS / low[band]) for band in sorted(chosen)}
 
 
 def table(rows):
-    """Frequency against well voltage for each band, NaN where a band was not run at a well."""
-    bands = sorted({row["band"] for row in rows})
+    """Frequency against well voltage for each band with a window at every well."""
     wells = sorted({row["well"] for row in rows})
-    grid = np.full((len(bands), len(wells)), np.nan)
+    measured = {}
     for row in rows:
-        grid[bands.index(row["band"]), wells.index(row["well"])] = row["frequency"]
-    if np.isnan(grid[:, 0]).any() or np.isnan(grid[:, -1]).any():
-        raise ValueError("the sweep left a band without a frequency at an end of the well range")
+        if row["frequency"] is not None:
+            measured.setdefault(row["band"], {})[row["well"]] = row["frequency"]
+    bands = sorted(band for band, values in measured.items() if len(values) == len(wells))
+    grid = np.array([[measured[band][well] for well in wells] for band in bands])
     return bands, np.array(wells), grid
 
 
@@ -421,16 +553,29 @@ def step_ratio(bands, grid, used):
     return max(ratios)
 
 
+def check_coverage(bands, grid, used):
+    """The windowed bands must run past the serving bands on both sides and fall with the code."""
+    if bands[0] != 0 or bands[-1] != 63:
+        raise ValueError("bands 0 and 63 must be measured at every well")
+    for column in range(grid.shape[1]):
+        if np.any(np.diff(grid[:, column]) >= 0):
+            raise ValueError(f"the measured bands do not fall in frequency with the code at column {column}")
+    codes = [bands[index] for index in used]
+    for edge, outside in ((codes[0], codes[0] - 1), (codes[-1], codes[-1] + 1)):
+        if 0 <= outside <= 63 and outside not in bands:
+            raise ValueError(f"serving band {edge} is next to band {outside}, which had no window: "
+                             f"widen the predicted serving bands")
+
+
 def figures(rows, side):
-    """Figures of the sweep; side holds the clearing, start and pushing results."""
+    """Figures of the sweep; side holds the clearing, start and preset results."""
     bands, wells, grid = table(rows)
     if wells[0] != min(WELLS) or wells[-1] != max(WELLS):
         raise ValueError(f"the sweep must reach {min(WELLS)} and {max(WELLS)} V")
     used = serving(bands, wells, grid)
     if len(used) < 2:
         raise ValueError(f"{len(used)} bands serve {TARGET_HZ[0] / 1e9}-{TARGET_HZ[1] / 1e9} GHz, need 2")
-    if np.isnan(grid[used]).any():
-        raise ValueError("a serving band lacks a well voltage")
+    check_coverage(bands, grid, used)
     result = {"f_low_ghz": grid[:, 0].min() / 1e9, "f_high_ghz": grid[:, -1].max() / 1e9}
 
     # Overlap of adjacent bands, as a share of the narrower one
@@ -450,42 +595,89 @@ def figures(rows, side):
               for index in used]
     result["tune_min_pct"] = min(tuning)
 
-    # Junctions and oxide over the sweep, the clearing bits and the start
-    others = [run for run in (side.get("clear"), side.get("start")) if run]
+    # Junctions and oxide over every band, the clearing bits and the start
+    others = [run for run in (side.get("clear"), side.get("start"), side.get("preset")) if run]
     result["forward_max_v"] = max([row["forward"] for row in rows] + [run["forward"] for run in others])
     result["stress_max_v"] = max([row["stress"] for row in rows] + [run["stress"] for run in others])
     result["cs_max_v"] = max(row["cs_max"] for row in rows)
     result["cs_min_v"] = min(row["cs_min"] for row in rows)
+    result["step_ratio_max"] = step_ratio(bands, grid, used)
+    result["halves_max_ppm"] = max(row["halves_ppm"] for row in rows if row["frequency"] is not None)
 
-    # Preset: mid-frequency well voltage of the band with 8 GHz nearest its middle
+    # Preset: the band with 8 GHz nearest the middle of its range
     centres = [abs(CENTRE_HZ - 0.5 * (grid[index, 0] + grid[index, -1])) / (grid[index, -1] - grid[index, 0])
                for index in used]
     preset = used[int(np.argmin(centres))]
     if not grid[preset, 0] <= CENTRE_HZ <= grid[preset, -1]:
         raise ValueError(f"no band reaches {CENTRE_HZ / 1e9} GHz")
-    curve = grid[preset]
-    if np.any(np.diff(curve) <= 0):
-        raise ValueError(f"band {bands[preset]} is not monotonic in the well voltage")
-    result["preset_well_v"] = float(np.interp(0.5 * (curve[0] + curve[-1]), curve, wells))
     result["preset_band"] = bands[preset]
-
-    # Gain over the lock window of the well voltage
-    within = [index for index, well in enumerate(wells) if KVCO_WELLS[0] - 1e-9 <= well <= KVCO_WELLS[1] + 1e-9]
-    slopes = [(grid[index, b] - grid[index, a]) / (wells[b] - wells[a]) / 1e6
-              for index in used for a, b in zip(within[:-1], within[1:])]
-    result["kvco_max_mhz_per_v"] = max(slopes)
-    result["kvco_min_mhz_per_v"] = min(slopes)
-    result["step_ratio_max"] = step_ratio(bands, grid, used)
-
-    # Power, tail current and swing in the preset band nearest the preset well voltage
-    nearest = min((row for row in rows if row["band"] == bands[preset]),
-                  key=lambda row: abs(row["well"] - result["preset_well_v"]))
-    result["power_mw"] = nearest["power"] * 1e3
-    result["tail_ma"] = nearest["tail_ma"]
-    result["swing_diff_peak_v"] = nearest["swing_diff"]
-    result["swing_single_peak_v"] = nearest["swing_single"]
-    result["vref_v"] = nearest["vref"]
     return result
+
+
+def clearing(workdir, vdd, state):
+    """Clear bits 5 and 0 with the VCO running at the lowest well voltage."""
+    name = "clear"
+    well = min(WELLS)
+    bits = stepped_bits([CLEAR_FROM, CLEAR_TO], [0.0, CLEAR_AT], vdd)
+    text = deck(f"well {well} V, bands {CLEAR_FROM} to {CLEAR_TO} while running", well, vdd, bits,
+                start_lines(state, well), transient(name, CLEAR_STOP), nodeset=state["nodeset"])
+    run(workdir, name, text)
+    data = read(workdir, name)
+    stress, device = oxide_stress(data, SETTLE)
+    diff = data["v(outp)"] - data["v(outn)"]
+
+    # Check that the VCO runs before and after the change
+    measure.frequency(data["time"], diff, 0.0, SETTLE, CLEAR_AT)
+    measure.frequency(data["time"], diff, 0.0, CLEAR_STOP - 1e-9, CLEAR_STOP)
+    forward = forward_bias(data, vdd, CLEAR_AT, CLEAR_STOP)
+    print(f"vco: bits 5 and 0 cleared while running, forward bias {forward:.3f} V, "
+          f"oxide {stress:.3f} V ({device})", flush=True)
+    return {"forward": forward, "stress": stress}
+
+
+def preset_runs(workdir, vdd, band, state):
+    """The preset band at the middle of the well range, at the corner's supply and either side of it."""
+    name = "preset"
+    well = round(0.5 * (min(WELLS) + max(WELLS)), 4)
+    supplies = (vdd, vdd - PUSH_STEP, vdd + PUSH_STEP)
+    saved = " ".join(columns()[1:])
+    runs = [transient(f"{name}_{index}", PRESET_SETTLE + WINDOW,
+                      before=(f"reset\nsave {saved}\n" if index else "") + f"alter vvdd dc = {supply}")
+            for index, supply in enumerate(supplies)]
+    text = deck(f"well {well} V, band {band} at three supplies", well, vdd, static_bits(band, vdd),
+                start_lines(state, well), "\n".join(runs), nodeset=state["nodeset"])
+    run(workdir, name, text)
+    rows = []
+    for index, supply in enumerate(supplies):
+        data = read(workdir, f"{name}_{index}")
+        rows.append(band_row(data, band, well, supply, PRESET_SETTLE, WINDOW, name))
+    slope = (rows[2]["frequency"] - rows[1]["frequency"]) / (2 * PUSH_STEP) / 1e6
+    print(f"vco: band {band}, well {well:.3f} V: {rows[0]['frequency'] / 1e9:.5f} GHz, "
+          f"{rows[1]['frequency'] / 1e9:.5f} GHz at {supplies[1]:.2f} V, "
+          f"{rows[2]['frequency'] / 1e9:.5f} GHz at {supplies[2]:.2f} V", flush=True)
+    return rows[0], slope
+
+
+def start(workdir, vdd, swing):
+    """Start from EN with no initial condition, top band, highest well voltage."""
+    name = "start"
+    target = START_FRACTION * swing
+    enable = f"pwl(0 {vdd} {START_EN_AT:.4e} {vdd} {START_EN_AT + 50e-12:.4e} 0)"
+    extra = "* Swing for the stop condition\nbswing swing 0 v=v(outp)-v(outn)"
+    runs = "\n".join([f"stop when v(swing) > {target:.4f}", f"stop when v(swing) < {-target:.4f}",
+                      transient(name, START_STOP, step=START_STEP)])
+    text = deck(f"well {START_WELL} V, band {START_BAND}, start from EN", START_WELL, vdd,
+                static_bits(START_BAND, vdd), ".ic v(xlpf.zero)={0} v(well)={0}".format(START_WELL), runs,
+                enable=enable, mismatch=START_MISMATCH, extra=extra, saved_extra=["v(swing)"])
+    run(workdir, name, text, spice.LONG)
+    data = read(workdir, name)
+    stress, device = oxide_stress(data, START_EN_AT)
+    diff = data["v(outp)"] - data["v(outn)"]
+    started = measure.reach_time(data["time"], diff, START_EN_AT, target)
+    forward = forward_bias(data, vdd, START_EN_AT, data["time"][-1])
+    print(f"vco: started from EN in {started * 1e9:.1f} ns to {target:.3f} V, forward bias {forward:.3f} V, "
+          f"oxide {stress:.3f} V ({device})", flush=True)
+    return {"start_ns": started * 1e9, "forward": forward, "stress": stress}
 
 
 def write_table(rows, path):
@@ -493,7 +685,8 @@ def write_table(rows, path):
         writer = csv.writer(handle)
         writer.writerow(["band", "well_v", "frequency_hz"])
         for row in rows:
-            writer.writerow([row["band"], f"{row['well']:.3f}", f"{row['frequency']:.6e}"])
+            if row["frequency"] is not None:
+                writer.writerow([row["band"], f"{row['well']:.3f}", f"{row['frequency']:.6e}"])
 
 
 def main():
@@ -501,31 +694,42 @@ def main():
     _, _, workdir = spice.environment()
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"vco: corner {os.environ.get('SIGNOFF_CORNER', '?')}, VDD {vdd} V, work in {workdir}", flush=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    print(f"vco: corner {corner or '?'}, VDD {vdd} V, work in {workdir}", flush=True)
 
-    # Every band at the ends of the well range, beside the clearing and start runs
-    rows, (clear, started) = sweep(BANDS, EDGE_WELLS, workdir, PROCESSES, extra=side_runs)
-
-    # The inner well voltages only in the bands that can serve the target range
-    bands, wells, grid = table(rows)
-    used = [bands[index] for index in serving(bands, wells, grid)]
-    if not used:
-        raise ValueError("no band serves the target range")
-    used = list(range(max(0, used[0] - 1), min(63, used[-1] + 1) + 1))
-    inner = [well for well in WELLS if well not in EDGE_WELLS]
-    print(f"vco: bands {used[0]}-{used[-1]} serve {TARGET_HZ[0] / 1e9}-{TARGET_HZ[1] / 1e9} GHz", flush=True)
-    rows += sweep(used, inner, workdir, PROCESSES)
-    rows.sort(key=lambda row: (row["band"], row["well"]))
-
+    # Every band at both ends of the well range, with a frequency window where a band may serve
+    rows, references, _ = measured(BANDS, WELLS, workdir, windowed=predicted_serving, first=[0, 63])
+    states = {well: {code: state for code, (_, state) in reference.items()} for well, reference in references.items()}
     write_table(rows, workdir / "vco_bands.csv")
     print(f"vco: table in {workdir / 'vco_bands.csv'}", flush=True)
-    side = {"clear": clear, "start": started}
+
+    # Clearing bits, the preset band and the start beside each other
+    side = {}
+    result = figures(rows, {})
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        clear = pool.submit(clearing, workdir, vdd, states[min(WELLS)][0])
+        preset = pool.submit(preset_runs, workdir, vdd, result["preset_band"],
+                             state_between(references[max(WELLS)], result["preset_band"]))
+        started = None
+        if corner in START_CORNERS:
+            swing = next(row["swing_median"] for row in rows if row["band"] == START_BAND and row["well"] == START_WELL)
+            started = pool.submit(start, workdir, vdd, swing)
+        side["clear"] = clear.result()
+        nominal, pushing = preset.result()
+        side["start"] = started.result() if started else None
+
+    side["preset"] = nominal
     result = figures(rows, side)
     preset_band = result.pop("preset_band")
-    result["pushing_mhz_per_v"] = pushing(workdir, vdd, preset_band, result["preset_well_v"])
-    if started:
-        result["start_ns"] = started["start_ns"]
-    print(f"vco: preset band {preset_band}, sweep done in {time.time() - began:.0f} s", flush=True)
+    result["power_mw"] = nominal["power"] * 1e3
+    result["tail_ma"] = nominal["tail_ma"]
+    result["swing_diff_peak_v"] = nominal["swing_diff"]
+    result["swing_single_peak_v"] = nominal["swing_single"]
+    result["vref_v"] = nominal["vref"]
+    result["pushing_mhz_per_v"] = pushing
+    if side["start"]:
+        result["start_ns"] = side["start"]["start_ns"]
+    print(f"vco: preset band {preset_band}, done in {time.time() - began:.0f} s", flush=True)
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
 

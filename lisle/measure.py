@@ -389,3 +389,45 @@ def bank_step_ratio(codes, frequencies):
     if median == 0:
         raise ValueError("the ordinary steps are zero")
     return float(steps.max() / median)
+
+
+def frequency_halves(t, v, level=0.0, start=None, stop=None):
+    """Mean frequency over the whole periods in [start, stop], and over their first and last halves.
+
+    The rising crossings are split by count, so both halves hold the same number of whole periods.
+    """
+    t, v = _waveform(t, v)
+    first, last = _window(t, start, stop)
+    times = crossings(t, v, level, "rise")
+    times = times[(times >= first) & (times <= last)]
+    periods = times.size - 1
+    if periods < 4:
+        raise ValueError(f"{max(periods, 0)} whole periods of {level} in [{first}, {last}], need at least 4")
+    half = periods // 2
+    whole = periods / (times[-1] - times[0])
+    early = half / (times[half] - times[0])
+    late = half / (times[-1] - times[-1 - half])
+    return whole, early, late
+
+
+def reach_time(t, v, start, level):
+    """Time from start until |v| first reaches level."""
+    t, v = _waveform(t, v)
+    start = _scalar(start, "start")
+    level = _scalar(level, "level")
+    if level <= 0:
+        raise ValueError(f"level must be positive, not {level}")
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start} lies outside the record [{t[0]}, {t[-1]}]")
+    reached = np.nonzero((t >= start) & (np.abs(v) >= level))[0]
+    if reached.size == 0:
+        raise ValueError(f"|v| never reaches {level} after {start}")
+    index = reached[0]
+    if index == 0 or t[index - 1] < start:
+        return float(t[index] - start)
+
+    # Interpolate between the last sample below the level and the first at it
+    below = abs(v[index - 1])
+    above = abs(v[index])
+    fraction = (level - below) / (above - below) if above > below else 1.0
+    return float(t[index - 1] + fraction * (t[index] - t[index - 1]) - start)

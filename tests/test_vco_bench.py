@@ -62,41 +62,88 @@ def test_forward_bias_window_and_missing_signal():
         vco.forward_bias(data, VDD)
 
 
-def stress_log(values):
-    _, names = vco.stress_lines()
-    return "\n".join(f"{key} {values.get(key, 1.0)}" for key in names), names
+def test_oxide_stress_picks_the_worst_device():
+    print("stress: the pair's gate to well and a bank switch gate, in either order")
+    for pair, bank in ((1.25, 1.55), (1.55, 1.25)):
+        data = quiet()
+        for name in ("vdd", "xvco.tailg", "ib0", "csref", "en"):
+            data[f"v({name})"] = np.full(200, 0.6)
+        data["v(xvco.xbank.bs3)"] = np.full(200, bank)
+        data["v(xvco.xbank.a3)"] = np.zeros(200)
+        data["v(xvco.xbank.n3)"] = np.zeros(200)
+        data["v(outn)"] = np.full(200, 0.68 - pair)
+        value, device = vco.oxide_stress(data)
+        assert value == pytest.approx(max(pair, bank))
+        assert device == ("bit 3 switch Vgs" if bank > pair else "pair M1 Vgb")
 
 
-def test_read_stress_picks_the_worst_device():
-    print("stress: the largest of every figure, and its device, in either order")
-    _, names = vco.stress_lines()
-    keys = sorted(names)
-    low, high = keys[3], keys[40]
-    for first, second in ((low, high), (high, low)):
-        text, names = stress_log({first: 1.2, second: 1.55})
-        value, device = vco.read_stress(text, names)
-        assert value == pytest.approx(1.55)
-        assert device == names[second]
+def test_oxide_stress_takes_only_the_window():
+    print("stress: a spike before the window is left out, a missing node fails")
+    data = quiet()
+    for name in ("vdd", "xvco.tailg", "ib0", "csref", "en"):
+        data[f"v({name})"] = np.full(200, 0.6)
+    data["v(xvco.xbank.g2)"][5] = 3.0
+    inside, _ = vco.oxide_stress(data, start=0.5e-9)
+    assert inside < 2.0
+    everywhere, device = vco.oxide_stress(data)
+    assert everywhere == pytest.approx(3.0)
+    assert device.startswith("bit 2")
+    del data["v(xvco.tailg)"]
+    with pytest.raises(KeyError):
+        vco.oxide_stress(data)
 
 
-def test_read_stress_refuses_a_missing_device():
-    print("stress: a device without a figure must fail")
-    text, names = stress_log({})
-    lines = text.splitlines()
-    with pytest.raises(SimulationError):
-        vco.read_stress("\n".join(lines[:-1]), names)
-    with pytest.raises(SimulationError):
-        vco.read_stress("", names)
-
-
-def test_stress_covers_every_device():
-    print("stress: core, tail, replica and six bits of bank devices, three pairs each")
-    _, names = vco.stress_lines()
-    devices = {label.rsplit(" ", 1)[0] for label in names.values()}
-    assert {"pair M1", "pair M2", "tail M3", "replica tail", "replica pair"} <= devices
+def test_oxide_stress_covers_every_device():
+    print("stress: core, tail, replica and six bits of bank devices")
+    names = {name for name, *_ in vco.devices()}
+    assert {"pair M1", "pair M2", "tail M3", "replica tail", "replica pair"} <= names
     for bit in range(6):
-        assert f"bit {bit} switch" in devices and f"bit {bit} top-up N" in devices
-    assert all(label.endswith(("Vgs", "Vgd", "Vgb")) for label in names.values())
+        assert f"bit {bit} switch" in names and f"bit {bit} top-up N" in names
+    assert set(vco.stress_nodes()) <= {column[2:-1] for column in vco.columns()[1:] if column.startswith("v(")}
+
+
+def swinging(f_early, f_late, stop=1.4e-9, step=1e-13):
+    """A differential sine whose frequency steps from f_early to f_late halfway through."""
+    t = np.arange(0.0, stop, step)
+    middle = stop / 2
+    phase = np.where(t < middle, f_early * t, f_early * middle + f_late * (t - middle))
+    return {"time": t, "v(outp)": 0.5 * np.sin(2 * np.pi * phase), "v(outn)": -0.5 * np.sin(2 * np.pi * phase)}
+
+
+def test_settled_window_passes():
+    print("settled window: halves 20 ppm apart pass")
+    data = swinging(8e9, 8e9 * (1 + 20e-6))
+    frequency, drift = vco.settled_frequency(data, 0.0, 1.39e-9, "run")
+    assert frequency == pytest.approx(8e9, rel=1e-4)
+    assert drift == pytest.approx(20, abs=8)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_unsettled_window_fails_with_the_run_named(sign):
+    print(f"settled window: halves {sign * 120} ppm apart must fail")
+    data = swinging(8e9, 8e9 * (1 + sign * 120e-6))
+    with pytest.raises(SimulationError, match="sweep_w550_b16 band 20"):
+        vco.settled_frequency(data, 0.0, 1.39e-9, "sweep_w550_b16 band 20")
+
+
+def test_settled_window_refuses_missing_input():
+    print("settled window: a missing output or a window too short must fail")
+    data = swinging(8e9, 8e9)
+    with pytest.raises(ValueError):
+        vco.settled_frequency(data, 0.0, 0.3e-9, "run")
+    del data["v(outn)"]
+    with pytest.raises(KeyError):
+        vco.settled_frequency(data, 0.0, 1.39e-9, "run")
+
+
+def test_state_between_references():
+    print("start state: interpolated between the references by code")
+    low = {"coil": -0.030, "well_offset": -0.004, "nodes": {"xvco.cs": 0.52}, "swing": 1.0, "nodeset": {"a": 1.0}}
+    high = {"coil": -0.040, "well_offset": -0.002, "nodes": {"xvco.cs": 0.56}, "swing": 0.9, "nodeset": {}}
+    state = vco.state_between({0: (8.6e9, low), 63: (7.4e9, high)}, 21)
+    assert state["coil"] == pytest.approx(-0.030 - 0.010 / 3)
+    assert state["nodes"]["xvco.cs"] == pytest.approx(0.52 + 0.04 / 3)
+    assert vco.state_between({0: (8.6e9, low), 63: (7.4e9, high)}, 80)["coil"] == pytest.approx(-0.040)
 
 
 def test_step_ratio_of_the_bench_uses_every_well():

@@ -103,3 +103,62 @@ def test_step_ratio_refuses_bad_input():
     broken[3] = np.nan
     with pytest.raises(ValueError):
         measure.bank_step_ratio(codes, broken)
+
+
+def stepped(f_early, f_late, stop=2e-9, step=1e-13):
+    """A sine whose frequency steps from f_early to f_late halfway through."""
+    t = np.arange(0.0, stop, step)
+    middle = stop / 2
+    phase = np.where(t < middle, f_early * t, f_early * middle + f_late * (t - middle))
+    return t, np.sin(2 * np.pi * phase)
+
+
+def test_frequency_halves_of_a_known_step():
+    print("frequency halves: 8.0 then 8.4 GHz, and the reverse")
+    for early, late in ((8.0e9, 8.4e9), (8.4e9, 8.0e9)):
+        t, v = stepped(early, late)
+        whole, first, second = measure.frequency_halves(t, v, 0.0, 0.0, 1.99e-9)
+        assert first == pytest.approx(early, rel=2e-3)
+        assert second == pytest.approx(late, rel=2e-3)
+        assert min(early, late) < whole < max(early, late)
+
+
+def test_frequency_halves_of_a_steady_sine():
+    print("frequency halves: a steady 7.3 GHz sine gives three equal figures")
+    t, v = stepped(7.3e9, 7.3e9)
+    whole, first, second = measure.frequency_halves(t, v, 0.0, 0.1e-9, 1.9e-9)
+    for value in (whole, first, second):
+        assert value == pytest.approx(7.3e9, rel=1e-6)
+
+
+def test_frequency_halves_refuses_short_or_bad_input():
+    print("frequency halves: under four periods, a window off the record or NaN must fail")
+    t, v = stepped(8e9, 8e9)
+    with pytest.raises(ValueError):
+        measure.frequency_halves(t, v, 0.0, 0.0, 0.45e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_halves(t, v, 0.0, 0.0, 3e-9)
+    broken = v.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.frequency_halves(t, broken, 0.0, 0.0, 1.9e-9)
+
+
+def test_reach_time_of_a_known_envelope():
+    print("reach time: 1 - exp envelope reaches 0.45 V at delay + tau ln 10")
+    t, v = growing()
+    expected = 1e-9 + 0.5e-9 * np.log(10)
+    assert measure.reach_time(t, v, 1e-9, 0.45) == pytest.approx(expected, abs=1 / F0)
+    assert measure.reach_time(t, v, 1e-9, 0.25) == pytest.approx(1e-9 + 0.5e-9 * np.log(2), abs=1 / F0)
+    assert measure.reach_time(t, -v, 1e-9, 0.45) == pytest.approx(expected, abs=1 / F0)
+
+
+def test_reach_time_refuses_a_level_never_reached():
+    print("reach time: a level above the swing, a zero level or a start off the record must fail")
+    t, v = growing()
+    with pytest.raises(ValueError):
+        measure.reach_time(t, v, 1e-9, 0.6)
+    with pytest.raises(ValueError):
+        measure.reach_time(t, v, 1e-9, 0.0)
+    with pytest.raises(ValueError):
+        measure.reach_time(t, v, 20e-9, 0.2)
