@@ -25,9 +25,9 @@ MAX_STEP = 2.2e-12
 # Every band starts from the settled state of its well's reference run, so a short settle
 # is enough. A window holds at least four whole periods at the lowest band, and its two
 # halves must agree within HALVES_PPM.
-REFERENCE_SETTLE = 1.5e-9
+REFERENCE_SETTLE = 2.5e-9
 REFERENCE_SPAN = 8
-SETTLE = 0.25e-9
+SETTLE = 0.3e-9
 WINDOW = 0.7e-9
 LOOK = 0.15e-9
 HALVES_PPM = 50.0
@@ -49,8 +49,6 @@ CLEAR_TO = 0
 CLEAR_AT = 1e-9
 CLEAR_STOP = 5e-9
 
-# Supply pushing: two supplies this far either side of the corner's
-PUSH_STEP = 0.03
 PRESET_SETTLE = 0.5e-9
 
 # Start from EN with no kick: the load caps differ by 1 % so that the symmetric circuit has a
@@ -333,6 +331,7 @@ def band_row(data, band, well, vdd, settle, dwell, run_name, windowed=True):
         row["frequency"], row["halves_ppm"] = settled_frequency(data, stop - dwell, stop, f"{run_name} band {band}")
         diff = data["v(outp)"] - data["v(outn)"]
         row["swing_median"] = peak_swing(data["time"], diff, stop - dwell, stop)
+        row["well_error"] = float(np.mean(data["v(well)"][inside(data, stop - dwell, stop)])) - well
     row["forward"] = forward_bias(data, vdd, settle, stop)
     row["stress"], row["stress_device"] = oxide_stress(data, settle, stop)
     return row
@@ -357,13 +356,24 @@ def state_of(data, well):
     ratio = data["v(xvco.xbias.csd)"][0] / data["v(xvco.cs)"][0]
     cs_mean = float(np.mean(data["v(xvco.cs)"][last]))
 
-    # The swing shifts WELL by rectification as it starts, so start WELL below its target by the
-    # shift seen in the first cycles of the reference run
-    early = inside(data, SETTLE, SETTLE + 4 / CENTRE_HZ)
-    offset = float(np.mean(data["v(well)"][early])) - data["v(well)"][0]
+    offset = well_jump(t, data["v(well)"], crossing, data["v(well)"][0])
     return {"coil": value(COIL_CURRENT), "well_offset": -offset,
             "nodes": {"xvco.cs": value("v(xvco.cs)"), "xvco.xbias.csd": ratio * cs_mean},
             "swing": peak_swing(t, diff, crossing[-9], at)}
+
+
+def well_jump(t, well, crossings, start):
+    """Step of the mean WELL over the first whole period, against its operating point.
+
+    The junctions rectify the swing, so the mean WELL jumps as the swing starts and then decays
+    through R1 towards the level held on C1. Starting the next runs this far below the target
+    puts their mean WELL near it from the first period.
+    """
+    edges = crossings[crossings > 0][:2]
+    if edges.size < 2:
+        raise ValueError("no whole period to take the step of WELL from")
+    mask = inside({"time": t}, edges[0], edges[1])
+    return float(np.mean(well[mask]) - start)
 
 
 def peak_swing(t, diff, start, stop):
@@ -603,6 +613,7 @@ def figures(rows, side):
     result["cs_min_v"] = min(row["cs_min"] for row in rows)
     result["step_ratio_max"] = step_ratio(bands, grid, used)
     result["halves_max_ppm"] = max(row["halves_ppm"] for row in rows if row["frequency"] is not None)
+    result["well_error_max_mv"] = 1e3 * max(abs(row["well_error"]) for row in rows if row["frequency"] is not None)
 
     # Preset: the band with 8 GHz nearest the middle of its range
     centres = [abs(CENTRE_HZ - 0.5 * (grid[index, 0] + grid[index, -1])) / (grid[index, -1] - grid[index, 0])
@@ -635,27 +646,17 @@ def clearing(workdir, vdd, state):
     return {"forward": forward, "stress": stress}
 
 
-def preset_runs(workdir, vdd, band, state):
-    """The preset band at the middle of the well range, at the corner's supply and either side of it."""
+def preset_run(workdir, vdd, band, state):
+    """The preset band at the middle of the well range."""
     name = "preset"
     well = round(0.5 * (min(WELLS) + max(WELLS)), 4)
-    supplies = (vdd, vdd - PUSH_STEP, vdd + PUSH_STEP)
-    saved = " ".join(columns()[1:])
-    runs = [transient(f"{name}_{index}", PRESET_SETTLE + WINDOW,
-                      before=(f"reset\nsave {saved}\n" if index else "") + f"alter vvdd dc = {supply}")
-            for index, supply in enumerate(supplies)]
-    text = deck(f"well {well} V, band {band} at three supplies", well, vdd, static_bits(band, vdd),
-                start_lines(state, well), "\n".join(runs), nodeset=state["nodeset"])
+    text = deck(f"well {well} V, band {band}", well, vdd, static_bits(band, vdd), start_lines(state, well),
+                transient(name, PRESET_SETTLE + WINDOW), nodeset=state["nodeset"])
     run(workdir, name, text)
-    rows = []
-    for index, supply in enumerate(supplies):
-        data = read(workdir, f"{name}_{index}")
-        rows.append(band_row(data, band, well, supply, PRESET_SETTLE, WINDOW, name))
-    slope = (rows[2]["frequency"] - rows[1]["frequency"]) / (2 * PUSH_STEP) / 1e6
-    print(f"vco: band {band}, well {well:.3f} V: {rows[0]['frequency'] / 1e9:.5f} GHz, "
-          f"{rows[1]['frequency'] / 1e9:.5f} GHz at {supplies[1]:.2f} V, "
-          f"{rows[2]['frequency'] / 1e9:.5f} GHz at {supplies[2]:.2f} V", flush=True)
-    return rows[0], slope
+    row = band_row(read(workdir, name), band, well, vdd, PRESET_SETTLE, WINDOW, name)
+    print(f"vco: preset band {band} at well {well:.3f} V: {row['frequency'] / 1e9:.5f} GHz, "
+          f"tail {row['tail_ma']:.3f} mA", flush=True)
+    return row
 
 
 def start(workdir, vdd, swing):
@@ -708,14 +709,14 @@ def main():
     result = figures(rows, {})
     with ThreadPoolExecutor(max_workers=3) as pool:
         clear = pool.submit(clearing, workdir, vdd, states[min(WELLS)][0])
-        preset = pool.submit(preset_runs, workdir, vdd, result["preset_band"],
+        preset = pool.submit(preset_run, workdir, vdd, result["preset_band"],
                              state_between(references[max(WELLS)], result["preset_band"]))
         started = None
         if corner in START_CORNERS:
             swing = next(row["swing_median"] for row in rows if row["band"] == START_BAND and row["well"] == START_WELL)
             started = pool.submit(start, workdir, vdd, swing)
         side["clear"] = clear.result()
-        nominal, pushing = preset.result()
+        nominal = preset.result()
         side["start"] = started.result() if started else None
 
     side["preset"] = nominal
@@ -726,7 +727,6 @@ def main():
     result["swing_diff_peak_v"] = nominal["swing_diff"]
     result["swing_single_peak_v"] = nominal["swing_single"]
     result["vref_v"] = nominal["vref"]
-    result["pushing_mhz_per_v"] = pushing
     if side["start"]:
         result["start_ns"] = side["start"]["start_ns"]
     print(f"vco: preset band {preset_band}, done in {time.time() - began:.0f} s", flush=True)
