@@ -17,7 +17,6 @@ WELLS = (0.55, 0.9)
 BANDS = tuple(range(64))
 TARGET_HZ = (7.84e9, 8.16e9)
 CENTRE_HZ = 8.0e9
-PROCESSES = int(os.environ.get("LISLE_PROCESSES", max(1, min(8, os.cpu_count() or 1))))
 
 # At least 50 steps a cycle up to 9 GHz
 MAX_STEP = 2.2e-12
@@ -27,7 +26,7 @@ MAX_STEP = 2.2e-12
 # halves must agree within HALVES_PPM.
 REFERENCE_SETTLE = 2.5e-9
 REFERENCE_SPAN = 8
-SETTLE = 0.3e-9
+SETTLE = 0.45e-9
 WINDOW = 0.7e-9
 LOOK = 0.15e-9
 HALVES_PPM = 50.0
