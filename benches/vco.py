@@ -26,6 +26,7 @@ MAX_STEP = 2.2e-12
 # halves must agree within HALVES_PPM.
 REFERENCE_SETTLE = 2.5e-9
 REFERENCE_SPAN = 8
+REFERENCE_AGAIN = 1.2e-9
 SETTLE = 0.45e-9
 WINDOW = 0.7e-9
 LOOK = 0.15e-9
@@ -336,7 +337,7 @@ def band_row(data, band, well, vdd, settle, dwell, run_name, windowed=True):
     return row
 
 
-def state_of(data, well):
+def state_of(data, well, ratio=None):
     """Settled state at the last rising zero crossing of the swing, for the next runs of the well."""
     t = data["time"]
     diff = data["v(outp)"] - data["v(outn)"]
@@ -352,11 +353,12 @@ def state_of(data, well):
     # CSD sits on a divider of CS behind a slow filter, so set it to the divider's share of the
     # settled mean of CS, the ratio taken from the operating point
     last = inside(data, crossing[-5], at)
-    ratio = data["v(xvco.xbias.csd)"][0] / data["v(xvco.cs)"][0]
+    if ratio is None:
+        ratio = data["v(xvco.xbias.csd)"][0] / data["v(xvco.cs)"][0]
     cs_mean = float(np.mean(data["v(xvco.cs)"][last]))
 
     offset = well_jump(t, data["v(well)"], crossing, data["v(well)"][0])
-    return {"coil": value(COIL_CURRENT), "well_offset": -offset,
+    return {"coil": value(COIL_CURRENT), "well_offset": -offset, "ratio": ratio,
             "nodes": {"xvco.cs": value("v(xvco.cs)"), "xvco.xbias.csd": ratio * cs_mean},
             "swing": peak_swing(t, diff, crossing[-9], at)}
 
@@ -412,21 +414,35 @@ def operating_point(workdir, vdd, well, code):
 
 
 def reference(well, code, workdir, vdd, nodeset):
-    """One band from a guessed start, run until the state of its swing, tail and well can be carried over."""
+    """One band from a guessed start, then again from the state of the first run, so that the state
+    carried over to the bands is the one they settle to."""
     name = f"reference_w{int(round(well * 1000))}_b{code:02d}"
     text = deck(f"well {well} V, band {code}, reference", well, vdd, static_bits(code, vdd),
                 start_lines(guess_state(well), well), transient(name, REFERENCE_SETTLE), nodeset=nodeset)
     began = time.time()
     run(workdir, name, text, spice.LONG)
-    data = read(workdir, name)
-    state = state_of(data, well)
+    first = state_of(read(workdir, name), well)
+    first["nodeset"] = nodeset
+
+    # Repeat the band from that state, as every band run starts. The step of WELL taken from the
+    # guessed start overshoots by a few mV where the guessed swing is far from the settled one, and
+    # the mean WELL hardly moves within a run, so shift the start by the error of this run's mean.
+    again = f"{name}_again"
+    text = deck(f"well {well} V, band {code}, reference from the first state", well, vdd, static_bits(code, vdd),
+                start_lines(first, well), transient(again, REFERENCE_AGAIN), nodeset=nodeset)
+    run(workdir, again, text, spice.LONG)
+    data = read(workdir, again)
+    state = state_of(data, well, ratio=first["ratio"])
+    tail = inside(data, REFERENCE_AGAIN - WINDOW, None)
+    state["well_offset"] = first["well_offset"] - (float(np.mean(data["v(well)"][tail])) - well)
     state["nodeset"] = nodeset
 
     # A first figure for choosing the bands that get a window, never reported
     diff = data["v(outp)"] - data["v(outn)"]
-    frequency = measure.frequency(data["time"], diff, 0.0, REFERENCE_SETTLE - WINDOW, REFERENCE_SETTLE)
+    frequency = measure.frequency(data["time"], diff, 0.0, REFERENCE_AGAIN - WINDOW, REFERENCE_AGAIN)
     print(f"vco: well {well:.2f} V, band {code} reference near {frequency / 1e9:.4f} GHz, "
-          f"swing {state['swing']:.3f} V, done in {time.time() - began:.0f} s", flush=True)
+          f"swing {state['swing']:.3f} V, WELL start {state['well_offset'] * 1e3:+.1f} mV, "
+          f"done in {time.time() - began:.0f} s", flush=True)
     return frequency, state
 
 
