@@ -331,7 +331,7 @@ def band_row(data, band, well, vdd, settle, dwell, run_name, windowed=True):
         row["frequency"], row["halves_ppm"] = settled_frequency(data, stop - dwell, stop, f"{run_name} band {band}")
         diff = data["v(outp)"] - data["v(outn)"]
         row["swing_median"] = peak_swing(data["time"], diff, stop - dwell, stop)
-        row["well_error"] = float(np.mean(data["v(well)"][inside(data, stop - dwell, stop)])) - well
+        row["well_error"] = period_mean(data, "v(well)", stop - dwell, stop) - well
     row["forward"] = forward_bias(data, vdd, settle, stop)
     row["stress"], row["stress_device"] = oxide_stress(data, settle, stop)
     return row
@@ -375,6 +375,18 @@ def well_jump(t, well, crossings, start):
         raise ValueError("no whole period to take the step of WELL from")
     mask = inside({"time": t}, edges[0], edges[1])
     return float(np.mean(well[mask]) - start)
+
+
+def period_mean(data, name, start, stop):
+    """Time average of a node over the whole periods of the swing in [start, stop]."""
+    t = data["time"]
+    diff = data["v(outp)"] - data["v(outn)"]
+    mask = inside(data, start, stop)
+    edges = measure.crossings(t[mask], diff[mask], 0.0, "rise")
+    if edges.size < 3:
+        raise ValueError(f"fewer than two whole periods in [{start}, {stop}] to average {name} over")
+    grid = np.linspace(edges[0], edges[-1], 64 * (edges.size - 1) + 1)
+    return float(np.mean(np.interp(grid, t, data[name])[:-1]))
 
 
 def peak_swing(t, diff, start, stop):
@@ -433,8 +445,8 @@ def reference(well, code, workdir, vdd, nodeset):
     run(workdir, again, text, spice.LONG)
     data = read(workdir, again)
     state = state_of(data, well, ratio=first["ratio"])
-    tail = inside(data, REFERENCE_AGAIN - WINDOW, None)
-    state["well_offset"] = first["well_offset"] - (float(np.mean(data["v(well)"][tail])) - well)
+    error = period_mean(data, "v(well)", REFERENCE_AGAIN - WINDOW, REFERENCE_AGAIN) - well
+    state["well_offset"] = first["well_offset"] - error
     state["nodeset"] = nodeset
 
     # A first figure for choosing the bands that get a window, never reported

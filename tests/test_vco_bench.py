@@ -136,6 +136,28 @@ def test_settled_window_refuses_missing_input():
         vco.settled_frequency(data, 0.0, 1.39e-9, "run")
 
 
+def test_period_mean_weights_time_over_whole_periods():
+    print("period mean: a 2f ripple on a level averages to the level, however the samples fall")
+    data = swinging(8e9, 8e9)
+    t = np.concatenate([np.arange(0.0, 0.7e-9, 2e-14), np.arange(0.7e-9, 1.4e-9, 2e-13)])
+    data = {name: np.interp(t, data["time"], values) for name, values in data.items()}
+    data["time"] = t
+    data["v(well)"] = 0.9 + 0.02 * np.cos(2 * np.pi * 16e9 * t) + np.where(t < 0.7e-9, 0.01, 0.0)
+    assert vco.period_mean(data, "v(well)", 0.72e-9, 1.39e-9) == pytest.approx(0.9, abs=2e-5)
+    assert vco.period_mean(data, "v(well)", 0.0, 1.39e-9) == pytest.approx(0.9046, abs=2e-5)
+    assert vco.period_mean(data, "v(well)", 0.3e-9, 1.39e-9) == pytest.approx(0.90325, abs=2e-5)
+
+
+def test_period_mean_refuses_a_short_or_missing_input():
+    print("period mean: less than two periods or a missing node must fail")
+    data = swinging(8e9, 8e9)
+    data["v(well)"] = np.full(data["time"].size, 0.9)
+    with pytest.raises(ValueError):
+        vco.period_mean(data, "v(well)", 0.0, 0.15e-9)
+    with pytest.raises(KeyError):
+        vco.period_mean(data, "v(csd)", 0.0, 1.39e-9)
+
+
 def test_state_between_references():
     print("start state: interpolated between the references by code")
     low = {"coil": -0.030, "well_offset": -0.004, "nodes": {"xvco.cs": 0.52}, "swing": 1.0, "nodeset": {"a": 1.0}}
