@@ -34,10 +34,10 @@ class ConvergenceError(SimulationError):
     run that another convergence setting may mend."""
 
 
-# Lines of an ngspice log that show a failure to converge, and nothing else
+# Lines of an ngspice log that end a run for want of convergence. Stepping warnings alone are not among
+# them, because another method may still find the operating point.
 CONVERGENCE_FAILURES = ("timestep too small", "operating point could not", "transient op failed",
-                        "no convergence", "iteration limit reached", "gmin stepping failed",
-                        "source stepping failed")
+                        "iteration limit reached")
 
 
 def slot_folder():
@@ -190,9 +190,10 @@ def run(deck, workdir, name, priority=0):
 def failure(text, returncode):
     """The error to raise for a finished run, or None for a clean one.
 
-    A run ends by itself at the end of its simulated time, and no wall-clock limit stops it. Only a log that
-    shows a failure to converge gives a ConvergenceError; any other end (an error line, a crash, a kill, a
-    missing vector) gives a SimulationError, which no retry repeats.
+    A run ends by itself at the end of its simulated time, and no wall-clock limit stops it. A log that shows a
+    failure to converge gives a ConvergenceError, even where the deck's later commands then fail for want of
+    the run's vectors. Any other end (an error line, a crash, a kill) gives a SimulationError, which no retry
+    repeats.
     """
     lines = text.splitlines()
     bad = [line for line in lines
@@ -202,12 +203,10 @@ def failure(text, returncode):
     if returncode == 0 and not bad:
         return None
     converging = [line for line in lines if any(key in line.lower() for key in CONVERGENCE_FAILURES)]
-    # A failed measure or a missing vector is no convergence failure, even beside one
-    other = [line for line in bad if line not in converging and "simulation(s) aborted" not in line]
-    kind = ConvergenceError if converging and not other and returncode >= 0 else SimulationError
+    kind = ConvergenceError if converging and returncode >= 0 else SimulationError
     ended = f"killed by signal {-returncode}" if returncode < 0 else f"exit {returncode}"
-    return kind, f"ngspice failed ({ended}): " + "; ".join((converging + bad)[:3] if kind is ConvergenceError
-                                                              else (other or bad or ["no error line"])[:3])
+    shown = converging if kind is ConvergenceError else (bad or ["no error line"])
+    return kind, f"ngspice failed ({ended}): " + "; ".join(shown[:3])
 
 
 def run_timed(deck, workdir, name, priority=0):
