@@ -22,12 +22,14 @@ CENTRE_HZ = 8.0e9
 MAX_STEP = 2.2e-12
 
 # Every band starts from the settled state of its well's reference run, so a short settle
-# is enough. A window holds at least four whole periods at the lowest band, and its two
-# halves must agree within HALVES_PPM.
+# is enough for the junction, oxide and CS figures. The swing still creeps for about 1 ns at
+# ff_cold, so a frequency window waits longer. A window holds at least four whole periods at
+# the lowest band, and its two halves must agree within HALVES_PPM.
 REFERENCE_SETTLE = 2.5e-9
 REFERENCE_SPAN = 8
 REFERENCE_AGAIN = 1.2e-9
 SETTLE = 0.45e-9
+WINDOW_SETTLE = 1.05e-9
 WINDOW = 0.7e-9
 LOOK = 0.15e-9
 HALVES_PPM = 50.0
@@ -49,7 +51,7 @@ CLEAR_TO = 0
 CLEAR_AT = 1e-9
 CLEAR_STOP = 5e-9
 
-PRESET_SETTLE = 0.5e-9
+PRESET_SETTLE = WINDOW_SETTLE
 
 # Start from EN with no kick: the load caps differ by 1 % so that the symmetric circuit has a
 # differential mode to grow from, as mismatch gives it on silicon. The run stops once the
@@ -389,6 +391,22 @@ def period_mean(data, name, start, stop):
     return float(np.mean(np.interp(grid, t, data[name])[:-1]))
 
 
+def start_and_settled(data):
+    """Swing and mean CS and WELL over the first three periods and over the last WINDOW of a run."""
+    t = data["time"]
+    diff = data["v(outp)"] - data["v(outn)"]
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    if edges.size < 5:
+        raise ValueError("fewer than four whole periods to take the start of the run from")
+    spans = {"early": (0.0, edges[3] + MAX_STEP), "late": (t[-1] - WINDOW, t[-1])}
+    result = []
+    for start, stop in spans.values():
+        figures = {name: period_mean(data, name, start, stop) for name in ("v(xvco.cs)", "v(well)")}
+        figures["swing"] = peak_swing(t, diff, start, stop)
+        result.append(figures)
+    return result
+
+
 def peak_swing(t, diff, start, stop):
     """Median peak of the differential swing over the half cycles in [start, stop]."""
     mask = inside({"time": t}, start, stop)
@@ -436,17 +454,20 @@ def reference(well, code, workdir, vdd, nodeset):
     first = state_of(read(workdir, name), well)
     first["nodeset"] = nodeset
 
-    # Repeat the band from that state, as every band run starts. The step of WELL taken from the
-    # guessed start overshoots by a few mV where the guessed swing is far from the settled one, and
-    # the mean WELL hardly moves within a run, so shift the start by the error of this run's mean.
+    # Repeat the band from that state, as every band run starts. A start from an operating point
+    # does not land exactly on the state it was set to, so correct the next start by what this run
+    # missed: the coil current by the ratio of the settled swing to the first swing, CS by the change
+    # of its mean, and WELL by the error of its mean, which hardly moves within a run.
     again = f"{name}_again"
     text = deck(f"well {well} V, band {code}, reference from the first state", well, vdd, static_bits(code, vdd),
                 start_lines(first, well), transient(again, REFERENCE_AGAIN), nodeset=nodeset)
     run(workdir, again, text, spice.LONG)
     data = read(workdir, again)
     state = state_of(data, well, ratio=first["ratio"])
-    error = period_mean(data, "v(well)", REFERENCE_AGAIN - WINDOW, REFERENCE_AGAIN) - well
-    state["well_offset"] = first["well_offset"] - error
+    early, late = start_and_settled(data)
+    state["coil"] = first["coil"] * late["swing"] / early["swing"]
+    state["nodes"]["xvco.cs"] = first["nodes"]["xvco.cs"] + late["v(xvco.cs)"] - early["v(xvco.cs)"]
+    state["well_offset"] = first["well_offset"] - (late["v(well)"] - well)
     state["nodeset"] = nodeset
 
     # A first figure for choosing the bands that get a window, never reported
@@ -477,11 +498,11 @@ def state_between(references, code):
 def run_band(well, code, window, state, workdir, vdd):
     """One band at a fixed well voltage from the settled state, with a frequency window or a short look."""
     name = f"band_w{int(round(well * 1000))}_b{code:02d}"
-    dwell = window or LOOK
+    dwell, settle = (window, WINDOW_SETTLE) if window else (LOOK, SETTLE)
     text = deck(f"well {well} V, band {code}", well, vdd, static_bits(code, vdd), start_lines(state, well),
-                transient(name, SETTLE + dwell), nodeset=state["nodeset"])
+                transient(name, settle + dwell), nodeset=state["nodeset"])
     run(workdir, name, text)
-    return band_row(read(workdir, name), code, well, vdd, SETTLE, dwell, name, bool(window))
+    return band_row(read(workdir, name), code, well, vdd, settle, dwell, name, bool(window))
 
 
 def sweep(bands, wells, workdir, processes=None, extra=None):
