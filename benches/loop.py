@@ -18,7 +18,6 @@ from lisle import measure, spice  # noqa: E402
 
 N_DIVIDE = 32
 LANES = 4
-PROCESSES = 4
 CENTRE_HZ = 8.0e9
 
 # Runs: reference cycles, starting phase error and how far it may miss
@@ -242,12 +241,12 @@ def converter_input(workdir, priority=spice.SHORT):
     return value
 
 
-def choose_band(workdir, preset, processes):
+def choose_band(workdir, preset):
     """The band nearest 8 GHz at the preset level, from the VCO bench's sweep."""
     from benches import vco
 
     # Both ends, then the three bands around the interpolated choice
-    ends = vco.sweep([0, 63], [preset], workdir / "band_ends", processes=processes)
+    ends = vco.sweep([0, 63], [preset], workdir / "band_ends")
     high = next(row["frequency"] for row in ends if row["band"] == 0)
     low = next(row["frequency"] for row in ends if row["band"] == 63)
     if not low < CENTRE_HZ < high:
@@ -255,17 +254,17 @@ def choose_band(workdir, preset, processes):
                         f"{CENTRE_HZ / 1e9} GHz lies outside")
     guess = int(round(63 * (high - CENTRE_HZ) / (high - low)))
     near = sorted({min(63, max(0, guess + offset)) for offset in (-1, 0, 1)})
-    rows = vco.sweep(near, [preset], workdir / "band_near", processes=processes)
+    rows = vco.sweep(near, [preset], workdir / "band_near")
     best = min(rows, key=lambda row: abs(row["frequency"] - CENTRE_HZ))
     print(f"loop: band {best['band']} runs at {best['frequency'] / 1e9:.4f} GHz at {preset:.3f} V "
           "(VCO bench deck)", flush=True)
     return best["band"]
 
 
-def vco_table(workdir, band, processes):
+def vco_table(workdir, band):
     """Frequency of the band over the well range, from the VCO bench's sweep."""
     from benches import vco
-    rows = vco.sweep([band], FIT_WELLS, workdir / "fit", processes=processes)
+    rows = vco.sweep([band], FIT_WELLS, workdir / "fit")
     wells = np.array([row["well"] for row in rows])
     freqs = np.array([row["frequency"] for row in rows])
     order = np.argsort(wells)
@@ -580,12 +579,12 @@ def write_trajectory(run, path):
 
 # Bench
 
-def bench(workdir, runs, band_choice, processes):
+def bench(workdir, runs, band_choice):
     corner = corner_name()
     figures = {}
     failures = []
-    print(f"loop: corner {corner}, VDD {supply()} V, runs {', '.join(runs)}, up to {processes} ngspice "
-          f"processes, work in {workdir}", flush=True)
+    print(f"loop: corner {corner}, VDD {supply()} V, runs {', '.join(runs)}, "
+          f"work in {workdir}", flush=True)
 
     # Put the chain up to the 40-cycle run first in the pool, since it sets the whole check's time
     chain = spice.CRITICAL if "forty" in runs else spice.LONG
@@ -606,7 +605,7 @@ def bench(workdir, runs, band_choice, processes):
                       f"{low}-{high} V of the plan, which the model holds VCTRL inside", flush=True)
             if band_choice is not None:
                 return band_choice
-            return choose_band(workdir / "blocks", preset.result(), processes)
+            return choose_band(workdir / "blocks", preset.result())
 
         def blocks():
             up, down = currents.result()
@@ -621,7 +620,7 @@ def bench(workdir, runs, band_choice, processes):
             return well_load(workdir / "blocks", preset.result())
 
         well = pool.submit(well_job)
-        table = pool.submit(lambda: vco_table(workdir / "blocks", band.result(), processes))
+        table = pool.submit(lambda: vco_table(workdir / "blocks", band.result()))
         side = pool.submit(lambda: load_side(2 * converter.result()))
         pre = pool.submit(lambda: pre_run(workdir, "transistors", band.result(), preset.result(),
                                           side=side.result(), priority=chain))
@@ -728,7 +727,6 @@ def main():
     parser = argparse.ArgumentParser(description="whole-loop bench")
     parser.add_argument("--runs", default="", help="comma-separated subset of forty, ten, settle")
     parser.add_argument("--band", type=int, help="preset band (default: nearest 8 GHz at the preset level)")
-    parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice processes at once")
     args = parser.parse_args()
     _, _, workdir = spice.environment()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -741,7 +739,7 @@ def main():
         if unknown:
             raise SystemExit(f"loop: unknown runs {', '.join(sorted(unknown))}")
 
-    figures, failures = bench(workdir, runs, args.band, args.processes)
+    figures, failures = bench(workdir, runs, args.band)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     if failures:
