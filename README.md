@@ -25,79 +25,75 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model
 with block parameters measured on the schematic at the same corner (*model*). Nothing is drawn or extracted
 yet. `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`.
-Every figure below comes from one clean-clone CI run of `signoff run signoff/pll.toml` on revision 417910a
-(corners tt / ss_hot / ff_cold), whose verdict was SIGNOFF OPEN; the revision after it changes only this
-README, the failure notes, the plot and the open-items list. The transistor runs of the loop bench start the
-VCO and the divider latch from an `.ic` at tt and ss_hot and from current pulses at ff_cold, where no
-operating point is found under the `.ic` (failure note: operating point of the whole loop at ff_cold). The
+Figures marked *rehearsal* come from a clean-clone run of `.ci/run` on revision e0f2a92 (8 cores, empty HOME),
+which ended SIGNOFF FAIL only because its model bench stopped at its first step on a name that the VCO bench's
+rework had removed. That fault is mended in the next revisions, and the model figures come from hand runs of
+the model bench at each corner (`python3 -m lisle.hand model`, revision 0b68e31 of its branch), not from that
+run. The whole check has not run since the mend. Where a value is a range, it spans the three corners. The
 verdict of `signoff run` is the one that counts.
 
-| row | figure | limit | value (tt / ss_hot / ff_cold) | from | state |
+| row | figure | limit | value | from | state |
 |---|---|---|---|---|---|
-| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.382 / 7.211 / 7.535 | schematic, vco bench | met |
-| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.696 / 8.620 / 8.752 | schematic, vco bench | met |
-| band_overlap | vco.overlap_min_pct | ≥ 30 % | 75.8 / 78.7 / 72.9 | schematic, vco bench | met |
-| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.16 / 1.46 / 0.99 | schematic, vco bench | met |
-| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.168 / 0.147 / 0.192 | schematic, vco bench, every p+ node in WELL and bank n+ node at the ripple's trough | met |
-| ref_spur | pump.spur_dbc | ≤ −40 dBc | −73.4 / −71.6 / −75.6 | schematic, pump bench | met |
-| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.489 / 0.490 / 0.493 | schematic, pump bench | not met |
+| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.213 to 7.535 | schematic, rehearsal | met |
+| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.625 to 8.751 | schematic, rehearsal | met |
+| band_overlap | vco.overlap_min_pct | ≥ 30 % | 74.6 to 79.9 | schematic, rehearsal | met |
+| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.00 to 1.47 | schematic, rehearsal | met |
+| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.095 to 0.114 | schematic, rehearsal, WELL through the lpf cell | met |
+| ref_spur | pump.spur_dbc | ≤ −40 dBc | −75.7 to −72.6 | schematic, rehearsal | met |
+| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.489 to 0.493 | schematic, rehearsal | not met |
 | jitter | model.jitter_ps | ≤ 1.5 ps | | | not built |
-| phase_margin | model.pm_min_deg | ≥ 50° | 58.7 / 62.8 / 54.4 | model, model bench | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.24 / 2.55 / 2.20 | model, model bench | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.20 / 4.21 / 2.89 | model, model bench | met |
-| cold_start | model.lock_us | ≤ 60 µs | 38.8 / 38.8 / 38.8 | model with the logic in Icarus, model bench | met |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0092 (tt only) | schematic, whole loop on transistors | met |
-| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, whole loop on transistors | met |
-| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 2.86 (tt only) | model against the 40-cycle transistor run | met |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.12 / 0.10 / 0.30 | schematic with a fitted behavioural VCO and dividers | met |
-| lock_count | loop.count10_err | 0 | 0 / 0 / 0 | schematic, 10 cycles on transistors | met |
-| lock_sign | loop.err10_ratio | ≤ 0.95 | 0.746 / 0.565 / 0.352 | schematic, 10 cycles on transistors | met |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.0 / 10.0 / 10.6 | model against the settling run | met |
-| power | loop.power_mw | ≤ 48 mW | 45.99 (tt only) | schematic, whole loop plus three more lanes | met |
-| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.38 to 11.27 at tt | schematic, quad bench with mismatch | not met |
-| quadrature_corners | quad.error_deg | ≤ 2° | 0.020 / 0.311 / 0.013 | schematic, quad bench | met |
+| phase_margin | model.pm_min_deg | ≥ 50° | 59.7 / 63.3 / 54.9 (tt / ss_hot / ff_cold) | model, hand runs | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.28 | model, hand runs | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.22 / 3.03 | model, hand runs | met |
+| cold_start | model.lock_us | ≤ 60 µs | 38.8 at each corner | model with the logic in Icarus, hand runs | met |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0524 (tt only, largest of the last five cycles) | schematic, rehearsal | met |
+| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, rehearsal | met |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 3.59 (tt only) | model against the 40-cycle run, rehearsal | met |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.10 to 0.30 | schematic with a fitted behavioural VCO and dividers, rehearsal | met |
+| lock_count | loop.count10_err | 0 | 0 at each corner | schematic, rehearsal | met |
+| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.352 to 0.746 | schematic, rehearsal | met |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.1 to 10.6 | model against the settling run, rehearsal | met |
+| power | loop.power_mw | ≤ 48 mW | 45.99 (tt only) | schematic, rehearsal | met |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.38 to 11.27 at tt | schematic, rehearsal | not met |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.013 to 0.311 | schematic, rehearsal | met |
 | lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built |
-| logic_bench | logic.failures | 0 | 0 | logic bench, cocotb around the model | met |
-| logic_reset | logic.reset_unknowns | 0 | 0 | logic bench, Icarus | met |
+| logic_bench | logic.failures | 0 | 0 | logic bench, rehearsal | met |
+| logic_reset | logic.reset_unknowns | 0 | 0 | logic bench, rehearsal | met |
 | setup_slack, hold_slack, route_violations | flow.* | | | | not built |
 
-The project's own rows hold the design targets of the plan:
+The project's own rows hold the design targets of the plan and the checks of the benches:
 
-| row | figure | limit | value (tt / ss_hot / ff_cold) | state |
+| row | figure | limit | value | state |
 |---|---|---|---|---|
-| oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.485 / 1.426 / 1.538 | met |
-| bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.22 / 1.19 / 1.35 | met |
-| core_cs | vco.cs_max_v | ≤ 0.85 V | 0.568 / 0.558 / 0.576 | met |
-| reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 / 0.6022 / 0.6036 | met |
-| tail_current | vco.tail_ma | 4.25 to 6.37 mA | 5.31 / 4.55 / 6.04 | met |
-| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 128 | met |
-| static_offset | pump.offset_ps at 0.65, 0.72, 0.85 V | ≤ 10 ps | 7.27, 4.06, 5.70 / 8.01, 5.44, 5.52 / 9.81, 6.81, 1.17 | met |
-| pump_current | pump.icp_min_pct | ≥ 97 % | 99.91 / 99.87 / 99.86 | met |
-| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 215.5 / 297.2 / 157.8 | met |
-| pump_leakage | pump.leak_na | ≤ 200 nA | 0.06 / 58.6 / 0.07 | met |
-| margin_phase | model.pm_min_deg | ≥ 52° | 58.7 / 62.8 / 54.4 | met |
-| margin_bandwidth_low, _high | model.bw_min_mhz, bw_max_mhz | 1.65 to 4.5 MHz | 2.24 to 3.20 / 2.55 to 4.21 / 2.20 to 2.89 | met |
-| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.394 / 0.274 / 0.482 | not met |
+| oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.409 to 1.525 | met |
+| bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.118 to 1.267 | met |
+| core_cs | vco.cs_max_v | ≤ 0.85 V | 0.550 to 0.572 | met |
+| reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 to 0.6035 | met |
+| tail_current | vco.tail_ma | 4.25 to 6.37 mA | 4.52 to 6.17 | met |
+| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 133 | met |
+| static_offset | pump.offset_ps at 0.65, 0.72, 0.85 V, VCO running | ≤ 10 ps | 0.71 to 13.60, the worst at 0.65 V at ff_cold | not met |
+| pump_current | pump.icp_min_pct | ≥ 97 % | 99.86 to 99.91 | met |
+| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 157.7 to 297.2 | met |
+| pump_leakage | pump.leak_na, tail on, at the ripple's trough | ≤ 200 nA | 105.4 to 120.6 | met |
+| margin_phase, margin_bandwidth_low, _high | model.pm_min_deg, bw_min_mhz, bw_max_mhz | ≥ 52°, 1.65 to 4.5 MHz | as above (hand runs) | met |
+| model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 (hand runs) | met |
+| model_case_failures | model.case_failures | 0 | 0 at each corner (hand runs) | met |
+| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.352 to 0.746 | met |
+| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.274 to 0.482 | not met |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met |
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
 `doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
-`lor_without_ack` (logic) and `pump_mirror_half` (the pump's mirror at half its fingers, which gave
-bw_min_mhz 1.26 at tt in the faults check of the clean-clone CI run of 75f0b4e) are in `tests/faults/`.
+`lor_without_ack` (logic) and `pump_mirror_half` (the pump's mirror at half its fingers) are in `tests/faults/`.
+A hand run of the model bench at tt on a patched copy gave bw_min_mhz 1.35 and pm_min_deg 48.5 for
+`pump_mirror_half`. In the rehearsal the logic fault was caught, and the pump fault could not be judged because
+the model bench had stopped without it too.
 
-In the 40-cycle run at tt (the CI run of 417910a) the phase error ends at 0.0092 of its 100 ps start, where
-the first cut settled on a static offset of about 45 ps. Power per block in that run is 6.15 mW (VCO), 16.53 mW
-(divider with lane routes), 2.55 mW (feedback path), 0.87 mW (PFD, pump and control window), 4.94 mW (one lane,
-counted four times), 0.11 mW (bias) and under 0.01 mW each for the logic buffers and the reference input. The
-figure leaves out the lane gates, which are not built, and the control logic, which is not simulated on
-transistors. The loop bench took 1493 s of wall time at tt in that run, and the whole clean-clone CI run
-about 78 minutes on 8 cores (4671 s). The clean-clone CI run of a812b20, whose only change to the benches is
-the loop bench's retry message, also ended SIGNOFF OPEN. Its loop and model figures at each corner, and the
-worst value and range of every other row, equal those in the tables above to their rounding. It took 5208 s
-(spec check 4060 s, faults 1140 s); the loop bench took 1849 s at tt and the pump bench 4060 s at ff_cold
-(failure note: CI run time over the 30 minutes aimed at).
+The rehearsal's CPU sum was 20 517 s over 43 bench runs and its wall time 2923 s, against 10 000 s and 30
+minutes aimed at (failure note: CI run time over the 30 minutes aimed at). In the 40-cycle run at tt the power
+per block was as in earlier runs, 45.99 mW in all.
 
-The plot below shows that 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn
+The plot below shows a 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn
 by `benches/plot_loop.py` from the run's trajectory.
 
 ![Lock transient](doc/plots/lock_transient.png)
@@ -167,9 +163,28 @@ last line reads `SIGNOFF PASS` is signed off. While rows stand open it ends with
 | `python3 -m lisle.hand BENCH --corner CORNER` | runs one bench at one corner in `build/hand/BENCH-CORNER` |
 | `python3 benches/logic.py` | runs the reset test and the cocotb cases of the control logic |
 
-The loop bench takes `--runs forty,ten,settle`, `--band` and `--processes`. The VCO bench reads
-`LISLE_PROCESSES` for the number of ngspice runs it starts at once. `make crossings` is not built yet and says
-so.
+The loop bench takes `--runs forty,ten,settle` and `--band`. `make crossings` is not built yet and says so.
+
+### Simulation slots
+
+Every ngspice run of a check takes one slot of a single pool, so the benches, their corners and the faults'
+copies of the project never run more simulators at once than the machine has cores. A slot is a lock file
+(`slot.N`) held with `flock` for the length of one run, so a run that dies frees its slot. A waiting run holds
+a ticket named by its priority, and the highest priority goes first: the loop bench's chain at typical up to
+its 40-cycle run, which sets the length of the whole check, then long runs, then short ones. The pool only
+schedules and no bench reads another's results. `make check` starts every bench run at once
+(`signoff run -j 48`) and lets the pool hold the simulators to the cores.
+
+| variable | default | what it sets |
+|---|---|---|
+| `LISLE_SLOT_DIR` | `build/slots` (the Makefile exports it for the faults' copies) | folder of the pool's lock files and tickets |
+| `LISLE_SLOT_COUNT` | the cores this process may use | slots in the pool, never more than the cores |
+
+No bench limits a run's wall-clock time. A run ends at the end of its simulated time, and only a run whose log
+shows a convergence failure (time step too small, no operating point) is repeated with the next convergence
+setting. Any other end of a run fails the bench and names the run's log. Every bench prints
+`BENCH: time wall W s, cpu C s, ngspice runs N`, and `.ci/run` prints the CPU sum over every bench run of the
+check, the faults included, beside its wall time.
 
 ## Layout of the repository
 

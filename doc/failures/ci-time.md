@@ -42,8 +42,30 @@ all 64 bands at about 9 s of CPU a point. Each CI run since then still took 67 t
 | 417910a | 3544 | 1110 | 4671 |
 | a812b20 | 4060 | 1140 | 5208 |
 
+## Attempt in the rework of the benches
+Every ngspice run now takes a slot of one pool of `nproc` lock files, the loop bench's chain at typical up to
+its 40-cycle run first. No bench holds a wall-clock limit, and only a logged convergence failure is retried.
+The benches were cut where a figure allowed it: the VCO bench starts each band from a settled state and dropped
+its inner-well and pushing runs, the model bench measures the bank and well in one tuning run with a 1/f² fit,
+and the pump bench takes its floor from one operating point, both lags from one run and 8 ns catch runs. The
+review's repairs added cost back: the pump's offsets are now taken with the VCO running over 12 cycles at three
+levels, and the VCO bench waits 1.05 ns before each frequency window so that its halves agree within 50 ppm.
+
+A clean-clone rehearsal of e0f2a92 on 8 cores gave:
+
+| bench | tt, wall / CPU (s) | ss_hot, wall / CPU (s) | ff_cold, wall / CPU (s) |
+|---|---|---|---|
+| vco | 2592 / 885 | 2718 / 1074 | 2587 / 898 |
+| pump | 2305 / 1698 | 2297 / 2220 | 2550 / 3048 |
+| loop | 2411 / 3551 | 2757 / 2243 | 2775 / 2457 |
+| quad, 3 corners and 20 samples | about 1400 CPU in all | | |
+
+Wall times include the wait for a slot, since every bench run starts at once. The CPU sum was 20 517 s over
+43 bench runs and the whole run 2923 s. Its model bench stopped at its first step on a name that the VCO
+bench's rework had removed, so its runs (about 300 s of CPU a corner, twice with the fault) are missing from
+the sum; the model bench now carries its own bank timing.
+
 ## Status
-Open (`ci_time`). Half the CPU would have to go. The largest shares are the loop bench (8900 s, the
-40-cycle run at tt most of it, which the specification sets) and the pump bench (7350 s over about a dozen
-transient runs a corner, the longest the spur run at about 700 s of wall time and the steady-state floor
-run over 931 ns at 550 to 1220 s, plus the retried DC sweeps at ff_cold).
+Open (`ci_time`). The sum is about twice the 10 000 s aimed at. The largest shares are the loop bench (the
+40-cycle run at 1469 s, which the specification sets, and the settling runs at 800 to 1100 s each) and the
+pump bench's offset runs with the VCO running (about 1000 s a corner).
