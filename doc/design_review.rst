@@ -354,7 +354,7 @@ issues that redesign those blocks; they stand in the open items until then.
      - Serious.
      - The offset is taken with the VCO running over 12 cycles at 0.65, 0.72 and 0.85 V, and the leakage with
        the tail on at the ripple's trough.
-     - Pump bench, ``offset_ps`` and ``leak_na``.
+     - Pump bench, ``offset_ps`` and ``leak_na``. Open: the offset at 0.65 V is 13.6 ps at ff_cold.
    * - CR-13
      - The model's PHERR sampled ``up or dn`` at REF + 0.5 ns, so FB leading REF never raised it.
      - Serious.
