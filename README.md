@@ -27,9 +27,8 @@ with block parameters measured on the schematic at the same corner (*model*). No
 yet. `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`.
 Figures marked *rehearsal* come from a clean-clone run of `.ci/run` on revision e0f2a92 (8 cores, empty HOME),
 which ended SIGNOFF FAIL only because its model bench stopped at its first step on a name that the VCO bench's
-rework had removed. That fault is mended in the next revisions, and the model figures come from hand runs of
-the model bench at each corner (`python3 -m lisle.hand model`, revision 0b68e31 of its branch), not from that
-run. The whole check has not run since the mend. Where a value is a range, it spans the three corners. The
+rework had removed. That fault is mended in revision cf757fc, and the model figures come from hand runs of the
+model bench at each corner on that revision (`python3 -m lisle.hand model`), not from that run. The whole check has not run since the mend. Where a value is a range, it spans the three corners. The
 verdict of `signoff run` is the one that counts.
 
 | row | figure | limit | value | from | state |
