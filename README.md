@@ -84,8 +84,8 @@ The project's own rows hold the design targets of the plan and the checks of the
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
 `doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
 `lor_without_ack` (logic) and `pump_mirror_half` (the pump's mirror at half its fingers) are in `tests/faults/`.
-A hand run of the model bench at tt on a patched copy gave bw_min_mhz 1.35 and pm_min_deg 48.5 for
-`pump_mirror_half`. In the rehearsal the logic fault was caught, and the pump fault could not be judged because
+On revision cf757fc the model bench on signoff's patched copy gave bw_min_mhz 1.350 at tt and 1.491 at
+ss_hot for `pump_mirror_half` (a run of the faults check stopped before its verdict). In the rehearsal the logic fault was caught, and the pump fault could not be judged because
 the model bench had stopped without it too.
 
 The rehearsal's CPU sum was 20 517 s over 43 bench runs and its wall time 2923 s, against 10 000 s and 30
