@@ -22,14 +22,15 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 
 ## Results
 
-Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model
-with block parameters measured on the schematic at the same corner (*model*). Nothing is drawn or extracted
-yet. `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`.
-Figures marked *rehearsal* come from a clean-clone run of `.ci/run` on revision e0f2a92 (8 cores, empty HOME),
-which ended SIGNOFF FAIL only because its model bench stopped at its first step on a name that the VCO bench's
+Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model with
+block parameters measured on the schematic at the same corner (*model*). Nothing is drawn or extracted yet.
+`vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`. Figures
+marked *rehearsal* come from a clean-clone run of `.ci/run` on revision e0f2a92 (8 cores, empty HOME), which
+ended SIGNOFF FAIL only because its model bench stopped at its first step on a name that the VCO bench's
 rework had removed. That fault is mended in revision cf757fc, and the model figures come from hand runs of the
-model bench at each corner on that revision (`python3 -m lisle.hand model`), not from that run. The whole check has not run since the mend. Where a value is a range, it spans the three corners. The
-verdict of `signoff run` is the one that counts.
+model bench at each corner on that revision (`python3 -m lisle.hand model`), not from that run. The whole
+check has not run since the mend. Where a value is a range, it spans the three corners. The verdict of
+`signoff run` is the one that counts.
 
 | row | figure | limit | value | from | state |
 |---|---|---|---|---|---|
