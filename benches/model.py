@@ -21,7 +21,6 @@ F_REF = 250e6
 
 # Bank changes in the tuning run: a bit's switch opens three delay cells after its bit clears, so each
 # change waits for the slower chain of the large bits
-BANK_BITS = 6
 BANK_SETTLE = 0.4e-9
 CHANGE_SETTLE = (0.5e-9, 0.5e-9, 0.5e-9, 0.9e-9, 0.9e-9, 0.9e-9)
 PERIOD = 1.0 / F_REF
@@ -493,25 +492,6 @@ def tuning_plan(level):
     return plan, wells
 
 
-def bit_sources(codes, times, vdd):
-    """PWL sources for the bank bits, each through a kit inverter."""
-    lines = []
-    for bit in range(BANK_BITS):
-        points = []
-        for index, (code, at) in enumerate(zip(codes, times)):
-
-            # Drive the inverter input low to set the bit
-            level = 0.0 if (code >> bit) & 1 else vdd
-            if index == 0:
-                points.append(f"0 {level}")
-            else:
-                previous = 0.0 if (codes[index - 1] >> bit) & 1 else vdd
-                points.append(f"{at:.4e} {previous} {at + 30e-12:.4e} {level}")
-        lines.append(f"vb{bit} bsrc{bit} 0 pwl({' '.join(points)})")
-        lines.append(f"xb{bit} b{bit} bsrc{bit} vaux 0 sg13g2_inv_1")
-    return "\n".join(lines)
-
-
 def schedule(plan):
     """Change time, window start and window end of every segment, with the settle filled in."""
     rows = []
@@ -551,7 +531,7 @@ def tuning_run(workdir, vdd, plan):
     static = pump.band_bits(0, vdd)
     if static not in front:
         raise ValueError("the pump bench's front no longer holds its band bits as expected")
-    front = front.replace(static, bit_sources(bands, [0.0] + [row[0] for row in times[1:]], vdd))
+    front = front.replace(static, vco.stepped_bits(bands, [0.0] + [row[0] for row in times[1:]], vdd))
     stop = times[-1][2] + 20e-12
 
     def deck(setting):
