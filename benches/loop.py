@@ -718,8 +718,6 @@ def bench(workdir, runs, band_choice):
             for key, value in run.get("spacing", {}).items():
                 print(f"loop: {label} lane spacing {key} {value:.2f} deg", flush=True)
 
-    for name, wall, cpu in spice.history:
-        print(f"loop: run {name} wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
     return figures, failures
 
 

@@ -787,8 +787,6 @@ def main():
 
     # Run the logic's cases on this corner's plant, the cold start among them
     lock_us, failures = case_list(plant, workdir / "cases")
-    for name, wall, cpu in spice.history:
-        print(f"model: run {name}: wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
     print(f"model: done in {time.time() - began:.0f} s", flush=True)
     print(f"case_failures = {failures}", flush=True)
     if lock_us is not None:

@@ -249,7 +249,7 @@ def run_timed(deck, workdir, name, priority=0):
         _pool.release(slot)
     wall = time.time() - started
     cpu = usage.ru_utime + usage.ru_stime
-    history.append((name, wall, cpu))
+    history.append((f"{workdir.name}/{name}", wall, cpu))
     text = log_path.read_text(errors="replace")
     found = failure(text, returncode)
     if found:
@@ -324,5 +324,7 @@ def timed(bench, function):
         return function()
     finally:
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        for name, wall, cpu in sorted(history, key=lambda run: -run[2]):
+            print(f"{bench}: run {name} wall {wall:.0f} s, cpu {cpu:.0f} s", flush=True)
         print(f"{bench}: time wall {time.time() - started:.0f} s, "
               f"cpu {usage.ru_utime + usage.ru_stime:.0f} s, ngspice runs {len(history)}", flush=True)
