@@ -16,7 +16,10 @@ MISMATCH_HZ = 8.16e9
 STOP = 11.5e-9
 RESET_RELEASE = 1e-9
 WINDOW = 3e-9
-MAX_STEP = 1e-12
+
+# The VCO stand-in is an ideal sine, so 40 steps a cycle resolve the lane edges: against 1 ps, every
+# spacing moved by at most 0.01 deg, the duty by 0.008 % and the chain delay by 0.2 ps at each corner
+MAX_STEP = 3e-12
 RATIO = 32
 
 # VCO swing a side in volts, the lowest over the bands at each corner. The ss_hot and ff_cold values

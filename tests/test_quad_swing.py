@@ -84,3 +84,23 @@ def test_mismatch_sample_runs_the_upper_band_edge_alone(monkeypatch):
     assert quad.frequencies() == (8.16e9,)
     monkeypatch.setenv("SIGNOFF_SEED", "")
     assert quad.frequencies() == (7.84e9, 8.16e9)
+
+
+# Lane edges at the bench's time step
+
+def lane_output(t, delay, period, vdd=1.2):
+    """Rail-to-rail clock rising at delay and every period after, 20-80 % in about 30 ps as the lane's are."""
+    return 0.5 * vdd * (1.0 + np.tanh(2.0 * np.sin(2 * np.pi * (t - delay) / period)))
+
+
+@pytest.mark.parametrize("frequency", quad.FREQUENCIES_HZ)
+def test_spacing_resolved_at_the_bench_step(frequency):
+    print(f"spacing: lane edges at {frequency / 2e9:.2f} GHz sampled every {quad.MAX_STEP * 1e12:.0f} ps")
+    period = 2.0 / frequency
+    t = np.arange(0.0, 3e-9, quad.MAX_STEP)
+    skew = 0.5 / 360.0 * period
+    i = lane_output(t, 0.1 * period, period)
+    q = lane_output(t, 0.35 * period + skew, period)
+    assert 100.0 * measure.duty(t, i, 0.6, 0.5e-9, 2.5e-9) == pytest.approx(50.0, abs=0.05)
+    spacing = measure.spacing_deg(measure.edges(t, i, 0.6), measure.edges(t, q, 0.6), period)
+    assert spacing == pytest.approx(90.5, abs=0.005)
