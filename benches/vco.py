@@ -22,14 +22,15 @@ CENTRE_HZ = 8.0e9
 MAX_STEP = 2.2e-12
 
 # Every band starts from the settled state of its well's reference run, so a short settle
-# is enough for the junction, oxide and CS figures. The swing still creeps for about 1 ns at
-# ff_cold, so a frequency window waits longer. A window holds at least four whole periods at
-# the lowest band, and its two halves must agree within HALVES_PPM.
+# is enough for the junction, oxide and CS figures. The swing still creeps at ff_cold, so a
+# frequency window waits longer. From 0.6 ns a window there reads at most 30 ppm under one
+# from 1.05 ns. A window holds at least four whole periods at the lowest band, and its two
+# halves must agree within HALVES_PPM.
 REFERENCE_SETTLE = 2.5e-9
 REFERENCE_SPAN = 8
 REFERENCE_AGAIN = 1.2e-9
 SETTLE = 0.45e-9
-WINDOW_SETTLE = 1.05e-9
+WINDOW_SETTLE = 0.6e-9
 WINDOW = 0.7e-9
 LOOK = 0.15e-9
 HALVES_PPM = 50.0
@@ -51,7 +52,8 @@ CLEAR_TO = 0
 CLEAR_AT = 1e-9
 CLEAR_STOP = 5e-9
 
-PRESET_SETTLE = WINDOW_SETTLE
+# The preset run gives the tail current, power, swing and VREF, so it keeps the longer settle
+PRESET_SETTLE = 1.05e-9
 
 # Start from EN with no kick: the load caps differ by 1 % so that the symmetric circuit has a
 # differential mode to grow from, as mismatch gives it on silicon. The run stops once the

@@ -192,3 +192,23 @@ def test_window_refuses_an_unsettled_bias():
     data["v(vref)"][:] = 0.13
     with pytest.raises(ValueError):
         vco.window_figures(data, 0.5e-9, 1.9e-9, VDD)
+
+
+def relaxing(final, fast, slow, stop, step=1e-13):
+    """A differential sine whose frequency relaxes to final: fast and slow are the fractions still missing
+    at the start, decaying in 0.1 ns and 0.5 ns."""
+    t = np.arange(0.0, stop, step)
+    tau_fast, tau_slow = 0.1e-9, 0.5e-9
+    phase = final * (t - fast * tau_fast * (1 - np.exp(-t / tau_fast)) - slow * tau_slow * (1 - np.exp(-t / tau_slow)))
+    return {"time": t, "v(outp)": 0.5 * np.sin(2 * np.pi * phase), "v(outn)": -0.5 * np.sin(2 * np.pi * phase)}
+
+
+def test_window_after_the_settle_of_a_creeping_start():
+    print("settled window: a start 3000 ppm low that creeps the last 100 ppm in 0.5 ns reads within 30 ppm")
+    stop = vco.WINDOW_SETTLE + vco.WINDOW
+    data = relaxing(8.75e9, 3000e-6, 100e-6, stop + 1e-12)
+    frequency, drift = vco.settled_frequency(data, vco.WINDOW_SETTLE, stop, "run")
+    assert frequency == pytest.approx(8.75e9, rel=30e-6)
+    assert drift < vco.HALVES_PPM
+    with pytest.raises(SimulationError):
+        vco.settled_frequency(data, 0.1e-9, 0.1e-9 + vco.WINDOW, "run")
