@@ -63,7 +63,9 @@ START_BAND = 63
 START_WELL = 0.9
 START_EN_AT = 2e-9
 START_STOP = 200e-9
-START_STEP = 5e-12
+
+# About 20 steps a cycle of the top band: the start read 133.6 ns against 133.1 ns at 5 ps (ss_hot)
+START_STEP = 7e-12
 START_MISMATCH = 0.01
 START_FRACTION = 0.9
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import vco
+from lisle import measure
 from lisle.spice import SimulationError
 
 VDD = 1.2
@@ -212,3 +213,14 @@ def test_window_after_the_settle_of_a_creeping_start():
     assert drift < vco.HALVES_PPM
     with pytest.raises(SimulationError):
         vco.settled_frequency(data, 0.1e-9, 0.1e-9 + vco.WINDOW, "run")
+
+
+def test_start_read_at_the_bench_step():
+    print(f"start: a logistic envelope at 7.3 GHz sampled every {vco.START_STEP * 1e12:.0f} ps reaches 90 % within a period")
+    frequency = 7.3e9
+    t = np.arange(0.0, 150e-9, vco.START_STEP)
+    envelope = 0.75 / (1 + np.exp(-(t - 100e-9) / 5e-9))
+    swing = envelope * np.sin(2 * np.pi * frequency * t)
+    started = measure.reach_time(t, swing, vco.START_EN_AT, vco.START_FRACTION * 0.75)
+    exact = 100e-9 + 5e-9 * np.log(vco.START_FRACTION / (1 - vco.START_FRACTION)) - vco.START_EN_AT
+    assert started == pytest.approx(exact, abs=1 / frequency)
