@@ -35,3 +35,8 @@ CS figures by under 0.4 mV, at each of the three corners. Starts at 0.45 ns and 
 because their halves at ff_cold (85 ppm and 56 ppm) would have failed the 50 ppm check. The preset run keeps
 1.05 ns. A hand run of the bench at ff_cold with the change gave exactly the figures read above (halves at most
 42.8 ppm, f_low 7.5346 GHz, f_high 8.7505 GHz, step ratio 1.2639).
+
+The start from EN at ss_hot stops at 90 % of the swing of band 63 at WELL 0.9 V, read in that band's window.
+From 0.6 ns the swing reads 0.35 % higher (0.7556 V against 0.7530 V), because it still falls slowly after the
+start, so the start runs to a slightly higher level. Together with the start's step of 7 ps instead of 5 ps,
+the start time read 134.5 ns against 133.1 ns in the hand runs at ss_hot.
