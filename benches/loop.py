@@ -305,7 +305,7 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
         "xrefb ref ref_mid vdd_ref 0 sg13g2_inv_2",
     ]
 
-    # Logic outputs through kit buffers: enables, preset, band and divider reset
+    # Logic outputs through kit buffers: enables, preset and divider reset
     if release is None:
         enable, preset = "0", "{vdd}"
     else:
@@ -320,11 +320,12 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
         "xbcp cp_en cp_en_src vdd_logic 0 sg13g2_buf_1",
         "xbpre preset preset_src vdd_logic 0 sg13g2_buf_1",
         "xbrst div_rstb rstb_src vdd_logic 0 sg13g2_buf_1",
-        *band_ties(band, "vdd_logic"),
     ]
 
-    # Loop
+    # Loop, with the band tied off where the VCO is on transistors. The behavioural clock takes no
+    # band bits, and unconnected tie cells cost about a tenth of the settling run's time.
     if kind == "transistors":
+        lines += band_ties(band, "vdd_logic")
         lines += [f"xpll vdd_bias vdd_vco vdd_div vdd_fb vdd_pump vdd_lane 0 {PINS} pll_core "
                   f"load_side={side:.4e}", START_IC]
     elif kind == "clock_model":

@@ -298,6 +298,24 @@ def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
     assert ".tran 1p 1.000000e-08 0 1.000e-11" in lines
 
 
+def test_deck_ties_the_band_only_for_the_transistor_vco(monkeypatch, tmp_path):
+    print("loop test: band tie cells in the transistor deck, none beside the behavioural clock")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+    oscillator = {"fnom": 8e9, "fwell": 8e9, "vwell": 0.7, "kvco": 2.7e8, "kcurve": 0.0}
+    behavioural = loop.deck("t", "clock_model", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator)
+    transistors = loop.deck("t", "transistors", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], side=4e-6)
+    assert "sg13g2_tie" not in behavioural
+    ties = [line for line in transistors.splitlines() if "sg13g2_tie" in line]
+    assert ties == [f"xb{bit} b{bit} vdd_logic 0 sg13g2_{'tiehi' if (37 >> bit) & 1 else 'tielo'}"
+                    for bit in range(6)]
+
+
 # Ratios of the 40-cycle and 10-cycle runs
 
 def ringing(start, cycles, period, decay):
