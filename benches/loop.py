@@ -49,6 +49,11 @@ OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu"
 # the level is known; a deck that still fails is run again with the shunt alone and then bare.
 SETTINGS = (" rshunt=1e12\n.nodeset v(vctrl)={level:.4f}", " rshunt=1e12", "")
 
+# The transistor pre-run starts from the setting that found its operating point at the corner in the
+# last runs, because each failed attempt costs about a minute on the path to the 40-cycle run. At tt
+# every stepping method fails under the .nodeset, and at ff_cold no setting converges under the .ic.
+FIRST_SETTING = {"tt": ("own", SETTINGS[1]), "ff_cold": ("pulsed", SETTINGS[0])}
+
 SUPPLIES = ["bias", "vco", "div", "fb", "pump", "lane", "logic", "ref"]
 LEVELS = ["spice/coil.spice", "spice/vco.spice", "spice/lane.spice", "spice/pll_core.spice"]
 MODELS = ["spice/behavioural.spice"]
@@ -400,7 +405,10 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spi
     name = f"pre_{kind}"
     text = deck(f"lisle-quad loop pre-run, {kind}", kind, band, stop, 1e-9, nominal, None, saves,
                 oscillator, side)
-    _, setting = simulate(text, workdir / name, name, priority=priority, level=level)
+    first = FIRST_SETTING.get(corner_name()) if kind == "transistors" else None
+    if first is not None and level is not None:
+        first = (first[0], first[1].format(level=level))
+    _, setting = simulate(text, workdir / name, name, priority=priority, level=level, first=first)
     table = spice.read_table(workdir / name / "waves.txt", ["time"] + saves)
     vdd = supply()
 

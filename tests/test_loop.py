@@ -263,6 +263,13 @@ def test_simulate_starts_from_the_setting_of_the_pre_run(monkeypatch, tmp_path):
     assert setting == ("own", " rshunt=1e12\n.nodeset v(vctrl)=0.7000")
 
 
+def test_first_settings_of_the_corners_are_tried_settings():
+    print("loop test: each corner's first setting is one that simulate() would try")
+    for corner, (start, option) in loop.FIRST_SETTING.items():
+        assert start in ("own", "pulsed"), corner
+        assert option in loop.SETTINGS, corner
+
+
 def test_simulate_walks_on_from_a_failing_first_setting(monkeypatch, tmp_path):
     decks = []
 
