@@ -9,7 +9,8 @@ the shunt alone found the operating point by dynamic gmin stepping. The 40-cycle
 the pre-run ends, so the minute was added to the longest chain of the whole check. In the hand run at
 ss_hot the first setting converged. At ff_cold no setting converges under the `.ic` (see the note on the
 operating point of the whole loop at ff_cold), so each pre-run there failed three times before the pulsed
-start was tried.
+start was tried. The ff_cold pre-run deck of the run below, put back on the `.ic` start, failed with each of
+the three settings at the same HBT, in 47, 53 and 45 s of wall time.
 
 ## Fix
 The pre-run on transistors now starts from the setting that converged at the corner: the shunt alone at
