@@ -49,6 +49,11 @@ OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-5 klu"
 # the level is known; a deck that still fails is run again with the shunt alone and then bare.
 SETTINGS = (" rshunt=1e12\n.nodeset v(vctrl)={level:.4f}", " rshunt=1e12", "")
 
+# The transistor pre-run starts from the setting that found its operating point at the corner in the
+# last runs, because each failed attempt costs about a minute on the path to the 40-cycle run. At tt
+# every stepping method fails under the .nodeset, and at ff_cold no setting converges under the .ic.
+FIRST_SETTING = {"tt": ("own", SETTINGS[1]), "ff_cold": ("pulsed", SETTINGS[0])}
+
 SUPPLIES = ["bias", "vco", "div", "fb", "pump", "lane", "logic", "ref"]
 LEVELS = ["spice/coil.spice", "spice/vco.spice", "spice/lane.spice", "spice/pll_core.spice"]
 MODELS = ["spice/behavioural.spice"]
@@ -305,7 +310,7 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
         "xrefb ref ref_mid vdd_ref 0 sg13g2_inv_2",
     ]
 
-    # Logic outputs through kit buffers: enables, preset, band and divider reset
+    # Logic outputs through kit buffers: enables, preset and divider reset
     if release is None:
         enable, preset = "0", "{vdd}"
     else:
@@ -320,11 +325,12 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
         "xbcp cp_en cp_en_src vdd_logic 0 sg13g2_buf_1",
         "xbpre preset preset_src vdd_logic 0 sg13g2_buf_1",
         "xbrst div_rstb rstb_src vdd_logic 0 sg13g2_buf_1",
-        *band_ties(band, "vdd_logic"),
     ]
 
-    # Loop
+    # Loop, with the band tied off where the VCO is on transistors. The behavioural clock takes no
+    # band bits, and unconnected tie cells cost about a tenth of the settling run's time.
     if kind == "transistors":
+        lines += band_ties(band, "vdd_logic")
         lines += [f"xpll vdd_bias vdd_vco vdd_div vdd_fb vdd_pump vdd_lane 0 {PINS} pll_core "
                   f"load_side={side:.4e}", START_IC]
     elif kind == "clock_model":
@@ -399,7 +405,10 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spi
     name = f"pre_{kind}"
     text = deck(f"lisle-quad loop pre-run, {kind}", kind, band, stop, 1e-9, nominal, None, saves,
                 oscillator, side)
-    _, setting = simulate(text, workdir / name, name, priority=priority, level=level)
+    first = FIRST_SETTING.get(corner_name()) if kind == "transistors" else None
+    if first is not None and level is not None:
+        first = (first[0], first[1].format(level=level))
+    _, setting = simulate(text, workdir / name, name, priority=priority, level=level, first=first)
     table = spice.read_table(workdir / name / "waves.txt", ["time"] + saves)
     vdd = supply()
 
