@@ -329,3 +329,34 @@ def test_held_leakage_needs_a_running_vco():
     data["v(outn)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError):
         pump.held_leakage(data, "test")
+
+
+# Spur run with the VCO's tail off
+
+def spur_record(ripple, overlap, vdd=1.2, step=2e-12):
+    stop = pump.SPUR_CYCLES * pump.PERIOD + 0.2e-9
+    t = np.arange(0.0, stop, step)
+    starts = [1.25e-9 + k * pump.PERIOD for k in range(pump.SPUR_CYCLES + 1)]
+    _, up = pulses(starts, overlap, stop, step=step, high=vdd)
+    _, dn = pulses([s + 10e-12 for s in starts], overlap - 10e-12, stop, step=step, high=vdd)
+    _, errd = pulses([s + 0.35e-9 for s in starts], 1e-9, stop, step=step, high=vdd)
+    vctrl = 0.7 + ripple * np.sin(2 * np.pi * pump.F_REF * t) - 25e3 * t
+    return {"time": t, "v(vctrl)": vctrl, "v(up)": up, "v(dn)": dn, "v(xpfd.errd)": errd,
+            "v(outp)": np.zeros_like(t), "v(outn)": np.zeros_like(t), "i(vsense)": np.zeros_like(t)}
+
+
+def test_spur_run_with_the_tail_off(monkeypatch):
+    print("spur run: VCO tail off, 250 uV of reference ripple on a 1 mV drift, 600 ps pulses")
+    calls = []
+
+    def transient(primers, vdd, name, title, ref, fb, stop, start, vco_on, priority=0):
+        calls.append(vco_on)
+        return spur_record(250e-6, 600e-12, vdd)
+
+    monkeypatch.setattr(pump, "transient", transient)
+    reset, amplitude, charge, margin = pump.spur_run(None, 1.2, 0.7, 0.0, 112e-12)
+    assert calls == [False]
+    assert amplitude == pytest.approx(250e-6, rel=0.01)
+    assert reset == pytest.approx(590e-12, abs=2e-12)
+    assert charge == pytest.approx(0.0, abs=1e-21)
+    assert margin == pytest.approx(0.35e-9 - 10e-12 - 112e-12, abs=3e-12)
