@@ -221,7 +221,7 @@ sstart held vctrl release 0 release_switch
 vrelease release 0 pwl(0 1 1p 1 2p 0)
 .model release_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 {tank}
-.options method=trap
+.options method=trap klu
 {convergence}
 .tran {step} {stop} 0 {step}
 .control
@@ -268,7 +268,7 @@ pump bench, leakage at {level} V with the VCO running
 {pump}
 vhold vctrl 0 {level}
 .ic{kick}
-.options method=trap
+.options method=trap klu
 {convergence}
 .tran {step} {stop} 0 {step}
 .control
@@ -312,7 +312,7 @@ vwell well_src 0 pwl({steps})
 rwell well_src vctrl 100
 xcwell vctrl 0 cap_cmim w=17.2e-6 l=17.2e-6 m=1
 .ic v(outp)=0.05 v(outn)=-0.05
-.options method=trap
+.options method=trap klu
 .tran {step} {stop} 0 {step}
 .control
 run

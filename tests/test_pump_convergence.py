@@ -110,3 +110,14 @@ def test_switch_holds_the_start_and_the_tank_keeps_its_kick(bench):
         assert "v(vctrl)=" not in deck
     assert ".ic" not in held
     assert ".ic v(outp)=0.05 v(outn)=-0.05" in running
+
+
+def test_transients_take_klu(bench):
+    print("transient: KLU in both kinds of deck, the tail's enable high with the VCO off")
+    state, tmp_path = bench
+    run(tmp_path)
+    pump.transient(pump.Primers(tmp_path), 1.2, "running", "test run", "0", "0", 4e-12, 0.72, vco_on=True)
+    held, running = state["decks"]
+    assert ".options method=trap klu" in held and ".options method=trap klu" in running
+    assert "vvcoen vco_en_src 0 1.2" in held
+    assert "vvcoen vco_en_src 0 0.0" in running
