@@ -165,8 +165,9 @@ bvctrl vctrl 0 v=pwl(v(path), 0,{anchor}, {rise},{top}, {turn},{foot})
 .control
 set wr_singlescale
 set wr_vecnames
-* Make the transient fallback short, since its result is refused anyway
-optran 1 1 1 1f 1f 0
+* Turn the transient fallback off (step 0), so that a sweep that finds no operating point stops at once
+* and the next setting is tried. With the fallback the sweep ran to its end before it was refused.
+optran 1 1 1 0 0 0
 dc vpath 0 {turn} 1
 wrdata {table} v(vctrl) bvctrl#branch
 * Leave at once, so that a sweep stopped by a convergence failure adds no empty-netlist error to the log
@@ -196,8 +197,9 @@ bhold vctrl 0 v={anchor}+({start}-{anchor})*v(path)/{count}
 .control
 set wr_singlescale
 set wr_vecnames
-* Make the transient fallback short, since its result is refused anyway
-optran 1 1 1 1f 1f 0
+* Turn the transient fallback off (step 0), so that a sweep that finds no operating point stops at once
+* and the next setting is tried. With the fallback the sweep ran to its end before it was refused.
+optran 1 1 1 0 0 0
 dc vpath 0 {count} 1
 wrdata {table} all
 quit

@@ -121,3 +121,24 @@ def test_transients_take_klu(bench):
     assert ".options method=trap klu" in held and ".options method=trap klu" in running
     assert "vvcoen vco_en_src 0 1.2" in held
     assert "vvcoen vco_en_src 0 0.0" in running
+
+
+SWEEP_FAILED = """Warning: source stepping failed
+
+Error: The operating point could not be simulated successfully.
+    Any of the following steps may fail.!
+
+doAnalyses: Too many iterations without convergence
+
+dc simulation(s) aborted
+Error: no such vector v(vctrl)
+"""
+
+
+def test_sweeps_stop_at_a_failed_operating_point():
+    print("sweeps: no transient fallback, and a stopped sweep is a convergence failure")
+    for deck in (pump.ICP_DECK, pump.PRIMER_DECK):
+        assert "optran 1 1 1 0 0 0" in deck and "1f 1f" not in deck
+    kind, message = spice.failure(SWEEP_FAILED, 0)
+    assert kind is spice.ConvergenceError
+    assert "operating point could not" in message
