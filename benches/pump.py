@@ -159,7 +159,7 @@ pump bench, pump currents into a held control voltage, {mode}
 {pump}
 * VCTRL walks a path from the anchor up to the top of the range and down to its foot as vpath sweeps
 vpath path 0 0
-bvctrl vctrl 0 v=pwl(v(path), 0,{anchor}, {rise},{top}, {turn},{foot})
+bvctrl vctrl 0 v=pwl(v(path), {points})
 {convergence}
 
 .control
@@ -168,7 +168,7 @@ set wr_vecnames
 * Turn the transient fallback off (step 0), so that a sweep that finds no operating point stops at once
 * and the next setting is tried. With the fallback the sweep ran to its end before it was refused.
 optran 1 1 1 0 0 0
-dc vpath 0 {turn} 1
+dc vpath 0 {last} 1
 wrdata {table} v(vctrl) bvctrl#branch
 * Leave at once, so that a sweep stopped by a convergence failure adds no empty-netlist error to the log
 quit
@@ -180,11 +180,13 @@ quit
 # to outn at DC and 0.1 V across it kept the offset run at 0.65 V at ff_cold from any operating point.
 KICK = " v(outp)=0.05 v(outn)=-0.05"
 
-# Largest VCTRL step of the current deck's sweep and of the primer's; figures between points are
-# interpolated. Only a sweep's first point needs an operating point from scratch; every other point
-# starts from its neighbour. A fresh op at every level fell back on the transient operating point at
-# ff_cold and gave 16 uA of "off" current (failure note: pump currents from a chained operating point)
-ICP_SWEEP_STEP = 5e-3
+# Largest VCTRL step of the current deck's sweep and of the primer's. Only a sweep's first point needs an
+# operating point from scratch; every other point starts from its neighbour. A fresh op at every level fell
+# back on the transient operating point at ff_cold and gave 16 uA of "off" current (failure note: pump
+# currents from a chained operating point). The current sweep stops on every well, so no figure is
+# interpolated. At ff_cold every point needs gmin stepping, about 3 s a point, so the step is one well
+# spacing rather than the 5 mV of the first sweeps.
+ICP_SWEEP_STEP = 50e-3
 
 PRIMER_DECK = """\
 pump bench, operating point with VCTRL held for {title}
@@ -408,12 +410,8 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None, modes=("up", "dn",
     workdir = Path(workdir)
     if anchor is None:
         anchor = min(wells, key=lambda well: abs(well - PRESET_GUESS))
-    top = max(max(wells), anchor + ICP_SWEEP_STEP)
-    foot = min(min(wells), anchor)
-
-    # The path is counted in whole steps, so that the sweep's sum of steps lands on both ends
-    rise = int(np.ceil((top - anchor) / ICP_SWEEP_STEP - 1e-9))
-    turn = rise + int(np.ceil((top - foot) / ICP_SWEEP_STEP - 1e-9))
+    path, rise = sweep_path(anchor, wells, ICP_SWEEP_STEP)
+    points = ", ".join(f"{index},{level:.6f}" for index, level in enumerate(path))
     result = {}
 
     # Inverter inputs low assert UP or DN
@@ -425,9 +423,8 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None, modes=("up", "dn",
 
         def deck(setting):
             return ICP_DECK.format(mode=mode, front=front(vdd, LOAD_BAND, vco_on=False),
-                                   pump=STATIC_PUMP.format(up=up, dn=dn), anchor=f"{anchor:.6f}", rise=rise,
-                                   top=f"{top:.6f}", turn=turn, foot=f"{foot:.6f}", table=table,
-                                   convergence=setting)
+                                   pump=STATIC_PUMP.format(up=up, dn=dn), points=points, last=len(path) - 1,
+                                   table=table, convergence=setting)
 
         spice.run_retried(deck, workdir, name, CONVERGENCE, "pump", refuse=spice.transient_fallback)
         data = spice.read_table(workdir / table, ["v-sweep", "v(vctrl)", "bvctrl#branch"])
@@ -449,6 +446,28 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None, modes=("up", "dn",
         print(f"pump: VCTRL {well:.3f} V: " + ", ".join(
             f"{mode} {result[(mode, well)] * units[mode][0]:+.2f} {units[mode][1]}" for mode in modes), flush=True)
     return result
+
+
+def sweep_path(anchor, wells, step):
+    """Levels of a sweep from anchor up to the top of wells and down to their foot, and the index of the top.
+
+    Each leg stops on every well it passes, and no step is larger than step. The top is at least one step
+    above the anchor, so the rising leg is never empty.
+    """
+    top = max(max(wells), anchor + step)
+    foot = min(min(wells), anchor)
+    marks = [anchor] + sorted(well for well in wells if anchor + 1e-9 < well < top - 1e-9) + [top]
+    rise_marks = len(marks)
+    marks += sorted((well for well in wells if foot + 1e-9 < well < top - 1e-9), reverse=True) + [foot]
+    path = [marks[0]]
+    rise = 0
+    for index, mark in enumerate(marks[1:], start=1):
+        start = path[-1]
+        count = max(1, int(np.ceil(abs(mark - start) / step - 1e-9)))
+        path += [start + (mark - start) * k / count for k in range(1, count + 1)]
+        if index == rise_marks - 1:
+            rise = len(path) - 1
+    return path, rise
 
 
 def leakage(currents, preset):

@@ -360,3 +360,18 @@ def test_spur_run_with_the_tail_off(monkeypatch):
     assert reset == pytest.approx(590e-12, abs=2e-12)
     assert charge == pytest.approx(0.0, abs=1e-21)
     assert margin == pytest.approx(0.35e-9 - 10e-12 - 112e-12, abs=3e-12)
+
+
+# Path of the current sweep
+
+def test_sweep_path_stops_on_every_well():
+    print("sweep path: from the preset up to 0.90 V and down to 0.60 V, on every well, steps of 50 mV at most")
+    wells = tuple(sorted(set(pump.ICP_WELLS + (0.7073,))))
+    path, rise = pump.sweep_path(0.7073, wells, 0.05)
+    assert path[0] == pytest.approx(0.7073) and path[rise] == pytest.approx(0.90) and path[-1] == pytest.approx(0.60)
+    assert np.all(np.diff(path[:rise + 1]) > 0) and np.all(np.diff(path[rise:]) < 0)
+    assert np.max(np.abs(np.diff(path))) <= 0.05 + 1e-12
+    for well in wells:
+        assert np.min(np.abs(np.array(path) - well)) < 1e-12
+    finer, rise = pump.sweep_path(0.70, (0.60, 0.90), 0.02)
+    assert finer[rise] == pytest.approx(0.90) and np.max(np.abs(np.diff(finer))) <= 0.02 + 1e-12
