@@ -159,15 +159,16 @@ pump bench, pump currents into a held control voltage, {mode}
 {pump}
 * VCTRL walks a path from the anchor up to the top of the range and down to its foot as vpath sweeps
 vpath path 0 0
-bvctrl vctrl 0 v=pwl(v(path), 0,{anchor}, {rise},{top}, {turn},{foot})
+bvctrl vctrl 0 v=pwl(v(path), {points})
 {convergence}
 
 .control
 set wr_singlescale
 set wr_vecnames
-* Make the transient fallback short, since its result is refused anyway
-optran 1 1 1 1f 1f 0
-dc vpath 0 {turn} 1
+* Turn the transient fallback off (step 0), so that a sweep that finds no operating point stops at once
+* and the next setting is tried. With the fallback the sweep ran to its end before it was refused.
+optran 1 1 1 0 0 0
+dc vpath 0 {last} 1
 wrdata {table} v(vctrl) bvctrl#branch
 * Leave at once, so that a sweep stopped by a convergence failure adds no empty-netlist error to the log
 quit
@@ -179,11 +180,13 @@ quit
 # to outn at DC and 0.1 V across it kept the offset run at 0.65 V at ff_cold from any operating point.
 KICK = " v(outp)=0.05 v(outn)=-0.05"
 
-# Largest VCTRL step of the current deck's sweep and of the primer's; figures between points are
-# interpolated. Only a sweep's first point needs an operating point from scratch; every other point
-# starts from its neighbour. A fresh op at every level fell back on the transient operating point at
-# ff_cold and gave 16 uA of "off" current (failure note: pump currents from a chained operating point)
-ICP_SWEEP_STEP = 5e-3
+# Largest VCTRL step of the current deck's sweep and of the primer's. Only a sweep's first point needs an
+# operating point from scratch; every other point starts from its neighbour. A fresh op at every level fell
+# back on the transient operating point at ff_cold and gave 16 uA of "off" current (failure note: pump
+# currents from a chained operating point). The current sweep stops on every well, so no figure is
+# interpolated. At ff_cold every point needs gmin stepping, about 3 s a point, so the step is one well
+# spacing rather than the 5 mV of the first sweeps.
+ICP_SWEEP_STEP = 50e-3
 
 PRIMER_DECK = """\
 pump bench, operating point with VCTRL held for {title}
@@ -196,8 +199,9 @@ bhold vctrl 0 v={anchor}+({start}-{anchor})*v(path)/{count}
 .control
 set wr_singlescale
 set wr_vecnames
-* Make the transient fallback short, since its result is refused anyway
-optran 1 1 1 1f 1f 0
+* Turn the transient fallback off (step 0), so that a sweep that finds no operating point stops at once
+* and the next setting is tried. With the fallback the sweep ran to its end before it was refused.
+optran 1 1 1 0 0 0
 dc vpath 0 {count} 1
 wrdata {table} all
 quit
@@ -221,7 +225,7 @@ sstart held vctrl release 0 release_switch
 vrelease release 0 pwl(0 1 1p 1 2p 0)
 .model release_switch sw vt=0.5 vh=0 ron=1 roff=1e15
 {tank}
-.options method=trap
+.options method=trap klu
 {convergence}
 .tran {step} {stop} 0 {step}
 .control
@@ -268,7 +272,7 @@ pump bench, leakage at {level} V with the VCO running
 {pump}
 vhold vctrl 0 {level}
 .ic{kick}
-.options method=trap
+.options method=trap klu
 {convergence}
 .tran {step} {stop} 0 {step}
 .control
@@ -312,7 +316,7 @@ vwell well_src 0 pwl({steps})
 rwell well_src vctrl 100
 xcwell vctrl 0 cap_cmim w=17.2e-6 l=17.2e-6 m=1
 .ic v(outp)=0.05 v(outn)=-0.05
-.options method=trap
+.options method=trap klu
 .tran {step} {stop} 0 {step}
 .control
 run
@@ -406,12 +410,8 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None, modes=("up", "dn",
     workdir = Path(workdir)
     if anchor is None:
         anchor = min(wells, key=lambda well: abs(well - PRESET_GUESS))
-    top = max(max(wells), anchor + ICP_SWEEP_STEP)
-    foot = min(min(wells), anchor)
-
-    # The path is counted in whole steps, so that the sweep's sum of steps lands on both ends
-    rise = int(np.ceil((top - anchor) / ICP_SWEEP_STEP - 1e-9))
-    turn = rise + int(np.ceil((top - foot) / ICP_SWEEP_STEP - 1e-9))
+    path, rise = sweep_path(anchor, wells, ICP_SWEEP_STEP)
+    points = ", ".join(f"{index},{level:.6f}" for index, level in enumerate(path))
     result = {}
 
     # Inverter inputs low assert UP or DN
@@ -423,9 +423,8 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None, modes=("up", "dn",
 
         def deck(setting):
             return ICP_DECK.format(mode=mode, front=front(vdd, LOAD_BAND, vco_on=False),
-                                   pump=STATIC_PUMP.format(up=up, dn=dn), anchor=f"{anchor:.6f}", rise=rise,
-                                   top=f"{top:.6f}", turn=turn, foot=f"{foot:.6f}", table=table,
-                                   convergence=setting)
+                                   pump=STATIC_PUMP.format(up=up, dn=dn), points=points, last=len(path) - 1,
+                                   table=table, convergence=setting)
 
         spice.run_retried(deck, workdir, name, CONVERGENCE, "pump", refuse=spice.transient_fallback)
         data = spice.read_table(workdir / table, ["v-sweep", "v(vctrl)", "bvctrl#branch"])
@@ -447,6 +446,28 @@ def pump_currents(workdir, vdd, wells=ICP_WELLS, anchor=None, modes=("up", "dn",
         print(f"pump: VCTRL {well:.3f} V: " + ", ".join(
             f"{mode} {result[(mode, well)] * units[mode][0]:+.2f} {units[mode][1]}" for mode in modes), flush=True)
     return result
+
+
+def sweep_path(anchor, wells, step):
+    """Levels of a sweep from anchor up to the top of wells and down to their foot, and the index of the top.
+
+    Each leg stops on every well it passes, and no step is larger than step. The top is at least one step
+    above the anchor, so the rising leg is never empty.
+    """
+    top = max(max(wells), anchor + step)
+    foot = min(min(wells), anchor)
+    marks = [anchor] + sorted(well for well in wells if anchor + 1e-9 < well < top - 1e-9) + [top]
+    rise_marks = len(marks)
+    marks += sorted((well for well in wells if foot + 1e-9 < well < top - 1e-9), reverse=True) + [foot]
+    path = [marks[0]]
+    rise = 0
+    for index, mark in enumerate(marks[1:], start=1):
+        start = path[-1]
+        count = max(1, int(np.ceil(abs(mark - start) / step - 1e-9)))
+        path += [start + (mark - start) * k / count for k in range(1, count + 1)]
+        if index == rise_marks - 1:
+            rise = len(path) - 1
+    return path, rise
 
 
 def leakage(currents, preset):
@@ -737,16 +758,22 @@ def ripple(data):
     return float(2.0 * abs(np.mean(vctrl * np.exp(-2j * np.pi * F_REF * grid))))
 
 
-def spur_run(primers, vdd, preset, lag, setup):
-    """REF and FB at the lag of zero net charge, VCTRL at the preset with the VCO running.
+def spur_run(primers, vdd, preset, lag, setup, vco_on=False):
+    """REF and FB at the lag of zero net charge, VCTRL at the preset.
 
     Returns the reset overlap, the ripple amplitude on VCTRL, the net charge a cycle
-    and the PHERR margin over the measured cycles.
+    and the PHERR margin over the measured cycles. The VCO's tail is off by default,
+    because its well is then a load at the bias of the run and the step follows the
+    PFD's edges; the running VCO's ripple is at twice its own frequency, outside the
+    reference-rate sum. Against the same run with the VCO running, the ripple came out
+    5.4 % higher at tt and 2.3 % lower at ff_cold, and the overlap 3.6 and 4.7 ps longer.
     """
-    data = transient(primers, vdd, "spur", f"spur run at {preset:.3f} V, lag {lag * 1e12:+.1f} ps",
-                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), SPUR_CYCLES * PERIOD + 0.2e-9, preset, vco_on=True,
-                     priority=spice.LONG)
-    vco_edges(data, "spur")
+    state = "running" if vco_on else "tail off"
+    data = transient(primers, vdd, "spur", f"spur run at {preset:.3f} V, lag {lag * 1e12:+.1f} ps, VCO {state}",
+                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), SPUR_CYCLES * PERIOD + 0.2e-9, preset, vco_on=vco_on,
+                     priority=spice.LONG if vco_on else spice.SHORT)
+    if vco_on:
+        vco_edges(data, "spur")
     check_start(data, "spur", preset)
     charge = measure.net_charge(data["time"], data["i(vsense)"], SPUR_SKIP * PERIOD + 0.5e-9,
                                 (SPUR_CYCLES - 1) * PERIOD + 0.5e-9) / (SPUR_CYCLES - 1 - SPUR_SKIP)
