@@ -35,3 +35,21 @@ Not kept, because the phase error moved by up to 1.3 ps a cycle, against 0.1 ps 
 settling run. The settling run keeps its 10 ps limit. Its deck no longer holds the six band tie cells,
 which drive nothing beside the behavioural clock. The same cut deck without them gave the same REF and FB
 edges to 0.001 ps with the same 6217 points and 17 914 iterations, in 48 s of CPU against 54 s.
+
+## Step limits between 10 and 20 ps
+The same 60 ns cut of the tt settling deck (from the hand run's `settle.sp`, 13 reference cycles) was run
+again at step limits of 10, 12.5, 15 and 20 ps, four runs side by side through the slot pool. The phase
+error of each cycle was compared with that of the 10 ps run:
+
+| step limit | time points | CPU (s) | phase error against the 10 ps run |
+|---|---|---|---|
+| 10 ps | 6202 | 35 | |
+| 12.5 ps | 5072 | 31 | +0.16 to +0.73 ps a cycle |
+| 15 ps | 4333 | 28 | +0.12 to +0.56 ps a cycle |
+| 20 ps | 3560 | 27 | +0.23 to +1.23 ps a cycle |
+
+Even the first cycle after release moved by 0.2 to 1.0 ps, and the difference does not fall steadily with
+the limit (15 ps came closer than 12.5 ps), which is the grid jitter of the FB and REF edges described above
+rather than a truncation error that shrinks with the step. No limit between 10 and 20 ps keeps the phase
+error within 0.1 ps a cycle of the 10 ps run, so the settling run keeps its 10 ps limit and the whole tt
+settling run was not repeated at a larger one.
