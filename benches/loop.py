@@ -247,7 +247,8 @@ def converter_input(workdir, priority=spice.SHORT):
 
 
 def choose_band(workdir, preset):
-    """The band nearest 8 GHz at the preset level, from the VCO bench's sweep."""
+    """Of the three bands around a straight line between the end bands at the preset level, the one nearest
+    8 GHz, from the VCO bench's sweep. An uneven bank step can leave a band outside those three nearer."""
     from benches import vco
 
     # Both ends, then the three bands around the interpolated choice
