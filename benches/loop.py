@@ -29,6 +29,9 @@ SETTLE_CYCLES = (200, 600)
 SETTLED_WITHIN = 0.25e-12
 SETTLE_START = 100e-12
 START_TOLERANCE = 2e-12
+
+# Pool priority of the settling run's chain, between the 40-cycle run's and the other long runs'
+SETTLE_PRIORITY = (spice.CRITICAL + spice.LONG) // 2
 HOLD_CYCLES = 50
 TAIL_CYCLES = 5
 
@@ -596,11 +599,16 @@ def bench(workdir, runs, band_choice):
     print(f"loop: corner {corner}, VDD {supply()} V, runs {', '.join(runs)}, "
           f"work in {workdir}", flush=True)
 
-    # Put the chain up to the 40-cycle run first in the pool, since it sets the whole check's time
-    chain = spice.CRITICAL if "forty" in runs else spice.LONG
+    # Put the chain up to the 40-cycle run first in the pool, since it sets the whole check's time. The
+    # settling run's chain comes next at every corner, because it is the next longest and ended the check
+    # when it waited behind the other benches' long runs.
+    settling = SETTLE_PRIORITY if "settle" in runs else spice.LONG
+    chain = spice.CRITICAL if "forty" in runs else settling
     spice.prioritise(workdir / "blocks", chain, ("preset_hold", "preset"))
     spice.prioritise(workdir / "blocks" / "band_ends", chain)
     spice.prioritise(workdir / "blocks" / "band_near", chain)
+    spice.prioritise(workdir / "blocks", settling, ("icp", "well"))
+    spice.prioritise(workdir / "blocks" / "fit", settling)
 
     with ThreadPoolExecutor(max_workers=12) as pool:
         preset = pool.submit(preset_level, workdir / "blocks")
@@ -662,7 +670,7 @@ def bench(workdir, runs, band_choice):
         if "settle" in runs:
             oscillator = pool.submit(oscillator_job)
             settle_pre = pool.submit(lambda: pre_run(workdir, "clock_model", band.result(), preset.result(),
-                                                     oscillator.result()))
+                                                     oscillator.result(), priority=settling))
 
             def settle_job():
                 try:
@@ -673,7 +681,7 @@ def bench(workdir, runs, band_choice):
                     print(f"loop: the model could not size the settling run ({error}), so it takes "
                           f"{cycles} cycles", flush=True)
                 return main_run(workdir, "settle", "clock_model", band.result(), settle_pre.result(), cycles,
-                                SETTLE_START, oscillator.result())
+                                SETTLE_START, oscillator.result(), priority=settling)
 
             jobs["settle"] = pool.submit(settle_job)
 
