@@ -308,9 +308,9 @@ Review of revision 3
 Review of the loop at every corner
 ----------------------------------
 
-Four reviewers read the landed design block by block (VCO and bias; PFD, pump, filter and window; divider and
-converters; loop, model, logic and CI cost), ran short decks of their own at one corner and read the logs of a
-clean-clone check. Rows CR-5, CR-6, CR-7, CR-8, CR-9, CR-10, CR-11 and CR-14 change circuits and wait for the
+The review read the landed design block by block (VCO and bias; PFD, pump, filter and window; divider and
+converters; loop, model, logic and CI cost), ran short decks at one corner and read the logs of a clean-clone
+check. Rows CR-5, CR-6, CR-7, CR-8, CR-9, CR-10, CR-11 and CR-14 change circuits and wait for the
 issues that redesign those blocks; they stand in the open items until then.
 
 .. list-table::
@@ -364,7 +364,8 @@ issues that redesign those blocks; they stand in the open items until then.
    * - CR-15
      - The pump bench paid each operating point twice and simulated 931 ns to reach a steady state.
      - Serious, CI time.
-     - The floor comes from one operating point, one offset run holds both lags, catch runs last 8 ns.
+     - The floor comes from one operating point, one offset run holds both lags, catch runs last 8 ns, and
+       the spur run has the VCO's tail off at the pump's step.
      - Pump bench CPU line.
    * - CR-16
      - ``err40_ratio`` was read at cycle 39, where the error crosses zero, and ``err10_ratio`` dropped its

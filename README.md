@@ -24,74 +24,70 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 
 Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model with
 block parameters measured on the schematic at the same corner (*model*). Nothing is drawn or extracted yet.
-`vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`. Figures
-marked *rehearsal* come from a clean-clone run of `.ci/run` on revision e0f2a92 (8 cores, empty HOME), which
-ended SIGNOFF FAIL only because its model bench stopped at its first step on a name that the VCO bench's
-rework had removed. That fault is mended in revision cf757fc, and the model figures come from hand runs of the
-model bench at each corner on that revision (`python3 -m lisle.hand model`), not from that run. The whole
-check has not run since the mend. Where a value is a range, it spans the three corners. The verdict of
-`signoff run` is the one that counts.
+`vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`. Every
+figure below comes from one clean-clone run of `.ci/run` on revision 5771729 (8 cores, empty HOME), which
+ended SIGNOFF OPEN with every failing row on the open list and both faults caught. Where a value is a range,
+it spans the three corners. The verdict of `signoff run` is the one that counts.
 
 | row | figure | limit | value | from | state |
 |---|---|---|---|---|---|
-| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.213 to 7.535 | schematic, rehearsal | met |
-| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.625 to 8.751 | schematic, rehearsal | met |
-| band_overlap | vco.overlap_min_pct | ≥ 30 % | 74.6 to 79.9 | schematic, rehearsal | met |
-| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.00 to 1.47 | schematic, rehearsal | met |
-| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.095 to 0.114 | schematic, rehearsal, WELL through the lpf cell | met |
-| ref_spur | pump.spur_dbc | ≤ −40 dBc | −75.7 to −72.6 | schematic, rehearsal | met |
-| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.489 to 0.493 | schematic, rehearsal | not met |
+| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.213 to 7.535 | schematic | met |
+| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.625 to 8.751 | schematic | met |
+| band_overlap | vco.overlap_min_pct | ≥ 30 % | 74.6 to 79.9 | schematic | met |
+| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.00 to 1.47 | schematic | met |
+| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.095 to 0.114 | schematic, WELL through the lpf cell | met |
+| ref_spur | pump.spur_dbc | ≤ −40 dBc | −75.9 to −72.5 | schematic, VCO tail off in the spur run | met |
+| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.489 to 0.493 | schematic | not met |
 | jitter | model.jitter_ps | ≤ 1.5 ps | | | not built |
-| phase_margin | model.pm_min_deg | ≥ 50° | 59.7 / 63.3 / 54.9 (tt / ss_hot / ff_cold) | model, hand runs | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.28 | model, hand runs | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.22 / 3.03 | model, hand runs | met |
-| cold_start | model.lock_us | ≤ 60 µs | 38.8 at each corner | model with the logic in Icarus, hand runs | met |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0524 (tt only, largest of the last five cycles) | schematic, rehearsal | met |
-| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic, rehearsal | met |
-| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 3.59 (tt only) | model against the 40-cycle run, rehearsal | met |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.10 to 0.30 | schematic with a fitted behavioural VCO and dividers, rehearsal | met |
-| lock_count | loop.count10_err | 0 | 0 at each corner | schematic, rehearsal | met |
-| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.352 to 0.746 | schematic, rehearsal | met |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.1 to 10.6 | model against the settling run, rehearsal | met |
-| power | loop.power_mw | ≤ 48 mW | 45.99 (tt only) | schematic, rehearsal | met |
-| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.38 to 11.27 at tt | schematic, rehearsal | not met |
-| quadrature_corners | quad.error_deg | ≤ 2° | 0.013 to 0.311 | schematic, rehearsal | met |
+| phase_margin | model.pm_min_deg | ≥ 50° | 59.7 / 63.3 / 54.9 (tt / ss_hot / ff_cold) | model | met |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.28 | model | met |
+| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.22 / 3.03 | model | met |
+| cold_start | model.lock_us | ≤ 60 µs | 38.8 at each corner | model with the logic in Icarus | met |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0524 (tt only, largest of the last five cycles) | schematic | met |
+| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic | met |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 3.51 (tt only) | model against the 40-cycle run | met |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.10 to 0.29 | schematic with a fitted behavioural VCO and dividers | met |
+| lock_count | loop.count10_err | 0 | 0 at each corner | schematic | met |
+| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.352 to 0.746 | schematic | met |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.1 to 10.6 | model against the settling run | met |
+| power | loop.power_mw | ≤ 48 mW | 45.99 (tt only) | schematic | met |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.38 to 11.27 at tt | schematic | not met |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.019 to 0.314 | schematic | met |
 | lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built |
-| logic_bench | logic.failures | 0 | 0 | logic bench, rehearsal | met |
-| logic_reset | logic.reset_unknowns | 0 | 0 | logic bench, rehearsal | met |
+| logic_bench | logic.failures | 0 | 0 | logic bench | met |
+| logic_reset | logic.reset_unknowns | 0 | 0 | logic bench | met |
 | setup_slack, hold_slack, route_violations | flow.* | | | | not built |
 
 The project's own rows hold the design targets of the plan and the checks of the benches:
 
 | row | figure | limit | value | state |
 |---|---|---|---|---|
-| oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.409 to 1.525 | met |
-| bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.118 to 1.267 | met |
+| oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.410 to 1.525 | met |
+| bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.120 to 1.264 | met |
 | core_cs | vco.cs_max_v | ≤ 0.85 V | 0.550 to 0.572 | met |
 | reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 to 0.6035 | met |
 | tail_current | vco.tail_ma | 4.25 to 6.37 mA | 4.52 to 6.17 | met |
-| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 133 | met |
+| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 134 | met |
 | static_offset | pump.offset_ps at 0.65, 0.72, 0.85 V, VCO running | ≤ 10 ps | 0.71 to 13.60, the worst at 0.65 V at ff_cold | not met |
 | pump_current | pump.icp_min_pct | ≥ 97 % | 99.86 to 99.91 | met |
-| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 157.7 to 297.2 | met |
+| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 157.7 to 297.4 | met |
 | pump_leakage | pump.leak_na, tail on, at the ripple's trough | ≤ 200 nA | 105.4 to 120.6 | met |
-| margin_phase, margin_bandwidth_low, _high | model.pm_min_deg, bw_min_mhz, bw_max_mhz | ≥ 52°, 1.65 to 4.5 MHz | as above (hand runs) | met |
-| model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 (hand runs) | met |
-| model_case_failures | model.case_failures | 0 | 0 at each corner (hand runs) | met |
+| margin_phase, margin_bandwidth_low, _high | model.pm_min_deg, bw_min_mhz, bw_max_mhz | ≥ 52°, 1.65 to 4.5 MHz | as above | met |
+| model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 | met |
+| model_case_failures | model.case_failures | 0 | 0 at each corner | met |
 | lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.352 to 0.746 | met |
-| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.274 to 0.482 | not met |
+| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.274 to 0.481 | not met |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met |
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
 `doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
 `lor_without_ack` (logic) and `pump_mirror_half` (the pump's mirror at half its fingers) are in `tests/faults/`.
-On revision cf757fc the model bench on signoff's patched copy gave bw_min_mhz 1.350 at tt and 1.491 at
-ss_hot for `pump_mirror_half` (a run of the faults check stopped before its verdict). In the rehearsal the logic fault was caught, and the pump fault could not be judged because
-the model bench had stopped without it too.
+In the same run both were caught: on signoff's patched copy the model bench gave bw_min_mhz 1.350 / 1.491 /
+1.321 at tt / ss_hot / ff_cold for `pump_mirror_half`, under bandwidth_low's 1.5 MHz.
 
-The rehearsal's CPU sum was 20 517 s over 43 bench runs and its wall time 2923 s, against 10 000 s and 30
-minutes aimed at (failure note: CI run time over the 30 minutes aimed at). In the 40-cycle run at tt the power
-per block was as in earlier runs, 45.99 mW in all.
+The run's CPU sum was 15 344 s over 43 bench runs, faults included, and its wall time 2454 s, against
+10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes aimed at). In the 40-cycle run
+at tt the power per block was as in earlier runs, 45.99 mW in all.
 
 The plot below shows a 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn
 by `benches/plot_loop.py` from the run's trajectory.

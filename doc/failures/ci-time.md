@@ -65,7 +65,45 @@ Wall times include the wait for a slot, since every bench run starts at once. Th
 bench's rework had removed, so its runs (about 300 s of CPU a corner, twice with the fault) are missing from
 the sum; the model bench now carries its own bank timing.
 
+## Attempt in the second pass over the benches
+Each bench now prints every ngspice run's wall and CPU time, so the cost of each run is in its log. Kept:
+
+- quad: a 3 ps step instead of 1 ps, since the VCO stand-in is an ideal sine (every lane spacing within
+  0.01° of the 1 ps run at each corner), about 20 s of CPU a run instead of 51 to 67 s.
+- vco: frequency windows 0.6 ns after the settled start instead of 1.05 ns (frequencies within 30 ppm of
+  the old windows, halves still checked at 50 ppm), and the ss_hot start run at a 7 ps step.
+- pump: the spur run with the VCO's tail off at the pump's 20 ps step (spur 0.2 to 0.5 dB from the
+  running-VCO run), KLU in its transients, DC sweeps that stop at a failed operating point instead of
+  running on behind ngspice's transient fallback, and current sweeps that stop on the measured levels.
+- loop: no band tie cells beside the behavioural clock, and the transistor pre-run's first convergence
+  setting by corner.
+
+Tried and not kept, each with a note: a settling run without its 10 ps step limit or at 12.5 to 20 ps
+(the phase error moved 0.12 to 1.3 ps a cycle), a shorter preset, the loop's block figures from the
+model bench's tuning run (the model's agreement with the 40-cycle run went from 3.59 % to 5.58 %), VCO
+bands sharing a deck, and offset runs without their skipped cycle.
+
+The clean-clone run of 5771729 on 8 cores (empty HOME) ended SIGNOFF OPEN with both faults caught:
+
+| bench | tt CPU (s) | ss_hot CPU (s) | ff_cold CPU (s) |
+|---|---|---|---|
+| vco | 664 | 774 | 665 |
+| pump | 1158 | 1255 | 1353 |
+| model | 236 | 246 | 299 |
+| loop | 3070 | 1944 | 2035 |
+| quad, 3 corners and 20 samples | 490 in all | | |
+| logic, window | 102, and 10 over the window's corners | | |
+| faults (model at 3 corners, logic) | 1043 in all | | |
+
+The CPU sum was 15 344 s over 43 bench runs and the whole run 2454 s. The pump's three offset runs with
+the VCO running cost 274 to 287 s each, and the loop's settling run about 1000 s and its 10-cycle run about
+415 s a corner. The loop benches at ss_hot and ff_cold ended the specification check at 2217 s, after
+about ten minutes in which fewer than three cores were busy, because their settling runs had waited behind
+the other benches' long runs. The settling run's chain now takes the pool's second priority.
+
 ## Status
-Open (`ci_time`). The sum is about twice the 10 000 s aimed at. The largest shares are the loop bench (the
-40-cycle run at 1469 s, which the specification sets, and the settling runs at 800 to 1100 s each) and the
-pump bench's offset runs with the VCO running (about 1000 s a corner).
+Open (`ci_time`). The sum is about half again the 10 000 s aimed at. What remains is mostly simulated time
+that the rows set: the 40-cycle run (about 1470 s), three settling runs (about 1000 s each, 3 s a reference
+cycle, most of it in the PSP model's evaluation at the 10 ps step that the behavioural FB edge needs),
+three 10-cycle runs, nine offset runs with the VCO running over 12 cycles, and 128 band runs a corner in the
+VCO bench for the junction and stress figures of every band.
