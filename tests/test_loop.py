@@ -288,8 +288,8 @@ def test_simulate_walks_on_from_a_failing_first_setting(monkeypatch, tmp_path):
     assert len(decks) == 3
 
 
-def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
-    print("loop test: the deck guards wrdata and quits")
+def deck_environment(monkeypatch, tmp_path):
+    """An empty header and cell netlist and the signoff variables that a deck reads."""
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     netlist = tmp_path / "cells.spice"
@@ -297,6 +297,11 @@ def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
     for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
                         ("SIGNOFF_VDD", "1.2")):
         monkeypatch.setenv(name, str(value))
+
+
+def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
+    print("loop test: the deck guards wrdata and quits")
+    deck_environment(monkeypatch, tmp_path)
     oscillator = {"fnom": 8e9, "fwell": 8e9, "vwell": 0.7, "kvco": 2.7e8, "kcurve": 0.0}
     text = loop.deck("t", "clock_model", 32, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator)
     lines = text.splitlines()
@@ -307,13 +312,7 @@ def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
 
 def test_deck_ties_the_band_only_for_the_transistor_vco(monkeypatch, tmp_path):
     print("loop test: band tie cells in the transistor deck, none beside the behavioural clock")
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
-                        ("SIGNOFF_VDD", "1.2")):
-        monkeypatch.setenv(name, str(value))
+    deck_environment(monkeypatch, tmp_path)
     oscillator = {"fnom": 8e9, "fwell": 8e9, "vwell": 0.7, "kvco": 2.7e8, "kcurve": 0.0}
     behavioural = loop.deck("t", "clock_model", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator)
     transistors = loop.deck("t", "transistors", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], side=4e-6)
