@@ -86,7 +86,9 @@ In the same run both were caught: on signoff's patched copy the model bench gave
 1.321 at tt / ss_hot / ff_cold for `pump_mirror_half`, under bandwidth_low's 1.5 MHz.
 
 The run's CPU sum was 15 344 s over 43 bench runs, faults included, and its wall time 2454 s, against
-10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes aimed at). In the 40-cycle run
+10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes aimed at). A clean-clone run
+of befd8ec, which only raises the settling run's place in the pool, gave the same figures in 2209 s, with a
+CPU sum of 15 507 s. In the 40-cycle run
 at tt the power per block was as in earlier runs, 45.99 mW in all.
 
 The plot below shows a 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn

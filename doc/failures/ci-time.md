@@ -101,6 +101,12 @@ the VCO running cost 274 to 287 s each, and the loop's settling run about 1000 s
 about ten minutes in which fewer than three cores were busy, because their settling runs had waited behind
 the other benches' long runs. The settling run's chain now takes the pool's second priority.
 
+The clean-clone run of befd8ec, which holds that priority and nothing else new, gave every figure of the
+run of 5771729 to its last digit, with a CPU sum of 15 507 s and a whole run of 2209 s (specification check
+2008 s, faults 192 s). The loop benches then ended at 1330 to 1652 s and the VCO benches, whose short band
+runs wait behind every long run, ended the check at 2006 s. With about 15 500 s of work on 8 cores the run
+cannot end much before 1950 s in any order.
+
 ## Status
 Open (`ci_time`). The sum is about half again the 10 000 s aimed at. What remains is mostly simulated time
 that the rows set: the 40-cycle run (about 1470 s), three settling runs (about 1000 s each, 3 s a reference
