@@ -29,11 +29,11 @@ SETTLE_CYCLES = (200, 600)
 SETTLED_WITHIN = 0.25e-12
 SETTLE_START = 100e-12
 START_TOLERANCE = 2e-12
+HOLD_CYCLES = 50
+TAIL_CYCLES = 5
 
 # Pool priority of the settling run's chain, between the 40-cycle run's and the other long runs'
 SETTLE_PRIORITY = (spice.CRITICAL + spice.LONG) // 2
-HOLD_CYCLES = 50
-TAIL_CYCLES = 5
 
 # Preset time before release: the VCO swing settles in about 3 ns, and f_vco is taken over
 # the last 5 ns of it

@@ -758,22 +758,19 @@ def ripple(data):
     return float(2.0 * abs(np.mean(vctrl * np.exp(-2j * np.pi * F_REF * grid))))
 
 
-def spur_run(primers, vdd, preset, lag, setup, vco_on=False):
-    """REF and FB at the lag of zero net charge, VCTRL at the preset.
+def spur_run(primers, vdd, preset, lag, setup):
+    """REF and FB at the lag of zero net charge, VCTRL at the preset, the VCO's tail off.
 
     Returns the reset overlap, the ripple amplitude on VCTRL, the net charge a cycle
-    and the PHERR margin over the measured cycles. The VCO's tail is off by default,
-    because its well is then a load at the bias of the run and the step follows the
-    PFD's edges; the running VCO's ripple is at twice its own frequency, outside the
-    reference-rate sum. Against the same run with the VCO running, the ripple came out
-    5.4 % higher at tt and 2.3 % lower at ff_cold, and the overlap 3.6 and 4.7 ps longer.
+    and the PHERR margin over the measured cycles. With the tail off the well is a load
+    at the bias of the run and the step follows the PFD's edges; the running VCO's ripple
+    is at twice its own frequency, outside the reference-rate sum. Against the same run
+    with the VCO running, the ripple came out 5.4 % higher at tt and 2.3 % lower at
+    ff_cold, and the overlap 3.6 and 4.7 ps longer.
     """
-    state = "running" if vco_on else "tail off"
-    data = transient(primers, vdd, "spur", f"spur run at {preset:.3f} V, lag {lag * 1e12:+.1f} ps, VCO {state}",
-                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), SPUR_CYCLES * PERIOD + 0.2e-9, preset, vco_on=vco_on,
-                     priority=spice.LONG if vco_on else spice.SHORT)
-    if vco_on:
-        vco_edges(data, "spur")
+    data = transient(primers, vdd, "spur", f"spur run at {preset:.3f} V, lag {lag * 1e12:+.1f} ps, VCO tail off",
+                     clock(vdd, 1e-9), clock(vdd, 1e-9 + lag), SPUR_CYCLES * PERIOD + 0.2e-9, preset, vco_on=False,
+                     priority=spice.SHORT)
     check_start(data, "spur", preset)
     charge = measure.net_charge(data["time"], data["i(vsense)"], SPUR_SKIP * PERIOD + 0.5e-9,
                                 (SPUR_CYCLES - 1) * PERIOD + 0.5e-9) / (SPUR_CYCLES - 1 - SPUR_SKIP)

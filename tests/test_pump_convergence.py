@@ -98,12 +98,17 @@ def test_refused_start_without_fallback_fails_at_once(bench):
     assert len(state["decks"]) == 1
 
 
-def test_switch_holds_the_start_and_the_tank_keeps_its_kick(bench):
-    print("transient: VCTRL held by a released switch, no .ic on VCTRL, the tank's .ic only with the VCO on")
+def held_and_running(bench):
+    """Decks of a run with the VCO off and of one with it running, in that order."""
     state, tmp_path = bench
     run(tmp_path)
     pump.transient(pump.Primers(tmp_path), 1.2, "running", "test run", "0", "0", 4e-12, 0.72, vco_on=True)
-    held, running = state["decks"]
+    return state["decks"]
+
+
+def test_switch_holds_the_start_and_the_tank_keeps_its_kick(bench):
+    print("transient: VCTRL held by a released switch, no .ic on VCTRL, the tank's .ic only with the VCO on")
+    held, running = held_and_running(bench)
     for deck, start in ((held, "0.700000"), (running, "0.720000")):
         assert f"vstart held 0 {start}" in deck
         assert "sstart held vctrl release 0 release_switch" in deck
@@ -114,10 +119,7 @@ def test_switch_holds_the_start_and_the_tank_keeps_its_kick(bench):
 
 def test_transients_take_klu(bench):
     print("transient: KLU in both kinds of deck, the tail's enable high with the VCO off")
-    state, tmp_path = bench
-    run(tmp_path)
-    pump.transient(pump.Primers(tmp_path), 1.2, "running", "test run", "0", "0", 4e-12, 0.72, vco_on=True)
-    held, running = state["decks"]
+    held, running = held_and_running(bench)
     assert ".options method=trap klu" in held and ".options method=trap klu" in running
     assert "vvcoen vco_en_src 0 1.2" in held
     assert "vvcoen vco_en_src 0 0.0" in running
