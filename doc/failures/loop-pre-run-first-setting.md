@@ -1,7 +1,7 @@
 # Failed first attempt of the transistor pre-run
 
 ## Seen
-In the hand run `python3 -m lisle.hand loop --corner tt --runs settle` the transistor pre-run failed on its
+In the hand run `python3 -m lisle.hand loop --corner tt --runs settle` (schematic) the transistor pre-run failed on its
 first setting, the `.nodeset` of VCTRL at the preset level (0.6995 V) with the 1 TΩ shunt. Dynamic gmin
 stepping, source stepping and true gmin stepping all failed, and the run stopped at "Transient op failed,
 timestep too small" at the bandgap's HBT (`xpll.xfront.xbias.xq1`). The attempt took 60 s of CPU before

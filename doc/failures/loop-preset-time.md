@@ -7,7 +7,7 @@ pre-run takes f_vco over the last 5 ns of it. The swing settles in about 3 ns, s
 
 ## Check
 The VCO frequency was taken over 1 ns windows of the transistor pre-runs of the hand runs
-`python3 -m lisle.hand loop --corner CORNER` (tt and ff_cold after the change of the pre-run's first
+`python3 -m lisle.hand loop --corner CORNER` (schematic; tt and ff_cold after the change of the pre-run's first
 setting, ss_hot before it, with the same deck):
 
 | window (ns) | tt (GHz) | ss_hot (GHz) | ff_cold (GHz) |

@@ -2,7 +2,7 @@
 
 ## Seen
 Each VCO band run spends about 1 s before its transient starts (netlist parsing and subcircuit expansion) and
-about 2 s in a 0.6 ns transient (band 50, WELL 0.55 V, tt, 284 time points). To share the first part, four
+about 2 s in a 0.6 ns transient (band 50, WELL 0.55 V, tt, schematic, hand runs, 284 time points). To share the first part, four
 such bands (50 to 53) were placed as independent copies of the bench circuit in one deck, each in its own
 subcircuit with its own start state.
 
