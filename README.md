@@ -88,8 +88,10 @@ In the same run both were caught: on signoff's patched copy the model bench gave
 The run's CPU sum was 15 344 s over 43 bench runs, faults included, and its wall time 2454 s, against
 10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes aimed at). A clean-clone run
 of befd8ec, which only raises the settling run's place in the pool, gave the same figures in 2209 s, with a
-CPU sum of 15 507 s. In the 40-cycle run
-at tt the power per block was as in earlier runs, 45.99 mW in all.
+CPU sum of 15 507 s. The runs whose simulated time and step a row fixes summed to 11 978 s alone in the
+clean-clone run of 6414537, so the 10 000 s stays unmet after three recorded attempts, printed in the open
+items with the best figures. In the 40-cycle run at tt the power per block was as in earlier runs, 45.99 mW
+in all.
 
 The plot below shows a 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn
 by `benches/plot_loop.py` from the run's trajectory.

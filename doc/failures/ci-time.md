@@ -107,8 +107,32 @@ run of 5771729 to its last digit, with a CPU sum of 15 507 s and a whole run of 
 runs wait behind every long run, ended the check at 2006 s. With about 15 500 s of work on 8 cores the run
 cannot end much before 1950 s in any order.
 
+## The floor that the rows set
+The clean-clone run of 6414537 (every figure as in the runs above) printed each ngspice run's CPU time. Summed
+over the runs that a row or a review repair fixes in simulated time and step, with nothing else:
+
+| runs | what sets them | CPU (s) |
+|---|---|---|
+| 40-cycle run at tt | loop_tt, loop_tt_count, model_agreement_tt: 40 cycles on transistors from 100 ps | 1537 |
+| three settling runs | lock_hold, model_agreement: a 50-cycle hold window past settling, at the 10 ps step (two failure notes) | 3117 |
+| three 10-cycle runs | lock_count, lock_sign, lock_sign_direction: ten cycles on transistors at every corner | 1419 |
+| nine offset runs | static_offset, repair CR-12: three wells, VCO running, 12 cycles | 3314 |
+| 384 band runs of the VCO bench | junction_forward, oxide_stress: every band at both well ends | 1874 |
+| the model bench at three corners under pump_mirror_half | the fault's row, bandwidth_low, at its corners | 717 |
+| sum | | 11 978 |
+
+That run's whole sum was 16 715 s, with the machine busy at its start; the whole sum of the run of 5771729
+was 15 344 s. Without any block run, pre-run, model, quad or logic bench, the fixed runs alone exceed 10 000 s
+by about a fifth. Each of the larger ones was tried shorter or coarser in the three attempts above,
+and every try that moved a figure was not kept: the step and edge of the settling run (notes on the free step and the paced edge), the preset (note on
+the preset time), the window settle of the band runs (notes on the window settle and the shared deck), and
+the offset runs' skipped cycle (note on the running skip). Meeting 10 000 s needs a cheaper simulation of
+the same rows (for example a settling run whose front end is not evaluated at every 10 ps point) or a
+different plan for the rows, not another cut of the benches.
+
 ## Status
-Open (`ci_time`). The sum is about half again the 10 000 s aimed at. What remains is mostly simulated time
+Open (`ci_time`), after the three attempts above, and printed as unmet with the best figures: 15 344 s of CPU
+(5771729) and 2209 s of wall time (befd8ec). The sum is about half again the 10 000 s aimed at. What remains is mostly simulated time
 that the rows set: the 40-cycle run (about 1470 s), three settling runs (about 1000 s each, 3 s a reference
 cycle, most of it in the PSP model's evaluation at the 10 ps step that the behavioural FB edge needs),
 three 10-cycle runs, nine offset runs with the VCO running over 12 cycles, and 128 band runs a corner in the
