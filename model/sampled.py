@@ -182,6 +182,9 @@ class SampledLoop:
         self.parameters = parameters
         self.band = band
         self.frequency_scale = 1.0
+
+        # FB rate with the VCO off, for a divider that oscillates on its own
+        self.fb_free_hz = 0.0
         self.rng = np.random.default_rng(seed)
         self.filter = Filter(parameters.r1_ohm, parameters.c1_f, parameters.c2_f)
         self.period = 1.0 / parameters.f_ref_hz
@@ -225,7 +228,7 @@ class SampledLoop:
 
     def _rate(self, band, vctrl, vco_on):
         if not vco_on:
-            return 0.0
+            return self.fb_free_hz
         return self.parameters.vco_point(band, vctrl) * self.frequency_scale / self.parameters.n_divide
 
     def _vctrl(self, coefficients, time):
@@ -233,8 +236,10 @@ class SampledLoop:
         return a + b * time + d * math.exp(-time / self.filter.tau)
 
     def _phase_free(self, band, vco_on, coefficients, span):
-        if span <= 0 or not vco_on:
+        if span <= 0:
             return 0.0
+        if not vco_on:
+            return self.fb_free_hz * span
         total = 0.0
         for node, weight in GAUSS_POINTS:
             total += weight * self._rate(band, self._vctrl(coefficients, 0.5 * span * (node + 1.0)), True)

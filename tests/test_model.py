@@ -270,6 +270,26 @@ def test_dead_vco_runs_to_high_clamp():
     assert not any(cycle.fb_edges_s for cycle in cycles[1:])
 
 
+def test_free_running_divider_feeds_fb_with_vco_off():
+    plant = linear_plant()
+    loop = SampledLoop(plant, 0, 0.75)
+    loop.fb_free_hz = 4.51e9 / 16
+    cycles = [loop.advance(band=0, vco_on=False) for _ in range(40)]
+    edges = [time for cycle in cycles for time in cycle.fb_edges_s]
+    spacing = np.diff(edges)
+    print(f"free-running FB: {len(edges)} edges, spacing {spacing.min() * 1e12:.3f} to {spacing.max() * 1e12:.3f} ps")
+    assert spacing == pytest.approx(16 / 4.51e9, rel=1e-9)
+    assert abs(len(edges) - 40 * 4.51e9 / 16 / 250e6) <= 1
+
+    # Check that DN pulls VCTRL down, because FB leads whatever the tuning
+    assert cycles[-1].vctrl_v < 0.60
+
+    # Restart the VCO, which takes FB back from the divider
+    for _ in range(3):
+        cycle = loop.advance(band=0)
+    assert np.diff(cycle.fb_edges_s) == pytest.approx(32 / plant.vco_hz(0, loop.vctrl), rel=1e-3)
+
+
 def test_clamp_releases():
     plant = linear_plant()
     loop = SampledLoop(plant, 0, 0.75)
