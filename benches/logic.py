@@ -18,9 +18,10 @@ LOCK_ERROR_LIMIT_S = 20e-12
 
 CASES = ["cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "beyond_reach", "beyond_reach_window",
          "drift_after_lock",
-         "vco_dead_power_up", "vco_stopped_locked", "ref_stopped_mid_window", "ref_restart_phases",
+         "vco_dead_power_up", "vco_stopped_locked", "divider_free_run_power_up", "divider_free_run_locked",
+         "ref_stopped_mid_window", "ref_restart_phases",
          "warm_up_ff_cold", "carry_ff_cold", "search_fail_bank_fast", "search_fail_bank_slow",
-         "registers"]
+         "search_fail_reach_fast", "search_fail_reach_slow", "registers"]
 
 # The model bench runs the cases on the plant that it measured at its corner, one cold start among them
 MODEL_COLD_START = "cold_start_measured"

@@ -192,6 +192,14 @@ module pll_ctrl (
     localparam int COUNT_BITS = 12;
     localparam logic [5:0] START_BAND = 6'd32;
 
+    // Window counts that the bank can give. Over its bands and corners the VCO runs 7.2 to 8.75 GHz, so FB
+    // runs 225 to 273.4 MHz, and against a 245 to 255 MHz reference a live VCO counts 0.882 W to 1.116 W.
+    // The bounds W - W/8 (0.875 W) and W + W/8 - W/256 (1.121 W) lie more than one count further out at
+    // W = 256. The CML divider oscillating without a VCO clock gives about 282 MHz at ff_cold, which counts
+    // above the high bound only while the reference stays below about 251 MHz.
+    localparam int BANK_SPAN_SHIFT = 3;
+    localparam int BANK_TRIM_SHIFT = 8;
+
     typedef enum logic [3:0] {
         S_PRESET  = 4'd0,
         S_VCO_ON  = 4'd1,
@@ -374,6 +382,11 @@ module pll_ctrl (
     wire slip = window_end && window_ok &&
                 (count_last > window_len + 1'b1 || count_last + 1'b1 < window_len);
 
+    // Flag a count outside the bank's range
+    wire [COUNT_BITS:0] bank_low  = window_len - (window_len >> BANK_SPAN_SHIFT);
+    wire [COUNT_BITS:0] bank_high = window_len + (window_len >> BANK_SPAN_SHIFT) - (window_len >> BANK_TRIM_SHIFT);
+    wire outside_bank = window_end && window_ok && (count_last < bank_low || count_last > bank_high);
+
     // ---------------------------------------------------------------------------------------------
     // Beats for loss of reference, and the feedback-alive counter
 
@@ -547,7 +560,7 @@ module pll_ctrl (
                                 if (window_end) begin
                                     timer       <= '0;
                                     search_step <= Q_SETTLE;
-                                    if (!window_ok) begin
+                                    if (!window_ok || outside_bank) begin
                                         set_dead <= 1'b1;
                                         set_fail <= 1'b1;
                                         state    <= S_FAIL;
@@ -624,7 +637,7 @@ module pll_ctrl (
                         end
 
                     S_CENTRE:
-                        if (fb_dead) begin
+                        if (fb_dead || outside_bank) begin
                             set_dead <= 1'b1;
                             set_lol  <= 1'b1;
                             state    <= recover_state;
@@ -671,7 +684,7 @@ module pll_ctrl (
                             window_go <= 1'b1;
                         if (out_hi_s || out_lo_s)
                             set_window <= 1'b1;
-                        if (fb_dead || (window_end && !window_ok)) begin
+                        if (fb_dead || (window_end && !window_ok) || outside_bank) begin
                             set_dead <= 1'b1;
                             set_lol  <= 1'b1;
                             state    <= recover_state;

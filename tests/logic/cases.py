@@ -26,6 +26,13 @@ WARMING_K = 40
 # The first cut's 31 to 32 step at ff_cold
 CARRY_STEP = 0.00544
 
+# CML divider oscillating without a VCO clock at ff_cold, seen at FB after the divide-by-16
+DIVIDER_FREE_FB_HZ = 4.51e9 / 16
+
+# Range of the bank over bands and corners, and of the reference
+BANK_LOW_HZ, BANK_HIGH_HZ = 7.2e9, 8.75e9
+REF_LOW_HZ, REF_HIGH_HZ = 245e6, 255e6
+
 
 def plant_path(corner):
     # The model bench sets LOGIC_PLANT to its measured plant, which then stands for every corner's
@@ -63,9 +70,10 @@ def preset_hz(parameters, band):
     return parameters.vco_hz(band, parameters.preset_v)
 
 
-async def lock_from_cold(dut, parameters, cycles=COLD_START_CYCLES):
+async def lock_from_cold(dut, parameters, cycles=COLD_START_CYCLES, fb_free_hz=0.0):
     """Reset, run to the first locked sample; returns (plant, sample, lock time in us from release)."""
     plant = Plant(dut, parameters)
+    plant.loop.fb_free_hz = fb_free_hz
     await plant.start()
     released = plant.loop.time
     sample = await plant.run(cycles, until=lambda s: s.locked)
@@ -217,6 +225,66 @@ async def vco_stopped_locked(dut):
     record("vco_stopped_locked", flagged, detail)
 
 
+async def read_count(plant):
+    return await plant.read("COUNT_LO") | await plant.read("COUNT_HI") << 8
+
+
+@guarded("divider_free_run_power_up")
+async def divider_free_run_power_up(dut):
+    # With no VCO the divider runs on its own from power-up, so every window gets an answer
+    parameters = LoopParameters.load(plant_path("ff_cold"))
+    plant = Plant(dut, parameters)
+    plant.vco_alive = False
+    plant.loop.fb_free_hz = DIVIDER_FREE_FB_HZ
+    await plant.start()
+    released = plant.loop.time
+    sample = await plant.run(FLAG_CYCLES, until=lambda s: s.vco_dead)
+    flagged = sample is not None and sample.vco_dead
+    if not flagged:
+        record("divider_free_run_power_up", False,
+               f"vco_dead not set in {FLAG_CYCLES} cycles ({sample.state}, band {sample.band}, "
+               f"search_fail {int(sample.search_fail)})")
+    flag_us = (sample.time_s - released) * 1e6
+    count = await read_count(plant)
+    await plant.run(500)
+    last = plant.samples[-1]
+    lanes = any(s.lane_en or s.locked for s in plant.samples)
+    passed = flag_us <= 20 and last.search_fail and last.state == "FAIL" and not lanes
+    record("divider_free_run_power_up", passed,
+           f"FB {DIVIDER_FREE_FB_HZ / 1e6:.1f} MHz: vco_dead at {flag_us:.1f} us in band {sample.band}, "
+           f"COUNT {count}, search_fail {int(last.search_fail)}, ends in {last.state}, lanes or lock seen: {lanes}",
+           flag_us=flag_us, count=count)
+
+
+@guarded("divider_free_run_locked")
+async def divider_free_run_locked(dut):
+    # The divider also runs on its own while vco_en is low, then takes over FB when the VCO stops in LOCKED
+    parameters = LoopParameters.load(plant_path("ff_cold"))
+    plant, sample, lock_us, why = await lock_from_cold(dut, parameters, fb_free_hz=DIVIDER_FREE_FB_HZ)
+    if sample is None:
+        record("divider_free_run_locked", False, why)
+    plant.vco_alive = False
+    stopped = plant.loop.time
+    first = len(plant.samples)
+    flag = await plant.run(FLAG_CYCLES, until=lambda s: s.vco_dead and not s.locked)
+    flagged = flag is not None and flag.vco_dead and not flag.locked
+    if not flagged:
+        record("divider_free_run_locked", False,
+               f"not flagged in {FLAG_CYCLES} cycles ({flag.state}, locked {int(flag.locked)}, lol {int(flag.lol)})")
+    flag_us = (flag.time_s - stopped) * 1e6
+    count = await read_count(plant)
+    await plant.run(500)
+    last = plant.samples[-1]
+    states = list(dict.fromkeys(s.state for s in plant.samples[first:]))
+    lanes_after = any(s.lane_en or s.locked for s in plant.samples[first:] if s.vco_dead)
+    passed = flag_us <= 20 and (last.lol or last.search_fail) and not lanes_after
+    record("divider_free_run_locked", passed,
+           f"{lock_figures(sample, lock_us)}; VCO stopped, FB {DIVIDER_FREE_FB_HZ / 1e6:.1f} MHz: vco_dead and "
+           f"locked low {flag_us:.2f} us after the stop, COUNT {count}, lol {int(last.lol)}, search_fail "
+           f"{int(last.search_fail)}, states {' '.join(states)}, lanes or lock after the flag: {lanes_after}",
+           flag_us=flag_us, count=count)
+
+
 @guarded("ref_stopped_mid_window")
 async def ref_stopped_mid_window(dut):
     parameters = LoopParameters.load(plant_path("tt"))
@@ -341,8 +409,10 @@ async def carry_ff_cold(dut):
     record("carry_ff_cold", not misses, "; ".join(misses) if misses else "; ".join(results))
 
 
-async def search_fail_case(dut, name, scale):
+async def search_fail_case(dut, name, scale, f_ref_hz=None, live=False):
     parameters = LoopParameters.load(plant_path("tt"))
+    if f_ref_hz is not None:
+        parameters.f_ref_hz = f_ref_hz
     parameters.freq_hz = [[value * scale for value in row] for row in parameters.freq_hz]
     parameters._curves.clear()
     plant = Plant(dut, parameters)
@@ -353,9 +423,11 @@ async def search_fail_case(dut, name, scale):
     failed = sample is not None and sample.search_fail
     await plant.run(500)
     lanes = lanes or any(s.lane_en or s.locked for s in plant.samples)
+    dead = plant.samples[-1].vco_dead
     detail = (f"search_fail at {(sample.time_s - released) * 1e6:.1f} us in band {sample.band}"
               if failed else f"no search_fail in {COLD_START_CYCLES} cycles ({sample.state}, band {sample.band})")
-    record(name, failed and not lanes, detail + f", lanes or lock seen: {lanes}")
+    record(name, failed and not lanes and not (live and dead),
+           detail + f", vco_dead {int(dead)}, lanes or lock seen: {lanes}")
 
 
 @guarded("search_fail_bank_fast")
@@ -366,6 +438,23 @@ async def search_fail_bank_fast(dut):
 @guarded("search_fail_bank_slow")
 async def search_fail_bank_slow(dut):
     await search_fail_case(dut, "search_fail_bank_slow", 0.8)
+
+
+# Put the first count, in band 32, at an edge of the bank's range against the far end of the reference's.
+# The bank then misses the target only at its end band, so search_fail must come from the search with
+# vco_dead low
+def band_32_scale(frequency_hz):
+    return frequency_hz / preset_hz(LoopParameters.load(plant_path("tt")), 32)
+
+
+@guarded("search_fail_reach_fast")
+async def search_fail_reach_fast(dut):
+    await search_fail_case(dut, "search_fail_reach_fast", band_32_scale(BANK_HIGH_HZ), REF_LOW_HZ, live=True)
+
+
+@guarded("search_fail_reach_slow")
+async def search_fail_reach_slow(dut):
+    await search_fail_case(dut, "search_fail_reach_slow", band_32_scale(BANK_LOW_HZ), REF_HIGH_HZ, live=True)
 
 
 @guarded("registers")
