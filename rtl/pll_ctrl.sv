@@ -195,10 +195,21 @@ module pll_ctrl (
     // Window counts that the bank can give. Over its bands and corners the VCO runs 7.2 to 8.75 GHz, so FB
     // runs 225 to 273.4 MHz, and against a 245 to 255 MHz reference a live VCO counts 0.882 W to 1.116 W.
     // The bounds W - W/8 (0.875 W) and W + W/8 - W/256 (1.121 W) lie more than one count further out at
-    // W = 256. The CML divider oscillating without a VCO clock gives about 282 MHz at ff_cold, which counts
-    // above the high bound only while the reference stays below about 251 MHz.
+    // W = 256. The CML divider oscillating without a VCO clock gives 283.1 MHz at ff_cold, which counts
+    // above the high bound only while the reference stays below about 251 MHz, and 271.5 MHz at tt, which
+    // counts inside. The band response below catches both.
     localparam int BANK_SPAN_SHIFT = 3;
     localparam int BANK_TRIM_SHIFT = 8;
+
+    // Band response on the search's first step of 16 bands. Over any 16 bands a live bank moves the count
+    // by at least 3.6 % at every corner (0.217 % a band at the flattest), 9 counts at W = 256. The
+    // free-running divider does not follow the band, so its two counts differ by quantisation alone: one
+    // count, two if a synchroniser resolves late at a window edge. A crystal reference moves far less than
+    // a count between the windows. A change below W/64 (1.56 %, 4 counts at W = 256) means no answer.
+    // Steps of 8 bands move a live bank by only 4.5 counts at W = 256, too close to the quantisation, so
+    // they are not checked.
+    localparam int STILL_SHIFT = 6;
+    localparam logic [2:0] STILL_BIT = 3'd4;
 
     typedef enum logic [3:0] {
         S_PRESET  = 4'd0,
@@ -318,7 +329,7 @@ module pll_ctrl (
 
     window_t               window_phase;
     logic [COUNT_BITS-1:0] window_len, window_timer;
-    logic                  window_go, window_abort, window_end, window_ok, done_was_low;
+    logic                  window_go, window_abort, window_end, window_ok, done_was_low, window_kept;
 
     always_ff @(posedge clk_ref2 or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
@@ -329,6 +340,7 @@ module pll_ctrl (
             window_end   <= 1'b0;
             window_ok    <= 1'b0;
             done_was_low <= 1'b0;
+            window_kept  <= 1'b0;
             count_last   <= '0;
         end else begin
             window_end <= 1'b0;
@@ -342,6 +354,7 @@ module pll_ctrl (
                             window_phase <= W_OPEN;
                             window_req   <= 1'b1;
                             window_len   <= {window_reg, 4'b0};
+                            window_kept  <= window_len == {window_reg, 4'b0};
                             window_timer <= 1;
                             done_was_low <= 1'b0;
                         end
@@ -461,7 +474,7 @@ module pll_ctrl (
     logic [2:0] sar_bit;
     logic [5:0] sar_base, result_band;
     logic       pair_step;
-    logic [COUNT_BITS-1:0] first_count;
+    logic [COUNT_BITS-1:0] first_count, prior_count;
     logic [11:0] timer;
     logic       centred, lock_slipped;
     logic [1:0] centre_steps;
@@ -490,6 +503,10 @@ module pll_ctrl (
         distance = a > b ? a - b : b - a;
     endfunction
 
+    // Flag a count that did not follow the band step; a WINDOW write between the two counts skips the check
+    wire band_still = search_step == Q_MEASURE && sar_bit == STILL_BIT && !pair_step && window_kept
+                      && distance(count_last, prior_count) < (window_len >> STILL_SHIFT);
+
     always_ff @(posedge clk_ref2 or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
             state        <= S_PRESET;
@@ -500,6 +517,7 @@ module pll_ctrl (
             sar_base     <= '0;
             result_band  <= START_BAND;
             first_count  <= '0;
+            prior_count  <= '0;
             pair_step    <= 1'b0;
             centred      <= 1'b0;
             centre_steps <= '0;
@@ -560,13 +578,14 @@ module pll_ctrl (
                                 if (window_end) begin
                                     timer       <= '0;
                                     search_step <= Q_SETTLE;
-                                    if (!window_ok || outside_bank) begin
+                                    if (!window_ok || outside_bank || band_still) begin
                                         set_dead <= 1'b1;
                                         set_fail <= 1'b1;
                                         state    <= S_FAIL;
                                     end else if (!pair_step) begin
                                         // Keep a bit while the VCO is still fast: higher bands are slower
                                         if (sar_bit != 3'd0) begin
+                                            prior_count <= count_last;
                                             if (count_fast)
                                                 sar_base <= band_q;
                                             sar_bit <= sar_bit - 1'b1;
