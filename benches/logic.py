@@ -19,9 +19,12 @@ LOCK_ERROR_LIMIT_S = 20e-12
 CASES = ["cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "beyond_reach", "beyond_reach_window",
          "drift_after_lock",
          "vco_dead_power_up", "vco_stopped_locked", "divider_free_run_power_up", "divider_free_run_locked",
+         "divider_free_run_tt_245", "divider_free_run_tt_250", "divider_free_run_tt_255",
+         "divider_free_run_ff_cold_255",
          "ref_stopped_mid_window", "ref_restart_phases",
          "warm_up_ff_cold", "carry_ff_cold", "search_fail_bank_fast", "search_fail_bank_slow",
-         "search_fail_reach_fast", "search_fail_reach_slow", "registers"]
+         "search_fail_reach_fast", "search_fail_reach_slow", "flat_bank_reach_fast", "flat_bank_reach_slow",
+         "registers"]
 
 # The model bench runs the cases on the plant that it measured at its corner, one cold start among them
 MODEL_COLD_START = "cold_start_measured"

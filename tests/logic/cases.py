@@ -26,8 +26,12 @@ WARMING_K = 40
 # The first cut's 31 to 32 step at ff_cold
 CARRY_STEP = 0.00544
 
-# CML divider oscillating without a VCO clock at ff_cold, seen at FB after the divide-by-16
-DIVIDER_FREE_FB_HZ = 4.51e9 / 16
+# CML divider oscillating without a VCO clock (quad bench, schematic), seen at FB after the divide-by-16
+DIVIDER_FREE_TT_HZ = 4.343e9 / 16
+DIVIDER_FREE_FF_COLD_HZ = 4.53e9 / 16
+
+# Smallest step of the bank between neighbouring bands over the plants' corners
+FLATTEST_STEP = 0.00217
 
 # Range of the bank over bands and corners, and of the reference
 BANK_LOW_HZ, BANK_HIGH_HZ = 7.2e9, 8.75e9
@@ -229,19 +233,20 @@ async def read_count(plant):
     return await plant.read("COUNT_LO") | await plant.read("COUNT_HI") << 8
 
 
-@guarded("divider_free_run_power_up")
-async def divider_free_run_power_up(dut):
+async def divider_free_run_case(dut, name, corner, fb_hz, f_ref_hz=None):
     # With no VCO the divider runs on its own from power-up, so every window gets an answer
-    parameters = LoopParameters.load(plant_path("ff_cold"))
+    parameters = LoopParameters.load(plant_path(corner))
+    if f_ref_hz is not None:
+        parameters.f_ref_hz = f_ref_hz
     plant = Plant(dut, parameters)
     plant.vco_alive = False
-    plant.loop.fb_free_hz = DIVIDER_FREE_FB_HZ
+    plant.loop.fb_free_hz = fb_hz
     await plant.start()
     released = plant.loop.time
     sample = await plant.run(FLAG_CYCLES, until=lambda s: s.vco_dead)
     flagged = sample is not None and sample.vco_dead
     if not flagged:
-        record("divider_free_run_power_up", False,
+        record(name, False,
                f"vco_dead not set in {FLAG_CYCLES} cycles ({sample.state}, band {sample.band}, "
                f"search_fail {int(sample.search_fail)})")
     flag_us = (sample.time_s - released) * 1e6
@@ -250,17 +255,43 @@ async def divider_free_run_power_up(dut):
     last = plant.samples[-1]
     lanes = any(s.lane_en or s.locked for s in plant.samples)
     passed = flag_us <= 20 and last.search_fail and last.state == "FAIL" and not lanes
-    record("divider_free_run_power_up", passed,
-           f"FB {DIVIDER_FREE_FB_HZ / 1e6:.1f} MHz: vco_dead at {flag_us:.1f} us in band {sample.band}, "
-           f"COUNT {count}, search_fail {int(last.search_fail)}, ends in {last.state}, lanes or lock seen: {lanes}",
-           flag_us=flag_us, count=count)
+    record(name, passed,
+           f"FB {fb_hz / 1e6:.1f} MHz, reference {parameters.f_ref_hz / 1e6:.0f} MHz: vco_dead at {flag_us:.1f} us "
+           f"in band {sample.band}, COUNT {count}, search_fail {int(last.search_fail)}, ends in {last.state}, "
+           f"lanes or lock seen: {lanes}",
+           flag_us=flag_us, count=count, band=sample.band)
+
+
+@guarded("divider_free_run_power_up")
+async def divider_free_run_power_up(dut):
+    await divider_free_run_case(dut, "divider_free_run_power_up", "ff_cold", DIVIDER_FREE_FF_COLD_HZ)
+
+
+@guarded("divider_free_run_tt_245")
+async def divider_free_run_tt_245(dut):
+    await divider_free_run_case(dut, "divider_free_run_tt_245", "tt", DIVIDER_FREE_TT_HZ, 245e6)
+
+
+@guarded("divider_free_run_tt_250")
+async def divider_free_run_tt_250(dut):
+    await divider_free_run_case(dut, "divider_free_run_tt_250", "tt", DIVIDER_FREE_TT_HZ, 250e6)
+
+
+@guarded("divider_free_run_tt_255")
+async def divider_free_run_tt_255(dut):
+    await divider_free_run_case(dut, "divider_free_run_tt_255", "tt", DIVIDER_FREE_TT_HZ, 255e6)
+
+
+@guarded("divider_free_run_ff_cold_255")
+async def divider_free_run_ff_cold_255(dut):
+    await divider_free_run_case(dut, "divider_free_run_ff_cold_255", "ff_cold", DIVIDER_FREE_FF_COLD_HZ, 255e6)
 
 
 @guarded("divider_free_run_locked")
 async def divider_free_run_locked(dut):
     # The divider also runs on its own while vco_en is low, then takes over FB when the VCO stops in LOCKED
     parameters = LoopParameters.load(plant_path("ff_cold"))
-    plant, sample, lock_us, why = await lock_from_cold(dut, parameters, fb_free_hz=DIVIDER_FREE_FB_HZ)
+    plant, sample, lock_us, why = await lock_from_cold(dut, parameters, fb_free_hz=DIVIDER_FREE_FF_COLD_HZ)
     if sample is None:
         record("divider_free_run_locked", False, why)
     plant.vco_alive = False
@@ -279,7 +310,7 @@ async def divider_free_run_locked(dut):
     lanes_after = any(s.lane_en or s.locked for s in plant.samples[first:] if s.vco_dead)
     passed = flag_us <= 20 and (last.lol or last.search_fail) and not lanes_after
     record("divider_free_run_locked", passed,
-           f"{lock_figures(sample, lock_us)}; VCO stopped, FB {DIVIDER_FREE_FB_HZ / 1e6:.1f} MHz: vco_dead and "
+           f"{lock_figures(sample, lock_us)}; VCO stopped, FB {DIVIDER_FREE_FF_COLD_HZ / 1e6:.1f} MHz: vco_dead and "
            f"locked low {flag_us:.2f} us after the stop, COUNT {count}, lol {int(last.lol)}, search_fail "
            f"{int(last.search_fail)}, states {' '.join(states)}, lanes or lock after the flag: {lanes_after}",
            flag_us=flag_us, count=count)
@@ -409,15 +440,21 @@ async def carry_ff_cold(dut):
     record("carry_ff_cold", not misses, "; ".join(misses) if misses else "; ".join(results))
 
 
-async def search_fail_case(dut, name, scale, f_ref_hz=None, live=False):
-    parameters = LoopParameters.load(plant_path("tt"))
+async def search_fail_case(dut, name, scale, f_ref_hz=None, live=False, parameters=None, window=None):
+    if parameters is None:
+        parameters = LoopParameters.load(plant_path("tt"))
+        parameters.freq_hz = [[value * scale for value in row] for row in parameters.freq_hz]
+        parameters._curves.clear()
     if f_ref_hz is not None:
         parameters.f_ref_hz = f_ref_hz
-    parameters.freq_hz = [[value * scale for value in row] for row in parameters.freq_hz]
-    parameters._curves.clear()
     plant = Plant(dut, parameters)
     await plant.start()
     released = plant.loop.time
+
+    # Write after the reset synchroniser has let go, or the write is lost
+    if window is not None:
+        await plant.run(20)
+        plant.write("WINDOW", window)
     sample = await plant.run(COLD_START_CYCLES, until=lambda s: s.search_fail)
     lanes = any(s.lane_en or s.locked for s in plant.samples)
     failed = sample is not None and sample.search_fail
@@ -455,6 +492,30 @@ async def search_fail_reach_fast(dut):
 @guarded("search_fail_reach_slow")
 async def search_fail_reach_slow(dut):
     await search_fail_case(dut, "search_fail_reach_slow", band_32_scale(BANK_LOW_HZ), REF_HIGH_HZ, live=True)
+
+
+def flat_bank(band_32_hz):
+    """The tt plant with every band one flattest step from its neighbours and band 32 at band_32_hz."""
+    parameters = LoopParameters.load(plant_path("tt"))
+    for band, row in enumerate(parameters.freq_hz):
+        scale = band_32_hz * (1 + FLATTEST_STEP) ** (32 - band) / preset_hz(parameters, band)
+        parameters.freq_hz[band] = [value * scale for value in row]
+    parameters._curves.clear()
+    return parameters
+
+
+# The same edges on the flat bank with the shortest window, W = 256, where the first step of 16 bands
+# moves the count least
+@guarded("flat_bank_reach_fast")
+async def flat_bank_reach_fast(dut):
+    await search_fail_case(dut, "flat_bank_reach_fast", 1.0, REF_LOW_HZ, live=True,
+                           parameters=flat_bank(BANK_HIGH_HZ), window=16)
+
+
+@guarded("flat_bank_reach_slow")
+async def flat_bank_reach_slow(dut):
+    await search_fail_case(dut, "flat_bank_reach_slow", 1.0, REF_HIGH_HZ, live=True,
+                           parameters=flat_bank(BANK_LOW_HZ), window=16)
 
 
 @guarded("registers")
