@@ -14,6 +14,15 @@ from lisle import measure, spice  # noqa: E402
 FREQUENCIES_HZ = (7.84e9, 8.16e9)
 MISMATCH_HZ = 8.16e9
 STOP = 11.5e-9
+
+# The band search's extremes, run at the corner where the TSPC is slowest, over five feedback periods
+SEARCH_HZ = (7.2e9, 8.75e9)
+SEARCH_CORNER = "ss_hot"
+SEARCH_STOP = 24e-9
+
+# The divider with its clock stopped, over a window long enough for four periods of a free-running FB
+STOPPED_STOP = 24e-9
+STOPPED_FROM = 6e-9
 RESET_RELEASE = 1e-9
 WINDOW = 3e-9
 
@@ -131,20 +140,40 @@ def frequencies():
     return (MISMATCH_HZ,) if os.environ.get("SIGNOFF_SEED") else FREQUENCIES_HZ
 
 
-def simulate(frequency, workdir):
-    label = f"{frequency / 1e6:.0f}"
+def simulate(frequency, workdir, amplitude=None, stop=STOP, label=None):
+    label = label or f"{frequency / 1e6:.0f}"
+    amplitude = tank_swing() if amplitude is None else amplitude
     table = workdir / f"quad_{label}.txt"
     vectors = [f"v({name})" for name in SIGNALS] + [f"i({source})" for source in SUPPLIES.values()]
     deck = DECK.format(frequency_ghz=f"{frequency / 1e9:.2f}", includes=spice.include_lines("spice/lane.spice"),
-                       frequency=f"{frequency:.6g}", amplitude=f"{tank_swing():.3g}", reset_release=f"{RESET_RELEASE:.3g}",
+                       frequency=f"{frequency:.6g}", amplitude=f"{amplitude:.3g}", reset_release=f"{RESET_RELEASE:.3g}",
                        reset_end=f"{RESET_RELEASE + 50e-12:.3g}", other_lanes=other_lanes(),
-                       stop=f"{STOP:.3g}", max_step=f"{MAX_STEP:.3g}", table=table.name,
+                       stop=f"{stop:.3g}", max_step=f"{MAX_STEP:.3g}", table=table.name,
                        vectors=" ".join(vectors))
-    print(f"quad: simulating {frequency / 1e9:.2f} GHz", flush=True)
+    print(f"quad: simulating {label}, {frequency / 1e9:.2f} GHz at {amplitude:.2f} V a side\n", end="", flush=True)
     started = time.time()
     spice.run(deck, workdir, f"quad_{label}")
-    print(f"quad: {frequency / 1e9:.2f} GHz done in {time.time() - started:.0f} s", flush=True)
+    print(f"quad: {label} done in {time.time() - started:.0f} s\n", end="", flush=True)
     return spice.read_table(table, ["time"] + vectors)
+
+
+def search_count(frequency, data, vdd):
+    """Largest miscount of VCO cycles in any feedback period at a band-search extreme."""
+    t = data["time"]
+    vco_edges = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
+    fb_edges = measure.edges(t, data["v(fb)"], vdd / 2)
+    counts = measure.cycles_per_period(vco_edges, fb_edges, start=RESET_RELEASE + 2e-9)
+    print(f"quad: {frequency / 1e9:.2f} GHz, VCO cycles in each feedback period "
+          f"{', '.join(str(count) for count in counts)}", flush=True)
+    return measure.count_error(counts, RATIO)
+
+
+def stopped(data, vdd):
+    """Divider and feedback output rates with the VCO stopped, 0 where they stand still."""
+    t = data["time"]
+    divider = measure.edge_rate(t, data["v(ip)"] - data["v(in)"], 0.0, STOPPED_FROM, STOPPED_STOP)
+    feedback = measure.edge_rate(t, data["v(fb)"], vdd / 2, STOPPED_FROM, STOPPED_STOP)
+    return {"stopped_div_ghz": divider / 1e9, "stopped_fb_mhz": feedback / 1e6}
 
 
 def last_before(edges, moment):
@@ -236,11 +265,26 @@ def main():
     try:
         chosen = frequencies()
         print(f"quad: VCO swing {tank_swing():.2f} V a side", flush=True)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = list(pool.map(lambda f: (f, simulate(f, workdir)), chosen))
+        extra = {}
+        with ThreadPoolExecutor(max_workers=5) as pool:
+            runs = [(f, pool.submit(simulate, f, workdir)) for f in chosen]
+            if not seed:
+                extra["stopped"] = pool.submit(simulate, MISMATCH_HZ, workdir, 0.0, STOPPED_STOP, "stopped")
+            if corner == SEARCH_CORNER and not seed:
+                for frequency in SEARCH_HZ:
+                    extra[frequency] = pool.submit(simulate, frequency, workdir, None, SEARCH_STOP)
+            runs = [(f, job.result()) for f, job in runs]
+            extra = {key: job.result() for key, job in extra.items()}
         figures = {}
         for frequency, data in runs:
             figures.update(evaluate(frequency, data, vdd))
+        searched = {}
+        for key, data in extra.items():
+            if key == "stopped":
+                figures.update(stopped(data, vdd))
+            else:
+                searched[key] = search_count(key, data, vdd)
+                figures[f"search_count_err_{key / 1e6:.0f}"] = searched[key]
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"quad: failed: {error}", flush=True)
         return 1
@@ -257,6 +301,8 @@ def main():
     }
     for block in SUPPLIES:
         summary[f"{block}_power_mw"] = max(figures[f"{block}_power_{label}_mw"] for label in labels)
+    if searched:
+        summary["search_count_err"] = max(searched.values())
 
     for name, value in list(figures.items()) + list(summary.items()):
         print(f"{name} = {value:.4g}")

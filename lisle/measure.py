@@ -481,6 +481,39 @@ def frequency_halves(t, v, level=0.0, start=None, stop=None):
     return whole, early, late
 
 
+def edge_rate(t, v, level, start=None, stop=None):
+    """Rate of rising crossings of level within [start, stop], in Hz.
+
+    Over the whole periods between the first and last crossing where there are two or more, else the
+    count over the window's length, so a still signal gives 0.
+    """
+    t, v = _waveform(t, v)
+    first, last = _window(t, start, stop)
+    times = crossings(t, v, level, "rise")
+    times = times[(times >= first) & (times <= last)]
+    if times.size >= 2:
+        return float((times.size - 1) / (times[-1] - times[0]))
+    return float(times.size / (last - first))
+
+
+def cycles_per_period(clock_edges, divided_edges, start=0.0):
+    """Clock edges within each whole period of the divided clock after start."""
+    clock = _edge_times(clock_edges, "clock edges")
+    divided = _edge_times(divided_edges, "divided edges")
+    divided = divided[divided >= _scalar(start, "start")]
+    if divided.size < 2:
+        raise ValueError(f"{divided.size} divided edges after {start}, need 2 for a whole period")
+    return np.array([np.count_nonzero((clock >= a) & (clock < b)) for a, b in zip(divided, divided[1:])])
+
+
+def count_error(counts, ratio):
+    """Largest miscount of any period against the division ratio."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise ValueError("no whole period to count")
+    return int(np.max(np.abs(counts - int(ratio))))
+
+
 def reach_time(t, v, start, level):
     """Time from start until |v| first reaches level."""
     t, v = _waveform(t, v)
