@@ -23,6 +23,9 @@ SEARCH_STOP = 24e-9
 # The divider with its clock stopped, over a window long enough for four periods of a free-running FB
 STOPPED_STOP = 24e-9
 STOPPED_FROM = 6e-9
+
+# A still divider settles with I and IN equal, where solver noise crosses zero every few steps
+STOPPED_HYSTERESIS = 0.05
 RESET_RELEASE = 1e-9
 WINDOW = 3e-9
 
@@ -171,8 +174,9 @@ def search_count(frequency, data, vdd):
 def stopped(data, vdd):
     """Divider and feedback output rates with the VCO stopped, 0 where they stand still."""
     t = data["time"]
-    divider = measure.edge_rate(t, data["v(ip)"] - data["v(in)"], 0.0, STOPPED_FROM, STOPPED_STOP)
-    feedback = measure.edge_rate(t, data["v(fb)"], vdd / 2, STOPPED_FROM, STOPPED_STOP)
+    divider = measure.edge_rate(t, data["v(ip)"] - data["v(in)"], 0.0, STOPPED_FROM, STOPPED_STOP,
+                                STOPPED_HYSTERESIS)
+    feedback = measure.edge_rate(t, data["v(fb)"], vdd / 2, STOPPED_FROM, STOPPED_STOP, 0.2 * vdd)
     return {"stopped_div_ghz": divider / 1e9, "stopped_fb_mhz": feedback / 1e6}
 
 

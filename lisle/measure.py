@@ -481,19 +481,35 @@ def frequency_halves(t, v, level=0.0, start=None, stop=None):
     return whole, early, late
 
 
-def edge_rate(t, v, level, start=None, stop=None):
+def edge_rate(t, v, level, start=None, stop=None, hysteresis=0.0):
     """Rate of rising crossings of level within [start, stop], in Hz.
 
-    Over the whole periods between the first and last crossing where there are two or more, else the
-    count over the window's length, so a still signal gives 0.
+    A crossing counts once v has been below level - hysteresis and then reaches level + hysteresis, so
+    that a still signal's numerical chatter around level gives 0. The rate is taken over the whole periods
+    between the first and last crossing where there are two or more, else over the window's length.
     """
     t, v = _waveform(t, v)
     first, last = _window(t, start, stop)
-    times = crossings(t, v, level, "rise")
-    times = times[(times >= first) & (times <= last)]
-    if times.size >= 2:
-        return float((times.size - 1) / (times[-1] - times[0]))
-    return float(times.size / (last - first))
+    hysteresis = _scalar(hysteresis, "hysteresis")
+    if hysteresis < 0:
+        raise ValueError(f"hysteresis must not be negative, not {hysteresis}")
+    inside = (t >= first) & (t <= last)
+    t, v = t[inside], v[inside]
+    low, high = level - hysteresis, level + hysteresis
+
+    # Arm below the band, count on reaching its top
+    times = []
+    armed = False
+    for index in range(1, v.size):
+        if v[index - 1] < low or (hysteresis == 0 and v[index - 1] < level):
+            armed = True
+        if armed and v[index - 1] < high <= v[index]:
+            fraction = (high - v[index - 1]) / (v[index] - v[index - 1])
+            times.append(t[index - 1] + fraction * (t[index] - t[index - 1]))
+            armed = False
+    if len(times) >= 2:
+        return float((len(times) - 1) / (times[-1] - times[0]))
+    return float(len(times) / (last - first))
 
 
 def cycles_per_period(clock_edges, divided_edges, start=0.0):

@@ -83,3 +83,21 @@ def test_unordered_edges_fail():
     fast = np.arange(100) * 125e-12
     with pytest.raises(ValueError):
         measure.cycles_per_period(fast, [fast[60], fast[20], fast[90]])
+
+
+def test_chatter_inside_the_hysteresis_is_not_counted():
+    t, _ = clock(1e9)
+    chatter = 1e-4 * np.sin(2 * np.pi * 50e9 * t)
+    assert measure.edge_rate(t, chatter, 0.0, 2e-9, 18e-9, hysteresis=0.05) == 0.0
+    assert measure.edge_rate(t, chatter, 0.0, 2e-9, 18e-9) > 40e9
+
+
+def test_hysteresis_keeps_a_real_clock():
+    t, v = clock(4.5e9)
+    assert measure.edge_rate(t, 0.3 * v, 0.0, 2e-9, 18e-9, hysteresis=0.05) == pytest.approx(4.5e9, rel=1e-3)
+
+
+def test_negative_hysteresis_fails():
+    t, v = clock(1e9)
+    with pytest.raises(ValueError):
+        measure.edge_rate(t, v, 0.0, hysteresis=-0.1)

@@ -14,13 +14,14 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg1
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=RSTB}
 C {lab_pin.sym} 40 0 0 1 {name=l2 lab=RST}
 T {reset is asynchronous, all stages low} 60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.02p as=1.02p pd=6.68u ps=6.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
 C {lab_pin.sym} 820 30 0 1 {name=l3 lab=X1}
 C {lab_pin.sym} 780 0 0 0 {name=l4 lab=Q1}
 C {lab_pin.sym} 820 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l6 lab=VDD}
 T {stage 1 sees the 4 GHz clock} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.02p as=1.02p pd=6.68u ps=6.68u}
+T {pulls A1 up within the low half, ss_hot} 860 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
 C {lab_pin.sym} 1220 30 0 1 {name=l7 lab=A1}
 C {lab_pin.sym} 1180 0 0 0 {name=l8 lab=CK}
 C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=X1}
@@ -30,7 +31,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l11 lab=A1}
 C {lab_pin.sym} 1580 0 0 0 {name=l12 lab=Q1}
 C {lab_pin.sym} 1620 30 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.02p as=1.02p pd=6.68u ps=6.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP13 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
 C {lab_pin.sym} 20 280 0 1 {name=l15 lab=B1}
 C {lab_pin.sym} -20 250 0 0 {name=l16 lab=CK}
 C {lab_pin.sym} 20 220 0 1 {name=l17 lab=VDD}
@@ -41,6 +42,7 @@ C {lab_pin.sym} 380 250 0 0 {name=l20 lab=RSTB}
 C {lab_pin.sym} 420 220 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 420 250 0 1 {name=l22 lab=VDD}
 T {holds B high in reset} 460 290 0 0 0.2 0.2 {}
+T {precharges B1 inside the clock's low half at 8.75 GHz, ss_hot} 60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MN12 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.53p as=1.53p pd=9.68u ps=9.68u}
 C {lab_pin.sym} 820 220 0 1 {name=l23 lab=B1}
 C {lab_pin.sym} 780 250 0 0 {name=l24 lab=A1}
