@@ -481,6 +481,55 @@ def frequency_halves(t, v, level=0.0, start=None, stop=None):
     return whole, early, late
 
 
+def edge_rate(t, v, level, start=None, stop=None, hysteresis=0.0):
+    """Rate of rising crossings of level within [start, stop], in Hz.
+
+    A crossing counts once v has been below level - hysteresis and then reaches level + hysteresis, so
+    that a still signal's numerical chatter around level gives 0. The rate is taken over the whole periods
+    between the first and last crossing where there are two or more, else over the window's length.
+    """
+    t, v = _waveform(t, v)
+    first, last = _window(t, start, stop)
+    hysteresis = _scalar(hysteresis, "hysteresis")
+    if hysteresis < 0:
+        raise ValueError(f"hysteresis must not be negative, not {hysteresis}")
+    inside = (t >= first) & (t <= last)
+    t, v = t[inside], v[inside]
+    low, high = level - hysteresis, level + hysteresis
+
+    # Arm below the band, count on reaching its top
+    times = []
+    armed = False
+    for index in range(1, v.size):
+        if v[index - 1] < low or (hysteresis == 0 and v[index - 1] < level):
+            armed = True
+        if armed and v[index - 1] < high <= v[index]:
+            fraction = (high - v[index - 1]) / (v[index] - v[index - 1])
+            times.append(t[index - 1] + fraction * (t[index] - t[index - 1]))
+            armed = False
+    if len(times) >= 2:
+        return float((len(times) - 1) / (times[-1] - times[0]))
+    return float(len(times) / (last - first))
+
+
+def cycles_per_period(clock_edges, divided_edges, start=0.0):
+    """Clock edges within each whole period of the divided clock after start."""
+    clock = _edge_times(clock_edges, "clock edges")
+    divided = _edge_times(divided_edges, "divided edges")
+    divided = divided[divided >= _scalar(start, "start")]
+    if divided.size < 2:
+        raise ValueError(f"{divided.size} divided edges after {start}, need 2 for a whole period")
+    return np.array([np.count_nonzero((clock >= a) & (clock < b)) for a, b in zip(divided, divided[1:])])
+
+
+def count_error(counts, ratio):
+    """Largest miscount of any period against the division ratio."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise ValueError("no whole period to count")
+    return int(np.max(np.abs(counts - int(ratio))))
+
+
 def reach_time(t, v, start, level):
     """Time from start until |v| first reaches level."""
     t, v = _waveform(t, v)
