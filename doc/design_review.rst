@@ -310,8 +310,8 @@ Review of the loop at every corner
 
 The review read the landed design block by block (VCO and bias; PFD, pump, filter and window; divider and
 converters; loop, model, logic and CI cost), ran short decks at one corner and read the logs of a clean-clone
-check. Rows CR-5, CR-6, CR-7, CR-8, CR-9, CR-10, CR-11 and CR-14 change circuits and wait for the
-issues that redesign those blocks; they stand in the open items until then.
+check. Rows CR-5, CR-6, CR-7, CR-8, CR-11 and CR-14 change circuits and wait for the redesign of
+those blocks. They stand in the open items until then.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +349,24 @@ issues that redesign those blocks; they stand in the open items until then.
      - Minor.
      - WELL is driven through the ``lpf`` cell from a high-impedance source.
      - VCO bench, ``forward_max_v`` and ``stress_max_v``.
+   * - CR-9
+     - With no VCO clock at ff_cold the divider free-runs at 4.51 GHz (FB about 282 MHz), so ``vco_dead``
+       never fires.
+     - Serious.
+     - The quad bench runs the divider with its clock stopped at every corner (schematic: 4.34 GHz at tt,
+       4.53 GHz at ff_cold, still at ss_hot). The logic sets ``vco_dead`` on a window count outside the
+       bank's range, and when the search's first 16-band step leaves the count within W/64 of the one
+       before.
+     - Quad bench, ``stopped_div_ghz`` and ``stopped_fb_mhz``; logic bench cases ``divider_free_run_*`` and
+       ``flat_bank_reach_*``. Open: a VCO that stops in LOCKED with CTRL.auto clear (``vco_dead_manual``).
+   * - CR-10
+     - The quadrature figure leaves out the lane gate, and the quad bench ran only 7.84 and 8.16 GHz, not the
+       band search's 7.2 to 8.75 GHz.
+     - Serious.
+     - The quad bench also runs 7.2 and 8.75 GHz at ss_hot and counts the VCO cycles in each feedback period.
+       The TSPC's first stage miscounted at 8.75 GHz and was widened. The gate joins the quad bench's path
+       once it is built.
+     - Own row ``search_extremes``. Open: the gate in the path (``lane_gate``).
    * - CR-12
      - The static offset and the leakage were measured with the VCO off.
      - Serious.

@@ -130,6 +130,11 @@ the VCO, searches the band by successive approximation with the loop open, close
 the inner window and declares lock after 256 clean reference cycles. Loss of lock comes from PHERR or a slip,
 loss of reference from a clk_fb2 counter, and lor stays set until the sequencer acknowledges it from HOLD.
 
+A dead VCO sets vco_dead in three ways: a window that gets no answer, a count outside what the bank can give
+against a 245 to 255 MHz reference, and a count that stays within W/64 when the search's first step moves
+16 bands. The last two catch the CML divider, which free-runs without its clock at tt and ff_cold (4.34 and
+4.53 GHz in the quad bench, schematic) and gives a feedback clock inside the bank's range.
+
 | address | register | fields |
 |---|---|---|
 | 0 | CTRL | [0] enable (reset 1), [1] automatic re-search (reset 1), [2] restart |
