@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import converter  # noqa: E402
 from lisle import measure, spice  # noqa: E402
 
 FREQUENCIES_HZ = (7.84e9, 8.16e9)
@@ -274,6 +275,9 @@ def main():
             runs = [(f, pool.submit(simulate, f, workdir)) for f in chosen]
             if not seed:
                 extra["stopped"] = pool.submit(simulate, MISMATCH_HZ, workdir, 0.0, STOPPED_STOP, "stopped")
+
+                # A mismatch sample's own models already draw the converters, so the deck runs only here
+                extra["converter"] = pool.submit(converter.run, workdir / "converter")
             if corner == SEARCH_CORNER and not seed:
                 for frequency in SEARCH_HZ:
                     extra[frequency] = pool.submit(simulate, frequency, workdir, None, SEARCH_STOP)
@@ -286,6 +290,8 @@ def main():
         for key, data in extra.items():
             if key == "stopped":
                 figures.update(stopped(data, vdd))
+            elif key == "converter":
+                figures.update(data)
             else:
                 searched[key] = search_count(key, data, vdd)
                 figures[f"search_count_err_{key / 1e6:.0f}"] = searched[key]

@@ -551,3 +551,65 @@ def reach_time(t, v, start, level):
     above = abs(v[index])
     fraction = (level - below) / (above - below) if above > below else 1.0
     return float(t[index - 1] + fraction * (t[index] - t[index - 1]) - start)
+
+
+def _circular_centre(times, period):
+    angles = 2 * math.pi * np.asarray(times) / period
+    return period * math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) / (2 * math.pi)
+
+
+def _unwrapped(times, period):
+    centre = _circular_centre(times, period)
+    return centre + (np.asarray(times) - centre + 0.5 * period) % period - 0.5 * period
+
+
+def edge_delay(reference, edges, period):
+    """Mean delay in [0, period) from each reference instant to its edge, taken modulo the period.
+
+    The delays are averaged around their circular mean, so that a delay close to a whole period does not
+    split into two groups. Every reference instant must have exactly one edge in the period centred on
+    that mean.
+    """
+    reference = _edge_times(reference, "reference instants")
+    edges = _edge_times(edges, "edges")
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period}")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} edges, need at least 2")
+    following = np.clip(np.searchsorted(edges, reference), 1, edges.size - 1)
+    before = edges[following - 1] - reference
+    after = edges[following] - reference
+    nearest = np.where(np.abs(after) < np.abs(before), after, before)
+    centre = _circular_centre(nearest, period)
+
+    # Count the edges in the period around each expected edge, because modulo the period a missing
+    # edge would look like any other
+    low = np.searchsorted(edges, reference + centre - 0.5 * period, side="right")
+    high = np.searchsorted(edges, reference + centre + 0.5 * period, side="right")
+    counts = high - low
+    if np.any(counts != 1):
+        index = int(np.argmax(counts != 1))
+        raise ValueError(f"{counts[index]} edges in the period around reference {reference[index]:.4g} s, "
+                         "so an edge is missing or extra")
+    return edge_delay_mean(nearest, period)
+
+
+def edge_spread(delays, period):
+    """Sample standard deviation of delays that are known modulo the period."""
+    delays = _array(delays, "delays")
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period}")
+    if delays.size < 2:
+        raise ValueError("a spread needs at least two values")
+    return float(np.std(_unwrapped(delays, period), ddof=1))
+
+
+def edge_delay_mean(delays, period):
+    """Mean in [0, period) of delays that are known modulo the period."""
+    delays = _array(delays, "delays")
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period}")
+    return float(np.mean(_unwrapped(delays, period)) % period)

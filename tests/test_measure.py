@@ -371,6 +371,7 @@ EDGE_CALLS = {
     "phase_errors": lambda a, b: measure.phase_errors(a, b),
     "edge_count_error": lambda a, b: measure.edge_count_error(a, b, 0.0, 30e-9),
     "spacing_deg": lambda a, b: measure.spacing_deg(a, b, REF_PERIOD),
+    "edge_delay": lambda a, b: measure.edge_delay(a, b, REF_PERIOD),
 }
 
 
@@ -393,3 +394,67 @@ def test_good_edges_pass(call):
 def test_worst_abs_rejects_bad_input(values):
     with pytest.raises(ValueError):
         measure.worst_abs(values)
+
+
+# Converter edge delays
+
+def test_edge_delay_of_a_known_lag():
+    reference = LANE_PERIOD * np.arange(8)
+    assert measure.edge_delay(reference, reference + 60e-12, LANE_PERIOD) == pytest.approx(60e-12)
+    assert measure.edge_delay(reference, reference + 120e-12, LANE_PERIOD) == pytest.approx(120e-12)
+
+
+def test_edge_delay_of_leading_edges_wraps_into_the_period():
+    reference = LANE_PERIOD * np.arange(1, 8)
+    edges = LANE_PERIOD * np.arange(9) - 10e-12
+    assert measure.edge_delay(reference, edges, LANE_PERIOD) == pytest.approx(LANE_PERIOD - 10e-12)
+
+
+def test_edge_delay_near_a_whole_period_stays_in_one_group():
+    reference = LANE_PERIOD * np.arange(1, 8)
+    jitter = np.array([-2e-12, 2e-12] * 4 + [-2e-12])
+    edges = LANE_PERIOD * np.arange(9) + 1e-12 + jitter
+    assert measure.edge_delay(reference, edges, LANE_PERIOD) == pytest.approx(1e-12 + 2e-12 / 7, abs=1e-15)
+
+
+def test_edge_delay_fails_on_a_missing_edge():
+    reference = LANE_PERIOD * np.arange(8)
+    edges = np.delete(reference + 60e-12, 4)
+    with pytest.raises(ValueError, match="missing"):
+        measure.edge_delay(reference, edges, LANE_PERIOD)
+    with pytest.raises(ValueError, match="missing"):
+        measure.edge_delay(reference, reference[:-1] + 60e-12, LANE_PERIOD)
+    extra = np.sort(np.append(reference + 60e-12, 3 * LANE_PERIOD + 100e-12))
+    with pytest.raises(ValueError, match="extra"):
+        measure.edge_delay(reference, extra, LANE_PERIOD)
+
+
+def test_edge_spread_is_the_sample_deviation():
+    delays = np.array([100e-12, 102e-12, 104e-12])
+    assert measure.edge_spread(delays, LANE_PERIOD) == pytest.approx(2e-12)
+    assert measure.edge_spread(delays[::-1], LANE_PERIOD) == pytest.approx(2e-12)
+    assert measure.edge_spread(delays * 2 - 100e-12, LANE_PERIOD) == pytest.approx(4e-12)
+
+
+def test_edge_spread_and_mean_across_the_wrap():
+    delays = np.array([LANE_PERIOD - 1e-12, 1e-12])
+    assert measure.edge_spread(delays, LANE_PERIOD) == pytest.approx(math.sqrt(2) * 1e-12)
+    centre = measure.edge_delay_mean(delays, LANE_PERIOD)
+    assert min(centre, LANE_PERIOD - centre) == pytest.approx(0.0, abs=1e-15)
+    assert measure.edge_delay_mean([50e-12, 70e-12], LANE_PERIOD) == pytest.approx(60e-12)
+
+
+@pytest.mark.parametrize("values", [[], [1e-12], [1e-12, np.nan], [[1e-12, 2e-12]], None])
+def test_edge_spread_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        measure.edge_spread(values, LANE_PERIOD)
+
+
+@pytest.mark.parametrize("period", [0.0, -LANE_PERIOD, np.nan, "x"])
+def test_edge_figures_reject_a_bad_period(period):
+    with pytest.raises(ValueError):
+        measure.edge_spread([1e-12, 2e-12], period)
+    with pytest.raises(ValueError):
+        measure.edge_delay_mean([1e-12, 2e-12], period)
+    with pytest.raises(ValueError):
+        measure.edge_delay(LANE_PERIOD * np.arange(4), LANE_PERIOD * np.arange(5) + 1e-12, period)
