@@ -41,7 +41,7 @@ def place(name, params, x, y, rotation=pya.DTrans.R0):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(x, y))))
 
 
-# Floor plan
+# Set the floor plan
 VSS_TOP = 0.7            # VSS rail is y 0 .. 0.7
 NMOS_Y = 1.6             # every NMOS active starts here
 SOURCE_BAR = (0.95, 1.2) # shared sources of the two pairs
@@ -51,10 +51,10 @@ VDD_BOTTOM, VDD_TOP = 12.3, 13.0
 WELL = (16.37, 35.75)    # NWell of the PMOS row
 WIDTH = 36.5
 
-stubs = []   # (net, x, y) where an M2 stub leaves a terminal for its track
+stubs = []               # (net, x, y) where a Metal2 stub leaves for its track
 
 
-# Transistor with gate strap, drain bar and source straps; mirror puts the outer side on the right
+# Place a transistor with its gate strap, drain bar and source straps; mirror puts its outer side on the right
 def mos(kind, w, l, ng, x, net_gate, net_drain, source, mirror=False, gate_index=0):
     height = w / ng
     pitch = 0.38 + l
@@ -68,8 +68,9 @@ def mos(kind, w, l, ng, x, net_gate, net_drain, source, mirror=False, gate_index
     strips = [origin + sign * (0.15 + i * pitch) for i in range(ng + 1)]
     gates = [origin + sign * (0.34 + l / 2 + i * pitch) for i in range(ng)]
     outer = min(strips) - 0.5 if not mirror else max(strips) + 0.5
+    diode = net_gate == net_drain
 
-    # gate strap on the channel side
+    # Strap the gates on the channel side
     if nmos:
         poly, cont, metal = (y0 + height + 0.18, y0 + height + 0.48), y0 + height + 0.33, y0 + height + 0.33
     else:
@@ -82,16 +83,20 @@ def mos(kind, w, l, ng, x, net_gate, net_drain, source, mirror=False, gate_index
     via1(gate_x, metal)
     stubs.append((net_gate, gate_x, metal))
 
-    # drains to one Metal2 bar, leaving on the outer side
+    # Join the drains on Metal2, leaving on the outer side or, for a diode, through the gate
     middle = y0 + height / 2
     drains = strips[1::2]
     for dx in drains:
         rect("Metal1", dx - 0.105, middle - 0.145, dx + 0.105, middle + 0.145)
         square("Via1", dx, middle, 0.095)
+    if diode:
+        outer = gate_x
+        rect("Metal2", gate_x - 0.1, min(middle, metal), gate_x + 0.1, max(middle, metal))
+    else:
+        stubs.append((net_drain, outer, middle))
     rect("Metal2", min(drains + [outer]) - 0.1, middle - 0.145, max(drains + [outer]) + 0.1, middle + 0.145)
-    stubs.append((net_drain, outer, middle))
 
-    # sources down to the VSS rail or the pair's bar, or up to the VDD rail
+    # Run the sources to their rail or to the pair's bar
     for sx in strips[0::2]:
         if not nmos:
             rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, VDD_BOTTOM + 0.1)
@@ -99,10 +104,9 @@ def mos(kind, w, l, ng, x, net_gate, net_drain, source, mirror=False, gate_index
             rect("Metal1", sx - 0.08, VSS_TOP - 0.1, sx + 0.08, y0)
         else:
             rect("Metal1", sx - 0.08, SOURCE_BAR[0], sx + 0.08, y0)
-    return strips
 
 
-# Rails with substrate and well taps
+# Draw the rails with substrate and well taps
 rect("Metal1", 0, 0, WIDTH, VSS_TOP)
 rect("Activ", 0.2, 0.2, WIDTH - 0.2, 0.5)
 rect("pSD", 0.1, 0.05, WIDTH - 0.1, 0.65)
@@ -114,25 +118,27 @@ rect("Activ", WELL[0] + 0.3, VDD_BOTTOM + 0.2, WELL[1] - 0.3, VDD_BOTTOM + 0.5)
 for index in range(int((WELL[1] - WELL[0] - 1.0) / 0.36)):
     square("Cont", WELL[0] + 0.5 + index * 0.36, VDD_BOTTOM + 0.35, 0.08)
 
-# Input pair, mirrored about x = 12.7
+# Place the input pair, mirrored about x = 12.7
+# It has no dummy fingers: M1 faces the resistors and M2 faces M3, 1.4 um away on either side.
 mos("nmos", 10, 0.2, 5, 9.0, "INP", "N1", "S1")
 mos("nmos", 10, 0.2, 5, 13.2, "INN", "P1", "S1", mirror=True)
 rect("Metal1", 9.07, SOURCE_BAR[0], 16.33, SOURCE_BAR[1])
 via1(12.7, sum(SOURCE_BAR) / 2)
 stubs.append(("S1", 12.7, sum(SOURCE_BAR) / 2))
 
-# Second pair, mirrored about x = 19.62
+# Place the second pair, mirrored about x = 19.62
 mos("nmos", 4, 0.13, 2, 17.8, "P1", "A", "S2")
 mos("nmos", 4, 0.13, 2, 20.12, "N1", "B", "S2", mirror=True)
 rect("Metal1", 17.87, SOURCE_BAR[0], 21.37, SOURCE_BAR[1])
 via1(19.62, sum(SOURCE_BAR) / 2)
 stubs.append(("S2", 19.62, sum(SOURCE_BAR) / 2))
 
-# Mirror load above the second pair
+# Place the mirror load above the second pair
+# M5 takes its drain through its own gate stub and M6 leaves on the outer side, so the load is not mirrored.
 mos("pmos", 8, 0.13, 4, 16.78, "A", "A", "VDD", gate_index=-1)
 mos("pmos", 8, 0.13, 4, 20.12, "A", "B", "VDD", mirror=True, gate_index=-1)
 
-# Inverter chain
+# Place the inverter chain
 for x, (wn, ngn, wp, ngp), (net_in, net_out) in [
         (24.5, (3, 2, 6, 3), ("BI", "C")),
         (27.5, (3, 2, 6, 3), ("C", "D")),
@@ -141,7 +147,7 @@ for x, (wn, ngn, wp, ngp), (net_in, net_out) in [
     mos("nmos", wn, 0.13, ngn, x, net_in, net_out, "VSS")
     mos("pmos", wp, 0.13, ngp, x, net_in, net_out, "VDD")
 
-# Load resistors, standing between the rails
+# Stand the load and tail resistors between the rails
 BODY_Y = 1.7
 for x, length, low, high in [(0.6, 7.5, "N1", "VDD"), (2.6, 7.5, "P1", "VDD"),
                              (4.6, 6.5, "VSS", "S1"), (6.6, 6.5, "VSS", "S2")]:
@@ -158,30 +164,34 @@ for x, length, low, high in [(0.6, 7.5, "N1", "VDD"), (2.6, 7.5, "P1", "VDD"),
         via1(x + 0.5, upper)
         stubs.append((high, x + 0.5, upper))
 
-# Feedback resistor, lying above the VDD rail; its ends come down clear of the PMOS row
+# Lay the feedback resistor above the VDD rail, its ends clear of the PMOS row
 R5_X, R5_Y = 35.38, 14.0
 place("rppd", {"w": "0.5u", "l": "20u"}, R5_X, R5_Y, pya.DTrans.R90)
-for net, x in [("BI", R5_X - 20.28), ("C", R5_X + 0.28)]:
+for net, x in [("C", R5_X - 20.28), ("BI", R5_X + 0.28)]:
     via1(x, R5_Y + 0.25)
     stubs.append((net, x, R5_Y + 0.25))
 
-# Coupling capacitor over the channel: bottom plate BI, top plate B
-TRACK = {"INP": 0, "INN": 1, "N1": 2, "P1": 3, "S1": 4, "S2": 5, "A": 4, "B": 0, "BI": 6,
-         "C": 2, "D": 0, "E": 1, "O": 3}
+# Assign the channel tracks
+# INP and INN have S1 between them and N1 and P1 have A, to keep the differential coupling low.
+# INP has one quiet neighbour and INN two, so Magic puts about 1.3 fF more on INN.
+TRACK = {"INP": 0, "S1": 1, "INN": 2, "S2": 3, "N1": 4, "A": 5, "P1": 6, "BI": 7,
+         "B": 0, "C": 1, "D": 2, "E": 3, "O": 4}
 track_y = {net: TRACK_Y0 + TRACK_PITCH * index for net, index in TRACK.items()}
+
+# Lay the coupling capacitor over the channel, top plate B and bottom plate BI
 place("cmim", {"w": "5.1u", "l": "5.1u"}, 15.0, track_y["B"] - 0.85)
-rect("Metal5", 13.75, track_y["BI"] - 0.25, 14.4, track_y["BI"] + 0.25)
-stubs.append(("BI", 14.0, None))
+rect("Metal5", 20.7, track_y["BI"] - 0.25, 24.25, track_y["BI"] + 0.25)
+stubs.append(("BI", 24.0, None))
 rect("TopMetal1", 20.07, track_y["B"] - 0.82, 23.12, track_y["B"] + 0.82)
 square("TopVia1", 22.3, track_y["B"], 0.21)
 square("Metal5", 22.3, track_y["B"], 0.31)
 stubs.append(("B", 22.3, None))
-for x, net in [(14.0, "BI"), (22.3, "B")]:
+for x, net in [(24.0, "BI"), (22.3, "B")]:
     for cut in ("Via3", "Via4"):
         square(cut, x, track_y[net], 0.095)
     square("Metal4", x, track_y[net], 0.2)
 
-# Channel: one Metal2 stub from every terminal to its net's Metal3 track
+# Run a Metal2 stub from every terminal to its net's Metal3 track
 ends = {}
 for net, x, y in stubs:
     yt = track_y[net]
@@ -192,13 +202,16 @@ for net, x, y in stubs:
         via2(x, yt)
     low, high = ends.get(net, (x, x))
     ends[net] = (min(low, x), max(high, x))
-ends["INP"] = (0, ends["INP"][1])
+
+# Run INP on to INN's length and P1 on to N1's, so that each pair carries equal Metal3
 ends["INN"] = (0, ends["INN"][1])
+ends["INP"] = ends["INN"]
+ends["P1"] = (ends["P1"][0], ends["P1"][0] + ends["N1"][1] - ends["N1"][0])
 ends["O"] = (ends["O"][0], WIDTH)
 for net, (low, high) in ends.items():
-    rect("Metal3", low - 0.145, track_y[net] - 0.145, high + 0.145, track_y[net] + 0.145)
+    rect("Metal3", max(low - 0.145, 0), track_y[net] - 0.145, min(high + 0.145, WIDTH), track_y[net] + 0.145)
 
-# Ports
+# Label the ports; IB is not connected inside
 IB_Y = TRACK_Y0 + TRACK_PITCH * 7
 rect("Metal3", 0, IB_Y - 0.145, 1.0, IB_Y + 0.145)
 for net, x, y, metal in [("VSS", 0.5, VSS_TOP / 2, "Metal1"), ("VDD", 0.5, (VDD_BOTTOM + VDD_TOP) / 2, "Metal1"),
@@ -207,9 +220,18 @@ for net, x, y, metal in [("VSS", 0.5, VSS_TOP / 2, "Metal1"), ("VDD", 0.5, (VDD_
     square(metal + ".pin", x, y, 0.14)
     top.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
 
-# Write the GDS and a picture
+# Write the GDS
 root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
 ly.write(os.path.join(root, "build", "gds", "qconv.gds"))
 box = top.dbbox()
 print(f"qconv: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.1f} um2")
+
+# Write the picture
+view = pya.LayoutView()
+view.load_layout(os.path.join(root, "build", "gds", "qconv.gds"))
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.join(root, "doc", "plots"), exist_ok=True)
+view.save_image(os.path.join(root, "doc", "plots", "qconv_layout.png"), 1200, 500)
