@@ -10,8 +10,9 @@ SIGNOFF_JOBS ?= 48
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
-.PHONY: all netlists test signoff check loop crossings clean
+.PHONY: all netlists layout test signoff check loop crossings clean
 
 all: netlists
 
@@ -25,6 +26,13 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch >/dev/null
 	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1)
+
+# Draw each cell from its script with the kit's PCells; the script also redraws its picture in doc/plots
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@echo "layout $<"
+	@KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

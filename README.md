@@ -191,12 +191,24 @@ setting. Any other end of a run fails the bench and names the run's log. Every b
 `BENCH: time wall W s, cpu C s, ngspice runs N`, and `.ci/run` prints the CPU sum over every bench run of the
 check, the faults included, beside its wall time.
 
+## Drawn cells
+
+The converter is drawn by `layout/qconv.py` with the kit's SG13_dev PCells: 36.50 × 14.70 µm (536.6 µm²).
+`make layout` writes `build/gds/qconv.gds` and redraws the picture below. Run by hand on that GDS, the kit's
+KLayout DRC deck reported no error (density left out, as a chip-level rule) and the sign-off extraction
+(Magic and netgen) matched the schematic. The cell is not in a sign-off configuration yet, so CI neither
+checks nor simulates it, and every bench still simulates the converter's schematic. The divider is not
+drawn yet.
+
+![qconv layout](doc/plots/qconv_layout.png)
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics |
 | `spice/` | hand-written levels above the leaves, the coil and the behavioural models |
+| `layout/` | KLayout scripts that draw the cells from the kit's PCells (`make layout`) |
 | `rtl/` | control logic |
 | `model/` | sampled model of the loop |
 | `benches/` | command benches run by signoff and plot scripts |
