@@ -38,17 +38,17 @@ DECK = """\
 quad bench at {frequency_ghz} GHz
 {includes}
 
-* Lane route, one wire of 300 um
-.subckt lane_route A B
-Cw_near A 0 30f
-Rw A B 30
-Cw_far B 0 30f
-.ends lane_route
+* Trunk section, 75 um of upper metal between two taps
+.subckt trunk_section A B
+Cw_near A 0 7.5f
+Rw A B 7.5
+Cw_far B 0 7.5f
+.ends trunk_section
 
-* Converter inputs of a lane that is not simulated: two pins a node, 17.5 fF each at 0.5 V p-p
+* Converter pin of a lane that is not simulated, one a wire, about 10 fF
 .subckt lane_load P N VSS
-XCP P VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
-XCN N VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
+XCP P VSS cap_cmim w=2.5e-6 l=2.5e-6 m=1
+XCN N VSS cap_cmim w=2.5e-6 l=2.5e-6 m=1
 .ends lane_load
 
 * Supplies, one a block
@@ -84,15 +84,9 @@ Cw_fb fb 0 10f
 vrst rst_src 0 pwl(0 0 {reset_release} 0 {reset_end} {{vdd}})
 xrstbuf rstb rst_src vdd_logic 0 sg13g2_buf_1
 
-* Lane 0 through its routes
-xri0 ip ip_l0 lane_route
-xrn0 in in_l0 lane_route
-xrq0 qp qp_l0 lane_route
-xrqn0 qn qn_l0 lane_route
+* One trunk a wire, tapped at lanes 3, 2 and 1 on its way to lane 0 at the far end
+{trunk}
 xlane0 vdd_lane 0 ip_l0 in_l0 qp_l0 qn_l0 ib_lane oi oq oib oqb lane
-
-* Lanes 1 to 3, routes and converter inputs
-{other_lanes}
 
 * Start the master latch off balance, as noise would. Hold the kick small and the slave balanced,
 * because the driver coupling capacitors keep the charge of the operating point and settle slowly.
@@ -109,11 +103,14 @@ wrdata {table} {vectors}
 """
 
 
-def other_lanes():
+def trunk():
+    """Trunk sections from the divider to lane 0, and the pins of lanes 1 to 3."""
     lines = []
-    for lane in range(1, 4):
+    for lane in range(3, -1, -1):
         for wire in ("ip", "in", "qp", "qn"):
-            lines.append(f"xr{wire}{lane} {wire} {wire}_l{lane} lane_route")
+            near = wire if lane == 3 else f"{wire}_l{lane + 1}"
+            lines.append(f"xr{wire}{lane} {near} {wire}_l{lane} trunk_section")
+    for lane in range(1, 4):
         lines.append(f"xli{lane} ip_l{lane} in_l{lane} 0 lane_load")
         lines.append(f"xlq{lane} qp_l{lane} qn_l{lane} 0 lane_load")
     return "\n".join(lines)
@@ -137,7 +134,7 @@ def simulate(frequency, workdir):
     vectors = [f"v({name})" for name in SIGNALS] + [f"i({source})" for source in SUPPLIES.values()]
     deck = DECK.format(frequency_ghz=f"{frequency / 1e9:.2f}", includes=spice.include_lines("spice/lane.spice"),
                        frequency=f"{frequency:.6g}", amplitude=f"{tank_swing():.3g}", reset_release=f"{RESET_RELEASE:.3g}",
-                       reset_end=f"{RESET_RELEASE + 50e-12:.3g}", other_lanes=other_lanes(),
+                       reset_end=f"{RESET_RELEASE + 50e-12:.3g}", trunk=trunk(),
                        stop=f"{STOP:.3g}", max_step=f"{MAX_STEP:.3g}", table=table.name,
                        vectors=" ".join(vectors))
     print(f"quad: simulating {frequency / 1e9:.2f} GHz", flush=True)

@@ -38,12 +38,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=CKB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {replica of a clock switch, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.26u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=4.24p pd=17.52u ps=26.12u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TB}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {tail diode, 20 uA/um like every tail} 1660 40 0 0 0.2 0.2 {}
+T {tail diode, 5 uA/um keeps every tail saturated down to about 0.17 V at ss_hot} 1660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RB1 w=0.5e-6 l=19.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 0 {name=l21 lab=CKB}
 C {lab_pin.sym} 0 280 0 0 {name=l22 lab=CKPI}
@@ -145,12 +145,12 @@ C {lab_pin.sym} 420 1220 0 1 {name=l89 lab=PIP}
 C {lab_pin.sym} 380 1250 0 0 {name=l90 lab=XN}
 C {lab_pin.sym} 420 1280 0 1 {name=l91 lab=TPI}
 C {lab_pin.sym} 420 1250 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=9.12p as=10.32p pd=52.56u ps=61.16u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.26u w=480u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=91.2p as=92.4p pd=525.6u ps=534.2u}
 C {lab_pin.sym} 820 1220 0 1 {name=l93 lab=TPI}
 C {lab_pin.sym} 780 1250 0 0 {name=l94 lab=TB}
 C {lab_pin.sym} 820 1280 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l96 lab=VSS}
-T {pre-driver tail, 0.8 mA at ss_hot} 860 1290 0 0 0.2 0.2 {}
+T {pre-driver tail, 1.9 mA at tt: less leaves the driver gates short of 0.5 V p-p at ss_hot} 860 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M22 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 1220 0 1 {name=l97 lab=PQN}
 C {lab_pin.sym} 1180 1250 0 0 {name=l98 lab=YP}
@@ -162,159 +162,113 @@ C {lab_pin.sym} 1620 1220 0 1 {name=l101 lab=PQP}
 C {lab_pin.sym} 1580 1250 0 0 {name=l102 lab=YN}
 C {lab_pin.sym} 1620 1280 0 1 {name=l103 lab=TPQ}
 C {lab_pin.sym} 1620 1250 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=9.12p as=10.32p pd=52.56u ps=61.16u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.26u w=480u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=91.2p as=92.4p pd=525.6u ps=534.2u}
 C {lab_pin.sym} 20 1470 0 1 {name=l105 lab=TPQ}
 C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=TB}
 C {lab_pin.sym} 20 1530 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RP1 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RP1 w=1e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 400 1530 0 0 {name=l110 lab=PIP}
-T {pre-driver load, 1 k} 460 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RP2 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {pre-driver load, 400 ohm: holds the driver gates near 0.75 V, DC-coupled} 460 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RP2 w=1e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1470 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 800 1530 0 0 {name=l112 lab=PIN}
-C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RP3 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RP3 w=1e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1470 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 1200 1530 0 0 {name=l114 lab=PQP}
-C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RP4 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RP4 w=1e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1470 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 1600 1530 0 0 {name=l116 lab=PQN}
-C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=CG1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=PIP}
-C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=GIP}
-T {340 fF, 6 times the driver gate} 60 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1750 0 0 {name=CG2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1720 0 0 {name=l119 lab=PIN}
-C {lab_pin.sym} 400 1780 0 0 {name=l120 lab=GIN}
-C {sg13g2_pr/cap_cmim.sym} 800 1750 0 0 {name=CG3 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1720 0 0 {name=l121 lab=PQP}
-C {lab_pin.sym} 800 1780 0 0 {name=l122 lab=GQP}
-C {sg13g2_pr/cap_cmim.sym} 1200 1750 0 0 {name=CG4 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1720 0 0 {name=l123 lab=PQN}
-C {lab_pin.sym} 1200 1780 0 0 {name=l124 lab=GQN}
-C {sg13g2_pr/rppd.sym} 1600 1750 0 0 {name=RG1 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1720 0 0 {name=l125 lab=GB}
-C {lab_pin.sym} 1600 1780 0 0 {name=l126 lab=GIP}
-T {2.3 k, settles in 1 ns} 1660 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RG2 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l127 lab=GB}
-C {lab_pin.sym} 0 2030 0 0 {name=l128 lab=GIN}
-C {sg13g2_pr/rppd.sym} 400 2000 0 0 {name=RG3 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1970 0 0 {name=l129 lab=GB}
-C {lab_pin.sym} 400 2030 0 0 {name=l130 lab=GQP}
-C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=RG4 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1970 0 0 {name=l131 lab=GB}
-C {lab_pin.sym} 800 2030 0 0 {name=l132 lab=GQN}
-C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RD1 w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=VDD}
-C {lab_pin.sym} 1200 2030 0 0 {name=l134 lab=GB}
-T {gate bias at 0.9 VDD, keeps the driver tail near 0.25 V} 1260 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RD2 w=0.5e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1970 0 0 {name=l135 lab=GB}
-C {lab_pin.sym} 1600 2030 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 2250 0 0 {name=RO1 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2220 0 0 {name=l137 lab=VDD}
-C {lab_pin.sym} 0 2280 0 0 {name=l138 lab=IP}
-T {driver load, 150 ohm: more drops the low side of the routes onto the driver tail} 60 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2250 0 0 {name=RO2 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 2220 0 0 {name=l139 lab=VDD}
-C {lab_pin.sym} 400 2280 0 0 {name=l140 lab=IN}
-C {sg13g2_pr/rppd.sym} 800 2250 0 0 {name=RO3 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 2220 0 0 {name=l141 lab=VDD}
-C {lab_pin.sym} 800 2280 0 0 {name=l142 lab=QP}
-C {sg13g2_pr/rppd.sym} 1200 2250 0 0 {name=RO4 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 2220 0 0 {name=l143 lab=VDD}
-C {lab_pin.sym} 1200 2280 0 0 {name=l144 lab=QN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2250 0 0 {name=M13 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 1620 2220 0 1 {name=l145 lab=IN}
-C {lab_pin.sym} 1580 2250 0 0 {name=l146 lab=GIP}
-C {lab_pin.sym} 1620 2280 0 1 {name=l147 lab=TI}
-C {lab_pin.sym} 1620 2250 0 1 {name=l148 lab=VSS}
-T {I driver pair} 1660 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=M14 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 20 2470 0 1 {name=l149 lab=IP}
-C {lab_pin.sym} -20 2500 0 0 {name=l150 lab=GIN}
-C {lab_pin.sym} 20 2530 0 1 {name=l151 lab=TI}
-C {lab_pin.sym} 20 2500 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=M15 l=0.26u w=216u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=41.04p as=42.24p pd=236.5u ps=245.1u}
-C {lab_pin.sym} 420 2470 0 1 {name=l153 lab=TI}
-C {lab_pin.sym} 380 2500 0 0 {name=l154 lab=TB}
-C {lab_pin.sym} 420 2530 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 420 2500 0 1 {name=l156 lab=VSS}
-T {driver tail, 3.56 mA at ss_hot: 4 C V f is 3.44 mA for 422 fF and 0.5 V} 460 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=M16 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 820 2470 0 1 {name=l157 lab=QN}
-C {lab_pin.sym} 780 2500 0 0 {name=l158 lab=GQP}
-C {lab_pin.sym} 820 2530 0 1 {name=l159 lab=TQ}
-C {lab_pin.sym} 820 2500 0 1 {name=l160 lab=VSS}
-T {Q driver pair} 860 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=M17 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 1220 2470 0 1 {name=l161 lab=QP}
-C {lab_pin.sym} 1180 2500 0 0 {name=l162 lab=GQN}
-C {lab_pin.sym} 1220 2530 0 1 {name=l163 lab=TQ}
-C {lab_pin.sym} 1220 2500 0 1 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=M18 l=0.26u w=216u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=41.04p as=42.24p pd=236.5u ps=245.1u}
-C {lab_pin.sym} 1620 2470 0 1 {name=l165 lab=TQ}
-C {lab_pin.sym} 1580 2500 0 0 {name=l166 lab=TB}
-C {lab_pin.sym} 1620 2530 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 1620 2500 0 1 {name=l168 lab=VSS}
-C {capa.sym} 0 2750 0 0 {name=Cw1 m=1 value=8f}
-C {lab_pin.sym} 0 2720 0 0 {name=l169 lab=XP}
+C {sg13g2_pr/rppd.sym} 0 1750 0 0 {name=RO1 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=IP}
+T {driver load, 310 ohm: more drops the trunk's low side onto the driver tail} 60 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=RO2 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1720 0 0 {name=l119 lab=VDD}
+C {lab_pin.sym} 400 1780 0 0 {name=l120 lab=IN}
+C {sg13g2_pr/rppd.sym} 800 1750 0 0 {name=RO3 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1720 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 800 1780 0 0 {name=l122 lab=QP}
+C {sg13g2_pr/rppd.sym} 1200 1750 0 0 {name=RO4 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1720 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 1200 1780 0 0 {name=l124 lab=QN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1750 0 0 {name=M13 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
+C {lab_pin.sym} 1620 1720 0 1 {name=l125 lab=IN}
+C {lab_pin.sym} 1580 1750 0 0 {name=l126 lab=PIP}
+C {lab_pin.sym} 1620 1780 0 1 {name=l127 lab=TI}
+C {lab_pin.sym} 1620 1750 0 1 {name=l128 lab=VSS}
+T {I driver pair, 8 um2 of gate at L 0.2: a 16 um2 pair cost 0.04 V of trunk swing at ss_hot} 1660 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M14 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
+C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=IP}
+C {lab_pin.sym} -20 2000 0 0 {name=l130 lab=PIN}
+C {lab_pin.sym} 20 2030 0 1 {name=l131 lab=TI}
+C {lab_pin.sym} 20 2000 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.26u w=720u ng=180 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=136.8p as=138p pd=788.4u ps=797u}
+C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=TI}
+C {lab_pin.sym} 380 2000 0 0 {name=l134 lab=TB}
+C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=VSS}
+T {driver tail, 2.9 mA at tt and 2.5 mA at ss_hot for 0.5 V p-p at lane 0} 460 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=M16 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
+C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=QN}
+C {lab_pin.sym} 780 2000 0 0 {name=l138 lab=PQP}
+C {lab_pin.sym} 820 2030 0 1 {name=l139 lab=TQ}
+C {lab_pin.sym} 820 2000 0 1 {name=l140 lab=VSS}
+T {Q driver pair} 860 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=M17 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
+C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=QP}
+C {lab_pin.sym} 1180 2000 0 0 {name=l142 lab=PQN}
+C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=TQ}
+C {lab_pin.sym} 1220 2000 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.26u w=720u ng=180 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=136.8p as=138p pd=788.4u ps=797u}
+C {lab_pin.sym} 1620 1970 0 1 {name=l145 lab=TQ}
+C {lab_pin.sym} 1580 2000 0 0 {name=l146 lab=TB}
+C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1620 2000 0 1 {name=l148 lab=VSS}
+C {capa.sym} 0 2250 0 0 {name=Cw1 m=1 value=8f}
+C {lab_pin.sym} 0 2220 0 0 {name=l149 lab=XP}
+C {lab_pin.sym} 0 2280 0 0 {name=l150 lab=VSS}
+T {40 um between latches and pre-drivers} 60 2290 0 0 0.2 0.2 {}
+C {capa.sym} 400 2250 0 0 {name=Cw2 m=1 value=8f}
+C {lab_pin.sym} 400 2220 0 0 {name=l151 lab=XN}
+C {lab_pin.sym} 400 2280 0 0 {name=l152 lab=VSS}
+C {capa.sym} 800 2250 0 0 {name=Cw3 m=1 value=8f}
+C {lab_pin.sym} 800 2220 0 0 {name=l153 lab=YP}
+C {lab_pin.sym} 800 2280 0 0 {name=l154 lab=VSS}
+C {capa.sym} 1200 2250 0 0 {name=Cw4 m=1 value=8f}
+C {lab_pin.sym} 1200 2220 0 0 {name=l155 lab=YN}
+C {lab_pin.sym} 1200 2280 0 0 {name=l156 lab=VSS}
+C {capa.sym} 1600 2250 0 0 {name=Cw5 m=1 value=6f}
+C {lab_pin.sym} 1600 2220 0 0 {name=l157 lab=CKPI}
+C {lab_pin.sym} 1600 2280 0 0 {name=l158 lab=VSS}
+T {30 um clock spine} 1660 2290 0 0 0.2 0.2 {}
+C {capa.sym} 0 2500 0 0 {name=Cw6 m=1 value=6f}
+C {lab_pin.sym} 0 2470 0 0 {name=l159 lab=CKNI}
+C {lab_pin.sym} 0 2530 0 0 {name=l160 lab=VSS}
+C {capa.sym} 400 2500 0 0 {name=Cw7 m=1 value=4f}
+C {lab_pin.sym} 400 2470 0 0 {name=l161 lab=IP}
+C {lab_pin.sym} 400 2530 0 0 {name=l162 lab=VSS}
+T {20 um to the block edge} 460 2540 0 0 0.2 0.2 {}
+C {capa.sym} 800 2500 0 0 {name=Cw8 m=1 value=4f}
+C {lab_pin.sym} 800 2470 0 0 {name=l163 lab=IN}
+C {lab_pin.sym} 800 2530 0 0 {name=l164 lab=VSS}
+C {capa.sym} 1200 2500 0 0 {name=Cw9 m=1 value=4f}
+C {lab_pin.sym} 1200 2470 0 0 {name=l165 lab=QP}
+C {lab_pin.sym} 1200 2530 0 0 {name=l166 lab=VSS}
+C {capa.sym} 1600 2500 0 0 {name=Cw10 m=1 value=4f}
+C {lab_pin.sym} 1600 2470 0 0 {name=l167 lab=QN}
+C {lab_pin.sym} 1600 2530 0 0 {name=l168 lab=VSS}
+C {capa.sym} 0 2750 0 0 {name=Cw11 m=1 value=4f}
+C {lab_pin.sym} 0 2720 0 0 {name=l169 lab=PIP}
 C {lab_pin.sym} 0 2780 0 0 {name=l170 lab=VSS}
-T {40 um between latches and pre-drivers} 60 2790 0 0 0.2 0.2 {}
-C {capa.sym} 400 2750 0 0 {name=Cw2 m=1 value=8f}
-C {lab_pin.sym} 400 2720 0 0 {name=l171 lab=XN}
+T {20 um to the driver gates} 60 2790 0 0 0.2 0.2 {}
+C {capa.sym} 400 2750 0 0 {name=Cw12 m=1 value=4f}
+C {lab_pin.sym} 400 2720 0 0 {name=l171 lab=PIN}
 C {lab_pin.sym} 400 2780 0 0 {name=l172 lab=VSS}
-C {capa.sym} 800 2750 0 0 {name=Cw3 m=1 value=8f}
-C {lab_pin.sym} 800 2720 0 0 {name=l173 lab=YP}
+C {capa.sym} 800 2750 0 0 {name=Cw13 m=1 value=4f}
+C {lab_pin.sym} 800 2720 0 0 {name=l173 lab=PQP}
 C {lab_pin.sym} 800 2780 0 0 {name=l174 lab=VSS}
-C {capa.sym} 1200 2750 0 0 {name=Cw4 m=1 value=8f}
-C {lab_pin.sym} 1200 2720 0 0 {name=l175 lab=YN}
+C {capa.sym} 1200 2750 0 0 {name=Cw14 m=1 value=4f}
+C {lab_pin.sym} 1200 2720 0 0 {name=l175 lab=PQN}
 C {lab_pin.sym} 1200 2780 0 0 {name=l176 lab=VSS}
-C {capa.sym} 1600 2750 0 0 {name=Cw5 m=1 value=6f}
-C {lab_pin.sym} 1600 2720 0 0 {name=l177 lab=CKPI}
-C {lab_pin.sym} 1600 2780 0 0 {name=l178 lab=VSS}
-T {30 um clock spine} 1660 2790 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=Cw6 m=1 value=6f}
-C {lab_pin.sym} 0 2970 0 0 {name=l179 lab=CKNI}
-C {lab_pin.sym} 0 3030 0 0 {name=l180 lab=VSS}
-C {capa.sym} 400 3000 0 0 {name=Cw7 m=1 value=4f}
-C {lab_pin.sym} 400 2970 0 0 {name=l181 lab=IP}
-C {lab_pin.sym} 400 3030 0 0 {name=l182 lab=VSS}
-T {20 um to the block edge} 460 3040 0 0 0.2 0.2 {}
-C {capa.sym} 800 3000 0 0 {name=Cw8 m=1 value=4f}
-C {lab_pin.sym} 800 2970 0 0 {name=l183 lab=IN}
-C {lab_pin.sym} 800 3030 0 0 {name=l184 lab=VSS}
-C {capa.sym} 1200 3000 0 0 {name=Cw9 m=1 value=4f}
-C {lab_pin.sym} 1200 2970 0 0 {name=l185 lab=QP}
-C {lab_pin.sym} 1200 3030 0 0 {name=l186 lab=VSS}
-C {capa.sym} 1600 3000 0 0 {name=Cw10 m=1 value=4f}
-C {lab_pin.sym} 1600 2970 0 0 {name=l187 lab=QN}
-C {lab_pin.sym} 1600 3030 0 0 {name=l188 lab=VSS}
-C {capa.sym} 0 3250 0 0 {name=Cw11 m=1 value=4f}
-C {lab_pin.sym} 0 3220 0 0 {name=l189 lab=PIP}
-C {lab_pin.sym} 0 3280 0 0 {name=l190 lab=VSS}
-T {20 um to the coupling capacitors} 60 3290 0 0 0.2 0.2 {}
-C {capa.sym} 400 3250 0 0 {name=Cw12 m=1 value=4f}
-C {lab_pin.sym} 400 3220 0 0 {name=l191 lab=PIN}
-C {lab_pin.sym} 400 3280 0 0 {name=l192 lab=VSS}
-C {capa.sym} 800 3250 0 0 {name=Cw13 m=1 value=4f}
-C {lab_pin.sym} 800 3220 0 0 {name=l193 lab=PQP}
-C {lab_pin.sym} 800 3280 0 0 {name=l194 lab=VSS}
-C {capa.sym} 1200 3250 0 0 {name=Cw14 m=1 value=4f}
-C {lab_pin.sym} 1200 3220 0 0 {name=l195 lab=PQN}
-C {lab_pin.sym} 1200 3280 0 0 {name=l196 lab=VSS}
-C {capa.sym} 1600 3250 0 0 {name=Cw15 m=1 value=3f}
-C {lab_pin.sym} 1600 3220 0 0 {name=l197 lab=GIP}
-C {lab_pin.sym} 1600 3280 0 0 {name=l198 lab=VSS}
-T {15 um to the driver gates} 1660 3290 0 0 0.2 0.2 {}
-C {capa.sym} 0 3500 0 0 {name=Cw16 m=1 value=3f}
-C {lab_pin.sym} 0 3470 0 0 {name=l199 lab=GIN}
-C {lab_pin.sym} 0 3530 0 0 {name=l200 lab=VSS}
-C {capa.sym} 400 3500 0 0 {name=Cw17 m=1 value=3f}
-C {lab_pin.sym} 400 3470 0 0 {name=l201 lab=GQP}
-C {lab_pin.sym} 400 3530 0 0 {name=l202 lab=VSS}
-C {capa.sym} 800 3500 0 0 {name=Cw18 m=1 value=3f}
-C {lab_pin.sym} 800 3470 0 0 {name=l203 lab=GQN}
-C {lab_pin.sym} 800 3530 0 0 {name=l204 lab=VSS}
