@@ -104,3 +104,40 @@ def test_spacing_resolved_at_the_bench_step(frequency):
     assert 100.0 * measure.duty(t, i, 0.6, 0.5e-9, 2.5e-9) == pytest.approx(50.0, abs=0.05)
     spacing = measure.spacing_deg(measure.edges(t, i, 0.6), measure.edges(t, q, 0.6), period)
     assert spacing == pytest.approx(90.5, abs=0.005)
+
+
+# Trunk of the lane routes
+
+def trunk_sections():
+    sections = {}
+    for line in quad.trunk().splitlines():
+        name, near, far, cell = line.split()[:4]
+        if cell == "trunk_section":
+            sections[far] = near
+    return sections
+
+
+@pytest.mark.parametrize("wire", ["ip", "in", "qp", "qn"])
+def test_trunk_runs_past_lanes_3_2_1_to_lane_0(wire):
+    print(f"trunk: following {wire} back from lane 0")
+    sections = trunk_sections()
+    path = [f"{wire}_l0"]
+    while path[-1] in sections:
+        path.append(sections[path[-1]])
+    assert path == [f"{wire}_l0", f"{wire}_l1", f"{wire}_l2", f"{wire}_l3", wire]
+
+
+def test_every_other_lane_loads_its_own_tap():
+    loads = [line.split() for line in quad.trunk().splitlines() if line.split()[-1] == "lane_load"]
+    taps = sorted(tuple(words[1:3]) for words in loads)
+    expected = sorted((f"{p}_l{lane}", f"{n}_l{lane}") for lane in (1, 2, 3) for p, n in (("ip", "in"), ("qp", "qn")))
+    assert taps == expected
+
+
+def test_trunk_is_300_um_at_the_kit_estimate():
+    section = quad.DECK[quad.DECK.index(".subckt trunk_section"):quad.DECK.index(".ends trunk_section")]
+    capacitance = sum(float(line.split()[3].rstrip("f")) for line in section.splitlines() if line.startswith("Cw"))
+    resistance = next(float(line.split()[3]) for line in section.splitlines() if line.startswith("Rw"))
+    sections = len(trunk_sections()) // 4
+    assert sections * capacitance == pytest.approx(0.2 * 300)
+    assert sections * resistance == pytest.approx(0.1 * 300)

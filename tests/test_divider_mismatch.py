@@ -1,0 +1,88 @@
+# Tests of the divider mismatch split
+
+import numpy as np
+import pytest
+
+from benches import divider_mismatch as split
+
+PERIOD = 245e-12
+START, STOP = 2e-9, 5e-9
+
+
+def phases(lag_deg, offset=0.0, step=0.5e-12):
+    t = np.arange(0.0, STOP + 0.2e-9, step)
+    i = np.sin(2 * np.pi * t / PERIOD) + offset
+    q = np.sin(2 * np.pi * t / PERIOD - np.radians(lag_deg))
+    return t, i, q
+
+
+# Spacings from the route crossings
+
+def test_known_lag_gives_known_spacings():
+    print("spacing: Q 92 degrees behind I")
+    t, i, q = phases(92.0)
+    spacings = split.route_spacings(t, i, q, PERIOD, START, STOP, centred=False)
+    assert spacings == pytest.approx([92.0, 88.0, 92.0, 88.0], abs=0.01)
+
+
+def test_swapped_phases_read_as_270():
+    t, i, q = phases(-90.0)
+    spacings = split.route_spacings(t, i, q, PERIOD, START, STOP, centred=False)
+    assert spacings[0] == pytest.approx(270.0, abs=0.01)
+
+
+def test_offset_moves_zero_crossings_but_not_centred_ones():
+    t, i, q = phases(90.0, offset=0.2)
+    zero = split.route_spacings(t, i, q, PERIOD, START, STOP, centred=False)
+    centred = split.route_spacings(t, i, q, PERIOD, START, STOP, centred=True)
+    assert zero[0] == pytest.approx(90.0 + np.degrees(np.arcsin(0.2)), abs=0.05)
+    assert centred == pytest.approx([90.0] * 4, abs=0.01)
+
+
+def test_wrong_period_fails():
+    t, i, q = phases(90.0)
+    with pytest.raises(ValueError):
+        split.route_spacings(t, i, q, 2 * PERIOD, START, STOP, centred=False)
+
+
+def test_centred_level_of_an_offset_sine():
+    t, i, _ = phases(90.0, offset=0.1)
+    assert split.centred_level(t, i, PERIOD, START, STOP) == pytest.approx(0.1, abs=1e-3)
+
+
+def test_signal_without_crossing_fails():
+    t, i, _ = phases(90.0, offset=2.0)
+    with pytest.raises(ValueError):
+        split.centred_level(t, i, PERIOD, START, STOP)
+
+
+# Spread over the samples
+
+@pytest.mark.parametrize("rows", [[[91, 89, 90, 90], [90, 90, 87, 93]], [[90, 90, 87, 93], [91, 89, 90, 90]]])
+def test_spread_of_known_samples_in_either_order(rows):
+    figures = split.spread(rows)
+    assert figures["iq_sigma_deg"] == pytest.approx(np.std([91, 90], ddof=1))
+    assert figures["sigma_deg"] == pytest.approx(np.std([91, 89, 90, 90, 90, 90, 87, 93], ddof=1))
+    assert figures["worst_error_deg"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("rows", [[[90, 90, 90, 90]], [[90, 90, 90], [90, 90, 90]], [[90, 90, np.nan, 90], [90] * 4]])
+def test_too_few_or_garbled_samples_fail(rows):
+    with pytest.raises(ValueError):
+        split.spread(rows)
+
+
+# Mismatch confined to one group
+
+NETLIST = "XM1 XN YN TM VSS sg13_lv_nmos w=12u l=0.13u\nXM13 IN PIP TI VSS sg13_lv_nmos w=40u l=0.2u\nCw1 XP VSS 8f"
+
+
+def test_mismatch_stays_on_the_chosen_group():
+    quieted = split.quiet_except(NETLIST, {"XM13"}).splitlines()
+    assert quieted[0].endswith("mm_ok=0")
+    assert not quieted[1].endswith("mm_ok=0")
+    assert not quieted[2].endswith("mm_ok=0")
+
+
+def test_whole_divider_keeps_every_device():
+    assert split.quiet_except(NETLIST, None) == NETLIST
