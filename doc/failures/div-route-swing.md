@@ -33,12 +33,16 @@ changed div2_cml netlist:
 | 2 mA pre-drivers, 60 um pairs, 6 mA tails, 113 ohm loads | 0.445 V | 22.4 mW |
 | PMOS pull-up pair on the routes, 3 mA, Thevenin loads | 0.33 V (common mode 0.5 V) | 14.7 mW |
 | kept: 0.8 mA pre-drivers, 3.56 mA tails, 150 ohm loads | 0.274 V | 12.8 mW |
+| same drivers, one trunk a wire and 10 fF pins for lanes 1 to 3 | 0.419 V | 12.7 mW |
+| trunk, DC-coupled pre-drivers, 40/0.2 um pairs, 310 ohm loads | 0.525 V | 12.2 mW |
 
 Loads above about 150 ohm made the swing smaller, because the low side of the route reached the driver tail
 node and the on device fell into deep triode.
 
 ## Status
-Open. The converters switch with the kept swing at every corner after their inverter change, and the quad
-bench meets its corner row (0.31 degrees at ss_hot). The offset budget of the converters must be held with
-0.27 V p-p at ss_hot and 0.39 V at tt, or the routes need about 6 mA a driver (about 5 mW more at tt) and
-still reach only about 0.45 V at ss_hot.
+Met with one trunk a wire and the new route drivers: 0.525 V at ss_hot, 0.707 V at tt and 0.811 V at ff_cold
+(schematic, `python3 -m lisle.hand quad --corner CORNER`). Their power is still open (see the note on the trunk
+route drivers).
+
+With the star routes the converters switched with the kept 0.274 V at every corner after their inverter change,
+and the quad bench met its corner row (0.31 degrees at ss_hot).
