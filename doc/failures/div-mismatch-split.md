@@ -31,6 +31,9 @@ does). Results (schematic):
 ## Attempts
 - Pre-driver pairs of 20u/0.2 and 24u/0.2 um, for less offset, loaded the latches until they swung 0.27 V p-p
   and then stopped dividing (see the note on the trunk route drivers).
+- Latch pairs at L 0.2 um, for less offset, stopped dividing at 8.16 GHz at ss_hot with 16u to 32u pairs and
+  8 to 16 um clock switches. The one that divided (24u/0.2 um pairs, 12 um switches, 360 ohm loads) left 0.31 V
+  of route swing at 13.0 mW (hand deck of the quad bench, schematic, ss_hot).
 - Driver gates AC-coupled again, at 0.70 to 0.75 VDD, gave 0.47 to 0.50 V of route swing at ss_hot and 0.6 to
   1.8 deg of error in the quad bench before the coupling capacitors had settled.
 
