@@ -198,7 +198,7 @@ C {lab_pin.sym} 1620 1720 0 1 {name=l125 lab=IN}
 C {lab_pin.sym} 1580 1750 0 0 {name=l126 lab=PIP}
 C {lab_pin.sym} 1620 1780 0 1 {name=l127 lab=TI}
 C {lab_pin.sym} 1620 1750 0 1 {name=l128 lab=VSS}
-T {I driver pair, 8 um2 of gate at L 0.2: a 16 um2 pair cost 0.04 V of trunk swing at ss_hot} 1660 1790 0 0 0.2 0.2 {}
+T {I driver pair, 8 um2 of gate at L 0.2: a 16 um2 pair cost 0.05 V of trunk swing at ss_hot} 1660 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M14 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
 C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=IP}
 C {lab_pin.sym} -20 2000 0 0 {name=l130 lab=PIN}
