@@ -52,6 +52,7 @@ side):
 | 40/0.2 um pairs, other tails, loads and pre-drivers | 0.46 to 0.50 V | 10.3 to 12.4 mW |
 | latches driving 16 to 30 um pairs with no pre-drivers | 0.21 to 0.31 V, or no division | 8.3 to 9.3 mW |
 | pre-driver pairs of 20u/0.2 and 24u/0.2 um | 0.37 V, then no division | 12.1 mW |
+| kept drivers, latch clock switches of 6 um (8 um kept), then 4 and 5 um | 0.43 V, then no division | 11.8 mW |
 | 40/0.2 um gates AC-coupled at 0.70 to 0.75 VDD | 0.47 to 0.50 V, error_deg 0.6 to 1.8 while the coupling settles | 11.7 to 13.0 mW |
 | kept: 40/0.2 um pairs, 720 um tails, 1.9 mA pre-drivers, 310 and 400 ohm loads | 0.525 V | 12.2 mW |
 
