@@ -58,17 +58,17 @@ T {input coupling, VCO outputs sit at 0 V} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 0 {name=l27 lab=CKN}
 C {lab_pin.sym} 1200 280 0 0 {name=l28 lab=CKNI}
-C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 220 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1600 280 0 0 {name=l30 lab=XP}
-T {load, 500 ohm: the latches drive only the pre-drivers} 1660 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {latch load, 480 ohm on 45 um2: a 7 um2 load gave 0.29 deg of spacing sigma} 1660 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 0 530 0 0 {name=l32 lab=XN}
-C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 400 530 0 0 {name=l34 lab=YP}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 800 530 0 0 {name=l36 lab=YN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
@@ -167,30 +167,30 @@ C {lab_pin.sym} 20 1470 0 1 {name=l105 lab=TPQ}
 C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=TB}
 C {lab_pin.sym} 20 1530 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RP1 w=1e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RP1 w=4e-6 l=6.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 400 1530 0 0 {name=l110 lab=PIP}
-T {pre-driver load, 400 ohm: holds the driver gates near 0.75 V, DC-coupled} 460 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RP2 w=1e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {pre-driver load, 400 ohm holds the driver gates near 0.75 V; 24 um2, since 1.3 um2 gave 0.53 deg of sigma} 460 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RP2 w=4e-6 l=6.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1470 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 800 1530 0 0 {name=l112 lab=PIN}
-C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RP3 w=1e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RP3 w=4e-6 l=6.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1470 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 1200 1530 0 0 {name=l114 lab=PQP}
-C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RP4 w=1e-6 l=1.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RP4 w=4e-6 l=6.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1470 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 1600 1530 0 0 {name=l116 lab=PQN}
-C {sg13g2_pr/rppd.sym} 0 1750 0 0 {name=RO1 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1750 0 0 {name=RO1 w=4e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=IP}
-T {driver load, 310 ohm: more drops the trunk's low side onto the driver tail} 60 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=RO2 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {driver load, 310 ohm: more drops the trunk's low side onto the driver tail; 18 um2 for matching} 60 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=RO2 w=4e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1720 0 0 {name=l119 lab=VDD}
 C {lab_pin.sym} 400 1780 0 0 {name=l120 lab=IN}
-C {sg13g2_pr/rppd.sym} 800 1750 0 0 {name=RO3 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1750 0 0 {name=RO3 w=4e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1720 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 800 1780 0 0 {name=l122 lab=QP}
-C {sg13g2_pr/rppd.sym} 1200 1750 0 0 {name=RO4 w=2e-6 l=2.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1750 0 0 {name=RO4 w=4e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1720 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 1200 1780 0 0 {name=l124 lab=QN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1750 0 0 {name=M13 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
