@@ -38,12 +38,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=CKB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {replica of a clock switch, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.26u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=4.24p pd=17.52u ps=26.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6.08p as=7.28p pd=35.04u ps=43.64u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TB}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {tail diode, 5 uA/um keeps every tail saturated down to about 0.17 V at ss_hot} 1660 40 0 0 0.2 0.2 {}
+T {tail diode at the tails' L of 0.5 um, so the mirror ratio holds over the corners} 1660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RB1 w=0.5e-6 l=19.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 0 {name=l21 lab=CKB}
 C {lab_pin.sym} 0 280 0 0 {name=l22 lab=CKPI}
@@ -145,12 +145,12 @@ C {lab_pin.sym} 420 1220 0 1 {name=l89 lab=PIP}
 C {lab_pin.sym} 380 1250 0 0 {name=l90 lab=XN}
 C {lab_pin.sym} 420 1280 0 1 {name=l91 lab=TPI}
 C {lab_pin.sym} 420 1250 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.26u w=480u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=91.2p as=92.4p pd=525.6u ps=534.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.5u w=880u ng=220 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=167.2p as=168.4p pd=963.6u ps=972.2u}
 C {lab_pin.sym} 820 1220 0 1 {name=l93 lab=TPI}
 C {lab_pin.sym} 780 1250 0 0 {name=l94 lab=TB}
 C {lab_pin.sym} 820 1280 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l96 lab=VSS}
-T {pre-driver tail, 1.9 mA at tt: less leaves the driver gates short of 0.5 V p-p at ss_hot} 860 1290 0 0 0.2 0.2 {}
+T {pre-driver tail, 1.9 mA at tt: less leaves the driver gates short of 0.5 V p-p at ss_hot. L 0.5 um, because the 2 nm length spread at 0.26 um gave 0.17 deg of sigma} 860 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M22 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 1220 0 1 {name=l97 lab=PQN}
 C {lab_pin.sym} 1180 1250 0 0 {name=l98 lab=YP}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1620 1220 0 1 {name=l101 lab=PQP}
 C {lab_pin.sym} 1580 1250 0 0 {name=l102 lab=YN}
 C {lab_pin.sym} 1620 1280 0 1 {name=l103 lab=TPQ}
 C {lab_pin.sym} 1620 1250 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.26u w=480u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=91.2p as=92.4p pd=525.6u ps=534.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.5u w=880u ng=220 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=167.2p as=168.4p pd=963.6u ps=972.2u}
 C {lab_pin.sym} 20 1470 0 1 {name=l105 lab=TPQ}
 C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=TB}
 C {lab_pin.sym} 20 1530 0 1 {name=l107 lab=VSS}
@@ -204,12 +204,12 @@ C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=IP}
 C {lab_pin.sym} -20 2000 0 0 {name=l130 lab=PIN}
 C {lab_pin.sym} 20 2030 0 1 {name=l131 lab=TI}
 C {lab_pin.sym} 20 2000 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.26u w=720u ng=180 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=136.8p as=138p pd=788.4u ps=797u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.5u w=1320u ng=330 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=250.8p as=252p pd=1445.4u ps=1454u}
 C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=TI}
 C {lab_pin.sym} 380 2000 0 0 {name=l134 lab=TB}
 C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=VSS}
-T {driver tail, 2.9 mA at tt and 2.5 mA at ss_hot for 0.5 V p-p at lane 0} 460 2040 0 0 0.2 0.2 {}
+T {driver tail, 3.0 mA at tt for 0.5 V p-p at lane 0 at ss_hot. L 0.5 um keeps the I and Q currents within 0.4 %} 460 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=M16 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
 C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=QN}
 C {lab_pin.sym} 780 2000 0 0 {name=l138 lab=PQP}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=QP}
 C {lab_pin.sym} 1180 2000 0 0 {name=l142 lab=PQN}
 C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=TQ}
 C {lab_pin.sym} 1220 2000 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.26u w=720u ng=180 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=136.8p as=138p pd=788.4u ps=797u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.5u w=1320u ng=330 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=250.8p as=252p pd=1445.4u ps=1454u}
 C {lab_pin.sym} 1620 1970 0 1 {name=l145 lab=TQ}
 C {lab_pin.sym} 1580 2000 0 0 {name=l146 lab=TB}
 C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=VSS}
