@@ -1,0 +1,457 @@
+# Divide-by-2 layout
+import os
+import pya
+
+# Device sizes, as in the schematic (w and l in um)
+MOS = {
+    "MB1": ("pmos", 2, 0.5, 1), "MB2": ("pmos", 4, 0.5, 2), "MB3": ("pmos", 8, 0.5, 4),
+    "MB4": ("nmos", 0.5, 0.13, 1), "MB5": ("nmos", 32, 0.5, 8),
+    "M1": ("nmos", 12, 0.13, 6), "M2": ("nmos", 12, 0.13, 6), "M3": ("nmos", 12, 0.13, 6),
+    "M4": ("nmos", 12, 0.13, 6), "M5": ("nmos", 8, 0.13, 4), "M6": ("nmos", 8, 0.13, 4),
+    "M7": ("nmos", 12, 0.13, 6), "M8": ("nmos", 12, 0.13, 6), "M9": ("nmos", 12, 0.13, 6),
+    "M10": ("nmos", 12, 0.13, 6), "M11": ("nmos", 8, 0.13, 4), "M12": ("nmos", 8, 0.13, 4),
+    "M19": ("nmos", 16, 0.13, 8), "M20": ("nmos", 16, 0.13, 8), "M21": ("nmos", 880, 0.5, 220),
+    "M22": ("nmos", 16, 0.13, 8), "M23": ("nmos", 16, 0.13, 8), "M24": ("nmos", 880, 0.5, 220),
+    "M13": ("nmos", 40, 0.2, 10), "M14": ("nmos", 40, 0.2, 10), "M15": ("nmos", 1320, 0.5, 330),
+    "M16": ("nmos", 40, 0.2, 10), "M17": ("nmos", 40, 0.2, 10), "M18": ("nmos", 1320, 0.5, 330),
+}
+RPPD = {
+    "RB1": (0.5, 19.5), "RB2": (0.5, 19.5),
+    "RL1": (5, 9.0), "RL2": (5, 9.0), "RL3": (5, 9.0), "RL4": (5, 9.0),
+    "RP1": (4, 6.0), "RP2": (4, 6.0), "RP3": (4, 6.0), "RP4": (4, 6.0),
+    "RO1": (4, 4.6), "RO2": (4, 4.6), "RO3": (4, 4.6), "RO4": (4, 4.6),
+}
+CMIM = {"CC1": (13, 13), "CC2": (13, 13)}
+
+# Q half as the image of the I half: device and net names
+Q_DEVICE = {"M1": "M7", "M2": "M8", "M3": "M9", "M4": "M10", "M5": "M11", "M6": "M12",
+            "M19": "M22", "M20": "M23", "M21": "M24", "M13": "M16", "M14": "M17", "M15": "M18",
+            "RL1": "RL3", "RL2": "RL4", "RP1": "RP3", "RP2": "RP4", "RO1": "RO3", "RO2": "RO4",
+            "RB1": "RB2", "CC1": "CC2"}
+Q_NET = {"XP": "YP", "XN": "YN", "YP": "XN", "YN": "XP", "TM": "TS", "HM": "HS",
+         "CKPI": "CKNI", "CKNI": "CKPI", "CKP": "CKN", "PIP": "PQP", "PIN": "PQN",
+         "TPI": "TPQ", "TI": "TQ", "IP": "QP", "IN": "QN"}
+I_HOME = ["XP", "XN", "TM", "HM", "CKPI", "PIP", "PIN", "IP", "IN"]
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("div2_cml")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25), "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25), "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
+}
+layer = {name: ly.layer(*number) for name, number in LAYERS.items()}
+
+# Every shape of a half is drawn in its own coordinates, y growing away from the axis
+side = 1
+
+
+def rect(name, x1, y1, x2, y2):
+    y1, y2 = side * y1, side * y2
+    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, half):
+    rect(name, x - half, y - half, x + half, y + half)
+
+
+def via1(x, y):
+    square("Via1", x, y, 0.095)
+    square("Metal1", x, y, 0.145)
+    square("Metal2", x, y, 0.145)
+
+
+def via2(x, y):
+    square("Via2", x, y, 0.095)
+    square("Metal2", x, y, 0.145)
+    square("Metal3", x, y, 0.145)
+
+
+def via3(x, y):
+    square("Via3", x, y, 0.095)
+    square("Metal3", x, y, 0.2)
+    square("Metal4", x, y, 0.2)
+
+
+def via4(x, y):
+    square("Via4", x, y, 0.095)
+    square("Metal4", x, y, 0.2)
+    square("Metal5", x, y, 0.2)
+
+
+def pcell(name):
+    if name in MOS:
+        kind, w, l, ng = MOS[name]
+        return ly.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+    if name in RPPD:
+        w, l = RPPD[name]
+        return ly.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
+    w, l = CMIM[name]
+    return ly.create_cell("cmim", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
+
+
+def place(name, x, y, rotation=pya.DTrans.R0):
+    trans = pya.DTrans(rotation, pya.DVector(x, y))
+    if side < 0:
+        trans = pya.DTrans(pya.DTrans.M0) * trans
+    top.insert(pya.DCellInstArray(pcell(name).cell_index(), trans))
+
+
+def width(name):
+    box = pcell(name).dbbox()
+    return box.width() - (0.62 if MOS.get(name, ("",))[0] == "pmos" else 0)
+
+
+# Check that the two halves are drawn from equal devices
+for i_name, q_name in Q_DEVICE.items():
+    table = MOS if i_name in MOS else RPPD if i_name in RPPD else CMIM
+    assert table[i_name] == table[q_name], f"{i_name} and {q_name} differ"
+
+# Set the floor plan of a half (um from the axis)
+TRACK_Y0, TRACK_PITCH, TRACKS = 0.7, 0.6, 8
+BAND_Y = TRACK_Y0 + TRACK_PITCH * TRACKS + 0.9
+GAP = 1.4
+resistor_top = max(RPPD[name][1] for name in ("RL1", "RP1", "RO1")) + 0.43
+nmos_top = max(MOS[name][1] / MOS[name][3] for name in ("M1", "M5", "M19", "M13", "MB5")) + 0.65
+VDD_Y = BAND_Y + max(resistor_top, nmos_top) + 0.6
+RAIL_A = VDD_Y + 1.7
+TAIL_PRE_Y = RAIL_A + 1.6
+TAIL_DRIVER_Y = TAIL_PRE_Y + MOS["M21"][1] / MOS["M21"][3] + 1.2
+RAIL_B = TAIL_DRIVER_Y + MOS["M15"][1] / MOS["M15"][3] + 0.9
+HALF = RAIL_B + 0.7
+
+stubs = []      # (net, x, y, track net) in the half being drawn, y local
+links = []      # Metal4 columns (x, y from, y to), global
+
+
+# Place a band transistor, gate strap towards the channel and sources away from it
+def mos(name, x, net_gate, net_drain, source, mirror=False, gate_index=0):
+    kind, w, l, ng = MOS[name]
+    height = w / ng
+    pitch = 0.38 + l
+    span = 0.3 + ng * pitch
+    sign = -1 if mirror else 1
+    origin = x + span if mirror else x
+    y0 = VDD_Y - 0.7 - height if kind == "pmos" else BAND_Y
+    place(name, origin, y0, pya.DTrans.M90 if mirror else pya.DTrans.R0)
+    strips = [origin + sign * (0.15 + i * pitch) for i in range(ng + 1)]
+    gates = [origin + sign * (0.34 + l / 2 + i * pitch) for i in range(ng)]
+    outer = min(strips) - 0.5 if not mirror else max(strips) + 0.5
+
+    # Strap the gates below the device
+    rect("GatPoly", min(gates) - 0.15, y0 - 0.48, max(gates) + 0.15, y0 - 0.18)
+    for gx in gates:
+        square("Cont", gx, y0 - 0.33, 0.08)
+    rect("Metal1", min(gates) - 0.13, y0 - 0.46, max(gates) + (0.33 if ng == 1 else 0.13), y0 - 0.2)
+    gate_x = gates[gate_index]
+    via1(gate_x, y0 - 0.33)
+    stubs.append((net_gate, gate_x, y0 - 0.33))
+
+    # Join the drains on Metal2; a diode joins its gate strap instead of a track
+    middle = y0 + height / 2
+    drains = strips[1::2]
+    for dx in drains:
+        rect("Metal1", dx - 0.105, middle - 0.145, dx + 0.105, middle + 0.145)
+        square("Via1", dx, middle, 0.095)
+    if net_gate == net_drain:
+        outer = gate_x
+        rect("Metal2", gate_x - 0.1, y0 - 0.33, gate_x + 0.1, middle)
+    else:
+        stubs.append((net_drain, outer, middle))
+    rect("Metal2", min(drains + [outer]) - 0.1, middle - 0.145, max(drains + [outer]) + 0.1, middle + 0.145)
+
+    # Run the sources to their rail or to the pair's bar
+    for sx in strips[0::2]:
+        if kind == "pmos":
+            rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, VDD_Y + 0.1)
+        elif source == "VSS":
+            rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, RAIL_A + 0.1)
+        else:
+            rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, y0 + height + 0.65)
+    return x + span
+
+
+# Place a pair about its bar; the bar meets the channel or a tail from above
+def pair(left, right, x, gates, drains, source, link=None, gate_index=(0, 0)):
+    kind, w, l, ng = MOS[left]
+    bar = BAND_Y + w / ng + 0.4
+    end = mos(left, x, gates[0], drains[0], source, gate_index=gate_index[0])
+    middle = end + 0.5
+    end = mos(right, end + 1.0, gates[1], drains[1], source, mirror=True, gate_index=gate_index[1])
+    rect("Metal1", x + 0.07, bar, end - 0.07, bar + 0.25)
+    via1(middle, bar + 0.125)
+    if link is None:
+        stubs.append((source, middle, bar + 0.125))
+    return end, middle, bar + 0.125
+
+
+# Stand a load between the channel and the VDD segment
+def load(name, x, net):
+    w, l = RPPD[name]
+    place(name, x + 0.2, BAND_Y)
+    rect("Metal1", x + 0.22, BAND_Y + l + 0.13, x + w + 0.18, VDD_Y + 0.1)
+    via1(x + 0.2 + w / 2, BAND_Y - 0.28)
+    stubs.append((net, x + 0.2 + w / 2, BAND_Y - 0.28))
+    return x + w + 0.4
+
+
+# Draw one half; the Q half is the image of the I half about the axis, with its own names
+def half(q):
+    global side
+    side = -1 if q else 1
+    stubs.clear()
+    dev = (lambda name: Q_DEVICE.get(name, name)) if q else (lambda name: name)
+    net = (lambda name: Q_NET.get(name, name)) if q else (lambda name: name)
+    cross = -1 if q else 0
+    vdd_spans = []
+
+    # Coupling capacitor, bottom plate down to the clock track, and the bias resistor
+    x = 2.0
+    cap = dev("CC1")
+    cap_w, cap_l = CMIM[cap]
+    place(cap, x + 0.6, BAND_Y)
+    plate_x = x + 0.6 + cap_w / 2
+    track = side * track_y(net("CKPI"))
+    rect("Metal5", plate_x - 0.4, BAND_Y, plate_x + 0.4, track)
+    via4(plate_x, track)
+    via3(plate_x, track)
+    stubs.append((net("CKPI"), plate_x, None))
+    labels.append((net("CKP"), plate_x, side * (BAND_Y + cap_l / 2), "TopMetal1"))
+    x += cap_w + 1.2 + GAP
+
+    resistor = dev("RB1")
+    w, l = RPPD[resistor]
+    place(resistor, x + l + 0.6, BAND_Y + 0.3, pya.DTrans.R90)
+    for name, rx in [("CKB", x + 0.32), (net("CKPI"), x + l + 0.88)]:
+        via1(rx, BAND_Y + 0.3 + w / 2)
+        stubs.append((name, rx, BAND_Y + 0.3 + w / 2))
+    x += l + 1.2 + GAP + 0.6
+
+    # Bias mirror, drawn in the I half only; the Q half keeps its place empty
+    well = x
+    vdd_spans.append((well - 0.6, well + sum(width(name) + GAP for name in ("MB1", "MB2", "MB3")) - GAP + 0.6))
+    for name, gate, drain in [("MB1", "IB", "IB"), ("MB2", "IB", "CKB"), ("MB3", "IB", "TB")]:
+        if not q:
+            mos(name, x, gate, drain, "VDD", gate_index=-1)
+        x += width(name) + GAP
+    if not q:
+        rect("NWell", well - 0.6, VDD_Y - 3.01, x - GAP + 0.6, VDD_Y + 0.8)
+        rect("Activ", well - 0.3, VDD_Y + 0.2, x - GAP + 0.3, VDD_Y + 0.5)
+        for index in range(int((x - GAP - well + 0.2) / 0.36)):
+            square("Cont", well - 0.1 + index * 0.36, VDD_Y + 0.35, 0.08)
+    x += 1.0
+
+    # Latch loads
+    start = x
+    x = load(dev("RL1"), x, net("XP")) + GAP
+    x = load(dev("RL2"), x, net("XN")) + GAP
+    vdd_spans.append((start, x - GAP))
+    x += 0.6
+    for name, drain in [("MB4", "CKB"), ("MB5", "TB")]:
+        if not q:
+            mos(name, x, drain, drain, "VSS", gate_index=-1)
+        x += width(name) + GAP
+
+    # Latch: clock switches outside the sensing pair and the cross-coupled pair
+    # The gate that crosses to the other half's track leaves from the first finger in the I half and
+    # from the last in the Q half, so that the two crossing stubs of a pair do not meet.
+    x = mos(dev("M5"), x, net("CKPI"), net("TM"), "VSS") + GAP
+    x, _, _ = pair(dev("M1"), dev("M2"), x, (net("YN"), net("YP")), (net("XN"), net("XP")), net("TM"),
+                   gate_index=(cross, cross))
+    x += GAP
+    x, _, _ = pair(dev("M3"), dev("M4"), x, (net("XP"), net("XN")), (net("XN"), net("XP")), net("HM"))
+    x += GAP
+    x = mos(dev("M6"), x, net("CKNI"), net("HM"), "VSS", mirror=True, gate_index=cross) + GAP
+
+    # Pre-driver pair with its loads, fed from its tail above
+    x, pre_link, pre_bar = pair(dev("M19"), dev("M20"), x, (net("XP"), net("XN")), (net("PIN"), net("PIP")),
+                                net("TPI"), link=True)
+    x += GAP + 0.6
+    start = x
+    x = load(dev("RP1"), x, net("PIP")) + GAP
+    x = load(dev("RP2"), x, net("PIN")) + GAP
+    vdd_spans.append((start, x - GAP))
+    x += 0.6
+
+    # Driver pair with its loads
+    x, driver_link, driver_bar = pair(dev("M13"), dev("M14"), x, (net("PIP"), net("PIN")),
+                                      (net("IN"), net("IP")), net("TI"), link=True)
+    x += GAP + 0.6
+    start = x
+    x = load(dev("RO1"), x, net("IP")) + GAP
+    x = load(dev("RO2"), x, net("IN")) + GAP
+    vdd_spans.append((start, x - GAP))
+    band_end = x
+
+    # VDD segments, joined on Metal3
+    for low, high in vdd_spans:
+        rect("Metal1", low, VDD_Y, high, VDD_Y + 0.7)
+        for vx in (low + 0.4, high - 0.4):
+            via1(vx, VDD_Y + 0.35)
+            via2(vx, VDD_Y + 0.35)
+            rect("Metal2", vx - 0.3, VDD_Y + 0.205, vx + 0.3, VDD_Y + 0.495)
+    rect("Metal3", vdd_spans[0][0] + 0.255, VDD_Y + 0.205, vdd_spans[-1][1] - 0.255, VDD_Y + 0.495)
+    return band_end, pre_link, pre_bar, driver_link, driver_bar, vdd_spans[0][0] + 1.0, list(stubs)
+
+
+# Assign the channel tracks, counted from the axis
+# CKPI runs between XP and XN; IP and IN share tracks with nets that end before the drivers.
+TRACK = {"XP": 0, "CKPI": 1, "IP": 1, "XN": 2, "TM": 3, "PIP": 3, "HM": 4, "PIN": 4,
+         "CKB": 5, "IN": 5, "TB": 6, "IB": 7}
+I_OF = {q_net: i_net for i_net, q_net in Q_NET.items() if i_net in I_HOME}
+
+
+def track_y(net):
+    if net in I_OF:
+        return -(TRACK_Y0 + TRACK_PITCH * TRACK[I_OF[net]])
+    return TRACK_Y0 + TRACK_PITCH * TRACK[net]
+
+
+labels = []
+band_end, pre_link, pre_bar, driver_link, driver_bar, VDD_X, i_stubs = half(False)
+*_, q_stubs = half(True)
+side = 1
+
+# Width is set by the band or the driver tail, whichever is longer
+tail_driver_w = width("M15")
+tail_pre_w = width("M21")
+WIDTH = max(band_end + 1.0, tail_driver_w + 3.0)
+tail_driver_x = WIDTH - 1.5 - tail_driver_w
+tail_pre_x = WIDTH - 1.5 - tail_pre_w
+assert tail_pre_x < pre_link - 1.0, "pre-driver tail does not reach its pair"
+
+
+# Draw the tails of one half: the pre-driver tail stands on rail A, the driver tail hangs from rail B
+def tails(q):
+    global side
+    side = -1 if q else 1
+    dev = (lambda name: Q_DEVICE.get(name, name)) if q else (lambda name: name)
+    for name, x, y0, strap_up in [(dev("M21"), tail_pre_x, TAIL_PRE_Y, True),
+                                  (dev("M15"), tail_driver_x, TAIL_DRIVER_Y, False)]:
+        kind, w, l, ng = MOS[name]
+        height = w / ng
+        pitch = 0.38 + l
+        place(name, x, y0)
+        strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
+        gates = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
+        strap = y0 + height + 0.33 if strap_up else y0 - 0.33
+        rect("GatPoly", gates[0] - 0.15, strap - 0.15, gates[-1] + 0.15, strap + 0.15)
+        for gx in gates:
+            square("Cont", gx, strap, 0.08)
+        rect("Metal1", gates[0] - 0.13, strap - 0.13, gates[-1] + 0.13, strap + 0.13)
+        middle = y0 + height / 2
+        for dx in strips[1::2]:
+            rect("Metal1", dx - 0.105, middle - 0.145, dx + 0.105, middle + 0.145)
+            square("Via1", dx, middle, 0.095)
+        rect("Metal2", strips[1] - 0.1, middle - 0.145, strips[-2] + 0.1, middle + 0.145)
+        for sx in strips[0::2]:
+            if strap_up:
+                rect("Metal1", sx - 0.08, RAIL_A + 0.6, sx + 0.08, y0)
+            else:
+                rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, RAIL_B + 0.1)
+
+    # Join the two gate straps as one TB bar
+    rect("Metal1", tail_pre_x + 0.3, TAIL_PRE_Y + MOS["M21"][1] / MOS["M21"][3] + 0.2,
+         tail_pre_x + tail_pre_w - 0.3, TAIL_DRIVER_Y - 0.2)
+
+    # Drop the pre-driver tail's drain to its pair's bar on Metal2
+    rect("Metal2", pre_link - 0.1, pre_bar, pre_link + 0.1, TAIL_PRE_Y + MOS["M21"][1] / MOS["M21"][3] / 2)
+
+    # Drop the driver tail's drain to its pair's bar on Metal4, over the pre-driver tail
+    drain_y = TAIL_DRIVER_Y + MOS["M15"][1] / MOS["M15"][3] / 2
+    for y in (driver_bar, drain_y):
+        via2(driver_link, y)
+        via3(driver_link, y)
+    rect("Metal2", driver_link - 0.3, driver_bar - 0.145, driver_link + 0.3, driver_bar + 0.145)
+    rect("Metal4", driver_link - 0.2, driver_bar, driver_link + 0.2, drain_y)
+
+
+tails(False)
+tails(True)
+side = 1
+
+# Draw the VSS rails with substrate taps, joined at both edges
+for rail in (RAIL_A, RAIL_B, -RAIL_A - 0.7, -RAIL_B - 0.7):
+    rect("Metal1", 0, rail, WIDTH, rail + 0.7)
+    rect("Activ", 0.2, rail + 0.2, WIDTH - 0.2, rail + 0.5)
+    rect("pSD", 0.1, rail + 0.05, WIDTH - 0.1, rail + 0.65)
+    for index in range(int((WIDTH - 0.6) / 0.36)):
+        square("Cont", 0.4 + index * 0.36, rail + 0.35, 0.08)
+for x in (0, WIDTH - 0.7):
+    rect("Metal1", x, -HALF, x + 0.7, HALF)
+
+# Join TB and VDD across the halves on Metal4 columns
+TB_X = tail_pre_x + 1.0
+tb_y = TAIL_PRE_Y + MOS["M21"][1] / MOS["M21"][3] + 0.6
+for y in (tb_y, -tb_y):
+    via1(TB_X, y)
+    via2(TB_X, y)
+    via3(TB_X, y)
+    rect("Metal2", TB_X - 0.3, y - 0.145, TB_X + 0.3, y + 0.145)
+rect("Metal4", TB_X - 0.2, -tb_y, TB_X + 0.2, tb_y)
+via3(TB_X, track_y("TB"))
+i_stubs.append(("TB", TB_X, None))
+for y in (VDD_Y + 0.35, -VDD_Y - 0.35):
+    via3(VDD_X, y)
+rect("Metal4", VDD_X - 0.2, -VDD_Y - 0.35, VDD_X + 0.2, VDD_Y + 0.35)
+
+# Run a Metal2 stub from every terminal to its net's Metal3 track
+ends = {}
+for sign, stub_list in [(1, i_stubs), (-1, q_stubs)]:
+    for net, x, y in stub_list:
+        yt = track_y(net)
+        if y is not None:
+            rect("Metal2", x - 0.1, min(sign * y, yt), x + 0.1, max(sign * y, yt))
+            via2(x, yt)
+        low, high = ends.get(net, (x, x))
+        ends[net] = (min(low, x), max(high, x))
+
+# Give each net of a pair and its Q image the same Metal3 length
+# Every latch net runs the union of the four spans, so XP, XN, YP and YN carry equal Metal3.
+groups = [("XP", "XN", "YP", "YN"), ("CKPI", "CKNI"), ("TM", "TS"), ("HM", "HS"),
+          ("PIP", "PIN", "PQP", "PQN"), ("IP", "IN", "QP", "QN")]
+for group in groups:
+    low = min(ends[net][0] for net in group)
+    high = max(ends[net][1] for net in group)
+    for net in group:
+        ends[net] = (low, high)
+ends["IB"] = (0, ends["IB"][1])
+for net, (low, high) in ends.items():
+    yt = track_y(net)
+    rect("Metal3", max(low - 0.145, 0), yt - 0.145, min(high + 0.145, WIDTH), yt + 0.145)
+
+# Take the outputs up to Metal5 and out at the right edge
+out_x = ends["IP"][1]
+for net in ("IP", "IN", "QP", "QN"):
+    yt = track_y(net)
+    via3(out_x, yt)
+    via4(out_x, yt)
+    rect("Metal5", out_x - 0.2, yt - 0.25, WIDTH, yt + 0.25)
+    labels.append((net, WIDTH - 0.3, yt, "Metal5"))
+
+# Label the ports
+labels += [("VSS", 0.35, RAIL_B + 0.35, "Metal1"), ("VDD", VDD_X, VDD_Y + 0.35, "Metal1"),
+           ("IB", 0.3, track_y("IB"), "Metal3")]
+for net, x, y, metal in labels:
+    square(metal + ".pin", x, y, 0.14)
+    top.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
+
+# Write the GDS
+root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+ly.write(os.path.join(root, "build", "gds", "div2_cml.gds"))
+box = top.dbbox()
+print(f"div2_cml: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.1f} um2")
+
+# Write the picture
+view = pya.LayoutView()
+view.load_layout(os.path.join(root, "build", "gds", "div2_cml.gds"))
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.join(root, "doc", "plots"), exist_ok=True)
+view.save_image(os.path.join(root, "doc", "plots", "div2_cml_layout.png"), 1400, 400)
