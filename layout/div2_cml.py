@@ -48,9 +48,12 @@ layer = {name: ly.layer(*number) for name, number in LAYERS.items()}
 
 # Every shape of a half is drawn in its own coordinates, y growing away from the axis
 side = 1
+draw = True
 
 
 def rect(name, x1, y1, x2, y2):
+    if not draw:
+        return
     y1, y2 = side * y1, side * y2
     top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
@@ -83,6 +86,13 @@ def via4(x, y):
     square("Metal5", x, y, 0.2)
 
 
+# Stack Metal1 to Metal3, with Metal2 grown to its minimum area
+def stack(x, y):
+    via1(x, y)
+    via2(x, y)
+    rect("Metal2", x - 0.3, y - 0.145, x + 0.3, y + 0.145)
+
+
 def pcell(name):
     if name in MOS:
         kind, w, l, ng = MOS[name]
@@ -95,6 +105,8 @@ def pcell(name):
 
 
 def place(name, x, y, rotation=pya.DTrans.R0):
+    if not draw:
+        return
     trans = pya.DTrans(rotation, pya.DVector(x, y))
     if side < 0:
         trans = pya.DTrans(pya.DTrans.M0) * trans
@@ -106,26 +118,43 @@ def width(name):
     return box.width() - (0.62 if MOS.get(name, ("",))[0] == "pmos" else 0)
 
 
+def finger(name):
+    return MOS[name][1] / MOS[name][3]
+
+
 # Check that the two halves are drawn from equal devices
 for i_name, q_name in Q_DEVICE.items():
     table = MOS if i_name in MOS else RPPD if i_name in RPPD else CMIM
     assert table[i_name] == table[q_name], f"{i_name} and {q_name} differ"
 
 # Set the floor plan of a half (um from the axis)
-TRACK_Y0, TRACK_PITCH, TRACKS = 0.7, 0.6, 8
-BAND_Y = TRACK_Y0 + TRACK_PITCH * TRACKS + 0.9
+TRACK_Y0, TRACK_PITCH, TRACKS = 0.7, 0.8, 6
+BAND_Y = TRACK_Y0 + TRACK_PITCH * (TRACKS - 1) + 1.0
 GAP = 1.4
 resistor_top = max(RPPD[name][1] for name in ("RL1", "RP1", "RO1")) + 0.43
-nmos_top = max(MOS[name][1] / MOS[name][3] for name in ("M1", "M5", "M19", "M13", "MB5")) + 0.65
-VDD_Y = BAND_Y + max(resistor_top, nmos_top) + 0.6
+nmos_top = max(finger(name) for name in ("M1", "M5", "M19", "M13", "MB5")) + 0.65
+VDD_Y = BAND_Y + max(resistor_top, nmos_top, finger("MB3") + 1.0) + 0.6
 RAIL_A = VDD_Y + 1.7
 TAIL_PRE_Y = RAIL_A + 1.6
-TAIL_DRIVER_Y = TAIL_PRE_Y + MOS["M21"][1] / MOS["M21"][3] + 1.2
-RAIL_B = TAIL_DRIVER_Y + MOS["M15"][1] / MOS["M15"][3] + 0.9
+TAIL_DRIVER_Y = TAIL_PRE_Y + finger("M21") + 1.2
+RAIL_B = TAIL_DRIVER_Y + finger("M15") + 0.9
 HALF = RAIL_B + 0.7
 
-stubs = []      # (net, x, y, track net) in the half being drawn, y local
-links = []      # Metal4 columns (x, y from, y to), global
+# Assign the channel tracks, counted from the axis
+# Nets that share a track end before the next one starts. XP and XN lie two tracks apart, each with
+# a latch tail node as its outer neighbour; IN and IP, and PIN and PIP, are spaced the same way.
+TRACK = {"TM": 0, "PIN": 0, "IB": 0, "XP": 1, "IN": 1, "CKB": 1, "TB": 2,
+         "XN": 3, "IP": 3, "HM": 4, "PIP": 4, "CKPI": 5}
+I_OF = {q_net: i_net for i_net, q_net in Q_NET.items() if i_net in I_HOME}
+
+
+def track_y(net):
+    if net in I_OF:
+        return -(TRACK_Y0 + TRACK_PITCH * TRACK[I_OF[net]])
+    return TRACK_Y0 + TRACK_PITCH * TRACK[net]
+
+
+stubs = []      # (net, x, local y) of the half being drawn; y None marks a track end without a stub
 
 
 # Place a band transistor, gate strap towards the channel and sources away from it
@@ -175,16 +204,15 @@ def mos(name, x, net_gate, net_drain, source, mirror=False, gate_index=0):
     return x + span
 
 
-# Place a pair about its bar; the bar meets the channel or a tail from above
-def pair(left, right, x, gates, drains, source, link=None, gate_index=(0, 0)):
-    kind, w, l, ng = MOS[left]
-    bar = BAND_Y + w / ng + 0.4
-    end = mos(left, x, gates[0], drains[0], source, gate_index=gate_index[0])
+# Place a pair about its bar; the bar meets the channel, or a tail from above
+def pair(left, right, x, gates, drains, source, tail=False, gate_index=0):
+    bar = BAND_Y + finger(left) + 0.4
+    end = mos(left, x, gates[0], drains[0], source, gate_index=gate_index)
     middle = end + 0.5
-    end = mos(right, end + 1.0, gates[1], drains[1], source, mirror=True, gate_index=gate_index[1])
+    end = mos(right, end + 1.0, gates[1], drains[1], source, mirror=True, gate_index=gate_index)
     rect("Metal1", x + 0.07, bar, end - 0.07, bar + 0.25)
     via1(middle, bar + 0.125)
-    if link is None:
+    if not tail:
         stubs.append((source, middle, bar + 0.125))
     return end, middle, bar + 0.125
 
@@ -199,8 +227,8 @@ def load(name, x, net):
     return x + w + 0.4
 
 
-# Draw one half; the Q half is the image of the I half about the axis, with its own names
-def half(q):
+# Draw the band of one half from x; the Q half is the image of the I half about the axis
+def half(q, x):
     global side
     side = -1 if q else 1
     stubs.clear()
@@ -208,21 +236,31 @@ def half(q):
     net = (lambda name: Q_NET.get(name, name)) if q else (lambda name: name)
     cross = -1 if q else 0
     vdd_spans = []
+    spots = {}
 
-    # Coupling capacitor, bottom plate down to the clock track, and the bias resistor
-    x = 2.0
-    cap = dev("CC1")
-    cap_w, cap_l = CMIM[cap]
-    place(cap, x + 0.6, BAND_Y)
-    plate_x = x + 0.6 + cap_w / 2
-    track = side * track_y(net("CKPI"))
-    rect("Metal5", plate_x - 0.4, BAND_Y, plate_x + 0.4, track)
-    via4(plate_x, track)
-    via3(plate_x, track)
-    stubs.append((net("CKPI"), plate_x, None))
-    labels.append((net("CKP"), plate_x, side * (BAND_Y + cap_l / 2), "TopMetal1"))
-    x += cap_w + 1.2 + GAP
+    # Bias mirror, drawn in the I half only; the Q half keeps its place empty
+    well = x
+    for name, gate, drain in [("MB1", "IB", "IB"), ("MB2", "IB", "CKB"), ("MB3", "IB", "TB")]:
+        if not q:
+            mos(name, x, gate, drain, "VDD", gate_index=-1)
+        x += width(name) + GAP
+    vdd_spans.append((well - 0.6, x - GAP + 0.6))
+    if not q:
+        rect("NWell", well - 0.6, VDD_Y - finger("MB3") - 1.01, x - GAP + 0.6, VDD_Y + 0.8)
+        rect("Activ", well - 0.3, VDD_Y + 0.2, x - GAP + 0.3, VDD_Y + 0.5)
+        for index in range(int((x - GAP - well + 0.2) / 0.36)):
+            square("Cont", well - 0.1 + index * 0.36, VDD_Y + 0.35, 0.08)
+    spots["vdd"] = well + 0.4
+    x += 1.6
+    for name in ("MB4", "MB5"):
+        if not q:
+            mos(name, x, {"MB4": "CKB", "MB5": "TB"}[name], {"MB4": "CKB", "MB5": "TB"}[name], "VSS",
+                gate_index=-1)
+        x += width(name) + GAP
+        if name == "MB4":
+            spots["tb"] = x - GAP / 2
 
+    # Clock bias resistor, lying along the channel
     resistor = dev("RB1")
     w, l = RPPD[resistor]
     place(resistor, x + l + 0.6, BAND_Y + 0.3, pya.DTrans.R90)
@@ -231,45 +269,29 @@ def half(q):
         stubs.append((name, rx, BAND_Y + 0.3 + w / 2))
     x += l + 1.2 + GAP + 0.6
 
-    # Bias mirror, drawn in the I half only; the Q half keeps its place empty
-    well = x
-    vdd_spans.append((well - 0.6, well + sum(width(name) + GAP for name in ("MB1", "MB2", "MB3")) - GAP + 0.6))
-    for name, gate, drain in [("MB1", "IB", "IB"), ("MB2", "IB", "CKB"), ("MB3", "IB", "TB")]:
-        if not q:
-            mos(name, x, gate, drain, "VDD", gate_index=-1)
-        x += width(name) + GAP
-    if not q:
-        rect("NWell", well - 0.6, VDD_Y - 3.01, x - GAP + 0.6, VDD_Y + 0.8)
-        rect("Activ", well - 0.3, VDD_Y + 0.2, x - GAP + 0.3, VDD_Y + 0.5)
-        for index in range(int((x - GAP - well + 0.2) / 0.36)):
-            square("Cont", well - 0.1 + index * 0.36, VDD_Y + 0.35, 0.08)
-    x += 1.0
-
     # Latch loads
     start = x
     x = load(dev("RL1"), x, net("XP")) + GAP
     x = load(dev("RL2"), x, net("XN")) + GAP
     vdd_spans.append((start, x - GAP))
     x += 0.6
-    for name, drain in [("MB4", "CKB"), ("MB5", "TB")]:
-        if not q:
-            mos(name, x, drain, drain, "VSS", gate_index=-1)
-        x += width(name) + GAP
+    spots["cap"] = x - 0.5 - GAP / 2
+    stubs.append((net("CKPI"), spots["cap"], None))
 
     # Latch: clock switches outside the sensing pair and the cross-coupled pair
-    # The gate that crosses to the other half's track leaves from the first finger in the I half and
+    # A gate that crosses to the other half's track leaves from the first finger in the I half and
     # from the last in the Q half, so that the two crossing stubs of a pair do not meet.
     x = mos(dev("M5"), x, net("CKPI"), net("TM"), "VSS") + GAP
     x, _, _ = pair(dev("M1"), dev("M2"), x, (net("YN"), net("YP")), (net("XN"), net("XP")), net("TM"),
-                   gate_index=(cross, cross))
+                   gate_index=cross)
     x += GAP
     x, _, _ = pair(dev("M3"), dev("M4"), x, (net("XP"), net("XN")), (net("XN"), net("XP")), net("HM"))
     x += GAP
     x = mos(dev("M6"), x, net("CKNI"), net("HM"), "VSS", mirror=True, gate_index=cross) + GAP
 
     # Pre-driver pair with its loads, fed from its tail above
-    x, pre_link, pre_bar = pair(dev("M19"), dev("M20"), x, (net("XP"), net("XN")), (net("PIN"), net("PIP")),
-                                net("TPI"), link=True)
+    x, spots["pre"], spots["pre_bar"] = pair(dev("M19"), dev("M20"), x, (net("XP"), net("XN")),
+                                             (net("PIN"), net("PIP")), net("TPI"), tail=True)
     x += GAP + 0.6
     start = x
     x = load(dev("RP1"), x, net("PIP")) + GAP
@@ -278,51 +300,35 @@ def half(q):
     x += 0.6
 
     # Driver pair with its loads
-    x, driver_link, driver_bar = pair(dev("M13"), dev("M14"), x, (net("PIP"), net("PIN")),
-                                      (net("IN"), net("IP")), net("TI"), link=True)
+    x, spots["driver"], spots["driver_bar"] = pair(dev("M13"), dev("M14"), x, (net("PIP"), net("PIN")),
+                                                   (net("IN"), net("IP")), net("TI"), tail=True)
     x += GAP + 0.6
     start = x
     x = load(dev("RO1"), x, net("IP")) + GAP
     x = load(dev("RO2"), x, net("IN")) + GAP
     vdd_spans.append((start, x - GAP))
-    band_end = x
+    spots["end"] = x - GAP
 
     # VDD segments, joined on Metal3
     for low, high in vdd_spans:
         rect("Metal1", low, VDD_Y, high, VDD_Y + 0.7)
         for vx in (low + 0.4, high - 0.4):
-            via1(vx, VDD_Y + 0.35)
-            via2(vx, VDD_Y + 0.35)
-            rect("Metal2", vx - 0.3, VDD_Y + 0.205, vx + 0.3, VDD_Y + 0.495)
+            stack(vx, VDD_Y + 0.35)
     rect("Metal3", vdd_spans[0][0] + 0.255, VDD_Y + 0.205, vdd_spans[-1][1] - 0.255, VDD_Y + 0.495)
-    return band_end, pre_link, pre_bar, driver_link, driver_bar, vdd_spans[0][0] + 1.0, list(stubs)
+    return spots, list(stubs)
 
 
-# Assign the channel tracks, counted from the axis
-# CKPI runs between XP and XN; IP and IN share tracks with nets that end before the drivers.
-TRACK = {"XP": 0, "CKPI": 1, "IP": 1, "XN": 2, "TM": 3, "PIP": 3, "HM": 4, "PIN": 4,
-         "CKB": 5, "IN": 5, "TB": 6, "IB": 7}
-I_OF = {q_net: i_net for i_net, q_net in Q_NET.items() if i_net in I_HOME}
-
-
-def track_y(net):
-    if net in I_OF:
-        return -(TRACK_Y0 + TRACK_PITCH * TRACK[I_OF[net]])
-    return TRACK_Y0 + TRACK_PITCH * TRACK[net]
-
-
+# Size the cell from the band and the driver tail; the band sits at the right edge, next to the outputs
+draw = False
+band = half(False, 0)[0]["end"]
+draw = True
+WIDTH = max(band + 5.0, width("M15") + 3.0)
+tail_driver_x = WIDTH - 1.5 - width("M15")
+tail_pre_x = WIDTH - 1.5 - width("M21")
 labels = []
-band_end, pre_link, pre_bar, driver_link, driver_bar, VDD_X, i_stubs = half(False)
-*_, q_stubs = half(True)
-side = 1
-
-# Width is set by the band or the driver tail, whichever is longer
-tail_driver_w = width("M15")
-tail_pre_w = width("M21")
-WIDTH = max(band_end + 1.0, tail_driver_w + 3.0)
-tail_driver_x = WIDTH - 1.5 - tail_driver_w
-tail_pre_x = WIDTH - 1.5 - tail_pre_w
-assert tail_pre_x < pre_link - 1.0, "pre-driver tail does not reach its pair"
+spots, i_stubs = half(False, WIDTH - 2.0 - band)
+_, q_stubs = half(True, WIDTH - 2.0 - band)
+assert tail_pre_x + 1.0 < min(spots["tb"], spots["pre"]), "pre-driver tail does not reach its pair"
 
 
 # Draw the tails of one half: the pre-driver tail stands on rail A, the driver tail hangs from rail B
@@ -355,19 +361,31 @@ def tails(q):
                 rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, RAIL_B + 0.1)
 
     # Join the two gate straps as one TB bar
-    rect("Metal1", tail_pre_x + 0.3, TAIL_PRE_Y + MOS["M21"][1] / MOS["M21"][3] + 0.2,
-         tail_pre_x + tail_pre_w - 0.3, TAIL_DRIVER_Y - 0.2)
+    rect("Metal1", tail_pre_x + 0.3, TAIL_PRE_Y + finger("M21") + 0.2,
+         tail_pre_x + width("M21") - 0.3, TAIL_DRIVER_Y - 0.2)
 
     # Drop the pre-driver tail's drain to its pair's bar on Metal2
-    rect("Metal2", pre_link - 0.1, pre_bar, pre_link + 0.1, TAIL_PRE_Y + MOS["M21"][1] / MOS["M21"][3] / 2)
+    rect("Metal2", spots["pre"] - 0.1, spots["pre_bar"], spots["pre"] + 0.1, TAIL_PRE_Y + finger("M21") / 2)
 
     # Drop the driver tail's drain to its pair's bar on Metal4, over the pre-driver tail
-    drain_y = TAIL_DRIVER_Y + MOS["M15"][1] / MOS["M15"][3] / 2
-    for y in (driver_bar, drain_y):
-        via2(driver_link, y)
-        via3(driver_link, y)
-    rect("Metal2", driver_link - 0.3, driver_bar - 0.145, driver_link + 0.3, driver_bar + 0.145)
-    rect("Metal4", driver_link - 0.2, driver_bar, driver_link + 0.2, drain_y)
+    drain_y = TAIL_DRIVER_Y + finger("M15") / 2
+    for y in (spots["driver_bar"], drain_y):
+        via2(spots["driver"], y)
+        via3(spots["driver"], y)
+    rect("Metal2", spots["driver"] - 0.3, spots["driver_bar"] - 0.145,
+         spots["driver"] + 0.3, spots["driver_bar"] + 0.145)
+    rect("Metal4", spots["driver"] - 0.2, spots["driver_bar"], spots["driver"] + 0.2, drain_y)
+
+    # Lay the coupling capacitor over the tails, its bottom plate dropping to the clock track on Metal5
+    cap = dev("CC1")
+    cap_w, cap_l = CMIM[cap]
+    cap_x, cap_y = spots["cap"] - 1.0, HALF - 0.6 - cap_l
+    place(cap, cap_x, cap_y)
+    track = side * track_y(Q_NET["CKPI"] if q else "CKPI")
+    rect("Metal5", spots["cap"] - 0.3, track, spots["cap"] + 0.3, cap_y)
+    via4(spots["cap"], track)
+    via3(spots["cap"], track)
+    labels.append((Q_NET["CKP"] if q else "CKP", cap_x + cap_w / 2, side * (cap_y + cap_l / 2), "TopMetal1"))
 
 
 tails(False)
@@ -385,19 +403,16 @@ for x in (0, WIDTH - 0.7):
     rect("Metal1", x, -HALF, x + 0.7, HALF)
 
 # Join TB and VDD across the halves on Metal4 columns
-TB_X = tail_pre_x + 1.0
-tb_y = TAIL_PRE_Y + MOS["M21"][1] / MOS["M21"][3] + 0.6
+tb_y = TAIL_PRE_Y + finger("M21") + 0.6
 for y in (tb_y, -tb_y):
-    via1(TB_X, y)
-    via2(TB_X, y)
-    via3(TB_X, y)
-    rect("Metal2", TB_X - 0.3, y - 0.145, TB_X + 0.3, y + 0.145)
-rect("Metal4", TB_X - 0.2, -tb_y, TB_X + 0.2, tb_y)
-via3(TB_X, track_y("TB"))
-i_stubs.append(("TB", TB_X, None))
+    stack(spots["tb"], y)
+    via3(spots["tb"], y)
+rect("Metal4", spots["tb"] - 0.2, -tb_y, spots["tb"] + 0.2, tb_y)
+via3(spots["tb"], track_y("TB"))
+i_stubs.append(("TB", spots["tb"], None))
 for y in (VDD_Y + 0.35, -VDD_Y - 0.35):
-    via3(VDD_X, y)
-rect("Metal4", VDD_X - 0.2, -VDD_Y - 0.35, VDD_X + 0.2, VDD_Y + 0.35)
+    via3(spots["vdd"], y)
+rect("Metal4", spots["vdd"] - 0.2, -VDD_Y - 0.35, spots["vdd"] + 0.2, VDD_Y + 0.35)
 
 # Run a Metal2 stub from every terminal to its net's Metal3 track
 ends = {}
@@ -419,10 +434,9 @@ for group in groups:
     high = max(ends[net][1] for net in group)
     for net in group:
         ends[net] = (low, high)
-ends["IB"] = (0, ends["IB"][1])
 for net, (low, high) in ends.items():
     yt = track_y(net)
-    rect("Metal3", max(low - 0.145, 0), yt - 0.145, min(high + 0.145, WIDTH), yt + 0.145)
+    rect("Metal3", low - 0.145, yt - 0.145, high + 0.145, yt + 0.145)
 
 # Take the outputs up to Metal5 and out at the right edge
 out_x = ends["IP"][1]
@@ -434,11 +448,12 @@ for net in ("IP", "IN", "QP", "QN"):
     labels.append((net, WIDTH - 0.3, yt, "Metal5"))
 
 # Label the ports
-labels += [("VSS", 0.35, RAIL_B + 0.35, "Metal1"), ("VDD", VDD_X, VDD_Y + 0.35, "Metal1"),
-           ("IB", 0.3, track_y("IB"), "Metal3")]
+labels += [("VSS", 0.35, RAIL_B + 0.35, "Metal1"), ("VDD", spots["vdd"], VDD_Y + 0.35, "Metal1"),
+           ("IB", ends["IB"][0], track_y("IB"), "Metal3")]
 for net, x, y, metal in labels:
     square(metal + ".pin", x, y, 0.14)
     top.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
+assert len(ly.top_cells()) == 1, "a PCell variant was left unplaced"
 
 # Write the GDS
 root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
