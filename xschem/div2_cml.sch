@@ -32,12 +32,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=TB}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
 T {80 uA into the tail diode} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=CKB}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=CKB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {replica of a clock switch, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
+T {replica of a clock switch at 1/16 of its width, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6.08p as=7.28p pd=35.04u ps=43.64u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TB}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 420 720 0 1 {name=l49 lab=XP}
 C {lab_pin.sym} 380 750 0 0 {name=l50 lab=XN}
 C {lab_pin.sym} 420 780 0 1 {name=l51 lab=HM}
 C {lab_pin.sym} 420 750 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M5 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 820 720 0 1 {name=l53 lab=TM}
 C {lab_pin.sym} 780 750 0 0 {name=l54 lab=CKPI}
 C {lab_pin.sym} 820 780 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 820 750 0 1 {name=l56 lab=VSS}
-T {clock switch, no tail for headroom; 8 um still divides at ss_hot} 860 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+T {clock switch, no tail for headroom. 16 um: at 8 um its offset gave 0.27 deg of spacing sigma} 860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 720 0 1 {name=l57 lab=HM}
 C {lab_pin.sym} 1180 750 0 0 {name=l58 lab=CKNI}
 C {lab_pin.sym} 1220 780 0 1 {name=l59 lab=VSS}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 820 970 0 1 {name=l73 lab=YP}
 C {lab_pin.sym} 780 1000 0 0 {name=l74 lab=YN}
 C {lab_pin.sym} 820 1030 0 1 {name=l75 lab=HS}
 C {lab_pin.sym} 820 1000 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M11 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 970 0 1 {name=l77 lab=TS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l78 lab=CKNI}
 C {lab_pin.sym} 1220 1030 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1220 1000 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M12 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M12 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1620 970 0 1 {name=l81 lab=HS}
 C {lab_pin.sym} 1580 1000 0 0 {name=l82 lab=CKPI}
 C {lab_pin.sym} 1620 1030 0 1 {name=l83 lab=VSS}
@@ -204,12 +204,12 @@ C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=IP}
 C {lab_pin.sym} -20 2000 0 0 {name=l130 lab=PIN}
 C {lab_pin.sym} 20 2030 0 1 {name=l131 lab=TI}
 C {lab_pin.sym} 20 2000 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.5u w=1320u ng=330 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=250.8p as=252p pd=1445.4u ps=1454u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.5u w=1200u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=228p as=229.2p pd=1314u ps=1322.6u}
 C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=TI}
 C {lab_pin.sym} 380 2000 0 0 {name=l134 lab=TB}
 C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=VSS}
-T {driver tail, 3.0 mA at tt for 0.5 V p-p at lane 0 at ss_hot. L 0.5 um keeps the I and Q currents within 0.4 %} 460 2040 0 0 0.2 0.2 {}
+T {driver tail, about 2.8 mA at tt for 0.54 V p-p at lane 0 at ss_hot. L 0.5 um keeps the I and Q currents within 0.4 %} 460 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=M16 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
 C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=QN}
 C {lab_pin.sym} 780 2000 0 0 {name=l138 lab=PQP}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=QP}
 C {lab_pin.sym} 1180 2000 0 0 {name=l142 lab=PQN}
 C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=TQ}
 C {lab_pin.sym} 1220 2000 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.5u w=1320u ng=330 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=250.8p as=252p pd=1445.4u ps=1454u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.5u w=1200u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=228p as=229.2p pd=1314u ps=1322.6u}
 C {lab_pin.sym} 1620 1970 0 1 {name=l145 lab=TQ}
 C {lab_pin.sym} 1580 2000 0 0 {name=l146 lab=TB}
 C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=VSS}
