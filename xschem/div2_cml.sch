@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {diode for the 20 uA that IB sinks} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.95p as=1.7p pd=5.76u ps=11.36u}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=CKB}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-T {40 uA into the clock replica} 460 40 0 0 0.2 0.2 {}
+T {50 uA into the clock replica: the latch current that steepens the latch edges within the 16 mW at tt} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MB3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IB}
@@ -58,17 +58,17 @@ T {input coupling, VCO outputs sit at 0 V} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 0 {name=l27 lab=CKN}
 C {lab_pin.sym} 1200 280 0 0 {name=l28 lab=CKNI}
-C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 220 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1600 280 0 0 {name=l30 lab=XP}
-T {latch load, 480 ohm on 45 um2: a 7 um2 load gave 0.29 deg of spacing sigma} 1660 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {latch load, 400 ohm for the raised latch current. 38 um2, since a 7 um2 load gave 0.29 deg of spacing sigma} 1660 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 0 530 0 0 {name=l32 lab=XN}
-C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 400 530 0 0 {name=l34 lab=YP}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 800 530 0 0 {name=l36 lab=YN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
@@ -145,12 +145,12 @@ C {lab_pin.sym} 420 1220 0 1 {name=l89 lab=PIP}
 C {lab_pin.sym} 380 1250 0 0 {name=l90 lab=XN}
 C {lab_pin.sym} 420 1280 0 1 {name=l91 lab=TPI}
 C {lab_pin.sym} 420 1250 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.5u w=880u ng=220 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=167.2p as=168.4p pd=963.6u ps=972.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.5u w=800u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=152p as=153.2p pd=876u ps=884.6u}
 C {lab_pin.sym} 820 1220 0 1 {name=l93 lab=TPI}
 C {lab_pin.sym} 780 1250 0 0 {name=l94 lab=TB}
 C {lab_pin.sym} 820 1280 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l96 lab=VSS}
-T {pre-driver tail, 1.9 mA at tt: less leaves the driver gates short of 0.5 V p-p at ss_hot. L 0.5 um, because the 2 nm length spread at 0.26 um gave 0.17 deg of sigma} 860 1290 0 0 0.2 0.2 {}
+T {pre-driver tail, 1.8 mA at tt: less leaves the driver gates short of 0.5 V p-p at ss_hot. L 0.5 um, because the 2 nm length spread at 0.26 um gave 0.17 deg of sigma} 860 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M22 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 1220 0 1 {name=l97 lab=PQN}
 C {lab_pin.sym} 1180 1250 0 0 {name=l98 lab=YP}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1620 1220 0 1 {name=l101 lab=PQP}
 C {lab_pin.sym} 1580 1250 0 0 {name=l102 lab=YN}
 C {lab_pin.sym} 1620 1280 0 1 {name=l103 lab=TPQ}
 C {lab_pin.sym} 1620 1250 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.5u w=880u ng=220 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=167.2p as=168.4p pd=963.6u ps=972.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.5u w=800u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=152p as=153.2p pd=876u ps=884.6u}
 C {lab_pin.sym} 20 1470 0 1 {name=l105 lab=TPQ}
 C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=TB}
 C {lab_pin.sym} 20 1530 0 1 {name=l107 lab=VSS}
@@ -204,12 +204,12 @@ C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=IP}
 C {lab_pin.sym} -20 2000 0 0 {name=l130 lab=PIN}
 C {lab_pin.sym} 20 2030 0 1 {name=l131 lab=TI}
 C {lab_pin.sym} 20 2000 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.5u w=1200u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=228p as=229.2p pd=1314u ps=1322.6u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.5u w=1120u ng=280 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=212.8p as=214p pd=1226.4u ps=1235u}
 C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=TI}
 C {lab_pin.sym} 380 2000 0 0 {name=l134 lab=TB}
 C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=VSS}
-T {driver tail, about 2.8 mA at tt for 0.54 V p-p at lane 0 at ss_hot. L 0.5 um keeps the I and Q currents within 0.4 %} 460 2040 0 0 0.2 0.2 {}
+T {driver tail, 2.7 mA at tt for 0.53 V p-p at lane 0 at ss_hot. L 0.5 um keeps the I and Q currents within 0.4 %} 460 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=M16 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
 C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=QN}
 C {lab_pin.sym} 780 2000 0 0 {name=l138 lab=PQP}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=QP}
 C {lab_pin.sym} 1180 2000 0 0 {name=l142 lab=PQN}
 C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=TQ}
 C {lab_pin.sym} 1220 2000 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.5u w=1200u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=228p as=229.2p pd=1314u ps=1322.6u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.5u w=1120u ng=280 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=212.8p as=214p pd=1226.4u ps=1235u}
 C {lab_pin.sym} 1620 1970 0 1 {name=l145 lab=TQ}
 C {lab_pin.sym} 1580 2000 0 0 {name=l146 lab=TB}
 C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=VSS}
