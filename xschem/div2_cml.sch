@@ -20,24 +20,24 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {diode for the 20 uA that IB sinks} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.95p as=1.7p pd=5.76u ps=11.36u}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=CKB}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-T {40 uA into the clock replica} 460 40 0 0 0.2 0.2 {}
+T {50 uA into the clock replica: the latch current that steepens the latch edges within the 16 mW at tt} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MB3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=TB}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
 T {80 uA into the tail diode} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=CKB}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=CKB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {replica of a clock switch, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
+T {replica of a clock switch at 1/16 of its width, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6.08p as=7.28p pd=35.04u ps=43.64u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TB}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
@@ -58,17 +58,17 @@ T {input coupling, VCO outputs sit at 0 V} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 0 {name=l27 lab=CKN}
 C {lab_pin.sym} 1200 280 0 0 {name=l28 lab=CKNI}
-C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 220 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1600 280 0 0 {name=l30 lab=XP}
-T {latch load, 480 ohm on 45 um2: a 7 um2 load gave 0.29 deg of spacing sigma} 1660 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {latch load, 400 ohm for the raised latch current. 38 um2, since a 7 um2 load gave 0.29 deg of spacing sigma} 1660 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 0 530 0 0 {name=l32 lab=XN}
-C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 400 530 0 0 {name=l34 lab=YP}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=5e-6 l=9.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 800 530 0 0 {name=l36 lab=YN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 420 720 0 1 {name=l49 lab=XP}
 C {lab_pin.sym} 380 750 0 0 {name=l50 lab=XN}
 C {lab_pin.sym} 420 780 0 1 {name=l51 lab=HM}
 C {lab_pin.sym} 420 750 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M5 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 820 720 0 1 {name=l53 lab=TM}
 C {lab_pin.sym} 780 750 0 0 {name=l54 lab=CKPI}
 C {lab_pin.sym} 820 780 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 820 750 0 1 {name=l56 lab=VSS}
-T {clock switch, no tail for headroom; 8 um still divides at ss_hot} 860 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+T {clock switch, no tail for headroom. 16 um: at 8 um its offset gave 0.27 deg of spacing sigma} 860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 720 0 1 {name=l57 lab=HM}
 C {lab_pin.sym} 1180 750 0 0 {name=l58 lab=CKNI}
 C {lab_pin.sym} 1220 780 0 1 {name=l59 lab=VSS}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 820 970 0 1 {name=l73 lab=YP}
 C {lab_pin.sym} 780 1000 0 0 {name=l74 lab=YN}
 C {lab_pin.sym} 820 1030 0 1 {name=l75 lab=HS}
 C {lab_pin.sym} 820 1000 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M11 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 970 0 1 {name=l77 lab=TS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l78 lab=CKNI}
 C {lab_pin.sym} 1220 1030 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1220 1000 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M12 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M12 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1620 970 0 1 {name=l81 lab=HS}
 C {lab_pin.sym} 1580 1000 0 0 {name=l82 lab=CKPI}
 C {lab_pin.sym} 1620 1030 0 1 {name=l83 lab=VSS}
@@ -145,12 +145,12 @@ C {lab_pin.sym} 420 1220 0 1 {name=l89 lab=PIP}
 C {lab_pin.sym} 380 1250 0 0 {name=l90 lab=XN}
 C {lab_pin.sym} 420 1280 0 1 {name=l91 lab=TPI}
 C {lab_pin.sym} 420 1250 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.5u w=880u ng=220 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=167.2p as=168.4p pd=963.6u ps=972.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.5u w=800u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=152p as=153.2p pd=876u ps=884.6u}
 C {lab_pin.sym} 820 1220 0 1 {name=l93 lab=TPI}
 C {lab_pin.sym} 780 1250 0 0 {name=l94 lab=TB}
 C {lab_pin.sym} 820 1280 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l96 lab=VSS}
-T {pre-driver tail, 1.9 mA at tt: less leaves the driver gates short of 0.5 V p-p at ss_hot. L 0.5 um, because the 2 nm length spread at 0.26 um gave 0.17 deg of sigma} 860 1290 0 0 0.2 0.2 {}
+T {pre-driver tail, 1.8 mA at tt: less leaves the driver gates short of 0.5 V p-p at ss_hot. L 0.5 um, because the 2 nm length spread at 0.26 um gave 0.17 deg of sigma} 860 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M22 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 1220 0 1 {name=l97 lab=PQN}
 C {lab_pin.sym} 1180 1250 0 0 {name=l98 lab=YP}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1620 1220 0 1 {name=l101 lab=PQP}
 C {lab_pin.sym} 1580 1250 0 0 {name=l102 lab=YN}
 C {lab_pin.sym} 1620 1280 0 1 {name=l103 lab=TPQ}
 C {lab_pin.sym} 1620 1250 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.5u w=880u ng=220 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=167.2p as=168.4p pd=963.6u ps=972.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.5u w=800u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=152p as=153.2p pd=876u ps=884.6u}
 C {lab_pin.sym} 20 1470 0 1 {name=l105 lab=TPQ}
 C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=TB}
 C {lab_pin.sym} 20 1530 0 1 {name=l107 lab=VSS}
@@ -204,12 +204,12 @@ C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=IP}
 C {lab_pin.sym} -20 2000 0 0 {name=l130 lab=PIN}
 C {lab_pin.sym} 20 2030 0 1 {name=l131 lab=TI}
 C {lab_pin.sym} 20 2000 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.5u w=1320u ng=330 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=250.8p as=252p pd=1445.4u ps=1454u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.5u w=1120u ng=280 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=212.8p as=214p pd=1226.4u ps=1235u}
 C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=TI}
 C {lab_pin.sym} 380 2000 0 0 {name=l134 lab=TB}
 C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=VSS}
-T {driver tail, 3.0 mA at tt for 0.5 V p-p at lane 0 at ss_hot. L 0.5 um keeps the I and Q currents within 0.4 %} 460 2040 0 0 0.2 0.2 {}
+T {driver tail, 2.7 mA at tt for 0.53 V p-p at lane 0 at ss_hot. L 0.5 um keeps the I and Q currents within 0.4 %} 460 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=M16 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
 C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=QN}
 C {lab_pin.sym} 780 2000 0 0 {name=l138 lab=PQP}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=QP}
 C {lab_pin.sym} 1180 2000 0 0 {name=l142 lab=PQN}
 C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=TQ}
 C {lab_pin.sym} 1220 2000 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.5u w=1320u ng=330 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=250.8p as=252p pd=1445.4u ps=1454u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.5u w=1120u ng=280 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=212.8p as=214p pd=1226.4u ps=1235u}
 C {lab_pin.sym} 1620 1970 0 1 {name=l145 lab=TQ}
 C {lab_pin.sym} 1580 2000 0 0 {name=l146 lab=TB}
 C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=VSS}
