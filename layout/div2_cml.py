@@ -128,7 +128,7 @@ for i_name, q_name in Q_DEVICE.items():
     assert table[i_name] == table[q_name], f"{i_name} and {q_name} differ"
 
 # Set the floor plan of a half (um from the axis)
-TRACK_Y0, TRACK_PITCH, TRACKS = 0.7, 0.8, 6
+TRACK_Y0, TRACK_PITCH, TRACKS = 1.1, 0.8, 6
 BAND_Y = TRACK_Y0 + TRACK_PITCH * (TRACKS - 1) + 1.0
 GAP = 1.4
 resistor_top = max(RPPD[name][1] for name in ("RL1", "RP1", "RO1")) + 0.43
