@@ -143,6 +143,7 @@ HALF = RAIL_B + 0.7
 # Assign the channel tracks, counted from the axis
 # Nets that share a track end before the next one starts. XP and XN lie two tracks apart, each with
 # a latch tail node as its outer neighbour; IN and IP, and PIN and PIP, are spaced the same way.
+# CKB, TB and IB run in the I half only, left of every I and Q signal track; RB2 reaches CKB across the axis.
 TRACK = {"TM": 0, "PIN": 0, "IB": 0, "XP": 1, "IN": 1, "CKB": 1, "TB": 2,
          "XN": 3, "IP": 3, "HM": 4, "PIP": 4, "CKPI": 5}
 I_OF = {q_net: i_net for i_net, q_net in Q_NET.items() if i_net in I_HOME}
@@ -238,7 +239,7 @@ def half(q, x):
     vdd_spans = []
     spots = {}
 
-    # Bias mirror, drawn in the I half only; the Q half keeps its place empty
+    # Place the bias mirror in the I half only; the Q half keeps its place empty
     well = x
     for name, gate, drain in [("MB1", "IB", "IB"), ("MB2", "IB", "CKB"), ("MB3", "IB", "TB")]:
         if not q:
@@ -260,7 +261,7 @@ def half(q, x):
         if name == "MB4":
             spots["tb"] = x - GAP / 2
 
-    # Clock bias resistor, lying along the channel
+    # Lay the clock bias resistor along the channel
     resistor = dev("RB1")
     w, l = RPPD[resistor]
     place(resistor, x + l + 0.6, BAND_Y + 0.3, pya.DTrans.R90)
@@ -269,7 +270,7 @@ def half(q, x):
         stubs.append((name, rx, BAND_Y + 0.3 + w / 2))
     x += l + 1.2 + GAP + 0.6
 
-    # Latch loads
+    # Stand the latch loads
     start = x
     x = load(dev("RL1"), x, net("XP")) + GAP
     x = load(dev("RL2"), x, net("XN")) + GAP
@@ -278,7 +279,7 @@ def half(q, x):
     spots["cap"] = x - 0.5 - GAP / 2
     stubs.append((net("CKPI"), spots["cap"], None))
 
-    # Latch: clock switches outside the sensing pair and the cross-coupled pair
+    # Place the latch: clock switches outside the sensing pair and the cross-coupled pair
     # A gate that crosses to the other half's track leaves from the first finger in the I half and
     # from the last in the Q half, so that the two crossing stubs of a pair do not meet.
     x = mos(dev("M5"), x, net("CKPI"), net("TM"), "VSS") + GAP
@@ -289,7 +290,7 @@ def half(q, x):
     x += GAP
     x = mos(dev("M6"), x, net("CKNI"), net("HM"), "VSS", mirror=True, gate_index=cross) + GAP
 
-    # Pre-driver pair with its loads, fed from its tail above
+    # Place the pre-driver pair, fed from its tail above, and its loads
     x, spots["pre"], spots["pre_bar"] = pair(dev("M19"), dev("M20"), x, (net("XP"), net("XN")),
                                              (net("PIN"), net("PIP")), net("TPI"), tail=True)
     x += GAP + 0.6
@@ -299,7 +300,7 @@ def half(q, x):
     vdd_spans.append((start, x - GAP))
     x += 0.6
 
-    # Driver pair with its loads
+    # Place the driver pair and its loads
     x, spots["driver"], spots["driver_bar"] = pair(dev("M13"), dev("M14"), x, (net("PIP"), net("PIN")),
                                                    (net("IN"), net("IP")), net("TI"), tail=True)
     x += GAP + 0.6
@@ -309,7 +310,7 @@ def half(q, x):
     vdd_spans.append((start, x - GAP))
     spots["end"] = x - GAP
 
-    # VDD segments, joined on Metal3
+    # Draw the VDD segments, joined on Metal3
     for low, high in vdd_spans:
         rect("Metal1", low, VDD_Y, high, VDD_Y + 0.7)
         for vx in (low + 0.4, high - 0.4):
