@@ -268,15 +268,9 @@ def half(q, x):
     for name, rx in [("CKB", x + 0.32), (net("CKPI"), x + l + 0.88)]:
         via1(rx, BAND_Y + 0.3 + w / 2)
         stubs.append((name, rx, BAND_Y + 0.3 + w / 2))
-    x += l + 1.2 + GAP + 0.6
+    x += l + 1.2 + GAP + 1.0
 
-    # Stand the latch loads
-    start = x
-    x = load(dev("RL1"), x, net("XP")) + GAP
-    x = load(dev("RL2"), x, net("XN")) + GAP
-    vdd_spans.append((start, x - GAP))
-    x += 0.6
-    spots["cap"] = x - 0.5 - GAP / 2
+    spots["cap"] = x - 1.2
     stubs.append((net("CKPI"), spots["cap"], None))
 
     # Place the latch: clock switches outside the sensing pair and the cross-coupled pair
@@ -289,6 +283,14 @@ def half(q, x):
     x, _, _ = pair(dev("M3"), dev("M4"), x, (net("XP"), net("XN")), (net("XN"), net("XP")), net("HM"))
     x += GAP
     x = mos(dev("M6"), x, net("CKNI"), net("HM"), "VSS", mirror=True, gate_index=cross) + GAP
+
+    # Stand the latch loads between the latch and the pre-driver, inside the span of the latch nets
+    x += 0.6
+    start = x
+    x = load(dev("RL1"), x, net("XP")) + GAP
+    x = load(dev("RL2"), x, net("XN")) + GAP
+    vdd_spans.append((start, x - GAP))
+    x += 0.6
 
     # Place the pre-driver pair, fed from its tail above, and its loads
     x, spots["pre"], spots["pre_bar"] = pair(dev("M19"), dev("M20"), x, (net("XP"), net("XN")),
