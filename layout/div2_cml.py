@@ -326,12 +326,16 @@ draw = False
 band = half(False, 0)[0]["end"]
 draw = True
 WIDTH = max(band + 5.0, width("M15") + 3.0)
-tail_driver_x = WIDTH - 1.5 - width("M15")
-tail_pre_x = WIDTH - 1.5 - width("M21")
 labels = []
 spots, i_stubs = half(False, WIDTH - 2.0 - band)
 _, q_stubs = half(True, WIDTH - 2.0 - band)
-assert tail_pre_x + 1.0 < min(spots["tb"], spots["pre"]), "pre-driver tail does not reach its pair"
+
+# Align each tail to the right edge, or to the TB column when it is shorter than the band
+tail_pre_x = min(WIDTH - 1.5 - width("M21"), spots["tb"] - 1.0)
+tail_driver_x = min(WIDTH - 1.5 - width("M15"), spots["tb"] - 1.0)
+tb_span = (max(tail_pre_x, tail_driver_x) + 0.3, min(tail_pre_x + width("M21"), tail_driver_x + width("M15")) - 0.3)
+assert tail_pre_x + width("M21") > spots["pre"] + 1.0, "pre-driver tail does not reach its pair"
+assert tail_driver_x + width("M15") > spots["driver"] + 1.0, "driver tail does not reach its pair"
 
 
 # Draw the tails of one half: the pre-driver tail stands on rail A, the driver tail hangs from rail B
@@ -364,8 +368,7 @@ def tails(q):
                 rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, RAIL_B + 0.1)
 
     # Join the two gate straps as one TB bar
-    rect("Metal1", tail_pre_x + 0.3, TAIL_PRE_Y + finger("M21") + 0.2,
-         tail_pre_x + width("M21") - 0.3, TAIL_DRIVER_Y - 0.2)
+    rect("Metal1", tb_span[0], TAIL_PRE_Y + finger("M21") + 0.2, tb_span[1], TAIL_DRIVER_Y - 0.2)
 
     # Drop the pre-driver tail's drain to its pair's bar on Metal2
     rect("Metal2", spots["pre"] - 0.1, spots["pre_bar"], spots["pre"] + 0.1, TAIL_PRE_Y + finger("M21") / 2)
