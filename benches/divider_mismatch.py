@@ -18,10 +18,21 @@ FREQUENCY = quad.MISMATCH_HZ
 ROUTE_ENDS = quad.ROUTE_ENDS
 
 # Device groups of div2_cml that can carry mismatch alone
-LATCHES = {f"XM{index}" for index in range(1, 13)} | {f"XRL{index}" for index in range(1, 5)}
-PRE_DRIVERS = {f"XM{index}" for index in range(19, 25)} | {f"XRP{index}" for index in range(1, 5)}
-ROUTE_DRIVERS = {f"XM{index}" for index in range(13, 19)} | {f"XRO{index}" for index in range(1, 5)}
-GROUPS = {"divider": None, "latches": LATCHES, "pre-drivers": PRE_DRIVERS, "route drivers": ROUTE_DRIVERS}
+PARTS = {
+    "clock switches": {"XM5", "XM6", "XM11", "XM12"},
+    "latch pairs": {f"XM{index}" for index in (1, 2, 3, 4, 7, 8, 9, 10)},
+    "latch loads": {f"XRL{index}" for index in range(1, 5)},
+    "pre-driver pairs": {"XM19", "XM20", "XM22", "XM23"},
+    "pre-driver tails": {"XM21", "XM24"},
+    "pre-driver loads": {f"XRP{index}" for index in range(1, 5)},
+    "driver pairs": {"XM13", "XM14", "XM16", "XM17"},
+    "driver tails": {"XM15", "XM18"},
+    "driver loads": {f"XRO{index}" for index in range(1, 5)},
+}
+LATCHES = PARTS["clock switches"] | PARTS["latch pairs"] | PARTS["latch loads"]
+PRE_DRIVERS = PARTS["pre-driver pairs"] | PARTS["pre-driver tails"] | PARTS["pre-driver loads"]
+ROUTE_DRIVERS = PARTS["driver pairs"] | PARTS["driver tails"] | PARTS["driver loads"]
+GROUPS = {"divider": None, "latches": LATCHES, "pre-drivers": PRE_DRIVERS, "route drivers": ROUTE_DRIVERS, **PARTS}
 
 # Converter pins as capacitors: about 17.5 fF each at 0.5 V p-p, two a wire at lane 0 and one for the
 # feedback converter or its dummy

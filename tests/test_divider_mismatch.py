@@ -86,3 +86,15 @@ def test_mismatch_stays_on_the_chosen_group():
 
 def test_whole_divider_keeps_every_device():
     assert split.quiet_except(NETLIST, None) == NETLIST
+
+
+def test_parts_are_disjoint_and_make_up_the_groups():
+    print("groups: every device of a group in exactly one part")
+    parts = list(split.PARTS.values())
+    for index, part in enumerate(parts):
+        for other in parts[index + 1:]:
+            assert not part & other
+    assert set().union(*parts) == split.LATCHES | split.PRE_DRIVERS | split.ROUTE_DRIVERS
+    assert split.LATCHES == {f"XM{index}" for index in range(1, 13)} | {f"XRL{index}" for index in range(1, 5)}
+    assert split.ROUTE_DRIVERS == {f"XM{index}" for index in range(13, 19)} | {f"XRO{index}" for index in range(1, 5)}
+
