@@ -133,7 +133,8 @@ BAND_Y = TRACK_Y0 + TRACK_PITCH * (TRACKS - 1) + 1.0
 GAP = 1.4
 resistor_top = max(RPPD[name][1] for name in ("RL1", "RP1", "RO1")) + 0.43
 nmos_top = max(finger(name) for name in ("M1", "M5", "M19", "M13", "MB5")) + 0.65
-VDD_Y = BAND_Y + max(resistor_top, nmos_top, finger("MB3") + 1.0) + 0.6
+pmos_height = max(finger(name) for name in ("MB1", "MB2", "MB3"))
+VDD_Y = BAND_Y + max(resistor_top, nmos_top, pmos_height + 1.0) + 0.6
 RAIL_A = VDD_Y + 1.7
 TAIL_PRE_Y = RAIL_A + 1.6
 TAIL_DRIVER_Y = TAIL_PRE_Y + finger("M21") + 1.2
@@ -247,16 +248,15 @@ def half(q, x):
         x += width(name) + GAP
     vdd_spans.append((well - 0.6, x - GAP + 0.6))
     if not q:
-        rect("NWell", well - 0.6, VDD_Y - finger("MB3") - 1.01, x - GAP + 0.6, VDD_Y + 0.8)
+        rect("NWell", well - 0.6, VDD_Y - pmos_height - 1.01, x - GAP + 0.6, VDD_Y + 0.8)
         rect("Activ", well - 0.3, VDD_Y + 0.2, x - GAP + 0.3, VDD_Y + 0.5)
         for index in range(int((x - GAP - well + 0.2) / 0.36)):
             square("Cont", well - 0.1 + index * 0.36, VDD_Y + 0.35, 0.08)
     spots["vdd"] = well + 0.4
     x += 1.6
-    for name in ("MB4", "MB5"):
+    for name, diode in [("MB4", "CKB"), ("MB5", "TB")]:
         if not q:
-            mos(name, x, {"MB4": "CKB", "MB5": "TB"}[name], {"MB4": "CKB", "MB5": "TB"}[name], "VSS",
-                gate_index=-1)
+            mos(name, x, diode, diode, "VSS", gate_index=-1)
         x += width(name) + GAP
         if name == "MB4":
             spots["tb"] = x - GAP / 2
