@@ -1,12 +1,12 @@
 * lisle-quad PLL core
 
-* Lane CML route, one wire
-* Estimated for a 300 um route: 0.2 fF/um and 0.1 ohm/um on the upper metal.
-.subckt lane_route A B
-Cw_near A 0 30f
-Rw A B 30
-Cw_far B 0 30f
-.ends lane_route
+* Trunk section between two lane taps, one wire
+* 75 um of upper metal at the kit's estimate of 0.2 fF/um and 0.1 ohm/um.
+.subckt trunk_section A B
+Cw_near A 0 7.5f
+Rw A B 7.5
+Cw_far B 0 7.5f
+.ends trunk_section
 
 * Converter inputs of a lane that is not simulated, two converters a node. The loop bench sets the
 * side from the converter's measured input capacitance; 4.8 um holds two pins of about 17 fF.
@@ -40,30 +40,34 @@ Cw_fb4g FB4G VSS 4f
 Cw_dummy DUMMY4G VSS 4f
 xdiv16 VDD_FB VSS FB4G DIV_RSTB FB tspc_div16
 
-* Lane 0 through its routes
-xri0 IP IP_L0 lane_route
-xrn0 IN IN_L0 lane_route
-xrq0 QP QP_L0 lane_route
-xrqn0 QN QN_L0 lane_route
+* One trunk a phase wire. The core sits at one end of the four lanes and each lane's converters sit
+* beside its samplers, so every wire runs 300 um past lanes 3, 2 and 1 to lane 0 at the far end. Lane 0
+* is the simulated one because it sees the least swing and the longest delay.
+xri3 IP IP_L3 trunk_section
+xrn3 IN IN_L3 trunk_section
+xrq3 QP QP_L3 trunk_section
+xrqn3 QN QN_L3 trunk_section
+xri2 IP_L3 IP_L2 trunk_section
+xrn2 IN_L3 IN_L2 trunk_section
+xrq2 QP_L3 QP_L2 trunk_section
+xrqn2 QN_L3 QN_L2 trunk_section
+xri1 IP_L2 IP_L1 trunk_section
+xrn1 IN_L2 IN_L1 trunk_section
+xrq1 QP_L2 QP_L1 trunk_section
+xrqn1 QN_L2 QN_L1 trunk_section
+xri0 IP_L1 IP_L0 trunk_section
+xrn0 IN_L1 IN_L0 trunk_section
+xrq0 QP_L1 QP_L0 trunk_section
+xrqn0 QN_L1 QN_L0 trunk_section
+
+* Lane 0 on its converters
 xlane0 VDD_LANE VSS IP_L0 IN_L0 QP_L0 QN_L0 IB_LANE OI OQ OIB OQB lane
 
-* Lanes 1 to 3: routes and converter inputs only
-xri1 IP IP_L1 lane_route
-xrn1 IN IN_L1 lane_route
-xrq1 QP QP_L1 lane_route
-xrqn1 QN QN_L1 lane_route
+* Lanes 1 to 3: converter inputs at their taps
 xli1 IP_L1 IN_L1 VSS lane_load side={load_side}
 xlq1 QP_L1 QN_L1 VSS lane_load side={load_side}
-xri2 IP IP_L2 lane_route
-xrn2 IN IN_L2 lane_route
-xrq2 QP QP_L2 lane_route
-xrqn2 QN QN_L2 lane_route
 xli2 IP_L2 IN_L2 VSS lane_load side={load_side}
 xlq2 QP_L2 QN_L2 VSS lane_load side={load_side}
-xri3 IP IP_L3 lane_route
-xrn3 IN IN_L3 lane_route
-xrq3 QP QP_L3 lane_route
-xrqn3 QN QN_L3 lane_route
 xli3 IP_L3 IN_L3 VSS lane_load side={load_side}
 xlq3 QP_L3 QN_L3 VSS lane_load side={load_side}
 .ends clock_tree

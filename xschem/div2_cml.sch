@@ -20,30 +20,30 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {diode for the 20 uA that IB sinks} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MB2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.95p as=1.7p pd=5.76u ps=11.36u}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=CKB}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-T {40 uA into the clock replica} 460 40 0 0 0.2 0.2 {}
+T {50 uA into the clock replica: the latch current that steepens the latch edges within the 16 mW at tt} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MB3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=IB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=TB}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
 T {80 uA into the tail diode} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=CKB}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=CKB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {replica of a clock switch, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
+T {replica of a clock switch at 1/16 of its width, sets its gate bias} 1260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MB5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6.08p as=7.28p pd=35.04u ps=43.64u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TB}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {tail diode, 20 uA/um like every tail} 1660 40 0 0 0.2 0.2 {}
+T {tail diode at the tails' L of 0.5 um, so the mirror ratio holds over the corners} 1660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=RB1 w=0.5e-6 l=19.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 220 0 0 {name=l21 lab=CKB}
 C {lab_pin.sym} 0 280 0 0 {name=l22 lab=CKPI}
@@ -58,17 +58,17 @@ T {input coupling, VCO outputs sit at 0 V} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 0 {name=l27 lab=CKN}
 C {lab_pin.sym} 1200 280 0 0 {name=l28 lab=CKNI}
-C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RL1 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 220 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1600 280 0 0 {name=l30 lab=XP}
-T {load, 500 ohm: the latches drive only the pre-drivers} 1660 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {latch load, 400 ohm for the raised latch current. 38 um2, since a 7 um2 load gave 0.29 deg of spacing sigma} 1660 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RL2 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 470 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 0 530 0 0 {name=l32 lab=XN}
-C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RL3 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 470 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 400 530 0 0 {name=l34 lab=YP}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=2e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 800 530 0 0 {name=l36 lab=YN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.28p as=2.88p pd=14.28u ps=18.88u}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 420 720 0 1 {name=l49 lab=XP}
 C {lab_pin.sym} 380 750 0 0 {name=l50 lab=XN}
 C {lab_pin.sym} 420 780 0 1 {name=l51 lab=HM}
 C {lab_pin.sym} 420 750 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M5 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 820 720 0 1 {name=l53 lab=TM}
 C {lab_pin.sym} 780 750 0 0 {name=l54 lab=CKPI}
 C {lab_pin.sym} 820 780 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 820 750 0 1 {name=l56 lab=VSS}
-T {clock switch, no tail for headroom; 8 um still divides at ss_hot} 860 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+T {clock switch, no tail for headroom. 16 um: at 8 um its offset gave 0.27 deg of spacing sigma} 860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=M6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 720 0 1 {name=l57 lab=HM}
 C {lab_pin.sym} 1180 750 0 0 {name=l58 lab=CKNI}
 C {lab_pin.sym} 1220 780 0 1 {name=l59 lab=VSS}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 820 970 0 1 {name=l73 lab=YP}
 C {lab_pin.sym} 780 1000 0 0 {name=l74 lab=YN}
 C {lab_pin.sym} 820 1030 0 1 {name=l75 lab=HS}
 C {lab_pin.sym} 820 1000 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M11 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 970 0 1 {name=l77 lab=TS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l78 lab=CKNI}
 C {lab_pin.sym} 1220 1030 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1220 1000 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M12 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M12 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1620 970 0 1 {name=l81 lab=HS}
 C {lab_pin.sym} 1580 1000 0 0 {name=l82 lab=CKPI}
 C {lab_pin.sym} 1620 1030 0 1 {name=l83 lab=VSS}
@@ -145,12 +145,12 @@ C {lab_pin.sym} 420 1220 0 1 {name=l89 lab=PIP}
 C {lab_pin.sym} 380 1250 0 0 {name=l90 lab=XN}
 C {lab_pin.sym} 420 1280 0 1 {name=l91 lab=TPI}
 C {lab_pin.sym} 420 1250 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=9.12p as=10.32p pd=52.56u ps=61.16u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=M21 l=0.5u w=800u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=152p as=153.2p pd=876u ps=884.6u}
 C {lab_pin.sym} 820 1220 0 1 {name=l93 lab=TPI}
 C {lab_pin.sym} 780 1250 0 0 {name=l94 lab=TB}
 C {lab_pin.sym} 820 1280 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l96 lab=VSS}
-T {pre-driver tail, 0.8 mA at ss_hot} 860 1290 0 0 0.2 0.2 {}
+T {pre-driver tail, 1.8 mA at tt: less leaves the driver gates short of 0.5 V p-p at ss_hot. L 0.5 um, because the 2 nm length spread at 0.26 um gave 0.17 deg of sigma} 860 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M22 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
 C {lab_pin.sym} 1220 1220 0 1 {name=l97 lab=PQN}
 C {lab_pin.sym} 1180 1250 0 0 {name=l98 lab=YP}
@@ -162,159 +162,113 @@ C {lab_pin.sym} 1620 1220 0 1 {name=l101 lab=PQP}
 C {lab_pin.sym} 1580 1250 0 0 {name=l102 lab=YN}
 C {lab_pin.sym} 1620 1280 0 1 {name=l103 lab=TPQ}
 C {lab_pin.sym} 1620 1250 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=9.12p as=10.32p pd=52.56u ps=61.16u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M24 l=0.5u w=800u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=152p as=153.2p pd=876u ps=884.6u}
 C {lab_pin.sym} 20 1470 0 1 {name=l105 lab=TPQ}
 C {lab_pin.sym} -20 1500 0 0 {name=l106 lab=TB}
 C {lab_pin.sym} 20 1530 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RP1 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=RP1 w=4e-6 l=6.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 400 1530 0 0 {name=l110 lab=PIP}
-T {pre-driver load, 1 k} 460 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RP2 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {pre-driver load, 400 ohm holds the driver gates near 0.75 V; 24 um2, since 1.3 um2 gave 0.53 deg of sigma} 460 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=RP2 w=4e-6 l=6.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1470 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 800 1530 0 0 {name=l112 lab=PIN}
-C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RP3 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RP3 w=4e-6 l=6.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1470 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 1200 1530 0 0 {name=l114 lab=PQP}
-C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RP4 w=1e-6 l=3.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RP4 w=4e-6 l=6.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1470 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 1600 1530 0 0 {name=l116 lab=PQN}
-C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=CG1 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=PIP}
-C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=GIP}
-T {340 fF, 6 times the driver gate} 60 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1750 0 0 {name=CG2 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1720 0 0 {name=l119 lab=PIN}
-C {lab_pin.sym} 400 1780 0 0 {name=l120 lab=GIN}
-C {sg13g2_pr/cap_cmim.sym} 800 1750 0 0 {name=CG3 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1720 0 0 {name=l121 lab=PQP}
-C {lab_pin.sym} 800 1780 0 0 {name=l122 lab=GQP}
-C {sg13g2_pr/cap_cmim.sym} 1200 1750 0 0 {name=CG4 model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1720 0 0 {name=l123 lab=PQN}
-C {lab_pin.sym} 1200 1780 0 0 {name=l124 lab=GQN}
-C {sg13g2_pr/rppd.sym} 1600 1750 0 0 {name=RG1 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1720 0 0 {name=l125 lab=GB}
-C {lab_pin.sym} 1600 1780 0 0 {name=l126 lab=GIP}
-T {2.3 k, settles in 1 ns} 1660 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RG2 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l127 lab=GB}
-C {lab_pin.sym} 0 2030 0 0 {name=l128 lab=GIN}
-C {sg13g2_pr/rppd.sym} 400 2000 0 0 {name=RG3 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 1970 0 0 {name=l129 lab=GB}
-C {lab_pin.sym} 400 2030 0 0 {name=l130 lab=GQP}
-C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=RG4 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 1970 0 0 {name=l131 lab=GB}
-C {lab_pin.sym} 800 2030 0 0 {name=l132 lab=GQN}
-C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RD1 w=0.5e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=VDD}
-C {lab_pin.sym} 1200 2030 0 0 {name=l134 lab=GB}
-T {gate bias at 0.9 VDD, keeps the driver tail near 0.25 V} 1260 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RD2 w=0.5e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1970 0 0 {name=l135 lab=GB}
-C {lab_pin.sym} 1600 2030 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 2250 0 0 {name=RO1 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2220 0 0 {name=l137 lab=VDD}
-C {lab_pin.sym} 0 2280 0 0 {name=l138 lab=IP}
-T {driver load, 150 ohm: more drops the low side of the routes onto the driver tail} 60 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2250 0 0 {name=RO2 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 2220 0 0 {name=l139 lab=VDD}
-C {lab_pin.sym} 400 2280 0 0 {name=l140 lab=IN}
-C {sg13g2_pr/rppd.sym} 800 2250 0 0 {name=RO3 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 2220 0 0 {name=l141 lab=VDD}
-C {lab_pin.sym} 800 2280 0 0 {name=l142 lab=QP}
-C {sg13g2_pr/rppd.sym} 1200 2250 0 0 {name=RO4 w=4e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 2220 0 0 {name=l143 lab=VDD}
-C {lab_pin.sym} 1200 2280 0 0 {name=l144 lab=QN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2250 0 0 {name=M13 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 1620 2220 0 1 {name=l145 lab=IN}
-C {lab_pin.sym} 1580 2250 0 0 {name=l146 lab=GIP}
-C {lab_pin.sym} 1620 2280 0 1 {name=l147 lab=TI}
-C {lab_pin.sym} 1620 2250 0 1 {name=l148 lab=VSS}
-T {I driver pair} 1660 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=M14 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 20 2470 0 1 {name=l149 lab=IP}
-C {lab_pin.sym} -20 2500 0 0 {name=l150 lab=GIN}
-C {lab_pin.sym} 20 2530 0 1 {name=l151 lab=TI}
-C {lab_pin.sym} 20 2500 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=M15 l=0.26u w=216u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=41.04p as=42.24p pd=236.5u ps=245.1u}
-C {lab_pin.sym} 420 2470 0 1 {name=l153 lab=TI}
-C {lab_pin.sym} 380 2500 0 0 {name=l154 lab=TB}
-C {lab_pin.sym} 420 2530 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 420 2500 0 1 {name=l156 lab=VSS}
-T {driver tail, 3.56 mA at ss_hot: 4 C V f is 3.44 mA for 422 fF and 0.5 V} 460 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=M16 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 820 2470 0 1 {name=l157 lab=QN}
-C {lab_pin.sym} 780 2500 0 0 {name=l158 lab=GQP}
-C {lab_pin.sym} 820 2530 0 1 {name=l159 lab=TQ}
-C {lab_pin.sym} 820 2500 0 1 {name=l160 lab=VSS}
-T {Q driver pair} 860 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2500 0 0 {name=M17 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6p as=6p pd=38u ps=38u}
-C {lab_pin.sym} 1220 2470 0 1 {name=l161 lab=QP}
-C {lab_pin.sym} 1180 2500 0 0 {name=l162 lab=GQN}
-C {lab_pin.sym} 1220 2530 0 1 {name=l163 lab=TQ}
-C {lab_pin.sym} 1220 2500 0 1 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=M18 l=0.26u w=216u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=41.04p as=42.24p pd=236.5u ps=245.1u}
-C {lab_pin.sym} 1620 2470 0 1 {name=l165 lab=TQ}
-C {lab_pin.sym} 1580 2500 0 0 {name=l166 lab=TB}
-C {lab_pin.sym} 1620 2530 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 1620 2500 0 1 {name=l168 lab=VSS}
-C {capa.sym} 0 2750 0 0 {name=Cw1 m=1 value=8f}
-C {lab_pin.sym} 0 2720 0 0 {name=l169 lab=XP}
+C {sg13g2_pr/rppd.sym} 0 1750 0 0 {name=RO1 w=4e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1720 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 0 1780 0 0 {name=l118 lab=IP}
+T {driver load, 310 ohm: more drops the trunk's low side onto the driver tail; 18 um2 for matching} 60 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=RO2 w=4e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1720 0 0 {name=l119 lab=VDD}
+C {lab_pin.sym} 400 1780 0 0 {name=l120 lab=IN}
+C {sg13g2_pr/rppd.sym} 800 1750 0 0 {name=RO3 w=4e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1720 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 800 1780 0 0 {name=l122 lab=QP}
+C {sg13g2_pr/rppd.sym} 1200 1750 0 0 {name=RO4 w=4e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1720 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 1200 1780 0 0 {name=l124 lab=QN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1750 0 0 {name=M13 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
+C {lab_pin.sym} 1620 1720 0 1 {name=l125 lab=IN}
+C {lab_pin.sym} 1580 1750 0 0 {name=l126 lab=PIP}
+C {lab_pin.sym} 1620 1780 0 1 {name=l127 lab=TI}
+C {lab_pin.sym} 1620 1750 0 1 {name=l128 lab=VSS}
+T {I driver pair, 8 um2 of gate at L 0.2: a 16 um2 pair cost 0.05 V of trunk swing at ss_hot} 1660 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M14 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
+C {lab_pin.sym} 20 1970 0 1 {name=l129 lab=IP}
+C {lab_pin.sym} -20 2000 0 0 {name=l130 lab=PIN}
+C {lab_pin.sym} 20 2030 0 1 {name=l131 lab=TI}
+C {lab_pin.sym} 20 2000 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=M15 l=0.5u w=1120u ng=280 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=212.8p as=214p pd=1226.4u ps=1235u}
+C {lab_pin.sym} 420 1970 0 1 {name=l133 lab=TI}
+C {lab_pin.sym} 380 2000 0 0 {name=l134 lab=TB}
+C {lab_pin.sym} 420 2030 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 420 2000 0 1 {name=l136 lab=VSS}
+T {driver tail, 2.7 mA at tt for 0.53 V p-p at lane 0 at ss_hot. L 0.5 um keeps the I and Q currents within 0.4 %} 460 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=M16 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
+C {lab_pin.sym} 820 1970 0 1 {name=l137 lab=QN}
+C {lab_pin.sym} 780 2000 0 0 {name=l138 lab=PQP}
+C {lab_pin.sym} 820 2030 0 1 {name=l139 lab=TQ}
+C {lab_pin.sym} 820 2000 0 1 {name=l140 lab=VSS}
+T {Q driver pair} 860 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=M17 l=0.2u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=7.6p as=8.8p pd=43.8u ps=52.4u}
+C {lab_pin.sym} 1220 1970 0 1 {name=l141 lab=QP}
+C {lab_pin.sym} 1180 2000 0 0 {name=l142 lab=PQN}
+C {lab_pin.sym} 1220 2030 0 1 {name=l143 lab=TQ}
+C {lab_pin.sym} 1220 2000 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M18 l=0.5u w=1120u ng=280 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=212.8p as=214p pd=1226.4u ps=1235u}
+C {lab_pin.sym} 1620 1970 0 1 {name=l145 lab=TQ}
+C {lab_pin.sym} 1580 2000 0 0 {name=l146 lab=TB}
+C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1620 2000 0 1 {name=l148 lab=VSS}
+C {capa.sym} 0 2250 0 0 {name=Cw1 m=1 value=8f}
+C {lab_pin.sym} 0 2220 0 0 {name=l149 lab=XP}
+C {lab_pin.sym} 0 2280 0 0 {name=l150 lab=VSS}
+T {40 um between latches and pre-drivers} 60 2290 0 0 0.2 0.2 {}
+C {capa.sym} 400 2250 0 0 {name=Cw2 m=1 value=8f}
+C {lab_pin.sym} 400 2220 0 0 {name=l151 lab=XN}
+C {lab_pin.sym} 400 2280 0 0 {name=l152 lab=VSS}
+C {capa.sym} 800 2250 0 0 {name=Cw3 m=1 value=8f}
+C {lab_pin.sym} 800 2220 0 0 {name=l153 lab=YP}
+C {lab_pin.sym} 800 2280 0 0 {name=l154 lab=VSS}
+C {capa.sym} 1200 2250 0 0 {name=Cw4 m=1 value=8f}
+C {lab_pin.sym} 1200 2220 0 0 {name=l155 lab=YN}
+C {lab_pin.sym} 1200 2280 0 0 {name=l156 lab=VSS}
+C {capa.sym} 1600 2250 0 0 {name=Cw5 m=1 value=6f}
+C {lab_pin.sym} 1600 2220 0 0 {name=l157 lab=CKPI}
+C {lab_pin.sym} 1600 2280 0 0 {name=l158 lab=VSS}
+T {30 um clock spine} 1660 2290 0 0 0.2 0.2 {}
+C {capa.sym} 0 2500 0 0 {name=Cw6 m=1 value=6f}
+C {lab_pin.sym} 0 2470 0 0 {name=l159 lab=CKNI}
+C {lab_pin.sym} 0 2530 0 0 {name=l160 lab=VSS}
+C {capa.sym} 400 2500 0 0 {name=Cw7 m=1 value=4f}
+C {lab_pin.sym} 400 2470 0 0 {name=l161 lab=IP}
+C {lab_pin.sym} 400 2530 0 0 {name=l162 lab=VSS}
+T {20 um to the block edge} 460 2540 0 0 0.2 0.2 {}
+C {capa.sym} 800 2500 0 0 {name=Cw8 m=1 value=4f}
+C {lab_pin.sym} 800 2470 0 0 {name=l163 lab=IN}
+C {lab_pin.sym} 800 2530 0 0 {name=l164 lab=VSS}
+C {capa.sym} 1200 2500 0 0 {name=Cw9 m=1 value=4f}
+C {lab_pin.sym} 1200 2470 0 0 {name=l165 lab=QP}
+C {lab_pin.sym} 1200 2530 0 0 {name=l166 lab=VSS}
+C {capa.sym} 1600 2500 0 0 {name=Cw10 m=1 value=4f}
+C {lab_pin.sym} 1600 2470 0 0 {name=l167 lab=QN}
+C {lab_pin.sym} 1600 2530 0 0 {name=l168 lab=VSS}
+C {capa.sym} 0 2750 0 0 {name=Cw11 m=1 value=4f}
+C {lab_pin.sym} 0 2720 0 0 {name=l169 lab=PIP}
 C {lab_pin.sym} 0 2780 0 0 {name=l170 lab=VSS}
-T {40 um between latches and pre-drivers} 60 2790 0 0 0.2 0.2 {}
-C {capa.sym} 400 2750 0 0 {name=Cw2 m=1 value=8f}
-C {lab_pin.sym} 400 2720 0 0 {name=l171 lab=XN}
+T {20 um to the driver gates} 60 2790 0 0 0.2 0.2 {}
+C {capa.sym} 400 2750 0 0 {name=Cw12 m=1 value=4f}
+C {lab_pin.sym} 400 2720 0 0 {name=l171 lab=PIN}
 C {lab_pin.sym} 400 2780 0 0 {name=l172 lab=VSS}
-C {capa.sym} 800 2750 0 0 {name=Cw3 m=1 value=8f}
-C {lab_pin.sym} 800 2720 0 0 {name=l173 lab=YP}
+C {capa.sym} 800 2750 0 0 {name=Cw13 m=1 value=4f}
+C {lab_pin.sym} 800 2720 0 0 {name=l173 lab=PQP}
 C {lab_pin.sym} 800 2780 0 0 {name=l174 lab=VSS}
-C {capa.sym} 1200 2750 0 0 {name=Cw4 m=1 value=8f}
-C {lab_pin.sym} 1200 2720 0 0 {name=l175 lab=YN}
+C {capa.sym} 1200 2750 0 0 {name=Cw14 m=1 value=4f}
+C {lab_pin.sym} 1200 2720 0 0 {name=l175 lab=PQN}
 C {lab_pin.sym} 1200 2780 0 0 {name=l176 lab=VSS}
-C {capa.sym} 1600 2750 0 0 {name=Cw5 m=1 value=6f}
-C {lab_pin.sym} 1600 2720 0 0 {name=l177 lab=CKPI}
-C {lab_pin.sym} 1600 2780 0 0 {name=l178 lab=VSS}
-T {30 um clock spine} 1660 2790 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=Cw6 m=1 value=6f}
-C {lab_pin.sym} 0 2970 0 0 {name=l179 lab=CKNI}
-C {lab_pin.sym} 0 3030 0 0 {name=l180 lab=VSS}
-C {capa.sym} 400 3000 0 0 {name=Cw7 m=1 value=4f}
-C {lab_pin.sym} 400 2970 0 0 {name=l181 lab=IP}
-C {lab_pin.sym} 400 3030 0 0 {name=l182 lab=VSS}
-T {20 um to the block edge} 460 3040 0 0 0.2 0.2 {}
-C {capa.sym} 800 3000 0 0 {name=Cw8 m=1 value=4f}
-C {lab_pin.sym} 800 2970 0 0 {name=l183 lab=IN}
-C {lab_pin.sym} 800 3030 0 0 {name=l184 lab=VSS}
-C {capa.sym} 1200 3000 0 0 {name=Cw9 m=1 value=4f}
-C {lab_pin.sym} 1200 2970 0 0 {name=l185 lab=QP}
-C {lab_pin.sym} 1200 3030 0 0 {name=l186 lab=VSS}
-C {capa.sym} 1600 3000 0 0 {name=Cw10 m=1 value=4f}
-C {lab_pin.sym} 1600 2970 0 0 {name=l187 lab=QN}
-C {lab_pin.sym} 1600 3030 0 0 {name=l188 lab=VSS}
-C {capa.sym} 0 3250 0 0 {name=Cw11 m=1 value=4f}
-C {lab_pin.sym} 0 3220 0 0 {name=l189 lab=PIP}
-C {lab_pin.sym} 0 3280 0 0 {name=l190 lab=VSS}
-T {20 um to the coupling capacitors} 60 3290 0 0 0.2 0.2 {}
-C {capa.sym} 400 3250 0 0 {name=Cw12 m=1 value=4f}
-C {lab_pin.sym} 400 3220 0 0 {name=l191 lab=PIN}
-C {lab_pin.sym} 400 3280 0 0 {name=l192 lab=VSS}
-C {capa.sym} 800 3250 0 0 {name=Cw13 m=1 value=4f}
-C {lab_pin.sym} 800 3220 0 0 {name=l193 lab=PQP}
-C {lab_pin.sym} 800 3280 0 0 {name=l194 lab=VSS}
-C {capa.sym} 1200 3250 0 0 {name=Cw14 m=1 value=4f}
-C {lab_pin.sym} 1200 3220 0 0 {name=l195 lab=PQN}
-C {lab_pin.sym} 1200 3280 0 0 {name=l196 lab=VSS}
-C {capa.sym} 1600 3250 0 0 {name=Cw15 m=1 value=3f}
-C {lab_pin.sym} 1600 3220 0 0 {name=l197 lab=GIP}
-C {lab_pin.sym} 1600 3280 0 0 {name=l198 lab=VSS}
-T {15 um to the driver gates} 1660 3290 0 0 0.2 0.2 {}
-C {capa.sym} 0 3500 0 0 {name=Cw16 m=1 value=3f}
-C {lab_pin.sym} 0 3470 0 0 {name=l199 lab=GIN}
-C {lab_pin.sym} 0 3530 0 0 {name=l200 lab=VSS}
-C {capa.sym} 400 3500 0 0 {name=Cw17 m=1 value=3f}
-C {lab_pin.sym} 400 3470 0 0 {name=l201 lab=GQP}
-C {lab_pin.sym} 400 3530 0 0 {name=l202 lab=VSS}
-C {capa.sym} 800 3500 0 0 {name=Cw18 m=1 value=3f}
-C {lab_pin.sym} 800 3470 0 0 {name=l203 lab=GQN}
-C {lab_pin.sym} 800 3530 0 0 {name=l204 lab=VSS}
