@@ -65,3 +65,7 @@ of 560 um, pre-driver tails of 288 um and loads of 360 and 580 ohm then give 0.5
 Open. The route swing is met at every corner. The divider draws 16.0 mW at tt against the 9 mW aim, and the
 driver pairs carry twice the old gate area. Once the AC-coupled converter lands, you can trade the extra swing
 for about 3 mW at tt as shown above. Below that, the latches and pre-drivers (about 7 mW at tt) must change.
+
+The matching changes in the note on the divider mismatch moved the latch current up and the tails down. The
+divider now draws 15.8 mW at tt and 12.1 mW at ss_hot, and the route swings 0.531 V at ss_hot, 0.661 V at tt
+and 0.741 V at ff_cold (schematic, quad bench). The trade above was measured before these changes.
