@@ -8,19 +8,19 @@ carries its own mismatch in every run. The converters are replaced by capacitive
 from the crossings of the lane-0 route differentials, either at each signal's mean (as an AC-coupled converter
 sees them) or at zero (as the old DC-coupled converter does).
 
-With the kept divider the whole divider gives 0.52 deg at tt and 0.62 deg at ss_hot at the mean, not 0.3 deg
+With the kept divider the whole divider gives 0.45 deg at tt and 0.55 deg at ss_hot at the mean, not 0.3 deg
 (schematic):
 
 | corner | mismatch on | sigma, every spacing, at the mean | I-Q sigma at the mean | worst error at the mean | sigma at zero |
 |---|---|---|---|---|---|
-| tt | whole divider | 0.52 deg | 0.58 deg | 1.67 deg | 0.95 deg |
-| tt | latches | 0.32 deg | 0.34 deg | 0.70 deg | 0.51 deg |
-| tt | pre-drivers | 0.25 deg | 0.17 deg | 0.62 deg | 0.66 deg |
-| tt | route drivers | 0.27 deg | 0.26 deg | 0.80 deg | 0.50 deg |
-| ss_hot | whole divider | 0.62 deg | 0.73 deg | 2.33 deg | 2.00 deg |
-| ss_hot | latches | 0.44 deg | 0.50 deg | 0.99 deg | 1.70 deg |
-| ss_hot | pre-drivers | 0.29 deg | 0.22 deg | 0.84 deg | 1.43 deg |
-| ss_hot | route drivers | 0.34 deg | 0.33 deg | 0.90 deg | 0.78 deg |
+| tt | whole divider | 0.45 deg | 0.50 deg | 1.41 deg | 0.84 deg |
+| tt | latches | 0.25 deg | 0.28 deg | 0.59 deg | 0.44 deg |
+| tt | pre-drivers | 0.21 deg | 0.14 deg | 0.53 deg | 0.56 deg |
+| tt | route drivers | 0.26 deg | 0.25 deg | 0.75 deg | 0.47 deg |
+| ss_hot | whole divider | 0.55 deg | 0.65 deg | 2.03 deg | 2.02 deg |
+| ss_hot | latches | 0.39 deg | 0.45 deg | 0.87 deg | 1.85 deg |
+| ss_hot | pre-drivers | 0.24 deg | 0.17 deg | 0.66 deg | 1.39 deg |
+| ss_hot | route drivers | 0.33 deg | 0.33 deg | 0.86 deg | 0.77 deg |
 
 The same deck gave these figures for the first trunk drivers, before the changes below:
 
@@ -39,19 +39,20 @@ A sigma from 20 seeds carries about 16 % of sampling spread, so you should read 
 0.03 deg between two runs of one part as noise. Runs of one part share their seeds.
 
 ## Cause
-Each part's share of the spacing sigma at the mean, at tt (`--group PART`, schematic):
+Each part's share of the spacing sigma at the mean (`--group PART`, schematic). The middle column is the
+divider after the fourth kept step below:
 
-| part | first trunk drivers | kept divider | kept divider, ss_hot |
+| part | first trunk drivers, tt | fourth step, ss_hot | kept divider, tt |
 |---|---|---|---|
-| clock switches | 0.27 deg | 0.19 deg | 0.23 deg |
-| latch pairs | 0.25 deg | 0.17 deg | 0.29 deg |
-| latch loads | 0.29 deg | 0.08 deg | 0.10 deg |
-| pre-driver pairs | 0.34 deg | 0.22 deg | 0.29 deg |
-| pre-driver loads | 0.53 deg | 0.11 deg | not run |
-| pre-driver tails | 0.17 deg | 0.04 deg | not run |
-| driver pairs | 0.27 deg | 0.26 deg | 0.30 deg |
-| driver loads | 0.12 deg | 0.05 deg | not run |
-| driver tails | not run | 0.03 deg | not run |
+| clock switches | 0.27 deg | 0.23 deg | 0.17 deg |
+| latch pairs | 0.25 deg | 0.29 deg | 0.14 deg |
+| latch loads | 0.29 deg | 0.10 deg | 0.08 deg |
+| pre-driver pairs | 0.34 deg | 0.29 deg | 0.18 deg |
+| pre-driver loads | 0.53 deg | not run | 0.10 deg |
+| pre-driver tails | 0.17 deg | not run | 0.06 deg |
+| driver pairs | 0.27 deg | 0.30 deg | 0.24 deg |
+| driver loads | 0.12 deg | not run | 0.05 deg |
+| driver tails | not run | not run | 0.04 deg |
 | clock bias resistors and replica | 0.02 deg | not run | not run |
 
 The kit's mismatch of a device is a threshold spread of 3.9 mV over the root of its area in um2, a mobility
@@ -88,11 +89,14 @@ Kept, one after the other (schematic; sigma from the split at tt; swing and powe
 | loads at the same resistance on 18 to 45 um2 of rppd | 0.66 deg | 0.519 / 0.704 / 0.806 V | 15.9 / 12.1 mW |
 | tails and tail diode at L 0.5 um, 880 and 1320 um | not run | 0.528 / 0.707 / 0.796 V | 15.9 / 12.3 mW |
 | clock switches 16 um, replica 1 um, driver tails 1200 um | not run | 0.543 / 0.685 / 0.767 V | 15.85 / 12.1 mW |
-| replica current 50 uA, latch loads 400 ohm, tails 800 and 1120 um | 0.52 deg | 0.531 / 0.661 / 0.741 V | 15.8 / 12.1 mW |
+| replica current 50 uA, latch loads 400 ohm, tails 800 and 1120 um | 0.52 deg | 0.531 / 0.661 / 0.741 V | 15.8 / 12.05 mW |
+| hold pairs 8 um (12 um before), driver tails 1160 um | 0.47 deg | 0.520 / 0.677 / 0.758 V | 15.8 / 12.0 mW |
+| track pairs 16 um (12 um before), driver tails 1120 um | 0.45 deg | 0.527 / 0.665 / 0.744 V | 15.8 / 12.0 mW |
 
 Every kept step divides at 7.84 and 8.16 GHz at every corner and at 7.2 and 8.75 GHz at ss_hot (route
 crossings against VCO crossings in a hand deck of the quad bench). The quad bench's error_deg stays between
-0.017 and 0.031 deg.
+0.017 and 0.031 deg. At ss_hot the whole divider gave 0.62 deg after the fourth step, 0.59 deg after the
+fifth and 0.55 deg after the last.
 
 Tried and not kept (schematic, tt split and ss_hot quad bench unless stated):
 
@@ -111,11 +115,13 @@ Tried and not kept (schematic, tt split and ss_hot quad bench unless stated):
 | pre-driver pairs 24u/0.13 um | pre-driver pairs 0.23 deg (0.22 before), latch pairs 0.22 deg (0.17 before) | 0.520 V | 12.1 mW ss_hot | more latch load |
 | clock coupling capacitors 18 um square (13 um kept) | clock switches 0.21 deg at ss_hot (0.23 before), latch pairs unchanged | 0.533 V | 12.1 mW ss_hot | within the noise, error_deg 0.048 deg at ss_hot |
 | pre-driver loads 300 ohm | driver pairs 0.27 deg (0.26 before) | 0.483 V | 12.3 mW ss_hot | the driver gates' common mode rose |
+| pre-driver tails 960 um with 330 ohm loads, driver tails 1000 um | driver pairs 0.23 deg (0.26 before), pre-driver pairs 0.21 deg (0.22 before) | 0.501 V | 16.0 mW tt | no margin left on swing or power |
 
 ## Status
-Open. The kept divider gives 0.52 deg at tt and 0.62 deg at ss_hot, against about 0.3 deg. It divides at
-every corner and band edge checked, swings at least 0.53 V at lane 0 at every corner, and draws 15.8 mW at
-tt. The parts left are the driver pairs (a delay spread through the pre-driver's output), the pre-driver
-pairs and latch pairs (offsets against the latch edge), and the clock switches, each 0.17 to 0.30 deg. Each
-of them needs a faster node ahead of it, which costs current that the 16 mW at tt does not leave. Until the
-AC-coupled converter lands, the quad bench's mismatch samples read the divider at zero threshold.
+Open. The kept divider gives 0.45 deg at tt and 0.55 deg at ss_hot, against about 0.3 deg. It divides at
+every corner and band edge checked, swings at least 0.527 V at lane 0 at every corner, and draws 15.8 mW at
+tt. The parts left at tt are the driver pairs (a delay spread through the pre-driver's output), the
+pre-driver pairs and latch pairs (offsets against the latch edge), and the clock switches, each 0.14 to
+0.24 deg. The latches carry most of the rest at ss_hot (0.39 deg). Each of these parts needs a faster node
+ahead of it, which costs current that the 16 mW at tt does not leave. Until the AC-coupled converter lands,
+the quad bench's mismatch samples read the divider at zero threshold.
