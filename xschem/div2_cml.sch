@@ -71,13 +71,13 @@ C {lab_pin.sym} 400 530 0 0 {name=l34 lab=YP}
 C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RL4 w=5e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 800 530 0 0 {name=l36 lab=YN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=4.4p pd=23.8u ps=28.4u}
 C {lab_pin.sym} 1220 470 0 1 {name=l37 lab=XN}
 C {lab_pin.sym} 1180 500 0 0 {name=l38 lab=YN}
 C {lab_pin.sym} 1220 530 0 1 {name=l39 lab=TM}
 C {lab_pin.sym} 1220 500 0 1 {name=l40 lab=VSS}
-T {track pair, inverted feedback from the slave. 16 um: with 12 um the latches gave 0.45 deg of spacing sigma at ss_hot, with 16 um 0.39 deg} 1260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+T {track pair, inverted feedback from the slave. 20 um: the latches gave 0.45, 0.39 and 0.36 deg of spacing sigma at ss_hot with 12, 16 and 20 um} 1260 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=M2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=4.4p pd=23.8u ps=28.4u}
 C {lab_pin.sym} 1620 470 0 1 {name=l41 lab=XP}
 C {lab_pin.sym} 1580 500 0 0 {name=l42 lab=YP}
 C {lab_pin.sym} 1620 530 0 1 {name=l43 lab=TM}
@@ -104,12 +104,12 @@ C {lab_pin.sym} 1220 720 0 1 {name=l57 lab=HM}
 C {lab_pin.sym} 1180 750 0 0 {name=l58 lab=CKNI}
 C {lab_pin.sym} 1220 780 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1220 750 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=M7 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=M7 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=4.4p pd=23.8u ps=28.4u}
 C {lab_pin.sym} 1620 720 0 1 {name=l61 lab=YN}
 C {lab_pin.sym} 1580 750 0 0 {name=l62 lab=XP}
 C {lab_pin.sym} 1620 780 0 1 {name=l63 lab=TS}
 C {lab_pin.sym} 1620 750 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.04p as=3.64p pd=19.04u ps=23.64u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M8 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.8p as=4.4p pd=23.8u ps=28.4u}
 C {lab_pin.sym} 20 970 0 1 {name=l65 lab=YP}
 C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=XN}
 C {lab_pin.sym} 20 1030 0 1 {name=l67 lab=TS}

@@ -8,16 +8,17 @@ carries its own mismatch in every run. The converters are replaced by capacitive
 from the crossings of the lane-0 route differentials, either at each signal's mean (as an AC-coupled converter
 sees them) or at zero (as the old DC-coupled converter does).
 
-With the kept divider the whole divider gives 0.45 deg at tt and 0.55 deg at ss_hot at the mean, not 0.3 deg
-(schematic):
+With the kept divider the whole divider gives 0.44 deg at tt and 0.53 deg at ss_hot at the mean, not 0.3 deg
+(schematic). The rows of the groups were run with track pairs of 16 um, one step before the kept 20 um, which
+gave 0.36 deg for the latches at ss_hot:
 
 | corner | mismatch on | sigma, every spacing, at the mean | I-Q sigma at the mean | worst error at the mean | sigma at zero |
 |---|---|---|---|---|---|
-| tt | whole divider | 0.45 deg | 0.50 deg | 1.41 deg | 0.84 deg |
+| tt | whole divider | 0.44 deg | 0.48 deg | 1.37 deg | 0.84 deg |
 | tt | latches | 0.25 deg | 0.28 deg | 0.59 deg | 0.44 deg |
 | tt | pre-drivers | 0.21 deg | 0.14 deg | 0.53 deg | 0.56 deg |
 | tt | route drivers | 0.26 deg | 0.25 deg | 0.75 deg | 0.47 deg |
-| ss_hot | whole divider | 0.55 deg | 0.65 deg | 2.03 deg | 2.02 deg |
+| ss_hot | whole divider | 0.53 deg | 0.62 deg | 1.91 deg | 1.85 deg |
 | ss_hot | latches | 0.39 deg | 0.45 deg | 0.87 deg | 1.85 deg |
 | ss_hot | pre-drivers | 0.24 deg | 0.17 deg | 0.66 deg | 1.39 deg |
 | ss_hot | route drivers | 0.33 deg | 0.33 deg | 0.86 deg | 0.77 deg |
@@ -40,7 +41,7 @@ A sigma from 20 seeds carries about 16 % of sampling spread, so you should read 
 
 ## Cause
 Each part's share of the spacing sigma at the mean (`--group PART`, schematic). The middle column is the
-divider after the fourth kept step below:
+divider after the fourth kept step below, the last one the divider with track pairs of 16 um:
 
 | part | first trunk drivers, tt | fourth step, ss_hot | kept divider, tt |
 |---|---|---|---|
@@ -92,11 +93,12 @@ Kept, one after the other (schematic; sigma from the split at tt; swing and powe
 | replica current 50 uA, latch loads 400 ohm, tails 800 and 1120 um | 0.52 deg | 0.531 / 0.661 / 0.741 V | 15.8 / 12.05 mW |
 | hold pairs 8 um (12 um before), driver tails 1160 um | 0.47 deg | 0.520 / 0.677 / 0.758 V | 15.8 / 12.0 mW |
 | track pairs 16 um (12 um before), driver tails 1120 um | 0.45 deg | 0.527 / 0.665 / 0.744 V | 15.8 / 12.0 mW |
+| track pairs 20 um | 0.44 deg | 0.531 / 0.663 / 0.742 V | 15.9 / 12.1 mW |
 
 Every kept step divides at 7.84 and 8.16 GHz at every corner and at 7.2 and 8.75 GHz at ss_hot (route
 crossings against VCO crossings in a hand deck of the quad bench). The quad bench's error_deg stays between
 0.017 and 0.031 deg. At ss_hot the whole divider gave 0.62 deg after the fourth step, 0.59 deg after the
-fifth and 0.55 deg after the last.
+fifth, 0.55 deg after the sixth and 0.53 deg after the last.
 
 Tried and not kept (schematic, tt split and ss_hot quad bench unless stated):
 
@@ -118,10 +120,10 @@ Tried and not kept (schematic, tt split and ss_hot quad bench unless stated):
 | pre-driver tails 960 um with 330 ohm loads, driver tails 1000 um | driver pairs 0.23 deg (0.26 before), pre-driver pairs 0.21 deg (0.22 before) | 0.501 V | 16.0 mW tt | no margin left on swing or power |
 
 ## Status
-Open. The kept divider gives 0.45 deg at tt and 0.55 deg at ss_hot, against about 0.3 deg. It divides at
-every corner and band edge checked, swings at least 0.527 V at lane 0 at every corner, and draws 15.8 mW at
+Open. The kept divider gives 0.44 deg at tt and 0.53 deg at ss_hot, against about 0.3 deg. It divides at
+every corner and band edge checked, swings at least 0.531 V at lane 0 at every corner, and draws 15.9 mW at
 tt. The parts left at tt are the driver pairs (a delay spread through the pre-driver's output), the
 pre-driver pairs and latch pairs (offsets against the latch edge), and the clock switches, each 0.14 to
-0.24 deg. The latches carry most of the rest at ss_hot (0.39 deg). Each of these parts needs a faster node
+0.24 deg. The latches carry most of the rest at ss_hot (0.36 deg). Each of these parts needs a faster node
 ahead of it, which costs current that the 16 mW at tt does not leave. Until the AC-coupled converter lands,
 the quad bench's mismatch samples read the divider at zero threshold.

@@ -42,8 +42,8 @@ node and the on device fell into deep triode.
 ## Status
 Met with one trunk a wire and the new route drivers: 0.525 V at ss_hot, 0.707 V at tt and 0.811 V at ff_cold
 (schematic, `python3 -m lisle.hand quad --corner CORNER`). Their power is still open (see the note on the trunk
-route drivers). After the matching changes in the note on the divider mismatch the swing is 0.527 V at ss_hot,
-0.665 V at tt and 0.744 V at ff_cold.
+route drivers). After the matching changes in the note on the divider mismatch the swing is 0.531 V at ss_hot,
+0.663 V at tt and 0.742 V at ff_cold.
 
 With the star routes the converters switched with the kept 0.274 V at every corner after their inverter change,
 and the quad bench met its corner row (0.31 degrees at ss_hot).

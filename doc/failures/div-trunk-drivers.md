@@ -67,5 +67,5 @@ driver pairs carry twice the old gate area. Once the AC-coupled converter lands,
 for about 3 mW at tt as shown above. Below that, the latches and pre-drivers (about 7 mW at tt) must change.
 
 The matching changes in the note on the divider mismatch moved the latch current up and the tails down. The
-divider now draws 15.8 mW at tt and 12.0 mW at ss_hot, and the route swings 0.527 V at ss_hot, 0.665 V at tt
-and 0.744 V at ff_cold (schematic, quad bench). The trade above was measured before these changes.
+divider now draws 15.9 mW at tt and 12.1 mW at ss_hot, and the route swings 0.531 V at ss_hot, 0.663 V at tt
+and 0.742 V at ff_cold (schematic, quad bench). The trade above was measured before these changes.
