@@ -97,7 +97,7 @@ Kept, one after the other (schematic; sigma from the split at tt; swing and powe
 
 Every kept step divides at 7.84 and 8.16 GHz at every corner and at 7.2 and 8.75 GHz at ss_hot (route
 crossings against VCO crossings in a hand deck of the quad bench). The quad bench's error_deg stays between
-0.017 and 0.031 deg. At ss_hot the whole divider gave 0.62 deg after the fourth step, 0.59 deg after the
+0.016 and 0.031 deg. At ss_hot the whole divider gave 0.62 deg after the fourth step, 0.59 deg after the
 fifth, 0.55 deg after the sixth and 0.53 deg after the last.
 
 Tried and not kept (schematic, tt split and ss_hot quad bench unless stated):
