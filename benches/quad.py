@@ -16,9 +16,12 @@ FREQUENCIES_HZ = (7.84e9, 8.16e9)
 MISMATCH_HZ = 8.16e9
 STOP = 11.5e-9
 
-# The band search's extremes, run at the corner where the TSPC is slowest, over five feedback periods
+# The band search's extremes, run at the corner where the TSPC is slowest, over four feedback periods.
+# Counting starts 5 ns after the reset's release, because the divider may slip a cycle while it settles
+# from the bench's start (31 in the first period at 8.75 GHz at ss_hot), which a running search never sees.
 SEARCH_HZ = (7.2e9, 8.75e9)
 SEARCH_CORNER = "ss_hot"
+SEARCH_FROM = 6e-9
 SEARCH_STOP = 24e-9
 
 # The divider with its clock stopped, over a window long enough for four periods of a free-running FB
@@ -163,7 +166,7 @@ def search_count(frequency, data, vdd):
     t = data["time"]
     vco_edges = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
     fb_edges = measure.edges(t, data["v(fb)"], vdd / 2)
-    counts = measure.cycles_per_period(vco_edges, fb_edges, start=RESET_RELEASE + 2e-9)
+    counts = measure.cycles_per_period(vco_edges, fb_edges, start=SEARCH_FROM)
     print(f"quad: {frequency / 1e9:.2f} GHz, VCO cycles in each feedback period "
           f"{', '.join(str(count) for count in counts)}", flush=True)
     return measure.count_error(counts, RATIO)

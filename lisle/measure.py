@@ -486,7 +486,8 @@ def edge_rate(t, v, level, start=None, stop=None, hysteresis=0.0):
 
     A crossing counts once v has been below level - hysteresis and then reaches level + hysteresis, so
     that a still signal's numerical chatter around level gives 0. The rate is taken over the whole periods
-    between the first and last crossing where there are two or more, else over the window's length.
+    between the first and last crossing, and a signal with fewer than two crossings, which holds no whole
+    period, gives 0.
     """
     t, v = _waveform(t, v)
     first, last = _window(t, start, stop)
@@ -507,9 +508,9 @@ def edge_rate(t, v, level, start=None, stop=None, hysteresis=0.0):
             fraction = (high - v[index - 1]) / (v[index] - v[index - 1])
             times.append(t[index - 1] + fraction * (t[index] - t[index - 1]))
             armed = False
-    if len(times) >= 2:
-        return float((len(times) - 1) / (times[-1] - times[0]))
-    return float(len(times) / (last - first))
+    if len(times) < 2:
+        return 0.0
+    return float((len(times) - 1) / (times[-1] - times[0]))
 
 
 def cycles_per_period(clock_edges, divided_edges, start=0.0):

@@ -101,3 +101,9 @@ def test_negative_hysteresis_fails():
     t, v = clock(1e9)
     with pytest.raises(ValueError):
         measure.edge_rate(t, v, 0.0, hysteresis=-0.1)
+
+
+def test_one_edge_is_no_period():
+    t, _ = clock(1e9)
+    step = np.where(t > 10e-9, 1.0, 0.0)
+    assert measure.edge_rate(t, step, 0.5, 2e-9, 18e-9) == 0.0
