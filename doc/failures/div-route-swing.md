@@ -40,10 +40,12 @@ Loads above about 150 ohm made the swing smaller, because the low side of the ro
 node and the on device fell into deep triode.
 
 ## Status
-Met with one trunk a wire and the new route drivers: 0.525 V at ss_hot, 0.707 V at tt and 0.811 V at ff_cold
-(schematic, `python3 -m lisle.hand quad --corner CORNER`). Their power is still open (see the note on the trunk
-route drivers). After the matching changes in the note on the divider mismatch the swing is 0.531 V at ss_hot,
-0.663 V at tt and 0.742 V at ff_cold.
+Open at ss_hot. With one trunk a wire and the new route drivers the swing was 0.525 V at ss_hot, 0.707 V at tt
+and 0.811 V at ff_cold, and 0.531, 0.663 and 0.742 V after the matching changes in the note on the divider
+mismatch (schematic, `python3 -m lisle.hand quad --corner CORNER`). Those runs loaded lanes 1 to 3 with one
+10 fF pin a wire, the pin of the AC-coupled converter, which was not kept (note on the converter's edge
+spread). With the present converter every lane puts two pins of about 17.5 fF on each wire, and the same
+divider swings 0.413 V at ss_hot, 0.547 V at tt and 0.639 V at ff_cold.
 
 With the star routes the converters switched with the kept 0.274 V at every corner after their inverter change,
 and the quad bench met its corner row (0.31 degrees at ss_hot).

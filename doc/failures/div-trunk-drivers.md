@@ -69,3 +69,7 @@ for about 3 mW at tt as shown above. Below that, the latches and pre-drivers (ab
 The matching changes in the note on the divider mismatch moved the latch current up and the tails down. The
 divider now draws 15.9 mW at tt and 12.1 mW at ss_hot, and the route swings 0.531 V at ss_hot, 0.663 V at tt
 and 0.742 V at ff_cold (schematic, quad bench). The trade above was measured before these changes.
+
+Every figure above loads lanes 1 to 3 with one 10 fF pin a wire, the pin of the AC-coupled converter, which
+was not kept. With the present converter's two pins of about 17.5 fF a wire in every lane the route swings
+0.413 V at ss_hot, 0.547 V at tt and 0.639 V at ff_cold, for 12.2, 16.0 and 20.9 mW (quad bench, schematic).
