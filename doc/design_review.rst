@@ -310,8 +310,8 @@ Review of the loop at every corner
 
 The review read the landed design block by block (VCO and bias; PFD, pump, filter and window; divider and
 converters; loop, model, logic and CI cost), ran short decks at one corner and read the logs of a clean-clone
-check. Rows CR-5, CR-6, CR-7, CR-8, CR-11 and CR-14 change circuits and wait for the redesign of
-those blocks. They stand in the open items until then.
+check. Rows CR-5, CR-6, CR-11 and CR-14 change circuits and wait for the redesign of those blocks. They
+stand in the open items until then.
 
 .. list-table::
    :header-rows: 1
@@ -349,14 +349,32 @@ those blocks. They stand in the open items until then.
      - Minor.
      - WELL is driven through the ``lpf`` cell from a high-impedance source.
      - VCO bench, ``forward_max_v`` and ``stress_max_v``.
+   * - CR-7
+     - The converter's four inverters after the decision give 1.27 to 2.14 ps σ of rising edge a phase,
+       against 0.29 ps for 2° worst of 20 samples.
+     - Blocker for the quadrature rows.
+     - Not found yet. A four-stage AC-coupled self-biased converter, one a differential pair, reached 1.2 to
+       1.4 ps but gave the divide-by-16 no clock at ss_hot and was not kept. One inverter into the sampler
+       load alone spreads 0.53 ps at L 0.13 µm.
+     - Own row ``converter_edge_sigma`` (40 converters with the kit's mismatch in the quad bench), open at
+       1.61 ps at tt and 5.77 ps at ss_hot; ``quadrature``, open.
+   * - CR-8
+     - The route drivers act as linear stages whose offset gives 0.93° of spacing σ, and each divider wire
+       carries about 454 fF, so the routes swing 0.27 V at ss_hot.
+     - Serious.
+     - One trunk a wire past the lanes, DC-coupled pre-drivers into 40/0.2 µm driver pairs, loads on larger
+       rppd areas, tails at L 0.5 µm and a faster latch. The divider alone gives 0.44° of spacing σ at tt and
+       0.53° at ss_hot (20 seeds at the route crossings' means).
+     - Quad bench, ``route_swing_v`` (open at 0.413 V at ss_hot with the present converter's pins);
+       ``benches/divider_mismatch.py`` for the split by part.
    * - CR-9
      - With no VCO clock at ff_cold the divider free-runs at 4.51 GHz (FB about 282 MHz), so ``vco_dead``
        never fires.
      - Serious.
-     - The quad bench runs the divider with its clock stopped at every corner (schematic: 4.34 GHz at tt,
-       4.53 GHz at ff_cold, still at ss_hot). The logic sets ``vco_dead`` on a window count outside the
-       bank's range, and when the search's first 16-band step leaves the count within W/64 of the one
-       before.
+     - The quad bench runs the divider with its clock stopped at every corner. The divider of CR-8 stands
+       still at every corner (schematic), while the one before it ran at 4.34 GHz at tt and 4.53 GHz at
+       ff_cold. The logic also sets ``vco_dead`` on a window count outside the bank's range, and when the
+       search's first 16-band step leaves the count within W/64 of the one before.
      - Quad bench, ``stopped_div_ghz`` and ``stopped_fb_mhz``; logic bench cases ``divider_free_run_*`` and
        ``flat_bank_reach_*``. Open: a VCO that stops in LOCKED with CTRL.auto clear (``vco_dead_manual``).
    * - CR-10

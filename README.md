@@ -15,7 +15,7 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
           ▲    └PHERR ─► pll_ctrl  └──► WELL: n-well of the PMOS pair
           │FB 250 MHz                   vco_core + vco_bias + cap_bank B[5:0] + coil (pi model)
    tspc_div16 ◄─ qconv (fb) ◄─ I ─ div2_cml ◄── OUTP/OUTN 8 GHz
-                 qconv (dummy) ◄─ Q ─┘  I, Q over CML routes ─► lane: 4 × qconv ─► I Q Ib Qb
+                 qconv (dummy) ◄─ Q ─┘  I, Q on one CML trunk a wire ─► lane: 4 × qconv ─► I Q Ib Qb
    tff(REF) → clk_ref2    tff(FB) → clk_fb2    ──► pll_ctrl (SystemVerilog)
    bias_gen: bandgap VREF 0.60 V and six 20 µA sinks, for the VCO, pump clamps and preset, window, divider
 ```
@@ -109,7 +109,7 @@ by `benches/plot_loop.py` from the run's trajectory.
 | vco_bias | VDD VSS EN IB VREF TAILG CS CSREF | replica tail fed from IB, CS limiter against VREF, replica body off WELL |
 | cap_bank | VDD VSS OUTP OUTN B0..B5 | binary MIM-switch-MIM bank, off nodes at 0.55·VDD, sequenced recharge when a bit clears |
 | coil | P N CT | pi model, 0.6 nH differential, Q 10 at 8 GHz (SPICE, outside every drawn block) |
-| div2_cml | VDD VSS CKP CKN IP IN QP QN IB | CML master-slave divide-by-2, pre-drivers and route drivers with real tail sources |
+| div2_cml | VDD VSS CKP CKN IP IN QP QN IB | CML master-slave divide-by-2, DC-coupled pre-drivers and route drivers with real tail sources for the lane trunks |
 | qconv | VDD VSS INP INN O IB | CML to CMOS converter for one phase |
 | tspc_div16 | VDD VSS CK RSTB OUT | four TSPC divide-by-2 stages, asynchronous reset |
 | pfd | VDD VSS REF FB EN UP DN PHERR | tri-state PFD of kit flops, EN on the reset, PHERR sampler inside the reset overlap |
@@ -120,7 +120,8 @@ by `benches/plot_loop.py` from the run's trajectory.
 
 Leaf cells are xschem schematics in `xschem/`. The levels above are hand-written SPICE in `spice/`:
 `vco` (core, bias, bank and coil), `lane` (four converters and the sampler loads), `pll_core` (the whole
-analog loop with one lane, the other three lanes as their routes and converter input capacitance) and
+analog loop with lane 0 at the far end of one 300 µm trunk a wire, the other three lanes as converter input
+capacitance at their taps) and
 `behavioural.spice` (the fitted oscillator and divider of the settling runs).
 
 ## Control logic
@@ -132,8 +133,9 @@ loss of reference from a clk_fb2 counter, and lor stays set until the sequencer 
 
 A dead VCO sets vco_dead in three ways: a window that gets no answer, a count outside what the bank can give
 against a 245 to 255 MHz reference, and a count that stays within W/64 when the search's first step moves
-16 bands. The last two catch the CML divider, which free-runs without its clock at tt and ff_cold (4.34 and
-4.53 GHz in the quad bench, schematic) and gives a feedback clock inside the bank's range.
+16 bands. The last two catch a CML divider that free-runs without its clock and so gives a feedback clock
+inside the bank's range, as the earlier divider did at tt and ff_cold (4.34 and 4.53 GHz in the quad bench,
+schematic). The present divider stands still without its clock at every corner.
 
 | address | register | fields |
 |---|---|---|
@@ -193,14 +195,24 @@ check, the faults included, beside its wall time.
 
 ## Drawn cells
 
-The converter is drawn by `layout/qconv.py` with the kit's SG13_dev PCells: 36.50 × 14.70 µm (536.6 µm²).
-`make layout` writes `build/gds/qconv.gds` and redraws the picture below. Run by hand on that GDS, the kit's
-KLayout DRC deck reported no error (density left out, as a chip-level rule) and the sign-off extraction
-(Magic and netgen) matched the schematic. The cell is not in a sign-off configuration yet, so CI neither
-checks nor simulates it, and every bench still simulates the converter's schematic. The divider is not
-drawn yet.
+Both cells of the divider are drawn by short KLayout scripts with the kit's SG13_dev PCells, I and Q as
+mirror images. `make layout` writes `build/gds/CELL.gds` and redraws each picture.
+
+| cell | script | size | area |
+|---|---|---|---|
+| qconv | `layout/qconv.py` | 36.50 × 14.70 µm | 536.6 µm² |
+| div2_cml | `layout/div2_cml.py` | 249.70 × 57.66 µm | 14 398 µm² |
+
+Run by hand on those GDS files, the kit's KLayout DRC deck reported no error in either cell (density left out,
+as a chip-level rule), and the sign-off extraction (`signoff extract`, Magic and netgen) matched both
+schematics. The cells are not in a sign-off configuration yet, so CI neither checks them nor simulates their
+extracted netlists, and every bench still simulates the schematics. The divider's extraction carries about
+twice the wire capacitance that its schematic estimates (failure note: divider wire loads in the drawn
+layout).
 
 ![qconv layout](doc/plots/qconv_layout.png)
+
+![div2_cml layout](doc/plots/div2_cml_layout.png)
 
 ## Layout of the repository
 
