@@ -43,17 +43,7 @@ divider mismatch, seed {seed}
 .include {stdcells}
 .option seed={seed}
 
-.subckt trunk_section A B
-Cw_near A 0 7.5f
-Rw A B 7.5
-Cw_far B 0 7.5f
-.ends trunk_section
-
-.subckt lane_load P N VSS
-XCP P VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
-XCN N VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
-.ends lane_load
-
+{routes}
 .subckt converter_pins P N VSS side=3.4e-6
 XCP P VSS cap_cmim w={{side}} l={{side}} m=1
 XCN N VSS cap_cmim w={{side}} l={{side}} m=1
@@ -158,7 +148,7 @@ def sample(seed, group, corner, workdir):
     vectors = [f"v({name})" for name in ROUTE_ENDS]
     deck = DECK.format(seed=max(seed, 1), header=folder / "header.spice", cells=folder / "cells.spice",
                        stdcells=spice.STDCELLS, vdd=settings["vdd"], amplitude=quad.TANK_SWING[corner],
-                       frequency=f"{FREQUENCY:.6g}", trunk=quad.trunk(), stop=f"{quad.STOP:.3g}",
+                       frequency=f"{FREQUENCY:.6g}", routes=quad.ROUTES, trunk=quad.trunk(), stop=f"{quad.STOP:.3g}",
                        max_step=f"{quad.MAX_STEP:.3g}", vectors=" ".join(vectors))
     spice.run(deck, folder, "mismatch")
     data = spice.read_table(folder / "route.txt", ["time"] + vectors)

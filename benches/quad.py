@@ -50,10 +50,7 @@ SIGNALS = ["outp", "outn", "ip", "in", "qp", "qn", "oi", "oq", "oib", "oqb", "fb
            "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"] + ROUTE_ENDS
 SUPPLIES = {"div2": "vdiv", "lane": "vlane", "fb": "vfb"}
 
-DECK = """\
-quad bench at {frequency_ghz} GHz
-{includes}
-
+ROUTES = """\
 * Trunk section, 75 um of upper metal between two taps
 .subckt trunk_section A B
 Cw_near A 0 7.5f
@@ -66,7 +63,13 @@ Cw_far B 0 7.5f
 XCP P VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
 XCN N VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
 .ends lane_load
+"""
 
+DECK = """\
+quad bench at {frequency_ghz} GHz
+{includes}
+
+{routes}
 * Supplies, one a block
 vdiv vdd_div 0 {{vdd}}
 vlane vdd_lane 0 {{vdd}}
@@ -150,6 +153,7 @@ def simulate(frequency, workdir, amplitude=None, stop=STOP, label=None):
     table = workdir / f"quad_{label}.txt"
     vectors = [f"v({name})" for name in SIGNALS] + [f"i({source})" for source in SUPPLIES.values()]
     deck = DECK.format(frequency_ghz=f"{frequency / 1e9:.2f}", includes=spice.include_lines("spice/lane.spice"),
+                       routes=ROUTES,
                        frequency=f"{frequency:.6g}", amplitude=f"{amplitude:.3g}", reset_release=f"{RESET_RELEASE:.3g}",
                        reset_end=f"{RESET_RELEASE + 50e-12:.3g}", trunk=trunk(),
                        stop=f"{stop:.3g}", max_step=f"{MAX_STEP:.3g}", table=table.name,

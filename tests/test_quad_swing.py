@@ -135,7 +135,7 @@ def test_every_other_lane_loads_its_own_tap():
 
 
 def test_trunk_is_300_um_at_the_kit_estimate():
-    section = quad.DECK[quad.DECK.index(".subckt trunk_section"):quad.DECK.index(".ends trunk_section")]
+    section = quad.ROUTES[quad.ROUTES.index(".subckt trunk_section"):quad.ROUTES.index(".ends trunk_section")]
     capacitance = sum(float(line.split()[3].rstrip("f")) for line in section.splitlines() if line.startswith("Cw"))
     resistance = next(float(line.split()[3]) for line in section.splitlines() if line.startswith("Rw"))
     sections = len(trunk_sections()) // 4
