@@ -23,9 +23,10 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 ## Results
 
 Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model with
-block parameters measured on the schematic at the same corner (*model*). Nothing is drawn or extracted yet.
+block parameters measured on the schematic at the same corner (*model*). The divider and the converter are
+drawn, but no bench simulates an extracted netlist yet.
 `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`. Every
-figure below comes from one clean-clone run of `.ci/run` on revision 5771729 (8 cores, empty HOME), which
+figure below comes from one clean-clone run of `.ci/run` on revision 6e984cb (8 cores, empty HOME), which
 ended SIGNOFF OPEN with every failing row on the open list and both faults caught. Where a value is a range,
 it spans the three corners. The verdict of `signoff run` is the one that counts.
 
@@ -43,16 +44,16 @@ it spans the three corners. The verdict of `signoff run` is the one that counts.
 | bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.28 | model | met |
 | bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.22 / 3.03 | model | met |
 | cold_start | model.lock_us | ≤ 60 µs | 38.8 at each corner | model with the logic in Icarus | met |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0524 (tt only, largest of the last five cycles) | schematic | met |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0454 (tt only, largest of the last five cycles) | schematic | met |
 | loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic | met |
-| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 3.51 (tt only) | model against the 40-cycle run | met |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.10 to 0.29 | schematic with a fitted behavioural VCO and dividers | met |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 3.36 (tt only) | model against the 40-cycle run | met |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.10 to 0.30 | schematic with a fitted behavioural VCO and dividers | met |
 | lock_count | loop.count10_err | 0 | 0 at each corner | schematic | met |
-| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.352 to 0.746 | schematic | met |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.1 to 10.6 | model against the settling run | met |
-| power | loop.power_mw | ≤ 48 mW | 45.99 (tt only) | schematic | met |
-| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.38 to 11.27 at tt | schematic | not met |
-| quadrature_corners | quad.error_deg | ≤ 2° | 0.019 to 0.314 | schematic | met |
+| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.402 to 0.748 | schematic | met |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.2 to 10.5 | model against the settling run | met |
+| power | loop.power_mw | ≤ 48 mW | 44.64 (tt only) | schematic | met |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.89 to 10.00 at tt | schematic | not met |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.017 to 0.026 | schematic | met |
 | lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built |
 | logic_bench | logic.failures | 0 | 0 | logic bench | met |
 | logic_reset | logic.reset_unknowns | 0 | 0 | logic bench | met |
@@ -75,8 +76,10 @@ The project's own rows hold the design targets of the plan and the checks of the
 | margin_phase, margin_bandwidth_low, _high | model.pm_min_deg, bw_min_mhz, bw_max_mhz | ≥ 52°, 1.65 to 4.5 MHz | as above | met |
 | model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 | met |
 | model_case_failures | model.case_failures | 0 | 0 at each corner | met |
-| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.352 to 0.746 | met |
-| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.274 to 0.481 | not met |
+| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.402 to 0.748 | met |
+| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.413 (ss_hot) to 0.639 | not met |
+| converter_edge_sigma | quad.conv_edge_sigma_ps | ≤ 0.29 ps (tt, ss_hot) | 1.61 / 5.77 | not met |
+| search_extremes | quad.search_count_err | 0 (ss_hot) | 0 | met |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met |
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
@@ -85,13 +88,12 @@ Every row that is not met, and every part not built, stands in `signoff/pending`
 In the same run both were caught: on signoff's patched copy the model bench gave bw_min_mhz 1.350 / 1.491 /
 1.321 at tt / ss_hot / ff_cold for `pump_mirror_half`, under bandwidth_low's 1.5 MHz.
 
-The run's CPU sum was 15 344 s over 43 bench runs, faults included, and its wall time 2454 s, against
-10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes aimed at). A clean-clone run
-of befd8ec, which only raises the settling run's place in the pool, gave the same figures in 2209 s, with a
-CPU sum of 15 507 s. The runs whose simulated time and step a row fixes summed to 11 978 s alone in the
-clean-clone run of 6414537, so the 10 000 s stays unmet after three recorded attempts, printed in the open
-items with the best figures. In the 40-cycle run at tt the power per block was as in earlier runs, 45.99 mW
-in all.
+The run's CPU sum was 18 396 s over 43 bench runs, faults included, and its wall time 2643 s, against
+10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes aimed at). The best runs so far
+were 15 344 s of CPU (5771729) and 2209 s of wall time (befd8ec). The runs whose simulated time and step a row
+fixes summed to 11 978 s alone in the clean-clone run of 6414537, so the 10 000 s stays unmet after three
+recorded attempts, printed in the open items with the best figures. In the 40-cycle run at tt the supplies
+drew 44.64 mW in all, the divider 15.64 mW of it against 16.53 mW before the trunk and the new drivers.
 
 The plot below shows a 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn
 by `benches/plot_loop.py` from the run's trajectory.

@@ -130,6 +130,14 @@ the offset runs' skipped cycle (note on the running skip). Meeting 10 000 s need
 the same rows (for example a settling run whose front end is not evaluated at every 10 ps point) or a
 different plan for the rows, not another cut of the benches.
 
+## Later run
+The clean-clone run of 6e984cb added the quad bench's converter deck (about 90 s of CPU a corner), its
+stopped-clock run at every corner and two band-search runs at ss_hot, and a divider with wider latch pairs
+and tails. It summed 18 396 s over 43 bench runs in 2643 s. The VCO, pump and model benches, whose circuits
+and decks did not change, took 839 / 972 / 861, 1400 / 1493 / 1696 and 266 / 310 / 350 s of CPU at tt /
+ss_hot / ff_cold against 664 / 774 / 665, 1158 / 1255 / 1353 and 236 / 246 / 299 s in the run of 5771729, with
+the same figures, so the same work took about a fifth more CPU on the machine that day.
+
 ## Status
 Open (`ci_time`), after the three attempts above, and printed as unmet with the best figures: 15 344 s of CPU
 (5771729) and 2209 s of wall time (befd8ec). The sum is about half again the 10 000 s aimed at. What remains is mostly simulated time
