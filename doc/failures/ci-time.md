@@ -133,10 +133,10 @@ different plan for the rows, not another cut of the benches.
 ## Later run
 The clean-clone run of 6e984cb added the quad bench's converter deck (about 90 s of CPU a corner), its
 stopped-clock run at every corner and two band-search runs at ss_hot, and a divider with wider latch pairs
-and tails. It summed 18 396 s over 43 bench runs in 2643 s. The VCO, pump and model benches, whose circuits
-and decks did not change, took 839 / 972 / 861, 1400 / 1493 / 1696 and 266 / 310 / 350 s of CPU at tt /
-ss_hot / ff_cold against 664 / 774 / 665, 1158 / 1255 / 1353 and 236 / 246 / 299 s in the run of 5771729, with
-the same figures, so the same work took about a fifth more CPU on the machine that day.
+and tails. It summed 18 396 s over 43 bench runs in 2643 s. The VCO and pump benches, whose circuits and
+decks did not change, took 839 / 972 / 861 and 1400 / 1493 / 1696 s of CPU at tt / ss_hot / ff_cold against
+664 / 774 / 665 and 1158 / 1255 / 1353 s in the run of 5771729, with the same figures, so the same work took
+about a fifth more CPU in this run.
 
 ## Status
 Open (`ci_time`), after the three attempts above, and printed as unmet with the best figures: 15 344 s of CPU
