@@ -107,8 +107,7 @@ xrstbuf rstb rst_src vdd_logic 0 sg13g2_buf_1
 {trunk}
 xlane0 vdd_lane 0 ip_l0 in_l0 qp_l0 qn_l0 ib_lane oi oq oib oqb lane
 
-* Start the master latch off balance, as noise would. Hold the kick small and the slave balanced,
-* because the driver coupling capacitors keep the charge of the operating point and settle slowly.
+* Start the master latch off balance, as noise would, with a small kick and the slave balanced
 .ic v(xdiv2.xp)=1.0 v(xdiv2.xn)=0.98 v(xdiv2.yp)=0.99 v(xdiv2.yn)=0.99
 
 .tran 0.5p {stop} 0 {max_step}

@@ -502,7 +502,7 @@ def edge_rate(t, v, level, start=None, stop=None, hysteresis=0.0):
     times = []
     armed = False
     for index in range(1, v.size):
-        if v[index - 1] < low or (hysteresis == 0 and v[index - 1] < level):
+        if v[index - 1] < low:
             armed = True
         if armed and v[index - 1] < high <= v[index]:
             fraction = (high - v[index - 1]) / (v[index] - v[index - 1])

@@ -195,9 +195,9 @@ module pll_ctrl (
     // Window counts that the bank can give. Over its bands and corners the VCO runs 7.2 to 8.75 GHz, so FB
     // runs 225 to 273.4 MHz, and against a 245 to 255 MHz reference a live VCO counts 0.882 W to 1.116 W.
     // The bounds W - W/8 (0.875 W) and W + W/8 - W/256 (1.121 W) lie more than one count further out at
-    // W = 256. The CML divider oscillating without a VCO clock gives 283.1 MHz at ff_cold, which counts
-    // above the high bound only while the reference stays below about 251 MHz, and 271.5 MHz at tt, which
-    // counts inside. The band response below catches both.
+    // W = 256. A CML divider that oscillates without a VCO clock, as an earlier one did at 283.1 MHz at
+    // ff_cold and 271.5 MHz at tt, counts above the high bound only while the reference stays below about
+    // 251 MHz, or inside the range. The band response below catches both.
     localparam int BANK_SPAN_SHIFT = 3;
     localparam int BANK_TRIM_SHIFT = 8;
 
