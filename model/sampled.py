@@ -221,11 +221,6 @@ class SampledLoop:
             current += (p.icp_up_a if self.up else 0.0) - (p.icp_down_a if self.dn else 0.0)
         return current
 
-    def _fb_rate(self, band, vctrl, vco_on):
-        if not vco_on:
-            return 0.0 * vctrl
-        return self.parameters.vco_fast(band, vctrl) * self.frequency_scale / self.parameters.n_divide
-
     def _rate(self, band, vctrl, vco_on):
         if not vco_on:
             return self.fb_free_hz
