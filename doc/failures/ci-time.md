@@ -137,6 +137,8 @@ and tails. It summed 18 396 s over 43 bench runs in 2643 s. The VCO and pump ben
 decks did not change, took 839 / 972 / 861 and 1400 / 1493 / 1696 s of CPU at tt / ss_hot / ff_cold against
 664 / 774 / 665 and 1158 / 1255 / 1353 s in the run of 5771729, with the same figures, so the same work took
 about a fifth more CPU in this run.
+The clean-clone run of 4f571fb, which changes only comments, dead code and an equivalent condition, gave
+every figure of that run again with a CPU sum of 16 989 s in 2433 s.
 
 ## Status
 Open (`ci_time`), after the three attempts above, and printed as unmet with the best figures: 15 344 s of CPU
