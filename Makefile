@@ -11,8 +11,9 @@ SIGNOFF_JOBS ?= 48
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+EXTRACTED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
 
-.PHONY: all netlists layout test signoff check loop crossings clean
+.PHONY: all netlists layout extracted test signoff check loop crossings clean
 
 all: netlists
 
@@ -34,12 +35,27 @@ build/gds/%.gds: layout/%.py
 	@echo "layout $<"
 	@KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
+# Extract each drawn cell with signoff's Magic run and join the fingers of every drawn device again, so
+# that the benches simulate one device a PCell as the schematic does
+extracted: $(EXTRACTED)
+
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice lisle/extracted.py
+	@echo "extract $*"
+	@signoff extract signoff/divider.toml -D joined= $* >/dev/null
+	@$(PYTHON) -m lisle.extracted build/extracted/$*.spice $@
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# Both configurations at once, on one pool of ngspice slots; the drawn divider's report follows the loop's
+signoff: netlists extracted
 	rm -rf $(LISLE_SLOT_DIR)
-	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS)
+	@mkdir -p build
+	signoff run signoff/divider.toml -j $(SIGNOFF_JOBS) > build/divider-signoff.log 2>&1 & divider=$$!; \
+	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS); pll=$$?; \
+	wait $$divider; drawn=$$?; \
+	echo "signoff run signoff/divider.toml"; cat build/divider-signoff.log; \
+	test $$pll -eq 0 && test $$drawn -eq 0
 
 check: netlists test signoff
 

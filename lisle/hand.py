@@ -44,6 +44,12 @@ def bench_cells(bench):
     raise SystemExit(f"no bench {bench} in signoff/pll.toml")
 
 
+def drawn_netlists():
+    """The extracted netlist of every drawn cell, as signoff/pll.toml names it."""
+    config = tomllib.loads((ROOT / "signoff/pll.toml").read_text())
+    return {entry["name"]: entry["extracted"] for entry in config.get("cell", []) if entry.get("extracted")}
+
+
 def main():
     parser = argparse.ArgumentParser(description="run a command bench by hand at one corner")
     parser.add_argument("bench")
@@ -64,10 +70,11 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "header.spice").write_text(header)
     netlist = [f"* cells of bench {args.bench}"]
+    drawn = drawn_netlists()
     for cell in cells:
-        path = ROOT / "build/netlist" / f"{cell}.spice"
+        path = ROOT / drawn.get(cell, f"build/netlist/{cell}.spice")
         if not path.is_file():
-            raise SystemExit(f"missing {path}: run make netlists")
+            raise SystemExit(f"missing {path}: run make netlists extracted")
         netlist.append(path.read_text())
     (workdir / "cells.spice").write_text("\n".join(netlist))
 

@@ -226,49 +226,3 @@ C {lab_pin.sym} 1620 1970 0 1 {name=l145 lab=TQ}
 C {lab_pin.sym} 1580 2000 0 0 {name=l146 lab=TB}
 C {lab_pin.sym} 1620 2030 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 1620 2000 0 1 {name=l148 lab=VSS}
-C {capa.sym} 0 2250 0 0 {name=Cw1 m=1 value=8f}
-C {lab_pin.sym} 0 2220 0 0 {name=l149 lab=XP}
-C {lab_pin.sym} 0 2280 0 0 {name=l150 lab=VSS}
-T {40 um between latches and pre-drivers} 60 2290 0 0 0.2 0.2 {}
-C {capa.sym} 400 2250 0 0 {name=Cw2 m=1 value=8f}
-C {lab_pin.sym} 400 2220 0 0 {name=l151 lab=XN}
-C {lab_pin.sym} 400 2280 0 0 {name=l152 lab=VSS}
-C {capa.sym} 800 2250 0 0 {name=Cw3 m=1 value=8f}
-C {lab_pin.sym} 800 2220 0 0 {name=l153 lab=YP}
-C {lab_pin.sym} 800 2280 0 0 {name=l154 lab=VSS}
-C {capa.sym} 1200 2250 0 0 {name=Cw4 m=1 value=8f}
-C {lab_pin.sym} 1200 2220 0 0 {name=l155 lab=YN}
-C {lab_pin.sym} 1200 2280 0 0 {name=l156 lab=VSS}
-C {capa.sym} 1600 2250 0 0 {name=Cw5 m=1 value=6f}
-C {lab_pin.sym} 1600 2220 0 0 {name=l157 lab=CKPI}
-C {lab_pin.sym} 1600 2280 0 0 {name=l158 lab=VSS}
-T {30 um clock spine} 1660 2290 0 0 0.2 0.2 {}
-C {capa.sym} 0 2500 0 0 {name=Cw6 m=1 value=6f}
-C {lab_pin.sym} 0 2470 0 0 {name=l159 lab=CKNI}
-C {lab_pin.sym} 0 2530 0 0 {name=l160 lab=VSS}
-C {capa.sym} 400 2500 0 0 {name=Cw7 m=1 value=4f}
-C {lab_pin.sym} 400 2470 0 0 {name=l161 lab=IP}
-C {lab_pin.sym} 400 2530 0 0 {name=l162 lab=VSS}
-T {20 um to the block edge} 460 2540 0 0 0.2 0.2 {}
-C {capa.sym} 800 2500 0 0 {name=Cw8 m=1 value=4f}
-C {lab_pin.sym} 800 2470 0 0 {name=l163 lab=IN}
-C {lab_pin.sym} 800 2530 0 0 {name=l164 lab=VSS}
-C {capa.sym} 1200 2500 0 0 {name=Cw9 m=1 value=4f}
-C {lab_pin.sym} 1200 2470 0 0 {name=l165 lab=QP}
-C {lab_pin.sym} 1200 2530 0 0 {name=l166 lab=VSS}
-C {capa.sym} 1600 2500 0 0 {name=Cw10 m=1 value=4f}
-C {lab_pin.sym} 1600 2470 0 0 {name=l167 lab=QN}
-C {lab_pin.sym} 1600 2530 0 0 {name=l168 lab=VSS}
-C {capa.sym} 0 2750 0 0 {name=Cw11 m=1 value=4f}
-C {lab_pin.sym} 0 2720 0 0 {name=l169 lab=PIP}
-C {lab_pin.sym} 0 2780 0 0 {name=l170 lab=VSS}
-T {20 um to the driver gates} 60 2790 0 0 0.2 0.2 {}
-C {capa.sym} 400 2750 0 0 {name=Cw12 m=1 value=4f}
-C {lab_pin.sym} 400 2720 0 0 {name=l171 lab=PIN}
-C {lab_pin.sym} 400 2780 0 0 {name=l172 lab=VSS}
-C {capa.sym} 800 2750 0 0 {name=Cw13 m=1 value=4f}
-C {lab_pin.sym} 800 2720 0 0 {name=l173 lab=PQP}
-C {lab_pin.sym} 800 2780 0 0 {name=l174 lab=VSS}
-C {capa.sym} 1200 2750 0 0 {name=Cw14 m=1 value=4f}
-C {lab_pin.sym} 1200 2720 0 0 {name=l175 lab=PQN}
-C {lab_pin.sym} 1200 2780 0 0 {name=l176 lab=VSS}

@@ -106,27 +106,3 @@ C {lab_pin.sym} 1620 780 0 1 {name=l65 lab=O}
 C {lab_pin.sym} 1580 750 0 0 {name=l66 lab=E}
 C {lab_pin.sym} 1620 720 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1620 750 0 1 {name=l68 lab=VDD}
-C {capa.sym} 0 1000 0 0 {name=Cw1 m=1 value=1f}
-C {lab_pin.sym} 0 970 0 0 {name=l69 lab=N1}
-C {lab_pin.sym} 0 1030 0 0 {name=l70 lab=VSS}
-C {capa.sym} 400 1000 0 0 {name=Cw2 m=1 value=1f}
-C {lab_pin.sym} 400 970 0 0 {name=l71 lab=P1}
-C {lab_pin.sym} 400 1030 0 0 {name=l72 lab=VSS}
-C {capa.sym} 800 1000 0 0 {name=Cw3 m=1 value=1f}
-C {lab_pin.sym} 800 970 0 0 {name=l73 lab=B}
-C {lab_pin.sym} 800 1030 0 0 {name=l74 lab=VSS}
-C {capa.sym} 1200 1000 0 0 {name=Cw6 m=1 value=1f}
-C {lab_pin.sym} 1200 970 0 0 {name=l75 lab=BI}
-C {lab_pin.sym} 1200 1030 0 0 {name=l76 lab=VSS}
-C {capa.sym} 1600 1000 0 0 {name=Cw4 m=1 value=2f}
-C {lab_pin.sym} 1600 970 0 0 {name=l77 lab=C}
-C {lab_pin.sym} 1600 1030 0 0 {name=l78 lab=VSS}
-C {capa.sym} 0 1250 0 0 {name=Cw5 m=1 value=1f}
-C {lab_pin.sym} 0 1220 0 0 {name=l79 lab=D}
-C {lab_pin.sym} 0 1280 0 0 {name=l80 lab=VSS}
-C {capa.sym} 400 1250 0 0 {name=Cw7 m=1 value=2f}
-C {lab_pin.sym} 400 1220 0 0 {name=l81 lab=E}
-C {lab_pin.sym} 400 1280 0 0 {name=l82 lab=VSS}
-C {capa.sym} 800 1250 0 0 {name=Cw8 m=1 value=2f}
-C {lab_pin.sym} 800 1220 0 0 {name=l83 lab=O}
-C {lab_pin.sym} 800 1280 0 0 {name=l84 lab=VSS}
