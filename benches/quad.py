@@ -14,7 +14,9 @@ from lisle import measure, spice  # noqa: E402
 
 FREQUENCIES_HZ = (7.84e9, 8.16e9)
 MISMATCH_HZ = 8.16e9
-STOP = 11.5e-9
+# Three feedback edges at the slowest corner: the first period after the reset is short, and the extracted
+# cells put the third edge at 11.6 ns at 8.16 GHz at ss_hot
+STOP = 12.5e-9
 
 # The band search's extremes, run at the corner where the TSPC is slowest, over four feedback periods.
 # Counting starts 5 ns after the reset's release, because the divider may slip a cycle while it settles
@@ -268,6 +270,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED", "")
+
+    # The drawn divider's configuration judges the lane phases alone; the loop's judges every figure
+    phases_only = "--phases" in sys.argv[1:]
     print(f"quad: corner {corner}, supply {vdd} V" + (f", mismatch seed {seed}" if seed else ""), flush=True)
 
     try:
@@ -276,12 +281,12 @@ def main():
         extra = {}
         with ThreadPoolExecutor(max_workers=5) as pool:
             runs = [(f, pool.submit(simulate, f, workdir)) for f in chosen]
-            if not seed:
+            if not seed and not phases_only:
                 extra["stopped"] = pool.submit(simulate, MISMATCH_HZ, workdir, 0.0, STOPPED_STOP, "stopped")
 
                 # A mismatch sample's own models already draw the converters, so the deck runs only here
                 extra["converter"] = pool.submit(converter.run, workdir / "converter")
-            if corner == SEARCH_CORNER and not seed:
+            if corner == SEARCH_CORNER and not seed and not phases_only:
                 for frequency in SEARCH_HZ:
                     extra[frequency] = pool.submit(simulate, frequency, workdir, None, SEARCH_STOP)
             runs = [(f, job.result()) for f, job in runs]
