@@ -205,12 +205,20 @@ mirror images. `make layout` writes `build/gds/CELL.gds` and redraws each pictur
 | qconv | `layout/qconv.py` | 36.50 × 14.70 µm | 536.6 µm² |
 | div2_cml | `layout/div2_cml.py` | 249.70 × 57.66 µm | 14 398 µm² |
 
-Run by hand on those GDS files, the kit's KLayout DRC deck reported no error in either cell (density left out,
-as a chip-level rule), and the sign-off extraction (`signoff extract`, Magic and netgen) matched both
-schematics. The cells are not in a sign-off configuration yet, so CI neither checks them nor simulates their
-extracted netlists, and every bench still simulates the schematics. The divider's extraction carries about
-twice the wire capacitance that its schematic estimates (failure note: divider wire loads in the drawn
-layout).
+`make extracted` extracts each cell with `signoff extract` (Magic and netgen) and joins the fingers that Magic
+writes as separate transistors back into one device a PCell (`lisle/extracted.py`), so that the kit's model
+sees each drawn device as the schematic does. In a hand run of one 280-finger tail at tt, the split form gave
+11 % more gate-drain capacitance at the same drain current, and the quad bench ran about five times slower on
+it. `signoff/divider.toml` (kind analog) checks both cells against the kit's DRC deck and LVS and runs the quad
+bench's lane phases on the joined netlists at every corner and over 20 mismatch samples. In the clean-clone
+CI run of d89ca66 DRC found no error, LVS matched both cells, `quadrature_drawn_corners` was met and
+`quadrature_drawn` was not (1.35 to 8.64° over the 20 samples at tt, extracted). The schematics carry no wire
+estimates any more, and every bench of `signoff/pll.toml` simulates the extracted netlists of both cells. At tt
+the extracted cells give a systematic quadrature error of 0.61° with no mismatch (0.02° on the schematic),
+because the divider's bias mirror and its bias tracks sit in the I half.
+
+The planted fault `q_outputs_left` takes the divider's Q outputs out at the cell's left edge. DRC and LVS pass
+on it, and `quadrature_drawn_corners` catches it (3.83° at tt in a hand run, extracted).
 
 ![qconv layout](doc/plots/qconv_layout.png)
 
