@@ -23,8 +23,9 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 ## Results
 
 Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model with
-block parameters measured on the schematic at the same corner (*model*). The divider and the converter are
-drawn, but no bench simulates an extracted netlist yet.
+block parameters measured on the schematic at the same corner (*model*). Every bench now simulates the
+extracted divider and converters (see Drawn cells), and the table below still holds the schematic figures of
+the run of 6e984cb, except where a row names the extracted run of d89ca66.
 `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`. Every
 figure below comes from one clean-clone run of `.ci/run` on revision 6e984cb (8 cores, empty HOME), which
 ended SIGNOFF OPEN with every failing row on the open list and both faults caught. Where a value is a range,
