@@ -55,7 +55,6 @@ def merge_fingers(text):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
     groups = {}
-    order = []
     kept = []
     for line in lines:
         fields = line.split()
@@ -65,7 +64,6 @@ def merge_fingers(text):
                    tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED + ("l", "ng"))))
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 kept.append(key)
             groups[key].append((name, drain, source, parameters))
         else:
