@@ -22,79 +22,86 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 
 ## Results
 
-Figures come from transistor simulations of the xschem schematics (*schematic*) or from the sampled model with
-block parameters measured on the schematic at the same corner (*model*). Every bench now simulates the
-extracted divider and converters (see Drawn cells), and the table below still holds the schematic figures of
-the run of 6e984cb, except where a row names the extracted run of d89ca66.
-`vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`. Every
-figure below comes from one clean-clone run of `.ci/run` on revision 6e984cb (8 cores, empty HOME), which
-ended SIGNOFF OPEN with every failing row on the open list and both faults caught. Where a value is a range,
-it spans the three corners. The verdict of `signoff run` is the one that counts.
+Every figure below comes from one clean-clone run of `.ci/run` on revision dfbdedf (8 cores, empty HOME). It
+ended with `signoff run signoff/pll.toml` and `signoff run signoff/divider.toml` both SIGNOFF OPEN, every failing
+row on the open list and all three planted faults caught. Every bench of that run simulates the transistor
+schematics of the leaf cells with the drawn divider and converters (`div2_cml`, `qconv`) replaced by their
+extracted netlists (see Drawn cells): *extracted* marks the rows whose benches hold those two cells, *schematic*
+the rows whose benches do not, and *model* the sampled model with block parameters measured at the same corner.
+The last column says how far each figure moved from the schematic-only run of 6e984cb. `vco`, `pump`, `quad`,
+`model`, `loop`, `window` and `logic` are the benches of `signoff/pll.toml`. Where a value is a range, it spans
+the three corners. The verdict of `signoff run` is the one that counts.
 
-| row | figure | limit | value | from | state |
-|---|---|---|---|---|---|
-| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.213 to 7.535 | schematic | met |
-| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.625 to 8.751 | schematic | met |
-| band_overlap | vco.overlap_min_pct | ≥ 30 % | 74.6 to 79.9 | schematic | met |
-| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.00 to 1.47 | schematic | met |
-| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.095 to 0.114 | schematic, WELL through the lpf cell | met |
-| ref_spur | pump.spur_dbc | ≤ −40 dBc | −75.9 to −72.5 | schematic, VCO tail off in the spur run | met |
-| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.489 to 0.493 | schematic | not met |
-| jitter | model.jitter_ps | ≤ 1.5 ps | | | not built |
-| phase_margin | model.pm_min_deg | ≥ 50° | 59.7 / 63.3 / 54.9 (tt / ss_hot / ff_cold) | model | met |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.28 | model | met |
-| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.22 / 3.03 | model | met |
-| cold_start | model.lock_us | ≤ 60 µs | 38.8 at each corner | model with the logic in Icarus | met |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0454 (tt only, largest of the last five cycles) | schematic | met |
-| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | schematic | met |
-| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 3.36 (tt only) | model against the 40-cycle run | met |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.10 to 0.30 | schematic with a fitted behavioural VCO and dividers | met |
-| lock_count | loop.count10_err | 0 | 0 at each corner | schematic | met |
-| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.402 to 0.748 | schematic | met |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.2 to 10.5 | model against the settling run | met |
-| power | loop.power_mw | ≤ 48 mW | 44.64 (tt only) | schematic | met |
-| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.89 to 10.00 at tt | schematic | not met |
-| quadrature_corners | quad.error_deg | ≤ 2° | 0.017 to 0.026 | schematic | met |
-| lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built |
-| logic_bench | logic.failures | 0 | 0 | logic bench | met |
-| logic_reset | logic.reset_unknowns | 0 | 0 | logic bench | met |
-| setup_slack, hold_slack, route_violations | flow.* | | | | not built |
+| row | figure | limit | value | from | state | from 6e984cb |
+|---|---|---|---|---|---|---|
+| vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.213 to 7.535 | schematic | met | same |
+| vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.625 to 8.751 | schematic | met | same |
+| band_overlap | vco.overlap_min_pct | ≥ 30 % | 74.6 to 79.9 | schematic | met | same |
+| well_tuning | vco.tune_min_pct | ≥ 0.4 % | 1.00 to 1.47 | schematic | met | same |
+| junction_forward | vco.forward_max_v | ≤ 0.3 V | 0.095 to 0.114 | schematic, WELL through the lpf cell | met | same |
+| ref_spur | pump.spur_dbc | ≤ −40 dBc | −75.9 to −72.5 | schematic, VCO tail off in the spur run | met | same |
+| control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.489 to 0.493 | schematic | not met | same |
+| jitter | model.jitter_ps | ≤ 1.5 ps | | | not built | |
+| phase_margin | model.pm_min_deg | ≥ 50° | 59.7 / 63.3 / 54.9 (tt / ss_hot / ff_cold) | model, divider delay extracted | met | same |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.28 | model, divider delay extracted | met | same |
+| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.22 / 3.03 | model, divider delay extracted | met | same |
+| cold_start | model.lock_us | ≤ 60 µs | 38.8 at each corner | model with the logic in Icarus | met | same |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.0426 (tt only, largest of the last five cycles) | extracted | met | 0.0454 before |
+| loop_tt_count | loop.count40_err | 0 | 0 (tt only) | extracted | met | same |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 3.15 (tt only) | model against the 40-cycle run | met | 3.36 before |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.103 to 0.300 | schematic front with a fitted behavioural VCO and dividers, delay extracted | met | 0.10 to 0.30 before |
+| lock_count | loop.count10_err | 0 | 0 at each corner | extracted | met | same |
+| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.743 / 0.542 / 0.383 | extracted | met | 0.402 to 0.748 before |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 8.20 / 10.03 / 10.57 | model against the settling run | met | 8.2 to 10.5 before |
+| power | loop.power_mw | ≤ 48 mW | 44.23 (tt only; the lane gates and the logic are left out) | extracted | met | 44.64 before |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.35 to 8.64 at tt | extracted | not met | 1.89 to 10.00 before |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.610 / 1.005 / 0.392 | extracted | met | 0.017 to 0.026 before |
+| lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built | |
+| logic_bench | logic.failures | 0 | 0 | logic bench | met | same |
+| logic_reset | logic.reset_unknowns | 0 | 0 | logic bench | met | same |
+| setup_slack, hold_slack, route_violations | flow.* | | | | not built | |
 
 The project's own rows hold the design targets of the plan and the checks of the benches:
 
-| row | figure | limit | value | state |
-|---|---|---|---|---|
-| oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.410 to 1.525 | met |
-| bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.120 to 1.264 | met |
-| core_cs | vco.cs_max_v | ≤ 0.85 V | 0.550 to 0.572 | met |
-| reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 to 0.6035 | met |
-| tail_current | vco.tail_ma | 4.25 to 6.37 mA | 4.52 to 6.17 | met |
-| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 134 | met |
-| static_offset | pump.offset_ps at 0.65, 0.72, 0.85 V, VCO running | ≤ 10 ps | 0.71 to 13.60, the worst at 0.65 V at ff_cold | not met |
-| pump_current | pump.icp_min_pct | ≥ 97 % | 99.86 to 99.91 | met |
-| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 157.7 to 297.4 | met |
-| pump_leakage | pump.leak_na, tail on, at the ripple's trough | ≤ 200 nA | 105.4 to 120.6 | met |
-| margin_phase, margin_bandwidth_low, _high | model.pm_min_deg, bw_min_mhz, bw_max_mhz | ≥ 52°, 1.65 to 4.5 MHz | as above | met |
-| model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 | met |
-| model_case_failures | model.case_failures | 0 | 0 at each corner | met |
-| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.402 to 0.748 | met |
-| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.413 (ss_hot) to 0.639 | not met |
-| converter_edge_sigma | quad.conv_edge_sigma_ps | ≤ 0.29 ps (tt, ss_hot) | 1.61 / 5.77 | not met |
-| search_extremes | quad.search_count_err | 0 (ss_hot) | 0 | met |
-| window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met |
+| row | figure | limit | value | state | from 6e984cb |
+|---|---|---|---|---|---|
+| oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.410 to 1.525 | met | same |
+| bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.120 to 1.264 | met | same |
+| core_cs | vco.cs_max_v | ≤ 0.85 V | 0.550 to 0.572 | met | same |
+| reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 to 0.6035 | met | same |
+| tail_current | vco.tail_ma | 4.25 to 6.37 mA | 4.52 to 6.17 | met | same |
+| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 134 | met | same |
+| static_offset | pump.offset_ps at 0.65, 0.72, 0.85 V, VCO running | ≤ 10 ps | 0.71 to 13.60, the worst at 0.65 V at ff_cold | not met | same |
+| pump_current | pump.icp_min_pct | ≥ 97 % | 99.86 to 99.91 | met | same |
+| pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 157.7 to 297.4 | met | same |
+| pump_leakage | pump.leak_na, tail on, at the ripple's trough | ≤ 200 nA | 105.4 to 120.6 | met | same |
+| margin_phase, margin_bandwidth_low, _high | model.pm_min_deg, bw_min_mhz, bw_max_mhz | ≥ 52°, 1.65 to 4.5 MHz | as above | met | same |
+| model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 | met | same |
+| model_case_failures | model.case_failures | 0 | 0 at each corner | met | same |
+| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.383 to 0.743 | met | 0.402 to 0.748 before |
+| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.543 / 0.432 / 0.631 (extracted) | not met | 0.547 / 0.413 / 0.639 before |
+| converter_edge_sigma | quad.conv_edge_sigma_ps | ≤ 0.29 ps (tt, ss_hot) | 2.28 / 16.22 (extracted) | not met | 1.61 / 5.77 before |
+| search_extremes | quad.search_count_err | 0 (ss_hot) | 0 (extracted) | met | same |
+| window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met | same |
+
+The drawn divider's configuration (`signoff/divider.toml`) in the same run: DRC without error and LVS matched on
+both cells, `quadrature_drawn_corners` met at 0.610 / 1.005 / 0.392° and `quadrature_drawn` not met at 1.35 to
+8.64° over the 20 samples at tt, both on the extracted cells.
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
 `doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
-`lor_without_ack` (logic) and `pump_mirror_half` (the pump's mirror at half its fingers) are in `tests/faults/`.
-In the same run both were caught: on signoff's patched copy the model bench gave bw_min_mhz 1.350 / 1.491 /
-1.321 at tt / ss_hot / ff_cold for `pump_mirror_half`, under bandwidth_low's 1.5 MHz.
+`lor_without_ack` (logic), `pump_mirror_half` (the pump's mirror at half its fingers) and `q_outputs_left` (the
+divider's Q outputs taken out at its left edge) are in `tests/faults/`. In the same run all three were caught:
+on signoff's patched copies the logic bench counted one failing case for `lor_without_ack`, the model bench gave
+bw_min_mhz 1.350 / 1.491 / 1.321 at tt / ss_hot / ff_cold for `pump_mirror_half` (under bandwidth_low's 1.5 MHz),
+and the quad bench gave 3.83 / 3.80 / 3.67° for `q_outputs_left` (over quadrature_drawn_corners' 2°, extracted).
 
-The run's CPU sum was 18 396 s over 43 bench runs, faults included, and its wall time 2643 s, against
-10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes aimed at). The best runs so far
-were 15 344 s of CPU (5771729) and 2209 s of wall time (befd8ec). The runs whose simulated time and step a row
-fixes summed to 11 978 s alone in the clean-clone run of 6414537, so the 10 000 s stays unmet after three
-recorded attempts, printed in the open items with the best figures. In the 40-cycle run at tt the supplies
-drew 44.64 mW in all, the divider 15.64 mW of it against 16.53 mW before the trunk and the new drivers.
+The run's CPU sum was 20 263 s over 69 bench runs, faults and the drawn divider's configuration included, and
+its wall time 2997 s, against 10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes
+aimed at). The loop bench alone took 3733 / 2397 / 2452 s of CPU at tt / ss_hot / ff_cold. The best runs so
+far were 15 344 s of CPU (5771729) and 2209 s of wall time (befd8ec), both on the schematic alone. In the 40-cycle
+run at tt the supplies drew 44.23 mW in all, the divider 15.84 mW of it, on the extracted divider and
+converters; the lane gates (not built) and the control logic (not simulated) are not in that figure.
 
 The plot below shows a 40-cycle run at tt (schematic, CI run of 417910a) against the sampled model, drawn
 by `benches/plot_loop.py` from the run's trajectory.
@@ -212,14 +219,15 @@ sees each drawn device as the schematic does. In a hand run of one 280-finger ta
 11 % more gate-drain capacitance at the same drain current, and the quad bench ran about five times slower on
 it. `signoff/divider.toml` (kind analog) checks both cells against the kit's DRC deck and LVS and runs the quad
 bench's lane phases on the joined netlists at every corner and over 20 mismatch samples. In the clean-clone
-CI run of d89ca66 DRC found no error, LVS matched both cells, `quadrature_drawn_corners` was met and
-`quadrature_drawn` was not (1.35 to 8.64° over the 20 samples at tt, extracted). The schematics carry no wire
+CI runs of d89ca66 and dfbdedf DRC found no error, LVS matched both cells, `quadrature_drawn_corners` was met
+and `quadrature_drawn` was not (1.35 to 8.64° over the 20 samples at tt, extracted). The schematics carry no wire
 estimates any more, and every bench of `signoff/pll.toml` simulates the extracted netlists of both cells. At tt
 the extracted cells give a systematic quadrature error of 0.61° with no mismatch (0.02° on the schematic),
 because the divider's bias mirror and its bias tracks sit in the I half.
 
 The planted fault `q_outputs_left` takes the divider's Q outputs out at the cell's left edge. DRC and LVS pass
-on it, and `quadrature_drawn_corners` catches it (3.83° at tt in a hand run, extracted).
+on it, and `quadrature_drawn_corners` catches it (3.83 / 3.80 / 3.67° at tt / ss_hot / ff_cold in the CI run of
+dfbdedf, extracted).
 
 ![qconv layout](doc/plots/qconv_layout.png)
 
