@@ -13,11 +13,16 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 EXTRACTED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
 
-.PHONY: all netlists layout extracted test signoff check loop crossings clean
+.PHONY: all setup netlists layout extracted test signoff check loop crossings clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+# What the project imports and the tools its checks call, as .ci/run installs them
+setup:
+	@command -v rsync >/dev/null || (apt-get update -qq && apt-get install -y -qq rsync)
+	@$(PYTHON) -m pip install -q -r requirements.txt
 
 # Netlist each leaf as a subcircuit. The undo setting lets many xschem runs start at once.
 build/netlist/%.spice: xschem/%.sch
@@ -57,9 +62,9 @@ signoff: netlists extracted
 	echo "signoff run signoff/divider.toml"; cat build/divider-signoff.log; \
 	test $$pll -eq 0 && test $$drawn -eq 0
 
-check: netlists test signoff
+check: setup netlists test signoff
 
-loop: netlists
+loop: setup netlists extracted
 	$(PYTHON) -m lisle.hand loop --corner tt
 	$(PYTHON) benches/plot_loop.py build/hand/loop-tt/forty_trajectory.csv doc/plots/lock_transient.png
 

@@ -11,33 +11,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lisle import measure, spice  # noqa: E402
 
 INSTANCES = 20
-FREQUENCY = 4.08e9
 SEED = 17
-SWING = 0.5
 # The self-biased stages settle slowest at ss_hot: 20 cycles left the spread 60 % high there, while 40
 # and 60 cycles agree within 5 %
 SETTLE_CYCLES = 40
 MEASURED_CYCLES = 8
 STEPS_PER_CYCLE = 50
 
-# A CML driver seen from the route: its load resistor against an ideal sine. The sine's amplitude is
-# raised by the route's loss at 4 GHz, about 4 %, so that the far end swings close to the nominal value.
-SOURCE_OHMS = 200
-ROUTE_LOSS = 1.04
-
 MODELS = f"{spice.PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 
 DECK = """\
-converter mismatch deck, {instances} pairs of converters at {frequency_ghz} GHz, {swing} V p-p a side
+converter mismatch deck, {instances} pairs of converters at {frequency_ghz} GHz on the route's waveform
 {header}
 .include {netlist}
-
-* Lane route, one wire of 300 um
-.subckt conv_route A B
-Cw_near A 0 30f
-Rw A B 30
-Cw_far B 0 30f
-.ends conv_route
 
 * Sampler and its wire
 .subckt conv_load O
@@ -47,9 +33,9 @@ Cw O 0 10f
 
 vconv vdd_conv 0 {vdd}
 
-* CML source, high level at the supply
-vsp sp 0 sin({common} {amplitude} {frequency} 0 0 0)
-vsn sn 0 sin({common} {amplitude} {frequency} 0 0 180)
+* One period of the route at lane 0's far end as the quad bench measured it at this corner, repeated
+vsp fp 0 pwl({positive}) r=0
+vsn fn 0 pwl({negative}) r=0
 
 {instance_lines}
 
@@ -88,59 +74,73 @@ def instance_lines():
     """Two converters a route pair, each rising edge from its own crossing, as in a lane."""
     lines = []
     for index in range(INSTANCES):
-        near_p, near_n = f"np{index}", f"nn{index}"
-        far_p, far_n = f"fp{index}", f"fn{index}"
-        lines += [f"rsp{index} sp {near_p} {SOURCE_OHMS}",
-                  f"rsn{index} sn {near_n} {SOURCE_OHMS}",
-                  f"xrp{index} {near_p} {far_p} conv_route",
-                  f"xrn{index} {near_n} {far_n} conv_route",
-                  f"xconv{index} vdd_conv 0 {far_p} {far_n} o{index} 0 qconv",
-                  f"xconvb{index} vdd_conv 0 {far_n} {far_p} ob{index} 0 qconv",
+        lines += [f"xconv{index} vdd_conv 0 fp fn o{index} 0 qconv",
+                  f"xconvb{index} vdd_conv 0 fn fp ob{index} 0 qconv",
                   f"xlo{index} o{index} conv_load",
                   f"xlob{index} ob{index} conv_load"]
     return "\n".join(lines)
 
 
 def vectors():
-    names = []
+    names = ["v(fp)", "v(fn)"]
     for index in range(INSTANCES):
-        names += [f"v(fp{index})", f"v(fn{index})", f"v(o{index})", f"v(ob{index})"]
+        names += [f"v(o{index})", f"v(ob{index})"]
     return names + ["i(vconv)"]
 
 
-def simulate(workdir, swing, name):
+def pwl_points(times, values):
+    """A PWL list of one period that ends where it starts, so that its repeat has no step."""
+    values = list(values)
+    values[-1] = values[0]
+    return " ".join(f"{time:.5e} {value:.5f}" for time, value in zip(times, values))
+
+
+def simulate(workdir, route, name):
     _, netlist, _ = spice.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    period = 1.0 / FREQUENCY
-    amplitude = swing / 2 * ROUTE_LOSS
+    period = float(route["time"][-1])
     table = workdir / f"{name}.txt"
-    deck = DECK.format(instances=INSTANCES, frequency_ghz=f"{FREQUENCY / 1e9:.2f}", swing=f"{swing:g}",
+    deck = DECK.format(instances=INSTANCES, frequency_ghz=f"{1e-9 / period:.2f}",
                        header=mismatch_header(), netlist=netlist, vdd=f"{vdd:g}",
-                       common=f"{vdd - amplitude:.4g}", amplitude=f"{amplitude:.4g}",
-                       frequency=f"{FREQUENCY:.6g}", instance_lines=instance_lines(),
-                       stop=f"{(SETTLE_CYCLES + MEASURED_CYCLES) * period:.4g}",
-                       max_step=f"{period / STEPS_PER_CYCLE:.4g}", table=table.name,
-                       vectors=" ".join(vectors()))
-    print(f"converter: simulating {INSTANCES} pairs of converters at {swing:g} V p-p", flush=True)
+                       positive=pwl_points(route["time"], route["p"]), negative=pwl_points(route["time"], route["n"]),
+                       instance_lines=instance_lines(), stop=f"{(SETTLE_CYCLES + MEASURED_CYCLES) * period:.4g}",
+                       max_step=f"{period / STEPS_PER_CYCLE:.4g}", table=table.name, vectors=" ".join(vectors()))
+    print(f"converter: simulating {INSTANCES} pairs of converters on the route's waveform", flush=True)
     started = time.time()
     spice.run(deck, workdir, name)
-    print(f"converter: {swing:g} V p-p done in {time.time() - started:.0f} s", flush=True)
+    print(f"converter: done in {time.time() - started:.0f} s", flush=True)
     return spice.read_table(table, ["time"] + vectors())
 
 
-def evaluate(data, vdd):
+class ConverterMiss(ValueError):
+    """Some converters of the deck do not switch: no spread can be taken over all of them."""
+
+
+def stuck(data, vdd, start, stop):
+    """Outputs that never cross both a tenth and nine tenths of the supply in [start, stop]."""
+    t = data["time"]
+    inside = (t >= start) & (t <= stop)
+    names = [f"v({kind}{index})" for index in range(INSTANCES) for kind in ("o", "ob")]
+    return [name for name in names
+            if data[name][inside].min() > 0.1 * vdd or data[name][inside].max() < 0.9 * vdd]
+
+
+def evaluate(data, vdd, period):
     """Edge spread, delay, duty and power per converter over the measured cycles."""
     t = data["time"]
-    period = 1.0 / FREQUENCY
     stop = t[-1]
     start = stop - MEASURED_CYCLES * period
     half = vdd / 2
     delays = []
     duties = []
-    swings = []
+    difference = data["v(fp)"] - data["v(fn)"]
+    swing = measure.least_swing(t, [data["v(fp)"], data["v(fn)"]], start, stop)
+    missing = stuck(data, vdd, start, stop)
+    if missing:
+        raise ConverterMiss(f"{len(missing)} of {2 * INSTANCES} converter outputs do not swing from 10 to 90 % of "
+                            f"the supply on the route's waveform ({', '.join(missing[:4])}"
+                            + (", ..." if len(missing) > 4 else "") + ")")
     for index in range(INSTANCES):
-        difference = data[f"v(fp{index})"] - data[f"v(fn{index})"]
-        swings.append(measure.least_swing(t, [data[f"v(fp{index})"], data[f"v(fn{index})"]], start, stop))
         for output, direction in ((f"v(o{index})", "rise"), (f"v(ob{index})", "fall")):
             reference = measure.crossings(t, difference, 0.0, direction)
             reference = reference[(reference >= start) & (reference <= stop - period)]
@@ -156,29 +156,18 @@ def evaluate(data, vdd):
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
         "power_mw": current * vdd / (2 * INSTANCES) * 1e3,
-        "input_swing_v": min(swings),
+        "input_swing_v": swing,
     }
 
 
-def run(workdir, swing=SWING):
-    """Figures named as the quad bench prints them."""
+def run(workdir, route):
+    """Figures named as the quad bench prints them, on one period of the route (time, p and n arrays)."""
     workdir = Path(workdir)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = simulate(workdir, swing, f"converter_{swing * 1000:.0f}mv")
-    return {f"conv_{name}": value for name, value in evaluate(data, vdd).items()}
-
-
-def main():
-    _, _, workdir = spice.environment()
+    data = simulate(workdir, route, "converter_route")
     try:
-        figures = run(workdir)
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"converter: failed: {error}", flush=True)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(spice.timed("converter", main))
+        return {f"conv_{name}": value for name, value in evaluate(data, vdd, float(route["time"][-1])).items()}
+    except ConverterMiss as miss:
+        # The deck ran; the converters that do not switch leave the spread without a value, which the row
+        # reads as none, while the quad bench's other figures still stand
+        return {"conv_miss": str(miss)}

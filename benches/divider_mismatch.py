@@ -131,7 +131,20 @@ def spread(samples):
             "worst_error_deg": abs(measure.worst_abs(list(values.ravel() - 90.0)))}
 
 
-def sample(seed, group, corner, workdir):
+def vco_drive(corner, workdir):
+    """Swing a side of the VCO cells at the corner, measured as the quad bench measures its drive."""
+    header, settings = hand.corner_header(corner)
+    folder = workdir / "vco"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    cells = ["bias_gen", "vco_core", "vco_bias", "cap_bank", "bank_drv", "bank_seq", "lpf"]
+    (folder / "cells.spice").write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in cells))
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(settings["vdd"]))
+    return quad.vco_drive(folder, settings["vdd"])["edges"]
+
+
+def sample(seed, group, corner, workdir, amplitude):
     """One seed: the four spacings at zero and at the mean, and the least far-end swing."""
     header, settings = hand.corner_header(corner)
     if seed:
@@ -147,7 +160,7 @@ def sample(seed, group, corner, workdir):
     (folder / "cells.spice").write_text(cells)
     vectors = [f"v({name})" for name in ROUTE_ENDS]
     deck = DECK.format(seed=max(seed, 1), header=folder / "header.spice", cells=folder / "cells.spice",
-                       stdcells=spice.STDCELLS, vdd=settings["vdd"], amplitude=quad.TANK_SWING[corner],
+                       stdcells=spice.STDCELLS, vdd=settings["vdd"], amplitude=f"{amplitude:.4f}",
                        frequency=f"{FREQUENCY:.6g}", routes=quad.ROUTES, trunk=quad.trunk(), stop=f"{quad.STOP:.3g}",
                        max_step=f"{quad.MAX_STEP:.3g}", vectors=" ".join(vectors))
     spice.run(deck, folder, "mismatch")
@@ -174,9 +187,10 @@ def main():
           f"{FREQUENCY / 1e9:.2f} GHz", flush=True)
 
     # Run the nominal deck and every seed, as many at once as the slot pool allows
+    amplitude = vco_drive(args.corner, workdir)
     seeds = range(args.samples + 1)
     with ThreadPoolExecutor(max_workers=spice.slot_count()) as pool:
-        results = list(pool.map(lambda seed: sample(seed, args.group, args.corner, workdir), seeds))
+        results = list(pool.map(lambda seed: sample(seed, args.group, args.corner, workdir, amplitude), seeds))
     for seed, (zero, centred, swing) in zip(seeds, results):
         print(f"seed {seed}: at zero " + " ".join(f"{value:.3f}" for value in zero) + ", at the mean "
               + " ".join(f"{value:.3f}" for value in centred) + f", swing {swing:.3f} V", flush=True)

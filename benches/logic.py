@@ -24,11 +24,16 @@ CASES = ["cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "beyond_rea
          "ref_stopped_mid_window", "ref_restart_phases",
          "warm_up_ff_cold", "carry_ff_cold", "search_fail_bank_fast", "search_fail_bank_slow",
          "search_fail_reach_fast", "search_fail_reach_slow", "flat_bank_reach_fast", "flat_bank_reach_slow",
-         "registers"]
+         "registers", "vco_stopped_locked_manual", "divider_free_run_tt_255_w2048"]
+
+# Cases that the logic does not pass yet, kept as listed misses of this bench (failure note: free-running
+# divider inside the bank's range near 255 MHz). They test the logic's own reaction, which no plant changes.
+LOGIC_ONLY = ["vco_stopped_locked_manual", "divider_free_run_tt_255_w2048"]
 
 # The model bench runs the cases on the plant that it measured at its corner, one cold start among them
 MODEL_COLD_START = "cold_start_measured"
-MODEL_CASES = [MODEL_COLD_START] + [name for name in CASES if not name.startswith("cold_start_")]
+MODEL_CASES = [MODEL_COLD_START] + [name for name in CASES if not name.startswith("cold_start_")
+                                    and name not in LOGIC_ONLY]
 
 
 class BenchFailure(RuntimeError):

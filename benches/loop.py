@@ -81,8 +81,20 @@ KICKS = ("ikick_tank outn outp pulse(0 10m 1p 5p 5p 20p 1)",
 WINDOW_OUTPUTS = ["win_in_hi", "win_in_lo", "win_out_hi", "win_out_lo"]
 PINS = ("ref vco_en cp_en preset b0 b1 b2 b3 b4 b5 div_rstb fb pherr clk_ref2 clk_fb2 vctrl "
         + " ".join(WINDOW_OUTPUTS) + " outp outn ip in qp qn oi oq oib oqb")
-FRONT = ("xfront vdd_bias vdd_pump 0 ref fb vco_en cp_en preset div_rstb csref vref vctrl pherr clk_ref2 "
-         "clk_fb2 ib_vco ib_div ib_fb ib_dummy ib_lane " + " ".join(WINDOW_OUTPUTS) + " pll_front")
+# The settling run's front: bias, phase detector, pump, filter and half-rate flops, with the measured input
+# loads of the blocks that it leaves out (the control window and the VCO's bias)
+SETTLE_FRONT = ("xfront vdd_bias vdd_pump 0 ref fb vco_en cp_en preset div_rstb vref vctrl pherr clk_ref2 clk_fb2 "
+                "pll_settle_front")
+
+# Where each left-out block's pin sat in the settling deck: (net there, sense source and pin of the loads deck)
+FRONT_LOADS = {
+    "window_vctrl": ("vctrl", "vs_win_vctrl", "w_vctrl"),
+    "window_vref": ("vref", "vs_win_vref", "w_vref"),
+    "window_en": ("vco_en", "vs_win_en", "w_en"),
+    "vco_vref": ("vref", "vs_vco_vref", "v_vref"),
+    "vco_en": ("vco_en", "vs_vco_en", "v_en"),
+}
+LOAD_HZ = 10e6
 
 # Divider stages from the VCO to FB, for the delay walk-back
 STAGES = {"v(fb4g)": "v(xpll.xclock.fb4g)", **{f"v(xdiv16.q{n})": f"v(xpll.xclock.xdiv16.q{n})"
@@ -165,8 +177,8 @@ def instance(name, cell, nets):
 
 
 def band_ties(band, supply_net):
-    return [f"xb{bit} b{bit} {supply_net} 0 {'sg13g2_tiehi' if (band >> bit) & 1 else 'sg13g2_tielo'}"
-            for bit in range(6)]
+    from benches import vco
+    return vco.held_bits(band, supply_net).splitlines()
 
 
 def bias_instance(supply_net, outputs):
@@ -198,6 +210,20 @@ def pump_currents(workdir, level):
     up, down = model.pump_currents(workdir, supply(), level)
     print(f"loop: pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA (model bench deck)", flush=True)
     return up, down
+
+
+def pump_offset(workdir, level):
+    """The pump's own zero-charge lag at the preset level and its effective current, VCO tail off."""
+    from benches import pump
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in pump.SETUP:
+        raise LoopError(f"no flop setup time for process '{process}'")
+    workdir.mkdir(parents=True, exist_ok=True)
+    offset, slope, _, _ = pump.offset_run(pump.Primers(workdir), supply(), level, pump.SETUP[process], False,
+                                          "offset_preset")
+    print(f"loop: pump offset {offset * 1e12:+.2f} ps at {level:.4f} V, effective Icp {slope * 1e6:.1f} uA "
+          "(pump bench deck)", flush=True)
+    return offset, slope
 
 
 def well_load(workdir, level):
@@ -249,6 +275,84 @@ def converter_input(workdir, priority=spice.SHORT):
     return value
 
 
+def front_loads(workdir, level, priority=spice.SHORT):
+    """Input load of each block that the settling run leaves out, as a series resistance and capacitance.
+
+    One AC run at the corner and at the preset level: every pin sits at its level in the loop behind a
+    sense source that carries the test signal.
+    """
+    vdd = supply()
+    lines = ["* loop bench, input loads of the blocks that the settling run leaves out",
+             spice.include_lines("spice/coil.spice", "spice/vco.spice"), f"Vdd vdd 0 {vdd}",
+             bias_instance("vdd", {0: "ib_vco"}),
+             "Vs_win_en w_en vdd dc 0 ac 1", "Vs_win_vref w_vref vref dc 0 ac 1",
+             f"Vs_win_vctrl w_vctrl 0 dc {level:.6f} ac 1",
+             "xwin vdd 0 w_en w_vref w_vctrl w_ih w_il w_oh w_ol vctrl_win",
+             "Vs_vco_en v_en vdd dc 0 ac 1", "Vs_vco_vref v_vref vref dc 0 ac 1",
+             f"Vwell v_well 0 {level:.6f}",
+             "xvco vdd 0 v_en ib_vco v_vref v_well outp outn csref lo lo lo lo lo lo vco_held",
+             "xlo lo vdd 0 sg13g2_tielo",
+             ".control", f"ac lin 1 {LOAD_HZ:.4e} {LOAD_HZ:.4e}"]
+    for _, source, pin in FRONT_LOADS.values():
+        lines += [f"let z = v({pin}) / (-i({source}))", "let zr = real(z)", "let zi = imag(z)",
+                  f"echo load {source} $&zr $&zi"]
+    lines += [".endc", ".end"]
+    log, _ = simulate("\n".join(lines) + "\n", workdir, "front_loads", priority=priority)
+    impedance = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "load":
+            impedance[words[1]] = complex(float(words[2]), float(words[3]))
+    missing = {source for _, source, _ in FRONT_LOADS.values()} - set(impedance)
+    if missing:
+        raise LoopError(f"the loads deck did not echo {', '.join(sorted(missing))}")
+
+    loads = {}
+    omega = 2 * math.pi * LOAD_HZ
+    for name, (net, source, _) in FRONT_LOADS.items():
+        z = impedance[source]
+        capacitance = -1 / (omega * z.imag)
+        resistance = z.real
+        if not 0 < capacitance < 100e-12:
+            raise LoopError(f"{name}: input load {capacitance * 1e15:.1f} fF is not plausible")
+        # An input with gain behind it (a comparator's reference, an enable gate) shows a negative real
+        # part, which no passive load gives: it keeps its capacitance alone
+        note = ""
+        if resistance < 0:
+            note = f", real part {resistance:.0f} ohm left out"
+            resistance = 0.0
+        loads[name] = (net, resistance, capacitance)
+        print(f"loop: settling run load {name} on {net}: {capacitance * 1e15:.2f} fF behind "
+              f"{resistance:.0f} ohm{note} (loads deck at {LOAD_HZ / 1e6:.0f} MHz)", flush=True)
+    return loads
+
+
+def load_lines(loads):
+    """Series resistance and capacitance of each measured load, on its net."""
+    lines = []
+    for name, (net, resistance, capacitance) in loads.items():
+        if resistance > 0:
+            lines += [f"Rload_{name} {net} nload_{name} {resistance:.6g}", f"Cload_{name} nload_{name} 0 {capacitance:.6g}"]
+        else:
+            lines.append(f"Cload_{name} {net} 0 {capacitance:.6g}")
+    return lines
+
+
+def sequencer_power(workdir, band, priority=spice.SHORT):
+    """Static power of the bank's bit-change sequencer at the band, which the loop's decks leave out."""
+    from benches import vco
+    outputs = " ".join(f"{kind}{bit}" for kind in ("bo", "be", "bj") for bit in range(6))
+    lines = ["* loop bench, bank sequencer at rest", spice.include_lines(), f"Vdd vdd 0 {supply()}",
+             vco.held_bits(band, "vdd"), f"xseq vdd 0 b0 b1 b2 b3 b4 b5 {outputs} bank_seq",
+             ".control", "op", "let draw = -i(vdd)", "echo sequencer_current $&draw", ".endc", ".end"]
+    log, _ = simulate("\n".join(lines) + "\n", workdir, "sequencer", priority=priority)
+    current = echoed(log, "sequencer_current")
+    if not 0 <= current < 1e-3:
+        raise LoopError(f"the sequencer draws {current * 1e6:.3f} uA at rest, which is not plausible")
+    print(f"loop: bank sequencer at band {band} draws {current * 1e9:.1f} nA at rest (own run)", flush=True)
+    return current * supply() * 1e3
+
+
 def choose_band(workdir, preset):
     """Of the three bands around a straight line between the end bands at the preset level, the one nearest
     8 GHz, from the VCO bench's sweep. An uneven bank step can leave a band outside those three nearer."""
@@ -297,8 +401,11 @@ def fit_oscillator(wells, freqs, centre):
 
 # Loop decks
 
-def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscillator=None, side=None):
-    """A whole-loop deck: all transistors, or the behavioural clock on the transistor front end."""
+def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscillator=None, side=None, loads=None):
+    """A whole-loop deck: all transistors, or the behavioural clock on the transistor front end.
+
+    loads, from front_loads, stand in for the blocks that the behavioural deck leaves out.
+    """
     lines = [f"* {title}", spice.include_lines(*LEVELS, *MODELS), ""]
 
     # Supplies, one a block
@@ -338,13 +445,16 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
         lines += [f"xpll vdd_bias vdd_vco vdd_div vdd_fb vdd_pump vdd_lane 0 {PINS} pll_core "
                   f"load_side={side:.4e}", START_IC]
     elif kind == "clock_model":
+        if loads is None:
+            raise ValueError("the behavioural deck needs the measured loads of the blocks it leaves out")
         values = " ".join(f"{key}={value:.9g}" for key, value in oscillator.items())
-        lines += [FRONT, f"xclk vdd_vco 0 vco_en ib_vco vref vctrl fb csref clock_model {values}"]
+        lines += [SETTLE_FRONT, f"xclk vdd_vco 0 vctrl fb clock_model {values}"] + load_lines(loads)
     else:
         raise ValueError(f"unknown loop kind {kind}")
 
-    # Logic inputs as loads
-    for net in ["pherr", "clk_ref2", "clk_fb2"] + WINDOW_OUTPUTS:
+    # Logic inputs as loads; the behavioural deck has no control window to load
+    logic_inputs = ["pherr", "clk_ref2", "clk_fb2"] + (WINDOW_OUTPUTS if kind == "transistors" else [])
+    for net in logic_inputs:
         lines.append(f"xload_{net} load_{net} {net} vdd_logic 0 sg13g2_inv_1")
 
     step = TRANSISTOR_STEP if kind == "transistors" else BEHAVIOURAL_STEP
@@ -396,7 +506,7 @@ def overlap_width(time_points, up, down, threshold):
     return float(np.median(widths))
 
 
-def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spice.LONG):
+def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spice.LONG, loads=None):
     """Pump held and preset on: reference chain delay, FB phase and VCO frequency before release.
 
     level is the preset level from the pump bench's deck, the operating point's first guess of VCTRL.
@@ -408,7 +518,7 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spi
     stop = PRESET_TIME + nominal + 1e-9
     name = f"pre_{kind}"
     text = deck(f"lisle-quad loop pre-run, {kind}", kind, band, stop, 1e-9, nominal, None, saves,
-                oscillator, side)
+                oscillator, side, loads)
     first = FIRST_SETTING.get(corner_name()) if kind == "transistors" else None
     if first is not None and level is not None:
         first = (first[0], first[1].format(level=level))
@@ -463,7 +573,7 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spi
 
 
 def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=None, side=None,
-             priority=spice.LONG, power=False):
+             priority=spice.LONG, power=False, loads=None):
     """Release the loop with the reference leading FB by start_error, and measure each cycle."""
     ref_period = N_DIVIDE / pre["f_vco"]
     first = pre["fb_first"] - start_error - pre["chain"] - 20e-12
@@ -478,7 +588,7 @@ def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=No
     print(f"loop: {label}: reference {1 / ref_period / 1e6:.4f} MHz, {cycles} cycles, "
           f"stop {stop * 1e9:.1f} ns", flush=True)
     text = deck(f"lisle-quad loop, {label}", kind, band, stop, ref_delay, ref_period, PRESET_TIME, saves,
-                oscillator, side)
+                oscillator, side, loads)
     simulate(text, workdir / label, label, priority=priority, level=pre["level"], first=pre["setting"])
     wave = spice.read_table(workdir / label / "waves.txt", ["time"] + saves)
 
@@ -536,12 +646,18 @@ def model_parameters(blocks, passives, delay, pre, wells, freqs, overlap=None):
     from model.sampled import LoopParameters
     scale = pre["f_vco"] / float(np.interp(pre["vctrl"], wells, freqs))
 
+    # The pump's own charge beyond its pulses, so that the model's zero-charge lag is the measured one:
+    # its pulses alone give Iup * lag + (Iup - Idn) * reset each period
+    reset = overlap if overlap is not None else LoopParameters.reset_delay_s
+    lag, slope = blocks["offset"]
+    extra = -(slope * lag + (blocks["up"] - blocks["down"]) * reset) * pre["f_vco"] / N_DIVIDE
+
     # One band in the table, the band of the run
     return LoopParameters(
         f_ref_hz=pre["f_vco"] / N_DIVIDE, n_divide=N_DIVIDE, icp_up_a=blocks["up"], icp_down_a=blocks["down"],
         leak_a=blocks["leak"], r1_ohm=passives["r1"], c1_f=passives["c1"], c2_f=passives["c2"] + blocks["well"],
         delay_s=delay, wells_v=[float(value) for value in wells], freq_hz=[[float(value) * scale for value in freqs]],
-        preset_v=blocks["preset"], corner=f"{corner_name()}, loop bench",
+        preset_v=blocks["preset"], corner=f"{corner_name()}, loop bench", pump_extra_a=extra,
         **({"reset_delay_s": overlap} if overlap is not None else {}))
 
 
@@ -625,10 +741,13 @@ def bench(workdir, runs, band_choice):
                 return band_choice
             return choose_band(workdir / "blocks", preset.result())
 
+        offset = pool.submit(lambda: pump_offset(workdir / "blocks" / "offset", preset.result()))
+
         def blocks():
             up, down = currents.result()
             capacitance, leak = well.result()
-            return {"preset": preset.result(), "up": up, "down": down, "well": capacitance, "leak": leak}
+            return {"preset": preset.result(), "up": up, "down": down, "well": capacitance, "leak": leak,
+                    "offset": offset.result()}
 
         band = pool.submit(band_job)
 
@@ -651,6 +770,7 @@ def bench(workdir, runs, band_choice):
         # Transistor runs
         jobs = {}
         if "forty" in runs:
+            sequencer = pool.submit(lambda: sequencer_power(workdir / "blocks", band.result()))
             jobs["forty"] = pool.submit(lambda: main_run(workdir, "forty", "transistors", band.result(),
                                                          pre.result(), LONG_CYCLES, LONG_START,
                                                          side=side.result(), priority=chain, power=True))
@@ -669,8 +789,9 @@ def bench(workdir, runs, band_choice):
 
         if "settle" in runs:
             oscillator = pool.submit(oscillator_job)
+            loads = pool.submit(lambda: front_loads(workdir / "blocks", preset.result(), settling))
             settle_pre = pool.submit(lambda: pre_run(workdir, "clock_model", band.result(), preset.result(),
-                                                     oscillator.result(), priority=settling))
+                                                     oscillator.result(), priority=settling, loads=loads.result()))
 
             def settle_job():
                 try:
@@ -681,7 +802,7 @@ def bench(workdir, runs, band_choice):
                     print(f"loop: the model could not size the settling run ({error}), so it takes "
                           f"{cycles} cycles", flush=True)
                 return main_run(workdir, "settle", "clock_model", band.result(), settle_pre.result(), cycles,
-                                SETTLE_START, oscillator.result(), priority=settling)
+                                SETTLE_START, oscillator.result(), priority=settling, loads=loads.result())
 
             jobs["settle"] = pool.submit(settle_job)
 
@@ -732,7 +853,9 @@ def bench(workdir, runs, band_choice):
                 print(f"loop: power of three more lanes {lanes:.3f} mW (lane 0's converters times three); "
                       "left out: lane gates (not built) and the control logic itself (not simulated)",
                       flush=True)
-                figures["power_mw"] = sum(run["power"].values()) + lanes
+                held = sequencer.result()
+                print(f"loop: power of the bank sequencer {held * 1e3:.4f} uW (its own run at rest)", flush=True)
+                figures["power_mw"] = sum(run["power"].values()) + lanes + held
             for key, value in run.get("spacing", {}).items():
                 print(f"loop: {label} lane spacing {key} {value:.2f} deg", flush=True)
 

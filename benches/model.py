@@ -362,7 +362,8 @@ def pump_currents(workdir, vdd, level):
 
 
 def divider_delay(workdir, vdd):
-    data = quad.simulate(DELAY_HZ, workdir)
+    # The divider swings as the quad bench drives it: from the VCO cells' least swing at this corner
+    data = quad.simulate(DELAY_HZ, workdir, quad.vco_drive(Path(workdir) / "vco", vdd)["edges"])
     delay = quad.divider_delay(data, vdd)
     print(f"model: divider chain delay {delay * 1e12:.1f} ps at {DELAY_HZ / 1e9:.2f} GHz", flush=True)
     return float(delay)
@@ -527,11 +528,7 @@ def tuning_run(workdir, vdd, plan):
     times = schedule(plan)
     bands = [segment[0] for segment in plan]
     wells = [segment[1] for segment in plan]
-    front = pump.front(vdd, 0)
-    static = pump.band_bits(0, vdd)
-    if static not in front:
-        raise ValueError("the pump bench's front no longer holds its band bits as expected")
-    front = front.replace(static, vco.stepped_bits(bands, [0.0] + [row[0] for row in times[1:]], vdd))
+    front = pump.front(vdd, 0, stepped=vco.stepped_bits(bands, [0.0] + [row[0] for row in times[1:]], vdd))
     stop = times[-1][2] + 20e-12
 
     def deck(setting):

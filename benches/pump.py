@@ -101,9 +101,10 @@ xcpen cp_en cp_en_src vaux 0 sg13g2_inv_1
 vpreset preset_src 0 {preset_src}
 xpreset preset preset_src vaux 0 sg13g2_inv_1
 
-* VCO on the control node, band bits through kit inverters
+* VCO on the control node through a sense source for the well's current, its band held by kit tie cells
 {bits}
-xvco vdd 0 vco_en ib_vco vref vctrl outp outn csref b0 b1 b2 b3 b4 b5 vco
+vwsense vctrl vwell 0
+{vco}
 xloadp outp 0 cap_cmim w=5.13e-6 l=5.13e-6 m=1
 xloadn outn 0 cap_cmim w=5.13e-6 l=5.13e-6 m=1
 """
@@ -328,25 +329,23 @@ wrdata {name}.txt v(outp) v(outn) v(vctrl)
 """
 
 
-def band_bits(code, vdd):
-    """Static bank bits, each through a kit inverter driven low to set it."""
-    lines = []
-    for bit in range(6):
-        level = 0.0 if (code >> bit) & 1 else vdd
-        lines.append(f"vb{bit} bsrc{bit} 0 {level}")
-        lines.append(f"xb{bit} b{bit} bsrc{bit} vaux 0 sg13g2_inv_1")
-    return "\n".join(lines)
+def front(vdd, band, vco_on=True, preset=False, stepped=None):
+    """Bias, enables and the VCO level on VCTRL; with vco_on False the VCO's tail is off and its well is a DC load.
 
-
-def front(vdd, band, vco_on=True, preset=False):
-    """Bias, enables and the VCO level on VCTRL; with vco_on False the VCO's tail is off and its well is a DC load."""
+    The band is held by tie cells in vco_held; stepped, the bits' PWL lines, puts the VCO with its bank's
+    sequencer in its place for a run whose bits change.
+    """
+    from benches import vco
     includes = spice.include_lines("spice/coil.spice", "spice/vco.spice")
+    held = stepped is None
+    bits = vco.held_bits(band) if held else stepped
+    instance = vco.vco_instance("vdd 0 vco_en ib_vco vref vwell outp outn csref", held)
     # Hold the PFD in reset through the operating point, so that no flop state found there
     # pulls VCTRL away from its initial condition, and release it before the first clock. With
     # the VCO running this release stalls ngspice's time step, so those runs start enabled and
     # check their start instead.
     enable = 0.0 if vco_on else f"pwl(0 {vdd} {ENABLE_AT:.4e} {vdd} {ENABLE_AT + 30e-12:.4e} 0)"
-    return FRONT.format(includes=includes, vdd=vdd, bits=band_bits(band, vdd), cp_en_src=enable,
+    return FRONT.format(includes=includes, vdd=vdd, bits=bits, vco=instance, cp_en_src=enable,
                         vco_off=0.0 if vco_on else vdd, preset_src=0.0 if preset else vdd)
 
 
@@ -507,7 +506,8 @@ def transient(primers, vdd, name, title, ref, fb, stop, start, vco_on, priority=
     workdir = primers.workdir
     step = VCO_STEP if vco_on else PUMP_STEP
     signals = ["vctrl", "xlpf.zero", "up", "dn", "ref", "fb", "outp", "outn", "xpfd.errd"]
-    vectors = " ".join(f"v({signal})" for signal in signals) + " i(vsense)"
+    currents = ["i(vsense)", "i(vwsense)"]
+    vectors = " ".join(f"v({signal})" for signal in signals) + " " + " ".join(currents)
     front_text = front(vdd, LOAD_BAND, vco_on)
     pump_text = PUMP.format(ref=ref, fb=fb)
 
@@ -527,7 +527,7 @@ def transient(primers, vdd, name, title, ref, fb, stop, start, vco_on, priority=
         raise spice.SimulationError(f"{name}: VCTRL starts at {refused[0][1]} V, not {start:.4f} V, "
                                     f"without the transient fallback (log in {name}.log)")
     data = spice.read_table(Path(workdir) / f"{name}.txt",
-                            ["time"] + [f"v({signal})" for signal in signals] + ["i(vsense)"])
+                            ["time"] + [f"v({signal})" for signal in signals] + currents)
     print(f"pump: {title} done in {time.time() - began:.0f} s, {cpu:.0f} s of CPU", flush=True)
     return data
 
@@ -714,6 +714,23 @@ def offset_run(primers, vdd, well, setup, vco_on, name, priority=spice.SHORT):
     return offset, slope, margin, data
 
 
+def well_current(data, bounds):
+    """Mean current that VCTRL gives the VCO's well over whole cycles."""
+    charge = float(np.sum(measure.window_charges(data["time"], data["i(vwsense)"], bounds)))
+    return charge / (bounds[-1] - bounds[0])
+
+
+def lock_offset(offset, slope, current):
+    """Phase offset of the lock point: the pump's zero-charge lag plus the lag whose charge feeds the well.
+
+    At lock the pump delivers the well's current as net charge each reference period, so FB lags REF
+    by I_well * T_ref / Icp more than at zero net charge.
+    """
+    if slope <= 0:
+        raise ValueError(f"the pump's effective current {slope * 1e6:.2f} uA is not positive")
+    return offset + current * PERIOD / slope
+
+
 def pherr_margin(data, vdd, setup, first_cycle, last_cycle):
     """PHERR sampling margin over whole cycles of a run."""
     return measure.sampling_margin(data["time"], data["v(up)"], data["v(dn)"], data["v(xpfd.errd)"], vdd / 2,
@@ -889,10 +906,17 @@ def current_figures(currents, preset):
 
 
 def running_offset(primers, vdd, setup, well):
-    """Offset run with the VCO running at one well: the offset, the PHERR margin and the ripple's trough."""
+    """Offset run with the VCO running at one well: the lock point's offset, the PHERR margin and the
+    ripple's trough. The well's current is read in the same run over the same whole cycles."""
     name = f"offset_{well * 1000:.0f}mv"
-    offset, _, margin, data = offset_run(primers, vdd, well, setup, True, name, spice.LONG)
-    return offset, margin, trough(data, name)
+    offset, slope, margin, data = offset_run(primers, vdd, well, setup, True, name, spice.LONG)
+    bounds = measure.nearest_edges(vco_edges(data, name), cycle_bounds(RUNNING_SKIP, RUNNING_CYCLES))
+    current = well_current(data, bounds)
+    locked = lock_offset(offset, slope, current)
+    print(f"pump: lock point at {well:.3f} V: well current {current * 1e9:.1f} nA adds "
+          f"{(locked - offset) * 1e12:+.2f} ps to the pump's {offset * 1e12:+.2f} ps: {locked * 1e12:+.2f} ps",
+          flush=True)
+    return locked, margin, trough(data, name)
 
 
 def main():
@@ -936,7 +960,7 @@ def main():
         ceiling = high.result()
 
     for well, (offset, _, depth) in zip(OFFSET_WELLS, offsets):
-        print(f"pump: static offset at {well:.2f} V with the VCO running: {offset * 1e12:+.2f} ps, "
+        print(f"pump: static offset of the lock point at {well:.2f} V with the VCO running: {offset * 1e12:+.2f} ps, "
               f"ripple trough {depth * 1e3:.1f} mV below the mean", flush=True)
     print(f"pump: done in {time.time() - began:.0f} s", flush=True)
     for offset, _, _ in offsets:

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import converter  # noqa: E402
+from benches import converter, vco  # noqa: E402
 from lisle import measure, spice  # noqa: E402
 
 FREQUENCIES_HZ = (7.84e9, 8.16e9)
@@ -40,10 +40,15 @@ WINDOW = 3e-9
 MAX_STEP = 3e-12
 RATIO = 32
 
-# VCO swing a side in volts, the lowest over the bands at each corner. The ss_hot and ff_cold values
-# are the VCO bench figures in the review of the first transistor loop (0.47-0.52 V, 0.72-0.76 V). The
-# tt value is a hand run of the same VCO cells at tt, WELL 0.68 V, bands 0 and 63 (0.58-0.68 V).
-TANK_SWING = {"tt": 0.58, "ss_hot": 0.47, "ff_cold": 0.72}
+# The stand-in swings as the VCO cells swing at this corner, measured in this bench with the VCO bench's
+# decks: reference runs of bands 0 and 63 at both ends of the well range, then the band nearest each end
+# of 7.84-8.16 GHz at both well ends. The least of those four swings drives both band edges; the band
+# search's extremes take band 63 at the low well end (7.2 GHz) and band 0 at the high end (8.75 GHz). A
+# mismatch sample measures its own VCO cells at the band nearest 7.84 GHz at the low well end alone, the
+# point that gave the least of the four at every corner (0.471 V at tt, 0.425 V at ss_hot in hand runs),
+# which the nominal run of each corner prints again beside the other three.
+DRIVE_TARGETS_HZ = (7.84e9, 8.16e9)
+SEARCH_DRIVE = {7.2e9: (min(vco.WELLS), 63), 8.75e9: (max(vco.WELLS), 0)}
 
 # Far end of every lane-0 route
 ROUTE_ENDS = ["ip_l0", "in_l0", "qp_l0", "qn_l0"]
@@ -136,11 +141,42 @@ def trunk():
     return "\n".join(lines)
 
 
-def tank_swing():
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in TANK_SWING:
-        raise ValueError(f"no measured VCO swing for corner {corner!r} (have {', '.join(TANK_SWING)})")
-    return TANK_SWING[corner]
+def nearest_band(references, target):
+    """Band whose frequency is nearest target, from 1/f^2 between bands 0 and 63 at one well."""
+    codes = np.arange(64)
+    law = np.interp(codes, [0, 63], [references[0][0] ** -2, references[63][0] ** -2]) ** -0.5
+    return int(codes[np.argmin(np.abs(law - target))])
+
+
+def vco_drive(workdir, vdd, search=False, least_only=False):
+    """Swing a side of the VCO cells for the band edges, and for the search's extremes where asked.
+
+    least_only measures the lower band edge at the low well end alone, for a mismatch sample.
+    """
+    workdir = Path(workdir)
+    wells = (min(vco.WELLS),) if least_only else (min(vco.WELLS), max(vco.WELLS))
+    targets = DRIVE_TARGETS_HZ[:1] if least_only else DRIVE_TARGETS_HZ
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        nodeset = vco.operating_point(workdir, vdd, wells[0], 0)
+        jobs = {(well, code): pool.submit(vco.reference, well, code, workdir, vdd, nodeset)
+                for well in wells for code in (0, 63)}
+        references = {well: {code: jobs[(well, code)].result() for code in (0, 63)} for well in wells}
+        bands = {(well, nearest_band(references[well], target)) for well in wells for target in targets}
+        rows = [pool.submit(vco.run_band, well, code, vco.WINDOW, vco.state_between(references[well], code),
+                            workdir, vdd) for well, code in sorted(bands)]
+        rows = [job.result() for job in rows]
+    for row in rows:
+        print(f"quad: VCO cells, band {row['band']} at well {row['well']:.2f} V: {row['frequency'] / 1e9:.4f} GHz, "
+              f"{row['swing_median'] / 2:.3f} V a side", flush=True)
+    least = min(rows, key=lambda row: row["swing_median"])
+    drive = {"edges": least["swing_median"] / 2}
+    if search:
+        for frequency, (well, code) in SEARCH_DRIVE.items():
+            found, state = references[well][code]
+            drive[frequency] = state["swing"] / 2
+            print(f"quad: VCO cells, band {code} at well {well:.2f} V: {found / 1e9:.4f} GHz, "
+                  f"{drive[frequency]:.3f} V a side, for the {frequency / 1e9:.2f} GHz search run", flush=True)
+    return drive
 
 
 def frequencies():
@@ -148,9 +184,8 @@ def frequencies():
     return (MISMATCH_HZ,) if os.environ.get("SIGNOFF_SEED") else FREQUENCIES_HZ
 
 
-def simulate(frequency, workdir, amplitude=None, stop=STOP, label=None):
+def simulate(frequency, workdir, amplitude, stop=STOP, label=None):
     label = label or f"{frequency / 1e6:.0f}"
-    amplitude = tank_swing() if amplitude is None else amplitude
     table = workdir / f"quad_{label}.txt"
     vectors = [f"v({name})" for name in SIGNALS] + [f"i({source})" for source in SUPPLIES.values()]
     deck = DECK.format(frequency_ghz=f"{frequency / 1e9:.2f}", includes=spice.include_lines("spice/lane.spice"),
@@ -218,6 +253,28 @@ def divider_delay(data, vdd):
     return out_edges[-1] - moment
 
 
+def route_period(data, vdd):
+    """One period of lane 0's I route at the far end, from the last rising crossing of its difference.
+
+    The converter deck replays it, so that its converters see the route's own common mode, swing and slope.
+    """
+    t = data["time"]
+    difference = data["v(ip_l0)"] - data["v(in_l0)"]
+    rises = measure.crossings(t, difference, 0.0, "rise")
+    rises = rises[rises >= STOP - WINDOW]
+    if rises.size < 2:
+        raise ValueError("fewer than two rising crossings of lane 0's I route in the window")
+    # As many points as the converter deck takes steps in a period, since each point is a breakpoint there
+    start, stop = rises[-2], rises[-1]
+    grid = np.linspace(start, stop, converter.STEPS_PER_CYCLE + 1)
+    positive = np.interp(grid, t, data["v(ip_l0)"])
+    negative = np.interp(grid, t, data["v(in_l0)"])
+    slope = np.interp(start, t, np.gradient(difference, t))
+    print(f"quad: lane 0's I route at the far end: common mode {0.5 * np.mean(positive + negative):.3f} V, "
+          f"{np.ptp(positive):.3f} V p-p a side, {slope * 1e-12 * 1e3:.2f} mV/ps at the crossing", flush=True)
+    return {"time": grid - start, "p": positive, "n": negative}
+
+
 def evaluate(frequency, data, vdd):
     t = data["time"]
     start, stop = STOP - WINDOW, STOP
@@ -277,19 +334,25 @@ def main():
 
     try:
         chosen = frequencies()
-        print(f"quad: VCO swing {tank_swing():.2f} V a side", flush=True)
+        searching = corner == SEARCH_CORNER and not seed and not phases_only
+        drive = vco_drive(workdir / "vco", vdd, searching, least_only=bool(seed))
+        print(f"quad: VCO swing {drive['edges']:.3f} V a side at the band edges (VCO cells at this corner)",
+              flush=True)
         extra = {}
         with ThreadPoolExecutor(max_workers=5) as pool:
-            runs = [(f, pool.submit(simulate, f, workdir)) for f in chosen]
+            runs = {f: pool.submit(simulate, f, workdir, drive["edges"]) for f in chosen}
             if not seed and not phases_only:
+                # The stopped check has no clock at all
                 extra["stopped"] = pool.submit(simulate, MISMATCH_HZ, workdir, 0.0, STOPPED_STOP, "stopped")
 
-                # A mismatch sample's own models already draw the converters, so the deck runs only here
-                extra["converter"] = pool.submit(converter.run, workdir / "converter")
-            if corner == SEARCH_CORNER and not seed and not phases_only:
+                # A mismatch sample's own models already draw the converters, so the deck runs only here, on
+                # the route's waveform at lane 0 from the upper band edge's run
+                extra["converter"] = pool.submit(
+                    lambda: converter.run(workdir / "converter", route_period(runs[MISMATCH_HZ].result(), vdd)))
+            if searching:
                 for frequency in SEARCH_HZ:
-                    extra[frequency] = pool.submit(simulate, frequency, workdir, None, SEARCH_STOP)
-            runs = [(f, job.result()) for f, job in runs]
+                    extra[frequency] = pool.submit(simulate, frequency, workdir, drive[frequency], SEARCH_STOP)
+            runs = [(f, job.result()) for f, job in runs.items()]
             extra = {key: job.result() for key, job in extra.items()}
         figures = {}
         for frequency, data in runs:
@@ -300,6 +363,9 @@ def main():
                 figures.update(stopped(data, vdd))
             elif key == "converter":
                 figures.update(data)
+                if "conv_miss" in data:
+                    print(f"quad: converter deck: {data['conv_miss']}", flush=True)
+                    figures.pop("conv_miss")
             else:
                 searched[key] = search_count(key, data, vdd)
                 figures[f"search_count_err_{key / 1e6:.0f}"] = searched[key]

@@ -72,7 +72,7 @@ START_FRACTION = 0.9
 BITS = range(6)
 BANK = "xvco.xbank"
 FORWARD_N = [f"{BANK}.{kind}{bit}" for bit in BITS for kind in ("a", "n", "h")] + [f"{BANK}.vbk"]
-GATES = [f"{BANK}.{kind}{bit}" for bit in BITS for kind in ("bs", "g", "r", "k", "bn")]
+GATES = [f"xvco.{kind}{bit}" for bit in BITS for kind in ("bs", "g", "r", "k", "bn")]
 SIGNALS = ["outp", "outn", "well", "xvco.cs", "vref"] + FORWARD_N + GATES
 STATE = ["xlpf.zero", "xvco.xbias.csd"]
 TAIL_CURRENT = "@n.xvco.xcore.xm3.nsg13_lv_pmos[ids]"
@@ -108,7 +108,7 @@ vwell well_src 0 {well}
 rwell well_src well {feed}
 xlpf well 0 lpf
 
-xvco vdd 0 en ib0 vref well outp outn csref b0 b1 b2 b3 b4 b5 vco
+{vco}
 
 * Divider input coupling caps as the load
 xloadp outp 0 cap_cmim w={load_p}e-6 l=5.13e-6 m=1
@@ -147,15 +147,18 @@ def devices():
     for bit in BITS:
         def n(kind):
             return f"{BANK}.{kind}{bit}"
-        bank += [(f"bit {bit} switch", n("a"), n("bs"), n("n"), "0"),
-                 (f"bit {bit} ground A", n("a"), n("g"), "0", "0"),
-                 (f"bit {bit} ground N", n("n"), n("g"), "0", "0"),
-                 (f"bit {bit} precharge A", "vdd", n("r"), n("a"), "0"),
-                 (f"bit {bit} precharge N", "vdd", n("r"), n("n"), "0"),
-                 (f"bit {bit} top-up A", n("a"), n("k"), f"{BANK}.vbk", "0"),
-                 (f"bit {bit} top-up N", n("n"), n("k"), f"{BANK}.vbk", "0"),
-                 (f"bit {bit} bias", n("h"), n("bn"), f"{BANK}.vbk", "0"),
-                 (f"bit {bit} bias ground", n("h"), n("g"), "0", "0")]
+
+        def g(kind):
+            return f"xvco.{kind}{bit}"
+        bank += [(f"bit {bit} switch", n("a"), g("bs"), n("n"), "0"),
+                 (f"bit {bit} ground A", n("a"), g("g"), "0", "0"),
+                 (f"bit {bit} ground N", n("n"), g("g"), "0", "0"),
+                 (f"bit {bit} precharge A", "vdd", g("r"), n("a"), "0"),
+                 (f"bit {bit} precharge N", "vdd", g("r"), n("n"), "0"),
+                 (f"bit {bit} top-up A", n("a"), g("k"), f"{BANK}.vbk", "0"),
+                 (f"bit {bit} top-up N", n("n"), g("k"), f"{BANK}.vbk", "0"),
+                 (f"bit {bit} bias", n("h"), g("bn"), f"{BANK}.vbk", "0"),
+                 (f"bit {bit} bias ground", n("h"), g("g"), "0", "0")]
     return core + bank
 
 
@@ -191,12 +194,15 @@ def level(code, bit, vdd):
     return 0.0 if (code >> bit) & 1 else vdd
 
 
-def static_bits(code, vdd):
-    lines = []
-    for bit in BITS:
-        lines.append(f"vb{bit} bsrc{bit} 0 {level(code, bit, vdd)}")
-        lines.append(f"xb{bit} b{bit} bsrc{bit} vaux 0 sg13g2_inv_1")
-    return "\n".join(lines)
+def held_bits(code, supply_net="vaux"):
+    """Kit tie cells that hold the bank bits b0 to b5 at a code, for vco_held."""
+    return "\n".join(f"xb{bit} b{bit} {supply_net} 0 {'sg13g2_tiehi' if (code >> bit) & 1 else 'sg13g2_tielo'}"
+                     for bit in BITS)
+
+
+def vco_instance(nets, held=True):
+    """The VCO level on the bench's nets and bits: vco_held on tied bits, or vco with its sequencer."""
+    return f"xvco {nets} " + " ".join(f"b{bit}" for bit in BITS) + (" vco_held" if held else " vco")
 
 
 def stepped_bits(codes, times, vdd):
@@ -229,12 +235,16 @@ def nodeset_lines(values):
     return "\n".join(".nodeset " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8))
 
 
-def deck(title, well, vdd, bits, start, runs, supply=None, enable="0", nodeset=None, mismatch=0.0, extra="",
-         saved_extra=()):
+def deck(title, well, vdd, code, start, runs, supply=None, enable="0", nodeset=None, mismatch=0.0, extra="",
+         saved_extra=(), stepped=None):
+    """A VCO deck on a held bank code, or with stepped (the bits' PWL lines) through the sequencer."""
     supply = vdd if supply is None else supply
+    held = stepped is None
     saved = " ".join(columns()[1:] + list(saved_extra))
     includes = spice.include_lines("spice/coil.spice", "spice/vco.spice", *lpf_include())
-    return DECK.format(title=title, includes=includes, vdd=vdd, supply=supply, enable=enable, bits=bits,
+    bits = held_bits(code) if held else stepped
+    vco = vco_instance("vdd 0 en ib0 vref well outp outn csref", held)
+    return DECK.format(title=title, includes=includes, vdd=vdd, supply=supply, enable=enable, bits=bits, vco=vco,
                        well=well, feed=FEED, load_p=f"{5.13 * (1 + mismatch):.4f}", load_n="5.13",
                        start=start + ("\n" + extra if extra else ""), nodeset=nodeset_lines(nodeset or {}),
                        saved=saved, runs=runs, convergence="{convergence}")
@@ -441,7 +451,7 @@ def operating_point(workdir, vdd, well, code):
     """Node voltages of one operating point, the first guess of every later run at the corner."""
     name = f"op_w{int(round(well * 1000))}"
     runs = "\n".join(["save all", "op", "set width=400", f"print line all > {name}.txt"])
-    text = deck(f"well {well} V, band {code}, operating point", well, vdd, static_bits(code, vdd),
+    text = deck(f"well {well} V, band {code}, operating point", well, vdd, code,
                 start_lines(guess_state(well), well), runs)
     run(workdir, name, text, spice.LONG)
     return read_nodeset(Path(workdir) / f"{name}.txt")
@@ -451,7 +461,7 @@ def reference(well, code, workdir, vdd, nodeset):
     """One band from a guessed start, then again from the state of the first run, so that the state
     carried over to the bands is the one they settle to."""
     name = f"reference_w{int(round(well * 1000))}_b{code:02d}"
-    text = deck(f"well {well} V, band {code}, reference", well, vdd, static_bits(code, vdd),
+    text = deck(f"well {well} V, band {code}, reference", well, vdd, code,
                 start_lines(guess_state(well), well), transient(name, REFERENCE_SETTLE), nodeset=nodeset)
     began = time.time()
     run(workdir, name, text, spice.LONG)
@@ -463,7 +473,7 @@ def reference(well, code, workdir, vdd, nodeset):
     # missed: the coil current by the ratio of the settled swing to the first swing, CS by the change
     # of its mean, and WELL by the error of its mean, which hardly moves within a run.
     again = f"{name}_again"
-    text = deck(f"well {well} V, band {code}, reference from the first state", well, vdd, static_bits(code, vdd),
+    text = deck(f"well {well} V, band {code}, reference from the first state", well, vdd, code,
                 start_lines(first, well), transient(again, REFERENCE_AGAIN), nodeset=nodeset)
     run(workdir, again, text, spice.LONG)
     data = read(workdir, again)
@@ -503,7 +513,7 @@ def run_band(well, code, window, state, workdir, vdd):
     """One band at a fixed well voltage from the settled state, with a frequency window or a short look."""
     name = f"band_w{int(round(well * 1000))}_b{code:02d}"
     dwell, settle = (window, WINDOW_SETTLE) if window else (LOOK, SETTLE)
-    text = deck(f"well {well} V, band {code}", well, vdd, static_bits(code, vdd), start_lines(state, well),
+    text = deck(f"well {well} V, band {code}", well, vdd, code, start_lines(state, well),
                 transient(name, settle + dwell), nodeset=state["nodeset"])
     run(workdir, name, text)
     return band_row(read(workdir, name), code, well, vdd, settle, dwell, name, bool(window))
@@ -682,8 +692,8 @@ def clearing(workdir, vdd, state):
     name = "clear"
     well = min(WELLS)
     bits = stepped_bits([CLEAR_FROM, CLEAR_TO], [0.0, CLEAR_AT], vdd)
-    text = deck(f"well {well} V, bands {CLEAR_FROM} to {CLEAR_TO} while running", well, vdd, bits,
-                start_lines(state, well), transient(name, CLEAR_STOP), nodeset=state["nodeset"])
+    text = deck(f"well {well} V, bands {CLEAR_FROM} to {CLEAR_TO} while running", well, vdd, None,
+                start_lines(state, well), transient(name, CLEAR_STOP), nodeset=state["nodeset"], stepped=bits)
     run(workdir, name, text)
     data = read(workdir, name)
     stress, device = oxide_stress(data, SETTLE)
@@ -702,7 +712,7 @@ def preset_run(workdir, vdd, band, state):
     """The preset band at the middle of the well range."""
     name = "preset"
     well = round(0.5 * (min(WELLS) + max(WELLS)), 4)
-    text = deck(f"well {well} V, band {band}", well, vdd, static_bits(band, vdd), start_lines(state, well),
+    text = deck(f"well {well} V, band {band}", well, vdd, band, start_lines(state, well),
                 transient(name, PRESET_SETTLE + WINDOW), nodeset=state["nodeset"])
     run(workdir, name, text)
     row = band_row(read(workdir, name), band, well, vdd, PRESET_SETTLE, WINDOW, name)
@@ -720,7 +730,7 @@ def start(workdir, vdd, swing):
     runs = "\n".join([f"stop when v(swing) > {target:.4f}", f"stop when v(swing) < {-target:.4f}",
                       transient(name, START_STOP, step=START_STEP)])
     text = deck(f"well {START_WELL} V, band {START_BAND}, start from EN", START_WELL, vdd,
-                static_bits(START_BAND, vdd), ".ic v(xlpf.zero)={0} v(well)={0}".format(START_WELL), runs,
+                START_BAND, ".ic v(xlpf.zero)={0} v(well)={0}".format(START_WELL), runs,
                 enable=enable, mismatch=START_MISMATCH, extra=extra, saved_extra=["v(swing)"])
     run(workdir, name, text, spice.LONG)
     data = read(workdir, name)

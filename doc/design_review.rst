@@ -51,9 +51,10 @@ First review
      - The drain junctions are sized for 0.8 % at ff_cold (about 420 µm² a side, leaving at most 0.45 pF of
        MIM in C2). The preset sits at the well voltage of mid-frequency. vctrl_win (0.62 and 0.83 V) and the
        CENTRE state step one band toward the middle.
-     - VCO bench with the well at 0.6 and 0.85 V, ``tune_min_pct`` at ff_cold, and the preset taken at the
-       mid-frequency well voltage. Logic bench case ``warm_up_ff_cold`` (0.22 % above the chosen band, then
-       40 K of warming).
+     - VCO bench, ``tune_min_pct`` at ff_cold over the well's ends (0.55 and 0.9 V), and the loop bench's preset
+       at the mid-frequency well voltage. Logic bench case ``warm_up_ff_cold`` (0.22 % above the chosen band,
+       then 40 K of warming). The VCO bench no longer runs the wells at 0.6 and 0.85 V (dropped in the rework
+       of the benches), so that part is not covered and stands in the open items (``vco_inner_wells``).
    * - DR-4
      - When the reference stops with DN on, VCTRL falls at 0.17 V/ns to a clamp floor of 0.55 V. That equals
        the ``control_floor`` limit and leaves 50 mV of junction margin below a common source of 0.8 V. A
@@ -193,7 +194,9 @@ run decided a finding. Revision 3 of the plan carries the fixes.
        tail current from 4.5 to 14.3 mA over corners, and supply pushing was 70 % of KVCO.
      - Major, the root of LR-1 to LR-4.
      - A reference-set tail and a reference that does not follow VDD.
-     - VCO bench, ``cs_max_v``, ``cs_min_v``, ``tail_ma`` and ``pushing_mhz_per_v`` at every corner.
+     - VCO bench, ``cs_max_v``, ``cs_min_v`` and ``tail_ma`` at every corner. The supply pushing run was
+       dropped in the rework of the benches and no bench prints ``pushing_mhz_per_v`` now, so the pushing is
+       not covered and stands in the open items (``vco_pushing``).
    * - LR-6
      - The static phase offset was 45 to 86 ps, from the gate timing of the pump's switches, and it grew
        with VCTRL.
@@ -311,7 +314,8 @@ Review of the loop at every corner
 The review read the landed design block by block (VCO and bias; PFD, pump, filter and window; divider and
 converters; loop, model, logic and CI cost), ran short decks at one corner and read the logs of a clean-clone
 check. Rows CR-5, CR-6, CR-11 and CR-14 change circuits and wait for the redesign of those blocks. They
-stand in the open items until then.
+stand in the open items until then (``vco_cs_target``, ``tail_flicker``, ``pll:spec:control_floor`` and
+``floor_trip_margin``).
 
 .. list-table::
    :header-rows: 1
@@ -410,3 +414,102 @@ stand in the open items until then.
      - ``err40_ratio`` is the largest error of the last five cycles over the start, and ``err10_ratio`` is
        signed.
      - Loop bench; own row ``lock_sign_direction`` (at least 0) beside ``lock_sign``.
+
+Review after the benches' rework and the drawn divider
+------------------------------------------------------
+
+Three reviewers read the landed design with the benches' rework and the first drawn divider, read the logs
+of a clean-clone check of it and ran short decks of their own at one corner. Their rows and what covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - QR-1
+     - The quad bench drove the divider at 0.58 / 0.47 / 0.72 V a side, typed in from the VCO before its tail
+       was replaced, against 0.44 to 0.59 V that the VCO bench prints.
+     - Serious: met rows rested on a typed-in figure.
+     - The quad bench measures its drive from the VCO cells at its corner: reference runs of bands 0 and 63 at
+       both well ends, then the band nearest each end of 7.84 to 8.16 GHz at both well ends. The least of
+       those four swings drives both band edges and every mismatch sample; band 63 at the low well end drives
+       the 7.2 GHz search run and band 0 at the high end the 8.75 GHz one. The model bench's divider delay and
+       ``benches/divider_mismatch.py`` take the same drive. The stopped-clock check has no clock at all.
+     - Quad bench at every corner (``quadrature_corners``, ``route_swing``, ``search_extremes``, the
+       samples and the stopped-clock figures).
+   * - QR-2
+     - The converter deck set its common mode at VDD − amplitude, not at the route's.
+     - Serious: figure optimistic.
+     - The deck replays one period of lane 0's I route at the far end, taken from the quad bench's
+       8.16 GHz run at the same corner, so its converters see the route's common mode, swing and slope.
+     - ``converter_edge_sigma``.
+   * - QR-3
+     - With the kept converter the quadrature row passes in about half of the seed sets at best, and a
+       decision stage and one inverter into the sampler load spread at least 0.4 to 0.5 ps under the kit's
+       length draw.
+     - Blocker for the binding row, by analysis.
+     - A converter with an AC-coupled input deciding at the route's mean.
+     - Open: ``pll:spec:quadrature``, ``pll:spec:converter_edge_sigma``; the converter redesign that follows
+       the benches' rework.
+   * - QR-4
+     - The CI-time note's floor included idle transistors: the bank's bit-change sequencer in every run
+       whose bits stay put, and the settling run's control window, half-rate flops, VCO bias and logic
+       inputs.
+     - Serious: CI.
+     - The sequencer is its own leaf (``bank_seq``). Runs whose bits never change simulate ``vco_held``,
+       whose gates kit tie cells hold at the sequencer's settled levels; the VCO bench's bit-clearing run and
+       the model bench's tuning run keep the sequencer. The settling run's front leaves out the blocks that
+       only feed the logic and loads their nets with the input loads that the loop bench measures at its
+       corner. The power row adds the sequencer's static draw from its own run.
+     - ``.ci/run``'s CPU sum; the CI-time note's comparisons; ``tests/test_vco_bench.py``,
+       ``tests/test_loop.py``.
+   * - QR-5
+     - The static offset counted only the pump's charge, not the well's current, and the model had no pump
+       offset.
+     - Serious.
+     - The row's figure is the lock point's offset: the pump's zero-charge lag plus I_well·T_ref/Icp, the well
+       current read in the same offset run with the VCO running. The loop bench measures the pump's offset at
+       its preset and the model carries it. The replica amplifier and the up source are not changed yet.
+     - Pump bench ``offset_ps`` at three wells and every corner; ``agree_settle_pct``;
+       ``tests/test_loop.py`` (the model settles at the pump's offset). Open: ``pll:spec:static_offset``.
+   * - QR-6
+     - The floor clamp still acts about 0.95 ns late and its trip sits 10 mV inside the range edge.
+     - Blocker for the plan's row.
+     - Not built yet: a steering pair under the DN switches from a preamp.
+     - Open: ``pll:spec:control_floor``, ``floor_trip_margin``.
+   * - QR-7
+     - The reset overlap is 480 to 944 ps because the PHERR sampler must land inside it.
+     - Serious.
+     - Not built yet: PHERR sampled near REF + 120 ps and a reset delay of about 200 ps.
+     - Open with ``pll:spec:static_offset``; pump bench overlap and ``pherr_margin``.
+   * - QR-8
+     - The power row read met with the lane gates and the logic left out, said only in a bench log.
+     - Serious: claim.
+     - The README row says what the figure leaves out.
+     - Open: ``power_incomplete`` until the gates and the logic are in the figure.
+   * - QR-9
+     - Two logic misses found by probes were not cases of the logic bench.
+     - Serious: a failing case left out.
+     - Both are cases of the logic bench, ``vco_stopped_locked_manual`` and
+       ``divider_free_run_tt_255_w2048``, kept as listed misses.
+     - Logic bench; open: ``pll:spec:logic_bench`` until the logic is mended.
+   * - QR-10
+     - The review table claimed coverage by runs that were removed, CR-6 and CR-14 were not in the open
+       items, the window bench's chatter check was skipped with nothing written, the model's check window
+       named one corner, and two plots named no run or an old one.
+     - Serious: claims.
+     - LR-5 and DR-3 above say what is not covered; the open items hold ``vco_pushing``,
+       ``vco_inner_wells``, ``tail_flicker``, ``floor_trip_margin``, ``window_chatter`` and every corner of
+       ``model_check_window``; the plots are redrawn from the run that the README's table names.
+     - The open items; the README.
+   * - QR-11
+     - With the extracted divider and converters at the real VCO swing the lane converters lose their swing
+       at ss_hot and the drawn cells give 0.60° of systematic quadrature at tt.
+     - Blocker for the extracted loop at every corner.
+     - The converter of QR-3 and I and Q drawn with the same bias tracks.
+     - Open: the converter redesign and the symmetric drawn cells that follow the benches' rework;
+       ``divider:spec:quadrature_drawn``.

@@ -37,6 +37,9 @@ class LoopParameters:
     reset_delay_s: float = 150e-12
     pherr_delay_s: float = 0.5e-9
     ref_jitter_s: float = 0.0
+    # Mean current that the pump delivers beyond its up and down pulses while enabled (its charge
+    # injection and sharing), so that the model's zero-charge lag is the transistor pump's
+    pump_extra_a: float = 0.0
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -49,7 +52,7 @@ class LoopParameters:
         if not self.freq_hz or any(len(row) != len(wells) for row in self.freq_hz):
             raise ValueError("every band of freq_hz needs one frequency per well voltage")
         numbers = [self.f_ref_hz, self.icp_up_a, self.icp_down_a, self.leak_a, self.r1_ohm, self.c1_f,
-                   self.c2_f, self.delay_s, self.clamp_low_v, self.clamp_high_v, self.preset_v]
+                   self.c2_f, self.delay_s, self.clamp_low_v, self.clamp_high_v, self.preset_v, self.pump_extra_a]
         if not all(math.isfinite(float(value)) for value in numbers + self.wells_v):
             raise ValueError("loop parameters must be finite numbers")
         if not np.all(np.isfinite(self.freq_hz)) or np.any(np.array(self.freq_hz) <= 0):
@@ -218,7 +221,7 @@ class SampledLoop:
         p = self.parameters
         current = -p.leak_a
         if cp_en:
-            current += (p.icp_up_a if self.up else 0.0) - (p.icp_down_a if self.dn else 0.0)
+            current += p.pump_extra_a + (p.icp_up_a if self.up else 0.0) - (p.icp_down_a if self.dn else 0.0)
         return current
 
     def _rate(self, band, vctrl, vco_on):

@@ -10,7 +10,6 @@
 *   amp     differential half-swing of the tank (V)
 *   tdiv    delay of the transistor divider from the VCO's crossing to FB (s); the output
 *           stage here adds its own few tens of ps, a fixed phase that the loop takes up
-*   rpair   DC load of the pair on the tail (ohm)
 
 * The excess phase is kept apart from the nominal ramp, because a node that counted every cycle
 * would reach a thousand volts and lose the picoseconds to the simulator's relative tolerance.
@@ -32,14 +31,10 @@ Rn tankn OUTN 150
 
 * Oscillator and divide-by-32 together: the feedback edge rises when the phase passes a
 * multiple of 32 cycles, tdiv later
-.subckt clock_model VDD VSS EN IB VREF WELL FB CSREF
-+ fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p ileak=0 tdiv=250p rpair=103
-xbias VDD VSS EN IB VREF TAILG CS CSREF vco_bias
-
-* Tail of the core with the pair as its DC load (0.53 V at 5.2 mA in the VCO bench at tt), so
-* the tail regulator in vco_bias closes its loop instead of railing on an open CS
-xtail CS TAILG VDD VDD sg13_lv_pmos w=1440u l=0.26u ng=240 m=1 ad=244.8p as=246.8p pd=801.6u ps=808.3u
-Rpair CS VSS {rpair}
+* The VCO's bias draws nothing that a settling run reads, so the loop bench loads VREF and EN with its
+* measured input load instead.
+.subckt clock_model VDD VSS WELL FB
++ fnom=8e9 fwell=8e9 vwell=0.68 kvco=200e6 kcurve=0 cwell=0.6p ileak=0 tdiv=250p
 Cwell WELL VSS {cwell}
 Ileak WELL VSS {ileak}
 Bexcess 0 excess I = (time > 0) * ({fwell} - {fnom} + {kvco}*(V(WELL)-{vwell})

@@ -28,6 +28,20 @@ xtffr VDD_PUMP VSS REF DIV_RSTB CLK_REF2 tff
 xtfff VDD_PUMP VSS FB DIV_RSTB CLK_FB2 tff
 .ends pll_front
 
+* The settling run's front: bias, phase detector, pump, filter and the half-rate flops. The control window
+* only feeds the logic, which that run leaves out, so the loop bench puts its input load, measured at the
+* corner, on VCTRL, VREF and VCO_EN instead. The flops stay: as measured loads on REF and FB they moved the
+* first cycle's phase error by 0.65 ps. The bias outputs that nothing draws return to its supply.
+.subckt pll_settle_front VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB VREF VCTRL PHERR
++ CLK_REF2 CLK_FB2
+xbias VDD_BIAS VSS VCO_EN VREF VDD_BIAS IB_CP VDD_BIAS VDD_BIAS VDD_BIAS VDD_BIAS bias_gen
+xpfd VDD_PUMP VSS REF FB CP_EN UP DN PHERR pfd
+xcp VDD_PUMP VSS UP DN PRESET IB_CP VREF VCTRL cp
+xlpf VCTRL VSS lpf
+xtffr VDD_PUMP VSS REF DIV_RSTB CLK_REF2 tff
+xtfff VDD_PUMP VSS FB DIV_RSTB CLK_FB2 tff
+.ends pll_settle_front
+
 * Divide by 2, feedback path and lanes
 .subckt clock_tree VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV IB_FB IB_DUMMY IB_LANE
 + FB IP IN QP QN OI OQ OIB OQB load_side=4.8e-6
@@ -72,14 +86,15 @@ xli3 IP_L3 IN_L3 VSS lane_load side={load_side}
 xlq3 QP_L3 QN_L3 VSS lane_load side={load_side}
 .ends clock_tree
 
-* Whole core on transistors
+* Whole core on transistors. The loop's runs never change a bank bit, so the VCO is the held level, which
+* leaves out the bank's idle bit-change sequencer.
 .subckt pll_core VDD_BIAS VDD_VCO VDD_DIV VDD_FB VDD_PUMP VDD_LANE VSS
 + REF VCO_EN CP_EN PRESET B0 B1 B2 B3 B4 B5 DIV_RSTB
 + FB PHERR CLK_REF2 CLK_FB2 VCTRL WIN_IN_HI WIN_IN_LO WIN_OUT_HI WIN_OUT_LO
 + OUTP OUTN IP IN QP QN OI OQ OIB OQB load_side=4.8e-6
 xfront VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF VREF VCTRL PHERR CLK_REF2
 + CLK_FB2 IB_VCO IB_DIV IB_FB IB_DUMMY IB_LANE WIN_IN_HI WIN_IN_LO WIN_OUT_HI WIN_OUT_LO pll_front
-xvco VDD_VCO VSS VCO_EN IB_VCO VREF VCTRL OUTP OUTN CSREF B0 B1 B2 B3 B4 B5 vco
+xvco VDD_VCO VSS VCO_EN IB_VCO VREF VCTRL OUTP OUTN CSREF B0 B1 B2 B3 B4 B5 vco_held
 xclock VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV IB_FB IB_DUMMY IB_LANE
 + FB IP IN QP QN OI OQ OIB OQB clock_tree load_side={load_side}
 .ends pll_core

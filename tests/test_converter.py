@@ -5,7 +5,7 @@ import pytest
 
 from benches import converter
 
-PERIOD = 1.0 / converter.FREQUENCY
+PERIOD = 1.0 / 4.08e9
 VDD = 1.2
 STEP = 0.5e-12
 
@@ -25,9 +25,9 @@ def deck_data(o_delays, ob_delays, o_duties=None, current=-2e-3):
     t = np.arange(0.0, cycles * PERIOD + STEP / 2, STEP)
     drive = 0.25 * np.sin(2 * np.pi * t / PERIOD)
     data = {"time": t, "i(vconv)": np.full(t.size, current)}
+    data["v(fp)"] = 0.95 + drive
+    data["v(fn)"] = 0.95 - drive
     for index in range(count):
-        data[f"v(fp{index})"] = 0.95 + drive
-        data[f"v(fn{index})"] = 0.95 - drive
         duty = 0.5 if o_duties is None else o_duties[index]
         data[f"v(o{index})"] = clock(t, o_delays[index], duty)
         data[f"v(ob{index})"] = clock(t, 0.5 * PERIOD + ob_delays[index])
@@ -42,50 +42,50 @@ def three(monkeypatch):
 def test_known_delays_give_their_mean_and_spread(three):
     o = [60e-12, 62e-12, 64e-12]
     ob = [61e-12, 63e-12, 65e-12]
-    figures = converter.evaluate(deck_data(o, ob), VDD)
+    figures = converter.evaluate(deck_data(o, ob), VDD, PERIOD)
     assert figures["delay_ps"] == pytest.approx(62.5, abs=0.05)
     assert figures["edge_sigma_ps"] == pytest.approx(np.std(np.array(o + ob) * 1e12, ddof=1), abs=0.02)
 
 
 def test_spread_doubles_with_the_delays(three):
-    narrow = converter.evaluate(deck_data([60e-12, 61e-12, 62e-12], [60e-12] * 3), VDD)
-    wide = converter.evaluate(deck_data([60e-12, 62e-12, 64e-12], [60e-12] * 3), VDD)
+    narrow = converter.evaluate(deck_data([60e-12, 61e-12, 62e-12], [60e-12] * 3), VDD, PERIOD)
+    wide = converter.evaluate(deck_data([60e-12, 62e-12, 64e-12], [60e-12] * 3), VDD, PERIOD)
     assert wide["edge_sigma_ps"] == pytest.approx(2 * narrow["edge_sigma_ps"], rel=0.02)
 
 
 def test_ob_is_timed_from_the_falling_crossing(three):
-    figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3), VDD)
+    figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3), VDD, PERIOD)
     assert figures["edge_sigma_ps"] == pytest.approx(0.0, abs=0.02)
     assert figures["delay_ps"] == pytest.approx(60.0, abs=0.05)
 
 
 def test_a_delay_past_the_period_stays_with_the_others(three):
     o = [PERIOD - 1e-12, PERIOD + 1e-12, PERIOD]
-    figures = converter.evaluate(deck_data(o, [PERIOD - 1e-12] * 3), VDD)
+    figures = converter.evaluate(deck_data(o, [PERIOD - 1e-12] * 3), VDD, PERIOD)
     assert figures["edge_sigma_ps"] < 1.0
 
 
 @pytest.mark.parametrize("duties", [(0.47, 0.50, 0.53), (0.53, 0.50, 0.47), (0.50, 0.53, 0.47)])
 def test_duty_extremes_in_any_order(three, duties):
-    figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3, duties), VDD)
+    figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3, duties), VDD, PERIOD)
     assert figures["duty_min_pct"] == pytest.approx(47.0, abs=0.1)
     assert figures["duty_max_pct"] == pytest.approx(53.0, abs=0.1)
 
 
 def test_power_is_per_converter_two_a_pair(three):
-    figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3, current=-3e-3), VDD)
+    figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3, current=-3e-3), VDD, PERIOD)
     assert figures["power_mw"] == pytest.approx(3e-3 * VDD / 6 * 1e3)
 
 
 def test_each_pair_has_a_converter_for_each_phase(three):
     lines = converter.instance_lines().splitlines()
-    assert "xconv1 vdd_conv 0 fp1 fn1 o1 0 qconv" in lines
-    assert "xconvb1 vdd_conv 0 fn1 fp1 ob1 0 qconv" in lines
+    assert "xconv1 vdd_conv 0 fp fn o1 0 qconv" in lines
+    assert "xconvb1 vdd_conv 0 fn fp ob1 0 qconv" in lines
     assert sum(line.endswith(" qconv") for line in lines) == 6
 
 
 def test_input_swing_is_peak_to_peak(three):
-    figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3), VDD)
+    figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3), VDD, PERIOD)
     assert figures["input_swing_v"] == pytest.approx(0.5, abs=1e-3)
 
 
@@ -93,21 +93,28 @@ def test_a_stuck_output_fails(three):
     data = deck_data([60e-12] * 3, [60e-12] * 3)
     data["v(o1)"] = np.full(data["time"].size, VDD)
     with pytest.raises(ValueError):
-        converter.evaluate(data, VDD)
+        converter.evaluate(data, VDD, PERIOD)
 
 
 def test_a_missing_vector_fails(three):
     data = deck_data([60e-12] * 3, [60e-12] * 3)
     del data["v(ob2)"]
     with pytest.raises(KeyError):
-        converter.evaluate(data, VDD)
+        converter.evaluate(data, VDD, PERIOD)
 
 
 def test_a_garbled_output_fails(three):
     data = deck_data([60e-12] * 3, [60e-12] * 3)
     data["v(o0)"][100] = np.nan
     with pytest.raises(ValueError):
-        converter.evaluate(data, VDD)
+        converter.evaluate(data, VDD, PERIOD)
+
+
+def test_route_period_repeats_without_a_step():
+    times = np.linspace(0.0, PERIOD, 5)
+    points = converter.pwl_points(times, [0.70, 0.90, 0.80, 0.60, 0.71]).split()
+    assert points[1] == points[-1] == "0.70000"
+    assert float(points[-2]) == pytest.approx(PERIOD)
 
 
 def test_header_loads_the_mismatch_sections(monkeypatch):

@@ -130,10 +130,11 @@ def test_model_agreement_known_difference():
         loop.compare_trajectory({"errors": errors}, np.array([math.nan] * 4))
 
 
-def plant(icp=140e-6):
+def plant(icp=140e-6, offset=0.0, down=None):
     wells = list(loop.FIT_WELLS)
     freqs = [7.95e9 + 310e6 * (well - 0.7) for well in wells]
-    blocks = {"preset": 0.7, "up": icp, "down": icp, "well": 0.95e-12, "leak": 0.0}
+    blocks = {"preset": 0.7, "up": icp, "down": icp if down is None else down, "well": 0.95e-12, "leak": 0.0,
+              "offset": (offset, icp)}
     passives = {"r1": 9e3, "c1": 24e-12, "c2": 0.22e-12}
     pre = {"f_vco": 7.93e9, "vctrl": 0.69}
     return loop.model_parameters(blocks, passives, 705e-12, pre, wells, freqs, 570e-12)
@@ -146,6 +147,15 @@ def test_model_parameters_start_at_the_run_frequency():
     assert parameters.f_ref_hz == pytest.approx(7.93e9 / 32)
     assert parameters.c2_f == pytest.approx(1.17e-12)
     assert parameters.kvco_hz_per_v(0, 0.7) == pytest.approx(310e6 * 7.93e9 / parameters_unscaled(), rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, down", [(6e-12, None), (-4e-12, None), (6e-12, 130e-6)])
+def test_model_settles_at_the_pump_offset(offset, down):
+    print(f"loop test: the model carries a pump offset of {offset * 1e12:+.0f} ps, down current {down}")
+    from model.sampled import SampledLoop
+    parameters = plant(offset=offset, down=down)
+    errors = SampledLoop(parameters, 0, 0.69, phase_error_s=20e-12).trajectory(1500)
+    assert float(np.median(errors[-50:])) == pytest.approx(offset, abs=0.3e-12)
 
 
 def parameters_unscaled():
@@ -299,11 +309,15 @@ def deck_environment(monkeypatch, tmp_path):
         monkeypatch.setenv(name, str(value))
 
 
+# Two loads as front_loads gives them: a gate with its real part left out, and the window's filter behind its resistor
+LOADS = {"vco_vref": ("vref", 0.0, 8e-15), "window_vctrl": ("vctrl", 4e5, 0.2e-12)}
+
+
 def test_deck_writes_no_table_after_a_failed_run(monkeypatch, tmp_path):
     print("loop test: the deck guards wrdata and quits")
     deck_environment(monkeypatch, tmp_path)
     oscillator = {"fnom": 8e9, "fwell": 8e9, "vwell": 0.7, "kvco": 2.7e8, "kcurve": 0.0}
-    text = loop.deck("t", "clock_model", 32, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator)
+    text = loop.deck("t", "clock_model", 32, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator, loads=LOADS)
     lines = text.splitlines()
     run = lines.index("run")
     assert lines[run + 1:run + 5] == ["if length(time) > 1", "wrdata waves.txt v(ref)", "end", "quit"]
@@ -314,7 +328,7 @@ def test_deck_ties_the_band_only_for_the_transistor_vco(monkeypatch, tmp_path):
     print("loop test: band tie cells in the transistor deck, none beside the behavioural clock")
     deck_environment(monkeypatch, tmp_path)
     oscillator = {"fnom": 8e9, "fwell": 8e9, "vwell": 0.7, "kvco": 2.7e8, "kcurve": 0.0}
-    behavioural = loop.deck("t", "clock_model", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator)
+    behavioural = loop.deck("t", "clock_model", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator, loads=LOADS)
     transistors = loop.deck("t", "transistors", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], side=4e-6)
     assert "sg13g2_tie" not in behavioural
     ties = [line for line in transistors.splitlines() if "sg13g2_tie" in line]

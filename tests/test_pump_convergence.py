@@ -34,7 +34,7 @@ def bench(monkeypatch, tmp_path):
         log = state["logs"].pop(0) if state["logs"] else CLEAN
         if log == CLEAN:
             signals = ["time"] + [f"v({s})" for s in ("vctrl", "xlpf.zero", "up", "dn", "ref", "fb", "outp",
-                                                      "outn", "xpfd.errd")] + ["i(vsense)"]
+                                                      "outn", "xpfd.errd")] + ["i(vsense)", "i(vwsense)"]
             rows = np.zeros((3, len(signals)))
             rows[:, 0] = [0.0, 1e-12, 2e-12]
             np.savetxt(tmp_path / f"{name}.txt", rows, header=" ".join(signals), comments="")

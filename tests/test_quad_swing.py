@@ -66,17 +66,19 @@ def test_window_past_the_record_fails():
 
 # Corner set-up of the bench
 
-@pytest.mark.parametrize("corner, swing", [("tt", 0.58), ("ss_hot", 0.47), ("ff_cold", 0.72)])
-def test_clock_swing_follows_the_corner(monkeypatch, corner, swing):
-    monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    assert quad.tank_swing() == swing
+def references(f0, f63):
+    return {0: (f0, {}), 63: (f63, {})}
 
 
-@pytest.mark.parametrize("corner", ["", "ss_cold", "TT"])
-def test_unknown_corner_fails(monkeypatch, corner):
-    monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    with pytest.raises(ValueError):
-        quad.tank_swing()
+@pytest.mark.parametrize("target, band", [(8.75e9, 0), (7.2e9, 63), (8.0e9, 26)])
+def test_nearest_band_follows_one_over_f_squared(target, band):
+    # 1/f^2 is linear in the code: 8.75 GHz at band 0 and 7.2 GHz at band 63 put 8.0 GHz at band 25.9
+    assert quad.nearest_band(references(8.75e9, 7.2e9), target) == band
+
+
+def test_nearest_band_stays_in_the_bank():
+    assert quad.nearest_band(references(8.75e9, 7.2e9), 9.5e9) == 0
+    assert quad.nearest_band(references(8.75e9, 7.2e9), 6.0e9) == 63
 
 
 def test_mismatch_sample_runs_the_upper_band_edge_alone(monkeypatch):

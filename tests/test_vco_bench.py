@@ -47,7 +47,7 @@ def test_forward_bias_sees_every_bank_node(node):
 def test_forward_bias_sees_a_gate_above_vdd():
     print("forward bias: a switch gate 0.27 V above VDD")
     data = quiet()
-    data["v(xvco.xbank.bs4)"][80] = VDD + 0.27
+    data["v(xvco.bs4)"][80] = VDD + 0.27
     assert vco.forward_bias(data, VDD) == pytest.approx(0.27)
 
 
@@ -69,7 +69,7 @@ def test_oxide_stress_picks_the_worst_device():
         data = quiet()
         for name in ("vdd", "xvco.tailg", "ib0", "csref", "en"):
             data[f"v({name})"] = np.full(200, 0.6)
-        data["v(xvco.xbank.bs3)"] = np.full(200, bank)
+        data["v(xvco.bs3)"] = np.full(200, bank)
         data["v(xvco.xbank.a3)"] = np.zeros(200)
         data["v(xvco.xbank.n3)"] = np.zeros(200)
         data["v(outn)"] = np.full(200, 0.68 - pair)
@@ -83,7 +83,7 @@ def test_oxide_stress_takes_only_the_window():
     data = quiet()
     for name in ("vdd", "xvco.tailg", "ib0", "csref", "en"):
         data[f"v({name})"] = np.full(200, 0.6)
-    data["v(xvco.xbank.g2)"][5] = 3.0
+    data["v(xvco.g2)"][5] = 3.0
     inside, _ = vco.oxide_stress(data, start=0.5e-9)
     assert inside < 2.0
     everywhere, device = vco.oxide_stress(data)
@@ -224,3 +224,12 @@ def test_start_read_at_the_bench_step():
     started = measure.reach_time(t, swing, vco.START_EN_AT, vco.START_FRACTION * 0.75)
     exact = 100e-9 + 5e-9 * np.log(vco.START_FRACTION / (1 - vco.START_FRACTION)) - vco.START_EN_AT
     assert started == pytest.approx(exact, abs=1 / frequency)
+
+
+def test_static_decks_hold_the_bits_and_changing_ones_keep_the_sequencer():
+    print("vco decks: tie cells into vco_held for a fixed code, the sequencer's vco for stepped bits")
+    ties = vco.held_bits(37, "vaux").splitlines()
+    assert ties == [f"xb{bit} b{bit} vaux 0 sg13g2_{'tiehi' if (37 >> bit) & 1 else 'tielo'}" for bit in range(6)]
+    nets = "vdd 0 en ib0 vref well outp outn csref"
+    assert vco.vco_instance(nets).endswith("b0 b1 b2 b3 b4 b5 vco_held")
+    assert vco.vco_instance(nets, held=False).endswith("b0 b1 b2 b3 b4 b5 vco")

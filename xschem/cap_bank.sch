@@ -4,17 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {capacitor bank} 0 -500 0 0 0.4 0.4 {}
+T {capacitor bank: MIM-switch-MIM bits, their ground, precharge, top-up and bias switches} 0 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=OUTN}
-C {ipin.sym} -400 -280 0 0 {name=p5 lab=B0}
-C {ipin.sym} -400 -250 0 0 {name=p6 lab=B1}
-C {ipin.sym} -400 -220 0 0 {name=p7 lab=B2}
-C {ipin.sym} -400 -190 0 0 {name=p8 lab=B3}
-C {ipin.sym} -400 -160 0 0 {name=p9 lab=B4}
-C {ipin.sym} -400 -130 0 0 {name=p10 lab=B5}
+C {ipin.sym} -400 -280 0 0 {name=p5 lab=BS0}
+C {ipin.sym} -400 -250 0 0 {name=p6 lab=BS1}
+C {ipin.sym} -400 -220 0 0 {name=p7 lab=BS2}
+C {ipin.sym} -400 -190 0 0 {name=p8 lab=BS3}
+C {ipin.sym} -400 -160 0 0 {name=p9 lab=BS4}
+C {ipin.sym} -400 -130 0 0 {name=p10 lab=BS5}
+C {ipin.sym} -400 -100 0 0 {name=p11 lab=G0}
+C {ipin.sym} -400 -70 0 0 {name=p12 lab=G1}
+C {ipin.sym} -400 -40 0 0 {name=p13 lab=G2}
+C {ipin.sym} -400 -10 0 0 {name=p14 lab=G3}
+C {ipin.sym} -400 20 0 0 {name=p15 lab=G4}
+C {ipin.sym} -400 50 0 0 {name=p16 lab=G5}
+C {ipin.sym} -400 80 0 0 {name=p17 lab=BN0}
+C {ipin.sym} -400 110 0 0 {name=p18 lab=BN1}
+C {ipin.sym} -400 140 0 0 {name=p19 lab=BN2}
+C {ipin.sym} -400 170 0 0 {name=p20 lab=BN3}
+C {ipin.sym} -400 200 0 0 {name=p21 lab=BN4}
+C {ipin.sym} -400 230 0 0 {name=p22 lab=BN5}
+C {ipin.sym} -400 260 0 0 {name=p23 lab=K0}
+C {ipin.sym} -400 290 0 0 {name=p24 lab=K1}
+C {ipin.sym} -400 320 0 0 {name=p25 lab=K2}
+C {ipin.sym} -400 350 0 0 {name=p26 lab=K3}
+C {ipin.sym} -400 380 0 0 {name=p27 lab=K4}
+C {ipin.sym} -400 410 0 0 {name=p28 lab=K5}
+C {ipin.sym} -400 440 0 0 {name=p29 lab=R0}
+C {ipin.sym} -400 470 0 0 {name=p30 lab=R1}
+C {ipin.sym} -400 500 0 0 {name=p31 lab=R2}
+C {ipin.sym} -400 530 0 0 {name=p32 lab=R3}
+C {ipin.sym} -400 560 0 0 {name=p33 lab=R4}
+C {ipin.sym} -400 590 0 0 {name=p34 lab=R5}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RK1 w=2e-6 l=69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VBK}
@@ -91,44 +115,6 @@ C {lab_pin.sym} 1220 270 0 0 {name=l47 lab=H0}
 C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=G0}
 C {lab_pin.sym} 1220 330 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 300 0 0 {name=XI0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1560 300 0 0 {name=l51 lab=B0}
-C {lab_pin.sym} 1640 300 0 0 {name=l52 lab=BN0}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 300 0 0 {name=XG0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1960 300 0 0 {name=l53 lab=BN0}
-C {lab_pin.sym} 2040 300 0 0 {name=l54 lab=G0}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2400 300 0 0 {name=XD0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 300 0 0 {name=l55 lab=B0}
-C {lab_pin.sym} 2440 300 0 0 {name=l56 lab=BD0}
-T {delays the precharge end and the switch opening} 2440 290 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2800 300 0 0 {name=XE0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2760 300 0 0 {name=l57 lab=BD0}
-C {lab_pin.sym} 2840 300 0 0 {name=l58 lab=BE0}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 3200 300 0 0 {name=XF0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3160 300 0 0 {name=l59 lab=BE0}
-C {lab_pin.sym} 3240 300 0 0 {name=l60 lab=BF0}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 3600 300 0 0 {name=XH0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3560 300 0 0 {name=l61 lab=BF0}
-C {lab_pin.sym} 3640 300 0 0 {name=l62 lab=BG0}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 4000 300 0 0 {name=XJ0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3960 300 0 0 {name=l63 lab=BG0}
-C {lab_pin.sym} 4040 300 0 0 {name=l64 lab=BJ0}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 4400 300 0 0 {name=XK0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 4340 280 0 0 {name=l65 lab=BN0}
-C {lab_pin.sym} 4340 320 0 0 {name=l66 lab=BJ0}
-C {lab_pin.sym} 4460 300 0 0 {name=l67 lab=K0}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 600 0 0 {name=XO0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -60 580 0 0 {name=l68 lab=B0}
-C {lab_pin.sym} -60 620 0 0 {name=l69 lab=BF0}
-C {lab_pin.sym} 60 600 0 0 {name=l70 lab=BO0}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 400 600 0 0 {name=XS0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 360 600 0 0 {name=l71 lab=BO0}
-C {lab_pin.sym} 440 600 0 0 {name=l72 lab=BS0}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 600 0 0 {name=XR0 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 580 0 0 {name=l73 lab=BN0}
-C {lab_pin.sym} 740 620 0 0 {name=l74 lab=BE0}
-C {lab_pin.sym} 860 600 0 0 {name=l75 lab=R0}
-T {precharge pulse, ends before the switch opens} 840 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CA1 model=cap_cmim w=2.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l76 lab=OUTP}
 C {lab_pin.sym} 1200 630 0 0 {name=l77 lab=A1}
@@ -187,42 +173,6 @@ C {lab_pin.sym} 1220 870 0 0 {name=l116 lab=H1}
 C {lab_pin.sym} 1180 900 0 0 {name=l117 lab=G1}
 C {lab_pin.sym} 1220 930 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1220 900 0 0 {name=l119 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 900 0 0 {name=XI1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1560 900 0 0 {name=l120 lab=B1}
-C {lab_pin.sym} 1640 900 0 0 {name=l121 lab=BN1}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 2000 900 0 0 {name=XG1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1960 900 0 0 {name=l122 lab=BN1}
-C {lab_pin.sym} 2040 900 0 0 {name=l123 lab=G1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2400 900 0 0 {name=XD1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 900 0 0 {name=l124 lab=B1}
-C {lab_pin.sym} 2440 900 0 0 {name=l125 lab=BD1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2800 900 0 0 {name=XE1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2760 900 0 0 {name=l126 lab=BD1}
-C {lab_pin.sym} 2840 900 0 0 {name=l127 lab=BE1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 3200 900 0 0 {name=XF1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3160 900 0 0 {name=l128 lab=BE1}
-C {lab_pin.sym} 3240 900 0 0 {name=l129 lab=BF1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 3600 900 0 0 {name=XH1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3560 900 0 0 {name=l130 lab=BF1}
-C {lab_pin.sym} 3640 900 0 0 {name=l131 lab=BG1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 4000 900 0 0 {name=XJ1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3960 900 0 0 {name=l132 lab=BG1}
-C {lab_pin.sym} 4040 900 0 0 {name=l133 lab=BJ1}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 4400 900 0 0 {name=XK1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 4340 880 0 0 {name=l134 lab=BN1}
-C {lab_pin.sym} 4340 920 0 0 {name=l135 lab=BJ1}
-C {lab_pin.sym} 4460 900 0 0 {name=l136 lab=K1}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 1200 0 0 {name=XO1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -60 1180 0 0 {name=l137 lab=B1}
-C {lab_pin.sym} -60 1220 0 0 {name=l138 lab=BF1}
-C {lab_pin.sym} 60 1200 0 0 {name=l139 lab=BO1}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 400 1200 0 0 {name=XS1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 360 1200 0 0 {name=l140 lab=BO1}
-C {lab_pin.sym} 440 1200 0 0 {name=l141 lab=BS1}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 1200 0 0 {name=XR1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 1180 0 0 {name=l142 lab=BN1}
-C {lab_pin.sym} 740 1220 0 0 {name=l143 lab=BE1}
-C {lab_pin.sym} 860 1200 0 0 {name=l144 lab=R1}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CA2 model=cap_cmim w=5e-6 l=5.225e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l145 lab=OUTP}
 C {lab_pin.sym} 1200 1230 0 0 {name=l146 lab=A2}
@@ -281,42 +231,6 @@ C {lab_pin.sym} 1220 1470 0 0 {name=l185 lab=H2}
 C {lab_pin.sym} 1180 1500 0 0 {name=l186 lab=G2}
 C {lab_pin.sym} 1220 1530 0 0 {name=l187 lab=VSS}
 C {lab_pin.sym} 1220 1500 0 0 {name=l188 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 1500 0 0 {name=XI2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1560 1500 0 0 {name=l189 lab=B2}
-C {lab_pin.sym} 1640 1500 0 0 {name=l190 lab=BN2}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 2000 1500 0 0 {name=XG2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1960 1500 0 0 {name=l191 lab=BN2}
-C {lab_pin.sym} 2040 1500 0 0 {name=l192 lab=G2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2400 1500 0 0 {name=XD2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 1500 0 0 {name=l193 lab=B2}
-C {lab_pin.sym} 2440 1500 0 0 {name=l194 lab=BD2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2800 1500 0 0 {name=XE2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2760 1500 0 0 {name=l195 lab=BD2}
-C {lab_pin.sym} 2840 1500 0 0 {name=l196 lab=BE2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 3200 1500 0 0 {name=XF2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3160 1500 0 0 {name=l197 lab=BE2}
-C {lab_pin.sym} 3240 1500 0 0 {name=l198 lab=BF2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 3600 1500 0 0 {name=XH2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3560 1500 0 0 {name=l199 lab=BF2}
-C {lab_pin.sym} 3640 1500 0 0 {name=l200 lab=BG2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 4000 1500 0 0 {name=XJ2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3960 1500 0 0 {name=l201 lab=BG2}
-C {lab_pin.sym} 4040 1500 0 0 {name=l202 lab=BJ2}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 4400 1500 0 0 {name=XK2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 4340 1480 0 0 {name=l203 lab=BN2}
-C {lab_pin.sym} 4340 1520 0 0 {name=l204 lab=BJ2}
-C {lab_pin.sym} 4460 1500 0 0 {name=l205 lab=K2}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 1800 0 0 {name=XO2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -60 1780 0 0 {name=l206 lab=B2}
-C {lab_pin.sym} -60 1820 0 0 {name=l207 lab=BF2}
-C {lab_pin.sym} 60 1800 0 0 {name=l208 lab=BO2}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 400 1800 0 0 {name=XS2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 360 1800 0 0 {name=l209 lab=BO2}
-C {lab_pin.sym} 440 1800 0 0 {name=l210 lab=BS2}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 1800 0 0 {name=XR2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 1780 0 0 {name=l211 lab=BN2}
-C {lab_pin.sym} 740 1820 0 0 {name=l212 lab=BE2}
-C {lab_pin.sym} 860 1800 0 0 {name=l213 lab=R2}
 C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CA3 model=cap_cmim w=5e-6 l=10.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1770 0 0 {name=l214 lab=OUTP}
 C {lab_pin.sym} 1200 1830 0 0 {name=l215 lab=A3}
@@ -375,42 +289,6 @@ C {lab_pin.sym} 1220 2070 0 0 {name=l254 lab=H3}
 C {lab_pin.sym} 1180 2100 0 0 {name=l255 lab=G3}
 C {lab_pin.sym} 1220 2130 0 0 {name=l256 lab=VSS}
 C {lab_pin.sym} 1220 2100 0 0 {name=l257 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 2100 0 0 {name=XI3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1560 2100 0 0 {name=l258 lab=B3}
-C {lab_pin.sym} 1640 2100 0 0 {name=l259 lab=BN3}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 2000 2100 0 0 {name=XG3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1960 2100 0 0 {name=l260 lab=BN3}
-C {lab_pin.sym} 2040 2100 0 0 {name=l261 lab=G3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 2400 2100 0 0 {name=XD3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 2100 0 0 {name=l262 lab=B3}
-C {lab_pin.sym} 2440 2100 0 0 {name=l263 lab=BD3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 2800 2100 0 0 {name=XE3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2760 2100 0 0 {name=l264 lab=BD3}
-C {lab_pin.sym} 2840 2100 0 0 {name=l265 lab=BE3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 3200 2100 0 0 {name=XF3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3160 2100 0 0 {name=l266 lab=BE3}
-C {lab_pin.sym} 3240 2100 0 0 {name=l267 lab=BF3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 3600 2100 0 0 {name=XH3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3560 2100 0 0 {name=l268 lab=BF3}
-C {lab_pin.sym} 3640 2100 0 0 {name=l269 lab=BG3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 4000 2100 0 0 {name=XJ3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3960 2100 0 0 {name=l270 lab=BG3}
-C {lab_pin.sym} 4040 2100 0 0 {name=l271 lab=BJ3}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 4400 2100 0 0 {name=XK3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 4340 2080 0 0 {name=l272 lab=BN3}
-C {lab_pin.sym} 4340 2120 0 0 {name=l273 lab=BJ3}
-C {lab_pin.sym} 4460 2100 0 0 {name=l274 lab=K3}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 2400 0 0 {name=XO3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -60 2380 0 0 {name=l275 lab=B3}
-C {lab_pin.sym} -60 2420 0 0 {name=l276 lab=BF3}
-C {lab_pin.sym} 60 2400 0 0 {name=l277 lab=BO3}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 400 2400 0 0 {name=XS3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 360 2400 0 0 {name=l278 lab=BO3}
-C {lab_pin.sym} 440 2400 0 0 {name=l279 lab=BS3}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 2400 0 0 {name=XR3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 2380 0 0 {name=l280 lab=BN3}
-C {lab_pin.sym} 740 2420 0 0 {name=l281 lab=BE3}
-C {lab_pin.sym} 860 2400 0 0 {name=l282 lab=R3}
 C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=CA4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2370 0 0 {name=l283 lab=OUTP}
 C {lab_pin.sym} 1200 2430 0 0 {name=l284 lab=A4}
@@ -469,42 +347,6 @@ C {lab_pin.sym} 1220 2670 0 0 {name=l323 lab=H4}
 C {lab_pin.sym} 1180 2700 0 0 {name=l324 lab=G4}
 C {lab_pin.sym} 1220 2730 0 0 {name=l325 lab=VSS}
 C {lab_pin.sym} 1220 2700 0 0 {name=l326 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 2700 0 0 {name=XI4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1560 2700 0 0 {name=l327 lab=B4}
-C {lab_pin.sym} 1640 2700 0 0 {name=l328 lab=BN4}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 2000 2700 0 0 {name=XG4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1960 2700 0 0 {name=l329 lab=BN4}
-C {lab_pin.sym} 2040 2700 0 0 {name=l330 lab=G4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 2400 2700 0 0 {name=XD4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 2700 0 0 {name=l331 lab=B4}
-C {lab_pin.sym} 2440 2700 0 0 {name=l332 lab=BD4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 2800 2700 0 0 {name=XE4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2760 2700 0 0 {name=l333 lab=BD4}
-C {lab_pin.sym} 2840 2700 0 0 {name=l334 lab=BE4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 3200 2700 0 0 {name=XF4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3160 2700 0 0 {name=l335 lab=BE4}
-C {lab_pin.sym} 3240 2700 0 0 {name=l336 lab=BF4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 3600 2700 0 0 {name=XH4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3560 2700 0 0 {name=l337 lab=BF4}
-C {lab_pin.sym} 3640 2700 0 0 {name=l338 lab=BG4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 4000 2700 0 0 {name=XJ4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3960 2700 0 0 {name=l339 lab=BG4}
-C {lab_pin.sym} 4040 2700 0 0 {name=l340 lab=BJ4}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 4400 2700 0 0 {name=XK4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 4340 2680 0 0 {name=l341 lab=BN4}
-C {lab_pin.sym} 4340 2720 0 0 {name=l342 lab=BJ4}
-C {lab_pin.sym} 4460 2700 0 0 {name=l343 lab=K4}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 3000 0 0 {name=XO4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -60 2980 0 0 {name=l344 lab=B4}
-C {lab_pin.sym} -60 3020 0 0 {name=l345 lab=BF4}
-C {lab_pin.sym} 60 3000 0 0 {name=l346 lab=BO4}
-C {sg13g2_stdcells/sg13g2_buf_8.sym} 400 3000 0 0 {name=XS4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 360 3000 0 0 {name=l347 lab=BO4}
-C {lab_pin.sym} 440 3000 0 0 {name=l348 lab=BS4}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 800 3000 0 0 {name=XR4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 2980 0 0 {name=l349 lab=BN4}
-C {lab_pin.sym} 740 3020 0 0 {name=l350 lab=BE4}
-C {lab_pin.sym} 860 3000 0 0 {name=l351 lab=R4}
 C {sg13g2_pr/cap_cmim.sym} 1200 3000 0 0 {name=CA5 model=cap_cmim w=10e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2970 0 0 {name=l352 lab=OUTP}
 C {lab_pin.sym} 1200 3030 0 0 {name=l353 lab=A5}
@@ -563,42 +405,6 @@ C {lab_pin.sym} 1220 3270 0 0 {name=l392 lab=H5}
 C {lab_pin.sym} 1180 3300 0 0 {name=l393 lab=G5}
 C {lab_pin.sym} 1220 3330 0 0 {name=l394 lab=VSS}
 C {lab_pin.sym} 1220 3300 0 0 {name=l395 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 3300 0 0 {name=XI5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1560 3300 0 0 {name=l396 lab=B5}
-C {lab_pin.sym} 1640 3300 0 0 {name=l397 lab=BN5}
-C {sg13g2_stdcells/sg13g2_inv_16.sym} 2000 3300 0 0 {name=XG5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1960 3300 0 0 {name=l398 lab=BN5}
-C {lab_pin.sym} 2040 3300 0 0 {name=l399 lab=G5}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 2400 3300 0 0 {name=XD5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2360 3300 0 0 {name=l400 lab=B5}
-C {lab_pin.sym} 2440 3300 0 0 {name=l401 lab=BD5}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 2800 3300 0 0 {name=XE5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2760 3300 0 0 {name=l402 lab=BD5}
-C {lab_pin.sym} 2840 3300 0 0 {name=l403 lab=BE5}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 3200 3300 0 0 {name=XF5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3160 3300 0 0 {name=l404 lab=BE5}
-C {lab_pin.sym} 3240 3300 0 0 {name=l405 lab=BF5}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 3600 3300 0 0 {name=XH5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3560 3300 0 0 {name=l406 lab=BF5}
-C {lab_pin.sym} 3640 3300 0 0 {name=l407 lab=BG5}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 4000 3300 0 0 {name=XJ5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 3960 3300 0 0 {name=l408 lab=BG5}
-C {lab_pin.sym} 4040 3300 0 0 {name=l409 lab=BJ5}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 4400 3300 0 0 {name=XK5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 4340 3280 0 0 {name=l410 lab=BN5}
-C {lab_pin.sym} 4340 3320 0 0 {name=l411 lab=BJ5}
-C {lab_pin.sym} 4460 3300 0 0 {name=l412 lab=K5}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 3600 0 0 {name=XO5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -60 3580 0 0 {name=l413 lab=B5}
-C {lab_pin.sym} -60 3620 0 0 {name=l414 lab=BF5}
-C {lab_pin.sym} 60 3600 0 0 {name=l415 lab=BO5}
-C {sg13g2_stdcells/sg13g2_buf_16.sym} 400 3600 0 0 {name=XS5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 360 3600 0 0 {name=l416 lab=BO5}
-C {lab_pin.sym} 440 3600 0 0 {name=l417 lab=BS5}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 800 3600 0 0 {name=XR5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 3580 0 0 {name=l418 lab=BN5}
-C {lab_pin.sym} 740 3620 0 0 {name=l419 lab=BE5}
-C {lab_pin.sym} 860 3600 0 0 {name=l420 lab=R5}
 C {capa.sym} 1200 3600 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 1200 3570 0 0 {name=l421 lab=OUTP}
 C {lab_pin.sym} 1200 3630 0 0 {name=l422 lab=VSS}

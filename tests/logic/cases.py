@@ -229,11 +229,38 @@ async def vco_stopped_locked(dut):
     record("vco_stopped_locked", flagged, detail)
 
 
+@guarded("vco_stopped_locked_manual")
+async def vco_stopped_locked_manual(dut):
+    # With CTRL.auto clear the logic does not search again after a loss of lock, but a VCO that stops while
+    # the divider runs on its own at the tt figure must still raise vco_dead (failure note: free-running
+    # divider inside the bank's range near 255 MHz)
+    parameters = LoopParameters.load(plant_path("tt"))
+    plant = Plant(dut, parameters)
+    plant.loop.fb_free_hz = DIVIDER_FREE_TT_HZ
+    await plant.start()
+    released = plant.loop.time
+    await plant.run(20)
+    plant.write("CTRL", 0b01)
+    sample = await plant.run(COLD_START_CYCLES, until=lambda s: s.locked)
+    if sample is None or not sample.locked:
+        record("vco_stopped_locked_manual", False, f"no lock in {COLD_START_CYCLES} reference cycles")
+    lock_us = (sample.time_s - released) * 1e6
+    plant.vco_alive = False
+    stopped = plant.loop.time
+    flag = await plant.run(FLAG_CYCLES, until=lambda s: s.vco_dead)
+    flagged = flag is not None and flag.vco_dead
+    last = plant.samples[-1]
+    detail = (f"{lock_figures(sample, lock_us)}; CTRL.auto clear, VCO stopped, FB {DIVIDER_FREE_TT_HZ / 1e6:.1f} MHz: "
+              + (f"vco_dead {(flag.time_s - stopped) * 1e6:.2f} us after the stop" if flagged else
+                 f"vco_dead not set in {FLAG_CYCLES} cycles, ends in {last.state} with lol {int(last.lol)}"))
+    record("vco_stopped_locked_manual", flagged, detail)
+
+
 async def read_count(plant):
     return await plant.read("COUNT_LO") | await plant.read("COUNT_HI") << 8
 
 
-async def divider_free_run_case(dut, name, corner, fb_hz, f_ref_hz=None):
+async def divider_free_run_case(dut, name, corner, fb_hz, f_ref_hz=None, window=None):
     # With no VCO the divider runs on its own from power-up, so every window gets an answer
     parameters = LoopParameters.load(plant_path(corner))
     if f_ref_hz is not None:
@@ -243,6 +270,11 @@ async def divider_free_run_case(dut, name, corner, fb_hz, f_ref_hz=None):
     plant.loop.fb_free_hz = fb_hz
     await plant.start()
     released = plant.loop.time
+
+    # Write after the reset synchroniser has let go, or the write is lost
+    if window is not None:
+        await plant.run(20)
+        plant.write("WINDOW", window)
     sample = await plant.run(FLAG_CYCLES, until=lambda s: s.vco_dead)
     flagged = sample is not None and sample.vco_dead
     if not flagged:
@@ -280,6 +312,12 @@ async def divider_free_run_tt_250(dut):
 @guarded("divider_free_run_tt_255")
 async def divider_free_run_tt_255(dut):
     await divider_free_run_case(dut, "divider_free_run_tt_255", "tt", DIVIDER_FREE_TT_HZ, 255e6)
+
+
+@guarded("divider_free_run_tt_255_w2048")
+async def divider_free_run_tt_255_w2048(dut):
+    # The longest window, W = 2048: the flag follows the second window, so it must still come within 20 us
+    await divider_free_run_case(dut, "divider_free_run_tt_255_w2048", "tt", DIVIDER_FREE_TT_HZ, 255e6, window=128)
 
 
 @guarded("divider_free_run_ff_cold_255")

@@ -117,7 +117,9 @@ by `benches/plot_loop.py` from the run's trajectory.
 | bias_gen | VDD VSS EN VREF IB0..IB5 | npn13G2 bandgap (VREF 0.60 V) and six 20 µA sinks set by VREF/2 over rppd matched to R1 |
 | vco_core | VDD VSS OUTP OUTN WELL TAILG CS | PMOS cross-coupled pair in its own n-well (WELL), top tail, CS bypass |
 | vco_bias | VDD VSS EN IB VREF TAILG CS CSREF | replica tail fed from IB, CS limiter against VREF, replica body off WELL |
-| cap_bank | VDD VSS OUTP OUTN B0..B5 | binary MIM-switch-MIM bank, off nodes at 0.55·VDD, sequenced recharge when a bit clears |
+| cap_bank | VDD VSS OUTP OUTN BS0..5 G0..5 BN0..5 K0..5 R0..5 | binary MIM-switch-MIM bank, off nodes at 0.55·VDD, with its ground, precharge, top-up and bias switches |
+| bank_drv | VDD VSS B0..5 BO0..5 BE0..5 BJ0..5 → BS, G, BN, K, R | kit-cell drivers of the bank's gates from each bit and its delayed copies |
+| bank_seq | VDD VSS B0..5 → BO0..5 BE0..5 BJ0..5 | bit-change sequencer: kit delay cells that order the recharge when a bit clears |
 | coil | P N CT | pi model, 0.6 nH differential, Q 10 at 8 GHz (SPICE, outside every drawn block) |
 | div2_cml | VDD VSS CKP CKN IP IN QP QN IB | CML master-slave divide-by-2, DC-coupled pre-drivers and route drivers with real tail sources for the lane trunks |
 | qconv | VDD VSS INP INN O IB | CML to CMOS converter for one phase |
@@ -129,7 +131,9 @@ by `benches/plot_loop.py` from the run's trajectory.
 | tff | VDD VSS CK RSTB Q | kit flop as a toggle for the half-rate logic clocks |
 
 Leaf cells are xschem schematics in `xschem/`. The levels above are hand-written SPICE in `spice/`:
-`vco` (core, bias, bank and coil), `lane` (four converters and the sampler loads), `pll_core` (the whole
+`vco` (core, bias, bank, its drivers and sequencer, and coil), `vco_held` (the same without the sequencer's idle
+delay chain, for every run whose bits never change: the drivers take the bit itself where the delayed copies
+would have settled to it), `lane` (four converters and the sampler loads), `pll_core` (the whole
 analog loop with lane 0 at the far end of one 300 µm trunk a wire, the other three lanes as converter input
 capacitance at their taps) and
 `behavioural.spice` (the fitted oscillator and divider of the settling runs).
@@ -173,10 +177,13 @@ Python 3.11 with the packages of `requirements.txt` (cocotb among them) and `sig
 project's sign-off command. It judges the benches against the specification's limits, and only a run whose
 last line reads `SIGNOFF PASS` is signed off. While rows stand open it ends with `SIGNOFF OPEN`.
 
+Both `make` commands first install what the project imports and calls (`make setup`: the packages of
+`requirements.txt`, and rsync from apt where it is missing), as `.ci/run` does, so they run on a fresh machine.
+
 | command | what it does |
 |---|---|
-| `make check` | netlists every schematic, runs the pytest suite, then `signoff run signoff/pll.toml` (the test command that CI calls) |
-| `make loop` | runs the whole-loop bench at typical and writes `doc/plots/lock_transient.png` |
+| `make loop` | the main job: builds the netlists and the extracted divider, runs the whole-loop bench at typical and writes `doc/plots/lock_transient.png` |
+| `make check` | the tests: netlists every schematic, runs the pytest suite, then both sign-off configurations (the test command that CI calls) |
 | `python3 -m lisle.hand BENCH --corner CORNER` | runs one bench at one corner in `build/hand/BENCH-CORNER` |
 | `python3 benches/logic.py` | runs the reset test and the cocotb cases of the control logic |
 
