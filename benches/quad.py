@@ -45,7 +45,8 @@ RATIO = 32
 # of 7.84-8.16 GHz at both well ends. The least of those four swings drives both band edges; the band
 # search's extremes take band 63 at the low well end (7.2 GHz) and band 0 at the high end (8.75 GHz). A
 # mismatch sample measures its own VCO cells at the band nearest 7.84 GHz at the low well end alone, the
-# point that gave the least of the four at every corner (0.471 V at tt, 0.425 V at ss_hot in hand runs),
+# point that gave the least of the four at every corner (0.472 / 0.425 / 0.516 V at tt / ss_hot / ff_cold in
+# the clean-clone CI run of 8bb5b62),
 # which the nominal run of each corner prints again beside the other three.
 DRIVE_TARGETS_HZ = (7.84e9, 8.16e9)
 SEARCH_DRIVE = {7.2e9: (min(vco.WELLS), 63), 8.75e9: (max(vco.WELLS), 0)}
@@ -163,7 +164,7 @@ def vco_drive(workdir, vdd, search=False, least_only=False):
         references = {well: {code: jobs[(well, code)].result() for code in (0, 63)} for well in wells}
         bands = {(well, nearest_band(references[well], target)) for well in wells for target in targets}
         rows = [pool.submit(vco.run_band, well, code, vco.WINDOW, vco.state_between(references[well], code),
-                            workdir, vdd) for well, code in sorted(bands)]
+                            workdir, vdd, least_only) for well, code in sorted(bands)]
         rows = [job.result() for job in rows]
     for row in rows:
         print(f"quad: VCO cells, band {row['band']} at well {row['well']:.2f} V: {row['frequency'] / 1e9:.4f} GHz, "

@@ -85,6 +85,7 @@ CONVERGENCE = ("", ".options gminsteps=200",
                ".nodeset v(xbias.qa)=0.7 v(xbias.qb)=0.7 v(xbias.pgb)=0.7 v(xbias.vh)=0.3 v(vref)=0.6",
                ".options gmin=1e-10", ".options vntol=1e-5")
 VREF_RANGE = (0.55, 0.65)
+VREF_DRIFT = 1e-3
 
 DECK = """\
 vco bench, {title}
@@ -251,10 +252,19 @@ def deck(title, well, vdd, code, start, runs, supply=None, enable="0", nodeset=N
 
 
 def lpf_include():
-    """Nothing to add: the loop filter must come with the bench's own cell netlist."""
-    _, netlist, _ = spice.environment()
-    if not re.search(r"^\.subckt\s+lpf\b", netlist.read_text(), re.I | re.M):
-        raise spice.SimulationError(f"{netlist} holds no lpf cell, which drives WELL")
+    """Nothing to add: the loop filter must come with the bench's cells, in its netlist or in a file that
+    its header includes."""
+    header, netlist, _ = spice.environment()
+    texts = [netlist.read_text()]
+    for line in header.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip('"'))
+            if path.suffix == ".spice" and path.is_file():
+                texts.append(path.read_text())
+    if not any(re.search(r"^\.subckt\s+lpf\b", text, re.I | re.M) for text in texts):
+        raise spice.SimulationError(f"neither {netlist} nor the files that {header} includes hold an lpf cell, "
+                                    "which drives WELL")
     return ()
 
 
@@ -320,12 +330,20 @@ def settled_frequency(data, start, stop, run_name):
     return whole, drift
 
 
-def window_figures(data, start, stop, vdd, frequency=True):
+def window_figures(data, start, stop, vdd, frequency=True, mismatch=False):
+    """Figures of a window. The bias must have settled: VREF inside VREF_RANGE, or, in a run with the kit's
+    mismatch, whose bandgap may sit outside it, the same within VREF_DRIFT over both halves of the window."""
     mask = inside(data, start, stop)
     diff = data["v(outp)"] - data["v(outn)"]
     single = np.maximum(np.abs(data["v(outp)"][mask]), np.abs(data["v(outn)"][mask]))
     vref = float(np.mean(data["v(vref)"][mask]))
-    if not VREF_RANGE[0] <= vref <= VREF_RANGE[1]:
+    if mismatch:
+        middle = 0.5 * (start + stop)
+        halves = [float(np.mean(data["v(vref)"][inside(data, *span)])) for span in ((start, middle), (middle, stop))]
+        if abs(halves[1] - halves[0]) > VREF_DRIFT:
+            raise ValueError(f"VREF moves from {halves[0]:.4f} to {halves[1]:.4f} V over [{start:.3g}, {stop:.3g}] s: "
+                             "the bias has not settled")
+    elif not VREF_RANGE[0] <= vref <= VREF_RANGE[1]:
         raise ValueError(f"VREF {vref:.3f} V in [{start:.3g}, {stop:.3g}] s: the bias has not settled")
     figures = {"frequency": measure.frequency(data["time"], diff, 0.0, start, stop) if frequency else None,
                "power": -float(np.mean(data["i(vvdd)"][mask])) * vdd,
@@ -338,11 +356,11 @@ def window_figures(data, start, stop, vdd, frequency=True):
     return figures
 
 
-def band_row(data, band, well, vdd, settle, dwell, run_name, windowed=True):
+def band_row(data, band, well, vdd, settle, dwell, run_name, windowed=True, mismatch=False):
     """Figures of one band from its own transient: settled frequency, junctions, oxide, CS and power."""
     stop = data["time"][-1]
     row = {"band": band, "well": well}
-    row.update(window_figures(data, settle, stop, vdd, frequency=False))
+    row.update(window_figures(data, settle, stop, vdd, frequency=False, mismatch=mismatch))
     if windowed:
         row["frequency"], row["halves_ppm"] = settled_frequency(data, stop - dwell, stop, f"{run_name} band {band}")
         diff = data["v(outp)"] - data["v(outn)"]
@@ -509,14 +527,14 @@ def state_between(references, code):
             "swing": mix(low["swing"], high["swing"]), "nodeset": low["nodeset"]}
 
 
-def run_band(well, code, window, state, workdir, vdd):
+def run_band(well, code, window, state, workdir, vdd, mismatch=False):
     """One band at a fixed well voltage from the settled state, with a frequency window or a short look."""
     name = f"band_w{int(round(well * 1000))}_b{code:02d}"
     dwell, settle = (window, WINDOW_SETTLE) if window else (LOOK, SETTLE)
     text = deck(f"well {well} V, band {code}", well, vdd, code, start_lines(state, well),
                 transient(name, settle + dwell), nodeset=state["nodeset"])
     run(workdir, name, text)
-    return band_row(read(workdir, name), code, well, vdd, settle, dwell, name, bool(window))
+    return band_row(read(workdir, name), code, well, vdd, settle, dwell, name, bool(window), mismatch)
 
 
 def sweep(bands, wells, workdir, processes=None, extra=None):

@@ -195,6 +195,20 @@ def test_window_refuses_an_unsettled_bias():
         vco.window_figures(data, 0.5e-9, 1.9e-9, VDD)
 
 
+def test_a_mismatch_sample_needs_a_still_bias_not_the_nominal_level():
+    print("window with mismatch: a settled VREF of 0.655 V passes, one still rising 5 mV fails")
+    data = quiet(points=2000)
+    data["v(vref)"] = np.full(2000, 0.655)
+    data["i(vvdd)"] = np.full(2000, -6e-3)
+    data[vco.TAIL_CURRENT] = np.full(2000, -5.5e-3)
+    with pytest.raises(ValueError):
+        vco.window_figures(data, 0.5e-9, 1.9e-9, VDD)
+    assert vco.window_figures(data, 0.5e-9, 1.9e-9, VDD, mismatch=True)["vref"] == pytest.approx(0.655)
+    data["v(vref)"] = np.linspace(0.650, 0.660, 2000)
+    with pytest.raises(ValueError):
+        vco.window_figures(data, 0.5e-9, 1.9e-9, VDD, mismatch=True)
+
+
 def relaxing(final, fast, slow, stop, step=1e-13):
     """A differential sine whose frequency relaxes to final: fast and slow are the fractions still missing
     at the start, decaying in 0.1 ns and 0.5 ns."""
