@@ -440,13 +440,15 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
        the 7.2 GHz search run and band 0 at the high end the 8.75 GHz one. The model bench's divider delay and
        ``benches/divider_mismatch.py`` take the same drive. The stopped-clock check has no clock at all.
      - Quad bench at every corner (``quadrature_corners``, ``route_swing``, ``search_extremes``, the
-       samples and the stopped-clock figures).
+       samples and the stopped-clock figures). In the clean-clone CI run of 99fc562 the drive was 0.472 /
+       0.425 / 0.516 V a side and every row kept its state; the README's table gives each figure's move.
    * - QR-2
      - The converter deck set its common mode at VDD − amplitude, not at the route's.
      - Serious: figure optimistic.
      - The deck replays one period of lane 0's I route at the far end, taken from the quad bench's
        8.16 GHz run at the same corner, so its converters see the route's common mode, swing and slope.
-     - ``converter_edge_sigma``.
+     - ``converter_edge_sigma``: 2.34 ps at tt, and at ss_hot 32 of the 40 outputs do not switch on the
+       route's waveform (clean-clone CI run of 99fc562), open.
    * - QR-3
      - With the kept converter the quadrature row passes in about half of the seed sets at best, and a
        decision stage and one inverter into the sampler load spread at least 0.4 to 0.5 ps under the kit's
@@ -465,8 +467,10 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
        the model bench's tuning run keep the sequencer. The settling run's front leaves out the blocks that
        only feed the logic and loads their nets with the input loads that the loop bench measures at its
        corner. The power row adds the sequencer's static draw from its own run.
-     - ``.ci/run``'s CPU sum; the CI-time note's comparisons; ``tests/test_vco_bench.py``,
-       ``tests/test_loop.py``.
+     - ``.ci/run``'s CPU sum (14 719 s in 2222 s in the clean-clone CI run of 99fc562, 20 263 s in 2997 s
+       before); the CI-time note's comparisons, where the cut settling front moves the trajectory by up to
+       0.56 ps a cycle (open, ``settle_front_match``); ``tests/test_vco_bench.py``, ``tests/test_loop.py``.
+       Open: ``ci_time``.
    * - QR-5
      - The static offset counted only the pump's charge, not the well's current, and the model had no pump
        offset.
@@ -474,8 +478,10 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
      - The row's figure is the lock point's offset: the pump's zero-charge lag plus I_well·T_ref/Icp, the well
        current read in the same offset run with the VCO running. The loop bench measures the pump's offset at
        its preset and the model carries it. The replica amplifier and the up source are not changed yet.
-     - Pump bench ``offset_ps`` at three wells and every corner; ``agree_settle_pct``;
-       ``tests/test_loop.py`` (the model settles at the pump's offset). Open: ``pll:spec:static_offset``.
+     - Pump bench ``offset_ps`` at three wells and every corner (at most 11.13 ps, at 0.65 V at ff_cold, in
+       the clean-clone CI run of 99fc562); ``agree_settle_pct`` (4.67 to 5.48 % there, 8.2 to 10.6 % before);
+       ``tests/test_loop.py`` (the model settles at the pump's offset), ``tests/test_pump_lock_point.py``. Open:
+       ``pll:spec:static_offset``.
    * - QR-6
      - The floor clamp still acts about 0.95 ns late and its trip sits 10 mV inside the range edge.
      - Blocker for the plan's row.
@@ -496,15 +502,18 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
      - Serious: a failing case left out.
      - Both are cases of the logic bench, ``vco_stopped_locked_manual`` and
        ``divider_free_run_tt_255_w2048``, kept as listed misses.
-     - Logic bench; open: ``pll:spec:logic_bench`` until the logic is mended.
+     - Logic bench (2 failures in the clean-clone CI run of 99fc562); open: ``pll:spec:logic_bench`` and
+       ``vco_dead_manual`` until the logic is mended, and ``pll:faults:lor_without_ack``, which signoff cannot
+       judge while its row fails without it.
    * - QR-10
      - The review table claimed coverage by runs that were removed, CR-6 and CR-14 were not in the open
        items, the window bench's chatter check was skipped with nothing written, the model's check window
        named one corner, and two plots named no run or an old one.
      - Serious: claims.
      - LR-5 and DR-3 above say what is not covered; the open items hold ``vco_pushing``,
-       ``vco_inner_wells``, ``tail_flicker``, ``floor_trip_margin``, ``window_chatter`` and every corner of
-       ``model_check_window``; the plots are redrawn from the run that the README's table names.
+       ``vco_inner_wells``, ``tail_flicker``, ``floor_trip_margin``, ``window_chatter`` (a hand run at tt gave
+       no toggle) and every corner of ``model_check_window``; the power row's README line says what it leaves
+       out; the plots are redrawn from the run that the README's table names (99fc562).
      - The open items; the README.
    * - QR-11
      - With the extracted divider and converters at the real VCO swing the lane converters lose their swing

@@ -140,10 +140,62 @@ about a fifth more CPU in this run.
 The clean-clone run of 4f571fb, which changes only comments, dead code and an equivalent condition, gave
 every figure of that run again with a CPU sum of 16 989 s in 2433 s.
 
+## Idle load taken out (review after the benches' rework)
+The review found that the floor above still held transistors that no figure of their runs reads. Two cuts:
+
+- The bank's gate logic is split into `bank_seq` (the kit delay cells and ORs that order a bit's change, 276
+  MOS) and `bank_drv` (the gate drivers, 120 MOS). Every run whose bits never change simulates `vco_held`, which
+  keeps the drivers and feeds their delayed inputs with the bit itself, where the delay chain settles; the VCO
+  bench's bit-clearing run and the model bench's tuning run keep the whole `vco`. Holding the gates on kit tie
+  cells instead moved band 0 by 540 ppm (failure note: VCO bank gates held by tie cells). With the drivers kept,
+  a VCO bench at tt gave every figure of the clean-clone CI run of dfbdedf within its fourth digit. The loop's
+  power row adds the sequencer's draw at rest from its own operating point (5.8 nA at tt, 0.007 µW).
+- The settling run leaves out the control window and the VCO's bias and tail, whose outputs no figure of that
+  run reads, and loads VCTRL, VREF and VCO_EN with their input loads, measured in the loop bench at its corner
+  (an AC run at 10 MHz, a series resistance and capacitance a pin; an input with gain behind it keeps its
+  capacitance alone). The half-rate flops stay. Taking them out too, with their clock inputs as measured loads,
+  moved the first cycle's phase error by 0.65 ps and the whole trajectory by up to 1.08 ps against the whole
+  front. The comparison, the same settling deck at tt (schematic front, behavioural clock fitted in one
+  loop-bench run) with the whole front and with the cut one, 282 cycles from 100 ps:
+
+| front | largest difference a cycle | cycle | error at the end |
+|---|---|---|---|
+| whole (window, flops, VCO bias, seven logic inputs) | the reference | | −5.769 ps |
+| without window, flops, VCO bias and logic inputs | 1.079 ps | 107 | −5.171 ps |
+| the same with the VCO's bias and tail back | 1.078 ps | 107 | −5.171 ps |
+| without window and VCO bias, flops and three logic inputs kept (kept) | 0.562 ps | 32 | −5.799 ps |
+
+  The kept front misses the 0.5 ps aimed at by 0.06 ps, in the first swing of the settling; that stands in the
+  open items (`settle_front_match`). Its run took about 600 s of wall time against about 800 s for the whole
+  front, on a machine shared with other runs.
+
+The clean-clone CI run of 8bb5b62 (8 cores, empty HOME), the first with both cuts, took per bench:
+
+| bench | tt CPU (s) | ss_hot CPU (s) | ff_cold CPU (s) |
+|---|---|---|---|
+| vco | 424 | 495 | 438 |
+| pump | 813 | 836 | 833 |
+| quad, with its own VCO runs for the drive | 313 | 426 | 326 |
+| model | 313 | 320 | 342 |
+| loop | 2507 | 1612 | 1656 |
+
+Its CPU sum was 13 778 s over 69 bench runs, faults and the drawn divider's configuration included, in 2013 s
+(the same checks took 20 263 s in 2997 s in the run of dfbdedf). In that run the drawn divider's configuration
+did not find the VCO cells that its drive needs and ended after 16 s, so its sum lacks the drawn divider's
+quad runs (about 1400 s of CPU in the run of dfbdedf).
+
+What the rows fix and what was idle: of the floor table above, the band runs, the offset runs and the 10- and
+40-cycle runs carried the idle delay chain, and the settling runs the idle window and bias. The same runs in the
+run of 8bb5b62: VCO bench 424 to 495 s a corner against 847 to 893 s in the run of dfbdedf, pump bench 813 to
+836 s against 1489 to 1697 s, loop bench 1612 to 2507 s against 2397 to 3733 s.
+
 ## Status
-Open (`ci_time`), after the three attempts above, and printed as unmet with the best figures: 15 344 s of CPU
-(5771729) and 2209 s of wall time (befd8ec). The sum is about half again the 10 000 s aimed at. What remains is mostly simulated time
-that the rows set: the 40-cycle run (about 1470 s), three settling runs (about 1000 s each, 3 s a reference
-cycle, most of it in the PSP model's evaluation at the 10 ps step that the behavioural FB edge needs),
-three 10-cycle runs, nine offset runs with the VCO running over 12 cycles, and 128 band runs a corner in the
-VCO bench for the junction and stress figures of every band.
+Open (`ci_time`), after the three attempts above and the cut of the idle load, and printed as unmet. The
+clean-clone CI run of 99fc562, which adds the drawn divider's quad runs to the run of 8bb5b62, summed 14 719 s
+of CPU over 69 bench runs in 2222 s on 8 cores: vco 369 / 443 / 395 s, pump 840 / 769 / 837 s, quad 255 / 355 /
+277 s, model 279 / 280 / 320 s and loop 2448 / 1537 / 1584 s at tt / ss_hot / ff_cold. What remains is mostly
+simulated time that the rows set: the 40-cycle run (1096 s), three settling runs (705 to 872 s, most of it in the
+PSP model's evaluation at the 10 ps step that the behavioural FB edge needs), three 10-cycle runs (about 350 s
+each), nine offset runs with the VCO running over 12 cycles (about 190 s each), the 128 band runs a corner of
+the VCO bench, and the drawn divider's configuration, which runs the quad bench's lane phases again on the same
+extracted cells at every corner and over 20 samples.

@@ -83,3 +83,9 @@ Still open:
   ended in FAIL with `lol` set and `vco_dead` low.
 - These results come from cocotb around the sampled model. No schematic run joins the logic to the divider,
   and the model bench, which runs the same cases on its measured plants, was not run.
+
+Both misses are now cases of the logic bench, kept as listed misses: `vco_stopped_locked_manual` (CTRL.auto clear,
+the VCO stops in LOCKED while the divider runs on its own at the tt figure; it ends in CENTRE with `lol` set and
+`vco_dead` low) and `divider_free_run_tt_255_w2048` (W = 2048, `vco_dead` not set within 20 µs). The logic bench
+counted 2 failures in the clean-clone CI run of 99fc562, and `logic_bench` stands in the open items. The model
+bench does not run these two cases, since they test the logic's own answer, which no plant changes.

@@ -28,3 +28,13 @@ ripple trough sits 18 mV below its mean at tt, and the deepest of the three at f
 ## Status
 Open. The pull-up of 0.7 µm in the up dump driver (note on the static offset) would move the offset positive
 by about 4 ps. That change has not been run.
+
+## The lock point (review after the benches' rework)
+The row now takes the lock point's offset: the pump's zero-charge lag plus I_well·T_ref/Icp, the well's current
+read through a sense source in series with the VCO's well in the same offset run, over the same whole cycles.
+In the clean-clone CI run of 99fc562 the well drew 36 to 138 nA and moved the lag by +1.2 to +5.1 ps, towards
+zero where the pump's lag is negative: 11.13 ps at 0.65 V at ff_cold (13.60 ps for the pump alone) and 9.91 ps at
+0.85 V at ss_hot (6.26 ps alone). The row stays open; the replica amplifier and the up source that the review
+proposes are not built yet. The loop bench now measures the pump's own offset at its preset (VCO tail off) and
+the model carries it, so the model settles at −2.0 / −1.1 / −5.1 ps against −5.8 / −6.0 / −9.0 ps in the
+settling runs at tt / ss_hot / ff_cold, and agree_settle_pct went from 8.2 to 10.6 % to 4.7 to 5.5 %.
