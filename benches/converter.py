@@ -21,7 +21,7 @@ STEPS_PER_CYCLE = 50
 MODELS = f"{spice.PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 
 DECK = """\
-converter mismatch deck, {instances} pairs of converters at {frequency_ghz} GHz on the route's waveform
+converter mismatch deck, {instances} converters at {frequency_ghz} GHz on the route's waveform
 {header}
 .include {netlist}
 
@@ -71,11 +71,10 @@ def mismatch_header():
 
 
 def instance_lines():
-    """Two converters a route pair, each rising edge from its own crossing, as in a lane."""
+    """One converter a route pair, as in a lane, both outputs on sampler loads."""
     lines = []
     for index in range(INSTANCES):
-        lines += [f"xconv{index} vdd_conv 0 fp fn o{index} 0 qconv",
-                  f"xconvb{index} vdd_conv 0 fn fp ob{index} 0 qconv",
+        lines += [f"xconv{index} vdd_conv 0 fp fn o{index} ob{index} qconv",
                   f"xlo{index} o{index} conv_load",
                   f"xlob{index} ob{index} conv_load"]
     return "\n".join(lines)
@@ -105,7 +104,7 @@ def simulate(workdir, route, name):
                        positive=pwl_points(route["time"], route["p"]), negative=pwl_points(route["time"], route["n"]),
                        instance_lines=instance_lines(), stop=f"{(SETTLE_CYCLES + MEASURED_CYCLES) * period:.4g}",
                        max_step=f"{period / STEPS_PER_CYCLE:.4g}", table=table.name, vectors=" ".join(vectors()))
-    print(f"converter: simulating {INSTANCES} pairs of converters on the route's waveform", flush=True)
+    print(f"converter: simulating {INSTANCES} converters on the route's waveform", flush=True)
     started = time.time()
     spice.run(deck, workdir, name)
     print(f"converter: done in {time.time() - started:.0f} s", flush=True)
@@ -126,7 +125,7 @@ def stuck(data, vdd, start, stop):
 
 
 def evaluate(data, vdd, period):
-    """Edge spread, delay, duty and power per converter over the measured cycles."""
+    """Edge spread, delay, duty and power a converter over the measured cycles."""
     t = data["time"]
     stop = t[-1]
     start = stop - MEASURED_CYCLES * period
@@ -155,7 +154,7 @@ def evaluate(data, vdd, period):
         "delay_ps": measure.edge_delay_mean(delays, period) * 1e12,
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
-        "power_mw": current * vdd / (2 * INSTANCES) * 1e3,
+        "power_mw": current * vdd / INSTANCES * 1e3,
         "input_swing_v": swing,
     }
 

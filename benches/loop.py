@@ -215,11 +215,12 @@ def pump_currents(workdir, level):
 def pump_offset(workdir, level):
     """The pump's own zero-charge lag at the preset level and its effective current, VCO tail off."""
     from benches import pump
-    process = os.environ.get("SIGNOFF_PROCESS", "")
-    if process not in pump.SETUP:
-        raise LoopError(f"no flop setup time for process '{process}'")
+    try:
+        setup = pump.setup_time()
+    except ValueError as error:
+        raise LoopError(str(error)) from None
     workdir.mkdir(parents=True, exist_ok=True)
-    offset, slope, _, _ = pump.offset_run(pump.Primers(workdir), supply(), level, pump.SETUP[process], False,
+    offset, slope, _, _ = pump.offset_run(pump.Primers(workdir), supply(), level, setup, False,
                                           "offset_preset")
     print(f"loop: pump offset {offset * 1e12:+.2f} ps at {level:.4f} V, effective Icp {slope * 1e6:.1f} uA "
           "(pump bench deck)", flush=True)
@@ -258,13 +259,15 @@ def echoed(log, key):
 def converter_input(workdir, priority=spice.SHORT):
     """Input capacitance of one converter pin at 4 GHz, driven differentially at the divider's common mode."""
     lines = ["* loop bench, converter input", spice.include_lines(), "Vdd vdd 0 {vdd}",
-             bias_instance("vdd", {2: "ib_div", 5: "ib_lane"}),
+             bias_instance("vdd", {2: "ib_div"}),
              "Vckp ckp 0 0", "Vckn ckn 0 0",
              "xdiv vdd 0 ckp ckn ip in qp qn ib_div div2_cml",
              "Ecmp cmp 0 ip 0 1", "Ecmn cmn 0 in 0 1",
              "Vinp inp cmp dc 0 ac 1", "Vinn inn cmn dc 0 ac 1 180",
-             "xconv vdd 0 inp inn out ib_lane qconv",
+             instance("xconv", "qconv", {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "inn", "O": "out",
+                                         "OB": "outb"}),
              "xsample out 0 cap_cmim w=4.44e-6 l=4.44e-6 m=1",
+             "xsampleb outb 0 cap_cmim w=4.44e-6 l=4.44e-6 m=1",
              ".control", "ac lin 1 4e9 4e9", "let cin = -im(i(vinp)) / (2 * pi * 4e9)",
              "echo converter_input $&cin", ".endc", ".end"]
     log, _ = simulate("\n".join(lines) + "\n", workdir, "converter_input", priority=priority)
@@ -758,7 +761,7 @@ def bench(workdir, runs, band_choice):
 
         well = pool.submit(well_job)
         table = pool.submit(lambda: vco_table(workdir / "blocks", band.result()))
-        side = pool.submit(lambda: load_side(2 * converter.result()))
+        side = pool.submit(lambda: load_side(converter.result()))
         pre = pool.submit(lambda: pre_run(workdir, "transistors", band.result(), preset.result(),
                                           side=side.result(), priority=chain))
 

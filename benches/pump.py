@@ -919,15 +919,20 @@ def running_offset(primers, vdd, setup, well):
     return locked, margin, trough(data, name)
 
 
+def setup_time():
+    """The PHERR flop's setup time at this corner's process."""
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in SETUP:
+        raise ValueError(f"no flop setup time for process '{process}'")
+    return SETUP[process]
+
+
 def main():
     began = time.time()
     _, _, workdir = spice.environment()
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    process = os.environ.get("SIGNOFF_PROCESS", "")
-    if process not in SETUP:
-        raise ValueError(f"no flop setup time for process '{process}'")
-    setup = SETUP[process]
+    setup = setup_time()
     print(f"pump: corner {os.environ.get('SIGNOFF_CORNER', '?')}, VDD {vdd} V, work in {workdir}", flush=True)
     primers = Primers(workdir)
 

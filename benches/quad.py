@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import converter, vco  # noqa: E402
+from benches import converter, loop, vco  # noqa: E402
 from lisle import measure, spice  # noqa: E402
 
 FREQUENCIES_HZ = (7.84e9, 8.16e9)
@@ -54,7 +54,10 @@ SEARCH_DRIVE = {7.2e9: (min(vco.WELLS), 63), 8.75e9: (max(vco.WELLS), 0)}
 # Far end of every lane-0 route
 ROUTE_ENDS = ["ip_l0", "in_l0", "qp_l0", "qn_l0"]
 
-SIGNALS = ["outp", "outn", "ip", "in", "qp", "qn", "oi", "oq", "oib", "oqb", "fb4g",
+# Lane 0's converter outputs and both of the feedback converter's
+CONVERTER_OUTPUTS = ["oi", "oq", "oib", "oqb", "fb4g", "fb4gb"]
+
+SIGNALS = ["outp", "outn", "ip", "in", "qp", "qn", "oi", "oq", "oib", "oqb", "fb4g", "fb4gb",
            "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"] + ROUTE_ENDS
 SUPPLIES = {"div2": "vdiv", "lane": "vlane", "fb": "vfb"}
 
@@ -66,10 +69,10 @@ Rw A B 7.5
 Cw_far B 0 7.5f
 .ends trunk_section
 
-* Converter inputs of a lane that is not simulated: two pins a node, 17.5 fF each at 0.5 V p-p
-.subckt lane_load P N VSS
-XCP P VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
-XCN N VSS cap_cmim w=4.8e-6 l=4.8e-6 m=1
+* Converter inputs of a lane that is not simulated, one pin a node, sized from the pin's measured load
+.subckt lane_load P N VSS side=3.6e-6
+XCP P VSS cap_cmim w={side} l={side} m=1
+XCN N VSS cap_cmim w={side} l={side} m=1
 .ends lane_load
 """
 
@@ -96,10 +99,12 @@ xbias vdd_bias 0 vdd_bias vref vdd_bias vdd_bias ib_div ib_fb ib_dummy ib_lane b
 
 * Divider and its feedback path
 xdiv2 vdd_div 0 outp outn ip in qp qn ib_div div2_cml
-xfbconv vdd_fb 0 ip in fb4g ib_fb qconv
-xdummy vdd_fb 0 qp qn dummy4g ib_dummy qconv
+xfbconv vdd_fb 0 ip in fb4g fb4gb qconv
+xdummy vdd_fb 0 qp qn dummy4g dummy4gb qconv
 Cw_fb4g fb4g 0 4f
+Cw_fb4gb fb4gb 0 4f
 Cw_dummy dummy4g 0 4f
+Cw_dummyb dummy4gb 0 4f
 xdiv16 vdd_fb 0 fb4g rstb fb tspc_div16
 
 * Feedback load: PFD and half-rate flop clock pins, 50 um of wire
@@ -113,7 +118,7 @@ xrstbuf rstb rst_src vdd_logic 0 sg13g2_buf_1
 
 * One trunk a wire, tapped at lanes 3, 2 and 1 on its way to lane 0 at the far end
 {trunk}
-xlane0 vdd_lane 0 ip_l0 in_l0 qp_l0 qn_l0 ib_lane oi oq oib oqb lane
+xlane0 vdd_lane 0 ip_l0 in_l0 qp_l0 qn_l0 oi oq oib oqb lane
 
 * Start the master latch off balance, as noise would, with a small kick and the slave balanced
 .ic v(xdiv2.xp)=1.0 v(xdiv2.xn)=0.98 v(xdiv2.yp)=0.99 v(xdiv2.yn)=0.99
@@ -129,16 +134,16 @@ wrdata {table} {vectors}
 """
 
 
-def trunk():
-    """Trunk sections from the divider to lane 0, and the pins of lanes 1 to 3."""
+def trunk(side):
+    """Trunk sections from the divider to lane 0, and the pins of lanes 1 to 3, side as lane_load takes it."""
     lines = []
     for lane in range(3, -1, -1):
         for wire in ("ip", "in", "qp", "qn"):
             near = wire if lane == 3 else f"{wire}_l{lane + 1}"
             lines.append(f"xr{wire}{lane} {near} {wire}_l{lane} trunk_section")
     for lane in range(1, 4):
-        lines.append(f"xli{lane} ip_l{lane} in_l{lane} 0 lane_load")
-        lines.append(f"xlq{lane} qp_l{lane} qn_l{lane} 0 lane_load")
+        lines.append(f"xli{lane} ip_l{lane} in_l{lane} 0 lane_load side={side:.4e}")
+        lines.append(f"xlq{lane} qp_l{lane} qn_l{lane} 0 lane_load side={side:.4e}")
     return "\n".join(lines)
 
 
@@ -185,14 +190,14 @@ def frequencies():
     return (MISMATCH_HZ,) if os.environ.get("SIGNOFF_SEED") else FREQUENCIES_HZ
 
 
-def simulate(frequency, workdir, amplitude, stop=STOP, label=None):
+def simulate(frequency, workdir, amplitude, side, stop=STOP, label=None):
     label = label or f"{frequency / 1e6:.0f}"
     table = workdir / f"quad_{label}.txt"
     vectors = [f"v({name})" for name in SIGNALS] + [f"i({source})" for source in SUPPLIES.values()]
     deck = DECK.format(frequency_ghz=f"{frequency / 1e9:.2f}", includes=spice.include_lines("spice/lane.spice"),
                        routes=ROUTES,
                        frequency=f"{frequency:.6g}", amplitude=f"{amplitude:.3g}", reset_release=f"{RESET_RELEASE:.3g}",
-                       reset_end=f"{RESET_RELEASE + 50e-12:.3g}", trunk=trunk(),
+                       reset_end=f"{RESET_RELEASE + 50e-12:.3g}", trunk=trunk(side),
                        stop=f"{stop:.3g}", max_step=f"{MAX_STEP:.3g}", table=table.name,
                        vectors=" ".join(vectors))
     print(f"quad: simulating {label}, {frequency / 1e9:.2f} GHz at {amplitude:.2f} V a side\n", end="", flush=True)
@@ -254,7 +259,7 @@ def divider_delay(data, vdd):
     return out_edges[-1] - moment
 
 
-def route_period(data, vdd):
+def route_period(data):
     """One period of lane 0's I route at the far end, from the last rising crossing of its difference.
 
     The converter deck replays it, so that its converters see the route's own common mode, swing and slope.
@@ -274,6 +279,17 @@ def route_period(data, vdd):
     print(f"quad: lane 0's I route at the far end: common mode {0.5 * np.mean(positive + negative):.3f} V, "
           f"{np.ptp(positive):.3f} V p-p a side, {slope * 1e-12 * 1e3:.2f} mV/ps at the crossing", flush=True)
     return {"time": grid - start, "p": positive, "n": negative}
+
+
+def output_levels(data, label, start, stop):
+    """Highest low level and lowest high level over every converter output, lane 0 and feedback."""
+    t = data["time"]
+    inside = (t >= start) & (t <= stop)
+    outputs = [data[f"v({name})"][inside] for name in CONVERTER_OUTPUTS]
+    low = max(float(np.min(values)) for values in outputs)
+    high = min(float(np.max(values)) for values in outputs)
+    print(f"quad: {label}: converter outputs swing at least {low:.3f} to {high:.3f} V", flush=True)
+    return {f"conv_low_{label}_v": low, f"conv_high_{label}_v": high}
 
 
 def evaluate(frequency, data, vdd):
@@ -311,6 +327,7 @@ def evaluate(frequency, data, vdd):
     for name, vector in phases.items():
         figures[f"duty_{name}_{label}_pct"] = 100.0 * measure.duty(t, data[vector], half, start, stop)
 
+    figures.update(output_levels(data, label, start, stop))
     figures[f"div_delay_{label}_ps"] = divider_delay(data, vdd) * 1e12
     figures[f"route_swing_{label}_v"] = measure.least_swing(
         t, [data[f"v({name})"] for name in ROUTE_ENDS], start, stop)
@@ -339,20 +356,22 @@ def main():
         drive = vco_drive(workdir / "vco", vdd, searching, least_only=bool(seed))
         print(f"quad: VCO swing {drive['edges']:.3f} V a side at the band edges (VCO cells at this corner)",
               flush=True)
+        side = loop.load_side(loop.converter_input(workdir / "pins"))
         extra = {}
         with ThreadPoolExecutor(max_workers=5) as pool:
-            runs = {f: pool.submit(simulate, f, workdir, drive["edges"]) for f in chosen}
+            runs = {f: pool.submit(simulate, f, workdir, drive["edges"], side) for f in chosen}
             if not seed and not phases_only:
                 # The stopped check has no clock at all
-                extra["stopped"] = pool.submit(simulate, MISMATCH_HZ, workdir, 0.0, STOPPED_STOP, "stopped")
+                extra["stopped"] = pool.submit(simulate, MISMATCH_HZ, workdir, 0.0, side, STOPPED_STOP, "stopped")
 
                 # A mismatch sample's own models already draw the converters, so the deck runs only here, on
                 # the route's waveform at lane 0 from the upper band edge's run
                 extra["converter"] = pool.submit(
-                    lambda: converter.run(workdir / "converter", route_period(runs[MISMATCH_HZ].result(), vdd)))
+                    lambda: converter.run(workdir / "converter", route_period(runs[MISMATCH_HZ].result())))
             if searching:
                 for frequency in SEARCH_HZ:
-                    extra[frequency] = pool.submit(simulate, frequency, workdir, drive[frequency], SEARCH_STOP)
+                    extra[frequency] = pool.submit(simulate, frequency, workdir, drive[frequency], side,
+                                                   SEARCH_STOP)
             runs = [(f, job.result()) for f, job in runs.items()]
             extra = {key: job.result() for key, job in extra.items()}
         figures = {}
@@ -363,14 +382,15 @@ def main():
             if key == "stopped":
                 figures.update(stopped(data, vdd))
             elif key == "converter":
-                figures.update(data)
                 if "conv_miss" in data:
                     print(f"quad: converter deck: {data['conv_miss']}", flush=True)
-                    figures.pop("conv_miss")
+                else:
+                    figures.update(data)
             else:
                 searched[key] = search_count(key, data, vdd)
                 figures[f"search_count_err_{key / 1e6:.0f}"] = searched[key]
-    except (spice.SimulationError, ValueError, KeyError) as error:
+                figures.update(output_levels(data, f"{key / 1e6:.0f}", SEARCH_STOP - WINDOW, SEARCH_STOP))
+    except (spice.SimulationError, loop.LoopError, ValueError, KeyError) as error:
         print(f"quad: failed: {error}", flush=True)
         return 1
 
@@ -386,6 +406,11 @@ def main():
     }
     for block in SUPPLIES:
         summary[f"{block}_power_mw"] = max(figures[f"{block}_power_{label}_mw"] for label in labels)
+    levels = labels + [f"{f / 1e6:.0f}" for f in searched]
+    summary["conv_low_v"] = max(figures[f"conv_low_{label}_v"] for label in levels)
+    summary["conv_high_v"] = min(figures[f"conv_high_{label}_v"] for label in levels)
+    summary["conv_low_pct"] = 100.0 * summary["conv_low_v"] / vdd
+    summary["conv_high_pct"] = 100.0 * summary["conv_high_v"] / vdd
     if searched:
         summary["search_count_err"] = max(searched.values())
 

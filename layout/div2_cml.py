@@ -128,13 +128,12 @@ for i_name, q_name in Q_DEVICE.items():
     assert table[i_name] == table[q_name], f"{i_name} and {q_name} differ"
 
 # Set the floor plan of a half (um from the axis)
-TRACK_Y0, TRACK_PITCH, TRACKS = 1.1, 0.8, 6
-BAND_Y = TRACK_Y0 + TRACK_PITCH * (TRACKS - 1) + 1.0
+TRACK_PITCH, TRACKS = 1.0, 7    # at 0.8 um the shields took 0.01 V of route swing at ss_hot
+BAND_Y = TRACK_PITCH * TRACKS + 1.0
 GAP = 1.4
 resistor_top = max(RPPD[name][1] for name in ("RL1", "RP1", "RO1")) + 0.43
-nmos_top = max(finger(name) for name in ("M1", "M5", "M19", "M13", "MB5")) + 0.65
-pmos_height = max(finger(name) for name in ("MB1", "MB2", "MB3"))
-VDD_Y = BAND_Y + max(resistor_top, nmos_top, pmos_height + 1.0) + 0.6
+nmos_top = max(finger(name) for name in ("M1", "M5", "M19", "M13")) + 0.65
+VDD_Y = BAND_Y + max(resistor_top, nmos_top) + 0.6
 RAIL_A = VDD_Y + 1.7
 TAIL_PRE_Y = RAIL_A + 1.6
 TAIL_DRIVER_Y = TAIL_PRE_Y + finger("M21") + 1.2
@@ -142,18 +141,18 @@ RAIL_B = TAIL_DRIVER_Y + finger("M15") + 0.9
 HALF = RAIL_B + 0.7
 
 # Assign the channel tracks, counted from the axis
-# Nets that share a track end before the next one starts. XP and XN lie two tracks apart, each with
-# a latch tail node as its outer neighbour; IN and IP, and PIN and PIP, are spaced the same way.
-# CKB, TB and IB run in the I half only, left of every I and Q signal track; RB2 reaches CKB across the axis.
-TRACK = {"TM": 0, "PIN": 0, "IB": 0, "XP": 1, "IN": 1, "CKB": 1, "TB": 2,
-         "XN": 3, "IP": 3, "HM": 4, "PIP": 4, "CKPI": 5}
+# Each pair of a half lies between VSS shields with a single net or nothing between its two tracks, so
+# that P and N see the same neighbours. The axis shield keeps the I tracks from coupling to the Q tracks.
+# Nets that share a track end before the next one starts.
+TRACK = {"XP": 1, "IP": 1, "TM": 2, "HM": 2, "XN": 3, "IN": 3, "CKPI": 5, "PIN": 5, "PIP": 6}
+SHIELDS = (0, 4, 7)
 I_OF = {q_net: i_net for i_net, q_net in Q_NET.items() if i_net in I_HOME}
 
 
 def track_y(net):
     if net in I_OF:
-        return -(TRACK_Y0 + TRACK_PITCH * TRACK[I_OF[net]])
-    return TRACK_Y0 + TRACK_PITCH * TRACK[net]
+        return -TRACK_PITCH * TRACK[I_OF[net]]
+    return TRACK_PITCH * TRACK[net]
 
 
 stubs = []      # (net, x, local y) of the half being drawn; y None marks a track end without a stub
@@ -167,7 +166,7 @@ def mos(name, x, net_gate, net_drain, source, mirror=False, gate_index=0):
     span = 0.3 + ng * pitch
     sign = -1 if mirror else 1
     origin = x + span if mirror else x
-    y0 = VDD_Y - 0.7 - height if kind == "pmos" else BAND_Y
+    y0 = BAND_Y
     place(name, origin, y0, pya.DTrans.M90 if mirror else pya.DTrans.R0)
     strips = [origin + sign * (0.15 + i * pitch) for i in range(ng + 1)]
     gates = [origin + sign * (0.34 + l / 2 + i * pitch) for i in range(ng)]
@@ -197,9 +196,7 @@ def mos(name, x, net_gate, net_drain, source, mirror=False, gate_index=0):
 
     # Run the sources to their rail or to the pair's bar
     for sx in strips[0::2]:
-        if kind == "pmos":
-            rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, VDD_Y + 0.1)
-        elif source == "VSS":
+        if source == "VSS":
             rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, RAIL_A + 0.1)
         else:
             rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, y0 + height + 0.65)
@@ -236,49 +233,37 @@ def half(q, x):
     stubs.clear()
     dev = (lambda name: Q_DEVICE.get(name, name)) if q else (lambda name: name)
     net = (lambda name: Q_NET.get(name, name)) if q else (lambda name: name)
-    cross = -1 if q else 0
+    cross = -4 if q else 3
     vdd_spans = []
     spots = {}
 
-    # Place the bias mirror in the I half only; the Q half keeps its place empty
-    well = x
-    for name, gate, drain in [("MB1", "IB", "IB"), ("MB2", "IB", "CKB"), ("MB3", "IB", "TB")]:
-        if not q:
-            mos(name, x, gate, drain, "VDD", gate_index=-1)
-        x += width(name) + GAP
-    vdd_spans.append((well - 0.6, x - GAP + 0.6))
-    if not q:
-        rect("NWell", well - 0.6, VDD_Y - pmos_height - 1.01, x - GAP + 0.6, VDD_Y + 0.8)
-        rect("Activ", well - 0.3, VDD_Y + 0.2, x - GAP + 0.3, VDD_Y + 0.5)
-        for index in range(int((x - GAP - well + 0.2) / 0.36)):
-            square("Cont", well - 0.1 + index * 0.36, VDD_Y + 0.35, 0.08)
-    spots["vdd"] = well + 0.4
-    x += 1.6
-    for name, diode in [("MB4", "CKB"), ("MB5", "TB")]:
-        if not q:
-            mos(name, x, diode, diode, "VSS", gate_index=-1)
-        x += width(name) + GAP
-        if name == "MB4":
-            spots["tb"] = x - GAP / 2
+    # Leave the band free over the bias block, which stands on the axis
+    spots["bias"] = x
+    pmos_end = x + sum(width(name) + GAP for name in ("MB1", "MB2", "MB3"))
+    vdd_spans.append((x - 0.6, pmos_end - GAP + 0.6))
+    x = pmos_end + 1.6 + sum(width(name) + GAP for name in ("MB4", "MB5"))
 
     # Lay the clock bias resistor along the channel
     resistor = dev("RB1")
     w, l = RPPD[resistor]
     place(resistor, x + l + 0.6, BAND_Y + 0.3, pya.DTrans.R90)
-    for name, rx in [("CKB", x + 0.32), (net("CKPI"), x + l + 0.88)]:
-        via1(rx, BAND_Y + 0.3 + w / 2)
-        stubs.append((name, rx, BAND_Y + 0.3 + w / 2))
+    spots["ckb"] = (x + 0.32, BAND_Y + 0.3 + w / 2)
+    via1(*spots["ckb"])
+    via1(x + l + 0.88, BAND_Y + 0.3 + w / 2)
+    stubs.append((net("CKPI"), x + l + 0.88, BAND_Y + 0.3 + w / 2))
     x += l + 1.2 + GAP + 1.0
 
     spots["cap"] = x - 1.2
     stubs.append((net("CKPI"), spots["cap"], None))
 
     # Place the latch: clock switches outside the sensing pair and the cross-coupled pair
-    # A gate that crosses to the other half's track leaves from the first finger in the I half and
-    # from the last in the Q half, so that the two crossing stubs of a pair do not meet.
+    # A gate that crosses to the other half leaves from the fourth finger from the outer end in the I half
+    # and from the fourth from the inner end in the Q half. The two crossing stubs of a pair then stay
+    # apart, and each lies as far from its device's other stubs as its image does.
     x = mos(dev("M5"), x, net("CKPI"), net("TM"), "VSS") + GAP
     x, _, _ = pair(dev("M1"), dev("M2"), x, (net("YN"), net("YP")), (net("XN"), net("XP")), net("TM"),
                    gate_index=cross)
+    stubs.append((net("TM"), x + 0.35, None))
     x += GAP
     x, _, _ = pair(dev("M3"), dev("M4"), x, (net("XP"), net("XN")), (net("XN"), net("XP")), net("HM"))
     x += GAP
@@ -305,6 +290,7 @@ def half(q, x):
     # Place the driver pair and its loads
     x, spots["driver"], spots["driver_bar"] = pair(dev("M13"), dev("M14"), x, (net("PIP"), net("PIN")),
                                                    (net("IN"), net("IP")), net("TI"), tail=True)
+    stubs.append((net("PIN"), x + 0.35, None))
     x += GAP + 0.6
     start = x
     x = load(dev("RO1"), x, net("IP")) + GAP
@@ -329,6 +315,108 @@ WIDTH = max(band + 5.0, width("M15") + 3.0)
 labels = []
 spots, i_stubs = half(False, WIDTH - 2.0 - band)
 _, q_stubs = half(True, WIDTH - 2.0 - band)
+
+# Draw the bias mirror on the axis
+# Each device is centred on the axis with a gate strap at both ends, and the wiring of one side is the
+# image of the other. CKB and TB run at the same height in both halves, so RB1 and RB2 reach CKB alike.
+CKB_Y = 0.83    # on MB4's strap
+TB_Y = 0.6      # inside MB3's 2 um fingers and clear of the source bar
+PMOS_STRAP = max(finger(name) for name in ("MB1", "MB2", "MB3")) / 2 + 0.33    # one strap for all three
+
+
+# Place a bias transistor about the axis and draw its strap on the present side
+def axis_mos(name, x, strap, diode):
+    _, w, l, ng = MOS[name]
+    height = w / ng
+    pitch = 0.38 + l
+    if side > 0:
+        place(name, x, -height / 2)
+    strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
+    gates = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
+    for gx in gates:
+        rect("GatPoly", gx - l / 2, height / 2, gx + l / 2, strap)
+        square("Cont", gx, strap, 0.08)
+    rect("GatPoly", gates[0] - 0.15, strap - 0.15, gates[-1] + 0.15, strap + 0.15)
+    rect("Metal1", gates[0] - 0.13, strap - 0.13, max(gates[-1] + 0.13, strips[1] + 0.08), strap + 0.13)
+
+    # Tie a diode's drains to its strap
+    if diode:
+        for dx in strips[1::2]:
+            rect("Metal1", dx - 0.08, height / 2 - 0.1, dx + 0.08, strap)
+    return strips, gates
+
+
+def strip_via(x, y):
+    rect("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    square("Via1", x, y, 0.095)
+
+
+def bias_block(x0):
+    # Set the columns, the well's tap first
+    tap = x0 + 0.3
+    mb1 = x0 + 1.3
+    mb2 = mb1 + width("MB1") + GAP
+    mb3 = mb2 + width("MB2") + GAP
+    mb5 = mb3 + width("MB3") + 2.2    # clear of the well
+    mb4 = mb5 + width("MB5") + GAP
+    sources = {"VDD": [tap], "VSS": []}
+
+    # Place the PMOS under a common strap, in a well with its tap on the axis
+    mb1_strips, mb1_gates = axis_mos("MB1", mb1, PMOS_STRAP, True)
+    mb2_strips, _ = axis_mos("MB2", mb2, PMOS_STRAP, False)
+    mb3_strips, mb3_gates = axis_mos("MB3", mb3, PMOS_STRAP, False)
+    for strips in (mb1_strips, mb2_strips, mb3_strips):
+        sources["VDD"] += strips[0::2]
+    rect("Metal1", mb1_gates[0] - 0.13, PMOS_STRAP - 0.13, mb3_gates[-1] + 0.13, PMOS_STRAP + 0.13)
+    rect("NWell", x0 - 0.2, -2.0, mb3 + width("MB3") + 0.31, 2.0)
+    rect("Activ", tap - 0.15, -1.2, tap + 0.15, 1.2)
+    rect("Metal1", tap - 0.13, -1.2, tap + 0.13, 1.2)
+    for index in range(5):
+        square("Cont", tap, (index - 2) * 0.36, 0.08)
+
+    # Place the NMOS diodes and take TB up to its column from MB5's strap
+    mb5_strap = finger("MB5") / 2 + 0.33
+    mb5_strips, mb5_gates = axis_mos("MB5", mb5, mb5_strap, True)
+    mb4_strips, _ = axis_mos("MB4", mb4, finger("MB4") / 2 + 0.33, True)
+    sources["VSS"] += mb5_strips[0::2] + mb4_strips[0::2]
+    column = mb5_gates[len(mb5_gates) // 2]
+    stack(column, mb5_strap)
+    via3(column, mb5_strap)
+
+    # Join TB's drains on Metal2
+    drains = mb3_strips[1::2] + mb5_strips[1::2]
+    for dx in drains:
+        strip_via(dx, TB_Y)
+    rect("Metal2", drains[0] - 0.1, TB_Y - 0.145, drains[-1] + 0.1, TB_Y + 0.145)
+
+    # Run CKB on Metal3 from MB2 past MB4 to the clock bias resistor
+    rx, ry = spots["ckb"]
+    stack(mb2_strips[1], CKB_Y)
+    stack(mb4_strips[1], CKB_Y)
+    rect("Metal2", rx - 0.1, CKB_Y, rx + 0.1, ry)
+    via2(rx, CKB_Y)
+    rect("Metal3", mb2_strips[1] - 0.145, CKB_Y - 0.145, rx + 0.145, CKB_Y + 0.145)
+
+    # Join the sources along the axis, VDD up to its column and VSS to the axis shield
+    for xs in sources.values():
+        for sx in xs:
+            strip_via(sx, 0)
+        rect("Metal2", min(xs) - 0.1, -0.145, max(xs) + 0.1, 0.145)
+    via2(tap, 0)
+    via3(tap, 0)
+    for sx in sources["VSS"][0::2]:
+        via2(sx, 0)
+
+    # Widen MB1's drain on the axis for the IB pin
+    square("Metal1", mb1_strips[1], 0, 0.145)
+    return {"vdd": tap, "tb": column, "vss": min(sources["VSS"]), "ib": mb1_strips[1]}
+
+
+# Draw the block from both sides of the axis
+for side in (1, -1):
+    bias = bias_block(spots["bias"])
+side = 1
+spots.update(bias)
 
 # Align each tail to the right edge, or to the TB column when it is shorter than the band
 tail_pre_x = min(WIDTH - 1.5 - width("M21"), spots["tb"] - 1.0)
@@ -414,8 +502,6 @@ for y in (tb_y, -tb_y):
     stack(spots["tb"], y)
     via3(spots["tb"], y)
 rect("Metal4", spots["tb"] - 0.2, -tb_y, spots["tb"] + 0.2, tb_y)
-via3(spots["tb"], track_y("TB"))
-i_stubs.append(("TB", spots["tb"], None))
 for y in (VDD_Y + 0.35, -VDD_Y - 0.35):
     via3(spots["vdd"], y)
 rect("Metal4", spots["vdd"] - 0.2, -VDD_Y - 0.35, spots["vdd"] + 0.2, VDD_Y + 0.35)
@@ -444,6 +530,14 @@ for net, (low, high) in ends.items():
     yt = track_y(net)
     rect("Metal3", low - 0.145, yt - 0.145, high + 0.145, yt + 0.145)
 
+# Draw the VSS shields to the right edge and tie them to the edge strap there
+# The axis shield starts at the bias block, where it also takes the NMOS sources.
+shield_low = min(ends[net][0] for net in ("CKPI", "CKNI")) - 0.145
+for index in SHIELDS:
+    for y in {TRACK_PITCH * index, -TRACK_PITCH * index}:
+        rect("Metal3", spots["vss"] - 0.145 if index == 0 else shield_low, y - 0.145, WIDTH - 0.2, y + 0.145)
+        stack(WIDTH - 0.35, y)
+
 # Take the outputs up to Metal5 and out at the right edge
 out_x = ends["IP"][1]
 for net in ("IP", "IN", "QP", "QN"):
@@ -455,7 +549,7 @@ for net in ("IP", "IN", "QP", "QN"):
 
 # Label the ports
 labels += [("VSS", 0.35, RAIL_B + 0.35, "Metal1"), ("VDD", spots["vdd"], VDD_Y + 0.35, "Metal1"),
-           ("IB", ends["IB"][0], track_y("IB"), "Metal3")]
+           ("IB", spots["ib"], 0, "Metal1")]
 for net, x, y, metal in labels:
     square(metal + ".pin", x, y, 0.14)
     top.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))

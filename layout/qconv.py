@@ -2,6 +2,17 @@
 import os
 import pya
 
+# Device sizes, as in the schematic (w and l in um); side 2's devices equal their images on side 1
+MOS = {
+    "M1": ("nmos", 8, 0.2, 4), "MB1": ("pmos", 6, 0.3, 2), "MR": ("nmos", 0.5, 0.2, 1), "MPD": ("pmos", 1, 0.3, 1),
+    "MN4": ("nmos", 3, 0.13, 3), "MP4": ("pmos", 6, 0.13, 3), "MN8": ("nmos", 3, 0.13, 3), "MP8": ("pmos", 6, 0.13, 3),
+    "MN10": ("nmos", 4, 0.13, 4), "MP10": ("pmos", 8, 0.13, 4), "MN6": ("nmos", 6, 0.13, 6),
+    "MP6": ("pmos", 12, 0.13, 6),
+}
+RPPD = {"RG1": (0.5, 9.5), "RB": (0.5, 39), "RR": (0.5, 34.5), "RP": (0.5, 43), "RT": (4, 8.5), "RL1": (1, 7.8),
+        "RF1": (0.5, 30), "RF3": (0.5, 30)}
+CMIM = {"C1": 6.3, "C4": 7, "C6": 9}
+
 ly = pya.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("qconv")
@@ -15,210 +26,397 @@ LAYERS = {
 }
 layer = {name: ly.layer(*number) for name, number in LAYERS.items()}
 
+# Set the floor plan; u is the distance from the axis, growing outward on side 1, and side 2 is its image
+HALF = 33.9
+AXIS = HALF
+side = 1
 
-def rect(name, x1, y1, x2, y2):
+VSS_TOP = 0.7
+NMOS_Y = 1.6
+SOURCE_BAR = (0.95, 1.2)
+TRACK = (4.7, 5.3, 5.9)
+PMOS_TOP = 10.3
+VDD_BOTTOM, VDD_TOP = 11.0, 11.7
+RT_Y = 1.0                       # the VSS rail's taps stop short of the tail's EXTBlock
+S_Y = RT_Y + RPPD["RT"][1] + 0.28
+CAP_Y = 0.6
+LINE = (12.6, 14.0, 15.4)        # side resistors above the VDD rail
+
+# The bias replica sits in its own band under the VSS rail, between that rail and a second VDD rail,
+# so that every supply end of its resistors meets a rail without crossing a side net.
+MR_Y = -0.9
+BIAS_LINE = {"RR": -2.1, "RP": -3.5, "RB": -4.9}
+MPD_Y = -7.16
+VDD_LOW = (MPD_Y - 1.4, MPD_Y - 0.7)
+PB_U, VB_U = 0.0, 0.7            # the two bias lines that run along the axis on Metal4
+
+
+def x_of(u):
+    return AXIS + side * u
+
+
+def rect(name, u1, y1, u2, y2):
+    x1, x2 = x_of(u1), x_of(u2)
     top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def square(name, x, y, half):
-    rect(name, x - half, y - half, x + half, y + half)
+def square(name, u, y, half):
+    rect(name, u - half, y - half, u + half, y + half)
 
 
-def via1(x, y):
-    square("Via1", x, y, 0.095)
-    square("Metal1", x, y, 0.145)
-    square("Metal2", x, y, 0.145)
+def via1(u, y):
+    square("Via1", u, y, 0.095)
+    square("Metal1", u, y, 0.145)
+    square("Metal2", u, y, 0.145)
 
 
-def via2(x, y):
-    square("Via2", x, y, 0.095)
-    square("Metal2", x, y, 0.145)
-    square("Metal3", x, y, 0.145)
+def via2(u, y):
+    square("Via2", u, y, 0.095)
+    square("Metal2", u, y, 0.145)
+    square("Metal3", u, y, 0.145)
 
 
-def place(name, params, x, y, rotation=pya.DTrans.R0):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(x, y))))
+def via3(u, y):
+    square("Via3", u, y, 0.095)
+    square("Metal3", u, y, 0.2)
+    square("Metal4", u, y, 0.2)
 
 
-# Set the floor plan
-VSS_TOP = 0.7            # VSS rail is y 0 .. 0.7
-NMOS_Y = 1.6             # every NMOS active starts here
-SOURCE_BAR = (0.95, 1.2) # shared sources of the two pairs
-TRACK_Y0, TRACK_PITCH = 4.5, 0.6
-PMOS_TOP = 11.6          # every PMOS active ends here
-VDD_BOTTOM, VDD_TOP = 12.3, 13.0
-WELL = (16.37, 35.75)    # NWell of the PMOS row
-WIDTH = 36.5
-
-stubs = []               # (net, x, y) where a Metal2 stub leaves for its track
+def via4(u, y):
+    square("Via4", u, y, 0.095)
+    square("Metal4", u, y, 0.2)
+    square("Metal5", u, y, 0.2)
 
 
-# Place a transistor with its gate strap, drain bar and source straps; mirror puts its outer side on the right
-def mos(kind, w, l, ng, x, net_gate, net_drain, source, mirror=False, gate_index=0):
+# Stack Metal1 to Metal3, with Metal2 grown to its minimum area
+def stack(u, y):
+    via1(u, y)
+    via2(u, y)
+    rect("Metal2", u - 0.3, y - 0.145, u + 0.3, y + 0.145)
+
+
+def pcell(name):
+    if name in MOS:
+        kind, w, l, ng = MOS[name]
+        return ly.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+    if name in RPPD:
+        w, l = RPPD[name]
+        return ly.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u"})
+    size = CMIM[name]
+    return ly.create_cell("cmim", "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
+
+
+def place(name, u, y, rotation=pya.DTrans.R0):
+    trans = pya.DTrans(rotation, pya.DVector(AXIS + u, y))
+    if side < 0:
+        trans = pya.DTrans(pya.DTrans.M90, pya.DVector(2 * AXIS, 0)) * trans
+    top.insert(pya.DCellInstArray(pcell(name).cell_index(), trans))
+
+
+# Lay a resistor along a line from u_left; returns the centres of its two heads
+def line_resistor(name, u_left, y):
+    w, l = RPPD[name]
+    place(name, u_left + l, y - w / 2, pya.DTrans.R90)
+    return u_left - 0.28, u_left + l + 0.28
+
+
+stubs = []      # (net, u, y) where a Metal2 stub leaves for its track
+
+
+# Place a row transistor: gate strap towards the channel, drains joined on Metal2, sources to their rail
+def mos(name, u, net_gate, net_drain, source="rail", stub_out=True, gate_index=0):
+    kind, w, l, ng = MOS[name]
     height = w / ng
     pitch = 0.38 + l
-    span = 0.3 + ng * pitch
-    sign = -1 if mirror else 1
-    origin = x + span if mirror else x
     nmos = kind == "nmos"
     y0 = NMOS_Y if nmos else PMOS_TOP - height
-    place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, origin, y0,
-          pya.DTrans.M90 if mirror else pya.DTrans.R0)
-    strips = [origin + sign * (0.15 + i * pitch) for i in range(ng + 1)]
-    gates = [origin + sign * (0.34 + l / 2 + i * pitch) for i in range(ng)]
-    outer = min(strips) - 0.5 if not mirror else max(strips) + 0.5
-    diode = net_gate == net_drain
+    place(name, u, y0)
+    strips = [u + 0.15 + i * pitch for i in range(ng + 1)]
+    gates = [u + 0.34 + l / 2 + i * pitch for i in range(ng)]
+    outer = max(strips) + 0.5 if stub_out else min(strips) - 0.5
 
-    # Strap the gates on the channel side
-    if nmos:
-        poly, cont, metal = (y0 + height + 0.18, y0 + height + 0.48), y0 + height + 0.33, y0 + height + 0.33
-    else:
-        poly, cont, metal = (y0 - 0.48, y0 - 0.18), y0 - 0.33, y0 - 0.33
-    rect("GatPoly", min(gates) - 0.15, poly[0], max(gates) + 0.15, poly[1])
-    for gx in gates:
-        square("Cont", gx, cont, 0.08)
-    rect("Metal1", min(gates) - 0.13, metal - 0.13, max(gates) + (0.33 if ng == 1 else 0.13), metal + 0.13)
-    gate_x = gates[gate_index]
-    via1(gate_x, metal)
-    stubs.append((net_gate, gate_x, metal))
+    strap = y0 + height + 0.33 if nmos else y0 - 0.33
+    rect("GatPoly", min(gates) - 0.15, strap - 0.15, max(gates) + 0.15, strap + 0.15)
+    for gu in gates:
+        square("Cont", gu, strap, 0.08)
+    rect("Metal1", min(gates) - 0.13, strap - 0.13, max(gates) + (0.33 if ng == 1 else 0.13), strap + 0.13)
+    gate_u = gates[gate_index]
+    via1(gate_u, strap)
+    stubs.append((net_gate, gate_u, strap))
 
-    # Join the drains on Metal2, leaving on the outer side or, for a diode, through the gate
     middle = y0 + height / 2
     drains = strips[1::2]
-    for dx in drains:
-        rect("Metal1", dx - 0.105, middle - 0.145, dx + 0.105, middle + 0.145)
-        square("Via1", dx, middle, 0.095)
-    if diode:
-        outer = gate_x
-        rect("Metal2", gate_x - 0.1, min(middle, metal), gate_x + 0.1, max(middle, metal))
+    for du in drains:
+        rect("Metal1", du - 0.105, middle - 0.145, du + 0.105, middle + 0.145)
+        square("Via1", du, middle, 0.095)
+    if net_drain == net_gate:
+        outer = gate_u
+        rect("Metal2", gate_u - 0.1, min(middle, strap), gate_u + 0.1, max(middle, strap))
     else:
         stubs.append((net_drain, outer, middle))
     rect("Metal2", min(drains + [outer]) - 0.1, middle - 0.145, max(drains + [outer]) + 0.1, middle + 0.145)
 
-    # Run the sources to their rail or to the pair's bar
-    for sx in strips[0::2]:
+    for su in strips[0::2]:
         if not nmos:
-            rect("Metal1", sx - 0.08, y0 + height, sx + 0.08, VDD_BOTTOM + 0.1)
-        elif source == "VSS":
-            rect("Metal1", sx - 0.08, VSS_TOP - 0.1, sx + 0.08, y0)
+            rect("Metal1", su - 0.08, y0 + height, su + 0.08, VDD_BOTTOM + 0.1)
+        elif source == "rail":
+            rect("Metal1", su - 0.08, VSS_TOP - 0.1, su + 0.08, y0)
         else:
-            rect("Metal1", sx - 0.08, SOURCE_BAR[0], sx + 0.08, y0)
+            rect("Metal1", su - 0.08, SOURCE_BAR[0], su + 0.08, y0)
+    return gate_u, strap
 
 
-# Draw the rails with substrate and well taps
-rect("Metal1", 0, 0, WIDTH, VSS_TOP)
-rect("Activ", 0.2, 0.2, WIDTH - 0.2, 0.5)
-rect("pSD", 0.1, 0.05, WIDTH - 0.1, 0.65)
-for index in range(int((WIDTH - 0.6) / 0.36)):
-    square("Cont", 0.4 + index * 0.36, 0.35, 0.08)
-rect("Metal1", 0, VDD_BOTTOM, WIDTH, VDD_TOP)
-rect("NWell", WELL[0], PMOS_TOP - 2.31, WELL[1], VDD_TOP + 0.1)
-rect("Activ", WELL[0] + 0.3, VDD_BOTTOM + 0.2, WELL[1] - 0.3, VDD_BOTTOM + 0.5)
-for index in range(int((WELL[1] - WELL[0] - 1.0) / 0.36)):
-    square("Cont", WELL[0] + 0.5 + index * 0.36, VDD_BOTTOM + 0.35, 0.08)
+# Land a cap's top plate on a track through a TopMetal1 tab that leaves its bottom plate towards the axis
+def top_landing(u_plate_edge, u, y):
+    rect("TopMetal1", u - 0.63, y - 0.82, u_plate_edge, y + 0.82)
+    square("TopVia1", u, y, 0.21)
+    square("Metal5", u, y, 0.31)
+    via4(u, y)
+    via3(u, y)
 
-# Place the input pair, mirrored about x = 12.7
-# It has no dummy fingers: M1 faces the resistors and M2 faces M3, 1.4 um away on either side.
-mos("nmos", 10, 0.2, 5, 9.0, "INP", "N1", "S1")
-mos("nmos", 10, 0.2, 5, 13.2, "INN", "P1", "S1", mirror=True)
-rect("Metal1", 9.07, SOURCE_BAR[0], 16.33, SOURCE_BAR[1])
-via1(12.7, sum(SOURCE_BAR) / 2)
-stubs.append(("S1", 12.7, sum(SOURCE_BAR) / 2))
 
-# Place the second pair, mirrored about x = 19.62
-mos("nmos", 4, 0.13, 2, 17.8, "P1", "A", "S2")
-mos("nmos", 4, 0.13, 2, 20.12, "N1", "B", "S2", mirror=True)
-rect("Metal1", 17.87, SOURCE_BAR[0], 21.37, SOURCE_BAR[1])
-via1(19.62, sum(SOURCE_BAR) / 2)
-stubs.append(("S2", 19.62, sum(SOURCE_BAR) / 2))
-
-# Place the mirror load above the second pair
-# M5 takes its drain through its own gate stub and M6 leaves on the outer side, so the load is not mirrored.
-mos("pmos", 8, 0.13, 4, 16.78, "A", "A", "VDD", gate_index=-1)
-mos("pmos", 8, 0.13, 4, 20.12, "A", "B", "VDD", mirror=True, gate_index=-1)
-
-# Place the inverter chain
-for x, (wn, ngn, wp, ngp), (net_in, net_out) in [
-        (24.5, (3, 2, 6, 3), ("BI", "C")),
-        (27.5, (3, 2, 6, 3), ("C", "D")),
-        (30.5, (2, 1, 4, 2), ("D", "E")),
-        (33.0, (4, 2, 8, 4), ("E", "O"))]:
-    mos("nmos", wn, 0.13, ngn, x, net_in, net_out, "VSS")
-    mos("pmos", wp, 0.13, ngp, x, net_in, net_out, "VDD")
-
-# Stand the load and tail resistors between the rails
-BODY_Y = 1.7
-for x, length, low, high in [(0.6, 7.5, "N1", "VDD"), (2.6, 7.5, "P1", "VDD"),
-                             (4.6, 6.5, "VSS", "S1"), (6.6, 6.5, "VSS", "S2")]:
-    place("rppd", {"w": "1u", "l": f"{length}u"}, x, BODY_Y)
-    bottom, upper = BODY_Y - 0.28, BODY_Y + length + 0.28
-    if low == "VSS":
-        rect("Metal1", x + 0.02, VSS_TOP - 0.1, x + 0.98, bottom)
+# Drop a band connection on Metal4 to a track, or to a bottom plate from below
+def drop(u, y_from, y_to, plate=False, head=True):
+    if head:
+        stack(u, y_from)
+    via3(u, y_from)
+    rect("Metal4", u - 0.1, min(y_from, y_to), u + 0.1, max(y_from, y_to))
+    if plate:
+        via4(u, y_to)
     else:
-        via1(x + 0.5, bottom)
-        stubs.append((low, x + 0.5, bottom))
-    if high == "VDD":
-        rect("Metal1", x + 0.02, upper, x + 0.98, VDD_BOTTOM + 0.1)
-    else:
-        via1(x + 0.5, upper)
-        stubs.append((high, x + 0.5, upper))
+        via3(u, y_to)
 
-# Lay the feedback resistor above the VDD rail, its ends clear of the PMOS row
-R5_X, R5_Y = 35.38, 14.0
-place("rppd", {"w": "0.5u", "l": "20u"}, R5_X, R5_Y, pya.DTrans.R90)
-for net, x in [("C", R5_X - 20.28), ("BI", R5_X + 0.28)]:
-    via1(x, R5_Y + 0.25)
-    stubs.append((net, x, R5_Y + 0.25))
 
-# Assign the channel tracks
-# INP and INN have S1 between them and N1 and P1 have A, to keep the differential coupling low.
-# INP has one quiet neighbour and INN two, so Magic puts about 1.3 fF more on INN.
-TRACK = {"INP": 0, "S1": 1, "INN": 2, "S2": 3, "N1": 4, "A": 5, "P1": 6, "BI": 7,
-         "B": 0, "C": 1, "D": 2, "E": 3, "O": 4}
-track_y = {net: TRACK_Y0 + TRACK_PITCH * index for net, index in TRACK.items()}
+def top_plate_span(name):
+    box = pya.Region(pcell(name).begin_shapes_rec(layer["TopMetal1"])).bbox().to_dtype(ly.dbu)
+    return box.left, box.right
 
-# Lay the coupling capacitor over the channel, top plate B and bottom plate BI
-place("cmim", {"w": "5.1u", "l": "5.1u"}, 15.0, track_y["B"] - 0.85)
-rect("Metal5", 20.7, track_y["BI"] - 0.25, 24.25, track_y["BI"] + 0.25)
-stubs.append(("BI", 24.0, None))
-rect("TopMetal1", 20.07, track_y["B"] - 0.82, 23.12, track_y["B"] + 0.82)
-square("TopVia1", 22.3, track_y["B"], 0.21)
-square("Metal5", 22.3, track_y["B"], 0.31)
-stubs.append(("B", 22.3, None))
-for x, net in [(24.0, "BI"), (22.3, "B")]:
-    for cut in ("Via3", "Via4"):
-        square(cut, x, track_y[net], 0.095)
-    square("Metal4", x, track_y[net], 0.2)
 
-# Run a Metal2 stub from every terminal to its net's Metal3 track
-ends = {}
-for net, x, y in stubs:
-    yt = track_y[net]
-    if y is None:
-        square("Metal3", x, yt, 0.145)
-    else:
-        rect("Metal2", x - 0.1, min(y, yt), x + 0.1, max(y, yt))
-        via2(x, yt)
-    low, high = ends.get(net, (x, x))
-    ends[net] = (min(low, x), max(high, x))
+# Side net tracks: nets that share a track do not overlap
+TRACK_OF = {"PB": 0, "D": 0, "C": 0, "G": 0, "B": 1, "F": 1, "OUT": 1, "IN": 2, "GATE": 2, "A": 2}
 
-# Run INP on to INN's length and P1 on to N1's, so that each pair carries equal Metal3
-ends["INN"] = (0, ends["INN"][1])
-ends["INP"] = ends["INN"]
-ends["P1"] = (ends["P1"][0], ends["P1"][0] + ends["N1"][1] - ends["N1"][0])
-ends["O"] = (ends["O"][0], WIDTH)
-for net, (low, high) in ends.items():
-    rect("Metal3", max(low - 0.145, 0), track_y[net] - 0.145, min(high + 0.145, WIDTH), track_y[net] + 0.145)
+# Columns of side 1 (u of each device's left end)
+U_M1, U_RL1 = 3.4, 7.2
 
-# Label the ports; IB is not connected inside
-IB_Y = TRACK_Y0 + TRACK_PITCH * 7
-rect("Metal3", 0, IB_Y - 0.145, 1.0, IB_Y + 0.145)
-for net, x, y, metal in [("VSS", 0.5, VSS_TOP / 2, "Metal1"), ("VDD", 0.5, (VDD_BOTTOM + VDD_TOP) / 2, "Metal1"),
-                         ("INP", 0.3, track_y["INP"], "Metal3"), ("INN", 0.3, track_y["INN"], "Metal3"),
-                         ("O", WIDTH - 0.3, track_y["O"], "Metal3"), ("IB", 0.3, IB_Y, "Metal3")]:
-    square(metal + ".pin", x, y, 0.14)
-    top.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
+
+def span(name):
+    return 0.3 + MOS[name][3] * (0.38 + MOS[name][2])
+
+
+U_MB1 = U_M1 + span("M1") - span("MB1")   # right ends align, so both drains leave on one column
+U_INV = (12.3, 14.8, 25.5, 29.0)
+U_RF = 2.6
+IN_PAD = 1.5                           # INP and INN land 3 um apart, the closest pitch of their TopMetal1 tabs
+
+# Place the caps from the axis outward, each top plate landing in the gap before its bottom plate
+U_CAP, PAD, PLATE = {}, {}, {}
+edge, pad = 2.1, IN_PAD
+for name in ("C1", "C4", "C6"):
+    U_CAP[name] = edge + 0.6
+    PAD[name] = pad
+    PLATE[name] = (edge, edge + CMIM[name] + 1.2, CAP_Y + CMIM[name] + 0.6)
+    pad = U_CAP[name] + top_plate_span(name)[1] + 2.28
+    edge = pad + 0.56
+
+
+def half(s):
+    global side
+    side = s
+    stubs.clear()
+    spans = {}
+
+    def reach(net, *points):
+        low, high = spans.get(net, (points[0], points[0]))
+        spans[net] = (min(low, *points), max(high, *points))
+
+    # Place the pair device, its bleed and its load
+    mos("M1", U_M1, "GATE", "D", source="bar")
+    mos("MB1", U_MB1, "PB", "D", gate_index=-1)
+    rect("Metal1", 2.6, SOURCE_BAR[0], U_M1 + span("M1"), SOURCE_BAR[1])
+    via1(2.75, sum(SOURCE_BAR) / 2)
+    rect("Metal2", 2.65, sum(SOURCE_BAR) / 2, 2.85, S_Y)
+
+    # Stand the load between the channel and the VDD rail, clear of both wells
+    w, l = RPPD["RL1"]
+    low_y = VDD_BOTTOM + 0.13 - 0.43 - l
+    place("RL1", U_RL1, low_y)
+    rect("Metal1", U_RL1 + 0.02, low_y + l, U_RL1 + w - 0.02, VDD_BOTTOM + 0.1)
+    via1(U_RL1 + w / 2, low_y - 0.28)
+    rect("Metal2", U_RL1 + w / 2 - 0.3, low_y - 0.425, U_RL1 + w / 2 + 0.3, low_y - 0.135)
+    stubs.append(("D", U_RL1 + w / 2, low_y - 0.28))
+
+    # Place the four inverters
+    for (nmos, pmos), u, (net_in, net_out) in zip(
+            [("MN4", "MP4"), ("MN8", "MP8"), ("MN10", "MP10"), ("MN6", "MP6")], U_INV,
+            [("A", "B"), ("B", "C"), ("F", "G"), ("G", "OUT")]):
+        mos(nmos, u, net_in, net_out)
+        mos(pmos, u, net_in, net_out)
+
+    # Lay the caps over the rows; each bottom plate takes its gates straight up from the track below
+    for name in CMIM:
+        place(name, U_CAP[name], CAP_Y)
+    for net, u in [("GATE", 4.6), ("A", PLATE["C4"][0] + 0.4), ("F", PLATE["C6"][0] + 0.5)]:
+        via3(u, TRACK[TRACK_OF[net]])
+        via4(u, TRACK[TRACK_OF[net]])
+        reach(net, u)
+    for net, name in [("IN", "C1"), ("D", "C4"), ("C", "C6")]:
+        top_landing(U_CAP[name] + top_plate_span(name)[0], PAD[name], TRACK[TRACK_OF[net]])
+        reach(net, PAD[name])
+    reach("IN", IN_PAD - 0.5, IN_PAD + 0.5)
+
+    # Lay the feedback resistors above the VDD rail
+    # They span most of the half, so the inverters' outputs get the short legs and the cap-coupled inputs the long.
+    b_end, a_end = line_resistor("RF1", U_RF, LINE[0])
+    b_drop = PLATE["C1"][1] + 0.3
+    stack(b_end, LINE[0])
+    rect("Metal3", b_end - 0.145, LINE[0] - 0.145, b_drop, LINE[0] + 0.145)
+    drop(b_drop, LINE[0], TRACK[TRACK_OF["B"]], head=False)
+    reach("B", b_drop)
+    a_drop = PLATE["C4"][1] - 0.5
+    stack(a_end, LINE[0])
+    rect("Metal3", a_drop, LINE[0] - 0.145, a_end + 0.145, LINE[0] + 0.145)
+    drop(a_drop, LINE[0], PLATE["C4"][2] - 0.3, plate=True, head=False)
+
+    f_end, g_end = line_resistor("RF3", U_RF, LINE[1])
+    f_drop = PLATE["C6"][0] + 0.5
+    stack(f_end, LINE[1])
+    rect("Metal3", f_end - 0.145, LINE[1] - 0.145, f_drop, LINE[1] + 0.145)
+    drop(f_drop, LINE[1], PLATE["C6"][2] - 0.3, plate=True, head=False)
+    drop(g_end, LINE[1], TRACK[TRACK_OF["G"]])
+    reach("G", g_end)
+
+    # Lay the gate resistor, VB towards the axis, and bring GP back over its cap
+    _, gate_end = line_resistor("RG1", 2.2, LINE[2])
+    gate_drop = PLATE["C1"][1] - 0.5
+    stack(gate_end, LINE[2])
+    rect("Metal3", gate_drop, LINE[2] - 0.145, gate_end + 0.145, LINE[2] + 0.145)
+    drop(gate_drop, LINE[2], PLATE["C1"][2] - 0.3, plate=True, head=False)
+
+    # Run a Metal2 stub from every terminal to its net's Metal3 track
+    for net, u, y in stubs:
+        yt = TRACK[TRACK_OF[net]]
+        rect("Metal2", u - 0.1, min(y, yt), u + 0.1, max(y, yt))
+        via2(u, yt)
+        if net != "PB":
+            reach(net, u)
+    reach("OUT", HALF)
+    for net, (low, high) in spans.items():
+        yt = TRACK[TRACK_OF[net]]
+        rect("Metal3", low - 0.145, yt - 0.145, min(high + 0.145, HALF), yt + 0.145)
+    return [u for net, u, y in stubs if net == "PB"][0]
+
+
+pb_gate = half(1)
+half(-1)
+side = 1
+
+# Stand the tail on the axis, bottom head on the VSS rail and top head to both source bars
+w, l = RPPD["RT"]
+place("RT", -w / 2, RT_Y)
+rect("Metal1", -w / 2 + 0.02, VSS_TOP - 0.1, w / 2 - 0.02, RT_Y)
+via1(0, S_Y)
+rect("Metal2", -2.85, S_Y - 0.145, 2.85, S_Y + 0.145)
+
+# Place the replica device on the axis under the VSS rail, its gate strap facing away from the rail
+_, w, l, _ = MOS["MR"]
+strip = span("MR") / 2 - 0.15
+place("MR", -span("MR") / 2, MR_Y)
+rect("GatPoly", -0.15, MR_Y - 0.48, 0.15, MR_Y - 0.18)
+square("Cont", 0, MR_Y - 0.33, 0.08)
+rect("Metal1", -0.13, MR_Y - 0.46, strip + 0.08, MR_Y - 0.2)
+rect("Metal1", strip - 0.08, MR_Y - 0.46, strip + 0.08, MR_Y + 0.1)
+rect("Metal1", strip, MR_Y + w / 2 - 0.145, VB_U, MR_Y + w / 2 + 0.145)
+stack(VB_U, MR_Y + w / 2)
+via3(VB_U, MR_Y + w / 2)
+via1(-strip, MR_Y + w / 2)
+
+# Lay the bias resistors across the axis, each with its supply end on the side that reaches its rail
+y = BIAS_LINE["RR"]
+sr_end, vss_end = line_resistor("RR", -RPPD["RR"][1] / 2, y)
+stack(sr_end, y)
+rect("Metal3", sr_end - 0.145, y - 0.145, -strip + 0.145, y + 0.145)
+rect("Metal2", -strip - 0.1, y, -strip + 0.1, MR_Y + w / 2)
+via2(-strip, y)
+rect("Metal1", vss_end - 0.18, y, vss_end + 0.18, VSS_TOP - 0.1)
+
+y = BIAS_LINE["RP"]
+pb_end, vss_end = line_resistor("RP", -RPPD["RP"][1] / 2, y)
+stack(pb_end, y)
+rect("Metal3", pb_end - 0.145, y - 0.145, PB_U + 0.2, y + 0.145)
+via3(PB_U, y)
+rect("Metal1", vss_end - 0.18, y, vss_end + 0.18, VSS_TOP - 0.1)
+
+y = BIAS_LINE["RB"]
+vdd_end, vb_end = line_resistor("RB", -RPPD["RB"][1] / 2, y)
+rect("Metal1", vdd_end - 0.18, VDD_LOW[1] - 0.1, vdd_end + 0.18, y)
+stack(vb_end, y)
+rect("Metal3", VB_U - 0.2, y - 0.145, vb_end + 0.145, y + 0.145)
+via3(VB_U, y)
+
+# Place the bleed's diode on the axis over the lower VDD rail, in its own well
+_, w, l, _ = MOS["MPD"]
+place("MPD", -0.49, MPD_Y)
+rect("GatPoly", -0.15, MPD_Y + w + 0.18, 0.15, MPD_Y + w + 0.48)
+square("Cont", 0, MPD_Y + w + 0.33, 0.08)
+rect("Metal1", -0.13, MPD_Y + w + 0.2, 0.33, MPD_Y + w + 0.46)
+via1(0, MPD_Y + w + 0.33)
+via1(0.34, MPD_Y + w / 2)
+rect("Metal2", -0.1, MPD_Y + w / 2 - 0.145, 0.44, MPD_Y + w / 2 + 0.145)
+rect("Metal2", -0.1, MPD_Y + w / 2, 0.1, MPD_Y + w + 0.33)
+stack(PB_U, MPD_Y + w + 0.33)
+via3(PB_U, MPD_Y + w + 0.33)
+rect("Metal1", -0.42, VDD_LOW[1] - 0.1, -0.26, MPD_Y)
+rect("NWell", -0.8, VDD_LOW[0] - 0.1, 0.8, MPD_Y + w + 0.31)
+
+# Run PB and VB along the axis on Metal4: PB up to the bleeds' track, VB up to the gate resistors
+via3(PB_U, TRACK[0])
+rect("Metal3", -pb_gate - 0.145, TRACK[0] - 0.145, pb_gate + 0.145, TRACK[0] + 0.145)
+rect("Metal4", PB_U - 0.1, MPD_Y + w + 0.33, PB_U + 0.1, TRACK[0])
+rect("Metal4", VB_U - 0.1, BIAS_LINE["RB"], VB_U + 0.1, LINE[2])
+rect("Metal1", -1.92, LINE[2] - 0.145, 1.92, LINE[2] + 0.145)
+stack(VB_U, LINE[2])
+via3(VB_U, LINE[2])
+
+# Draw the rails with substrate and well taps; the VSS rail's taps stop clear of the tail
+tap_gap = RPPD["RT"][0] / 2 + 0.75
+rect("Metal1", -HALF, 0, HALF, VSS_TOP)
+for s in (1, -1):
+    side = s
+    rect("Activ", tap_gap, 0.2, HALF - 0.2, VSS_TOP - 0.2)
+    rect("pSD", tap_gap - 0.1, 0.05, HALF - 0.1, VSS_TOP - 0.05)
+    for index in range(int((HALF - tap_gap - 0.2) / 0.36)):
+        square("Cont", tap_gap + 0.2 + index * 0.36, VSS_TOP / 2, 0.08)
+side = 1
+rect("Metal1", -HALF, VDD_BOTTOM, HALF, VDD_TOP)
+rect("Metal1", -HALF, VDD_LOW[0], HALF, VDD_LOW[1])
+for s in (1, -1):
+    side = s
+    for low, high, bottom in [(U_MB1 - 0.31, U_M1 + span("M1") + 0.31, PMOS_TOP - MOS["MB1"][1] / MOS["MB1"][3] - 0.31),
+                              (U_INV[0] - 0.31, U_INV[3] + span("MP6") + 0.31, PMOS_TOP - 2.31)]:
+        rect("NWell", low, bottom, high, VDD_TOP + 0.1)
+        rect("Activ", low + 0.3, VDD_BOTTOM + 0.2, high - 0.3, VDD_BOTTOM + 0.5)
+        for index in range(int((high - low - 0.6) / 0.36)):
+            square("Cont", low + 0.48 + index * 0.36, VDD_BOTTOM + 0.35, 0.08)
+side = 1
+rect("Activ", -0.5, VDD_LOW[0] + 0.2, 0.5, VDD_LOW[0] + 0.5)
+for uc in (-0.18, 0.18):
+    square("Cont", uc, VDD_LOW[0] + 0.35, 0.08)
+
+# Join the two VDD rails with Metal2 straps at both edges
+for s in (1, -1):
+    side = s
+    for y in ((VDD_BOTTOM + VDD_TOP) / 2, sum(VDD_LOW) / 2):
+        via1(HALF - 0.35, y)
+    rect("Metal2", HALF - 0.45, sum(VDD_LOW) / 2, HALF - 0.25, (VDD_BOTTOM + VDD_TOP) / 2)
+side = 1
+
+# Label the ports
+for net, u, y, metal in [("VSS", 0.0, VSS_TOP / 2, "Metal1"), ("VDD", 0.0, (VDD_BOTTOM + VDD_TOP) / 2, "Metal1"),
+                         ("INP", IN_PAD, TRACK[2], "Metal3"), ("INN", -IN_PAD, TRACK[2], "Metal3"),
+                         ("OB", HALF - 0.3, TRACK[1], "Metal3"), ("O", -HALF + 0.3, TRACK[1], "Metal3")]:
+    square(metal + ".pin", u, y, 0.14)
+    top.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x_of(u), y))))
+assert len(ly.top_cells()) == 1, "a PCell variant was left unplaced"
 
 # Write the GDS
 root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -234,4 +432,4 @@ view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.l
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.join(root, "doc", "plots"), exist_ok=True)
-view.save_image(os.path.join(root, "doc", "plots", "qconv_layout.png"), 1200, 500)
+view.save_image(os.path.join(root, "doc", "plots", "qconv_layout.png"), 1400, 400)

@@ -1,13 +1,10 @@
 * lisle-quad lane clock
 
-* One converter a phase, each rising edge from its own input crossing. The lane gate is not
-* built yet, so the converters drive the sampler loads directly. IB is passed on to the
-* converters, which bias themselves and leave it unconnected.
-.subckt lane VDD VSS IP IN QP QN IB OI OQ OIB OQB
-xconvi VDD VSS IP IN OI IB qconv
-xconvq VDD VSS QP QN OQ IB qconv
-xconvib VDD VSS IN IP OIB IB qconv
-xconvqb VDD VSS QN QP OQB IB qconv
+* One converter a pair, its two outputs rising at the pair's two crossings. The lane gate is not built
+* yet, so the converters drive the sampler loads directly.
+.subckt lane VDD VSS IP IN QP QN OI OQ OIB OQB
+xconvi VDD VSS IP IN OI OIB qconv
+xconvq VDD VSS QP QN OQ OQB qconv
 
 * Samplers, 30 fF each, and 10 fF of wire to them
 xsi OI VSS cap_cmim w=4.44e-6 l=4.44e-6 m=1

@@ -8,9 +8,9 @@ Rw A B 7.5
 Cw_far B 0 7.5f
 .ends trunk_section
 
-* Converter inputs of a lane that is not simulated, two converters a node. The loop bench sets the
-* side from the converter's measured input capacitance; 4.8 um holds two pins of about 17 fF.
-.subckt lane_load P N VSS side=4.8e-6
+* Converter inputs of a lane that is not simulated, one converter pin a node. The loop bench sets the
+* side from the converter's measured input capacitance.
+.subckt lane_load P N VSS side=3.6e-6
 XCP P VSS cap_cmim w={side} l={side} m=1
 XCN N VSS cap_cmim w={side} l={side} m=1
 .ends lane_load
@@ -43,15 +43,17 @@ xtfff VDD_PUMP VSS FB DIV_RSTB CLK_FB2 tff
 .ends pll_settle_front
 
 * Divide by 2, feedback path and lanes
-.subckt clock_tree VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV IB_FB IB_DUMMY IB_LANE
-+ FB IP IN QP QN OI OQ OIB OQB load_side=4.8e-6
+.subckt clock_tree VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV
++ FB IP IN QP QN OI OQ OIB OQB load_side=3.6e-6
 xdiv2 VDD_DIV VSS OUTP OUTN IP IN QP QN IB_DIV div2_cml
 
 * Feedback converter on I, its dummy on Q
-xfbconv VDD_FB VSS IP IN FB4G IB_FB qconv
-xdummy VDD_FB VSS QP QN DUMMY4G IB_DUMMY qconv
+xfbconv VDD_FB VSS IP IN FB4G FB4GB qconv
+xdummy VDD_FB VSS QP QN DUMMY4G DUMMY4GB qconv
 Cw_fb4g FB4G VSS 4f
+Cw_fb4gb FB4GB VSS 4f
 Cw_dummy DUMMY4G VSS 4f
+Cw_dummyb DUMMY4GB VSS 4f
 xdiv16 VDD_FB VSS FB4G DIV_RSTB FB tspc_div16
 
 * One trunk a phase wire. The core sits at one end of the four lanes and each lane's converters sit
@@ -75,7 +77,7 @@ xrq0 QP_L1 QP_L0 trunk_section
 xrqn0 QN_L1 QN_L0 trunk_section
 
 * Lane 0 on its converters
-xlane0 VDD_LANE VSS IP_L0 IN_L0 QP_L0 QN_L0 IB_LANE OI OQ OIB OQB lane
+xlane0 VDD_LANE VSS IP_L0 IN_L0 QP_L0 QN_L0 OI OQ OIB OQB lane
 
 * Lanes 1 to 3: converter inputs at their taps
 xli1 IP_L1 IN_L1 VSS lane_load side={load_side}
@@ -91,10 +93,11 @@ xlq3 QP_L3 QN_L3 VSS lane_load side={load_side}
 .subckt pll_core VDD_BIAS VDD_VCO VDD_DIV VDD_FB VDD_PUMP VDD_LANE VSS
 + REF VCO_EN CP_EN PRESET B0 B1 B2 B3 B4 B5 DIV_RSTB
 + FB PHERR CLK_REF2 CLK_FB2 VCTRL WIN_IN_HI WIN_IN_LO WIN_OUT_HI WIN_OUT_LO
-+ OUTP OUTN IP IN QP QN OI OQ OIB OQB load_side=4.8e-6
++ OUTP OUTN IP IN QP QN OI OQ OIB OQB load_side=3.6e-6
+* The converters bias themselves, so IB_FB, IB_DUMMY and IB_LANE are spare sinks
 xfront VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF VREF VCTRL PHERR CLK_REF2
 + CLK_FB2 IB_VCO IB_DIV IB_FB IB_DUMMY IB_LANE WIN_IN_HI WIN_IN_LO WIN_OUT_HI WIN_OUT_LO pll_front
 xvco VDD_VCO VSS VCO_EN IB_VCO VREF VCTRL OUTP OUTN CSREF B0 B1 B2 B3 B4 B5 vco_held
-xclock VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV IB_FB IB_DUMMY IB_LANE
+xclock VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV
 + FB IP IN QP QN OI OQ OIB OQB clock_tree load_side={load_side}
 .ends pll_core

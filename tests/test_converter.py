@@ -72,16 +72,15 @@ def test_duty_extremes_in_any_order(three, duties):
     assert figures["duty_max_pct"] == pytest.approx(53.0, abs=0.1)
 
 
-def test_power_is_per_converter_two_a_pair(three):
+def test_power_is_per_converter_one_a_pair(three):
     figures = converter.evaluate(deck_data([60e-12] * 3, [60e-12] * 3, current=-3e-3), VDD, PERIOD)
-    assert figures["power_mw"] == pytest.approx(3e-3 * VDD / 6 * 1e3)
+    assert figures["power_mw"] == pytest.approx(3e-3 * VDD / 3 * 1e3)
 
 
-def test_each_pair_has_a_converter_for_each_phase(three):
+def test_each_pair_has_one_converter_for_both_phases(three):
     lines = converter.instance_lines().splitlines()
-    assert "xconv1 vdd_conv 0 fp fn o1 0 qconv" in lines
-    assert "xconvb1 vdd_conv 0 fn fp ob1 0 qconv" in lines
-    assert sum(line.endswith(" qconv") for line in lines) == 6
+    assert "xconv1 vdd_conv 0 fp fn o1 ob1 qconv" in lines
+    assert sum(line.endswith(" qconv") for line in lines) == 3
 
 
 def test_input_swing_is_peak_to_peak(three):

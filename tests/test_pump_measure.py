@@ -375,3 +375,14 @@ def test_sweep_path_stops_on_every_well():
         assert np.min(np.abs(np.array(path) - well)) < 1e-12
     finer, rise = pump.sweep_path(0.70, (0.60, 0.90), 0.02)
     assert finer[rise] == pytest.approx(0.90) and np.max(np.abs(np.diff(finer))) <= 0.02 + 1e-12
+
+
+def test_setup_time_follows_the_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert pump.setup_time() == pump.SETUP["ss"]
+
+
+def test_setup_time_of_an_unknown_process_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(ValueError):
+        pump.setup_time()

@@ -112,7 +112,7 @@ def test_spacing_resolved_at_the_bench_step(frequency):
 
 def trunk_sections():
     sections = {}
-    for line in quad.trunk().splitlines():
+    for line in quad.trunk(3.6e-6).splitlines():
         name, near, far, cell = line.split()[:4]
         if cell == "trunk_section":
             sections[far] = near
@@ -130,7 +130,8 @@ def test_trunk_runs_past_lanes_3_2_1_to_lane_0(wire):
 
 
 def test_every_other_lane_loads_its_own_tap():
-    loads = [line.split() for line in quad.trunk().splitlines() if line.split()[-1] == "lane_load"]
+    loads = [line.split() for line in quad.trunk(3.6e-6).splitlines() if "lane_load" in line.split()]
+    assert all(words[-1] == "side=3.6000e-06" for words in loads)
     taps = sorted(tuple(words[1:3]) for words in loads)
     expected = sorted((f"{p}_l{lane}", f"{n}_l{lane}") for lane in (1, 2, 3) for p, n in (("ip", "in"), ("qp", "qn")))
     assert taps == expected
@@ -143,3 +144,51 @@ def test_trunk_is_300_um_at_the_kit_estimate():
     sections = len(trunk_sections()) // 4
     assert sections * capacitance == pytest.approx(0.2 * 300)
     assert sections * resistance == pytest.approx(0.1 * 300)
+
+
+# Converter output levels
+
+def outputs(lows, highs):
+    t = np.arange(0.0, 8 * PERIOD, 1e-12)
+    data = {"time": t}
+    for name, low, high in zip(quad.CONVERTER_OUTPUTS, lows, highs):
+        data[f"v({name})"] = low + (high - low) * (np.sin(2 * np.pi * t / PERIOD) > 0)
+    return data
+
+
+def test_levels_of_full_swing_outputs():
+    count = len(quad.CONVERTER_OUTPUTS)
+    figures = quad.output_levels(outputs([0.0] * count, [1.2] * count), "8160", 0.0, 8 * PERIOD)
+    assert figures["conv_low_8160_v"] == pytest.approx(0.0)
+    assert figures["conv_high_8160_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("index", [0, 3, 5])
+def test_levels_take_the_worst_output_wherever_it_is(index):
+    count = len(quad.CONVERTER_OUTPUTS)
+    lows, highs = [0.0] * count, [1.2] * count
+    lows[index], highs[(index + 1) % count] = 0.3, 0.9
+    figures = quad.output_levels(outputs(lows, highs), "7200", 0.0, 8 * PERIOD)
+    assert figures["conv_low_7200_v"] == pytest.approx(0.3)
+    assert figures["conv_high_7200_v"] == pytest.approx(0.9)
+
+
+def test_levels_cover_both_feedback_outputs():
+    assert {"fb4g", "fb4gb"} <= set(quad.CONVERTER_OUTPUTS)
+    assert all(name in quad.SIGNALS for name in quad.CONVERTER_OUTPUTS)
+
+
+def test_levels_only_inside_the_window():
+    count = len(quad.CONVERTER_OUTPUTS)
+    data = outputs([0.0] * count, [1.2] * count)
+    data["v(oi)"] = np.where(data["time"] < 4 * PERIOD, 0.6, data["v(oi)"])
+    figures = quad.output_levels(data, "8160", 4 * PERIOD, 8 * PERIOD)
+    assert figures["conv_low_8160_v"] == pytest.approx(0.0)
+
+
+def test_levels_of_a_missing_output_fail():
+    count = len(quad.CONVERTER_OUTPUTS)
+    data = outputs([0.0] * count, [1.2] * count)
+    del data["v(oqb)"]
+    with pytest.raises(KeyError):
+        quad.output_levels(data, "8160", 0.0, 8 * PERIOD)

@@ -49,6 +49,7 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 4000 300 0 0 {name=XJ0 VDD=VDD VSS=
 C {lab_pin.sym} 3960 300 0 0 {name=l63 lab=BG0}
 C {lab_pin.sym} 4040 300 0 0 {name=l64 lab=BJ0}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 600 0 0 {name=XO0 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {or2_1: starts the delay chain, one gate of load} 40 560 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 580 0 0 {name=l68 lab=B0}
 C {lab_pin.sym} -60 620 0 0 {name=l69 lab=BF0}
 C {lab_pin.sym} 60 600 0 0 {name=l70 lab=BO0}
@@ -69,6 +70,7 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 4000 900 0 0 {name=XJ1 VDD=VDD VSS=
 C {lab_pin.sym} 3960 900 0 0 {name=l132 lab=BG1}
 C {lab_pin.sym} 4040 900 0 0 {name=l133 lab=BJ1}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 1200 0 0 {name=XO1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {or2_1: starts the delay chain, one gate of load} 40 1160 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 1180 0 0 {name=l137 lab=B1}
 C {lab_pin.sym} -60 1220 0 0 {name=l138 lab=BF1}
 C {lab_pin.sym} 60 1200 0 0 {name=l139 lab=BO1}
@@ -89,6 +91,7 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 4000 1500 0 0 {name=XJ2 VDD=VDD VSS
 C {lab_pin.sym} 3960 1500 0 0 {name=l201 lab=BG2}
 C {lab_pin.sym} 4040 1500 0 0 {name=l202 lab=BJ2}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 1800 0 0 {name=XO2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {or2_1: starts the delay chain, one gate of load} 40 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 1780 0 0 {name=l206 lab=B2}
 C {lab_pin.sym} -60 1820 0 0 {name=l207 lab=BF2}
 C {lab_pin.sym} 60 1800 0 0 {name=l208 lab=BO2}
@@ -109,6 +112,7 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 4000 2100 0 0 {name=XJ3 VDD=VDD VSS
 C {lab_pin.sym} 3960 2100 0 0 {name=l270 lab=BG3}
 C {lab_pin.sym} 4040 2100 0 0 {name=l271 lab=BJ3}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 2400 0 0 {name=XO3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {or2_1: starts the delay chain, one gate of load} 40 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 2380 0 0 {name=l275 lab=B3}
 C {lab_pin.sym} -60 2420 0 0 {name=l276 lab=BF3}
 C {lab_pin.sym} 60 2400 0 0 {name=l277 lab=BO3}
@@ -129,6 +133,7 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 4000 2700 0 0 {name=XJ4 VDD=VDD VSS
 C {lab_pin.sym} 3960 2700 0 0 {name=l339 lab=BG4}
 C {lab_pin.sym} 4040 2700 0 0 {name=l340 lab=BJ4}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 3000 0 0 {name=XO4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {or2_1: starts the delay chain, one gate of load} 40 2960 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 2980 0 0 {name=l344 lab=B4}
 C {lab_pin.sym} -60 3020 0 0 {name=l345 lab=BF4}
 C {lab_pin.sym} 60 3000 0 0 {name=l346 lab=BO4}
@@ -149,6 +154,7 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 4000 3300 0 0 {name=XJ5 VDD=VDD VSS
 C {lab_pin.sym} 3960 3300 0 0 {name=l408 lab=BG5}
 C {lab_pin.sym} 4040 3300 0 0 {name=l409 lab=BJ5}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 3600 0 0 {name=XO5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {or2_1: starts the delay chain, one gate of load} 40 3560 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 3580 0 0 {name=l413 lab=B5}
 C {lab_pin.sym} -60 3620 0 0 {name=l414 lab=BF5}
 C {lab_pin.sym} 60 3600 0 0 {name=l415 lab=BO5}

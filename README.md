@@ -15,7 +15,7 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
           ▲    └PHERR ─► pll_ctrl  └──► WELL: n-well of the PMOS pair
           │FB 250 MHz                   vco_core + vco_bias + cap_bank B[5:0] + coil (pi model)
    tspc_div16 ◄─ qconv (fb) ◄─ I ─ div2_cml ◄── OUTP/OUTN 8 GHz
-                 qconv (dummy) ◄─ Q ─┘  I, Q on one CML trunk a wire ─► lane: 4 × qconv ─► I Q Ib Qb
+                 qconv (dummy) ◄─ Q ─┘  I, Q on one CML trunk a wire ─► lane: 2 × qconv ─► I Q Ib Qb
    tff(REF) → clk_ref2    tff(FB) → clk_fb2    ──► pll_ctrl (SystemVerilog)
    bias_gen: bandgap VREF 0.60 V and six 20 µA sinks, for the VCO, pump clamps and preset, window, divider
 ```
@@ -133,7 +133,7 @@ ends at each corner (schematic, drawn by `benches/plot_tuning.py` from the VCO b
 | bank_seq | VDD VSS B0..5 → BO0..5 BE0..5 BJ0..5 | bit-change sequencer: kit delay cells that order the recharge when a bit clears |
 | coil | P N CT | pi model, 0.6 nH differential, Q 10 at 8 GHz (SPICE, outside every drawn block) |
 | div2_cml | VDD VSS CKP CKN IP IN QP QN IB | CML master-slave divide-by-2, DC-coupled pre-drivers and route drivers with real tail sources for the lane trunks |
-| qconv | VDD VSS INP INN O IB | CML to CMOS converter for one phase |
+| qconv | VDD VSS INP INN O OB | CML to CMOS converter for one pair: AC-coupled decision pair, two inverter chains, O rising as INP rises and OB as INN rises |
 | tspc_div16 | VDD VSS CK RSTB OUT | four TSPC divide-by-2 stages, asynchronous reset |
 | pfd | VDD VSS REF FB EN UP DN PHERR | tri-state PFD of kit flops, EN on the reset, PHERR sampler inside the reset overlap |
 | cp | VDD VSS UP DN PRESET IB VREF VCTRL | current-steering pump, matched true and complement switch drive, up source slaved to the down source, clamps and preset from VREF |
@@ -144,7 +144,7 @@ ends at each corner (schematic, drawn by `benches/plot_tuning.py` from the VCO b
 Leaf cells are xschem schematics in `xschem/`. The levels above are hand-written SPICE in `spice/`:
 `vco` (core, bias, bank, its drivers and sequencer, and coil), `vco_held` (the same without the sequencer's idle
 delay chain, for every run whose bits never change: the drivers take the bit itself where the delayed copies
-would have settled to it), `lane` (four converters and the sampler loads), `pll_core` (the whole
+would have settled to it), `lane` (two converters and the sampler loads), `pll_core` (the whole
 analog loop with lane 0 at the far end of one 300 µm trunk a wire, the other three lanes as converter input
 capacitance at their taps) and
 `behavioural.spice` (the fitted oscillator and divider of the settling runs).
