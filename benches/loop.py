@@ -146,9 +146,11 @@ def supply():
 # Netlist helpers
 
 def subckt_ports(cell):
-    """Port names of a subcircuit, from the cell netlist or the project's SPICE levels."""
-    _, netlist, _ = spice.environment()
-    sources = [netlist] + [ROOT / path for path in LEVELS + MODELS]
+    """Port names of a subcircuit, from the cell netlist, the header's includes or the project's SPICE levels."""
+    header, netlist, _ = spice.environment()
+    # A configuration's [spice] includes reach the decks through the header
+    included = re.findall(r'^\.include\s+"?([^"\s]+)"?', header.read_text(), re.I | re.M)
+    sources = [netlist] + [Path(path) for path in included] + [ROOT / path for path in LEVELS + MODELS]
     pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.I | re.M)
     for source in sources:
         text = Path(source).read_text()
@@ -163,7 +165,7 @@ def subckt_ports(cell):
                     break
                 words += " " + line[1:]
             return [word for word in words.split() if "=" not in word]
-    raise LoopError(f"no subcircuit {cell} in {netlist} or the SPICE levels")
+    raise LoopError(f"no subcircuit {cell} in {netlist}, the header's includes or the SPICE levels")
 
 
 def instance(name, cell, nets):

@@ -185,6 +185,11 @@ def vco_drive(workdir, vdd, search=False, least_only=False):
     return drive
 
 
+def lane_pin_side(workdir):
+    """Side of the cap_cmim that stands for one converter pin of an unsimulated lane, measured at this corner."""
+    return loop.load_side(loop.converter_input(Path(workdir) / "pins"))
+
+
 def frequencies():
     """Both band edges, or the upper one alone for a mismatch sample."""
     return (MISMATCH_HZ,) if os.environ.get("SIGNOFF_SEED") else FREQUENCIES_HZ
@@ -356,7 +361,7 @@ def main():
         drive = vco_drive(workdir / "vco", vdd, searching, least_only=bool(seed))
         print(f"quad: VCO swing {drive['edges']:.3f} V a side at the band edges (VCO cells at this corner)",
               flush=True)
-        side = loop.load_side(loop.converter_input(workdir / "pins"))
+        side = lane_pin_side(workdir)
         extra = {}
         with ThreadPoolExecutor(max_workers=5) as pool:
             runs = {f: pool.submit(simulate, f, workdir, drive["edges"], side) for f in chosen}

@@ -447,16 +447,20 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
      - Serious: figure optimistic.
      - The deck replays one period of lane 0's I route at the far end, taken from the quad bench's
        8.16 GHz run at the same corner, so its converters see the route's common mode, swing and slope.
-     - ``converter_edge_sigma``: 2.34 ps at tt, and at ss_hot 32 of the 40 outputs do not switch on the
-       route's waveform (clean-clone CI run of 99fc562), open.
+     - ``converter_edge_sigma``: CI_SIGMA (clean-clone CI run of CI_REV, extracted), open. The replay keeps an
+       ideal source, because twenty converters on one source would load it twenty times as one lane does.
    * - QR-3
      - With the kept converter the quadrature row passes in about half of the seed sets at best, and a
        decision stage and one inverter into the sampler load spread at least 0.4 to 0.5 ps under the kit's
        length draw.
      - Blocker for the binding row, by analysis.
-     - A converter with an AC-coupled input deciding at the route's mean.
-     - Open: ``pll:spec:quadrature``, ``pll:spec:converter_edge_sigma``; the converter redesign that follows
-       the benches' rework.
+     - A converter with an AC-coupled input deciding at the route's mean, one cell a pair. The proposed cell
+       (one self-biased and one output inverter) did not switch at ss_hot, and its 16/0.3 µm pair put 38 fF on
+       each pin. The kept cell has an 8/0.2 µm pair behind 60 fF (15.6 fF a pin), PMOS bleeds beside its
+       loads, and per side two self-biased inverters, each followed by one DC-coupled inverter.
+     - Quad bench and converter deck at every corner; ``converter_low`` and ``converter_high`` (every output
+       within 10 % of each rail at both band edges and both search extremes). Open: ``pll:spec:quadrature``,
+       ``pll:spec:converter_edge_sigma`` (failure note: converter deciding at the route's mean).
    * - QR-4
      - The CI-time note's floor included idle transistors: the bank's bit-change sequencer in every run
        whose bits stay put, and the settling run's control window, half-rate flops, VCO bias and logic
@@ -519,6 +523,12 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
      - With the extracted divider and converters at the real VCO swing the lane converters lose their swing
        at ss_hot and the drawn cells give 0.60° of systematic quadrature at tt.
      - Blocker for the extracted loop at every corner.
-     - The converter of QR-3 and I and Q drawn with the same bias tracks.
-     - Open: the converter redesign and the symmetric drawn cells that follow the benches' rework;
-       ``divider:spec:quadrature_drawn``.
+     - The converter of QR-3, drawn with its two chains as mirror images about the pair. In the divider the
+       bias block sits on the axis with its tracks in both halves, VSS shields run between the channel's
+       signal tracks, and the crossing gate stubs leave from image fingers. The bias tracks coupled I and Q
+       almost equally (0.011 fF at most); the error came from the latch and pre-driver tracks.
+     - Quad bench on the extracted cells at every corner: with the former converter the divider's systematic
+       error fell from 0.60 / 1.01 / 0.41° to 0.04 / 0.05 / 0.05° (hand runs); with the new converter it is
+       CI_SYSTEMATIC (clean-clone CI run of CI_REV), because the converter turns the divider's residual common
+       mode into skew (open, ``quadrature_systematic``); ``route_swing`` and the converters' levels are met at
+       every corner there.

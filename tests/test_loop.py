@@ -399,3 +399,18 @@ def test_signed_ratio_refuses_bad_input():
         measure.signed_error_ratio([0.0, 15e-12])
     with pytest.raises(ValueError):
         measure.signed_error_ratio([20e-12, math.inf])
+
+
+def test_ports_of_a_cell_that_the_header_includes(monkeypatch, tmp_path):
+    included = tmp_path / "bias.spice"
+    included.write_text(".subckt biasonly VDD VSS\n+ OUT\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f'* tt\n.include "{included}"\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loop.subckt_ports("biasonly") == ["VDD", "VSS", "OUT"]
+    with pytest.raises(loop.LoopError):
+        loop.subckt_ports("nocell")

@@ -75,10 +75,20 @@ pair is single-ended. One millivolt of common mode at 4 GHz, in phase with the c
 crossings, because its P and N sides are not exact images. That gives 0.14 to 0.15 degrees of systematic
 quadrature at every corner with the schematic converter and 0.21 to 0.25 degrees with the extracted one (hand
 runs of the quad bench with the extracted divider), where the former converter, deciding at the differential
-zero crossing, gave 0.04 to 0.05 degrees on the same divider. A current-source tail lowered the skew by a third
-only, because the pair's gate capacitance and its common source pass the common mode at 4 GHz as well. Two
-fixes remain untried: caps from each chain's first inverter output to the other chain's input, which cancel
-the common mode and add regeneration, and P and N sides of the divider drawn as exact images.
+zero crossing, gave 0.04 to 0.05 degrees on the same divider. Two changes were tried in the hand deck at tt, with 1 mV of common mode at 4 GHz:
+
+| change | OB against O | delay |
+|---|---|---|
+| the cell as kept | 0.115 ps | 154 ps |
+| NMOS current-source tail in place of the tail resistor | 0.079 ps | 162 ps |
+| 10 fF from each first inverter's output to the other chain's input | 0.073 ps | 170 ps |
+| 20 fF there | 0.071 ps | 180 ps |
+| 50 fF there | outputs stop | |
+
+The current source helps little because the pair's gate capacitance and its common source pass the common
+mode at 4 GHz as well. The cross caps cancel part of it, but they slow the chain, so neither is kept. Drawing
+the divider's P and N sides as exact images, which would remove the common mode at its source, is not tried
+yet.
 
 ## Status
 Kept. Every output switches rail to rail at every corner and search extreme, the route swings above 0.5 V p-p
