@@ -447,8 +447,9 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
      - Serious: figure optimistic.
      - The deck replays one period of lane 0's I route at the far end, taken from the quad bench's
        8.16 GHz run at the same corner, so its converters see the route's common mode, swing and slope.
-     - ``converter_edge_sigma``: CI_SIGMA (clean-clone CI run of CI_REV, extracted), open. The replay keeps an
-       ideal source, because twenty converters on one source would load it twenty times as one lane does.
+     - ``converter_edge_sigma``: 1.433 ps at tt and 1.656 ps at ss_hot with every output switching
+       (clean-clone CI run of 3922af6, extracted), open. The replay keeps an ideal source, because twenty
+       converters on one source would load it twenty times as one lane does.
    * - QR-3
      - With the kept converter the quadrature row passes in about half of the seed sets at best, and a
        decision stage and one inverter into the sampler load spread at least 0.4 to 0.5 ps under the kit's
@@ -456,7 +457,7 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
      - Blocker for the binding row, by analysis.
      - A converter with an AC-coupled input deciding at the route's mean, one cell a pair. The proposed cell
        (one self-biased and one output inverter) did not switch at ss_hot, and its 16/0.3 µm pair put 38 fF on
-       each pin. The kept cell has an 8/0.2 µm pair behind 60 fF (15.6 fF a pin), PMOS bleeds beside its
+       each pin. The kept cell has an 8/0.2 µm pair behind 60 fF (18.3 to 19.2 fF a pin, extracted), PMOS bleeds beside its
        loads, and per side two self-biased inverters, each followed by one DC-coupled inverter.
      - Quad bench and converter deck at every corner; ``converter_low`` and ``converter_high`` (every output
        within 10 % of each rail at both band edges and both search extremes). Open: ``pll:spec:quadrature``,
@@ -517,7 +518,7 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
      - LR-5 and DR-3 above say what is not covered; the open items hold ``vco_pushing``,
        ``vco_inner_wells``, ``tail_flicker``, ``floor_trip_margin``, ``window_chatter`` (a hand run at tt gave
        no toggle) and every corner of ``model_check_window``; the power row's README line says what it leaves
-       out; the plots are redrawn from the run that the README's table names (99fc562).
+       out; the plots are redrawn from the run that the README's table names (3922af6).
      - The open items; the README.
    * - QR-11
      - With the extracted divider and converters at the real VCO swing the lane converters lose their swing
@@ -529,6 +530,6 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
        almost equally (0.011 fF at most); the error came from the latch and pre-driver tracks.
      - Quad bench on the extracted cells at every corner: with the former converter the divider's systematic
        error fell from 0.60 / 1.01 / 0.41° to 0.04 / 0.05 / 0.05° (hand runs); with the new converter it is
-       CI_SYSTEMATIC (clean-clone CI run of CI_REV), because the converter turns the divider's residual common
-       mode into skew (open, ``quadrature_systematic``); ``route_swing`` and the converters' levels are met at
-       every corner there.
+       0.252 / 0.213 / 0.235° (clean-clone CI run of 3922af6), because the converter turns the divider's
+       residual common mode into skew (open, ``quadrature_systematic``); ``route_swing`` and the converters'
+       levels are met at every corner there.

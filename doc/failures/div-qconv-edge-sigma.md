@@ -52,3 +52,5 @@ power than a lane has.
 Not kept, because it gives the loop no feedback clock at ss_hot (note on the ss_hot levels). The product keeps
 the former converter, and the quad bench prints that cell's edge spread in the same deck (two cells a pair,
 each rising edge from its own crossing). The quadrature row stays open.
+
+The converter that decides at the route's mean has since replaced the former converter in the product (note on it).

@@ -23,7 +23,8 @@ divides the swing, but every lane then puts 38 fF on each trunk wire.
 
 ## Attempt/Fix
 The cell that is kept has these stages:
-- 60 fF a pin into an 8/0.2 um pair. The pin is 15.6 fF at 4 GHz and the gate sees about 75 % of the route.
+- 60 fF a pin into an 8/0.2 um pair. The pin is 15.6 fF at 4 GHz on the schematic and 18.3 to 19.2 fF
+  extracted, and the gate sees about 75 % of the route.
 - A 0.5 mA resistor tail, rppd loads of 2 kohm and PMOS bleeds that carry most of each side's current, so the
   loads can be large without losing headroom.
 - Per side, a 75 fF coupling into a self-biased 3/6 um inverter, a DC-coupled 3/6 um inverter, a second
@@ -91,6 +92,9 @@ the divider's P and N sides as exact images, which would remove the common mode 
 yet.
 
 ## Status
-Kept. Every output switches rail to rail at every corner and search extreme, the route swings above 0.5 V p-p
-at ss_hot, and the converter's rising edges spread about 1.3 to 1.6 ps against the 0.29 ps that the quadrature
-row needs. The quadrature rows with mismatch stay open, and so does the systematic target of 0.1 degrees.
+Kept. In the clean-clone CI run of 3922af6 (extracted divider and converters) every output switches at every
+corner and search extreme, the worst at ss_hot with the 8.75 GHz search clock (9.5 % and 90.1 % of the
+supply), the routes swing 0.619 / 0.519 / 0.691 V p-p at tt / ss_hot / ff_cold, and the rising edges spread
+1.433 ps at tt and 1.656 ps at ss_hot against the 0.29 ps that the quadrature row needs. The quadrature rows
+with mismatch stay open (0.83 to 6.08 degrees over the 20 samples at tt), and so does the systematic target of
+0.1 degrees (0.252 / 0.213 / 0.235 degrees).

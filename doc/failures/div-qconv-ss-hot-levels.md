@@ -29,3 +29,5 @@ divider at ss_hot either.
 ## Status
 Not kept. With this converter the loop would have no feedback clock at ss_hot, while the former converter
 clocks the divider there in the quad bench, so the former converter stays in the product.
+
+The converter that decides at the route's mean has since replaced the former converter in the product (note on it).

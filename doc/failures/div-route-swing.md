@@ -49,3 +49,7 @@ divider swings 0.413 V at ss_hot, 0.547 V at tt and 0.639 V at ff_cold.
 
 With the star routes the converters switched with the kept 0.274 V at every corner after their inverter change,
 and the quad bench met its corner row (0.31 degrees at ss_hot).
+
+The converter that decides at the route's mean puts one pin of 18.3 to 19.2 fF (extracted) on each wire a lane,
+and the routes swing 0.619 / 0.519 / 0.691 V at tt / ss_hot / ff_cold (clean-clone CI run of 3922af6,
+extracted), so the row is met.
