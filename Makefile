@@ -1,8 +1,16 @@
 # lisle-quad build and checks
 
-PYTHON ?= python3
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# The project's packages live in a virtual environment under build/, first on PATH, because the benches
+# that signoff starts call python3 by name
+VENV := $(CURDIR)/build/venv
+BASE_PYTHON := $(shell command -v python3)
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := python3
 # One pool of ngspice slots for the whole check, the faults' copies of the project included
 export LISLE_SLOT_DIR ?= $(CURDIR)/build/slots
 # signoff starts every bench run at once; the pool above, not signoff, holds ngspice to the cores
@@ -20,9 +28,15 @@ all: netlists
 netlists: $(NETLISTS)
 
 # What the project imports and the tools its checks call, as .ci/run installs them
-setup:
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
 	@command -v rsync >/dev/null || (apt-get update -qq && apt-get install -y -qq rsync)
-	@$(PYTHON) -m pip install -q -r requirements.txt
+	@$(BASE_PYTHON) -c 'import ensurepip, venv' 2>/dev/null || (apt-get update -qq && apt-get install -y -qq python3-venv)
+	@echo "setup: virtual environment in $(VENV) from $(BASE_PYTHON)"
+	@test -x $(VENV)/bin/python3 || $(BASE_PYTHON) -m venv $(VENV)
+	@$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	@touch $@
 
 # Netlist each leaf as a subcircuit. The undo setting lets many xschem runs start at once.
 build/netlist/%.spice: xschem/%.sch
@@ -49,11 +63,11 @@ build/merged/%.spice: build/gds/%.gds build/netlist/%.spice lisle/extracted.py
 	@signoff extract signoff/divider.toml -D joined= $* >/dev/null
 	@$(PYTHON) -m lisle.extracted build/extracted/$*.spice $@
 
-test: netlists
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations at once, on one pool of ngspice slots; the drawn divider's report follows the loop's
-signoff: netlists extracted
+signoff: setup netlists extracted
 	rm -rf $(LISLE_SLOT_DIR)
 	@mkdir -p build
 	signoff run signoff/divider.toml -j $(SIGNOFF_JOBS) > build/divider-signoff.log 2>&1 & divider=$$!; \
