@@ -21,7 +21,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 EXTRACTED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/*.py))
 
-.PHONY: all setup netlists layout extracted test signoff check loop crossings clean
+.PHONY: all setup netlists layout extracted test signoff check loop inverter-spread converter-harness crossings clean
 
 all: netlists
 
@@ -81,6 +81,14 @@ check: setup netlists test signoff
 loop: setup netlists extracted
 	$(PYTHON) -m lisle.hand loop --corner tt
 	$(PYTHON) benches/plot_loop.py build/hand/loop-tt/forty_trajectory.csv doc/plots/lock_transient.png
+
+# Rising-edge spread of single inverters and four-stage chains into the sampler load, CORNER=tt by default
+inverter-spread: setup
+	$(PYTHON) benches/inverter_spread.py --corner $(or $(CORNER),tt)
+
+# Twenty lane converters on a sine with the kit's mismatch, e.g. ARGS="--corner tt --group output"
+converter-harness: setup build/netlist/qconv.spice
+	$(PYTHON) benches/converter_harness.py $(ARGS)
 
 crossings:
 	@echo "make crossings: not built yet (ss at -40 C, ff at 125 C and 1.14 V, passives against transistors)"

@@ -1,6 +1,7 @@
 # Divider mismatch split
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -34,20 +35,15 @@ PRE_DRIVERS = PARTS["pre-driver pairs"] | PARTS["pre-driver tails"] | PARTS["pre
 ROUTE_DRIVERS = PARTS["driver pairs"] | PARTS["driver tails"] | PARTS["driver loads"]
 GROUPS = {"divider": None, "latches": LATCHES, "pre-drivers": PRE_DRIVERS, "route drivers": ROUTE_DRIVERS, **PARTS}
 
-# Converter pins as capacitors: about 17.5 fF each at 0.5 V p-p, two a wire at lane 0 and one for the
-# feedback converter or its dummy
+# The divider without its converters: every converter pin that it drives, one a wire at each lane and at the
+# feedback converter and its dummy, is the lane load that stands for the pin measured at the corner
 DECK = """\
 divider mismatch, seed {seed}
 .include {header}
 .include {cells}
 .include {stdcells}
+.include {lane}
 .option seed={seed}
-
-{routes}
-.subckt converter_pins P N VSS side=3.4e-6
-XCP P VSS cap_cmim w={{side}} l={{side}} m=1
-XCN N VSS cap_cmim w={{side}} l={{side}} m=1
-.ends converter_pins
 
 vdiv vdd_div 0 {vdd}
 vbias vdd_bias 0 {vdd}
@@ -58,11 +54,11 @@ rsn sn outn 50
 xbias vdd_bias 0 vdd_bias vref vdd_bias vdd_bias ib_div ib_fb ib_dummy ib_lane bias_gen
 xdiv2 vdd_div 0 outp outn ip in qp qn ib_div div2_cml
 
-xfbpins ip in 0 converter_pins
-xdummypins qp qn 0 converter_pins
+xfbpins ip in 0 lane_load {load}
+xdummypins qp qn 0 lane_load {load}
 {trunk}
-xlane0i ip_l0 in_l0 0 converter_pins side=4.8e-6
-xlane0q qp_l0 qn_l0 0 converter_pins side=4.8e-6
+xlane0i ip_l0 in_l0 0 lane_load {load}
+xlane0q qp_l0 qn_l0 0 lane_load {load}
 
 .ic v(xdiv2.xp)=1.0 v(xdiv2.xn)=0.98 v(xdiv2.yp)=0.99 v(xdiv2.yn)=0.99
 .tran 0.5p {stop} 0 {max_step}
@@ -131,20 +127,29 @@ def spread(samples):
             "worst_error_deg": abs(measure.worst_abs(list(values.ravel() - 90.0)))}
 
 
-def vco_drive(corner, workdir):
-    """Swing a side of the VCO cells at the corner, measured as the quad bench measures its drive."""
-    header, settings = hand.corner_header(corner)
-    folder = workdir / "vco"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header)
-    cells = ["bias_gen", "vco_core", "vco_bias", "cap_bank", "bank_drv", "bank_seq", "lpf"]
-    (folder / "cells.spice").write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in cells))
-    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                      SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(settings["vdd"]))
-    return quad.vco_drive(folder, settings["vdd"])["edges"]
+def corner_drive(corner, workdir):
+    """Swing a side of the VCO cells and the lane load of one converter pin at the corner, both measured as
+    the quad bench measures them, on the cells that it simulates."""
+    folder = workdir / "corner"
+    os.environ.update(hand.bench_environment("quad", corner, folder))
+    amplitude = quad.vco_drive(folder, float(os.environ["SIGNOFF_VDD"]))["edges"]
+    load = quad.lane_pin_load(folder)
+    print(f"divider mismatch: drive {amplitude:.3f} V a side, every converter pin as lane_load {load.parameters()}",
+          flush=True)
+    return amplitude, load
 
 
-def sample(seed, group, corner, workdir, amplitude):
+def mismatch_deck(seed, folder, vdd, amplitude, load, vectors):
+    """Deck of one seed, every converter pin that the divider drives given as the lane load."""
+    if not all(math.isfinite(value) and value > 0 for value in (load.side, load.length)):
+        raise ValueError(f"lane load {load} has no usable side and length")
+    return DECK.format(seed=max(seed, 1), header=folder / "header.spice", cells=folder / "cells.spice",
+                       stdcells=spice.STDCELLS, lane=ROOT / "spice/lane.spice", vdd=vdd, amplitude=f"{amplitude:.4f}",
+                       frequency=f"{FREQUENCY:.6g}", trunk=quad.trunk(load), load=load.parameters(),
+                       stop=f"{quad.STOP:.3g}", max_step=f"{quad.MAX_STEP:.3g}", vectors=" ".join(vectors))
+
+
+def sample(seed, group, corner, workdir, amplitude, load):
     """One seed: the four spacings at zero and at the mean, and the least far-end swing."""
     header, settings = hand.corner_header(corner)
     if seed:
@@ -159,11 +164,7 @@ def sample(seed, group, corner, workdir, amplitude):
     cells += quiet_except((ROOT / "build/netlist/div2_cml.spice").read_text(), GROUPS[group])
     (folder / "cells.spice").write_text(cells)
     vectors = [f"v({name})" for name in ROUTE_ENDS]
-    deck = DECK.format(seed=max(seed, 1), header=folder / "header.spice", cells=folder / "cells.spice",
-                       stdcells=spice.STDCELLS, vdd=settings["vdd"], amplitude=f"{amplitude:.4f}",
-                       frequency=f"{FREQUENCY:.6g}", routes=quad.ROUTES, trunk=quad.trunk(), stop=f"{quad.STOP:.3g}",
-                       max_step=f"{quad.MAX_STEP:.3g}", vectors=" ".join(vectors))
-    spice.run(deck, folder, "mismatch")
+    spice.run(mismatch_deck(seed, folder, settings["vdd"], amplitude, load, vectors), folder, "mismatch")
     data = spice.read_table(folder / "route.txt", ["time"] + vectors)
 
     # Read the far end of lane 0 over the bench's window
@@ -187,10 +188,10 @@ def main():
           f"{FREQUENCY / 1e9:.2f} GHz", flush=True)
 
     # Run the nominal deck and every seed, as many at once as the slot pool allows
-    amplitude = vco_drive(args.corner, workdir)
+    amplitude, load = corner_drive(args.corner, workdir)
     seeds = range(args.samples + 1)
     with ThreadPoolExecutor(max_workers=spice.slot_count()) as pool:
-        results = list(pool.map(lambda seed: sample(seed, args.group, args.corner, workdir, amplitude), seeds))
+        results = list(pool.map(lambda seed: sample(seed, args.group, args.corner, workdir, amplitude, load), seeds))
     for seed, (zero, centred, swing) in zip(seeds, results):
         print(f"seed {seed}: at zero " + " ".join(f"{value:.3f}" for value in zero) + ", at the mean "
               + " ".join(f"{value:.3f}" for value in centred) + f", swing {swing:.3f} V", flush=True)

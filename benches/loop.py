@@ -4,7 +4,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lisle import measure, spice  # noqa: E402
+from lisle import measure, pins, spice  # noqa: E402
+# Cell netlist helpers, which other benches also take from here
+from lisle.pins import bias_instance, echoed, instance, subckt_ports  # noqa: E402
 
 N_DIVIDE = 32
 LANES = 4
@@ -145,58 +146,9 @@ def supply():
 
 # Netlist helpers
 
-def subckt_ports(cell):
-    """Port names of a subcircuit, from the cell netlist, the header's includes or the project's SPICE levels."""
-    header, netlist, _ = spice.environment()
-    # A configuration's [spice] includes reach the decks through the header
-    included = re.findall(r'^\.include\s+"?([^"\s]+)"?', header.read_text(), re.I | re.M)
-    sources = [netlist] + [Path(path) for path in included] + [ROOT / path for path in LEVELS + MODELS]
-    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.I | re.M)
-    for source in sources:
-        text = Path(source).read_text()
-        match = pattern.search(text)
-        if match:
-            words = match.group(1)
-
-            # Join continuation lines
-            end = match.end()
-            for line in text[end:].splitlines()[1:]:
-                if not line.startswith("+"):
-                    break
-                words += " " + line[1:]
-            return [word for word in words.split() if "=" not in word]
-    raise LoopError(f"no subcircuit {cell} in {netlist}, the header's includes or the SPICE levels")
-
-
-def instance(name, cell, nets):
-    """An instance line with its nets taken by port name, so that a reordered port list still fits."""
-    connections = []
-    for port in subckt_ports(cell):
-        if port.upper() not in nets:
-            raise LoopError(f"{cell} has a port {port} that the loop bench does not know")
-        connections.append(nets[port.upper()])
-    return " ".join([name] + connections + [cell])
-
-
 def band_ties(band, supply_net):
     from benches import vco
     return vco.held_bits(band, supply_net).splitlines()
-
-
-def bias_instance(supply_net, outputs):
-    """bias_gen with the named outputs, spare outputs returned to its own supply."""
-    nets = {"VDD": supply_net, "VSS": "0", "EN": supply_net, "VREF": "vref"}
-    for index in range(6):
-        nets[f"IB{index}"] = outputs.get(index, supply_net)
-    return instance("xbias", "bias_gen", nets)
-
-
-def load_side(capacitance):
-    """Side of the square cap_cmim that holds capacitance at this corner's MIM density."""
-    density = {"typ": 1.5e-3, "wcs": 1.65e-3, "bcs": 1.35e-3}[os.environ.get("SIGNOFF_CAP", "typ") or "typ"]
-    perimeter = 40e-12
-    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * density * capacitance)) / (2 * density)
-    return side
 
 
 # Block measurements at the corner
@@ -244,40 +196,6 @@ def filter_values(workdir):
     from benches import model
     r1, c1, c2 = model.filter_values(workdir)
     return {"r1": r1, "c1": c1, "c2": c2}
-
-
-def echoed(log, key):
-    """A value that a deck echoed as 'key value'."""
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] == key:
-            try:
-                return float(words[1])
-            except ValueError:
-                break
-    raise LoopError(f"the deck did not echo {key}")
-
-
-def converter_input(workdir, priority=spice.SHORT):
-    """Input capacitance of one converter pin at 4 GHz, driven differentially at the divider's common mode."""
-    lines = ["* loop bench, converter input", spice.include_lines(), "Vdd vdd 0 {vdd}",
-             bias_instance("vdd", {2: "ib_div"}),
-             "Vckp ckp 0 0", "Vckn ckn 0 0",
-             "xdiv vdd 0 ckp ckn ip in qp qn ib_div div2_cml",
-             "Ecmp cmp 0 ip 0 1", "Ecmn cmn 0 in 0 1",
-             "Vinp inp cmp dc 0 ac 1", "Vinn inn cmn dc 0 ac 1 180",
-             instance("xconv", "qconv", {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "inn", "O": "out",
-                                         "OB": "outb"}),
-             "xsample out 0 cap_cmim w=4.44e-6 l=4.44e-6 m=1",
-             "xsampleb outb 0 cap_cmim w=4.44e-6 l=4.44e-6 m=1",
-             ".control", "ac lin 1 4e9 4e9", "let cin = -im(i(vinp)) / (2 * pi * 4e9)",
-             "echo converter_input $&cin", ".endc", ".end"]
-    log, _ = simulate("\n".join(lines) + "\n", workdir, "converter_input", priority=priority)
-    value = echoed(log, "converter_input")
-    if not 1e-15 < value < 500e-15:
-        raise LoopError(f"converter input {value * 1e15:.1f} fF is not plausible")
-    print(f"loop: converter input {value * 1e15:.1f} fF a pin at 4 GHz", flush=True)
-    return value
 
 
 def front_loads(workdir, level, priority=spice.SHORT):
@@ -406,7 +324,7 @@ def fit_oscillator(wells, freqs, centre):
 
 # Loop decks
 
-def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscillator=None, side=None, loads=None):
+def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscillator=None, load=None, loads=None):
     """A whole-loop deck: all transistors, or the behavioural clock on the transistor front end.
 
     loads, from front_loads, stand in for the blocks that the behavioural deck leaves out.
@@ -448,7 +366,7 @@ def deck(title, kind, band, stop, ref_delay, ref_period, release, saves, oscilla
     if kind == "transistors":
         lines += band_ties(band, "vdd_logic")
         lines += [f"xpll vdd_bias vdd_vco vdd_div vdd_fb vdd_pump vdd_lane 0 {PINS} pll_core "
-                  f"load_side={side:.4e}", START_IC]
+                  f"load_side={load.side:.4e} load_length={load.length:.4e}", START_IC]
     elif kind == "clock_model":
         if loads is None:
             raise ValueError("the behavioural deck needs the measured loads of the blocks it leaves out")
@@ -511,7 +429,7 @@ def overlap_width(time_points, up, down, threshold):
     return float(np.median(widths))
 
 
-def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spice.LONG, loads=None):
+def pre_run(workdir, kind, band, level, oscillator=None, load=None, priority=spice.LONG, loads=None):
     """Pump held and preset on: reference chain delay, FB phase and VCO frequency before release.
 
     level is the preset level from the pump bench's deck, the operating point's first guess of VCTRL.
@@ -523,7 +441,7 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spi
     stop = PRESET_TIME + nominal + 1e-9
     name = f"pre_{kind}"
     text = deck(f"lisle-quad loop pre-run, {kind}", kind, band, stop, 1e-9, nominal, None, saves,
-                oscillator, side, loads)
+                oscillator, load, loads)
     first = FIRST_SETTING.get(corner_name()) if kind == "transistors" else None
     if first is not None and level is not None:
         first = (first[0], first[1].format(level=level))
@@ -577,7 +495,7 @@ def pre_run(workdir, kind, band, level, oscillator=None, side=None, priority=spi
     return result
 
 
-def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=None, side=None,
+def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=None, load=None,
              priority=spice.LONG, power=False, loads=None):
     """Release the loop with the reference leading FB by start_error, and measure each cycle."""
     ref_period = N_DIVIDE / pre["f_vco"]
@@ -593,7 +511,7 @@ def main_run(workdir, label, kind, band, pre, cycles, start_error, oscillator=No
     print(f"loop: {label}: reference {1 / ref_period / 1e6:.4f} MHz, {cycles} cycles, "
           f"stop {stop * 1e9:.1f} ns", flush=True)
     text = deck(f"lisle-quad loop, {label}", kind, band, stop, ref_delay, ref_period, PRESET_TIME, saves,
-                oscillator, side, loads)
+                oscillator, load, loads)
     simulate(text, workdir / label, label, priority=priority, level=pre["level"], first=pre["setting"])
     wave = spice.read_table(workdir / label / "waves.txt", ["time"] + saves)
 
@@ -735,7 +653,7 @@ def bench(workdir, runs, band_choice):
         preset = pool.submit(preset_level, workdir / "blocks")
         currents = pool.submit(lambda: pump_currents(workdir / "blocks", preset.result()))
         passives = pool.submit(filter_values, workdir / "blocks")
-        converter = pool.submit(converter_input, workdir / "blocks", chain)
+        lane_load = pool.submit(pins.measure, workdir / "blocks", "qconv", chain)
 
         def band_job():
             low, high = CLAMPS
@@ -763,9 +681,8 @@ def bench(workdir, runs, band_choice):
 
         well = pool.submit(well_job)
         table = pool.submit(lambda: vco_table(workdir / "blocks", band.result()))
-        side = pool.submit(lambda: load_side(converter.result()))
         pre = pool.submit(lambda: pre_run(workdir, "transistors", band.result(), preset.result(),
-                                          side=side.result(), priority=chain))
+                                          load=lane_load.result(), priority=chain))
 
         def model_for(pre_result, overlap=None):
             wells, freqs = table.result()
@@ -778,11 +695,11 @@ def bench(workdir, runs, band_choice):
             sequencer = pool.submit(lambda: sequencer_power(workdir / "blocks", band.result()))
             jobs["forty"] = pool.submit(lambda: main_run(workdir, "forty", "transistors", band.result(),
                                                          pre.result(), LONG_CYCLES, LONG_START,
-                                                         side=side.result(), priority=chain, power=True))
+                                                         load=lane_load.result(), priority=chain, power=True))
         if "ten" in runs:
             jobs["ten"] = pool.submit(lambda: main_run(workdir, "ten", "transistors", band.result(),
                                                        pre.result(), SHORT_CYCLES, SHORT_START,
-                                                       side=side.result(), priority=spice.LONG))
+                                                       load=lane_load.result(), priority=spice.LONG))
 
         # Settling run with the fitted behavioural clock
         def oscillator_job():

@@ -364,7 +364,7 @@ def pump_currents(workdir, vdd, level):
 def divider_delay(workdir, vdd):
     # The divider swings as the quad bench drives it: from the VCO cells' least swing at this corner
     data = quad.simulate(DELAY_HZ, workdir, quad.vco_drive(Path(workdir) / "vco", vdd)["edges"],
-                         quad.lane_pin_side(workdir))
+                         quad.lane_pin_load(workdir))
     delay = quad.divider_delay(data, vdd)
     print(f"model: divider chain delay {delay * 1e12:.1f} ps at {DELAY_HZ / 1e9:.2f} GHz", flush=True)
     return float(delay)

@@ -688,8 +688,8 @@ def cycle_bounds(skip, cycles):
 
 
 def offset_run(primers, vdd, well, setup, vco_on, name, priority=spice.SHORT):
-    """FB lag of zero net charge at one control voltage, the effective pump current, the PHERR margin
-    and the run's data.
+    """FB lag of zero net charge at one control voltage, the effective pump current, the PHERR margin,
+    and the run's data with the cycle bounds that its charges were taken over.
 
     FB lags REF by 0 or OFFSET_LAG in the order of LAG_ORDER. With the VCO running, every cycle's charge
     is taken between the VCO's rising edges nearest its bounds, so the ripple's charge on the cp's
@@ -711,7 +711,7 @@ def offset_run(primers, vdd, well, setup, vco_on, name, priority=spice.SHORT):
     margin = pherr_margin(data, vdd, setup, skip, skip + cycles)
     print(f"pump: offset at {well:.3f} V: charge a cycle " + " ".join(f"{q * 1e15:+.2f}" for q in charges)
           + f" fC; zero at {offset * 1e12:+.2f} ps, effective Icp {slope * 1e6:.1f} uA", flush=True)
-    return offset, slope, margin, data
+    return offset, slope, margin, (data, bounds)
 
 
 def well_current(data, bounds):
@@ -909,8 +909,7 @@ def running_offset(primers, vdd, setup, well):
     """Offset run with the VCO running at one well: the lock point's offset, the PHERR margin and the
     ripple's trough. The well's current is read in the same run over the same whole cycles."""
     name = f"offset_{well * 1000:.0f}mv"
-    offset, slope, margin, data = offset_run(primers, vdd, well, setup, True, name, spice.LONG)
-    bounds = measure.nearest_edges(vco_edges(data, name), cycle_bounds(RUNNING_SKIP, RUNNING_CYCLES))
+    offset, slope, margin, (data, bounds) = offset_run(primers, vdd, well, setup, True, name, spice.LONG)
     current = well_current(data, bounds)
     locked = lock_offset(offset, slope, current)
     print(f"pump: lock point at {well:.3f} V: well current {current * 1e9:.1f} nA adds "

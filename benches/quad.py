@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import converter, loop, vco  # noqa: E402
-from lisle import measure, spice  # noqa: E402
+from benches import converter, feedback_seeds, vco  # noqa: E402
+from lisle import measure, pins, spice  # noqa: E402
 
 FREQUENCIES_HZ = (7.84e9, 8.16e9)
 MISMATCH_HZ = 8.16e9
@@ -55,32 +55,21 @@ SEARCH_DRIVE = {7.2e9: (min(vco.WELLS), 63), 8.75e9: (max(vco.WELLS), 0)}
 ROUTE_ENDS = ["ip_l0", "in_l0", "qp_l0", "qn_l0"]
 
 # Lane 0's converter outputs and both of the feedback converter's
-CONVERTER_OUTPUTS = ["oi", "oq", "oib", "oqb", "fb4g", "fb4gb"]
+CONVERTER_OUTPUTS = ["oi", "oq", "oib", "oqb", "fb4g"]
 
-SIGNALS = ["outp", "outn", "ip", "in", "qp", "qn", "oi", "oq", "oib", "oqb", "fb4g", "fb4gb",
+SIGNALS = ["outp", "outn", "ip", "in", "qp", "qn", "oi", "oq", "oib", "oqb", "fb4g",
            "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"] + ROUTE_ENDS
 SUPPLIES = {"div2": "vdiv", "lane": "vlane", "fb": "vfb"}
 
-ROUTES = """\
-* Trunk section, 75 um of upper metal between two taps
-.subckt trunk_section A B
-Cw_near A 0 7.5f
-Rw A B 7.5
-Cw_far B 0 7.5f
-.ends trunk_section
-
-* Converter inputs of a lane that is not simulated, one pin a node, sized from the pin's measured load
-.subckt lane_load P N VSS side=3.6e-6
-XCP P VSS cap_cmim w={side} l={side} m=1
-XCN N VSS cap_cmim w={side} l={side} m=1
-.ends lane_load
-"""
+# Converter of every lane, whose pins stand in for lanes 1 to 3, and the feedback path's converter
+LANE_CONVERTER = "qconv"
+FEEDBACK_CONVERTER = "qconv_fb"
+DUMMY_CONVERTER = "qconv_dummy"
 
 DECK = """\
 quad bench at {frequency_ghz} GHz
 {includes}
 
-{routes}
 * Supplies, one a block
 vdiv vdd_div 0 {{vdd}}
 vlane vdd_lane 0 {{vdd}}
@@ -99,12 +88,9 @@ xbias vdd_bias 0 vdd_bias vref vdd_bias vdd_bias ib_div ib_fb ib_dummy ib_lane b
 
 * Divider and its feedback path
 xdiv2 vdd_div 0 outp outn ip in qp qn ib_div div2_cml
-xfbconv vdd_fb 0 ip in fb4g fb4gb qconv
-xdummy vdd_fb 0 qp qn dummy4g dummy4gb qconv
+xfbconv vdd_fb 0 ip in fb4g qconv_fb
+xdummy vdd_fb 0 qp qn qconv_dummy
 Cw_fb4g fb4g 0 4f
-Cw_fb4gb fb4gb 0 4f
-Cw_dummy dummy4g 0 4f
-Cw_dummyb dummy4gb 0 4f
 xdiv16 vdd_fb 0 fb4g rstb fb tspc_div16
 
 * Feedback load: PFD and half-rate flop clock pins, 50 um of wire
@@ -134,16 +120,16 @@ wrdata {table} {vectors}
 """
 
 
-def trunk(side):
-    """Trunk sections from the divider to lane 0, and the pins of lanes 1 to 3, side as lane_load takes it."""
+def trunk(load):
+    """Trunk sections from the divider to lane 0, and the pins of lanes 1 to 3 as the lane load given."""
     lines = []
     for lane in range(3, -1, -1):
         for wire in ("ip", "in", "qp", "qn"):
             near = wire if lane == 3 else f"{wire}_l{lane + 1}"
             lines.append(f"xr{wire}{lane} {near} {wire}_l{lane} trunk_section")
     for lane in range(1, 4):
-        lines.append(f"xli{lane} ip_l{lane} in_l{lane} 0 lane_load side={side:.4e}")
-        lines.append(f"xlq{lane} qp_l{lane} qn_l{lane} 0 lane_load side={side:.4e}")
+        lines.append(f"xli{lane} ip_l{lane} in_l{lane} 0 lane_load {load.parameters()}")
+        lines.append(f"xlq{lane} qp_l{lane} qn_l{lane} 0 lane_load {load.parameters()}")
     return "\n".join(lines)
 
 
@@ -185,9 +171,9 @@ def vco_drive(workdir, vdd, search=False, least_only=False):
     return drive
 
 
-def lane_pin_side(workdir):
-    """Side of the cap_cmim that stands for one converter pin of an unsimulated lane, measured at this corner."""
-    return loop.load_side(loop.converter_input(Path(workdir) / "pins"))
+def lane_pin_load(workdir):
+    """The series rppd and cap_cmim that stand for one converter pin of an unsimulated lane at this corner."""
+    return pins.measure(Path(workdir) / "pins", LANE_CONVERTER)
 
 
 def frequencies():
@@ -195,14 +181,13 @@ def frequencies():
     return (MISMATCH_HZ,) if os.environ.get("SIGNOFF_SEED") else FREQUENCIES_HZ
 
 
-def simulate(frequency, workdir, amplitude, side, stop=STOP, label=None):
+def simulate(frequency, workdir, amplitude, load, stop=STOP, label=None):
     label = label or f"{frequency / 1e6:.0f}"
     table = workdir / f"quad_{label}.txt"
     vectors = [f"v({name})" for name in SIGNALS] + [f"i({source})" for source in SUPPLIES.values()]
     deck = DECK.format(frequency_ghz=f"{frequency / 1e9:.2f}", includes=spice.include_lines("spice/lane.spice"),
-                       routes=ROUTES,
                        frequency=f"{frequency:.6g}", amplitude=f"{amplitude:.3g}", reset_release=f"{RESET_RELEASE:.3g}",
-                       reset_end=f"{RESET_RELEASE + 50e-12:.3g}", trunk=trunk(side),
+                       reset_end=f"{RESET_RELEASE + 50e-12:.3g}", trunk=trunk(load),
                        stop=f"{stop:.3g}", max_step=f"{MAX_STEP:.3g}", table=table.name,
                        vectors=" ".join(vectors))
     print(f"quad: simulating {label}, {frequency / 1e9:.2f} GHz at {amplitude:.2f} V a side\n", end="", flush=True)
@@ -361,22 +346,31 @@ def main():
         drive = vco_drive(workdir / "vco", vdd, searching, least_only=bool(seed))
         print(f"quad: VCO swing {drive['edges']:.3f} V a side at the band edges (VCO cells at this corner)",
               flush=True)
-        side = lane_pin_side(workdir)
+        load = lane_pin_load(workdir)
         extra = {}
-        with ThreadPoolExecutor(max_workers=5) as pool:
-            runs = {f: pool.submit(simulate, f, workdir, drive["edges"], side) for f in chosen}
+        with ThreadPoolExecutor(max_workers=9) as pool:
+            runs = {f: pool.submit(simulate, f, workdir, drive["edges"], load) for f in chosen}
             if not seed and not phases_only:
                 # The stopped check has no clock at all
-                extra["stopped"] = pool.submit(simulate, MISMATCH_HZ, workdir, 0.0, side, STOPPED_STOP, "stopped")
+                extra["stopped"] = pool.submit(simulate, MISMATCH_HZ, workdir, 0.0, load, STOPPED_STOP, "stopped")
 
                 # A mismatch sample's own models already draw the converters, so the deck runs only here, on
                 # the route's waveform at lane 0 from the upper band edge's run
                 extra["converter"] = pool.submit(
                     lambda: converter.run(workdir / "converter", route_period(runs[MISMATCH_HZ].result())))
+
+                # The dummy must load Q as the feedback converter loads I
+                for cell in (FEEDBACK_CONVERTER, DUMMY_CONVERTER):
+                    extra[cell] = pool.submit(pins.admittances, workdir / "pins", cell)
             if searching:
                 for frequency in SEARCH_HZ:
-                    extra[frequency] = pool.submit(simulate, frequency, workdir, drive[frequency], side,
+                    extra[frequency] = pool.submit(simulate, frequency, workdir, drive[frequency], load,
                                                    SEARCH_STOP)
+
+                # Feedback paths with the kit's mismatch on the divider's I output of the top search run
+                top = extra[max(SEARCH_HZ)]
+                extra["seeds"] = pool.submit(
+                    lambda: feedback_seeds.run(workdir / "seeds", top.result(), FEEDBACK_CONVERTER))
             runs = [(f, job.result()) for f, job in runs.items()]
             extra = {key: job.result() for key, job in extra.items()}
         figures = {}
@@ -391,11 +385,26 @@ def main():
                     print(f"quad: converter deck: {data['conv_miss']}", flush=True)
                 else:
                     figures.update(data)
+            elif key == "seeds":
+                figures.update(data)
+            elif key == FEEDBACK_CONVERTER:
+                continue
+            elif key == DUMMY_CONVERTER:
+                difference = pins.difference_pct(data, extra[FEEDBACK_CONVERTER])
+                print(f"quad: dummy pins against the feedback converter's: capacitance "
+                      f"{difference['capacitance']:+.2f} %, conductance {difference['conductance']:+.2f} %",
+                      flush=True)
+                figures["dummy_pin_capacitance_pct"] = difference["capacitance"]
+                figures["dummy_pin_conductance_pct"] = difference["conductance"]
             else:
                 searched[key] = search_count(key, data, vdd)
                 figures[f"search_count_err_{key / 1e6:.0f}"] = searched[key]
+                swing = feedback_seeds.pin_swing(data)
+                print(f"quad: {key / 1e9:.2f} GHz, feedback converter pins swing {swing:.3f} V p-p a side",
+                      flush=True)
+                figures[f"fb_pin_swing_{key / 1e6:.0f}_v"] = swing
                 figures.update(output_levels(data, f"{key / 1e6:.0f}", SEARCH_STOP - WINDOW, SEARCH_STOP))
-    except (spice.SimulationError, loop.LoopError, ValueError, KeyError) as error:
+    except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"quad: failed: {error}", flush=True)
         return 1
 

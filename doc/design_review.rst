@@ -467,11 +467,15 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
        whose bits stay put, and the settling run's control window, half-rate flops, VCO bias and logic
        inputs.
      - Serious: CI.
-     - The sequencer is its own leaf (``bank_seq``). Runs whose bits never change simulate ``vco_held``,
-       whose gates kit tie cells hold at the sequencer's settled levels; the VCO bench's bit-clearing run and
-       the model bench's tuning run keep the sequencer. The settling run's front leaves out the blocks that
-       only feed the logic and loads their nets with the input loads that the loop bench measures at its
-       corner. The power row adds the sequencer's static draw from its own run.
+     - The sequencer is its own leaf (``bank_seq``), apart from the gate drivers (``bank_drv``). Runs whose
+       bits never change simulate ``vco_held``, in which the bank drivers take each bit itself where the
+       sequencer's delayed copies would have settled to it, so the idle delay chain is left out. The drivers
+       stay because their low output impedance loads the bank's gates. With the gates on kit tie cells
+       instead, band 0 ran 540 ppm fast in a hand run at tt (schematic), so that scheme was dropped (failure
+       note: bank gates held by tie cells in the runs whose bits never change). The VCO bench's bit-clearing
+       run and the model bench's tuning run keep the sequencer. The settling run's front leaves out the
+       blocks that only feed the logic and loads their nets with the input loads that the loop bench
+       measures at its corner. The power row adds the sequencer's static draw from its own run.
      - ``.ci/run``'s CPU sum (14 719 s in 2222 s in the clean-clone CI run of 99fc562, 20 263 s in 2997 s
        before); the CI-time note's comparisons, where the cut settling front moves the trajectory by up to
        0.56 ps a cycle (open, ``settle_front_match``); ``tests/test_vco_bench.py``, ``tests/test_loop.py``.
@@ -533,3 +537,189 @@ of a clean-clone check of it and ran short decks of their own at one corner. The
        0.252 / 0.213 / 0.235° (clean-clone CI run of 3922af6), because the converter turns the divider's
        residual common mode into skew (open, ``quadrature_systematic``); ``route_swing`` and the converters'
        levels are met at every corner there.
+
+Review after the converter that decides at the route's mean
+-----------------------------------------------------------
+
+This review read revision 1641b52 (the quadrature path with its model cards and layout scripts, the claims,
+the benches, CI and the set-up on a fresh machine), ran short decks of its own, one ngspice each at one corner,
+and read the logs of a clean-clone check of the same revision. Rows SR-1 to SR-7 are its findings. The figures
+in the failing cases come from those decks and logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - When the route's clock stops (a dead VCO, start-up, a stopped tank), the AC-coupled converter does not
+       rest at a rail. Its outputs give a few more pulses and then creep to 0.58 to 0.62 V, or 0.46 to 0.72 V
+       with mismatch (tt and ss_hot), and each crosses VDD/2 once more 1 to 18 ns after the stop, within
+       about 120 mV of the next stage's threshold on a high-gain chain. A stopped cell still draws 1.47 mW
+       against 2.44 mW running. A 250 MHz square wave is followed cleanly.
+     - Serious for ``lane_pulse`` and the lane gate.
+     - Not built yet. The lane gate forces its output from a static, synchronised enable that is combined
+       after the converter, its gating stage taking the place of the converter's last inverter so that the
+       sampler load is driven once. It closes while the clock still runs and reopens only after several clean
+       cycles (SR-8 to SR-10 refine this).
+     - The gate bench, which is not built yet: clock stop and restart, enable, disable and reference loss at
+       every corner, with mismatch seeds on the converter. Open: ``lane_gate``, ``pll:spec:lane_pulse``.
+   * - SR-2
+     - The record behind the quadrature row's out-of-reach state gave a wrong cause. The PDK draws ΔL (2 nm
+       σ) and ΔW (4 nm σ) as absolute values an instance, besides the ΔVT and mobility terms that scale with
+       1/√(m·W·L). An edge spreads by the stage delay times about 2 % per 2 nm at L 0.13 µm (0.86 % at
+       0.2 µm), almost all of it from the PMOS of the rising edge, so the spread does fall with width and
+       length. One inverter into 42 fF spreads 0.45 / 0.31 / 0.23 ps at 6/12, 12/24 and 24/48 µm (L 0.13 µm)
+       and 0.19 ps at 12/36 µm with its PMOS at L 0.2 µm (100 instances). Within the power row's 1.2 mW an
+       output the floor is about 0.45 to 0.55 ps an output, a median worst of 20 samples of 2.7 to 3.0°,
+       which passes in under 3 % of seed sets (55 % at 0.29 ps). The converter's 1.43 ps, with every PMOS at
+       L 0.13 µm, is about three times that floor.
+     - Serious: the row's record.
+     - The locked rows ``quadrature`` and ``quadrature_drawn`` carry the records of the three converters
+       tried as out of reach. The converter's failure notes (converter deciding at the route's mean, converter
+       edge spread above 0.29 ps) give the PDK's draw and the arithmetic above. The rising-edge stages get
+       their PMOS at L 0.2 µm later, once the specification stands.
+     - The single-inverter bench ``make inverter-spread`` (``benches/inverter_spread.py``) and the converter
+       harness of 20 instances ``make converter-harness`` (``benches/converter_harness.py``); quad bench,
+       ``converter_edge_sigma`` and the 20 quadrature samples.
+   * - SR-3
+     - The band search at ss_hot had no mismatch run. The quad bench ran its search extremes without
+       mismatch and its samples at tt and 8.16 GHz only. Twenty extracted feedback converters, each clocking a
+       divide-by-16 at ss_hot and 4.375 GHz, all counted 16 at 0.5 V p-p a side, but at 0.4 V p-p 8 of the 20
+       outputs fell short of 10 and 90 % of the supply and one divider counted 22 clocks in a period while its
+       converter settled. The feedback converter's pin swing at 8.75 GHz and ss_hot was not printed.
+     - Serious: coverage of the search.
+     - The quad bench prints the feedback converter's pin swing at both search extremes, and runs five
+       feedback paths (feedback converter and divide-by-16) with the PDK's mismatch at ss_hot and 8.75 GHz
+       (``benches/feedback_seeds.py``).
+     - Quad bench at ss_hot, row ``search_mismatch`` (figure ``quad.fbseed_count_err``), and its pin swing
+       at both search extremes.
+   * - SR-4
+     - ``route_swing`` at ss_hot (0.519 V) was met only because lanes 1 to 3 were bare capacitors, while the
+       converter pin also has 148 to 152 µS of conductance at 4 GHz beside its 17.6 to 18.2 fF. With real
+       lanes at the taps the route swings 0.4971 V, and with a series model of 630 Ω and 20.1 fF 0.4988 V,
+       against 0.5 V. The converter deck then replays a route about 4 % too large.
+     - Serious: a met row on a lossless load.
+     - Lanes 1 to 3 are a series R-C of rppd and cap_cmim, set from both parts of the pin admittance that
+       the bench measures at its corner, in ``pll_core`` and the quad bench alike.
+     - Quad bench, ``route_swing`` at ss_hot; the converter deck, which replays that route.
+   * - SR-5
+     - On a stock Debian machine ``python3`` is the system's 3.13, which refuses ``pip install`` outside a
+       virtual environment (PEP 668), so ``.ci/run``, ``make setup``, ``make loop`` and ``make check`` all
+       stopped before building anything. The time report's trap was set after the install, magic and netgen,
+       which ``signoff`` calls, were not in the tool check, the README asked for Python 3.11, and cocotb was
+       not pinned although the logic bench needs version 2.
+     - Blocker for the first command on a fresh machine.
+     - ``make setup`` and ``.ci/run`` build a virtual environment under ``build/`` (with apt's
+       ``python3-venv`` where it is missing) and put its ``bin`` first on PATH, because the benches call
+       ``python3`` by name. The tool check includes magic, netgen, KLayout and OpenROAD, the packages'
+       major versions are pinned, and the time report's trap is set before the install.
+     - ``.ci/run`` with the system's ``python3`` and an empty HOME, as CI runs it.
+   * - SR-6
+     - The power row will not hold once the gates are in. The 46.74 mW at tt leave 1.26 mW for four lane
+       gates and the logic (0.6 mW planned), and a gate stage that drives the sampler load after the
+       converter's own output inverter adds about 0.25 mW a phase, about 4 mW in all, so about 51 mW. The
+       feedback path takes 4.53 mW where the plan gave 1.2 mW. Its dummy converter, which only has to load the
+       Q route as the feedback converter loads I, carries two whole inverter chains, and the feedback
+       converter's chains are sized for a sampler that they do not drive.
+     - Serious: the binding row at risk.
+     - The gate takes the place of the converter's output stage (SR-1, not built yet). The feedback
+       converter ``qconv_fb`` has no OB chain, a passive replica of that chain's load in its place, and an O
+       chain sized for the divide-by-16. The dummy ``qconv_dummy`` keeps the converter's input (SR-13). Both
+       are leaves of their own, schematic and not drawn.
+     - Quad bench, ``fb_power`` (row ``feedback_power``, at most 2.0 mW at tt); the loop bench's power row.
+       The gates' share waits for the gate (SR-11).
+   * - SR-7
+     - The QR-4 row above still said that the held VCO's gates sit on kit tie cells, the scheme that was
+       dropped. The README's figures on joining the extracted fingers (11 % more gate-drain capacitance, a
+       quad bench five times slower) named no run. ``well_diode_placement`` was marked as a fault of
+       ``signoff``, although the PDK gives ``ddnwpsub``, a part of its ``isolbox``, no symbol and ``signoff``
+       accepts ``isolbox``. ``control_floor`` cited an older run than the README.
+     - Minor.
+     - QR-4 says what ``vco_held`` does, the finger-join figures are removed from the README, the open item
+       ``well_diode_placement`` gives the n-well junction as a hand estimate in the ``vco`` level, and
+       ``pll:spec:control_floor`` cites the run that the README's table names.
+     - The QR-4 row; the README's section on the drawn cells; the open items ``well_diode_placement`` and
+       ``pll:spec:control_floor``.
+
+Review of plan revision 5
+-------------------------
+
+Revision 5 of the plan takes up SR-1 to SR-7. Its review read it against the specification and ran small decks:
+a gate of kit cells at ss_hot and ff_cold, the 2-input output stage with 40 and 120 mismatch instances, the
+converter's pin with and without its chains at three corners, and the quad deck with a dummy that keeps only
+its input. The plan's gate rows were amended from SR-8 to SR-11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-8
+     - The enable reaches the gating stage while the phase is high. With two kit flops on CKI, four kit
+       latches chained I, Q, Ib, Qb (62.5 ps apart) and a NOR stage into 42 fF, driven by ideal 4 GHz clocks
+       with 25 ps edges, the synchroniser's output at ss_hot comes 214 ps after CKI and the I latch's 92 to
+       119 ps into I's 125 ps high half, a pulse of 43.0 ps (17 %). At ff_cold the Q latch changes 47 to 66 ps
+       after CKI while Q rises at 62.5 ps, giving pulses of 28.2 to 37.3 ps (11 to 15 %). At 4 GHz the
+       synchroniser has about 36 ps left to resolve at ss_hot.
+     - Blocker for ``lane_pulse`` as first planned.
+     - Not built yet. The synchroniser runs at a low rate with one retime a phase, and each latch's clock to
+       output plus the enable pin stays well under 62.5 ps at ss_hot (the project's own fast latches, or
+       latches clocked from an earlier node of the chain).
+     - The gate bench, which is not built yet: the enable's arrival swept across a cycle at every corner.
+   * - SR-9
+     - "A NAND or NOR" with a latch transparent in the phase's low half does not work for the NAND. A NAND
+       held high must change its enable while its output is high, so that pairing cuts the low pulse (98.1 ps,
+       39 %, at tt after the enable, and anywhere from 0 to 50 % by the enable's arrival).
+     - Serious.
+     - Not built yet. A NOR held low with its latch transparent while the phase is low (or a NAND with its
+       latch transparent while the phase is high), stated once for every phase.
+     - The gate bench, which is not built yet.
+   * - SR-10
+     - On a stopped route the gate cannot close while the clock still runs. lor is computed on clk_fb2,
+       vco_dead follows 8 cycles of reference/2 without a feedback beat, and lane_en falls 80 to 100 ns after
+       the stop, while the converter's last crossing comes 1 to 18 ns after it. The falling enable then waits
+       on the stopped CKI, and the first pulses of a restart pass.
+     - Serious for the clock-stop case of SR-1.
+     - Not built yet. A missing-pulse detector on the lane's clock closes the gate without the clock and holds
+       it until the synchronised enable has counted clean cycles.
+     - The gate bench, which is not built yet: clock stop and restart.
+   * - SR-11
+     - A gate of kit cells adds 0.18 mW a lane for two flops at 4 GHz, 0.29 mW for four kit latches (their
+       clock pins not counted) and 0.12 (NAND) to 0.18 mW (NOR) an output for a 2-input stage into the
+       sampler load, so 49.2 to 50.1 mW at tt after the feedback path's savings, against 48 mW. The 2-input
+       output stage also adds about 10 ps of rise delay and moves the rising-edge σ of the last two stages
+       from 0.664 to 0.77 to 0.82 ps (120 instances, suggestive only).
+     - Serious: the binding row.
+     - Not built yet. The gate has a budget of 0.35 mW a lane (gating one or two stages earlier, the project's
+       own latches, a low-rate synchroniser), and the lane converters give back the rest if needed.
+     - The loop bench's power row with the gates in it, once the gate is built.
+   * - SR-12
+     - Splitting the converter into a gated lane converter, a feedback converter and a dummy changes what is
+       drawn and signed off. One layout cell, both configurations, the quad and lane decks and the pin deck
+       all name ``qconv``, and if the gating stage left the drawn cell, the quadrature rows would no longer
+       extract the whole edge path.
+     - Serious.
+     - The lane converter stays the drawn cell ``qconv`` in both configurations. The feedback converter
+       ``qconv_fb`` and the dummy ``qconv_dummy`` are leaves of their own, listed as not drawn, and each pin
+       measurement measures its own variant.
+     - The divider's configuration and the quad bench, which hold the drawn ``qconv`` in every lane.
+   * - SR-13
+     - A dummy that keeps only its input reads 5.2 % more capacitance and 7.3 % more conductance than a whole
+       converter at tt (18.98 against 18.04 fF, 159.9 against 149.0 µS, and 0.64 and 1.25 fF more at ss_hot
+       and ff_cold), because its drains swing 0.809 V instead of 0.622 V. The quad deck then puts Q 0.15°
+       late (error 0.248 to 0.350° at tt, 0.235 to 0.336° at ff_cold).
+     - Minor.
+     - The dummy keeps the first coupling capacitors on its drains with a passive stand-in for the first
+       inverter's input, so that its pin matches the feedback converter's.
+     - The quad bench prints the pin capacitance and conductance at 4 GHz of ``qconv_fb`` and
+       ``qconv_dummy``, rows ``dummy_pin_capacitance`` and ``dummy_pin_conductance`` (at most 2 % apart);
+       ``quadrature_corners``.

@@ -50,6 +50,38 @@ def drawn_netlists():
     return {entry["name"]: entry["extracted"] for entry in config.get("cell", []) if entry.get("extracted")}
 
 
+def bench_environment(bench, corner, workdir):
+    """Header and cells of a bench at one corner, written to workdir as a hand run writes them, and the
+    SIGNOFF_ variables that point a bench's functions at them."""
+    header, settings = corner_header(corner)
+    cells, _ = bench_cells(bench)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "header.spice").write_text(header)
+
+    # Take each drawn cell's extracted netlist, as signoff does
+    drawn = drawn_netlists()
+    netlist = [f"* cells of bench {bench}"]
+    for cell in cells:
+        path = ROOT / drawn.get(cell, f"build/netlist/{cell}.spice")
+        if not path.is_file():
+            raise SystemExit(f"missing {path}: run make netlists extracted")
+        netlist.append(path.read_text())
+    (workdir / "cells.spice").write_text("\n".join(netlist))
+
+    return {"SIGNOFF_HEADER": str(workdir / "header.spice"),
+            "SIGNOFF_NETLIST": str(workdir / "cells.spice"),
+            "SIGNOFF_DIR": str(workdir),
+            "SIGNOFF_CORNER": corner,
+            "SIGNOFF_PROCESS": settings["process"],
+            "SIGNOFF_VDD": str(settings["vdd"]),
+            "SIGNOFF_TEMP": str(settings["temp"]),
+            "SIGNOFF_RES": settings.get("res", "typ"),
+            "SIGNOFF_CAP": settings.get("cap", "typ"),
+            "SIGNOFF_HBT": settings.get("hbt", "typ"),
+            "SIGNOFF_SEED": ""}
+
+
 def main():
     parser = argparse.ArgumentParser(description="run a command bench by hand at one corner")
     parser.add_argument("bench")

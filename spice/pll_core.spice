@@ -1,20 +1,5 @@
 * lisle-quad PLL core
 
-* Trunk section between two lane taps, one wire
-* 75 um of upper metal at the kit's estimate of 0.2 fF/um and 0.1 ohm/um.
-.subckt trunk_section A B
-Cw_near A 0 7.5f
-Rw A B 7.5
-Cw_far B 0 7.5f
-.ends trunk_section
-
-* Converter inputs of a lane that is not simulated, one converter pin a node. The loop bench sets the
-* side from the converter's measured input capacitance.
-.subckt lane_load P N VSS side=3.6e-6
-XCP P VSS cap_cmim w={side} l={side} m=1
-XCN N VSS cap_cmim w={side} l={side} m=1
-.ends lane_load
-
 * Bias, phase detector, pump, filter, control window and half-rate clocks
 .subckt pll_front VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF VREF
 + VCTRL PHERR CLK_REF2 CLK_FB2 IB_VCO IB_DIV IB_FB IB_DUMMY IB_LANE
@@ -44,16 +29,13 @@ xtfff VDD_PUMP VSS FB DIV_RSTB CLK_FB2 tff
 
 * Divide by 2, feedback path and lanes
 .subckt clock_tree VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV
-+ FB IP IN QP QN OI OQ OIB OQB load_side=3.6e-6
++ FB IP IN QP QN OI OQ OIB OQB load_side=4.6e-6 load_length=2e-6
 xdiv2 VDD_DIV VSS OUTP OUTN IP IN QP QN IB_DIV div2_cml
 
 * Feedback converter on I, its dummy on Q
-xfbconv VDD_FB VSS IP IN FB4G FB4GB qconv
-xdummy VDD_FB VSS QP QN DUMMY4G DUMMY4GB qconv
+xfbconv VDD_FB VSS IP IN FB4G qconv_fb
+xdummy VDD_FB VSS QP QN qconv_dummy
 Cw_fb4g FB4G VSS 4f
-Cw_fb4gb FB4GB VSS 4f
-Cw_dummy DUMMY4G VSS 4f
-Cw_dummyb DUMMY4GB VSS 4f
 xdiv16 VDD_FB VSS FB4G DIV_RSTB FB tspc_div16
 
 * One trunk a phase wire. The core sits at one end of the four lanes and each lane's converters sit
@@ -80,12 +62,12 @@ xrqn0 QN_L1 QN_L0 trunk_section
 xlane0 VDD_LANE VSS IP_L0 IN_L0 QP_L0 QN_L0 OI OQ OIB OQB lane
 
 * Lanes 1 to 3: converter inputs at their taps
-xli1 IP_L1 IN_L1 VSS lane_load side={load_side}
-xlq1 QP_L1 QN_L1 VSS lane_load side={load_side}
-xli2 IP_L2 IN_L2 VSS lane_load side={load_side}
-xlq2 QP_L2 QN_L2 VSS lane_load side={load_side}
-xli3 IP_L3 IN_L3 VSS lane_load side={load_side}
-xlq3 QP_L3 QN_L3 VSS lane_load side={load_side}
+xli1 IP_L1 IN_L1 VSS lane_load side={load_side} length={load_length}
+xlq1 QP_L1 QN_L1 VSS lane_load side={load_side} length={load_length}
+xli2 IP_L2 IN_L2 VSS lane_load side={load_side} length={load_length}
+xlq2 QP_L2 QN_L2 VSS lane_load side={load_side} length={load_length}
+xli3 IP_L3 IN_L3 VSS lane_load side={load_side} length={load_length}
+xlq3 QP_L3 QN_L3 VSS lane_load side={load_side} length={load_length}
 .ends clock_tree
 
 * Whole core on transistors. The loop's runs never change a bank bit, so the VCO is the held level, which
@@ -93,11 +75,11 @@ xlq3 QP_L3 QN_L3 VSS lane_load side={load_side}
 .subckt pll_core VDD_BIAS VDD_VCO VDD_DIV VDD_FB VDD_PUMP VDD_LANE VSS
 + REF VCO_EN CP_EN PRESET B0 B1 B2 B3 B4 B5 DIV_RSTB
 + FB PHERR CLK_REF2 CLK_FB2 VCTRL WIN_IN_HI WIN_IN_LO WIN_OUT_HI WIN_OUT_LO
-+ OUTP OUTN IP IN QP QN OI OQ OIB OQB load_side=3.6e-6
++ OUTP OUTN IP IN QP QN OI OQ OIB OQB load_side=4.6e-6 load_length=2e-6
 * The converters bias themselves, so IB_FB, IB_DUMMY and IB_LANE are spare sinks
 xfront VDD_BIAS VDD_PUMP VSS REF FB VCO_EN CP_EN PRESET DIV_RSTB CSREF VREF VCTRL PHERR CLK_REF2
 + CLK_FB2 IB_VCO IB_DIV IB_FB IB_DUMMY IB_LANE WIN_IN_HI WIN_IN_LO WIN_OUT_HI WIN_OUT_LO pll_front
 xvco VDD_VCO VSS VCO_EN IB_VCO VREF VCTRL OUTP OUTN CSREF B0 B1 B2 B3 B4 B5 vco_held
 xclock VDD_DIV VDD_FB VDD_LANE VSS OUTP OUTN DIV_RSTB IB_DIV
-+ FB IP IN QP QN OI OQ OIB OQB clock_tree load_side={load_side}
++ FB IP IN QP QN OI OQ OIB OQB clock_tree load_side={load_side} load_length={load_length}
 .ends pll_core

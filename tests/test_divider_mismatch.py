@@ -1,9 +1,12 @@
 # Tests of the divider mismatch split
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import divider_mismatch as split
+from lisle import pins
 
 PERIOD = 245e-12
 START, STOP = 2e-9, 5e-9
@@ -98,3 +101,26 @@ def test_parts_are_disjoint_and_make_up_the_groups():
     assert split.LATCHES == {f"XM{index}" for index in range(1, 13)} | {f"XRL{index}" for index in range(1, 5)}
     assert split.ROUTE_DRIVERS == {f"XM{index}" for index in range(13, 19)} | {f"XRO{index}" for index in range(1, 5)}
 
+
+# Converter pins in the deck
+
+LOAD = pins.LaneLoad(150e-6, 18e-15, 630.0, 20.1e-15, 2.345e-6, 3.1234e-6)
+
+
+def pin_lines(deck):
+    return [line for line in deck.splitlines() if line.startswith("x") and "lane_load" in line.split()]
+
+
+def test_every_converter_pin_takes_the_measured_load():
+    print("deck: ten converter pins, each the lane load measured at the corner")
+    deck = split.mismatch_deck(3, Path("seed3"), 1.2, 0.47, LOAD, ["v(ip_l0)"])
+    pins_found = pin_lines(deck)
+    assert len(pins_found) == 10
+    assert all(line.endswith("lane_load side=3.1234e-06 length=2.3450e-06") for line in pins_found)
+    assert len({line.split()[1] for line in pins_found}) == 10
+
+
+@pytest.mark.parametrize("side, length", [(0.0, 2e-6), (3e-6, -1e-6), (np.nan, 2e-6), (3e-6, np.inf)])
+def test_unusable_lane_load_fails(side, length):
+    with pytest.raises(ValueError):
+        split.mismatch_deck(3, Path("seed3"), 1.2, 0.47, LOAD._replace(side=side, length=length), ["v(ip_l0)"])

@@ -34,9 +34,14 @@ def test_threshold_low_side_and_unequal_trips():
     assert window.threshold(t, v, high, 0.6, 0.0, 8e-6) == pytest.approx(0.90, abs=0.3e-3)
 
 
-def test_threshold_refuses_chatter_and_no_edge():
+def unlagged_trip():
+    """A triangle and a comparator at 0.80 V that follows it without lag."""
     t, v = triangle()
-    out = comparator(t, v, 0.80, 0.0)
+    return t, v, comparator(t, v, 0.80, 0.0)
+
+
+def test_threshold_refuses_chatter_and_no_edge():
+    t, v, out = unlagged_trip()
     out[4000:4010] = 1.2 - out[4000:4010]
     with pytest.raises(ValueError):
         window.threshold(t, v, out, 0.6, 0.0, 8e-6)
@@ -45,8 +50,7 @@ def test_threshold_refuses_chatter_and_no_edge():
 
 
 def test_threshold_refuses_garbled_input():
-    t, v = triangle()
-    out = comparator(t, v, 0.80, 0.0)
+    t, v, out = unlagged_trip()
     out[100] = np.nan
     with pytest.raises(ValueError):
         window.threshold(t, v, out, 0.6, 0.0, 8e-6)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import loop
-from lisle import measure
+from lisle import measure, pins
 
 
 def pulse(time_points, rise, fall):
@@ -53,45 +53,6 @@ def test_overlap_width_needs_overlaps():
     down = pulse(t, 3e-9, 4e-9)
     with pytest.raises(ValueError):
         loop.overlap_width(t, up, down, 0.6)
-
-
-def test_load_side_holds_the_capacitance(monkeypatch):
-    print("loop test: lane load side from a 49 fF node")
-    for cap, density in (("typ", 1.5e-3), ("wcs", 1.65e-3), ("bcs", 1.35e-3)):
-        monkeypatch.setenv("SIGNOFF_CAP", cap)
-        side = loop.load_side(49e-15)
-        assert density * side * side + 40e-12 * 4 * side == pytest.approx(49e-15, rel=1e-9)
-    monkeypatch.setenv("SIGNOFF_CAP", "typ")
-    assert loop.load_side(35.3e-15) == pytest.approx(4.8e-6, rel=0.01)
-    monkeypatch.setenv("SIGNOFF_CAP", "odd")
-    with pytest.raises(KeyError):
-        loop.load_side(49e-15)
-
-
-def test_echoed_values():
-    log = "Circuit: x\ncurrent_up 1.4e-04\ncurrent_upper 9\n"
-    assert loop.echoed(log, "current_up") == pytest.approx(1.4e-4)
-    with pytest.raises(loop.LoopError):
-        loop.echoed(log, "current_down")
-    with pytest.raises(loop.LoopError):
-        loop.echoed("current_up nan-ish\n", "current_up")
-
-
-def test_instance_follows_the_port_order(tmp_path, monkeypatch):
-    print("loop test: instance lines by port name")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cp VDD VSS UP\n+ DN VREF VCTRL\n.ends\n.subckt odd A ZAP\n.ends\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    nets = {"VDD": "vdd", "VSS": "0", "UP": "u", "DN": "d", "VREF": "vr", "VCTRL": "vc", "A": "a"}
-    assert loop.instance("xcp", "cp", nets) == "xcp vdd 0 u d vr vc cp"
-    with pytest.raises(loop.LoopError):
-        loop.instance("xodd", "odd", nets)
-    with pytest.raises(loop.LoopError):
-        loop.instance("xnone", "missing_cell", nets)
 
 
 def test_oscillator_fit_recovers_a_quadratic():
@@ -329,8 +290,11 @@ def test_deck_ties_the_band_only_for_the_transistor_vco(monkeypatch, tmp_path):
     deck_environment(monkeypatch, tmp_path)
     oscillator = {"fnom": 8e9, "fwell": 8e9, "vwell": 0.7, "kvco": 2.7e8, "kcurve": 0.0}
     behavioural = loop.deck("t", "clock_model", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], oscillator, loads=LOADS)
-    transistors = loop.deck("t", "transistors", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], side=4e-6)
+    load = pins.LaneLoad(150e-6, 18e-15, 660.0, 20e-15, 2.1e-6, 3.5e-6)
+    transistors = loop.deck("t", "transistors", 37, 10e-9, 1e-9, 4e-9, None, ["v(ref)"], load=load)
     assert "sg13g2_tie" not in behavioural
+    core = next(line for line in transistors.splitlines() if line.startswith("xpll "))
+    assert core.endswith("pll_core load_side=3.5000e-06 load_length=2.1000e-06")
     ties = [line for line in transistors.splitlines() if "sg13g2_tie" in line]
     assert ties == [f"xb{bit} b{bit} vdd_logic 0 sg13g2_{'tiehi' if (37 >> bit) & 1 else 'tielo'}"
                     for bit in range(6)]
@@ -399,18 +363,3 @@ def test_signed_ratio_refuses_bad_input():
         measure.signed_error_ratio([0.0, 15e-12])
     with pytest.raises(ValueError):
         measure.signed_error_ratio([20e-12, math.inf])
-
-
-def test_ports_of_a_cell_that_the_header_includes(monkeypatch, tmp_path):
-    included = tmp_path / "bias.spice"
-    included.write_text(".subckt biasonly VDD VSS\n+ OUT\n.ends\n")
-    header = tmp_path / "header.spice"
-    header.write_text(f'* tt\n.include "{included}"\n')
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert loop.subckt_ports("biasonly") == ["VDD", "VSS", "OUT"]
-    with pytest.raises(loop.LoopError):
-        loop.subckt_ports("nocell")

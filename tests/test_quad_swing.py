@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import quad
-from lisle import measure
+from lisle import measure, pins
 
 PERIOD = 250e-12
 
@@ -110,9 +110,18 @@ def test_spacing_resolved_at_the_bench_step(frequency):
 
 # Trunk of the lane routes
 
+LOAD = pins.LaneLoad(150e-6, 18e-15, 660.0, 20e-15, 2.1e-6, 3.6e-6)
+LANE = (pins.ROOT / "spice/lane.spice").read_text()
+CORE = (pins.ROOT / "spice/pll_core.spice").read_text()
+
+
+def subcircuit(text, name):
+    return text[text.index(f".subckt {name} "):text.index(f".ends {name}")]
+
+
 def trunk_sections():
     sections = {}
-    for line in quad.trunk(3.6e-6).splitlines():
+    for line in quad.trunk(LOAD).splitlines():
         name, near, far, cell = line.split()[:4]
         if cell == "trunk_section":
             sections[far] = near
@@ -130,20 +139,40 @@ def test_trunk_runs_past_lanes_3_2_1_to_lane_0(wire):
 
 
 def test_every_other_lane_loads_its_own_tap():
-    loads = [line.split() for line in quad.trunk(3.6e-6).splitlines() if "lane_load" in line.split()]
-    assert all(words[-1] == "side=3.6000e-06" for words in loads)
+    loads = [line.split() for line in quad.trunk(LOAD).splitlines() if "lane_load" in line.split()]
+    assert all(words[-2:] == ["side=3.6000e-06", "length=2.1000e-06"] for words in loads)
     taps = sorted(tuple(words[1:3]) for words in loads)
     expected = sorted((f"{p}_l{lane}", f"{n}_l{lane}") for lane in (1, 2, 3) for p, n in (("ip", "in"), ("qp", "qn")))
     assert taps == expected
 
 
 def test_trunk_is_300_um_at_the_kit_estimate():
-    section = quad.ROUTES[quad.ROUTES.index(".subckt trunk_section"):quad.ROUTES.index(".ends trunk_section")]
+    section = subcircuit(LANE, "trunk_section")
     capacitance = sum(float(line.split()[3].rstrip("f")) for line in section.splitlines() if line.startswith("Cw"))
     resistance = next(float(line.split()[3]) for line in section.splitlines() if line.startswith("Rw"))
     sections = len(trunk_sections()) // 4
     assert sections * capacitance == pytest.approx(0.2 * 300)
     assert sections * resistance == pytest.approx(0.1 * 300)
+
+
+def test_lane_load_is_a_resistor_in_series_with_a_cap():
+    print("trunk: lane_load takes each pin through its rppd to its cap_cmim")
+    body = [line.split() for line in subcircuit(LANE, "lane_load").splitlines()[1:]]
+    resistors = {words[1]: words[2] for words in body if "lane_resistor" in words}
+    caps = {words[1]: words[2] for words in body if "cap_cmim" in words}
+    assert resistors == {"P": "CP", "N": "CN"}
+    assert caps == {"CP": "VSS", "CN": "VSS"}
+    assert all("w={side}" in words and "l={side}" in words for words in body if "cap_cmim" in words)
+    assert "rppd" in subcircuit(LANE, "lane_resistor")
+
+
+def test_core_and_quad_deck_share_one_stand_in():
+    print("trunk: one trunk_section and lane_load, in the lane file, for the core and the quad deck")
+    assert ".subckt trunk_section" not in CORE and ".subckt lane_load" not in CORE
+    assert ".subckt" not in quad.DECK
+    loads = [line.split() for line in subcircuit(CORE, "clock_tree").splitlines() if "lane_load" in line.split()]
+    assert len(loads) == 6
+    assert all(words[-2:] == ["side={load_side}", "length={load_length}"] for words in loads)
 
 
 # Converter output levels
@@ -163,7 +192,7 @@ def test_levels_of_full_swing_outputs():
     assert figures["conv_high_8160_v"] == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("index", [0, 3, 5])
+@pytest.mark.parametrize("index", [0, 3, 4])
 def test_levels_take_the_worst_output_wherever_it_is(index):
     count = len(quad.CONVERTER_OUTPUTS)
     lows, highs = [0.0] * count, [1.2] * count
@@ -173,8 +202,8 @@ def test_levels_take_the_worst_output_wherever_it_is(index):
     assert figures["conv_high_7200_v"] == pytest.approx(0.9)
 
 
-def test_levels_cover_both_feedback_outputs():
-    assert {"fb4g", "fb4gb"} <= set(quad.CONVERTER_OUTPUTS)
+def test_levels_cover_the_feedback_output():
+    assert "fb4g" in quad.CONVERTER_OUTPUTS
     assert all(name in quad.SIGNALS for name in quad.CONVERTER_OUTPUTS)
 
 

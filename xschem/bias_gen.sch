@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bandgap VREF, V/R bias, six 20 uA sinks} 0 -500 0 0 0.4 0.4 {}
+T {Bandgap VREF, V/R bias, five 20 uA sinks and a 22 uA sink for the divider} 0 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=EN}
@@ -217,18 +217,18 @@ C {lab_pin.sym} -20 900 0 0 {name=l126 lab=NB}
 C {lab_pin.sym} 20 930 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l128 lab=VSS}
 T {IB1 sink 20 uA} 40 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MC2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.72p as=4.08p pd=9.36u ps=14.04u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MC2 l=0.5u w=17.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.992p as=4.488p pd=10.16u ps=15.24u}
 C {lab_pin.sym} 420 870 0 0 {name=l129 lab=IB2}
 C {lab_pin.sym} 380 900 0 0 {name=l130 lab=NC}
 C {lab_pin.sym} 420 930 0 0 {name=l131 lab=S2}
 C {lab_pin.sym} 420 900 0 0 {name=l132 lab=VSS}
-T {IB2 cascode} 440 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MO2 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.72p as=4.08p pd=9.36u ps=14.04u}
+T {IB2 cascode, scaled with its sink} 440 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MO2 l=2u w=17.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.992p as=4.488p pd=10.16u ps=15.24u}
 C {lab_pin.sym} 820 870 0 0 {name=l133 lab=S2}
 C {lab_pin.sym} 780 900 0 0 {name=l134 lab=NB}
 C {lab_pin.sym} 820 930 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 820 900 0 0 {name=l136 lab=VSS}
-T {IB2 sink 20 uA} 840 890 0 0 0.2 0.2 {}
+T {IB2 sink 22 uA: the divider's route drivers keep 0.5 V p-p at ss_hot behind lossy lane pins} 840 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MC3 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.72p as=4.08p pd=9.36u ps=14.04u}
 C {lab_pin.sym} 1220 870 0 0 {name=l137 lab=IB3}
 C {lab_pin.sym} 1180 900 0 0 {name=l138 lab=NC}

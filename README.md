@@ -195,18 +195,32 @@ cocotb.
 
 ## Using the project
 
-You need the tools of this machine: ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3.11 with the packages of `requirements.txt` (cocotb among them) and `signoff`. `signoff` is the
-project's sign-off command. It judges the benches against the specification's limits, and only a run whose
-last line reads `SIGNOFF PASS` is signed off. While rows stand open it ends with `SIGNOFF OPEN`.
+You need Python 3.11 or later (the system's `python3` will do) and these tools on PATH: ngspice 45, xschem,
+KLayout, Magic, Netgen, OpenROAD, Icarus Verilog and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default
+`/opt/pdk`). The project's packages (those of `requirements.txt`, cocotb 2 among them) go into a virtual
+environment in `build/venv`, which `make setup` creates and which `make check`, `make test`, `make signoff` and
+`make loop` create first when it is missing. Where rsync or python3-venv is missing, `make setup` installs it with
+apt, and `.ci/run` installs make as well, so the first run needs root.
 
-Both `make` commands first install what the project imports and calls (`make setup`: the packages of
-`requirements.txt`, and rsync from apt where it is missing), as `.ci/run` does, so they run on a fresh machine.
+`signoff` is the project's sign-off command. It judges the benches against the specification's limits, and
+only a run whose last line reads `SIGNOFF PASS` is signed off. While rows stand open it ends with
+`SIGNOFF OPEN`.
+
+Either of two commands runs the whole check from a fresh clone:
+
+```
+.ci/run
+make check
+```
+
+`.ci/run` is the check as CI runs it. It installs what is missing, makes the virtual environment, stops if a
+tool is missing, runs `make check` and then prints the bench times and the open items. It also runs with an
+empty HOME. `make check` netlists every schematic, draws and extracts the two drawn cells, runs the pytest
+suite and then both sign-off configurations. For a hand run of a bench or of the logic bench, put `build/venv/bin` first on PATH.
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists and the extracted divider, runs the whole-loop bench at typical and writes `doc/plots/lock_transient.png` |
-| `make check` | the tests: netlists every schematic, runs the pytest suite, then both sign-off configurations (the test command that CI calls) |
+| `make loop` | builds the netlists and the extracted divider, runs the whole-loop bench at typical and writes `doc/plots/lock_transient.png` |
 | `python3 -m lisle.hand BENCH --corner CORNER` | runs one bench at one corner in `build/hand/BENCH-CORNER` |
 | `python3 benches/logic.py` | runs the reset test and the cocotb cases of the control logic |
 
@@ -247,9 +261,8 @@ the decision pair, with the tail and the bias replicas on the axis. `make layout
 
 `make extracted` extracts each cell with `signoff extract` (Magic and netgen) and joins the fingers that Magic
 writes as separate transistors back into one device a PCell (`lisle/extracted.py`), so that the kit's model
-sees each drawn device as the schematic does. In a hand run of one 280-finger tail at tt, the split form gave
-11 % more gate-drain capacitance at the same drain current, and the quad bench ran about five times slower on
-it. `signoff/divider.toml` (kind analog) checks both cells against the kit's DRC deck and LVS and runs the quad
+sees each drawn device as the schematic does. `signoff/divider.toml` (kind analog) checks both cells against
+the kit's DRC deck and LVS and runs the quad
 bench's lane phases on the joined netlists at every corner and over 20 mismatch samples. In the clean-clone
 CI run of 3922af6 DRC found no error, LVS matched both cells, `quadrature_drawn_corners` was met and
 `quadrature_drawn` was not (0.83 to 6.08° over the 20 samples at tt, extracted, at the VCO cells' own swing).

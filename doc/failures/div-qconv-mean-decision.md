@@ -51,24 +51,47 @@ about 0.06 mW a cell.
 A tail twice as large or inverters twice as wide lower the spread by less than 10 %, at 0.3 to 1.2 mW more a
 cell. The power row leaves about 2.4 mW a cell for the ten cells of the loop.
 
-Turning off the mismatch of one group at a time in the cell before its first inverters were widened (20
-instances, seed 17, tt, 4.08 GHz, 0.63 V p-p a side, schematic) gives:
+Every row of the table of attempts but the last is a cell that is no longer in the tree, and the hand deck
+that gave those rows was not kept. `make converter-harness` runs 20 lane converters (seed 17) on a sine around a
+common mode of 0.9 V, which the AC coupling at the pins leaves out of the result (0.95 V gave the same
+1.231 ps). On the kept cell at tt and 4.08 GHz it gives:
 
-| group | edge sigma alone |
-|---|---|
-| first self-biased inverters | 0.90 ps |
-| DC-coupled inverters | 0.67 ps |
-| output inverters | 0.64 ps |
-| second self-biased inverters | 0.53 ps |
-| bias and bleeds | 0.22 ps |
-| pair | 0.16 ps |
-| resistors and caps | 0.10 ps |
+| netlist | swing a side | edge sigma | delay | power a converter |
+|---|---|---|---|---|
+| schematic | 0.63 V p-p | 1.231 ps | 153.9 ps | 2.46 mW |
+| extracted | 0.63 V p-p | 1.428 ps | 165.0 ps | 2.45 mW |
+| schematic | 0.48 V p-p | 1.253 ps | 158.1 ps | 2.41 mW |
+| extracted | 0.48 V p-p | 1.476 ps | 170.3 ps | 2.40 mW |
 
-The first self-biased inverter is the largest because it sees the slowest edge. A stage into the sampler load
-spreads its rising edge by 0.53 to 0.57 ps even when driven by an ideal 20 ps edge (note on the converter's edge
-spread), because the kit draws a 2 nm length error a device that no width removes. Four inverters behind the
-pair therefore put the floor near 1.2 ps, and the 20 mismatch samples of the quadrature row cannot stay within
-2 degrees.
+The extracted figure at 0.63 V p-p agrees with the 1.433 ps of the clean-clone CI run below, and the last row
+of the table of attempts (1.35 ps) is not reproduced.
+
+With the mismatch of every group but one switched off (`make converter-harness ARGS="--corner tt --group
+GROUP"`, schematic, 0.63 V p-p a side), the kept cell splits as below. The last column came from the cell
+before its first self-biased inverters were widened to 3/6 um, which is no longer in the tree:
+
+| group | devices | edge sigma alone | former cell |
+|---|---|---|---|
+| first self-biased inverters | XMN3, XMP3, XMN4, XMP4 | 0.871 ps | 0.90 ps |
+| output inverters | XMN5, XMP5, XMN6, XMP6 | 0.599 ps | 0.64 ps |
+| DC-coupled inverters | XMN7, XMP7, XMN8, XMP8 | 0.562 ps | 0.67 ps |
+| second self-biased inverters | XMN9, XMP9, XMN10, XMP10 | 0.530 ps | 0.53 ps |
+| bias and bleeds | XMR, XMPD, XMB1, XMB2 | 0.269 ps | 0.22 ps |
+| pair | XM1, XM2 | 0.193 ps | 0.16 ps |
+| resistors and caps | every rppd and cap_cmim | 0.069 ps | 0.10 ps |
+
+The first self-biased inverter is the largest because it sees the slowest edge. The kit's mismatch moves
+every edge by about 2 % of its stage's delay at L 0.13 um, and a wider or faster stage spreads less (note on
+the converter's edge spread, Cause, which gives the single-inverter table of `make inverter-spread`). The
+earlier cause given here, a length error that no width removes, was wrong. The same note puts the floor of
+four inverting stages within 1.2 mW an output at about 1.0 ps: about 0.9 mW is left after the pair's tail,
+four stages of about 24 ps each spread 2 % of that, 0.48 ps, and the root sum of squares is 0.96 ps, while
+DC-coupled chains driven by an ideal edge give 1.02 to 1.12 ps. The kept cell's 1.23 ps (schematic) is about
+a fifth above that floor, and no four-inverter chain at this power comes near the 0.29 ps that the
+quadrature row needs.
+
+Setting the PMOS of the rising-edge stages at L 0.2 um is the next step for the best figure, and it is not
+done here.
 
 The cell also turns common mode on the route into skew between its two outputs, because each chain after the
 pair is single-ended. One millivolt of common mode at 4 GHz, in phase with the crossings, moves OB against O by

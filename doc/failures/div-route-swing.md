@@ -53,3 +53,13 @@ and the quad bench met its corner row (0.31 degrees at ss_hot).
 The converter that decides at the route's mean puts one pin of 18.3 to 19.2 fF (extracted) on each wire a lane,
 and the routes swing 0.619 / 0.519 / 0.691 V at tt / ss_hot / ff_cold (clean-clone CI run of 3922af6,
 extracted), so the row is met.
+
+The lane stand-ins were lossless caps, but the converter's pin also has about 150 uS of conductance at
+4 GHz beside its 18.3 fF (ss_hot, extracted). With lanes 1 to 3 loaded as the series rppd and cap_cmim that
+have the pin's measured admittance (644 ohm and 20.2 fF at ss_hot), the routes swing 0.4963 V at ss_hot
+against 0.5 V, and the converter outputs reach only 11.2 % and 88.5 % of the supply in the 8.75 GHz search run
+(hand run of the quad bench at ss_hot, extracted). The divider's bias sink in bias_gen (IB2, its sink and
+cascode 16 to 17.6 um) was raised 10 % to 22 uA, which touches no drawn device and scales every tail of the
+divider. The routes then swing 0.544 V at ss_hot and the converter outputs reach 8.0 % and 91.5 % (hand run of
+the quad bench at ss_hot, extracted, with the feedback converter and dummy of their own), for about 1.1 mW more
+in the divider at tt.
