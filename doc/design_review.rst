@@ -581,8 +581,11 @@ in the failing cases come from those decks and logs.
      - Serious: the row's record.
      - The locked rows ``quadrature`` and ``quadrature_drawn`` carry the records of the three converters
        tried as out of reach. The converter's failure notes (converter deciding at the route's mean, converter
-       edge spread above 0.29 ps) give the PDK's draw and the arithmetic above. The rising-edge stages get
-       their PMOS at L 0.2 µm later, once the specification stands.
+       edge spread above 0.29 ps) give the PDK's draw and the single-inverter table from the project's own
+       bench (0.47 / 0.32 / 0.25 ps and 0.21 ps at tt). Chains of four stages in the same bench spread 1.0 to
+       1.1 ps within 1.2 mW an output, because every stage after the first sees a slow edge, so the floor of a
+       four-stage converter is about 1.0 ps, not 0.45 to 0.55 ps. The rising-edge stages' PMOS at L 0.2 µm
+       gained about 10 % at tt and lost at ss_hot in those chains, and is not tried in the cell.
      - The single-inverter bench ``make inverter-spread`` (``benches/inverter_spread.py``) and the converter
        harness of 20 instances ``make converter-harness`` (``benches/converter_harness.py``); quad bench,
        ``converter_edge_sigma`` and the 20 quadrature samples.

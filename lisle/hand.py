@@ -50,10 +50,16 @@ def drawn_netlists():
     return {entry["name"]: entry["extracted"] for entry in config.get("cell", []) if entry.get("extracted")}
 
 
-def bench_environment(bench, corner, workdir):
+def bench_environment(bench, corner, workdir, temp=None, vdd=None):
     """Header and cells of a bench at one corner, written to workdir as a hand run writes them, and the
-    SIGNOFF_ variables that point a bench's functions at them."""
+    SIGNOFF_ variables that point a bench's functions at them. temp and vdd override the corner's own."""
     header, settings = corner_header(corner)
+    if temp is not None:
+        header = re.sub(r"^\.temp .*$", f".temp {temp}", header, flags=re.M)
+        settings["temp"] = temp
+    if vdd is not None:
+        header = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", header, flags=re.M)
+        settings["vdd"] = vdd
     cells, _ = bench_cells(bench)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -90,38 +96,9 @@ def main():
     parser.add_argument("--vdd", type=float, help="override the corner's supply")
     args, rest = parser.parse_known_args()
 
-    header, corner = corner_header(args.corner)
-    if args.temp is not None:
-        header = re.sub(r"^\.temp .*$", f".temp {args.temp}", header, flags=re.M)
-        corner["temp"] = args.temp
-    if args.vdd is not None:
-        header = re.sub(r"^\.param vdd=.*$", f".param vdd={args.vdd}", header, flags=re.M)
-        corner["vdd"] = args.vdd
-    cells, entry = bench_cells(args.bench)
+    _, entry = bench_cells(args.bench)
     workdir = ROOT / "build/hand" / f"{args.bench}-{args.corner}"
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "header.spice").write_text(header)
-    netlist = [f"* cells of bench {args.bench}"]
-    drawn = drawn_netlists()
-    for cell in cells:
-        path = ROOT / drawn.get(cell, f"build/netlist/{cell}.spice")
-        if not path.is_file():
-            raise SystemExit(f"missing {path}: run make netlists extracted")
-        netlist.append(path.read_text())
-    (workdir / "cells.spice").write_text("\n".join(netlist))
-
-    env = dict(os.environ,
-               SIGNOFF_HEADER=str(workdir / "header.spice"),
-               SIGNOFF_NETLIST=str(workdir / "cells.spice"),
-               SIGNOFF_DIR=str(workdir),
-               SIGNOFF_CORNER=args.corner,
-               SIGNOFF_PROCESS=corner["process"],
-               SIGNOFF_VDD=str(corner["vdd"]),
-               SIGNOFF_TEMP=str(corner["temp"]),
-               SIGNOFF_RES=corner.get("res", "typ"),
-               SIGNOFF_CAP=corner.get("cap", "typ"),
-               SIGNOFF_HBT=corner.get("hbt", "typ"),
-               SIGNOFF_SEED="")
+    env = dict(os.environ, **bench_environment(args.bench, args.corner, workdir, args.temp, args.vdd))
     command = entry["command"].split() + rest
     print(f"hand run: {' '.join(command)} at {args.corner} in {workdir}", flush=True)
     sys.exit(subprocess.run(command, cwd=ROOT, env=env).returncode)

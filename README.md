@@ -14,10 +14,10 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
  REF ─► pfd ─UP/DN─► cp ──VCTRL──┬── lpf (R1, C1, C2)          vctrl_win ─► pll_ctrl
           ▲    └PHERR ─► pll_ctrl  └──► WELL: n-well of the PMOS pair
           │FB 250 MHz                   vco_core + vco_bias + cap_bank B[5:0] + coil (pi model)
-   tspc_div16 ◄─ qconv (fb) ◄─ I ─ div2_cml ◄── OUTP/OUTN 8 GHz
-                 qconv (dummy) ◄─ Q ─┘  I, Q on one CML trunk a wire ─► lane: 2 × qconv ─► I Q Ib Qb
+   tspc_div16 ◄─ qconv_fb ◄─ I ─ div2_cml ◄── OUTP/OUTN 8 GHz
+                 qconv_dummy ◄─ Q ─┘  I, Q on one CML trunk a wire ─► lane: 2 × qconv ─► I Q Ib Qb
    tff(REF) → clk_ref2    tff(FB) → clk_fb2    ──► pll_ctrl (SystemVerilog)
-   bias_gen: bandgap VREF 0.60 V and six 20 µA sinks, for the VCO, pump clamps and preset, window, divider
+   bias_gen: bandgap VREF 0.60 V, five 20 µA sinks and a 22 µA sink for the divider
 ```
 
 ## Results
@@ -137,7 +137,7 @@ ends at each corner (schematic, drawn by `benches/plot_tuning.py` from the VCO b
 
 | cell | ports | what it is |
 |---|---|---|
-| bias_gen | VDD VSS EN VREF IB0..IB5 | npn13G2 bandgap (VREF 0.60 V) and six 20 µA sinks set by VREF/2 over rppd matched to R1 |
+| bias_gen | VDD VSS EN VREF IB0..IB5 | npn13G2 bandgap (VREF 0.60 V) and six sinks set by VREF/2 over rppd matched to R1: 20 µA, and 22 µA on IB2 for the divider |
 | vco_core | VDD VSS OUTP OUTN WELL TAILG CS | PMOS cross-coupled pair in its own n-well (WELL), top tail, CS bypass |
 | vco_bias | VDD VSS EN IB VREF TAILG CS CSREF | replica tail fed from IB, CS limiter against VREF, replica body off WELL |
 | cap_bank | VDD VSS OUTP OUTN BS0..5 G0..5 BN0..5 K0..5 R0..5 | binary MIM-switch-MIM bank, off nodes at 0.55·VDD, with its ground, precharge, top-up and bias switches |
@@ -146,6 +146,8 @@ ends at each corner (schematic, drawn by `benches/plot_tuning.py` from the VCO b
 | coil | P N CT | pi model, 0.6 nH differential, Q 10 at 8 GHz (SPICE, outside every drawn block) |
 | div2_cml | VDD VSS CKP CKN IP IN QP QN IB | CML master-slave divide-by-2, DC-coupled pre-drivers and route drivers with real tail sources for the lane trunks |
 | qconv | VDD VSS INP INN O OB | CML to CMOS converter for one pair: AC-coupled decision pair, two inverter chains, O rising as INP rises and OB as INN rises |
+| qconv_fb | VDD VSS INP INN O | feedback converter: the lane converter's input stage at about half its tail, one inverter chain sized for the divide-by-16's clock pin, a passive stand-in for the other chain's first inverter |
+| qconv_dummy | VDD VSS INP INN | the feedback converter's input stage and first coupling caps with a passive stand-in on each drain, so that Q sees the load that the feedback converter puts on I |
 | tspc_div16 | VDD VSS CK RSTB OUT | four TSPC divide-by-2 stages, asynchronous reset |
 | pfd | VDD VSS REF FB EN UP DN PHERR | tri-state PFD of kit flops, EN on the reset, PHERR sampler inside the reset overlap |
 | cp | VDD VSS UP DN PRESET IB VREF VCTRL | current-steering pump, matched true and complement switch drive, up source slaved to the down source, clamps and preset from VREF |
@@ -156,9 +158,9 @@ ends at each corner (schematic, drawn by `benches/plot_tuning.py` from the VCO b
 Leaf cells are xschem schematics in `xschem/`. The levels above are hand-written SPICE in `spice/`:
 `vco` (core, bias, bank, its drivers and sequencer, and coil), `vco_held` (the same without the sequencer's idle
 delay chain, for every run whose bits never change: the drivers take the bit itself where the delayed copies
-would have settled to it), `lane` (two converters and the sampler loads), `pll_core` (the whole
-analog loop with lane 0 at the far end of one 300 µm trunk a wire, the other three lanes as converter input
-capacitance at their taps) and
+would have settled to it), `lane` (two converters and the sampler loads, the trunk section and the stand-in
+of an unsimulated lane's converter pin), `pll_core` (the whole analog loop with lane 0 at the far end of one
+300 µm trunk a wire, the other three lanes as converter pins at their taps) and
 `behavioural.spice` (the fitted oscillator and divider of the settling runs).
 
 ## Control logic
@@ -222,6 +224,8 @@ suite and then both sign-off configurations. For a hand run of a bench or of the
 |---|---|
 | `make loop` | builds the netlists and the extracted divider, runs the whole-loop bench at typical and writes `doc/plots/lock_transient.png` |
 | `python3 -m lisle.hand BENCH --corner CORNER` | runs one bench at one corner in `build/hand/BENCH-CORNER` |
+| `make inverter-spread CORNER=tt` | one inverter of each size into the sampler load, 100 mismatch instances a size, and four-stage chains: rising-edge spread, delay and power (a hand bench outside CI) |
+| `make converter-harness ARGS="--corner tt --group output"` | 20 lane converters on a sine with the kit's mismatch, all devices or one group alone: edge spread, delay, duty and power (a hand bench outside CI) |
 | `python3 benches/logic.py` | runs the reset test and the cocotb cases of the control logic |
 
 The loop bench takes `--runs forty,ten,settle` and `--band`. `make crossings` is not built yet and says so.
