@@ -22,24 +22,27 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on revision 3922af6 (8 cores, empty HOME). It
-ended with `signoff run signoff/pll.toml` and `signoff run signoff/divider.toml` both SIGNOFF OPEN, every failing
-row and the one fault that cannot be judged on the open list. Every bench of that run simulates the transistor
-schematics of the leaf cells with the drawn divider and converters (`div2_cml`, `qconv`) replaced by their
-extracted netlists (see Drawn cells): *extracted* marks the rows whose benches hold those two cells, *schematic*
-the rows whose benches do not, and *model* the sampled model with block parameters measured at the same corner.
-The quad bench drives the divider at the swing that it measures from the VCO cells at its own corner (0.472 /
-0.425 / 0.516 V a side at tt / ss_hot / ff_cold; 0.373 V for the 7.2 GHz search run) and loads lanes 1 to 3
-with one converter pin a wire, sized from the pin's input capacitance that it measures at the same corner (18.3
-to 19.2 fF at 4 GHz, extracted). Its converter deck replays lane 0's route as that bench measures it (common mode 0.757 /
-0.728 / 0.776 V, 0.618 / 0.518 / 0.687 V p-p a side). The converter is new in this run: one AC-coupled cell a
-pair that decides at the route's mean (failure note: converter deciding at the route's mean), and the divider's
-channel is redrawn so that I and Q see the same tracks. The last column says how far each figure moved from the
-run of 99fc562. `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the benches of
-`signoff/pll.toml`. Where a value is a range, it spans the three corners. The verdict of `signoff run` is the
-one that counts.
+Every figure below comes from one clean-clone run of `.ci/run` on revision 5e8c583 (8 cores, empty HOME, the
+system's `python3` 3.13 and no PATH beyond the system's folders). It ended with `signoff run signoff/pll.toml`
+and `signoff run signoff/divider.toml` both SIGNOFF OPEN, every failing row and the one fault that cannot be
+judged on the open list. Every bench of that run simulates the transistor schematics of the leaf cells with the
+drawn divider and lane converter (`div2_cml`, `qconv`) replaced by their extracted netlists (see Drawn cells):
+*extracted* marks the rows whose benches hold those two cells, *schematic* the rows whose benches do not, and
+*model* the sampled model with block parameters measured at the same corner. The feedback converter and its
+dummy (`qconv_fb`, `qconv_dummy`) are schematic leaves in every bench.
 
-| row | figure | limit | value | from | state | from 99fc562 |
+The quad bench drives the divider at the swing that it measures from the VCO cells at its own corner (0.472 /
+0.425 / 0.516 V a side at tt / ss_hot / ff_cold; 0.373 V for the 7.2 GHz search run). It loads lanes 1 to 3
+with one converter pin a wire, a series rppd and cap_cmim that have the admittance of the lane converter's pin
+that it measures at the same corner (19.03 fF and 151.3 µS at 4 GHz at tt, 601 Ω and 20.9 fF in series; 644 Ω
+and 20.2 fF at ss_hot, extracted). Its converter deck replays lane 0's route as that bench measures it (common
+mode 0.720 / 0.694 / 0.737 V, 0.644 / 0.543 / 0.716 V p-p a side). The last column says how far each figure
+moved from the run of 3922af6: in this run the lanes' pins are lossy, the divider's bias is 10 % higher, and the
+feedback path has leaves of its own. `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the
+benches of `signoff/pll.toml`. Where a value is a range, it spans the three corners. The verdict of `signoff
+run` is the one that counts.
+
+| row | figure | limit | value | from | state | from 3922af6 |
 |---|---|---|---|---|---|---|
 | vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.213 to 7.535 | schematic | met | same |
 | vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.625 to 8.751 | schematic | met | same |
@@ -49,20 +52,20 @@ one that counts.
 | ref_spur | pump.spur_dbc | ≤ −40 dBc | −75.9 to −72.5 | schematic, VCO tail off in the spur run | met | same |
 | control_floor | pump.vctrl_min_v | ≥ 0.55 V | 0.489 to 0.493 | schematic | not met | same |
 | jitter | model.jitter_ps | ≤ 1.5 ps | | | not built | |
-| phase_margin | model.pm_min_deg | ≥ 50° | 59.7 / 63.2 / 55.0 (tt / ss_hot / ff_cold) | model, divider delay extracted | met | within 0.1° |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.27 | model, divider delay extracted | met | within 0.01 MHz |
-| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.24 / 3.03 | model, divider delay extracted | met | within 0.02 MHz |
+| phase_margin | model.pm_min_deg | ≥ 50° | 59.7 / 63.2 / 55.0 (tt / ss_hot / ff_cold) | model, divider delay extracted | met | same |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.27 | model, divider delay extracted | met | same |
+| bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.24 / 3.03 | model, divider delay extracted | met | same |
 | cold_start | model.lock_us | ≤ 60 µs | 38.8 at each corner | model with the logic in Icarus | met | same |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.043 (tt only, largest of the last five cycles) | extracted | met | 0.0426 before |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.044 (tt only, largest of the last five cycles) | extracted | met | 0.043 before |
 | loop_tt_count | loop.count40_err | 0 | 0 (tt only) | extracted | met | same |
-| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 5.55 (tt only) | model against the 40-cycle run | met | 5.42 before |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.099 / 0.106 / 0.261 | schematic front with a fitted behavioural VCO and dividers, delay extracted | met | 0.089 / 0.103 / 0.264 before |
+| model_agreement_tt | loop.agree40_pct | ≤ 20 % | 5.55 (tt only) | model against the 40-cycle run | met | same |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.094 / 0.100 / 0.260 | schematic front with a fitted behavioural VCO and dividers, delay extracted | met | 0.099 / 0.106 / 0.261 before |
 | lock_count | loop.count10_err | 0 | 0 at each corner | extracted | met | same |
-| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.750 / 0.580 / 0.374 | extracted | met | 0.743 / 0.541 / 0.384 before |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | 4.81 / 5.61 / 4.68 | model against the settling run | met | 4.78 / 5.48 / 4.67 before |
-| power | loop.power_mw | ≤ 48 mW | 46.74 (tt only; the lane gates and the logic are left out, open item `power_incomplete`) | extracted | met | 44.23 before |
-| quadrature | quad.error_deg, 20 samples | ≤ 2° | 0.83 to 6.08 at tt | extracted | not met | 1.38 to 8.56 before |
-| quadrature_corners | quad.error_deg | ≤ 2° | 0.252 / 0.213 / 0.235 | extracted | met | 0.601 / 1.012 / 0.406 before |
+| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.738 / 0.562 / 0.366 | extracted | met | 0.750 / 0.580 / 0.374 before |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 4.69 / 5.34 / 4.67 | model against the settling run | met | 4.81 / 5.61 / 4.68 before |
+| power | loop.power_mw | ≤ 48 mW | 45.22 (tt only; the lane gates and the logic are left out, open item `power_incomplete`) | extracted | met | 46.74 before |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.36 to 6.60 at tt, 19 of 20 over 2° | extracted | not met, out of reach by analysis | 0.83 to 6.08, 18 over 2°, before |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.250 / 0.230 / 0.225 | extracted | met | 0.252 / 0.213 / 0.235 before |
 | lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built | |
 | logic_bench | logic.failures | 0 | 2: the listed misses `vco_stopped_locked_manual` and `divider_free_run_tt_255_w2048` | logic bench | not met | same |
 | logic_reset | logic.reset_unknowns | 0 | 0 | logic bench | met | same |
@@ -70,14 +73,14 @@ one that counts.
 
 The project's own rows hold the design targets of the plan and the checks of the benches:
 
-| row | figure | limit | value | state | from 99fc562 |
+| row | figure | limit | value | state | from 3922af6 |
 |---|---|---|---|---|---|
 | oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.410 to 1.525 | met | same |
 | bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.120 to 1.263 | met | same |
 | core_cs | vco.cs_max_v | ≤ 0.85 V | 0.550 to 0.572 | met | same |
 | reference | vco.vref_v | 0.59 to 0.61 V | 0.6007 to 0.6035 | met | same |
 | tail_current | vco.tail_ma | 4.25 to 6.37 mA | 4.52 to 6.17 | met | same |
-| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 135 | met | same |
+| vco_start | vco.start_ns | ≤ 500 ns (ss_hot) | 134 | met | same |
 | static_offset | pump.offset_ps, the lock point at 0.65, 0.72, 0.85 V, VCO running, well current included | ≤ 10 ps | 0.31 to 11.13, the worst at 0.65 V at ff_cold | not met | same |
 | pump_current | pump.icp_min_pct | ≥ 97 % | 99.86 to 99.91 | met | same |
 | pherr_margin | pump.pherr_margin_ps | ≥ 0 ps | 157.7 to 297.4 | met | same |
@@ -85,49 +88,57 @@ The project's own rows hold the design targets of the plan and the checks of the
 | margin_phase, margin_bandwidth_low, _high | model.pm_min_deg, bw_min_mhz, bw_max_mhz | ≥ 52°, 1.65 to 4.5 MHz | as above | met | same |
 | model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 | met | same |
 | model_case_failures | model.case_failures | 0 | 0 at each corner | met | same |
-| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.374 to 0.750 | met | same |
-| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.619 / 0.519 / 0.691 (extracted) | met | 0.544 / 0.430 / 0.633, not met, before |
-| converter_edge_sigma | quad.conv_edge_sigma_ps | ≤ 0.29 ps (tt, ss_hot) | 1.433 / 1.656, every output switching (extracted) | not met | 2.34 at tt, 32 of 40 stuck at ss_hot, before |
-| converter_low | quad.conv_low_pct, every converter output at both band edges and both search extremes | ≤ 10 % | −2.6 / 9.5 / −2.7, the worst at ss_hot at 8.75 GHz (extracted) | met | new |
-| converter_high | quad.conv_high_pct, as above | ≥ 90 % | 103.5 / 90.1 / 103.5, the worst at ss_hot at 8.75 GHz (extracted) | met | new |
-| search_extremes | quad.search_count_err | 0 (ss_hot) | 0 (extracted) | met | same |
+| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.366 to 0.738 | met | same |
+| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.646 / 0.544 / 0.719, lossy lane pins (extracted) | met | 0.619 / 0.519 / 0.691 on lossless pins before |
+| converter_edge_sigma | quad.conv_edge_sigma_ps | ≤ 0.29 ps (tt, ss_hot) | 1.428 / 1.649, every output switching (extracted) | not met | 1.433 / 1.656 before |
+| converter_low | quad.conv_low_pct, every converter output at both band edges and both search extremes | ≤ 10 % | −2.6 / 8.0 / −2.7, the worst at ss_hot at 8.75 GHz (extracted) | met | 9.5 at ss_hot before |
+| converter_high | quad.conv_high_pct, as above | ≥ 90 % | 103.5 / 91.5 / 103.5, the worst at ss_hot at 8.75 GHz (extracted) | met | 90.1 at ss_hot before |
+| search_extremes | quad.search_count_err | 0 (ss_hot) | 0 (extracted divider) | met | same |
+| search_mismatch | quad.fbseed_count_err, five feedback paths with the kit's mismatch on the 8.75 GHz search run's I output | 0 (ss_hot) | 0 (schematic feedback converter) | met | new |
+| search_mismatch_low, _high | quad.fbseed_low_pct, fbseed_high_pct, the same five paths | ≤ 10 %, ≥ 90 % (ss_hot) | 1.4 and 97.2 | met | new |
+| dummy_pin_capacitance | quad.dummy_pin_capacitance_pct, the worse pin at 4 GHz against the feedback converter's | ±2 % | −0.41 / −1.82 / +1.79 | met | new |
+| dummy_pin_conductance | quad.dummy_pin_conductance_pct, as above | ±2 % | −0.31 / −1.53 / −0.22 | met | new |
+| feedback_power | quad.fb_power_mw, feedback converter, dummy and divide-by-16 | ≤ 2.0 mW (tt) | 1.896 | met | new (4.53 mW in the 40-cycle run before) |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met | same |
 
 The drawn divider's configuration (`signoff/divider.toml`) in the same run: DRC without error and LVS matched on
-both cells, `quadrature_drawn_corners` met at 0.252 / 0.213 / 0.235° and `quadrature_drawn` not met at 0.83 to
-6.08° over the 20 samples at tt, both on the extracted cells.
+both cells, `quadrature_drawn_corners` met at 0.250 / 0.230 / 0.225° and `quadrature_drawn` not met at 1.36 to
+6.60° over the 20 samples at tt, both on the extracted cells.
 
-The converter's outputs switch at every corner and search extreme, but at ss_hot with the 8.75 GHz search clock
-they reach only 9.5 % and 90.1 % of the supply. The quadrature error with no mismatch, 0.21 to 0.25°, is above
-the 0.1° aimed at for the drawn cells: with the former converter the redrawn divider gave 0.04 to 0.05° in hand
-runs, and the new converter turns the common mode that the divider's I route carries into skew between its two
-outputs (open item `quadrature_systematic`). Its rising edges spread 1.4 to 1.7 ps at 2.44 mW a cell at tt
-(2.36 mW for the two cells of a pair before), against the 0.29 ps that the quadrature row would need.
+The locked rows `quadrature` and `quadrature_drawn` carry the records of the three converters tried as out of
+reach. `signoff` reads each of those records as the path of a file and reports an error on both rows, so it
+does not confirm that state (open item `out_of_reach_records`). The converter's rising edges spread 1.43 ps at
+tt at 2.45 mW a cell. Every inverter stage spreads its edge by about 2 % of its delay at L 0.13 µm under the
+kit's length and width draw, and in `make inverter-spread` at tt four inverting stages within 1.2 mW an output
+spread 1.0 to 1.1 ps, so a converter of this kind stays near 1.0 ps (failure note: converter edge spread above
+0.29 ps). The quadrature error with no mismatch, 0.22 to 0.25°, is above the 0.1° aimed at for the drawn cells
+(open item `quadrature_systematic`).
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
 `doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
 `lor_without_ack` (logic), `pump_mirror_half` (the pump's mirror at half its fingers) and `q_outputs_left` (the
 divider's Q outputs taken out at its left edge) are in `tests/faults/`. In the same run `pump_mirror_half` and
-`q_outputs_left` were caught: on signoff's patched copies the model bench gave bw_min_mhz of 1.32 / 1.49 /
-1.35 MHz, under bandwidth_low's 1.5 MHz, and the quad bench gave 5.46 / 7.21 / 6.22° for `q_outputs_left`
+`q_outputs_left` were caught: on signoff's patched copies the model bench gave bw_min_mhz of 1.35 / 1.49 /
+1.32 MHz, under bandwidth_low's 1.5 MHz, and the quad bench gave 6.06 / 6.98 / 5.40° for `q_outputs_left`
 (over quadrature_drawn_corners' 2°, extracted). `lor_without_ack` cannot be judged while its row, logic_bench,
 fails without it on the two listed misses, and stands in the open items for that reason.
 
-The run's CPU sum was 15 999 s over 69 bench runs, faults and the drawn divider's configuration included, and
-its wall time 2430 s, against 10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes
-aimed at); the run of 99fc562 took 14 719 s in 2222 s. The extracted converter's wiring makes every deck that
-holds it slower. In the 40-cycle run at tt the supplies drew 46.74 mW in all, the divider 15.76 mW and the
-feedback converter, its dummy and the divide-by-16 4.53 mW of it, on the extracted divider and converters; the
-bank sequencer adds 0.007 µW at rest from its own run, and the lane gates (not built) and the control logic
-(not simulated) are not in that figure.
+The run's CPU sum was 14 684 s over 69 bench runs, faults and the drawn divider's configuration included, and
+its wall time 2401 s, against 10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes
+aimed at). A hand run of the loop bench at tt shared the machine with the first 13 minutes of it. In the
+40-cycle run at tt the supplies drew 45.22 mW in all. In the quad bench at tt the divider and its routes draw
+16.97 mW, one lane's two converters 4.91 mW, and the feedback converter, its dummy and the divide-by-16 1.90 mW
+(4.53 mW with two whole converters in the 40-cycle run of 3922af6). The bank sequencer adds about 0.007 µW at
+rest from its own run. The lane gates (not built) and the control logic (not simulated) are not in that figure.
 
 The plots below come from the same run: the 40-cycle run at tt against the sampled model (extracted divider
-and converters, drawn by `benches/plot_loop.py` from the run's trajectory) and the VCO's bands at the well's
-ends at each corner (schematic, drawn by `benches/plot_tuning.py` from the VCO bench's band tables).
+and lane converter, drawn by `benches/plot_loop.py` from the run's trajectory). The VCO's bands at the well's
+ends at each corner (schematic, drawn by `benches/plot_tuning.py` from the VCO bench's band tables) come from
+the run of 3922af6, and the VCO bench gave the same figures in this run.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-*40-cycle run at tt, clean-clone CI run of 3922af6, extracted divider and converters, against the sampled model.*
+*40-cycle run at tt, clean-clone CI run of 5e8c583, extracted divider and lane converter, schematic feedback converter, against the sampled model.*
 
 ![VCO tuning curves](doc/plots/vco_tuning.png)
 
@@ -256,7 +267,10 @@ check, the faults included, beside its wall time.
 Both cells of the divider are drawn by short KLayout scripts with the kit's SG13_dev PCells. In `div2_cml` I
 and Q are mirror images about the channel's axis, the bias block sits on the axis with its tracks in both
 halves, and VSS shields run between the signal tracks. In `qconv` the two inverter chains are mirror images about
-the decision pair, with the tail and the bias replicas on the axis. `make layout` writes `build/gds/CELL.gds` and redraws each picture.
+the decision pair, with the tail and the bias replicas on the axis. `make layout` writes `build/gds/CELL.gds` and
+redraws each picture. The feedback converter and its dummy (`qconv_fb`, `qconv_dummy`) are leaves of their own and
+are not drawn: every bench simulates their schematics (open item `feedback_leaves_drawn`), while the lane
+converter, which sets the quadrature rows, stays the drawn and extracted `qconv`.
 
 | cell | script | size | area |
 |---|---|---|---|
@@ -266,24 +280,25 @@ the decision pair, with the tail and the bias replicas on the axis. `make layout
 `make extracted` extracts each cell with `signoff extract` (Magic and netgen) and joins the fingers that Magic
 writes as separate transistors back into one device a PCell (`lisle/extracted.py`), so that the kit's model
 sees each drawn device as the schematic does. `signoff/divider.toml` (kind analog) checks both cells against
-the kit's DRC deck and LVS and runs the quad
-bench's lane phases on the joined netlists at every corner and over 20 mismatch samples. In the clean-clone
-CI run of 3922af6 DRC found no error, LVS matched both cells, `quadrature_drawn_corners` was met and
-`quadrature_drawn` was not (0.83 to 6.08° over the 20 samples at tt, extracted, at the VCO cells' own swing).
+the kit's DRC deck and LVS and runs the quad bench's lane phases on the joined netlists at every corner and
+over 20 mismatch samples. In the clean-clone CI run of 5e8c583 DRC found no error, LVS matched both cells,
+`quadrature_drawn_corners` was met and `quadrature_drawn` was not (1.36 to 6.60° over the 20 samples at tt,
+extracted, at the VCO cells' own swing).
 That configuration's quad bench takes the VCO's cells as schematics for the short VCO runs that set its drive.
 The schematics carry no wire estimates, and every bench of `signoff/pll.toml` simulates the extracted netlists
 of both cells. The first drawn divider gave 0.60° of systematic quadrature at tt. Its bias tracks were not the
 cause (they coupled I and Q within 0.011 fF); the latch and pre-driver tracks had unequal neighbours on their P
 and N sides and across the axis. With the shields, the balanced tracks and the crossing gate stubs taken from
 image fingers, the redrawn divider gives 0.04 / 0.05 / 0.05° at tt / ss_hot / ff_cold with the former converter
-(hand runs of the quad bench, extracted), and 0.25 / 0.21 / 0.24° with the new one, whose single-ended chains
+(hand runs of the quad bench, extracted), and 0.25 / 0.23 / 0.22° with the new one (clean-clone CI run of
+5e8c583), whose single-ended chains
 turn the route's remaining common mode into skew (failure note: converter deciding at the route's mean). The
 extracted converter carries 5 to 8 fF of wiring on each internal node, and its first self-biased inverters are
 3/6 µm so that it still switches at ss_hot.
 
 The planted fault `q_outputs_left` takes the divider's Q outputs out at the cell's left edge. DRC and LVS pass
-on it, and `quadrature_drawn_corners` catches it (5.46 / 7.21 / 6.22° at tt / ss_hot / ff_cold in the CI run of
-3922af6, extracted).
+on it, and `quadrature_drawn_corners` catches it (6.06 / 6.98 / 5.40° at tt / ss_hot / ff_cold in the CI run of
+5e8c583, extracted).
 
 ![qconv layout](doc/plots/qconv_layout.png)
 

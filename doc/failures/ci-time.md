@@ -199,3 +199,8 @@ PSP model's evaluation at the 10 ps step that the behavioural FB edge needs), th
 each), nine offset runs with the VCO running over 12 cycles (about 190 s each), the 128 band runs a corner of
 the VCO bench, and the drawn divider's configuration, which runs the quad bench's lane phases again on the same
 extracted cells at every corner and over 20 samples.
+
+The clean-clone CI run of 5e8c583 summed 14 684 s over 69 bench runs in 2401 s on 8 cores, with a hand run of
+the loop bench on the same machine for its first 13 minutes. The quad bench at ss_hot now also runs five
+mismatched feedback paths (about 290 s) and took 684 s; the loop bench took 2423 / 1479 / 1567 s at tt / ss_hot
+/ ff_cold.
