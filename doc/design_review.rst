@@ -633,7 +633,10 @@ in the failing cases come from those decks and logs.
      - The gate takes the place of the converter's output stage (SR-1, not built yet). The feedback
        converter ``qconv_fb`` has no OB chain, a passive replica of that chain's load in its place, and an O
        chain sized for the divide-by-16. The dummy ``qconv_dummy`` keeps the converter's input (SR-13). Both
-       are leaves of their own, schematic and not drawn.
+       are leaves of their own, schematic and not drawn. The feedback path draws 1.90 mW at tt and the loop
+       45.22 mW (clean-clone CI run of 5e8c583). The leaves carry no wire estimates, and with the drawn lane
+       converter's wiring a node the feedback converter stops switching at ss_hot (open item
+       ``feedback_wire_estimates``).
      - Quad bench, ``fb_power`` (row ``feedback_power``, at most 2.0 mW at tt); the loop bench's power row.
        The gates' share waits for the gate (SR-11).
    * - SR-7

@@ -94,11 +94,11 @@ The project's own rows hold the design targets of the plan and the checks of the
 | converter_low | quad.conv_low_pct, every converter output at both band edges and both search extremes | ≤ 10 % | −2.6 / 8.0 / −2.7, the worst at ss_hot at 8.75 GHz (extracted) | met | 9.5 at ss_hot before |
 | converter_high | quad.conv_high_pct, as above | ≥ 90 % | 103.5 / 91.5 / 103.5, the worst at ss_hot at 8.75 GHz (extracted) | met | 90.1 at ss_hot before |
 | search_extremes | quad.search_count_err | 0 (ss_hot) | 0 (extracted divider) | met | same |
-| search_mismatch | quad.fbseed_count_err, five feedback paths with the kit's mismatch on the 8.75 GHz search run's I output | 0 (ss_hot) | 0 (schematic feedback converter) | met | new |
+| search_mismatch | quad.fbseed_count_err, five feedback paths with the kit's mismatch on the 8.75 GHz search run's I output | 0 (ss_hot) | 0 (schematic feedback converter without wire estimates) | met | new |
 | search_mismatch_low, _high | quad.fbseed_low_pct, fbseed_high_pct, the same five paths | ≤ 10 %, ≥ 90 % (ss_hot) | 1.4 and 97.2 | met | new |
 | dummy_pin_capacitance | quad.dummy_pin_capacitance_pct, the worse pin at 4 GHz against the feedback converter's | ±2 % | −0.41 / −1.82 / +1.79 | met | new |
 | dummy_pin_conductance | quad.dummy_pin_conductance_pct, as above | ±2 % | −0.31 / −1.53 / −0.22 | met | new |
-| feedback_power | quad.fb_power_mw, feedback converter, dummy and divide-by-16 | ≤ 2.0 mW (tt) | 1.896 | met | new (4.53 mW in the 40-cycle run before) |
+| feedback_power | quad.fb_power_mw, feedback converter, dummy and divide-by-16, schematic without wire estimates | ≤ 2.0 mW (tt) | 1.896 | met | new (4.53 mW in the 40-cycle run before) |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met | same |
 
 The drawn divider's configuration (`signoff/divider.toml`) in the same run: DRC without error and LVS matched on
@@ -270,7 +270,11 @@ halves, and VSS shields run between the signal tracks. In `qconv` the two invert
 the decision pair, with the tail and the bias replicas on the axis. `make layout` writes `build/gds/CELL.gds` and
 redraws each picture. The feedback converter and its dummy (`qconv_fb`, `qconv_dummy`) are leaves of their own and
 are not drawn: every bench simulates their schematics (open item `feedback_leaves_drawn`), while the lane
-converter, which sets the quadrature rows, stays the drawn and extracted `qconv`.
+converter, which sets the quadrature rows, stays the drawn and extracted `qconv`. Their schematics carry no wire
+estimates. With the lane converter's extracted wiring on each node, or even 2 fF a node, the feedback converter
+stops switching at ss_hot at 4.375 GHz in hand runs, so the search and lock rows at ss_hot hold only for a
+layout with almost no wiring on its inverter nodes (open item `feedback_wire_estimates`, failure note: feedback
+converter with wire estimates).
 
 | cell | script | size | area |
 |---|---|---|---|
