@@ -14,8 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lisle import measure, pins, spice  # noqa: E402
-# Cell netlist helpers, which other benches also take from here
-from lisle.pins import bias_instance, echoed, instance, subckt_ports  # noqa: E402
+from lisle.pins import bias_instance, echoed  # noqa: E402
 
 N_DIVIDE = 32
 LANES = 4

@@ -54,7 +54,7 @@ SEARCH_DRIVE = {7.2e9: (min(vco.WELLS), 63), 8.75e9: (max(vco.WELLS), 0)}
 # Far end of every lane-0 route
 ROUTE_ENDS = ["ip_l0", "in_l0", "qp_l0", "qn_l0"]
 
-# Lane 0's converter outputs and both of the feedback converter's
+# Lane 0's converter outputs and the feedback converter's
 CONVERTER_OUTPUTS = ["oi", "oq", "oib", "oqb", "fb4g"]
 
 SIGNALS = ["outp", "outn", "ip", "in", "qp", "qn", "oi", "oq", "oib", "oqb", "fb4g",
@@ -348,6 +348,7 @@ def main():
               flush=True)
         load = lane_pin_load(workdir)
         extra = {}
+        admittances = {}
         with ThreadPoolExecutor(max_workers=9) as pool:
             runs = {f: pool.submit(simulate, f, workdir, drive["edges"], load) for f in chosen}
             if not seed and not phases_only:
@@ -361,7 +362,7 @@ def main():
 
                 # The dummy must load Q as the feedback converter loads I
                 for cell in (FEEDBACK_CONVERTER, DUMMY_CONVERTER):
-                    extra[cell] = pool.submit(pins.admittances, workdir / "pins", cell)
+                    admittances[cell] = pool.submit(pins.admittances, workdir / "pins", cell)
             if searching:
                 for frequency in SEARCH_HZ:
                     extra[frequency] = pool.submit(simulate, frequency, workdir, drive[frequency], load,
@@ -373,7 +374,14 @@ def main():
                     lambda: feedback_seeds.run(workdir / "seeds", top.result(), FEEDBACK_CONVERTER))
             runs = [(f, job.result()) for f, job in runs.items()]
             extra = {key: job.result() for key, job in extra.items()}
+            admittances = {cell: job.result() for cell, job in admittances.items()}
         figures = {}
+        if admittances:
+            difference = pins.difference_pct(admittances[DUMMY_CONVERTER], admittances[FEEDBACK_CONVERTER])
+            print(f"quad: dummy pins against the feedback converter's: capacitance "
+                  f"{difference['capacitance']:+.2f} %, conductance {difference['conductance']:+.2f} %", flush=True)
+            figures["dummy_pin_capacitance_pct"] = difference["capacitance"]
+            figures["dummy_pin_conductance_pct"] = difference["conductance"]
         for frequency, data in runs:
             figures.update(evaluate(frequency, data, vdd))
         searched = {}
@@ -387,19 +395,10 @@ def main():
                     figures.update(data)
             elif key == "seeds":
                 figures.update(data)
-            elif key == FEEDBACK_CONVERTER:
-                continue
-            elif key == DUMMY_CONVERTER:
-                difference = pins.difference_pct(data, extra[FEEDBACK_CONVERTER])
-                print(f"quad: dummy pins against the feedback converter's: capacitance "
-                      f"{difference['capacitance']:+.2f} %, conductance {difference['conductance']:+.2f} %",
-                      flush=True)
-                figures["dummy_pin_capacitance_pct"] = difference["capacitance"]
-                figures["dummy_pin_conductance_pct"] = difference["conductance"]
             else:
                 searched[key] = search_count(key, data, vdd)
                 figures[f"search_count_err_{key / 1e6:.0f}"] = searched[key]
-                swing = feedback_seeds.pin_swing(data)
+                swing = feedback_seeds.pin_swing(data, SEARCH_STOP - WINDOW, SEARCH_STOP)
                 print(f"quad: {key / 1e9:.2f} GHz, feedback converter pins swing {swing:.3f} V p-p a side",
                       flush=True)
                 figures[f"fb_pin_swing_{key / 1e6:.0f}_v"] = swing
