@@ -90,9 +90,10 @@ inverter-spread: setup
 converter-harness: setup build/netlist/qconv.spice
 	$(PYTHON) benches/converter_harness.py $(ARGS)
 
-crossings:
-	@echo "make crossings: not built yet (ss at -40 C, ff at 125 C and 1.14 V, passives against transistors)"
-	@exit 1
+# The feedback bench at the twelve crossings of supply and temperature with typical, slow and fast transistors
+# and passives, outside CI; the table is written to doc/crossings.md
+crossings: setup netlists extracted
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ STEPS_PER_CYCLE = converter.STEPS_PER_CYCLE
 
 # Counting starts once the self-biased stages have settled at ss_hot (40 cycles, as in the converter deck),
 # and the run holds four feedback periods after that with a few cycles to spare. The period that starts at
-# the reset's release runs long while the converters settle (42 to 44 VCO cycles at ss_hot), so it is
+# the reset's release may miscount while the converters settle (30 to 32 VCO cycles at ss_hot), so it is
 # never counted.
 SETTLE_CYCLES = converter.SETTLE_CYCLES
 COUNTED_PERIODS = 4

@@ -141,7 +141,8 @@ def nearest_band(references, target):
 
 
 def vco_drive(workdir, vdd, search=False, least_only=False):
-    """Swing a side of the VCO cells for the band edges, and for the search's extremes where asked.
+    """Swing a side of the VCO cells for the band edges, and for the search's extremes where asked, with
+    the frequency that the VCO cells reach at each extreme under "found".
 
     least_only measures the lower band edge at the low well end alone, for a mismatch sample.
     """
@@ -161,11 +162,12 @@ def vco_drive(workdir, vdd, search=False, least_only=False):
         print(f"quad: VCO cells, band {row['band']} at well {row['well']:.2f} V: {row['frequency'] / 1e9:.4f} GHz, "
               f"{row['swing_median'] / 2:.3f} V a side", flush=True)
     least = min(rows, key=lambda row: row["swing_median"])
-    drive = {"edges": least["swing_median"] / 2}
+    drive = {"edges": least["swing_median"] / 2, "found": {}}
     if search:
         for frequency, (well, code) in SEARCH_DRIVE.items():
             found, state = references[well][code]
             drive[frequency] = state["swing"] / 2
+            drive["found"][frequency] = found
             print(f"quad: VCO cells, band {code} at well {well:.2f} V: {found / 1e9:.4f} GHz, "
                   f"{drive[frequency]:.3f} V a side, for the {frequency / 1e9:.2f} GHz search run", flush=True)
     return drive

@@ -724,8 +724,26 @@ its input. The plan's gate rows were amended from SR-8 to SR-11.
        and ff_cold), because its drains swing 0.809 V instead of 0.622 V. The quad deck then puts Q 0.15°
        late (error 0.248 to 0.350° at tt, 0.235 to 0.336° at ff_cold).
      - Minor.
-     - The dummy keeps the first coupling capacitors on its drains with a passive stand-in for the first
-       inverter's input, so that its pin matches the feedback converter's.
+     - The dummy keeps the feedback converter's input stage and its first coupling capacitor with a passive
+       stand-in for the first inverter's input, so that its pin matches the feedback converter's.
      - The quad bench prints the pin capacitance and conductance at 4 GHz of ``qconv_fb`` and
        ``qconv_dummy``, rows ``dummy_pin_capacitance`` and ``dummy_pin_conductance`` (at most 2 % apart);
        ``quadrature_corners``.
+
+Run at the crossings
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - XR-1
+     - At ss, −40 °C, 1.14 V the converter's inverters sit below threshold; FB miscounts above 8.1 GHz.
+     - Blocker: no lock at 255 MHz.
+     - Mirror-loaded input pair, 1.5 times the tail.
+     - Rows ``feedback_count_cold`` to ``lane_high_cold``; ``make crossings``.

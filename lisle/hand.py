@@ -97,7 +97,8 @@ def main():
     args, rest = parser.parse_known_args()
 
     _, entry = bench_cells(args.bench)
-    workdir = ROOT / "build/hand" / f"{args.bench}-{args.corner}"
+    crossing = "".join(f"-{name}{value:g}" for name, value in (("t", args.temp), ("v", args.vdd)) if value is not None)
+    workdir = ROOT / "build/hand" / f"{args.bench}-{args.corner}{crossing}"
     env = dict(os.environ, **bench_environment(args.bench, args.corner, workdir, args.temp, args.vdd))
     command = entry["command"].split() + rest
     print(f"hand run: {' '.join(command)} at {args.corner} in {workdir}", flush=True)

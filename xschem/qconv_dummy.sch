@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Converter dummy: the feedback converter's input with a stand-in on each drain} 0 -400 0 0 0.4 0.4 {}
+T {Converter dummy: the feedback converter's input stage with a stand-in for its first inverter} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=INP}
@@ -38,74 +38,48 @@ T {pair replica at 1/20 of its width} 460 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=RR w=0.5e-6 l=69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 220 0 0 {name=l15 lab=SR}
 C {lab_pin.sym} 800 280 0 0 {name=l16 lab=VSS}
-T {about 34 times RT} 860 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MPD l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.17p as=0.17p pd=1.68u ps=1.68u}
-C {lab_pin.sym} 1220 220 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1180 250 0 0 {name=l18 lab=PB}
-C {lab_pin.sym} 1220 280 0 1 {name=l19 lab=PB}
-C {lab_pin.sym} 1220 250 0 1 {name=l20 lab=VDD}
-T {bleed mirror reference, 1 to 6.4} 1260 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RP w=0.5e-6 l=86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 220 0 0 {name=l21 lab=PB}
-C {lab_pin.sym} 1600 280 0 0 {name=l22 lab=VSS}
-T {about 10 uA for the bleed mirror} 1660 290 0 0 0.2 0.2 {}
+T {about 52 times RT} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M1 l=0.2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.95p as=1.7p pd=5.76u ps=11.36u}
 C {lab_pin.sym} 20 470 0 1 {name=l23 lab=D1}
 C {lab_pin.sym} -20 500 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 20 530 0 1 {name=l25 lab=S}
 C {lab_pin.sym} 20 500 0 1 {name=l26 lab=VSS}
-T {5/0.2 um, as the feedback converter's pair} 60 540 0 0 0.2 0.2 {}
+T {5/0.2 um, as in the feedback converter} 60 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M2 l=0.2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.95p as=1.7p pd=5.76u ps=11.36u}
 C {lab_pin.sym} 420 470 0 1 {name=l27 lab=D2}
 C {lab_pin.sym} 380 500 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 420 530 0 1 {name=l29 lab=S}
 C {lab_pin.sym} 420 500 0 1 {name=l30 lab=VSS}
 T {as M1} 460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=4e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=6e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l31 lab=S}
 C {lab_pin.sym} 800 530 0 0 {name=l32 lab=VSS}
-T {about 0.28 mA of tail, as the feedback converter} 860 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=RL1 w=1e-6 l=14.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 470 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1200 530 0 0 {name=l34 lab=D1}
-T {carries what the bleed leaves, for gain} 1260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RL2 w=1e-6 l=14.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 470 0 0 {name=l35 lab=VDD}
-C {lab_pin.sym} 1600 530 0 0 {name=l36 lab=D2}
-T {as RL1} 1660 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MB1 l=0.3u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.608p as=1.088p pd=3.96u ps=7.76u}
-C {lab_pin.sym} 2020 470 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1980 500 0 0 {name=l38 lab=PB}
-C {lab_pin.sym} 2020 530 0 1 {name=l39 lab=D1}
-C {lab_pin.sym} 2020 500 0 1 {name=l40 lab=VDD}
-T {bleed, most of the side's current} 2060 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MB2 l=0.3u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.608p as=1.088p pd=3.96u ps=7.76u}
-C {lab_pin.sym} 2420 470 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 2380 500 0 0 {name=l42 lab=PB}
-C {lab_pin.sym} 2420 530 0 1 {name=l43 lab=D2}
-C {lab_pin.sym} 2420 500 0 1 {name=l44 lab=VDD}
-T {as MB1} 2460 540 0 0 0.2 0.2 {}
+T {about 0.4 mA of tail at tt, set for the count at ss, -40 C, 1.14 V; paid again in the dummy} 860 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=C3 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 720 0 0 {name=l45 lab=D2}
 C {lab_pin.sym} 0 780 0 0 {name=l46 lab=A2}
-T {60 fF on each drain, as the feedback converter's first coupling} 60 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 750 0 0 {name=C4 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 720 0 0 {name=l47 lab=D1}
-C {lab_pin.sym} 400 780 0 0 {name=l48 lab=A1}
-T {as C3} 460 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 750 0 0 {name=CA1 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 720 0 0 {name=l49 lab=A1}
-C {lab_pin.sym} 800 780 0 0 {name=l50 lab=VSS}
-T {11 fF, as the feedback converter's stand-in on D1, so INP matches} 860 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=RA1 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 720 0 0 {name=l51 lab=A1}
-C {lab_pin.sym} 1200 780 0 0 {name=l52 lab=VSS}
-T {2.6 kohm, as its stand-in on D1} 1260 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=CA2 model=cap_cmim w=2.65e-6 l=2.65e-6 m=1 spiceprefix=X}
+T {60 fF on D2, as the feedback converter's first coupling} 60 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=CA2 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 720 0 0 {name=l53 lab=A2}
 C {lab_pin.sym} 1600 780 0 0 {name=l54 lab=VSS}
-T {11 fF: stands for the feedback converter's real first inverter on D2, set with RA2 for the INN match at every corner} 1660 790 0 0 0.2 0.2 {}
+T {10 fF: stands for the feedback converter's first inverter on D2, set with RA2 for the INN match at every corner} 1660 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 750 0 0 {name=RA2 w=0.5e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 720 0 0 {name=l55 lab=A2}
 C {lab_pin.sym} 2000 780 0 0 {name=l56 lab=VSS}
 T {2.7 kohm, with CA2} 2060 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MM1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.2p as=2.2p pd=14.2u ps=14.2u}
+C {lab_pin.sym} 1220 220 0 1 {name=lm11 lab=VDD}
+C {lab_pin.sym} 1180 250 0 0 {name=lm12 lab=D1}
+C {lab_pin.sym} 1220 280 0 1 {name=lm13 lab=D1}
+C {lab_pin.sym} 1220 250 0 1 {name=lm14 lab=VDD}
+T {as in the feedback converter} 1260 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MM2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.2p as=2.2p pd=14.2u ps=14.2u}
+C {lab_pin.sym} 1620 220 0 1 {name=lm21 lab=VDD}
+C {lab_pin.sym} 1580 250 0 0 {name=lm22 lab=D1}
+C {lab_pin.sym} 1620 280 0 1 {name=lm23 lab=D2}
+C {lab_pin.sym} 1620 250 0 1 {name=lm24 lab=VDD}
+T {as in the feedback converter} 1660 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=RDC w=0.5e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 220 0 0 {name=lm31 lab=D2}
+C {lab_pin.sym} 2000 280 0 0 {name=lm32 lab=D1}
+T {as in the feedback converter} 2060 290 0 0 0.2 0.2 {}

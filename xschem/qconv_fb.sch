@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CML to CMOS converter for the divide-by-16: one output chain, the other drain on a stand-in} 0 -400 0 0 0.4 0.4 {}
+T {CML to CMOS converter for the divide-by-16: a mirror-loaded pair into one output chain} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=INP}
@@ -39,69 +39,27 @@ T {pair replica at 1/20 of its width} 460 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=RR w=0.5e-6 l=69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 220 0 0 {name=l15 lab=SR}
 C {lab_pin.sym} 800 280 0 0 {name=l16 lab=VSS}
-T {about 34 times RT} 860 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MPD l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.17p as=0.17p pd=1.68u ps=1.68u}
-C {lab_pin.sym} 1220 220 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1180 250 0 0 {name=l18 lab=PB}
-C {lab_pin.sym} 1220 280 0 1 {name=l19 lab=PB}
-C {lab_pin.sym} 1220 250 0 1 {name=l20 lab=VDD}
-T {bleed mirror reference, 1 to 6.4} 1260 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 250 0 0 {name=RP w=0.5e-6 l=86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 220 0 0 {name=l21 lab=PB}
-C {lab_pin.sym} 1600 280 0 0 {name=l22 lab=VSS}
-T {about 10 uA for the bleed mirror} 1660 290 0 0 0.2 0.2 {}
+T {about 52 times RT} 860 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M1 l=0.2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.95p as=1.7p pd=5.76u ps=11.36u}
 C {lab_pin.sym} 20 470 0 1 {name=l23 lab=D1}
 C {lab_pin.sym} -20 500 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 20 530 0 1 {name=l25 lab=S}
 C {lab_pin.sym} 20 500 0 1 {name=l26 lab=VSS}
-T {5/0.2 um, scaled with the tail so the drains keep their speed} 60 540 0 0 0.2 0.2 {}
+T {5/0.2 um: sets the pin's capacitance, which the dummy copies} 60 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=M2 l=0.2u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.95p as=1.7p pd=5.76u ps=11.36u}
 C {lab_pin.sym} 420 470 0 1 {name=l27 lab=D2}
 C {lab_pin.sym} 380 500 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 420 530 0 1 {name=l29 lab=S}
 C {lab_pin.sym} 420 500 0 1 {name=l30 lab=VSS}
 T {as M1} 460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=4e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=6e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l31 lab=S}
 C {lab_pin.sym} 800 530 0 0 {name=l32 lab=VSS}
-T {about 0.28 mA of tail, paid again in the dummy} 860 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=RL1 w=1e-6 l=14.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 470 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1200 530 0 0 {name=l34 lab=D1}
-T {carries what the bleed leaves, for gain} 1260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RL2 w=1e-6 l=14.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 470 0 0 {name=l35 lab=VDD}
-C {lab_pin.sym} 1600 530 0 0 {name=l36 lab=D2}
-T {as RL1} 1660 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MB1 l=0.3u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.608p as=1.088p pd=3.96u ps=7.76u}
-C {lab_pin.sym} 2020 470 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1980 500 0 0 {name=l38 lab=PB}
-C {lab_pin.sym} 2020 530 0 1 {name=l39 lab=D1}
-C {lab_pin.sym} 2020 500 0 1 {name=l40 lab=VDD}
-T {bleed, most of the side's current} 2060 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 500 0 0 {name=MB2 l=0.3u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.608p as=1.088p pd=3.96u ps=7.76u}
-C {lab_pin.sym} 2420 470 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 2380 500 0 0 {name=l42 lab=PB}
-C {lab_pin.sym} 2420 530 0 1 {name=l43 lab=D2}
-C {lab_pin.sym} 2420 500 0 1 {name=l44 lab=VDD}
-T {as MB1} 2460 540 0 0 0.2 0.2 {}
+T {about 0.4 mA of tail at tt, set for the count at ss, -40 C, 1.14 V; paid again in the dummy} 860 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 750 0 0 {name=C3 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 720 0 0 {name=l45 lab=D2}
 C {lab_pin.sym} 0 780 0 0 {name=l46 lab=A2}
 T {60 fF, drops the inverters' offsets} 60 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 750 0 0 {name=C4 model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 720 0 0 {name=l47 lab=D1}
-C {lab_pin.sym} 400 780 0 0 {name=l48 lab=A1}
-T {loads D1 as C3 loads D2} 460 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 750 0 0 {name=CA1 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 720 0 0 {name=l49 lab=A1}
-C {lab_pin.sym} 800 780 0 0 {name=l50 lab=VSS}
-T {11 fF, about the first inverter's input capacitance at 4 GHz} 860 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=RA1 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 720 0 0 {name=l51 lab=A1}
-C {lab_pin.sym} 1200 780 0 0 {name=l52 lab=VSS}
-T {2.6 kohm, about its input conductance at 4 GHz; both set for the pin match at every corner} 1260 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 750 0 0 {name=RF2 w=0.5e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 720 0 0 {name=l53 lab=A2}
 C {lab_pin.sym} 1600 780 0 0 {name=l54 lab=B2}
@@ -111,7 +69,7 @@ C {lab_pin.sym} 2020 720 0 1 {name=l55 lab=B2}
 C {lab_pin.sym} 1980 750 0 0 {name=l56 lab=A2}
 C {lab_pin.sym} 2020 780 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 2020 750 0 1 {name=l58 lab=VSS}
-T {3/6 um: at 2/4 um a mismatch draw miscounts at ss_hot, 4.375 GHz} 2060 790 0 0 0.2 0.2 {}
+T {3/6 um: at 2.5/5 um the chain stops at ss, -40 C, 1.14 V, 8.7 GHz} 2060 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 750 0 0 {name=MP3 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.44p as=1.44p pd=9.44u ps=9.44u}
 C {lab_pin.sym} 2420 720 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 2380 750 0 0 {name=l60 lab=A2}
@@ -138,27 +96,43 @@ C {sg13g2_pr/rppd.sym} 400 1250 0 0 {name=RF4 w=0.5e-6 l=30e-6 model=rppd body=V
 C {lab_pin.sym} 400 1220 0 0 {name=l73 lab=F2}
 C {lab_pin.sym} 400 1280 0 0 {name=l74 lab=G2}
 T {15 kohm, holds F at the trip point} 460 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MN9 l=0.13u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.72p as=0.72p pd=5.44u ps=5.44u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MN9 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.456p as=0.816p pd=3.16u ps=6.16u}
 C {lab_pin.sym} 820 1220 0 1 {name=l75 lab=G2}
 C {lab_pin.sym} 780 1250 0 0 {name=l76 lab=F2}
 C {lab_pin.sym} 820 1280 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l78 lab=VSS}
-T {3/6 um: at 2/4 um O stops at 12/89 % at ss_hot, 4.375 GHz} 860 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=MP9 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.44p as=1.44p pd=9.44u ps=9.44u}
+T {2.4/4.8 um: a lighter load on C5 than 3/6 um, so F swings further at ss, -40 C} 860 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=MP9 l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.912p as=1.632p pd=5.56u ps=10.96u}
 C {lab_pin.sym} 1220 1220 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1180 1250 0 0 {name=l80 lab=F2}
 C {lab_pin.sym} 1220 1280 0 1 {name=l81 lab=G2}
 C {lab_pin.sym} 1220 1250 0 1 {name=l82 lab=VDD}
 T {twice MN9} 1260 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MN5 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.06p pd=5.52u ps=8.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MN5 l=0.13u w=3.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.608p as=0.848p pd=4.72u ps=6.92u}
 C {lab_pin.sym} 20 1470 0 1 {name=l83 lab=O}
 C {lab_pin.sym} -20 1500 0 0 {name=l84 lab=G2}
 C {lab_pin.sym} 20 1530 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l86 lab=VSS}
-T {4/8 um into the divide-by-16's clock pin, about 35 fF} 60 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MP5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+T {3.2/6.4 um into the divide-by-16's clock pin, about 28 fF} 60 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MP5 l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.216p as=1.696p pd=7.92u ps=11.72u}
 C {lab_pin.sym} 420 1470 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 380 1500 0 0 {name=l88 lab=G2}
 C {lab_pin.sym} 420 1530 0 1 {name=l89 lab=O}
 C {lab_pin.sym} 420 1500 0 1 {name=l90 lab=VDD}
 T {twice MN5} 460 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MM1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.2p as=2.2p pd=14.2u ps=14.2u}
+C {lab_pin.sym} 1220 220 0 1 {name=lm11 lab=VDD}
+C {lab_pin.sym} 1180 250 0 0 {name=lm12 lab=D1}
+C {lab_pin.sym} 1220 280 0 1 {name=lm13 lab=D1}
+C {lab_pin.sym} 1220 250 0 1 {name=lm14 lab=VDD}
+T {mirror diode, 10/0.13 um: holds D1 one PMOS threshold below VDD} 1260 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MM2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.2p as=2.2p pd=14.2u ps=14.2u}
+C {lab_pin.sym} 1620 220 0 1 {name=lm21 lab=VDD}
+C {lab_pin.sym} 1580 250 0 0 {name=lm22 lab=D1}
+C {lab_pin.sym} 1620 280 0 1 {name=lm23 lab=D2}
+C {lab_pin.sym} 1620 250 0 1 {name=lm24 lab=VDD}
+T {mirror output: D2 takes both halves of the tail's swing} 1660 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=RDC w=0.5e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 220 0 0 {name=lm31 lab=D2}
+C {lab_pin.sym} 2000 280 0 0 {name=lm32 lab=D1}
+T {3.5 kohm: holds D2's mean at D1's against the mirror's offset; a larger one raises D2's swing and the dummy's pin error with it} 2060 290 0 0 0.2 0.2 {}

@@ -14,24 +14,24 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg1
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=RSTB}
 C {lab_pin.sym} 40 0 0 1 {name=l2 lab=RST}
 T {reset is asynchronous, all stages low} 60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP11 l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.608p as=1.088p pd=3.96u ps=7.76u}
 C {lab_pin.sym} 820 30 0 1 {name=l3 lab=X1}
 C {lab_pin.sym} 780 0 0 0 {name=l4 lab=Q1}
 C {lab_pin.sym} 820 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l6 lab=VDD}
 T {stage 1 sees the 4 GHz clock} 860 40 0 0 0.2 0.2 {}
-T {pulls A1 up within the low half, ss_hot} 860 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.76p as=1.36p pd=4.76u ps=9.36u}
+T {stage 1 counts to 5.2 GHz at ss_hot from a rail-to-rail clock and is no wider, since its clock pin loads the feedback converter} 860 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP12 l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.608p as=1.088p pd=3.96u ps=7.76u}
 C {lab_pin.sym} 1220 30 0 1 {name=l7 lab=A1}
 C {lab_pin.sym} 1180 0 0 0 {name=l8 lab=CK}
 C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=X1}
 C {lab_pin.sym} 1220 0 0 1 {name=l10 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.51p as=0.51p pd=3.68u ps=3.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN11 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.408p as=0.408p pd=3.08u ps=3.08u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l11 lab=A1}
 C {lab_pin.sym} 1580 0 0 0 {name=l12 lab=Q1}
 C {lab_pin.sym} 1620 30 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP13 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.52p as=2.12p pd=9.52u ps=14.12u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP13 l=0.13u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.216p as=1.696p pd=7.92u ps=11.72u}
 C {lab_pin.sym} 20 280 0 1 {name=l15 lab=B1}
 C {lab_pin.sym} -20 250 0 0 {name=l16 lab=CK}
 C {lab_pin.sym} 20 220 0 1 {name=l17 lab=VDD}
@@ -43,33 +43,33 @@ C {lab_pin.sym} 420 220 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 420 250 0 1 {name=l22 lab=VDD}
 T {holds B high in reset} 460 290 0 0 0.2 0.2 {}
 T {precharges B1 inside the clock's low half at 8.75 GHz, ss_hot} 60 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MN12 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.53p as=1.53p pd=9.68u ps=9.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MN12 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.224p as=1.224p pd=7.88u ps=7.88u}
 C {lab_pin.sym} 820 220 0 1 {name=l23 lab=B1}
 C {lab_pin.sym} 780 250 0 0 {name=l24 lab=A1}
 C {lab_pin.sym} 820 280 0 1 {name=l25 lab=Y1}
 C {lab_pin.sym} 820 250 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MN13 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.53p as=1.53p pd=9.68u ps=9.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MN13 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.224p as=1.224p pd=7.88u ps=7.88u}
 C {lab_pin.sym} 1220 220 0 1 {name=l27 lab=Y1}
 C {lab_pin.sym} 1180 250 0 0 {name=l28 lab=CK}
 C {lab_pin.sym} 1220 280 0 1 {name=l29 lab=Z1}
 C {lab_pin.sym} 1220 250 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=MN17 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.53p as=1.53p pd=9.68u ps=9.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=MN17 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.224p as=1.224p pd=7.88u ps=7.88u}
 C {lab_pin.sym} 1620 220 0 1 {name=l31 lab=Z1}
 C {lab_pin.sym} 1580 250 0 0 {name=l32 lab=RSTB}
 C {lab_pin.sym} 1620 280 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1620 250 0 1 {name=l34 lab=VSS}
 T {opens in reset} 1660 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP14 l=0.13u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.16p as=2.16p pd=13.44u ps=13.44u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP14 l=0.13u w=7.2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.728p as=1.728p pd=11.04u ps=11.04u}
 C {lab_pin.sym} 20 530 0 1 {name=l35 lab=Q1}
 C {lab_pin.sym} -20 500 0 0 {name=l36 lab=B1}
 C {lab_pin.sym} 20 470 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 20 500 0 1 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.02p as=1.02p pd=6.68u ps=6.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MN14 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.816p as=0.816p pd=5.48u ps=5.48u}
 C {lab_pin.sym} 420 470 0 1 {name=l39 lab=Q1}
 C {lab_pin.sym} 380 500 0 0 {name=l40 lab=CK}
 C {lab_pin.sym} 420 530 0 1 {name=l41 lab=W1}
 C {lab_pin.sym} 420 500 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MN15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.02p as=1.02p pd=6.68u ps=6.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MN15 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.816p as=0.816p pd=5.48u ps=5.48u}
 C {lab_pin.sym} 820 470 0 1 {name=l43 lab=W1}
 C {lab_pin.sym} 780 500 0 0 {name=l44 lab=B1}
 C {lab_pin.sym} 820 530 0 1 {name=l45 lab=VSS}

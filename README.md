@@ -38,9 +38,16 @@ that it measures at the same corner (19.03 fF and 151.3 µS at 4 GHz at tt, 601 
 and 20.2 fF at ss_hot, extracted). Its converter deck replays lane 0's route as that bench measures it (common
 mode 0.720 / 0.694 / 0.737 V, 0.644 / 0.543 / 0.716 V p-p a side). The last column says how far each figure
 moved from the run of 3922af6: in this run the lanes' pins are lossy, the divider's bias is 10 % higher, and the
-feedback path has leaves of its own. `vco`, `pump`, `quad`, `model`, `loop`, `window` and `logic` are the
+feedback path has leaves of its own. `vco`, `pump`, `quad`, `feedback`, `model`, `loop`, `window` and `logic` are the
 benches of `signoff/pll.toml`. Where a value is a range, it spans the three corners. The verdict of `signoff
 run` is the one that counts.
+
+The feedback converter and the divide-by-16's first stage were reworked after that run (failure note: feedback
+converter at slow transistors, −40 °C and 1.14 V). Values marked † come from hand runs after the rework
+(`python3 -m lisle.hand quad --corner CORNER` at each corner, and the feedback bench at ss transistors, −40 °C
+and 1.14 V with the passives as at ss_hot, by `make crossings`); the rework moved them, and the column beside
+them gives the CI run's value. The loop bench was not rerun by hand, so its rows, the power row among them, are
+the CI run's.
 
 | row | figure | limit | value | from | state | from 3922af6 |
 |---|---|---|---|---|---|---|
@@ -65,7 +72,7 @@ run` is the one that counts.
 | model_agreement | loop.agree_settle_pct | ≤ 20 % | 4.69 / 5.34 / 4.67 | model against the settling run | met | 4.81 / 5.61 / 4.68 before |
 | power | loop.power_mw | ≤ 48 mW | 45.22 (tt only; the lane gates and the logic are left out, open item `power_incomplete`) | extracted | met | 46.74 before |
 | quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.36 to 6.60 at tt, 19 of 20 over 2° | extracted | not met, out of reach by analysis | 0.83 to 6.08, 18 over 2°, before |
-| quadrature_corners | quad.error_deg | ≤ 2° | 0.250 / 0.230 / 0.225 | extracted | met | 0.252 / 0.213 / 0.235 before |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.131 / 0.125 / 0.093 † | extracted | met | 0.250 / 0.230 / 0.225 in the CI run |
 | lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built | |
 | logic_bench | logic.failures | 0 | 2: the listed misses `vco_stopped_locked_manual` and `divider_free_run_tt_255_w2048` | logic bench | not met | same |
 | logic_reset | logic.reset_unknowns | 0 | 0 | logic bench | met | same |
@@ -89,16 +96,19 @@ The project's own rows hold the design targets of the plan and the checks of the
 | model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 | met | same |
 | model_case_failures | model.case_failures | 0 | 0 at each corner | met | same |
 | lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.366 to 0.738 | met | same |
-| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.646 / 0.544 / 0.719, lossy lane pins (extracted) | met | 0.619 / 0.519 / 0.691 on lossless pins before |
+| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.642 / 0.540 / 0.715 †, lossy lane pins (extracted) | met | 0.646 / 0.544 / 0.719 in the CI run |
 | converter_edge_sigma | quad.conv_edge_sigma_ps | ≤ 0.29 ps (tt, ss_hot) | 1.428 / 1.649, every output switching (extracted) | not met | 1.433 / 1.656 before |
-| converter_low | quad.conv_low_pct, every converter output at both band edges and both search extremes | ≤ 10 % | −2.6 / 8.0 / −2.7, the worst at ss_hot at 8.75 GHz (extracted) | met | 9.5 at ss_hot before |
-| converter_high | quad.conv_high_pct, as above | ≥ 90 % | 103.5 / 91.5 / 103.5, the worst at ss_hot at 8.75 GHz (extracted) | met | 90.1 at ss_hot before |
+| converter_low | quad.conv_low_pct, every converter output at both band edges and both search extremes | ≤ 10 % | −2.6 / 8.1 / −2.7 †, the worst at ss_hot at 8.75 GHz (extracted) | met | −2.6 / 8.0 / −2.7 in the CI run |
+| converter_high | quad.conv_high_pct, as above | ≥ 90 % | 103.5 / 91.4 / 103.5 †, the worst at ss_hot at 8.75 GHz (extracted) | met | 103.5 / 91.5 / 103.5 in the CI run |
 | search_extremes | quad.search_count_err | 0 (ss_hot) | 0 (extracted divider) | met | same |
-| search_mismatch | quad.fbseed_count_err, five feedback paths with the kit's mismatch on the 8.75 GHz search run's I output | 0 (ss_hot) | 0 (schematic feedback converter without wire estimates) | met | new |
-| search_mismatch_low, _high | quad.fbseed_low_pct, fbseed_high_pct, the same five paths | ≤ 10 %, ≥ 90 % (ss_hot) | 1.4 and 97.2 | met | new |
-| dummy_pin_capacitance | quad.dummy_pin_capacitance_pct, the worse pin at 4 GHz against the feedback converter's | ±2 % | −0.41 / −1.82 / +1.79 | met | new |
-| dummy_pin_conductance | quad.dummy_pin_conductance_pct, as above | ±2 % | −0.31 / −1.53 / −0.22 | met | new |
-| feedback_power | quad.fb_power_mw, feedback converter, dummy and divide-by-16, schematic without wire estimates | ≤ 2.0 mW (tt) | 1.896 | met | new (4.53 mW in the 40-cycle run before) |
+| search_mismatch | quad.fbseed_count_err, five feedback paths with the kit's mismatch on the 8.75 GHz search run's I output | 0 (ss_hot) | 0 † (schematic feedback converter without wire estimates) | met | 0 in the CI run |
+| search_mismatch_low, _high | quad.fbseed_low_pct, fbseed_high_pct, the same five paths | ≤ 10 %, ≥ 90 % (ss_hot) | 0.2 and 100.1 † | met | 1.4 and 97.2 in the CI run |
+| dummy_pin_capacitance | quad.dummy_pin_capacitance_pct, the worse pin at 4 GHz against the feedback converter's | ±2 % | −0.34 / −1.67 / +1.60 † | met | −0.41 / −1.82 / +1.79 in the CI run |
+| dummy_pin_conductance | quad.dummy_pin_conductance_pct, as above | ±2 % | −0.79 / −1.81 / −0.66 † | met | −0.31 / −1.53 / −0.22 in the CI run |
+| feedback_power | quad.fb_power_mw, feedback converter, dummy and divide-by-16, schematic without wire estimates | ≤ 2.0 mW (tt) | 1.893 † | met | 1.896 in the CI run |
+| feedback_count_cold | feedback.count_err at ss, −40 °C, 1.14 V: both band edges, band 63 at the well's low end and band 0 at its high end | 0 | 0 † | met | 50 before the rework (hand run) |
+| feedback_low_cold, _high_cold | feedback.fb_low_pct, fb_high_pct, the feedback converter's output in the same runs | ≤ 10 %, ≥ 90 % | 5.8 and 95.8 † | met | 19.4 and 82.7 before the rework (hand run) |
+| lane_low_cold, _high_cold | feedback.lane_low_pct, lane_high_pct, lane 0's outputs after 50 ns at both band edges | ≤ 10 %, ≥ 90 % | 30.7 and 75.2 † (extracted) | not met | 30.4 and 75.6 before the rework (hand run) |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met | same |
 
 The drawn divider's configuration (`signoff/divider.toml`) in the same run: DRC without error and LVS matched on
@@ -111,8 +121,9 @@ does not confirm that state (open item `out_of_reach_records`). The converter's 
 tt at 2.45 mW a cell. Every inverter stage spreads its edge by about 2 % of its delay at L 0.13 µm under the
 kit's length and width draw, and in `make inverter-spread` at tt four inverting stages within 1.2 mW an output
 spread 1.0 to 1.1 ps, so a converter of this kind stays near 1.0 ps (failure note: converter edge spread above
-0.29 ps). The quadrature error with no mismatch, 0.22 to 0.25°, is above the 0.1° aimed at for the drawn cells
-(open item `quadrature_systematic`).
+0.29 ps). The quadrature error with no mismatch, 0.22 to 0.25° in that run and 0.09 to 0.13° in the hand runs
+after the feedback converter's rework, is above the 0.1° aimed at for the drawn cells at tt and ss_hot (open item
+`quadrature_systematic`).
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
 `doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
@@ -128,7 +139,7 @@ its wall time 2401 s, against 10 000 s and 30 minutes aimed at (failure note: CI
 aimed at). A hand run of the loop bench at tt shared the machine with the first 13 minutes of it. In the
 40-cycle run at tt the supplies drew 45.22 mW in all. In the quad bench at tt the divider and its routes draw
 16.97 mW, one lane's two converters 4.91 mW, and the feedback converter, its dummy and the divide-by-16 1.90 mW
-(4.53 mW with two whole converters in the 40-cycle run of 3922af6). The bank sequencer adds about 0.007 µW at
+(4.53 mW with two whole converters in the 40-cycle run of 3922af6; 1.893 mW after the rework, hand run). The bank sequencer adds about 0.007 µW at
 rest from its own run. The lane gates (not built) and the control logic (not simulated) are not in that figure.
 
 The plots below come from the same run: the 40-cycle run at tt against the sampled model (extracted divider
@@ -157,9 +168,9 @@ the run of 3922af6, and the VCO bench gave the same figures in this run.
 | coil | P N CT | pi model, 0.6 nH differential, Q 10 at 8 GHz (SPICE, outside every drawn block) |
 | div2_cml | VDD VSS CKP CKN IP IN QP QN IB | CML master-slave divide-by-2, DC-coupled pre-drivers and route drivers with real tail sources for the lane trunks |
 | qconv | VDD VSS INP INN O OB | CML to CMOS converter for one pair: AC-coupled decision pair, two inverter chains, O rising as INP rises and OB as INN rises |
-| qconv_fb | VDD VSS INP INN O | feedback converter: the lane converter's input stage at about half its tail, one inverter chain sized for the divide-by-16's clock pin, a passive stand-in for the other chain's first inverter |
-| qconv_dummy | VDD VSS INP INN | the feedback converter's input stage and first coupling caps with a passive stand-in on each drain, so that Q sees the load that the feedback converter puts on I |
-| tspc_div16 | VDD VSS CK RSTB OUT | four TSPC divide-by-2 stages, asynchronous reset |
+| qconv_fb | VDD VSS INP INN O | feedback converter: an AC-coupled pair with a PMOS mirror load, so one drain takes the whole tail's swing, into one self-biased inverter chain sized for the divide-by-16's clock pin |
+| qconv_dummy | VDD VSS INP INN | the feedback converter's input stage with its first coupling cap and a passive stand-in for its first inverter, so that Q sees the load that the feedback converter puts on I |
+| tspc_div16 | VDD VSS CK RSTB OUT | four TSPC divide-by-2 stages, asynchronous reset; the first stage sized to count at 5.2 GHz at ss_hot |
 | pfd | VDD VSS REF FB EN UP DN PHERR | tri-state PFD of kit flops, EN on the reset, PHERR sampler inside the reset overlap |
 | cp | VDD VSS UP DN PRESET IB VREF VCTRL | current-steering pump, matched true and complement switch drive, up source slaved to the down source, clamps and preset from VREF |
 | lpf | VCTRL VSS | R1 9.75 kΩ rppd, C1 three 7.98 pF cap_cmim, 0.2 pF of MIM in C2 |
@@ -185,7 +196,9 @@ A dead VCO sets vco_dead in three ways: a window that gets no answer, a count ou
 against a 245 to 255 MHz reference, and a count that stays within W/64 when the search's first step moves
 16 bands. The last two catch a CML divider that free-runs without its clock and so gives a feedback clock
 inside the bank's range, as the earlier divider did at tt and ff_cold (4.34 and 4.53 GHz in the quad bench,
-schematic). The present divider stands still without its clock at every corner.
+schematic). The present divider stands still without its clock at every corner. The feedback converter then
+rests near mid-rail, and at ff_cold the divide-by-16 runs on its own at about 190 MHz (`stopped_fb_mhz` 188.5 in
+the quad bench by hand, 190.1 with the former converter in the same deck), a count below the bank's range.
 
 | address | register | fields |
 |---|---|---|
@@ -239,7 +252,13 @@ suite and then both sign-off configurations. For a hand run of a bench or of the
 | `make converter-harness ARGS="--corner tt --group output"` | 20 lane converters on a sine with the kit's mismatch, all devices or one group alone: edge spread, delay, duty and power (a hand bench outside CI) |
 | `python3 benches/logic.py` | runs the reset test and the cocotb cases of the control logic |
 
-The loop bench takes `--runs forty,ten,settle` and `--band`. `make crossings` is not built yet and says so.
+The loop bench takes `--runs forty,ten,settle` and `--band`.
+
+`make crossings` runs the feedback bench (`benches/feedback.py`: the divider, the feedback path and lane 0 at
+both band edges and at both ends of the band search, each at the VCO cells' own frequency and swing) at the
+twelve crossings of 1.14 and 1.26 V with −40 and 125 °C for typical, slow and fast transistors, the passives
+moved with them, and writes the table `doc/crossings.md`. The other blocks' shortest benches are not run at
+the crossings yet (open item `crossings`).
 
 ### Simulation slots
 
@@ -271,10 +290,10 @@ the decision pair, with the tail and the bias replicas on the axis. `make layout
 redraws each picture. The feedback converter and its dummy (`qconv_fb`, `qconv_dummy`) are leaves of their own and
 are not drawn: every bench simulates their schematics (open item `feedback_leaves_drawn`), while the lane
 converter, which sets the quadrature rows, stays the drawn and extracted `qconv`. Their schematics carry no wire
-estimates. With the lane converter's extracted wiring on each node, or even 2 fF a node, the feedback converter
-stops switching at ss_hot at 4.375 GHz in hand runs, so the search and lock rows at ss_hot hold only for a
-layout with almost no wiring on its inverter nodes (open item `feedback_wire_estimates`, failure note: feedback
-converter with wire estimates).
+estimates. With 3 fF on each node of the present feedback converter it counts 48 VCO cycles a period at 8.70 GHz
+at ss_hot and stops at ss, −40 °C and 1.14 V (hand runs of the quad bench's deck), so the search and lock rows
+hold only for a layout with almost no wiring on its inverter nodes (open item `feedback_wire_estimates`, failure
+notes: feedback converter with wire estimates; feedback converter at slow transistors, −40 °C and 1.14 V).
 
 | cell | script | size | area |
 |---|---|---|---|

@@ -38,7 +38,9 @@ left 6 of 40 outputs stuck at ss_hot, 4.375 GHz, in the design review after the 
 route's mean).
 
 ## Status
-Open (`feedback_wire_estimates`). The feedback converter and its dummy carry no wire estimates, so every bench
-simulates them as sized above, where they meet the search rows at ss_hot. A fix needs gain at 4.4 GHz at ss_hot
-ahead of the inverters (a CML gain stage) or a CML divide-by-2 ahead of the converter, so that it runs at 2.2 GHz.
-Neither is built, and either costs power that the feedback path's 2.0 mW budget does not hold.
+Open (`feedback_wire_estimates`). The figures above are of the resistor-loaded converter that the cold crossing
+replaced (failure note: feedback converter at slow transistors, −40 °C and 1.14 V). The present mirror-loaded
+converter with 3 fF on each node counts 48 VCO cycles a period at 8.70 GHz at ss_hot and stops at ss, −40 °C and
+1.14 V (hand runs of the quad bench's deck), so it too meets the search rows only without wiring. Every bench
+simulates the feedback converter and its dummy without wire estimates. A fix needs gain at 4.4 GHz ahead of the
+inverters whose load on the pair the dummy can copy, within the feedback path's 2.0 mW.
