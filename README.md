@@ -22,7 +22,7 @@ source rises. A 6-bit binary cap_cmim bank sets the band, with its off nodes bia
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on revision 5e8c583 (8 cores, empty HOME, the
+Every figure below comes from one clean-clone run of `.ci/run` on revision 39382cd (8 cores, empty HOME, the
 system's `python3` 3.13 and no PATH beyond the system's folders). It ended with `signoff run signoff/pll.toml`
 and `signoff run signoff/divider.toml` both SIGNOFF OPEN, every failing row and the one fault that cannot be
 judged on the open list. Every bench of that run simulates the transistor schematics of the leaf cells with the
@@ -36,20 +36,15 @@ The quad bench drives the divider at the swing that it measures from the VCO cel
 with one converter pin a wire, a series rppd and cap_cmim that have the admittance of the lane converter's pin
 that it measures at the same corner (19.03 fF and 151.3 µS at 4 GHz at tt, 601 Ω and 20.9 fF in series; 644 Ω
 and 20.2 fF at ss_hot, extracted). Its converter deck replays lane 0's route as that bench measures it (common
-mode 0.720 / 0.694 / 0.737 V, 0.644 / 0.543 / 0.716 V p-p a side). The last column says how far each figure
-moved from the run of 3922af6: in this run the lanes' pins are lossy, the divider's bias is 10 % higher, and the
-feedback path has leaves of its own. `vco`, `pump`, `quad`, `feedback`, `model`, `loop`, `window` and `logic` are the
-benches of `signoff/pll.toml`. Where a value is a range, it spans the three corners. The verdict of `signoff
-run` is the one that counts.
+mode 0.720 / 0.694 / 0.737 V, 0.647 / 0.545 / 0.720 V p-p a side). The last column says how far each figure
+moved from the run of 5e8c583: in this run the feedback converter has a mirror-loaded input pair, its dummy the
+same stage, and the divide-by-16 a smaller first stage (failure note: feedback converter at slow transistors,
+−40 °C and 1.14 V), and the rows that end in `_cold` are new: they hold ss transistors at −40 °C and 1.14 V
+with the passives as at ss_hot. `vco`, `pump`, `quad`, `feedback`, `model`, `loop`, `window` and `logic` are
+the benches of `signoff/pll.toml`. Where a value is a range, it spans the three corners. The verdict of
+`signoff run` is the one that counts.
 
-The feedback converter and the divide-by-16's first stage were reworked after that run (failure note: feedback
-converter at slow transistors, −40 °C and 1.14 V). Values marked † come from hand runs after the rework
-(`python3 -m lisle.hand quad --corner CORNER` at each corner, and the feedback bench at ss transistors, −40 °C
-and 1.14 V with the passives as at ss_hot, by `make crossings`); the rework moved them, and the column beside
-them gives the CI run's value. The loop bench was not rerun by hand, so its rows, the power row among them, are
-the CI run's.
-
-| row | figure | limit | value | from | state | from 3922af6 |
+| row | figure | limit | value | from | state | from 5e8c583 |
 |---|---|---|---|---|---|---|
 | vco_low | vco.f_low_ghz | ≤ 7.84 GHz | 7.213 to 7.535 | schematic | met | same |
 | vco_high | vco.f_high_ghz | ≥ 8.16 GHz | 8.625 to 8.751 | schematic | met | same |
@@ -63,16 +58,16 @@ the CI run's.
 | bandwidth_low | model.bw_min_mhz | ≥ 1.5 MHz | 2.44 / 2.86 / 2.27 | model, divider delay extracted | met | same |
 | bandwidth_high | model.bw_max_mhz | ≤ 5 MHz | 3.34 / 4.24 / 3.03 | model, divider delay extracted | met | same |
 | cold_start | model.lock_us | ≤ 60 µs | 38.8 at each corner | model with the logic in Icarus | met | same |
-| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.044 (tt only, largest of the last five cycles) | extracted | met | 0.043 before |
+| loop_tt | loop.err40_ratio | ≤ 0.5 | 0.044 (tt only, largest of the last five cycles) | extracted | met | same |
 | loop_tt_count | loop.count40_err | 0 | 0 (tt only) | extracted | met | same |
 | model_agreement_tt | loop.agree40_pct | ≤ 20 % | 5.55 (tt only) | model against the 40-cycle run | met | same |
-| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.094 / 0.100 / 0.260 | schematic front with a fitted behavioural VCO and dividers, delay extracted | met | 0.099 / 0.106 / 0.261 before |
+| lock_hold | loop.hold_pp_ps | ≤ 2 ps | 0.098 / 0.100 / 0.263 | schematic front with a fitted behavioural VCO and dividers, delay extracted | met | 0.094 / 0.100 / 0.260 before |
 | lock_count | loop.count10_err | 0 | 0 at each corner | extracted | met | same |
-| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.738 / 0.562 / 0.366 | extracted | met | 0.750 / 0.580 / 0.374 before |
-| model_agreement | loop.agree_settle_pct | ≤ 20 % | 4.69 / 5.34 / 4.67 | model against the settling run | met | 4.81 / 5.61 / 4.68 before |
-| power | loop.power_mw | ≤ 48 mW | 45.22 (tt only; the lane gates and the logic are left out, open item `power_incomplete`) | extracted | met | 46.74 before |
-| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.36 to 6.60 at tt, 19 of 20 over 2° | extracted | not met, out of reach by analysis | 0.83 to 6.08, 18 over 2°, before |
-| quadrature_corners | quad.error_deg | ≤ 2° | 0.131 / 0.125 / 0.093 † | extracted | met | 0.250 / 0.230 / 0.225 in the CI run |
+| lock_sign | loop.err10_ratio | 0 to 0.95 (signed) | 0.742 / 0.553 / 0.305 | extracted | met | 0.738 / 0.562 / 0.366 before |
+| model_agreement | loop.agree_settle_pct | ≤ 20 % | 4.81 / 5.35 / 4.68 | model against the settling run | met | 4.69 / 5.34 / 4.67 before |
+| power | loop.power_mw | ≤ 48 mW | 45.22 (tt only; the lane gates and the logic are left out, open item `power_incomplete`) | extracted | met | same |
+| quadrature | quad.error_deg, 20 samples | ≤ 2° | 1.05 to 7.13 at tt, 16 of 20 over 2° | extracted | not met, out of reach by analysis | 1.36 to 6.60, 19 over 2°, before |
+| quadrature_corners | quad.error_deg | ≤ 2° | 0.131 / 0.125 / 0.093 | extracted | met | 0.250 / 0.230 / 0.225 before |
 | lane_pulse | gate.min_pulse_pct | ≥ 40 % | | | not built | |
 | logic_bench | logic.failures | 0 | 2: the listed misses `vco_stopped_locked_manual` and `divider_free_run_tt_255_w2048` | logic bench | not met | same |
 | logic_reset | logic.reset_unknowns | 0 | 0 | logic bench | met | same |
@@ -80,7 +75,7 @@ the CI run's.
 
 The project's own rows hold the design targets of the plan and the checks of the benches:
 
-| row | figure | limit | value | state | from 3922af6 |
+| row | figure | limit | value | state | from 5e8c583 |
 |---|---|---|---|---|---|
 | oxide_stress | vco.stress_max_v | ≤ 1.6 V | 1.410 to 1.525 | met | same |
 | bank_carry | vco.step_ratio_max | ≤ 1.5 | 1.120 to 1.263 | met | same |
@@ -95,25 +90,25 @@ The project's own rows hold the design targets of the plan and the checks of the
 | margin_phase, margin_bandwidth_low, _high | model.pm_min_deg, bw_min_mhz, bw_max_mhz | ≥ 52°, 1.65 to 4.5 MHz | as above | met | same |
 | model_fit_error | model.fit_error_pct | ≤ 0.05 % | 0.0118 / 0.0124 / 0.0077 | met | same |
 | model_case_failures | model.case_failures | 0 | 0 at each corner | met | same |
-| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.366 to 0.738 | met | same |
-| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.642 / 0.540 / 0.715 †, lossy lane pins (extracted) | met | 0.646 / 0.544 / 0.719 in the CI run |
-| converter_edge_sigma | quad.conv_edge_sigma_ps | ≤ 0.29 ps (tt, ss_hot) | 1.428 / 1.649, every output switching (extracted) | not met | 1.433 / 1.656 before |
-| converter_low | quad.conv_low_pct, every converter output at both band edges and both search extremes | ≤ 10 % | −2.6 / 8.1 / −2.7 †, the worst at ss_hot at 8.75 GHz (extracted) | met | −2.6 / 8.0 / −2.7 in the CI run |
-| converter_high | quad.conv_high_pct, as above | ≥ 90 % | 103.5 / 91.4 / 103.5 †, the worst at ss_hot at 8.75 GHz (extracted) | met | 103.5 / 91.5 / 103.5 in the CI run |
+| lock_sign_direction | loop.err10_ratio | ≥ 0 | 0.305 to 0.742 | met | 0.366 to 0.738 before |
+| route_swing | quad.route_swing_v | ≥ 0.5 V | 0.642 / 0.540 / 0.715, lossy lane pins (extracted) | met | 0.646 / 0.544 / 0.719 before |
+| converter_edge_sigma | quad.conv_edge_sigma_ps | ≤ 0.29 ps (tt, ss_hot) | 1.432 / 1.648, every output switching (extracted) | not met | 1.428 / 1.649 before |
+| converter_low | quad.conv_low_pct, every converter output at both band edges and both search extremes | ≤ 10 % | −2.6 / 8.1 / −2.7, the worst at ss_hot at 8.75 GHz (extracted) | met | −2.6 / 8.0 / −2.7 before |
+| converter_high | quad.conv_high_pct, as above | ≥ 90 % | 103.5 / 91.4 / 103.5, the worst at ss_hot at 8.75 GHz (extracted) | met | 103.5 / 91.5 / 103.5 before |
 | search_extremes | quad.search_count_err | 0 (ss_hot) | 0 (extracted divider) | met | same |
-| search_mismatch | quad.fbseed_count_err, five feedback paths with the kit's mismatch on the 8.75 GHz search run's I output | 0 (ss_hot) | 0 † (schematic feedback converter without wire estimates) | met | 0 in the CI run |
-| search_mismatch_low, _high | quad.fbseed_low_pct, fbseed_high_pct, the same five paths | ≤ 10 %, ≥ 90 % (ss_hot) | 0.2 and 100.1 † | met | 1.4 and 97.2 in the CI run |
-| dummy_pin_capacitance | quad.dummy_pin_capacitance_pct, the worse pin at 4 GHz against the feedback converter's | ±2 % | −0.34 / −1.67 / +1.60 † | met | −0.41 / −1.82 / +1.79 in the CI run |
-| dummy_pin_conductance | quad.dummy_pin_conductance_pct, as above | ±2 % | −0.79 / −1.81 / −0.66 † | met | −0.31 / −1.53 / −0.22 in the CI run |
-| feedback_power | quad.fb_power_mw, feedback converter, dummy and divide-by-16, schematic without wire estimates | ≤ 2.0 mW (tt) | 1.893 † | met | 1.896 in the CI run |
-| feedback_count_cold | feedback.count_err at ss, −40 °C, 1.14 V: both band edges, band 63 at the well's low end and band 0 at its high end | 0 | 0 † | met | 50 before the rework (hand run) |
-| feedback_low_cold, _high_cold | feedback.fb_low_pct, fb_high_pct, the feedback converter's output in the same runs | ≤ 10 %, ≥ 90 % | 5.8 and 95.8 † | met | 19.4 and 82.7 before the rework (hand run) |
-| lane_low_cold, _high_cold | feedback.lane_low_pct, lane_high_pct, lane 0's outputs after 50 ns at both band edges | ≤ 10 %, ≥ 90 % | 30.7 and 75.2 † (extracted) | not met | 30.4 and 75.6 before the rework (hand run) |
+| search_mismatch | quad.fbseed_count_err, five feedback paths with the kit's mismatch on the 8.75 GHz search run's I output | 0 (ss_hot) | 0 (schematic feedback converter without wire estimates) | met | same |
+| search_mismatch_low, _high | quad.fbseed_low_pct, fbseed_high_pct, the same five paths | ≤ 10 %, ≥ 90 % (ss_hot) | 0.2 and 100.1 | met | 1.4 and 97.2 before |
+| dummy_pin_capacitance | quad.dummy_pin_capacitance_pct, the worse pin at 4 GHz against the feedback converter's | ±2 % | −0.34 / −1.67 / +1.60 | met | −0.41 / −1.82 / +1.79 before |
+| dummy_pin_conductance | quad.dummy_pin_conductance_pct, as above | ±2 % | −0.79 / −1.81 / −0.66 | met | −0.31 / −1.53 / −0.22 before |
+| feedback_power | quad.fb_power_mw, feedback converter, dummy and divide-by-16, schematic without wire estimates | ≤ 2.0 mW (tt) | 1.893 | met | 1.896 before |
+| feedback_count_cold | feedback.count_err at ss, −40 °C, 1.14 V: both band edges, band 63 at the well's low end and band 0 at its high end | 0 | 0 | met | new; 50 before the rework in a hand run |
+| feedback_low_cold, _high_cold | feedback.fb_low_pct, fb_high_pct, the feedback converter's output in the same runs | ≤ 10 %, ≥ 90 % | 5.8 and 95.8 | met | new; 19.4 and 82.7 before the rework in a hand run |
+| lane_low_cold, _high_cold | feedback.lane_low_pct, lane_high_pct, lane 0's outputs after 50 ns at both band edges | ≤ 10 %, ≥ 90 % | 30.7 and 75.2 (extracted) | not met | new; 30.4 and 75.6 before the rework in a hand run |
 | window_* | window.*_error_mv | ±5 mV | at most 2.2 mV | met | same |
 
 The drawn divider's configuration (`signoff/divider.toml`) in the same run: DRC without error and LVS matched on
-both cells, `quadrature_drawn_corners` met at 0.250 / 0.230 / 0.225° and `quadrature_drawn` not met at 1.36 to
-6.60° over the 20 samples at tt, both on the extracted cells.
+both cells, `quadrature_drawn_corners` met at 0.131 / 0.125 / 0.093° and `quadrature_drawn` not met at 1.05 to
+7.13° over the 20 samples at tt, both on the extracted cells.
 
 The locked rows `quadrature` and `quadrature_drawn` carry the records of the three converters tried as out of
 reach. `signoff` reads each of those records as the path of a file and reports an error on both rows, so it
@@ -121,25 +116,23 @@ does not confirm that state (open item `out_of_reach_records`). The converter's 
 tt at 2.45 mW a cell. Every inverter stage spreads its edge by about 2 % of its delay at L 0.13 µm under the
 kit's length and width draw, and in `make inverter-spread` at tt four inverting stages within 1.2 mW an output
 spread 1.0 to 1.1 ps, so a converter of this kind stays near 1.0 ps (failure note: converter edge spread above
-0.29 ps). The quadrature error with no mismatch, 0.22 to 0.25° in that run and 0.09 to 0.13° in the hand runs
-after the feedback converter's rework, is above the 0.1° aimed at for the drawn cells at tt and ss_hot (open item
-`quadrature_systematic`).
+0.29 ps). The quadrature error with no mismatch, 0.09 to 0.13°, is above the 0.1° aimed at for the drawn cells
+at tt and ss_hot (open item `quadrature_systematic`).
 
 Every row that is not met, and every part not built, stands in `signoff/pending` with its reason, and
 `doc/failures/` holds a note on each design failure with its cause and fix. The planted faults
 `lor_without_ack` (logic), `pump_mirror_half` (the pump's mirror at half its fingers) and `q_outputs_left` (the
 divider's Q outputs taken out at its left edge) are in `tests/faults/`. In the same run `pump_mirror_half` and
 `q_outputs_left` were caught: on signoff's patched copies the model bench gave bw_min_mhz of 1.35 / 1.49 /
-1.32 MHz, under bandwidth_low's 1.5 MHz, and the quad bench gave 6.06 / 6.98 / 5.40° for `q_outputs_left`
+1.32 MHz, under bandwidth_low's 1.5 MHz, and the quad bench gave 5.94 / 6.87 / 5.27° for `q_outputs_left`
 (over quadrature_drawn_corners' 2°, extracted). `lor_without_ack` cannot be judged while its row, logic_bench,
 fails without it on the two listed misses, and stands in the open items for that reason.
 
-The run's CPU sum was 14 684 s over 69 bench runs, faults and the drawn divider's configuration included, and
-its wall time 2401 s, against 10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes
-aimed at). A hand run of the loop bench at tt shared the machine with the first 13 minutes of it. In the
-40-cycle run at tt the supplies drew 45.22 mW in all. In the quad bench at tt the divider and its routes draw
-16.97 mW, one lane's two converters 4.91 mW, and the feedback converter, its dummy and the divide-by-16 1.90 mW
-(4.53 mW with two whole converters in the 40-cycle run of 3922af6; 1.893 mW after the rework, hand run). The bank sequencer adds about 0.007 µW at
+The run's CPU sum was 13 550 s over 70 bench runs, faults and the drawn divider's configuration included, and
+its wall time 2160 s, against 10 000 s and 30 minutes aimed at (failure note: CI run time over the 30 minutes
+aimed at). In the 40-cycle run at tt the supplies drew 45.22 mW in all. In the quad bench at tt the divider and its routes draw
+16.97 mW, one lane's two converters 4.91 mW, and the feedback converter, its dummy and the divide-by-16 1.89 mW
+(4.53 mW with two whole converters in the 40-cycle run of 3922af6). The bank sequencer adds about 0.007 µW at
 rest from its own run. The lane gates (not built) and the control logic (not simulated) are not in that figure.
 
 The plots below come from the same run: the 40-cycle run at tt against the sampled model (extracted divider
@@ -149,7 +142,7 @@ the run of 3922af6, and the VCO bench gave the same figures in this run.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-*40-cycle run at tt, clean-clone CI run of 5e8c583, extracted divider and lane converter, schematic feedback converter, against the sampled model.*
+*40-cycle run at tt, clean-clone CI run of 39382cd, extracted divider and lane converter, schematic feedback converter, against the sampled model.*
 
 ![VCO tuning curves](doc/plots/vco_tuning.png)
 
@@ -304,8 +297,8 @@ notes: feedback converter with wire estimates; feedback converter at slow transi
 writes as separate transistors back into one device a PCell (`lisle/extracted.py`), so that the kit's model
 sees each drawn device as the schematic does. `signoff/divider.toml` (kind analog) checks both cells against
 the kit's DRC deck and LVS and runs the quad bench's lane phases on the joined netlists at every corner and
-over 20 mismatch samples. In the clean-clone CI run of 5e8c583 DRC found no error, LVS matched both cells,
-`quadrature_drawn_corners` was met and `quadrature_drawn` was not (1.36 to 6.60° over the 20 samples at tt,
+over 20 mismatch samples. In the clean-clone CI run of 39382cd DRC found no error, LVS matched both cells,
+`quadrature_drawn_corners` was met and `quadrature_drawn` was not (1.05 to 7.13° over the 20 samples at tt,
 extracted, at the VCO cells' own swing).
 That configuration's quad bench takes the VCO's cells as schematics for the short VCO runs that set its drive.
 The schematics carry no wire estimates, and every bench of `signoff/pll.toml` simulates the extracted netlists
@@ -313,15 +306,15 @@ of both cells. The first drawn divider gave 0.60° of systematic quadrature at t
 cause (they coupled I and Q within 0.011 fF); the latch and pre-driver tracks had unequal neighbours on their P
 and N sides and across the axis. With the shields, the balanced tracks and the crossing gate stubs taken from
 image fingers, the redrawn divider gives 0.04 / 0.05 / 0.05° at tt / ss_hot / ff_cold with the former converter
-(hand runs of the quad bench, extracted), and 0.25 / 0.23 / 0.22° with the new one (clean-clone CI run of
-5e8c583), whose single-ended chains
+(hand runs of the quad bench, extracted), and 0.13 / 0.13 / 0.09° with the new one (clean-clone CI run of
+39382cd), whose single-ended chains
 turn the route's remaining common mode into skew (failure note: converter deciding at the route's mean). The
 extracted converter carries 5 to 8 fF of wiring on each internal node, and its first self-biased inverters are
 3/6 µm so that it still switches at ss_hot.
 
 The planted fault `q_outputs_left` takes the divider's Q outputs out at the cell's left edge. DRC and LVS pass
-on it, and `quadrature_drawn_corners` catches it (6.06 / 6.98 / 5.40° at tt / ss_hot / ff_cold in the CI run of
-5e8c583, extracted).
+on it, and `quadrature_drawn_corners` catches it (5.94 / 6.87 / 5.27° at tt / ss_hot / ff_cold in the CI run of
+39382cd, extracted).
 
 ![qconv layout](doc/plots/qconv_layout.png)
 
