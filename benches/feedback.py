@@ -48,11 +48,7 @@ def counts(data, vdd):
 
 def levels(data, names, stop):
     """Highest low level and lowest high level over the named outputs in the run's last WINDOW."""
-    t = data["time"]
-    inside = (t >= stop - WINDOW) & (t <= stop)
-    low = max(float(np.min(data[f"v({name})"][inside])) for name in names)
-    high = min(float(np.max(data[f"v({name})"][inside])) for name in names)
-    return low, high
+    return quad.worst_levels(data, names, stop - WINDOW, stop)
 
 
 def main():

@@ -273,13 +273,17 @@ def route_period(data):
     return {"time": grid - start, "p": positive, "n": negative}
 
 
-def output_levels(data, label, start, stop):
-    """Highest low level and lowest high level over every converter output, lane 0 and feedback."""
+def worst_levels(data, names, start, stop):
+    """Highest low level and lowest high level over the named outputs between start and stop."""
     t = data["time"]
     inside = (t >= start) & (t <= stop)
-    outputs = [data[f"v({name})"][inside] for name in CONVERTER_OUTPUTS]
-    low = max(float(np.min(values)) for values in outputs)
-    high = min(float(np.max(values)) for values in outputs)
+    outputs = [data[f"v({name})"][inside] for name in names]
+    return max(float(np.min(values)) for values in outputs), min(float(np.max(values)) for values in outputs)
+
+
+def output_levels(data, label, start, stop):
+    """Highest low level and lowest high level over every converter output, lane 0 and feedback."""
+    low, high = worst_levels(data, CONVERTER_OUTPUTS, start, stop)
     print(f"quad: {label}: converter outputs swing at least {low:.3f} to {high:.3f} V", flush=True)
     return {f"conv_low_{label}_v": low, f"conv_high_{label}_v": high}
 

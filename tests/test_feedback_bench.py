@@ -18,7 +18,7 @@ def with_fb(fb_rises):
     data = {"time": t, "v(outp)": swing, "v(outn)": -swing}
     fb = np.zeros(t.size)
     for rise in fb_rises:
-        fb[(data["time"] >= rise) & (data["time"] < rise + 2e-9)] = VDD
+        fb[(t >= rise) & (t < rise + 2e-9)] = VDD
     data["v(fb)"] = fb
     return data
 
