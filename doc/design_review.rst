@@ -743,7 +743,7 @@ Run at the crossings
      - Fix
      - Covered by
    * - XR-1
-     - At ss, −40 °C, 1.14 V the converter's inverters sit below threshold; FB miscounts above 8.1 GHz.
-     - Blocker: no lock at 255 MHz.
+     - At ss, −40 °C, 1.14 V the feedback converter's inverters sit below threshold; FB miscounts at 8.68 GHz (hand run, schematic converter).
+     - Blocker: the search's top band.
      - Mirror-loaded input pair, 1.5 times the tail.
      - Rows ``feedback_count_cold`` to ``lane_high_cold``; ``make crossings``.
