@@ -185,6 +185,22 @@ the VCO, searches the band by successive approximation with the loop open, close
 the inner window and declares lock after 256 clean reference cycles. Loss of lock comes from PHERR or a slip,
 loss of reference from a clk_fb2 counter, and lor stays set until the sequencer acknowledges it from HOLD.
 
+The band that the search finds is kept until lock is lost. A lock holds over a limited temperature change after the
+search: the logic bench's case `warm_up_ff_cold` (model, plant of ff_cold) lowers the VCO by 66 ppm a kelvin over
+40 K of warming after lock, and VCTRL moves from 0.777 to 0.876 V in band 31 with lock held (clean-clone CI run of
+bbc0ad1). A change across the whole −40 to 125 °C range can move the VCO further than the well follows between the
+pump's clamps: with band and well held, the VCO cells at the search's two extremes (band 63 at 0.55 V, band 0 at
+0.9 V) fall 0.54 to 0.76 % from −40 to 125 °C (33 to 46 ppm a kelvin; the supply's 1.14 to 1.26 V moves them under
+0.1 %), while one band tunes 1.00 to 1.47 % over the well's whole 0.55 to 0.9 V (schematic; the first from `make
+crossings` of 39382cd in doc/crossings.md, the second the VCO bench's well_tuning in the CI run of bbc0ad1). Lock
+is then lost and, with CTRL.auto set, the band is searched again while the lane clocks are closed (lane_en is low
+in every state but LOCKED). No bench here carries a lock across the whole range.
+
+DIV_RSTB, `pll_core`'s reset of the divide-by-16 and of both half-rate flops, comes from the chip's reset, never
+from `pll_ctrl`, because it also resets the half-rate flop that makes clk_ref2. Driven from the logic, for
+example from vco_en, it would stop the logic's own clock, and the PLL would never start; `pll_ctrl` has no output
+for it.
+
 A dead VCO sets vco_dead in three ways: a window that gets no answer, a count outside what the bank can give
 against a 245 to 255 MHz reference, and a count that stays within W/64 when the search's first step moves
 16 bands. The last two catch a CML divider that free-runs without its clock and so gives a feedback clock
