@@ -32,9 +32,7 @@ WINDOW = 3e-9
 def counts(data, vdd):
     """VCO cycles in each whole feedback period after COUNT_FROM, and the cycles after the last feedback edge
     where they already run past the ratio, so that a divider that stops shows as one long period."""
-    t = data["time"]
-    vco_edges = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
-    fb_edges = measure.edges(t, data["v(fb)"], vdd / 2)
+    vco_edges, fb_edges = quad.count_edges(data, vdd)
     fb_edges = fb_edges[fb_edges >= COUNT_FROM]
     periods = list(measure.cycles_per_period(vco_edges, fb_edges)) if fb_edges.size >= 2 else []
     last = fb_edges[-1] if fb_edges.size else COUNT_FROM

@@ -199,11 +199,16 @@ def simulate(frequency, workdir, amplitude, load, stop=STOP, label=None):
     return spice.read_table(table, ["time"] + vectors)
 
 
+def count_edges(data, vdd):
+    """Rising VCO edges (the differential output's zero crossings) and feedback edges at half the supply."""
+    t = data["time"]
+    return (measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise"),
+            measure.edges(t, data["v(fb)"], vdd / 2))
+
+
 def search_count(frequency, data, vdd):
     """Largest miscount of VCO cycles in any feedback period at a band-search extreme."""
-    t = data["time"]
-    vco_edges = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
-    fb_edges = measure.edges(t, data["v(fb)"], vdd / 2)
+    vco_edges, fb_edges = count_edges(data, vdd)
     counts = measure.cycles_per_period(vco_edges, fb_edges, start=SEARCH_FROM)
     print(f"quad: {frequency / 1e9:.2f} GHz, VCO cycles in each feedback period "
           f"{', '.join(str(count) for count in counts)}", flush=True)
